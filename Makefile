@@ -1,0 +1,36 @@
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+JAMLIMIT := $(VENV)/bin/jamlimit
+SET ?= sample
+
+.PHONY: run test check-limits venv
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+run: venv
+	$(JAMLIMIT) run --set $(SET)
+	$(JAMLIMIT) map --set $(SET)
+	$(JAMLIMIT) verdicts --set $(SET)
+
+# Every step runs even when one before it fails; the target fails at the end.
+test: venv
+	@failed=""; \
+	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
+	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
+	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
+	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \
+	if [ -n "$$failed" ]; then echo "make test: failed steps:$$failed"; exit 1; fi
+
+# Signoff runs fault commands in a copy of the project. make test hands it this clone's venv
+# by VENV, and python -m puts the copy first on the path, so the copy's sources are tested.
+check-limits:
+	@test -x $(PYTHON) || $(MAKE) venv
+	$(PYTHON) -m pytest -q tests/test_limits.py

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed for ordinary operation, for limits and errors, and for budgets before the first cells were built. We keep each finding here with what covers it in this repository. A finding whose part is not built yet waits for it, and that part stands on ``signoff/pending``.
+
+Findings R1 to R13
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Yosys ``abc -liberty`` refuses a library of one or two cell classes and asserts on XOR, AOI22 and majority functions with this cell set.
+     - high
+     - Map with all libraries of a flavour and corner read together, one Yosys method per function (``extract`` on pattern modules for FAx1, AOI22xp5 and MAJIxp5, ``chtype`` of ``$_NOT_`` and ``$_XOR_``, ``insbuf`` for the buffer), then a SAT equivalence proof against the cells' Liberty functions.
+     - ``jamlimit map`` in CI on the sample; ``tests/test_mapping.py``
+   * - R2
+     - No drain of INVx8 sits on Y, so a resistor placed by drain lands nowhere.
+     - high
+     - Output-stage devices are found through the output pin's ``PM_`` instance, and the source is the channel terminal traced to a rail.
+     - ``tests/test_kit.py`` (INVx8 and BUFx4f output stages); the resistance study that uses it is not built yet
+   * - R3
+     - The written tables hold ngspice values, so signoff ``reference`` never judges the fitted model.
+     - medium
+     - The fitted model is evaluated at every grid point of the kit's table of the same arc, with a 25 % median gate per flavour and corner.
+     - ``jamlimit:model_kit`` verdict; ``tests/test_verdicts.py``, ``tests/test_model.py``; histograms wait for the findings issue
+   * - R4
+     - SIMPLE outputs follow the 4000 ps default, so their limits lie far past the shipped load axis.
+     - high
+     - A final pass extends each load axis to the pin's max_capacitance, and the writer refuses a shorter table.
+     - ``tests/test_liberty.py`` (short table refused), ``tests/test_window.py`` (axis extension); the SIMPLE cells are not built yet
+   * - R5
+     - A check that cannot run either stops CI before signoff or passes silently.
+     - high
+     - Own verdicts in ``build/<set>/verdicts.json``, own pending rows under ``jamlimit``, and ``make test`` runs every step and fails at the end.
+     - ``tests/test_verdicts.py``
+   * - R6
+     - A lost rise edge drops out of the least load and writes a limit that the rise transition exceeds.
+     - high
+     - The least is taken over every state and both edges, a missing one fails the pin, and every state is run at the limit.
+     - ``tests/test_limits.py`` (missing edge, both orders); fault ``greatest_load_over_arcs``
+   * - R7
+     - The wire study judged the far end against the driver's 4000 ps instead of the receiver's 320 ps.
+     - medium
+     - The far-end limit is the least of the driver's and receiver's max_transition, read per file.
+     - waits for the wire study
+   * - R8
+     - ``setRC.tcl`` states no unit, and a wrong reading scales every wire.
+     - medium
+     - Units come from the Liberty header, with a hand-calculated case (100 µm of M2 is 4.62 kΩ and 18.5 fF).
+     - waits for the wire study
+   * - R9
+     - A fixed 1 ps step makes one FAx1 session longer than CI.
+     - high
+     - Each window is sized from the expected delay and transition, with a maximum step of a thousandth of the window, and a point whose output has not settled in its window fails.
+     - ``tests/test_window.py``; points and core-seconds printed per cell
+   * - R10
+     - The rvt-for-slvt fault trips the flavour guard, which signoff does not count as a catch.
+     - high
+     - The guard stays, and the fault is registered as a command on the kit test of an SL cell.
+     - guard in ``tests/test_kit.py``; the fault waits for an SL cell in the sample
+   * - R11
+     - ``reset`` frees nothing, so a session grows by every plot it keeps.
+     - medium
+     - Each point saves only its measured vectors and the loop runs ``destroy all`` after its measures.
+     - peak session memory printed per cell
+   * - R12
+     - CharLib starts one ngspice run per point without KLU.
+     - medium
+     - CharLib runs on INVx8_R over the base grid only in CI.
+     - waits for the peer comparison
+   * - R13
+     - One FAx1 session sets the sample's cost.
+     - medium
+     - The sample becomes INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R with the six-cell release.
+     - waits for the six-cell release
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - case
+     - failing case
+     - state here
+   * - 1
+     - FAx1's SN is characterised with CON at the same load, so SN is never run with CON at its own limit.
+     - FAx1 is not built. Its SN arcs and limit must also be run with CON unloaded and at CON's max_capacitance, and FAx1 stays out of the library while those runs miss. Row ``jamlimit:review:fax1_con_load``.
+   * - 2
+     - r_t = V_d/I_sat comes from the 50 % delay, while Sakurai's formula needs a 90 % resistance.
+     - The wire study is not built. It must fit r_t from the 90 % crossing against lumped load (slope over 2.21) and test that with a plain resistor as driver. Row ``jamlimit:study:wire``.
+   * - 3
+     - The accuracy gate on points the fit never saw had no bound.
+     - Built. The median fit error on the refinement midpoints must be at most 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI.
+   * - 4
+     - A related pin whose slowest state is left out gets an unconditional group that is too fast.
+     - Built. The writer refuses the cell when any state of a pin has a failed, missing or missed table, so the cell is left out and listed (``tests/test_liberty.py``, slowest state missing in both positions).

@@ -1,0 +1,414 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, logic, sets, shipped, spice, table
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MEASURES = ("d1", "s1", "e1", "d2", "s2", "e2")
+SETTLE = 0.02        # share of the supply left at the end of a half window
+WINDOW_MARGIN = 1.2
+MAX_ROUNDS = 2
+MAX_AXIS_POINTS = 13
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Job:
+    cell: str
+    flavour: str
+    corner: str
+    name: str
+    lib: shipped.ShippedCell
+    netlist_path: Path
+    netlist: kit.Netlist
+    models: Path
+    folder: Path
+    cache: spice.Cache
+    cost: spice.SessionCost = field(default_factory=spice.SessionCost)
+
+    @property
+    def header(self):
+        return self.lib.header
+
+    @property
+    def vdd(self):
+        return self.header.nom_voltage
+
+    @property
+    def time_scale(self):
+        return self.header.units["time"][0]
+
+    @property
+    def cap_scale(self):
+        return self.header.units["capacitance"][0]
+
+    @property
+    def includes(self):
+        return [self.models, self.netlist_path, kit.osdi_file()]
+
+    def threshold(self, kind, edge):
+        return self.header.thresholds[f"{kind}_pct_{edge}"] / 100.0
+
+
+def make_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
+    name = sets.full_name(cell, flavour)
+    folder = Path(build) / "run" / f"{name}.{corner}"
+    path = shipped.shipped_path(lib_dir or shipped.lib_dir("asap7"), cell, flavour, corner)
+    lib = shipped.read_cell(path, name)
+    netlist_path, netlist = kit.prepare(cell, flavour, folder / "netlist")
+    return Job(cell, flavour, corner, name, lib, netlist_path, netlist, kit.model_file(corner), folder,
+               spice.Cache(cache_folder))
+
+
+# ARC STATES
+
+@dataclass
+class ArcState:
+    state: logic.State
+    reference: shipped.Arc
+
+    @property
+    def label(self):
+        return self.state.label
+
+
+def arc_states(job):
+    inputs = [pin.name for pin in job.lib.inputs()]
+    states = []
+    for pin in job.lib.outputs():
+        if not pin.function:
+            raise CharacteriseError(f"{job.name}/{pin.name} has no function")
+        groups = {}
+        for arc in pin.arcs:
+            if arc.related_pin not in inputs:
+                continue  # groups related to an output pin are not written
+            groups.setdefault(arc.related_pin, []).append(arc)
+        for related, arcs in groups.items():
+            conditional = [arc for arc in arcs if arc.when]
+            if conditional:
+                for arc in conditional:
+                    found = logic.sensitise(pin.function, pin.name, related, inputs, arc.when)
+                    if len(found) != 1:
+                        raise CharacteriseError(f"{job.name}: when '{arc.when}' gives {len(found)} input vectors")
+                    states.append(ArcState(found[0], arc))
+            else:
+                for state in logic.sensitise(pin.function, pin.name, related, inputs):
+                    states.append(ArcState(state, arcs[0]))
+    if not states:
+        raise CharacteriseError(f"{job.name} has no arc to characterise")
+    return states
+
+
+# POINTS
+
+def waveform_shape(header):
+    wave = header.driver_waveform
+    slews = np.asarray(wave["index_1"], dtype=float)
+    times = np.asarray(wave["values"], dtype=float)
+    shape = (times / slews[:, None]).mean(axis=0)
+    return shape, np.asarray(wave["index_2"], dtype=float)
+
+
+def estimate(job, arc_state, slew, load):
+    """Delay and transition expected at a point, from the shipped table of the same arc."""
+    tables = arc_state.reference.tables
+    delay = max(table.bilinear(tables[name].index_1, tables[name].index_2, tables[name].values, slew, load, True)
+                for name in ("cell_rise", "cell_fall"))
+    transition = max(table.bilinear(tables[name].index_1, tables[name].index_2, tables[name].values, slew, load,
+                                    True) for name in ("rise_transition", "fall_transition"))
+    return max(delay, 1.0), max(transition, 1.0)
+
+
+def window(job, arc_state, slew, load, expected=None):
+    """Start of each input edge and the stop time, in seconds, with the maximum step."""
+    shape, _ = waveform_shape(job.header)
+    ramp = shape[-1] * slew
+    delay, transition = expected or estimate(job, arc_state, slew, load)
+    half = WINDOW_MARGIN * (ramp + delay + 2 * transition) * job.time_scale
+    t0 = 0.05 * half + 1e-12
+    t1 = t0 + half
+    stop = t1 + half
+    return t0, t1, stop, stop / 1000.0
+
+
+def _sources(job, state):
+    shape, levels = waveform_shape(job.header)
+    lines = []
+    for pin in job.lib.inputs():
+        name = pin.name
+        rise = [f"{{t0+{a:.6g}*sl}} {{vdd*(lv_{name}+sw_{name}*{v:.6g})}}" for a, v in zip(shape, levels)]
+        fall = [f"{{t1+{a:.6g}*sl}} {{vdd*(lv_{name}+sw_{name}*{1 - v:.6g})}}" for a, v in zip(shape, levels)]
+        lines.append(f"V{name} {name} 0 PWL(0 {{vdd*lv_{name}}} " + " ".join(rise + fall) + ")")
+    return "\n".join(lines)
+
+
+def _levels(job, state):
+    values = []
+    for pin in job.lib.inputs():
+        switching = pin.name == state.related
+        values.append(f"lv_{pin.name}={0 if switching else state.sides[pin.name]}")
+        values.append(f"sw_{pin.name}={1 if switching else 0}")
+    return ".param " + " ".join(values)
+
+
+def _point_params(job, state, slew, load, t0, t1):
+    params = {"sl": spice.number(slew * job.time_scale), "cl": spice.number(load * job.cap_scale),
+              "t0": spice.number(t0), "t1": spice.number(t1)}
+    for pin in job.lib.inputs():
+        switching = pin.name == state.related
+        params[f"lv_{pin.name}"] = 0 if switching else state.sides[pin.name]
+        params[f"sw_{pin.name}"] = 1 if switching else 0
+    return params
+
+
+def _edges(state):
+    """Output edge after the input rises, then after it falls."""
+    if state.sense == "negative_unate":
+        return "fall", "rise"
+    return "rise", "fall"
+
+
+def _arc_control(job, state, t1, stop, step):
+    vdd = job.vdd
+    inp, out = state.related, state.output
+    first, second = _edges(state)
+    lower = {edge: job.threshold("slew_lower_threshold", edge) * vdd for edge in ("rise", "fall")}
+    upper = {edge: job.threshold("slew_upper_threshold", edge) * vdd for edge in ("rise", "fall")}
+    lines = [f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}"]
+    for tag, in_edge, out_edge, after in (("1", "rise", first, 0.0), ("2", "fall", second, t1)):
+        delay_at = f" td={spice.number(after)}" if after else ""
+        in_level = job.threshold("input_threshold", in_edge) * vdd
+        out_level = job.threshold("output_threshold", out_edge) * vdd
+        lines.append(f"meas tran d{tag} trig v({inp}) val={spice.number(in_level)}{delay_at} {in_edge}=1 "
+                     f"targ v({out}) val={spice.number(out_level)}{delay_at} {out_edge}=1")
+        if out_edge == "rise":
+            start, end = lower["rise"], upper["rise"]
+        else:
+            start, end = upper["fall"], lower["fall"]
+        lines.append(f"meas tran s{tag} trig v({out}) val={spice.number(start)}{delay_at} {out_edge}=1 "
+                     f"targ v({out}) val={spice.number(end)}{delay_at} {out_edge}=1")
+        settled_at = (t1 if tag == "1" else stop) - 2 * step
+        lines.append(f"meas tran e{tag} find v({out}) at={spice.number(settled_at)}")
+    lines += [f"echo \"JLM {name} $&{name}\"" for name in MEASURES]
+    return lines
+
+
+def arc_point(job, arc_state, slew, load, expected=None):
+    state = arc_state.state
+    t0, t1, stop, step = window(job, arc_state, slew, load, expected)
+    params = _point_params(job, state, slew, load, t0, t1)
+    control = _arc_control(job, state, t1, stop, step)
+    outputs = [pin.name for pin in job.lib.outputs()]
+    deck = spice.render(
+        "arc.sp", job=f"{job.name} {job.corner} {state.label} slew {slew:g} load {load:g}",
+        models=job.models, netlist=job.netlist_path, temp=spice.number(job.header.nom_temperature),
+        vdd=spice.number(job.vdd), slew=params["sl"], load=params["cl"], t0=params["t0"], t1=params["t1"],
+        levels=_levels(job, state), sources=_sources(job, state), ports=" ".join(job.netlist.ports),
+        cell=job.name, loads="\n".join(f"C{name} {name} 0 {{cl}}" for name in outputs),
+        saves=" ".join(f"v({pin})" for pin in [p.name for p in job.lib.inputs()] + outputs),
+        control="\n".join(_arc_control(job, state, t1, stop, step)))
+    return spice.Point(f"{state.label} {slew:g} {load:g}", deck, params, control, list(MEASURES), job.includes)
+
+
+def tables_from(job, arc_state, result):
+    """The four table values of one point; None where a measure failed or the output did not settle."""
+    if result.failed:
+        return None, f"measure failed: {', '.join(result.failed)}"
+    first, second = _edges(arc_state.state)
+    vdd = job.vdd
+    finals = {"rise": vdd, "fall": 0.0}
+    for tag, edge in (("e1", first), ("e2", second)):
+        if abs(result.values[tag] - finals[edge]) > SETTLE * vdd:
+            return None, f"output did not settle in its window ({tag} = {result.values[tag]:.4g} V)"
+    scale = job.time_scale
+    values = {f"cell_{first}": result.values["d1"] / scale, f"{first}_transition": result.values["s1"] / scale,
+              f"cell_{second}": result.values["d2"] / scale, f"{second}_transition": result.values["s2"] / scale}
+    return values, None
+
+
+# GRIDS
+
+@dataclass
+class StateTables:
+    arc_state: ArcState
+    slews: list
+    loads: list
+    points: dict = field(default_factory=dict)     # (slew, load) -> table values
+    failures: dict = field(default_factory=dict)   # (slew, load) -> reason
+    midpoint_errors: dict = field(default_factory=dict)
+    rounds: int = 0
+    misses: list = field(default_factory=list)
+
+    def array(self, name):
+        return np.array([[self.points[(s, c)][name] for c in self.loads] for s in self.slews])
+
+    @property
+    def failed(self):
+        return bool(self.failures) or bool(self.misses)
+
+
+def measure(job, requests, title):
+    """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request."""
+    points = [arc_point(job, arc_state, slew, load) for arc_state, slew, load in requests]
+    if not points:
+        return []
+    results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}")
+    job.cost.add(cost)
+    return [tables_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
+
+
+def fill(job, grids, title):
+    requests = []
+    for grid in grids:
+        for s in grid.slews:
+            for c in grid.loads:
+                if (s, c) not in grid.points and (s, c) not in grid.failures:
+                    requests.append((grid, s, c))
+    answers = measure(job, [(grid.arc_state, s, c) for grid, s, c in requests], title)
+    for (grid, s, c), (values, reason) in zip(requests, answers):
+        if values is None:
+            grid.failures[(s, c)] = reason
+        else:
+            grid.points[(s, c)] = values
+
+
+def base_grids(job, states):
+    grids = []
+    for arc_state in states:
+        reference = arc_state.reference.tables["cell_rise"]
+        grids.append(StateTables(arc_state, [float(s) for s in reference.index_1],
+                                 [float(c) for c in reference.index_2]))
+    fill(job, grids, "base grid")
+    return grids
+
+
+def _midpoints(grid):
+    return [((grid.slews[i] + grid.slews[i + 1]) / 2, (grid.loads[j] + grid.loads[j + 1]) / 2, i, j)
+            for i in range(len(grid.slews) - 1) for j in range(len(grid.loads) - 1)]
+
+
+def check_midpoints(job, grids, title):
+    """Simulate every grid cell's midpoint; return per grid the cells that bilinear interpolation misses."""
+    requests = []
+    for grid in grids:
+        if grid.failures:
+            continue
+        for s, c, i, j in _midpoints(grid):
+            requests.append((grid, s, c, i, j))
+    answers = measure(job, [(grid.arc_state, s, c) for grid, s, c, _, _ in requests], title)
+    found = {id(grid): [] for grid in grids}
+    for (grid, s, c, i, j), (values, reason) in zip(requests, answers):
+        if values is None:
+            grid.failures[(s, c)] = reason
+            continue
+        for name in TABLES:
+            predicted = table.bilinear(grid.slews, grid.loads, grid.array(name), s, c)
+            error = abs(values[name] - predicted)
+            grid.midpoint_errors[(s, c, name)] = (values[name], predicted)
+            floor = 1e-12 / job.time_scale
+            if table.misses(values[name], predicted, 2.5, floor):
+                found[id(grid)].append((error / max(abs(values[name]), floor), i, j, name))
+    return found
+
+
+def split(grid, missed):
+    """Split the worse axis of each missed cell, largest misses first, within the axis cap."""
+    new_slews, new_loads = set(), set()
+    for _, i, j, name in sorted(missed, reverse=True):
+        values = grid.array(name)
+        along_slew = table.curvature(np.array(grid.slews), values, i, j, 0)
+        along_load = table.curvature(np.array(grid.loads), values, i, j, 1)
+        order = [(0, i), (1, j)] if along_slew >= along_load else [(1, j), (0, i)]
+        for axis, k in order:
+            values_axis, chosen = (grid.slews, new_slews) if axis == 0 else (grid.loads, new_loads)
+            middle = (values_axis[k] + values_axis[k + 1]) / 2
+            if middle in chosen:
+                break
+            if len(values_axis) + len(chosen) < MAX_AXIS_POINTS:
+                chosen.add(middle)
+                break
+    grid.slews = sorted(set(grid.slews) | new_slews)
+    grid.loads = sorted(set(grid.loads) | new_loads)
+    return bool(new_slews or new_loads)
+
+
+def refine(job, grids):
+    """At most two rounds of splits, then one last midpoint check that decides each table."""
+    for round_number in range(1, MAX_ROUNDS + 1):
+        found = check_midpoints(job, grids, f"midpoints, round {round_number}")
+        changed = False
+        for grid in grids:
+            if found[id(grid)] and not grid.failures:
+                grid.rounds = round_number
+                changed |= split(grid, found[id(grid)])
+        if not changed:
+            break
+        fill(job, grids, f"split rows, round {round_number}")
+    found = check_midpoints(job, grids, "midpoints, final")
+    for grid in grids:
+        grid.misses = sorted(found[id(grid)], reverse=True)
+
+
+def extend_loads(grid, max_capacitance):
+    """Append loads, each twice the last, until the axis reaches the pin's limit."""
+    while grid.loads[-1] < max_capacitance:
+        grid.loads.append(min(grid.loads[-1] * 2, max(max_capacitance, grid.loads[-1] * 1.25)))
+
+
+# CAPACITANCE AND ISAT
+
+def capacitance(job, pin, arc_state):
+    slews = arc_state.reference.tables["cell_rise"].index_1
+    loads = arc_state.reference.tables["cell_rise"].index_2
+    slew, load = float(slews[len(slews) // 2]), float(loads[0])
+    t0, t1, stop, step = window(job, arc_state, slew, load)
+    state = arc_state.state
+    params = _point_params(job, state, slew, load, t0, t1)
+    outputs = [p.name for p in job.lib.outputs()]
+    deck = spice.render(
+        "capacitance.sp", job=f"{job.name} {job.corner} {pin} via {state.label}", models=job.models,
+        netlist=job.netlist_path, temp=spice.number(job.header.nom_temperature), vdd=spice.number(job.vdd),
+        slew=params["sl"], load=params["cl"], t0=params["t0"], t1=params["t1"],
+        levels=_levels(job, state), sources=_sources(job, state), ports=" ".join(job.netlist.ports),
+        cell=job.name, loads="\n".join(f"C{name} {name} 0 {{cl}}" for name in outputs),
+        saves=f"i(V{pin})", sense=f"V{pin}", step=spice.number(step), stop=spice.number(stop),
+        from_rise=spice.number(t0), to_rise=spice.number(t1), from_fall=spice.number(t1), to_fall=spice.number(stop))
+    point = spice.Point(f"capacitance {pin}", deck, {}, [], ["q_rise", "q_fall"], job.includes)
+    results, cost = spice.simulate([point], job.folder / f"capacitance_{pin}", job.cache, f"{job.name} {pin}")
+    job.cost.add(cost)
+    result = results[0]
+    if result.failed:
+        raise CharacteriseError(f"{job.name}/{pin} capacitance: measure failed {result.failed}")
+    return {edge: abs(result.values[f"q_{edge}"]) / job.vdd / job.cap_scale for edge in ("rise", "fall")}
+
+
+def isat(job, arc_state, edge):
+    """DC current of the output stage with the output held at the rail it is leaving."""
+    state = arc_state.state
+    first, second = _edges(state)
+    related_level = 1 if edge == first else 0
+    lines = []
+    for pin in job.lib.inputs():
+        level = related_level if pin.name == state.related else state.sides[pin.name]
+        lines.append(f"V{pin.name} {pin.name} 0 {spice.number(level * job.vdd)}")
+    hold = job.vdd if edge == "fall" else 0.0
+    deck = spice.render(
+        "isat.sp", job=f"{job.name} {job.corner} {state.label} {edge}", models=job.models, netlist=job.netlist_path,
+        temp=spice.number(job.header.nom_temperature), vdd=spice.number(job.vdd), sources="\n".join(lines),
+        ports=" ".join(job.netlist.ports), cell=job.name, output=state.output, hold=spice.number(hold),
+        others="")
+    point = spice.Point(f"isat {state.label} {edge}", deck, {}, [], ["isat"], job.includes)
+    results, cost = spice.simulate([point], job.folder / "isat", job.cache, f"{job.name} isat")
+    job.cost.add(cost)
+    result = results[0]
+    if result.failed:
+        raise CharacteriseError(f"{job.name} {state.label} {edge}: I_sat measure failed")
+    current = abs(result.values["isat"])
+    if current <= 0:
+        raise CharacteriseError(f"{job.name} {state.label} {edge}: I_sat is zero")
+    return current

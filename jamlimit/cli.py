@@ -1,0 +1,141 @@
+import argparse
+import json
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import flow, liberty, mapping, sets, shipped, verdicts
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _job(args):
+    cell, flavour, corner, build, cache = args
+    try:
+        return flow.run_job(cell, flavour, corner, build, cache)
+    except Exception as error:  # a crashed job is reported by name, never dropped
+        return {"cell": sets.full_name(cell, flavour), "base": cell, "flavour": flavour, "corner": corner,
+                "crashed": f"{type(error).__name__}: {error}", "errors": [f"crash: {error}"]}
+
+
+def characterise(set_name, build, cache, workers):
+    jobs = [(cell, flavour, corner, str(build), str(cache))
+            for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS]
+    results = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for result in pool.map(_job, jobs):
+            path = flow.save(result, build / "jobs")
+            cost = result.get("cost", {})
+            print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
+                  f"{cost.get('cached', 0)} cached, {cost.get('core_seconds', 0):.1f} core-s, "
+                  f"peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
+                  + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})", flush=True)
+            results.append(result)
+    return results
+
+
+def write_libraries(results, build, command):
+    written, left_out = [], {}
+    for result in results:
+        name = result["cell"]
+        if result.get("crashed"):
+            left_out[name] = result["crashed"]
+            continue
+        lib = shipped.read_cell(result["shipped"], name)
+        target = build / "lib" / result["corner"] / f"{name}.lib"
+        try:
+            written.append(str(liberty.write(result, lib, target, command)))
+        except liberty.LibertyError as error:
+            left_out[name] = str(error)
+            if target.exists():
+                target.unlink()
+    return written, left_out
+
+
+def cmd_run(args):
+    build = ROOT / "build" / args.set
+    cache = ROOT / "build" / "cache"
+    command = f"jamlimit run --set {args.set}"
+    results = characterise(args.set, build, cache, args.jobs)
+    written, left_out = write_libraries(results, build, command)
+    for path in written:
+        print(f"wrote {path}")
+    for name, reason in left_out.items():
+        print(f"left out {name}: {reason}")
+    (build / "written.json").write_text(json.dumps({"written": written, "left_out": left_out}, indent=1))
+    return 0
+
+
+def cmd_map(args):
+    build = ROOT / "build" / args.set
+    records = []
+    for corner in sets.BUILT_CORNERS:
+        for flavour in sorted({flavour for _, flavour in sets.SETS[args.set]}):
+            libs = sorted((build / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib"))
+            result = mapping.check_mapping([str(path) for path in libs], build / "mapping" / f"{flavour}.{corner}")
+            result.update(flavour=flavour, corner=corner, libraries=[str(path) for path in libs])
+            print(f"mapping {flavour} {corner}: {'pass' if result['passed'] else 'FAIL'} ({result['method']}) "
+                  f"{result['message']}")
+            records.append(result)
+    (build / "mapping.json").write_text(json.dumps(records, indent=1, default=str))
+    return 0 if all(record["passed"] for record in records) else 1
+
+
+def _read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"jamlimit: cannot read {what} {path}: {error}")
+
+
+def cmd_verdicts(args):
+    build = ROOT / "build" / args.set
+    results = []
+    for cell, flavour in sets.SETS[args.set]:
+        for corner in sets.BUILT_CORNERS:
+            path = build / "jobs" / f"{sets.full_name(cell, flavour)}.{corner}.json"
+            if path.exists():
+                results.append(_read_json(path, "job result"))
+            else:
+                results.append({"cell": sets.full_name(cell, flavour), "flavour": flavour, "corner": corner,
+                                "errors": [f"no job result {path}"]})
+    written = _read_json(build / "written.json", "library list") if (build / "written.json").exists() else \
+        {"written": [], "left_out": {r["cell"]: "the run wrote no library list" for r in results}}
+    mapped = _read_json(build / "mapping.json", "mapping result") if (build / "mapping.json").exists() else \
+        [{"flavour": "*", "corner": "*", "passed": False, "message": "the mapping check did not run"}]
+    items = verdicts.collect(results, written, mapped)
+    path = verdicts.write(items, build / "verdicts.json")
+    rows = verdicts.read_pending(ROOT / "signoff" / "pending")
+    problems = verdicts.judge(items, rows, args.set, written["left_out"])
+    for item in items:
+        state = "pass" if item.passed else "FAIL"
+        figure = "" if item.figure is None else f" [{item.figure:.3g}" + (f" / {item.bound:g}]" if item.bound is not None else "]")
+        print(f"{state:4} {item.key}{figure} {item.detail}")
+    print(f"verdicts written to {path}")
+    for problem in problems:
+        print(f"jamlimit: {problem}")
+    failed = sum(not item.passed for item in items)
+    print(f"own checks: {len(items) - failed} pass, {failed} fail (pending rows cover {failed - len([p for p in problems if 'without a pending row' in p or 'accuracy gate missed' in p])}), "
+          f"{len(problems)} problems")
+    return 1 if problems else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jamlimit")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("run", help="characterise, fit, limit and write a cell set")
+    run.add_argument("--set", default="sample", choices=sorted(sets.SETS))
+    run.add_argument("--jobs", type=int, default=os.cpu_count())
+    run.set_defaults(handler=cmd_run)
+    for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
+                                ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("--set", default="sample", choices=sorted(sets.SETS))
+        sub.set_defaults(handler=handler)
+    args = parser.parse_args(argv)
+    return args.handler(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

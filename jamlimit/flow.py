@@ -1,0 +1,225 @@
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise as ch
+from . import limits, model, spice
+
+EDGES = ("rise", "fall")
+
+
+def _key(point):
+    return f"{point[0]:g}/{point[1]:g}"
+
+
+def _grid_record(grid):
+    record = {"state": grid.arc_state.label, "output": grid.arc_state.state.output,
+              "related": grid.arc_state.state.related, "sides": grid.arc_state.state.sides,
+              "sense": grid.arc_state.state.sense, "when": grid.arc_state.state.when,
+              "slews": grid.slews, "loads": grid.loads, "rounds": grid.rounds,
+              "failures": {_key(point): reason for point, reason in grid.failures.items()},
+              "misses": [{"error_pct": 100 * error, "cell": [i, j], "table": name} for error, i, j, name in grid.misses]}
+    if not grid.failures:
+        record["tables"] = {name: grid.array(name).tolist() for name in ch.TABLES}
+    return record
+
+
+def _fit_state(job, grid, isat):
+    fits = {}
+    slews, loads = [], []
+    for (s, c) in grid.points:
+        slews.append(s)
+        loads.append(c)
+    for edge in EDGES:
+        for kind, name in (("delay", f"cell_{edge}"), ("transition", f"{edge}_transition")):
+            values = [grid.points[(s, c)][name] for s, c in zip(slews, loads)]
+            fits[(kind, edge)] = model.fit(kind, edge, slews, loads, values, isat[edge], job.cap_scale,
+                                           job.time_scale)
+    return fits
+
+
+def _against_kit(job, grid, fits):
+    errors = {}
+    for (kind, edge), fit in fits.items():
+        name = f"cell_{edge}" if kind == "delay" else f"{edge}_transition"
+        reference = grid.arc_state.reference.tables.get(name)
+        if reference is None:
+            raise model.ModelError(f"{job.name} {grid.arc_state.label}: no shipped {name} table")
+        errors[f"{kind}_{edge}"] = model.against_table(fit, reference.index_1, reference.index_2, reference.values,
+                                                       job.cap_scale, job.time_scale)
+    return errors
+
+
+def _unseen(job, grid, fits):
+    """Fit error on the refinement midpoints, none of which entered the fit."""
+    errors = {}
+    for (s, c, name), (simulated, _) in grid.midpoint_errors.items():
+        edge = "rise" if "rise" in name else "fall"
+        kind = "delay" if name.startswith("cell_") else "transition"
+        errors.setdefault(f"{kind}_{edge}", []).append(
+            model.error_pct(fits[(kind, edge)](s, c, job.cap_scale, job.time_scale), simulated))
+    return errors
+
+
+def _pin_limit(job, pin_name, grids, fits):
+    max_transition, source = limits.output_max_transition(job.lib, pin_name)
+    pin_grids = [grid for grid in grids if grid.arc_state.state.output == pin_name]
+    slew = max(max(grid.slews) for grid in pin_grids)
+    record = {"pin": pin_name, "max_transition": max_transition, "source": source, "slew": slew,
+              "shipped_max_capacitance": job.lib.pins[pin_name].max_capacitance}
+
+    first = {}
+    for grid in pin_grids:
+        for edge in EDGES:
+            fit = fits.get((grid.arc_state.label, "transition", edge))
+            label = f"{grid.arc_state.label}:{edge}"
+            first[label] = None if fit is None else limits.solve_load(fit, max_transition, slew, job.cap_scale,
+                                                                       job.time_scale)
+    record["first"] = first
+
+    requests, owners = [], []
+    for grid in pin_grids:
+        for edge in EDGES:
+            label = f"{grid.arc_state.label}:{edge}"
+            if first[label] is None:
+                continue
+            for factor in limits.BRACKETS:
+                requests.append((grid.arc_state, slew, first[label] * factor))
+                owners.append((grid, edge, label))
+    answers = ch.measure(job, requests, f"{pin_name} brackets")
+    bracket = {}
+    for (grid, edge, label), (_, _, load), (values, _) in zip(owners, requests, answers, strict=True):
+        bracket.setdefault(label, []).append((load, None if values is None else values[f"{edge}_transition"]))
+
+    second = {}
+    for grid in pin_grids:
+        for edge in EDGES:
+            label = f"{grid.arc_state.label}:{edge}"
+            points = bracket.get(label, [])
+            if len(points) != len(limits.BRACKETS) or any(value is None for _, value in points):
+                second[label] = None
+                continue
+            isat = fits[(grid.arc_state.label, "transition", edge)].isat
+            refit = model.fit_at_slew("transition", edge, [p[0] for p in points], [p[1] for p in points], isat,
+                                      job.cap_scale, job.time_scale)
+            second[label] = limits.solve_load(refit, max_transition, 0.0, job.cap_scale, job.time_scale)
+    record["second"] = second
+
+    load, limiting = limits.least_load(second)
+    record["max_capacitance"] = load
+    record["limiting"] = limiting
+    first_least = limits.least_load(first)[0]
+    record["first_estimate"] = first_least
+    record["first_error_pct"] = 100 * (first_least - load) / load
+
+    # direct runs at the limit
+    answers = ch.measure(job, [(grid.arc_state, slew, load) for grid in pin_grids], f"{pin_name} verification")
+    transitions = {}
+    for grid, (values, reason) in zip(pin_grids, answers):
+        for edge in EDGES:
+            transitions[f"{grid.arc_state.label}:{edge}"] = None if values is None else values[f"{edge}_transition"]
+    others = {label: value for label, value in transitions.items() if label != limiting}
+    verdict = limits.verify(max_transition, transitions[limiting], others, job.time_scale)
+    record["verification"] = {"passed": verdict.passed, "limiting_transition": transitions[limiting],
+                              "error": verdict.limiting_error,
+                              "error_pct": 100 * verdict.limiting_error / max_transition,
+                              "worst_other_excess": verdict.worst_other, "detail": verdict.detail,
+                              "transitions": transitions}
+    receiver, receiver_pin = limits.least_input_max_transition(job.lib)
+    record["receiver_limit"] = {"max_transition": receiver, "pin": receiver_pin}
+    return record
+
+
+def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
+    started = time.monotonic()
+    job = ch.make_job(cell, flavour, corner, build, cache_folder, lib_dir)
+    states = ch.arc_states(job)
+    result = {"cell": job.name, "base": cell, "flavour": flavour, "corner": corner, "shipped": str(job.lib.path),
+              "netlist": str(job.netlist_path), "errors": []}
+
+    # BASE GRID
+    grids = ch.base_grids(job, states)
+
+    # DRIVE MODEL
+    fits, isats = {}, {}
+    for grid in grids:
+        label = grid.arc_state.label
+        try:
+            isats[label] = {edge: ch.isat(job, grid.arc_state, edge) for edge in EDGES}
+            if grid.failures:
+                raise model.ModelError(f"{label}: base grid has failed points")
+            for (kind, edge), fit in _fit_state(job, grid, isats[label]).items():
+                fits[(label, kind, edge)] = fit
+        except (model.ModelError, ch.CharacteriseError) as error:
+            result["errors"].append(f"model {label}: {error}")
+    result["isat"] = isats
+
+    # LIMITS
+    result["limits"] = {}
+    for pin in job.lib.outputs():
+        try:
+            result["limits"][pin.name] = _pin_limit(job, pin.name, grids, fits)
+        except (limits.LimitError, model.ModelError) as error:
+            result["limits"][pin.name] = {"pin": pin.name, "error": str(error)}
+            result["errors"].append(f"limit {pin.name}: {error}")
+
+    # FINAL GRID
+    for grid in grids:
+        limit = result["limits"].get(grid.arc_state.state.output, {}).get("max_capacitance")
+        if limit is not None:
+            ch.extend_loads(grid, limit)
+    ch.fill(job, grids, "extended loads")
+    ch.refine(job, grids)
+
+    # MODEL ERRORS
+    result["states"] = []
+    for grid in grids:
+        label = grid.arc_state.label
+        record = _grid_record(grid)
+        state_fits = {f"{kind}_{edge}": fits[(label, kind, edge)].as_dict()
+                      for kind in ("delay", "transition") for edge in EDGES if (label, kind, edge) in fits}
+        record["fits"] = state_fits
+        if len(state_fits) == 4:
+            own = {(kind, edge): fits[(label, kind, edge)] for kind in ("delay", "transition") for edge in EDGES}
+            try:
+                record["against_kit"] = _against_kit(job, grid, own)
+                record["unseen"] = _unseen(job, grid, own)
+            except model.ModelError as error:
+                result["errors"].append(f"model {label}: {error}")
+        result["states"].append(record)
+
+    # INPUT CAPACITANCE
+    result["capacitance"] = {}
+    for pin in job.lib.inputs():
+        owner = next((grid.arc_state for grid in grids if grid.arc_state.state.related == pin.name), None)
+        if owner is None:
+            result["errors"].append(f"capacitance {pin.name}: no arc from this pin")
+            continue
+        try:
+            result["capacitance"][pin.name] = ch.capacitance(job, pin.name, owner)
+        except (ch.CharacteriseError, spice.SpiceError) as error:
+            result["errors"].append(f"capacitance {pin.name}: {error}")
+
+    result["cost"] = {"points": job.cost.points, "cached": job.cost.cached,
+                      "core_seconds": job.cost.core_seconds, "peak_session_kb": job.cost.peak_kb,
+                      "wall_seconds": time.monotonic() - started}
+    return result
+
+
+def save(result, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{result['cell']}.{result['corner']}.json"
+    path.write_text(json.dumps(result, indent=1, default=_plain))
+    return path
+
+
+def _plain(value):
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    raise TypeError(f"cannot write {type(value)}")

@@ -1,0 +1,33 @@
+CELLS = ["INVx8", "BUFx4f", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1"]
+FLAVOURS = ["R", "L", "SL"]
+CORNERS = ["tt", "ff", "ss"]
+BUILT_CORNERS = ["tt"]
+
+FAMILY = {  # shipped Liberty file of each cell
+    "INVx8": "INVBUF",
+    "BUFx4f": "INVBUF",
+    "AOI22xp5": "AO",
+    "XOR2xp5": "SIMPLE",
+    "MAJIxp5": "SIMPLE",
+    "FAx1": "SIMPLE",
+}
+
+VT = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
+DEVICE_SUFFIX = {"R": "rvt", "L": "lvt", "SL": "slvt"}
+MODEL_FILE = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
+
+SETS = {
+    "sample": [("INVx8", "R"), ("BUFx4f", "R")],
+    "library": [(cell, flavour) for flavour in FLAVOURS for cell in CELLS],
+}
+
+
+def full_name(cell, flavour):
+    return f"{cell}_ASAP7_75t_{flavour}"
+
+
+def split_name(name):
+    base, _, flavour = name.rpartition("_ASAP7_75t_")
+    if not base or flavour not in FLAVOURS:
+        raise ValueError(f"not an ASAP7 7.5-track cell name: {name}")
+    return base, flavour

@@ -1,0 +1,259 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+
+
+class SpiceError(Exception):
+    pass
+
+
+class CacheError(SpiceError):
+    pass
+
+
+@dataclass
+class Point:
+    """One rendered deck: its text is the cache key, its control lines run in a session."""
+    name: str
+    deck: str            # whole rendered deck, runnable on its own
+    params: dict         # .param values that alterparam sets in a session
+    control: list        # control lines of this point, measures echoed as JLM
+    measures: list       # names expected back
+    includes: list       # files whose hashes enter the key
+
+
+@dataclass
+class Result:
+    values: dict
+    failed: list
+    cached: bool = False
+
+
+@dataclass
+class SessionCost:
+    points: int = 0
+    cached: int = 0
+    core_seconds: float = 0.0
+    peak_kb: int = 0
+    logs: list = field(default_factory=list)
+
+    def add(self, other):
+        self.points += other.points
+        self.cached += other.cached
+        self.core_seconds += other.core_seconds
+        self.peak_kb = max(self.peak_kb, other.peak_kb)
+        self.logs += other.logs
+
+
+# TEMPLATES
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template missing: {path}")
+    return Template(path.read_text())
+
+
+def render(name, **values):
+    try:
+        return template(name).substitute(**values)
+    except KeyError as missing:
+        raise SpiceError(f"deck {name}: no value for {missing}") from None
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# CACHE
+
+_version = None
+
+
+def ngspice_version():
+    global _version
+    if _version is None:
+        if shutil.which("ngspice") is None:
+            raise SpiceError("ngspice is not on PATH")
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        match = re.search(r"ngspice-(\S+)", out)
+        if not match:
+            raise SpiceError(f"cannot read the ngspice version from: {out.strip()[:200]}")
+        _version = match.group(1)
+    return _version
+
+
+_hashes = {}
+
+
+def _file_hash(path):
+    path = Path(path)
+    stamp = (str(path), path.stat().st_mtime_ns, path.stat().st_size)
+    if stamp not in _hashes:
+        _hashes[stamp] = kit.file_hash(path)
+    return _hashes[stamp]
+
+
+def cache_key(point):
+    digest = hashlib.sha256()
+    digest.update(point.deck.encode())
+    for path in sorted(str(p) for p in point.includes):
+        digest.update(path.encode())
+        digest.update(_file_hash(path).encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            record = json.loads(path.read_text())
+            if record["key"] != key:
+                raise ValueError("key differs from file name")
+            values = {name: float(value) for name, value in record["values"].items()}
+            failed = list(record["failed"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise CacheError(f"garbled cache record {path}: {error}") from None
+        return Result(values, failed, cached=True)
+
+    def put(self, key, result):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        record = {"key": key, "values": result.values, "failed": result.failed}
+        tmp = path.with_suffix(".tmp")
+        tmp.write_text(json.dumps(record))
+        tmp.replace(path)
+
+
+# SESSIONS
+
+def _netlist_part(deck):
+    head, _, _ = deck.partition(".control")
+    return head
+
+
+def session_deck(points, title):
+    if not points:
+        raise SpiceError("empty session")
+    lines = [f"* jamlimit session: {title}", _netlist_part(points[0].deck).split("\n", 1)[1].rstrip(), ".control",
+             "set noaskquit"]
+    for index, point in enumerate(points):
+        lines.append(f"echo \"JLPOINT {index}\"")
+        for name, value in point.params.items():
+            lines.append(f"alterparam {name}={value}")
+        lines.append("reset")
+        lines += point.control
+        lines.append("destroy all")
+    lines += ["echo \"JLEND\"", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_output(text, points):
+    """Return one Result per point; a point with no JLPOINT line was never reached."""
+    results = [None] * len(points)
+    current = None
+    values = {}
+    ended = False
+
+    def close():
+        if current is not None:
+            expected = points[current].measures
+            failed = [name for name in expected if name not in values]
+            results[current] = Result({name: values[name] for name in expected if name in values}, failed)
+
+    for line in text.splitlines():
+        if line.startswith("JLPOINT "):
+            close()
+            current = int(line.split()[1])
+            values = {}
+        elif line.startswith("JLM "):
+            words = line.split()
+            if current is None and len(points) != 1:
+                raise SpiceError(f"measure outside a point: {line}")
+            if current is None:
+                current = 0
+            if len(words) == 3:
+                try:
+                    value = float(words[2])
+                except ValueError:
+                    continue
+                if math.isfinite(value):
+                    values[words[1]] = value
+        elif line.strip() == "JLEND":
+            ended = True
+    close()
+    return results, ended
+
+
+def run_session(points, folder, title, timeout_per_point=120):
+    """One ngspice process for all points; returns results and its cost."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit.write_spiceinit(folder)
+    deck = folder / "session.sp"
+    log = folder / "session.log"
+    if len(points) == 1 and not points[0].params:
+        deck.write_text(points[0].deck)
+    else:
+        deck.write_text(session_deck(points, title))
+    started = time.monotonic()
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        limit = timeout_per_point * max(1, len(points))
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - started > limit:
+                process.kill()
+                pid, status, usage = os.wait4(process.pid, 0)
+                raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
+            time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cost = SessionCost(points=len(points), core_seconds=usage.ru_utime + usage.ru_stime, peak_kb=usage.ru_maxrss,
+                       logs=[str(log)])
+    text = log.read_text(errors="replace")
+    results, ended = parse_output(text, points)
+    if process.returncode != 0 or not ended:
+        raise SpiceError(f"ngspice session crashed (exit {process.returncode}); log {log}")
+    if any(result is None for result in results):
+        raise SpiceError(f"ngspice session skipped points; log {log}")
+    return results, cost
+
+
+def simulate(points, folder, cache, title):
+    """Run the points that the cache does not hold; every result is cached, failed ones too."""
+    keys = [cache_key(point) for point in points]
+    results = [cache.get(key) for key in keys]
+    todo = [index for index, result in enumerate(results) if result is None]
+    cost = SessionCost(cached=len(points) - len(todo))
+    if todo:
+        fresh, run_cost = run_session([points[index] for index in todo], folder, title)
+        cost.add(run_cost)
+        for index, result in zip(todo, fresh):
+            cache.put(keys[index], result)
+            results[index] = result
+    return results, cost

@@ -1,0 +1,184 @@
+import fnmatch
+import json
+import statistics
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import sets
+
+OWN = "jamlimit"
+KIT_MEDIAN_PCT = 25.0
+UNSEEN_MEDIAN_PCT = 25.0
+
+# Parts of the specification that this release does not build yet. Each yields a failing
+# item, so that its pending row covers something and is dropped once the part lands.
+NOT_BUILT = {
+    "corner:ff": "the FF corner is for the next release",
+    "corner:ss": "the SS corner is for the next release",
+    "cells:seq": "the SEQ flip-flops are for the next release",
+    "findings:table": "the findings table and receiver-limited report are not built yet",
+    "study:resistance": "the series-resistance study is not built yet",
+    "study:wire": "the wire study is not built yet",
+    "study:current": "the output-current study is not built yet",
+    "current:rule_file": "no current-density rule file has been supplied",
+    "peer:charlib": "the CharLib comparison is not built yet",
+    "timing:paths": "the timed paths, SPEF and SDF checks are not built yet",
+    "fault:rvt_for_slvt": "the rvt-for-slvt fault waits for an SL cell in the sample",
+    "review:fax1_con_load": "FAx1 is not built, so SN has not been run with CON at its own limit",
+}
+
+ACCURACY = ("model_kit", "unseen", "paths")
+
+
+class VerdictError(Exception):
+    pass
+
+
+@dataclass
+class Item:
+    key: str
+    passed: bool
+    detail: str
+    figure: float | None = None
+    bound: float | None = None
+
+
+def _limits_items(result):
+    items = []
+    for pin, record in result.get("limits", {}).items():
+        key = f"{OWN}:limits:{result['cell']}/{result['corner']}/{pin}"
+        if "error" in record:
+            items.append(Item(key, False, record["error"]))
+            continue
+        verification = record["verification"]
+        items.append(Item(key, verification["passed"],
+                          f"max_capacitance {record['max_capacitance']:.4g} ({record['limiting']}), direct run "
+                          f"{verification['limiting_transition']} against max_transition {record['max_transition']:g}"
+                          f" ({record['source']}): {verification['detail']}",
+                          verification["error_pct"], 5.0))
+    return items
+
+
+def _unseen_items(result):
+    items = []
+    for state in result.get("states", []):
+        for name, errors in state.get("unseen", {}).items():
+            key = f"{OWN}:unseen:{result['cell']}/{result['corner']}/{state['state']}/{name}"
+            if not errors:
+                items.append(Item(key, False, "no unseen points"))
+                continue
+            median = statistics.median(errors)
+            items.append(Item(key, median <= UNSEEN_MEDIAN_PCT,
+                              f"median fit error on {len(errors)} refinement midpoints, max {max(errors):.1f} %",
+                              median, UNSEEN_MEDIAN_PCT))
+    return items
+
+
+def kit_median_items(results):
+    """Median of the fitted model against the kit's tables, per flavour and corner."""
+    pooled = {}
+    for result in results:
+        group = pooled.setdefault((result["flavour"], result["corner"]), {"errors": [], "missing": []})
+        for state in result.get("states", []):
+            if "against_kit" not in state:
+                group["missing"].append(f"{result['cell']} {state['state']}")
+                continue
+            for errors in state["against_kit"].values():
+                group["errors"] += errors
+        if "states" not in result:
+            group["missing"].append(result["cell"])
+    items = []
+    for (flavour, corner), group in sorted(pooled.items()):
+        key = f"{OWN}:model_kit:{flavour}/{corner}"
+        if group["missing"] or not group["errors"]:
+            items.append(Item(key, False, f"no model against the kit for {', '.join(group['missing']) or 'any arc'}"))
+            continue
+        median = statistics.median(group["errors"])
+        items.append(Item(key, median <= KIT_MEDIAN_PCT, f"median over {len(group['errors'])} kit grid points",
+                          median, KIT_MEDIAN_PCT))
+    return items
+
+
+def job_items(result):
+    key = f"{OWN}:characterise:{result['cell']}/{result['corner']}"
+    items = [Item(key, not result.get("errors"), "; ".join(result.get("errors", [])) or "complete")]
+    for state in result.get("states", []):
+        if state.get("misses"):
+            worst = state["misses"][0]
+            items.append(Item(f"{OWN}:refine:{result['cell']}/{result['corner']}/{state['state']}", False,
+                              f"{len(state['misses'])} midpoints still miss after {state['rounds']} rounds, worst "
+                              f"{worst['table']} {worst['error_pct']:.1f} %", worst["error_pct"], 2.5))
+    return items + _limits_items(result) + _unseen_items(result)
+
+
+def collect(results, written, mapping):
+    items = []
+    for result in results:
+        items += job_items(result)
+    items += kit_median_items(results)
+    for name, reason in written["left_out"].items():
+        items.append(Item(f"{OWN}:library:{name}", False, f"left out of the library: {reason}"))
+    for record in mapping:
+        items.append(Item(f"{OWN}:mapping:{record['flavour']}/{record['corner']}", record["passed"],
+                          record["message"]))
+    for part, reason in NOT_BUILT.items():
+        items.append(Item(f"{OWN}:{part}", False, f"not built: {reason}"))
+    return items
+
+
+# PENDING LIST
+
+def read_pending(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) != 2 or ":" not in parts[0]:
+            raise VerdictError(f"{path}:{number}: a row is KEY and a reason: {line!r}")
+        rows.append((parts[0], parts[1], number))
+    return rows
+
+
+def judge(items, rows, set_name, left_out=()):
+    """Return the problems: own failures no row covers, own rows covering nothing, accuracy rows, left-out cells."""
+    problems = []
+    own_rows = [(key, reason, number) for key, reason, number in rows if key.startswith(f"{OWN}:")]
+    for key, _, number in own_rows:
+        check = key.split(":")[1]
+        if check in ACCURACY:
+            problems.append(f"pending row {number} ({key}) stands on an accuracy gate")
+    for item in items:
+        if item.passed:
+            continue
+        check = item.key.split(":")[1]
+        covered = [key for key, _, _ in own_rows if fnmatch.fnmatchcase(item.key, key)]
+        if check in ACCURACY:
+            problems.append(f"accuracy gate missed: {item.key}: {item.detail}")
+        elif not covered:
+            problems.append(f"failure without a pending row: {item.key}: {item.detail}")
+    for key, _, number in own_rows:
+        if not any(not item.passed and fnmatch.fnmatchcase(item.key, key) for item in items):
+            problems.append(f"pending row {number} ({key}) covers nothing")
+    for name in left_out:
+        base, flavour = sets.split_name(name)
+        wanted = [f"{set_name}:liberty:{name}/{corner}/present" for corner in sets.BUILT_CORNERS]
+        for key in wanted:
+            if not any(fnmatch.fnmatchcase(key, row) for row, _, _ in rows):
+                problems.append(f"{name} is left out of the library but {key} is not pending")
+    return problems
+
+
+def write(items, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([asdict(item) for item in items], indent=1))
+    return path
+
+
+def load(path):
+    try:
+        return [Item(**record) for record in json.loads(Path(path).read_text())]
+    except (OSError, ValueError, TypeError) as error:
+        raise VerdictError(f"cannot read verdicts {path}: {error}") from None

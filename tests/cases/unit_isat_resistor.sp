@@ -1,0 +1,3 @@
+.subckt UNIT_ISAT_RES VSS VDD A Y
+R1 Y VSS 10k
+.ends

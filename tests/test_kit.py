@@ -1,0 +1,105 @@
+import re
+
+import pytest
+
+from jamlimit import kit
+
+INVERTER = "INVx8_ASAP7_75t_R"
+BUFFER = "BUFx4f_ASAP7_75t_R"
+
+
+def device_lines(text):
+    return [line for line in text.splitlines() if re.match(r"^[Mm]\S*\s", line) or line.startswith("NM")]
+
+
+@pytest.fixture(scope="module")
+def inverter_text():
+    return kit.prepare_text(INVERTER, "R")
+
+
+# KIT LOOKUP
+
+def test_unknown_kit_fails():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.kit_dir("nokit")
+
+
+def test_asap7_kit_found():
+    assert (kit.kit_dir("asap7") / "netlist").is_dir()
+
+
+def test_cell_missing_from_kit_file_names_the_file():
+    with pytest.raises(kit.KitError, match=r"INVx99_ASAP7_75t_R is not in .*asap7sc7p5t_28_R\.sp"):
+        kit.cut_cell("INVx99_ASAP7_75t_R", "R")
+
+
+# PREPARED NETLIST
+
+def test_prepare_renames_every_transistor(inverter_text):
+    original = [line for block in kit.cut_cell(INVERTER, "R") for line in device_lines(block)]
+    prepared = device_lines(inverter_text)
+    assert len(original) == 16
+    assert all("W=" in line for line in original)
+
+    assert [line.split()[0] for line in prepared] == ["N" + line.split()[0] for line in original]
+    assert not any("W=" in line.upper() for line in prepared)
+    assert [line.split()[5] for line in prepared] == [line.split()[5] for line in original]
+    assert {line.split()[5] for line in prepared} == {"nmos_rvt", "pmos_rvt"}
+
+
+def test_prepared_inverter_passes_flavour_guard(inverter_text):
+    netlist = kit.parse(inverter_text, INVERTER, "R")
+    kit.check_flavour(netlist)
+    assert len(netlist.devices) == 16
+    assert netlist.ports == ["VSS", "VDD", "A", "Y"]
+
+
+@pytest.mark.parametrize("old, new", [("nmos_rvt", "nmos_slvt"), ("pmos_rvt", "pmos_lvt")])
+def test_flavour_guard_refuses_foreign_model(inverter_text, old, new):
+    changed = inverter_text.replace(f" {old} ", f" {new} ", 1)
+    netlist = kit.parse(changed, INVERTER, "R")
+    assert sum(device.model == new for device in netlist.devices.values()) == 1
+    with pytest.raises(kit.KitError, match=f"flavour guard: .*{new}"):
+        kit.check_flavour(netlist)
+
+
+def test_flavour_guard_refuses_wrong_flavour_claim(inverter_text):
+    with pytest.raises(kit.KitError, match="flavour guard: INVx8_ASAP7_75t_R is flavour SL"):
+        kit.check_flavour(kit.parse(inverter_text, INVERTER, "SL"))
+
+
+def test_unrenamed_device_refused():
+    raw = "".join(kit.cut_cell(INVERTER, "R"))
+    with pytest.raises(kit.KitError, match="not renamed"):
+        kit.parse(raw, INVERTER, "R")
+
+
+# OUTPUT STAGE
+
+def test_inverter_output_stage_is_every_finger(tmp_path):
+    _, netlist = kit.prepare("INVx8", "R", tmp_path)
+    stage = kit.output_stage(netlist, "Y")
+    assert len(stage) == 16
+    assert {device.name for device in stage} == set(netlist.devices)
+    n_side = [device for device in stage if device.polarity == "n"]
+    p_side = [device for device in stage if device.polarity == "p"]
+    assert len(n_side) == 8 and len(p_side) == 8
+    assert {device.rail for device in n_side} == {"VSS"}
+    assert {device.rail for device in p_side} == {"VDD"}
+    for device in n_side:
+        assert netlist.devices[device.name].model == "nmos_rvt"
+
+
+def test_buffer_output_stage_leaves_out_first_stage(tmp_path):
+    _, netlist = kit.prepare("BUFx4f", "R", tmp_path)
+    stage = {device.name: device for device in kit.output_stage(netlist, "Y")}
+    assert set(stage) == {f"NM{index}" for index in (2, 3, 4, 5, 8, 9, 10, 11)}
+    assert "NM0" not in stage and "NM6" not in stage
+    assert {stage[f"NM{index}"].rail for index in (2, 3, 4, 5)} == {"VSS"}
+    assert {stage[f"NM{index}"].rail for index in (8, 9, 10, 11)} == {"VDD"}
+
+
+def test_output_stage_of_unknown_pin_fails(tmp_path):
+    _, netlist = kit.prepare("INVx8", "R", tmp_path)
+    with pytest.raises(kit.KitError, match="expected one"):
+        kit.output_stage(netlist, "Z")

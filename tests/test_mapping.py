@@ -1,0 +1,43 @@
+from pathlib import Path
+
+from jamlimit.mapping import check_mapping
+from jamlimit.sets import CELLS, full_name
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_inverter_and_buffer(tmp_path):
+    result = check_mapping([CASES / "mapping_invbuf_R.lib"], tmp_path)
+    assert result["passed"], result["message"]
+    assert result["equivalent"]
+    assert result["generic_left"] == []
+    assert set(result["cells_used"]) == {"INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R"}
+
+
+def test_six_cells(tmp_path):
+    libs = [CASES / f"mapping_{full_name(cell, 'R')}.lib" for cell in CELLS]
+    result = check_mapping(libs, tmp_path)
+    assert result["passed"], result["message"]
+    assert result["equivalent"]
+    assert result["generic_left"] == []
+    assert set(result["cells_used"]) == {full_name(cell, "R") for cell in CELLS}
+
+
+def test_wrong_function(tmp_path):
+    result = check_mapping([CASES / "mapping_wrong_inv_R.lib"], tmp_path)
+    assert not result["passed"]
+    assert not result["equivalent"]
+    assert "not equivalent" in result["message"]
+
+
+def test_missing_library(tmp_path):
+    missing = tmp_path / "INVx8_ASAP7_75t_R.lib"
+    result = check_mapping([CASES / "mapping_BUFx4f_ASAP7_75t_R.lib", missing], tmp_path)
+    assert not result["passed"]
+    assert str(missing) in result["message"]
+
+
+def test_missing_yosys(tmp_path):
+    result = check_mapping([CASES / "mapping_invbuf_R.lib"], tmp_path, yosys=str(tmp_path / "yosys"))
+    assert not result["passed"]
+    assert "yosys" in result["message"]

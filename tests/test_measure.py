@@ -1,0 +1,108 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jamlimit import characterise as ch
+from jamlimit import kit, spice
+
+CASES = Path(__file__).parent / "cases"
+SLEW, LOAD = 40.0, 23.04      # ps, fF
+TOLERANCE = 0.03
+
+
+def fake_job(lib, name, netlist_path, folder):
+    netlist = kit.parse(netlist_path.read_text(), name, "R")
+    return ch.Job("INVx8", "R", "tt", name, lib, netlist_path, netlist, kit.model_file("tt"), folder / "run",
+                  spice.Cache(folder / "cache"))
+
+
+def standalone(job, folder):
+    """Delays and transitions in ps from a deck of our own, driven by the shipped driver waveform row."""
+    wave = job.header.driver_waveform
+    times = wave["values"][list(wave["index_1"]).index(SLEW)]
+    rise_at, fall_at = 20.0, 220.0
+    points = ["0 0"]
+    points += [f"{rise_at + t:.6g}p {0.7 * v:.6g}" for t, v in zip(times, wave["index_2"])]
+    points += [f"{fall_at + t:.6g}p {0.7 * (1 - v):.6g}" for t, v in zip(times, wave["index_2"])]
+    names = ("fall_delay", "rise_delay", "fall_slew", "rise_slew")
+    deck = "\n".join([
+        f"* standalone INVx8 at slew {SLEW:g} ps and load {LOAD:g} fF",
+        f'.include "{job.models}"',
+        f'.include "{job.netlist_path}"',
+        ".temp 25",
+        "VDD VDD 0 0.7",
+        "VSS VSS 0 0",
+        f"VA A 0 PWL({' '.join(points)})",
+        f"X1 VSS VDD A Y {job.name}",
+        f"CY Y 0 {LOAD:g}f",
+        ".control",
+        "tran 0.2p 450p 0 0.2p",
+        "meas tran fall_delay trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1",
+        "meas tran rise_delay trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 rise=1",
+        "meas tran fall_slew trig v(Y) val=0.63 fall=1 targ v(Y) val=0.07 fall=1",
+        "meas tran rise_slew trig v(Y) val=0.07 rise=1 targ v(Y) val=0.63 rise=1",
+        *[f'echo "UNIT {name} $&{name}"' for name in names],
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder.mkdir(parents=True)
+    kit.write_spiceinit(folder)
+    (folder / "standalone.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "standalone.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = {}
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "UNIT":
+            found[words[1]] = float(words[2]) / 1e-12
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert set(found) == set(names), run.stdout[-2000:]
+    return found
+
+
+# ARC DELAY AGAINST A SECOND DECK
+
+def test_inverter_delay_matches_standalone_deck(tmp_path):
+    job = ch.make_job("INVx8", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    assert (job.time_scale, job.cap_scale, job.vdd) == (pytest.approx(1e-12), pytest.approx(1e-15), 0.7)
+    assert job.header.thresholds["input_threshold_pct_rise"] == 50
+    assert job.header.thresholds["slew_lower_threshold_pct_rise"] == 10
+    assert job.header.thresholds["slew_upper_threshold_pct_fall"] == 90
+    assert job.header.nom_temperature == 25
+
+    states = ch.arc_states(job)
+    assert len(states) == 1
+    [(values, reason)] = ch.measure(job, [(states[0], SLEW, LOAD)], "unit")
+    assert reason is None
+    reference = standalone(job, tmp_path / "standalone")
+
+    # the check below only catches swapped edges if they differ by more than the tolerance
+    assert abs(reference["rise_delay"] - reference["fall_delay"]) > 2 * TOLERANCE * reference["rise_delay"]
+    assert abs(reference["rise_slew"] - reference["fall_slew"]) > 2 * TOLERANCE * reference["rise_slew"]
+
+    assert values["cell_rise"] == pytest.approx(reference["rise_delay"], rel=TOLERANCE)
+    assert values["cell_fall"] == pytest.approx(reference["fall_delay"], rel=TOLERANCE)
+    assert values["rise_transition"] == pytest.approx(reference["rise_slew"], rel=TOLERANCE)
+    assert values["fall_transition"] == pytest.approx(reference["fall_slew"], rel=TOLERANCE)
+
+
+# OUTPUT CURRENT AND INPUT CAPACITANCE
+
+def test_isat_of_resistor_output(inverter_lib, tmp_path):
+    job = fake_job(inverter_lib, "UNIT_ISAT_RES", CASES / "unit_isat_resistor.sp", tmp_path)
+    state = ch.arc_states(job)[0]
+
+    # falling output held at VDD: 0.7 V across 10 kohm
+    assert ch.isat(job, state, "fall") == pytest.approx(0.7 / 10e3, rel=1e-3)
+
+    # rising output held at VSS: nothing flows, which must not pass as a current
+    with pytest.raises(ch.CharacteriseError, match="zero"):
+        ch.isat(job, state, "rise")
+
+
+def test_capacitance_of_plain_capacitor(inverter_lib, tmp_path):
+    job = fake_job(inverter_lib, "UNIT_INPUT_CAP", CASES / "unit_input_cap.sp", tmp_path)
+    state = ch.arc_states(job)[0]
+    measured = ch.capacitance(job, "A", state)
+    assert measured["rise"] == pytest.approx(2.0, rel=0.02)
+    assert measured["fall"] == pytest.approx(2.0, rel=0.02)

@@ -1,0 +1,117 @@
+import json
+import os
+import re
+
+import pytest
+
+from jamlimit import spice
+
+DECK = """* unit deck
+V1 1 0 1
+R1 1 0 1k
+.control
+op
+echo "JLM a 1"
+echo "JLEND"
+.endc
+.end
+"""
+
+
+def point(deck=DECK, includes=(), measures=("a",)):
+    return spice.Point("unit", deck, {}, [], list(measures), list(includes))
+
+
+# CACHE KEY
+
+def test_key_changes_with_deck_text():
+    first = spice.cache_key(point())
+    assert spice.cache_key(point()) == first
+    assert spice.cache_key(point(DECK.replace("1k", "2k"))) != first
+
+
+def test_key_changes_with_included_file(tmp_path):
+    model = tmp_path / "unit.pm"
+    model.write_text("* corner one\n")
+    key = spice.cache_key(point(includes=[model]))
+
+    model.write_text("* corner two, longer\n")
+    longer = spice.cache_key(point(includes=[model]))
+    assert longer != key
+
+    # same size, so only the content and the time stamp differ
+    stamp = model.stat().st_mtime_ns
+    model.write_text("* corner six, longer\n")
+    os.utime(model, ns=(stamp + 10**9, stamp + 10**9))
+    assert spice.cache_key(point(includes=[model])) not in (key, longer)
+
+
+def test_key_fails_on_missing_include(tmp_path):
+    with pytest.raises(OSError):
+        spice.cache_key(point(includes=[tmp_path / "missing.pm"]))
+
+
+# CACHE RECORDS
+
+def test_cache_round_trip(tmp_path):
+    cache = spice.Cache(tmp_path)
+    key = spice.cache_key(point())
+    assert cache.get(key) is None
+    cache.put(key, spice.Result({"a": 1.5e-12}, ["b"]))
+    result = cache.get(key)
+    assert result.values == {"a": 1.5e-12} and result.failed == ["b"] and result.cached
+
+
+GARBLED = {
+    "not json": lambda key: "{not json",
+    "other key": lambda key: json.dumps({"key": "0" * 64, "values": {"a": 1.0}, "failed": []}),
+    "text value": lambda key: json.dumps({"key": key, "values": {"a": "abc"}, "failed": []}),
+    "no failed list": lambda key: json.dumps({"key": key, "values": {"a": 1.0}}),
+    "list": lambda key: "[]",
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_garbled_cache_record_raises(tmp_path, kind):
+    cache = spice.Cache(tmp_path)
+    key = spice.cache_key(point())
+    cache.path(key).parent.mkdir(parents=True)
+    cache.path(key).write_text(GARBLED[kind](key))
+    with pytest.raises(spice.CacheError, match="garbled cache record"):
+        cache.get(key)
+
+
+# OUTPUT PARSING
+
+@pytest.mark.parametrize("line", ["", "JLM b", "JLM b ", "JLM b abc", "JLM b nan"])
+def test_missing_or_garbled_measure_fails_point(line):
+    points = [point(measures=("a", "b")), point(measures=("a", "b"))]
+    text = "\n".join(["JLPOINT 0", "JLM a 1.5e-12", line, "JLPOINT 1", "JLM a 2e-12", "JLM b 3e-12", "JLEND"])
+    results, ended = spice.parse_output(text, points)
+    assert ended
+    assert results[0].failed == ["b"]
+    assert results[0].values == {"a": 1.5e-12}
+    assert results[1].failed == []
+    assert results[1].values == {"a": 2e-12, "b": 3e-12}
+
+
+def test_unreached_point_and_missing_end():
+    results, ended = spice.parse_output("JLPOINT 0\nJLM a 1\n", [point(), point()])
+    assert not ended
+    assert results[0].values == {"a": 1.0}
+    assert results[1] is None
+
+
+# SESSIONS
+
+def test_session_without_end_marker_raises_with_log(tmp_path):
+    deck = DECK.replace('echo "JLEND"\n', "quit\n")
+    with pytest.raises(spice.SpiceError, match=re.escape(str(tmp_path / "session.log"))):
+        spice.run_session([point(deck)], tmp_path, "unit")
+    assert "JLEND" not in (tmp_path / "session.log").read_text()
+
+
+def test_session_with_end_marker_returns_values(tmp_path):
+    results, cost = spice.run_session([point()], tmp_path, "unit")
+    assert results[0].values == {"a": 1.0} and results[0].failed == []
+    assert cost.points == 1

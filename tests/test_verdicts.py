@@ -1,0 +1,86 @@
+import pytest
+
+from jamlimit import verdicts
+from jamlimit.verdicts import Item
+
+
+def rows(*keys):
+    return [(key, "reason", number) for number, key in enumerate(keys, 1)]
+
+
+def test_covered_failure_passes():
+    items = [Item("jamlimit:study:wire", False, "not built")]
+    assert verdicts.judge(items, rows("jamlimit:study:wire"), "sample") == []
+
+
+def test_failure_without_row_fails():
+    items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", False, "transition 340 against 320")]
+    problems = verdicts.judge(items, rows(), "sample")
+    assert len(problems) == 1 and "without a pending row" in problems[0]
+
+
+def test_row_covering_nothing_fails():
+    items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", True, "within bound")]
+    problems = verdicts.judge(items, rows("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y"), "sample")
+    assert len(problems) == 1 and "covers nothing" in problems[0]
+
+
+def test_wildcard_row_covers_its_items_only():
+    items = [Item("jamlimit:study:wire", False, "not built"), Item("jamlimit:study:current", False, "not built")]
+    problems = verdicts.judge(items, rows("jamlimit:study:w*"), "sample")
+    assert problems == ["failure without a pending row: jamlimit:study:current: not built"]
+
+
+@pytest.mark.parametrize("check", ["model_kit", "unseen"])
+def test_accuracy_gate_can_not_be_pending(check):
+    key = f"jamlimit:{check}:R/tt"
+    items = [Item(key, False, "median 30 %", 30.0, 25.0)]
+    problems = verdicts.judge(items, rows(key), "sample")
+    assert any("accuracy gate missed" in problem for problem in problems)
+    assert any("stands on an accuracy gate" in problem for problem in problems)
+
+
+def test_left_out_cell_needs_signoff_row():
+    problems = verdicts.judge([], rows(), "sample", left_out=["INVx8_ASAP7_75t_R"])
+    assert problems == ["INVx8_ASAP7_75t_R is left out of the library but "
+                        "sample:liberty:INVx8_ASAP7_75t_R/tt/present is not pending"]
+    assert verdicts.judge([], rows("sample:liberty:INVx8_ASAP7_75t_R/tt/present"), "sample",
+                          left_out=["INVx8_ASAP7_75t_R"]) == []
+
+
+def test_garbled_pending_row_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("jamlimit:study:wire\n")
+    with pytest.raises(verdicts.VerdictError, match="KEY and a reason"):
+        verdicts.read_pending(path)
+
+
+def result_with_medians(errors):
+    state = {"state": "Y.A", "against_kit": {"delay_rise": errors}, "unseen": {"delay_rise": errors}}
+    return {"cell": "INVx8_ASAP7_75t_R", "flavour": "R", "corner": "tt", "errors": [], "states": [state],
+            "limits": {}}
+
+
+@pytest.mark.parametrize("median, passed", [(25.01, False), (24.99, True)])
+def test_kit_median_bound(median, passed):
+    items = verdicts.kit_median_items([result_with_medians([1.0, median, 90.0])])
+    assert [(item.passed, item.figure) for item in items] == [(passed, median)]
+
+
+@pytest.mark.parametrize("median, passed", [(25.01, False), (24.99, True)])
+def test_unseen_median_bound(median, passed):
+    items = [item for item in verdicts.job_items(result_with_medians([median, 0.5, 80.0]))
+             if ":unseen:" in item.key]
+    assert [(item.passed, item.figure) for item in items] == [(passed, median)]
+
+
+def test_missing_model_errors_fail_the_median():
+    result = result_with_medians([1.0])
+    del result["states"][0]["against_kit"]
+    items = verdicts.kit_median_items([result])
+    assert not items[0].passed and "no model against the kit" in items[0].detail
+
+
+def test_unseen_without_points_fails():
+    items = [item for item in verdicts.job_items(result_with_medians([])) if ":unseen:" in item.key]
+    assert not items[0].passed

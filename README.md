@@ -1,0 +1,48 @@
+# jamlimit
+
+jamlimit tests one claim on the ASAP7 kit: that a standard cell's output limits follow from a small drive model, in which a delay is an intrinsic transit term plus C_L·V/I_sat (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, Lehigh University, 1991). We characterise each cell with our own ngspice runs on the kit's `.sp` netlists (bsimcmg.osdi, the 7nm_TT card), fit the model per arc state and output edge with I_sat measured by a DC run, derive each output pin's max_capacitance, check it with a direct run, and write one small Liberty file per cell, flavour and corner.
+
+## Set-up
+
+Two commands, each of which creates `.venv` in the clone and installs the package:
+
+```
+make run     # the main job on the sample set
+make test    # every check: unit tests, the sample build, mapping, own verdicts, signoff
+```
+
+The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and OSDI, yosys, and `signoff`, the sign-off command of this machine. Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list, `signoff/pending`, which `make test` prints. `PDK_ROOT` and `FLOW_HOME` must point at the kit and the flow's platforms.
+
+## Flow
+
+`jamlimit run --set sample` runs one job per cell, flavour and corner in a process pool, and each job runs one ngspice session at a time in its own folder under `build/<set>/run/`.
+
+| stage | module | result |
+|---|---|---|
+| kit | `jamlimit/kit.py` | the cell and its `PM_` subcircuits cut from the kit's `.sp`, devices renamed for OSDI, flavour checked, output stage by connectivity |
+| shipped | `jamlimit/shipped.py` | header facts, pins, arcs and index grids of the shipped Liberty |
+| decks | `decks/arc.sp`, `capacitance.sp`, `isat.sp` | one rendered deck per point |
+| session | `jamlimit/spice.py` | one ngspice process per cell, flavour and corner over the points not cached |
+| characterise | `jamlimit/characterise.py` | base grid, refinement, input capacitance, I_sat |
+| model | `jamlimit/model.py` | t_0, k_s, V_d and u_0, u_s, V_t per arc state and edge |
+| limits | `jamlimit/limits.py` | max_capacitance per output pin and its direct runs |
+| liberty | `jamlimit/liberty.py` | `build/<set>/lib/<corner>/<cell>.lib` |
+| mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, with an equivalence proof |
+| verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
+
+`jamlimit map` and `jamlimit verdicts` run the last two stages on their own. The cache of measured points is `build/cache/`, keyed by the rendered deck, the hashes of every included file and the ngspice version.
+
+## Checks
+
+Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our own checks write verdicts, and `jamlimit verdicts` fails on an own failure that no pending row covers, on an own row that covers nothing, on a missed accuracy gate, and on a cell left out of a library without its signoff row.
+
+| check | bound |
+|---|---|
+| direct run at max_capacitance, limiting state and edge | within 5 % or 2 ps of max_transition |
+| direct runs of the other states and edges at that load | at most 5 % or 2 ps over max_transition |
+| fitted model against the kit's tables, per flavour and corner | median at most 25 % |
+| fitted model on the refinement midpoints (never fitted), per arc state, kind and edge | median at most 25 % |
+| refinement midpoints against bilinear interpolation | 2.5 % or 1 ps after at most two rounds |
+| mapping | no generic cell left, equivalent to the design |
+
+The design review and what covers each finding are in `doc/design_review.rst`.
