@@ -17,6 +17,7 @@ run: venv
 	$(JAMLIMIT) run --set $(SET)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
+	$(JAMLIMIT) report --set $(SET)
 
 # Every step runs even when one before it fails; the target fails at the end.
 test: venv
@@ -27,6 +28,7 @@ test: venv
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \
+	$(JAMLIMIT) report --set sample >/dev/null || failed="$$failed report"; \
 	if [ -n "$$failed" ]; then echo "make test: failed steps:$$failed"; exit 1; fi
 
 # Signoff runs fault commands in a copy of the project. make test hands it this clone's venv

@@ -29,7 +29,7 @@ Findings R1 to R13
      - The written tables hold ngspice values, so signoff ``reference`` never judges the fitted model.
      - medium
      - The fitted model is evaluated at every grid point of the kit's table of the same arc, with a 25 % median gate per flavour and corner.
-     - ``jamlimit:model_kit`` verdict; ``tests/test_verdicts.py``, ``tests/test_model.py``; histograms wait for the findings issue
+     - ``jamlimit:model_kit`` verdict and, per pin, the writer leaving out a pin whose median misses; histograms per flavour in ``build/<set>/reports/``; ``tests/test_verdicts.py``, ``tests/test_report.py`` (bound both sides, one point by hand, missing kit table and NaN fit)
    * - R4
      - SIMPLE outputs follow the 4000 ps default, so their limits lie far past the shipped load axis.
      - high

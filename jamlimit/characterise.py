@@ -316,9 +316,8 @@ def check_midpoints(job, grids, title):
     return found
 
 
-def split(grid, missed):
-    """Split the worse axis of each missed cell, largest misses first, within the axis cap."""
-    new_slews, new_loads = set(), set()
+def _choose(grid, missed, new_slews, new_loads):
+    """Add the worse axis of each missed cell to the new index values, largest misses first, within the cap."""
     for _, i, j, name in sorted(missed, reverse=True):
         values = grid.array(name)
         along_slew = table.curvature(np.array(grid.slews), values, i, j, 0)
@@ -332,20 +331,57 @@ def split(grid, missed):
             if len(values_axis) + len(chosen) < MAX_AXIS_POINTS:
                 chosen.add(middle)
                 break
+
+
+def _apply(grid, new_slews, new_loads):
     grid.slews = sorted(set(grid.slews) | new_slews)
     grid.loads = sorted(set(grid.loads) | new_loads)
+
+
+def split(grid, missed):
+    """Split the worse axis of each missed cell of one grid."""
+    new_slews, new_loads = set(), set()
+    _choose(grid, missed, new_slews, new_loads)
+    _apply(grid, new_slews, new_loads)
+    return bool(new_slews or new_loads)
+
+
+def pin_groups(grids):
+    """Grids of one output and related pin, which share their axes so that the slowest state can be merged."""
+    groups = {}
+    for grid in grids:
+        groups.setdefault((grid.arc_state.state.output, grid.arc_state.state.related), []).append(grid)
+    for key, members in groups.items():
+        first = members[0]
+        for other in members[1:]:
+            if other.slews != first.slews or other.loads != first.loads:
+                raise CharacteriseError(f"states of {key[0]} from {key[1]} start on different grids")
+    return list(groups.values())
+
+
+def split_group(members, found):
+    new_slews, new_loads = set(), set()
+    for grid in members:
+        if found.get(id(grid)):
+            _choose(grid, found[id(grid)], new_slews, new_loads)
+    for grid in members:
+        _apply(grid, new_slews, new_loads)
     return bool(new_slews or new_loads)
 
 
 def refine(job, grids):
     """At most two rounds of splits, then one last midpoint check that decides each table."""
+    groups = pin_groups(grids)
     for round_number in range(1, MAX_ROUNDS + 1):
         found = check_midpoints(job, grids, f"midpoints, round {round_number}")
         changed = False
-        for grid in grids:
-            if found[id(grid)] and not grid.failures:
-                grid.rounds = round_number
-                changed |= split(grid, found[id(grid)])
+        for members in groups:
+            if any(grid.failures for grid in members):
+                continue
+            if any(found[id(grid)] for grid in members):
+                for grid in members:
+                    grid.rounds = round_number
+                changed |= split_group(members, found)
         if not changed:
             break
         fill(job, grids, f"split rows, round {round_number}")

@@ -5,7 +5,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import flow, liberty, mapping, sets, shipped, verdicts
+import subprocess
+
+from . import flow, liberty, mapping, report, sets, shipped, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -45,8 +47,12 @@ def write_libraries(results, build, command):
         lib = shipped.read_cell(result["shipped"], name)
         target = build / "lib" / result["corner"] / f"{name}.lib"
         try:
+            misses = report.pin_model_misses(result)
+            if misses:
+                raise liberty.LibertyError("model against the kit misses on " + ", ".join(
+                    f"{pin} (median {median:.1f} % over {report.PIN_MEDIAN_PCT:g} %)" for pin, median in misses.items()))
             written.append(str(liberty.write(result, lib, target, command)))
-        except liberty.LibertyError as error:
+        except (liberty.LibertyError, report.ReportError) as error:
             left_out[name] = str(error)
             if target.exists():
                 target.unlink()
@@ -64,6 +70,43 @@ def cmd_run(args):
     for name, reason in left_out.items():
         print(f"left out {name}: {reason}")
     (build / "written.json").write_text(json.dumps({"written": written, "left_out": left_out}, indent=1))
+    return 0
+
+
+def run_label(command):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"{command}, outside a git checkout"
+    return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def _results(build, set_name):
+    results = []
+    for cell, flavour in sets.SETS[set_name]:
+        for corner in sets.BUILT_CORNERS:
+            path = build / "jobs" / f"{sets.full_name(cell, flavour)}.{corner}.json"
+            if path.exists():
+                results.append(_read_json(path, "job result"))
+            else:
+                results.append({"cell": sets.full_name(cell, flavour), "flavour": flavour, "corner": corner,
+                                "errors": [f"no job result {path}"]})
+    return results
+
+
+def cmd_report(args):
+    build = ROOT / "build" / args.set
+    results = [result for result in _results(build, args.set) if "states" in result]
+    rows, pictures = report.write_reports(results, build / "reports", run_label(f"jamlimit run --set {args.set}"),
+                                          ROOT / "build" / "signoff" / args.set)
+    for row in rows:
+        print(f"{row['cell']}/{row['pin']}: derived {row['derived']:.4g}, shipped {row['shipped']:.4g} "
+              f"({row['difference_pct']:+.1f} %){' finding' if row['finding'] else ''}; receiver-limited load "
+              f"{row['receiver_load']:.4g} at {row['receiver_max_transition']:g}")
+    print(f"reports in {build / 'reports'} ({len(pictures)} histograms)")
     return 0
 
 
@@ -91,15 +134,7 @@ def _read_json(path, what):
 
 def cmd_verdicts(args):
     build = ROOT / "build" / args.set
-    results = []
-    for cell, flavour in sets.SETS[args.set]:
-        for corner in sets.BUILT_CORNERS:
-            path = build / "jobs" / f"{sets.full_name(cell, flavour)}.{corner}.json"
-            if path.exists():
-                results.append(_read_json(path, "job result"))
-            else:
-                results.append({"cell": sets.full_name(cell, flavour), "flavour": flavour, "corner": corner,
-                                "errors": [f"no job result {path}"]})
+    results = _results(build, args.set)
     written = _read_json(build / "written.json", "library list") if (build / "written.json").exists() else \
         {"written": [], "left_out": {r["cell"]: "the run wrote no library list" for r in results}}
     mapped = _read_json(build / "mapping.json", "mapping result") if (build / "mapping.json").exists() else \
@@ -129,7 +164,8 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=os.cpu_count())
     run.set_defaults(handler=cmd_run)
     for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
-                                ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending")):
+                                ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),
+                                ("report", cmd_report, "write findings, model summary and histograms")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--set", default="sample", choices=sorted(sets.SETS))
         sub.set_defaults(handler=handler)

@@ -64,21 +64,15 @@ def _unseen(job, grid, fits):
     return errors
 
 
-def _pin_limit(job, pin_name, grids, fits):
-    max_transition, source = limits.output_max_transition(job.lib, pin_name)
-    pin_grids = [grid for grid in grids if grid.arc_state.state.output == pin_name]
-    slew = max(max(grid.slews) for grid in pin_grids)
-    record = {"pin": pin_name, "max_transition": max_transition, "source": source, "slew": slew,
-              "shipped_max_capacitance": job.lib.pins[pin_name].max_capacitance}
-
+def _two_pass(job, pin_grids, fits, target, slew, title):
+    """First solve on the base-grid fit, then three bracketing runs, a refit and a second solve."""
     first = {}
     for grid in pin_grids:
         for edge in EDGES:
             fit = fits.get((grid.arc_state.label, "transition", edge))
             label = f"{grid.arc_state.label}:{edge}"
-            first[label] = None if fit is None else limits.solve_load(fit, max_transition, slew, job.cap_scale,
+            first[label] = None if fit is None else limits.solve_load(fit, target, slew, job.cap_scale,
                                                                        job.time_scale)
-    record["first"] = first
 
     requests, owners = [], []
     for grid in pin_grids:
@@ -88,10 +82,10 @@ def _pin_limit(job, pin_name, grids, fits):
                 continue
             for factor in limits.BRACKETS:
                 requests.append((grid.arc_state, slew, first[label] * factor))
-                owners.append((grid, edge, label))
-    answers = ch.measure(job, requests, f"{pin_name} brackets")
+                owners.append((edge, label))
+    answers = ch.measure(job, requests, title)
     bracket = {}
-    for (grid, edge, label), (_, _, load), (values, _) in zip(owners, requests, answers, strict=True):
+    for (edge, label), (_, _, load), (values, _) in zip(owners, requests, answers, strict=True):
         bracket.setdefault(label, []).append((load, None if values is None else values[f"{edge}_transition"]))
 
     second = {}
@@ -105,7 +99,18 @@ def _pin_limit(job, pin_name, grids, fits):
             isat = fits[(grid.arc_state.label, "transition", edge)].isat
             refit = model.fit_at_slew("transition", edge, [p[0] for p in points], [p[1] for p in points], isat,
                                       job.cap_scale, job.time_scale)
-            second[label] = limits.solve_load(refit, max_transition, 0.0, job.cap_scale, job.time_scale)
+            second[label] = limits.solve_load(refit, target, 0.0, job.cap_scale, job.time_scale)
+    return first, second
+
+
+def _pin_limit(job, pin_name, grids, fits):
+    max_transition, source = limits.output_max_transition(job.lib, pin_name)
+    pin_grids = [grid for grid in grids if grid.arc_state.state.output == pin_name]
+    slew = max(max(grid.slews) for grid in pin_grids)
+    record = {"pin": pin_name, "max_transition": max_transition, "source": source, "slew": slew,
+              "shipped_max_capacitance": job.lib.pins[pin_name].max_capacitance}
+    first, second = _two_pass(job, pin_grids, fits, max_transition, slew, f"{pin_name} brackets")
+    record["first"] = first
     record["second"] = second
 
     load, limiting = limits.least_load(second)
@@ -130,6 +135,13 @@ def _pin_limit(job, pin_name, grids, fits):
                               "transitions": transitions}
     receiver, receiver_pin = limits.least_input_max_transition(job.lib)
     record["receiver_limit"] = {"max_transition": receiver, "pin": receiver_pin}
+    if receiver == max_transition:
+        record["receiver_limit"].update(load=load, limiting=limiting, same_as_max_capacitance=True)
+    else:
+        _, receiver_second = _two_pass(job, pin_grids, fits, receiver, slew, f"{pin_name} receiver brackets")
+        receiver_load, receiver_limiting = limits.least_load(receiver_second)
+        record["receiver_limit"].update(load=receiver_load, limiting=receiver_limiting,
+                                        same_as_max_capacitance=False)
     return record
 
 

@@ -4,7 +4,7 @@ import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import sets
+from . import report, sets
 
 OWN = "jamlimit"
 KIT_MEDIAN_PCT = 25.0
@@ -16,7 +16,6 @@ NOT_BUILT = {
     "corner:ff": "the FF corner is for the next release",
     "corner:ss": "the SS corner is for the next release",
     "cells:seq": "the SEQ flip-flops are for the next release",
-    "findings:table": "the findings table and receiver-limited report are not built yet",
     "study:resistance": "the series-resistance study is not built yet",
     "study:wire": "the wire study is not built yet",
     "study:current": "the output-current study is not built yet",
@@ -121,6 +120,13 @@ def collect(results, written, mapping):
     for record in mapping:
         items.append(Item(f"{OWN}:mapping:{record['flavour']}/{record['corner']}", record["passed"],
                           record["message"]))
+    for row in report.findings([result for result in results if "limits" in result]):
+        items.append(Item(f"{OWN}:finding:{row['cell']}/{row['corner']}/{row['pin']}", True,
+                          ("finding: " if row["finding"] else "no finding: ")
+                          + f"derived {row['derived']:.4g} against shipped {row['shipped']:.4g}, limited by "
+                          f"{row['state']} {row['edge']} at {row['max_transition']:g} ({row['source']}); "
+                          f"receiver-limited load {row['receiver_load']:.4g} at {row['receiver_max_transition']:g}",
+                          row["difference_pct"], report.FINDING_PCT))
     for part, reason in NOT_BUILT.items():
         items.append(Item(f"{OWN}:{part}", False, f"not built: {reason}"))
     return items

@@ -1,0 +1,202 @@
+import csv
+import math
+import json
+import statistics
+from pathlib import Path
+
+FINDING_PCT = 25.0
+PIN_MEDIAN_PCT = 25.0
+
+
+class ReportError(Exception):
+    pass
+
+
+def differs(derived, shipped, percent=FINDING_PCT):
+    """A finding: the derived limit is off the shipped one by more than the share, either way."""
+    if derived is None or shipped is None or not (math.isfinite(derived) and math.isfinite(shipped)) \
+            or shipped <= 0 or derived <= 0:
+        raise ReportError(f"cannot compare limits {derived} and {shipped}")
+    return abs(derived - shipped) / shipped * 100.0 > percent
+
+
+def findings(results):
+    rows = []
+    for result in results:
+        for pin, record in sorted(result.get("limits", {}).items()):
+            if "max_capacitance" not in record or record.get("shipped_max_capacitance") is None:
+                continue
+            derived, shipped = record["max_capacitance"], record["shipped_max_capacitance"]
+            state, _, edge = record["limiting"].rpartition(":")
+            rows.append({"cell": result["cell"], "flavour": result["flavour"], "corner": result["corner"],
+                         "pin": pin, "derived": derived, "shipped": shipped,
+                         "difference_pct": 100.0 * (derived - shipped) / shipped,
+                         "finding": differs(derived, shipped), "state": state, "edge": edge,
+                         "max_transition": record["max_transition"], "source": record["source"],
+                         "receiver_load": record.get("receiver_limit", {}).get("load"),
+                         "receiver_max_transition": record.get("receiver_limit", {}).get("max_transition"),
+                         "receiver_pin": record.get("receiver_limit", {}).get("pin")})
+    return rows
+
+
+def pin_kit_errors(result):
+    """Model errors against the kit's tables, pooled per output pin."""
+    pooled = {}
+    for state in result.get("states", []):
+        if "against_kit" not in state:
+            raise ReportError(f"{result['cell']} {state['state']}: no model against the kit")
+        for errors in state["against_kit"].values():
+            pooled.setdefault(state["output"], []).extend(errors)
+    return pooled
+
+
+def pin_model_misses(result, percent=PIN_MEDIAN_PCT):
+    """Pins whose model median against the kit is over the bound, with that median."""
+    misses = {}
+    for pin, errors in pin_kit_errors(result).items():
+        if not errors:
+            raise ReportError(f"{result['cell']}/{pin}: no kit grid point to compare")
+        median = statistics.median(errors)
+        if median > percent:
+            misses[pin] = median
+    return misses
+
+
+def flavour_errors(results):
+    """Per flavour and corner, the model's errors against the kit, split into delay and transition."""
+    pooled = {}
+    for result in results:
+        for state in result.get("states", []):
+            for name, errors in state.get("against_kit", {}).items():
+                kind = name.split("_")[0]
+                pooled.setdefault((result["flavour"], result["corner"]), {}).setdefault(kind, []).extend(errors)
+    return pooled
+
+
+def signoff_reference(folder, corner):
+    """Signoff's own figure and its rows of written tables against the kit, where it has run."""
+    report = Path(folder) / "report.json"
+    if not report.exists():
+        return None, []
+    figures = json.loads(report.read_text()).get("figures", {})
+    median = figures.get(f"kit_median_error_{corner}_plain_pct")
+    rows = []
+    table = Path(folder) / "models" / f"reference.{corner}.csv"
+    if table.exists():
+        with open(table) as handle:
+            for row in csv.DictReader(handle):
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                if kit != 0:
+                    rows.append({"cell": row["cell"], "table": row["table"],
+                                 "error_pct": 100.0 * abs(own - kit) / abs(kit)})
+    return median, rows
+
+
+def histogram(errors, title, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.2))
+    bins = [0, 2.5, 5, 10, 15, 20, 25, 35, 50, 75, 100, 150, 200]
+    clipped = [min(error, bins[-1] - 0.01) for error in errors]
+    axes.hist(clipped, bins=bins, color="#4a6fa5", edgecolor="white")
+    axes.axvline(statistics.median(errors), color="#b03a2e", linestyle="--", label="median")
+    axes.set_xlabel("error against the kit (%), last bin holds all above 150")
+    axes.set_ylabel("grid points")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+    return path
+
+
+def _number(value, digits=4):
+    return "n/a" if value is None else f"{value:.{digits}g}"
+
+
+def findings_markdown(rows, run):
+    lines = ["# Findings", "", f"Made by `{run}`.", "",
+             f"A pin is a finding where its derived and shipped max_capacitance differ by more than {FINDING_PCT:g} %."
+             " Findings are reported, not failed.", "",
+             "| cell | flavour | corner | pin | derived (fF) | shipped (fF) | difference | limiting state | edge |"
+             " max_transition (ps) | source | finding |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['flavour']} | {row['corner']} | {row['pin']} | {_number(row['derived'])} |"
+                     f" {_number(row['shipped'])} | {row['difference_pct']:+.1f} % | {row['state']} | {row['edge']} |"
+                     f" {row['max_transition']:g} | {row['source']} | {'yes' if row['finding'] else 'no'} |")
+    lines += ["", "## Receiver-limited loads", "",
+              "The load at which the output transition reaches the least input max_transition of the shipped file.",
+              "", "| cell | pin | receiver max_transition (ps) | from input | load (fF) |", "|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['pin']} | {_number(row['receiver_max_transition'])} |"
+                     f" {row['receiver_pin']} | {_number(row['receiver_load'])} |")
+    return "\n".join(lines) + "\n"
+
+
+def summary_markdown(results, run, signoff_median, corner_medians):
+    lines = ["# Limits and drive model", "", f"Made by `{run}`.", "",
+             "| cell | pin | max_capacitance (fF) | limiting | direct run error | first estimate error |"
+             " points | core-s | peak session MB |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        cost = result.get("cost", {})
+        for pin, record in sorted(result.get("limits", {}).items()):
+            if "max_capacitance" not in record:
+                lines.append(f"| {result['cell']} | {pin} | failed: {record.get('error')} | | | | | | |")
+                continue
+            verification = record["verification"]
+            lines.append(f"| {result['cell']} | {pin} | {record['max_capacitance']:.4g} | {record['limiting']} |"
+                         f" {verification['error_pct']:+.2f} % | {record['first_error_pct']:+.2f} % |"
+                         f" {cost.get('points', 0)} + {cost.get('cached', 0)} cached |"
+                         f" {cost.get('core_seconds', 0):.0f} | {cost.get('peak_session_kb', 0) / 1024:.0f} |")
+    lines += ["", "## Model against the kit", "", "| flavour | corner | kind | points | median | max |",
+              "|---|---|---|---|---|---|"]
+    for (flavour, corner), kinds in sorted(corner_medians.items()):
+        for kind, errors in sorted(kinds.items()):
+            lines.append(f"| {flavour} | {corner} | {kind} | {len(errors)} | {statistics.median(errors):.1f} % |"
+                         f" {max(errors):.0f} % |")
+    lines += ["", "Signoff's `reference` figure (written tables against the kit, median): "
+              + ("signoff has not run" if signoff_median is None else f"{signoff_median:.2f} %") + ".", "",
+              "## Fits", "",
+              "| cell | state | fit | t_0 or u_0 (ps) | k_s or u_s | V (V) | I_sat (mA) | r_t (kohm) | rms (ps) |"
+              " unseen median | unseen max |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for state in result.get("states", []):
+            for name, fit in sorted(state.get("fits", {}).items()):
+                unseen = state.get("unseen", {}).get(name) or [float("nan")]
+                lines.append(f"| {result['cell']} | {state['state']} | {name} | {fit['intercept']:.3g} |"
+                             f" {fit['slope']:.3g} | {fit['voltage']:.3g} | {fit['isat'] * 1e3:.3g} |"
+                             f" {fit['r_t'] / 1e3:.3g} | {fit['residual_rms']:.3g} |"
+                             f" {statistics.median(unseen):.1f} % | {max(unseen):.0f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def write_reports(results, folder, run, signoff_folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = findings(results)
+    (folder / "findings.md").write_text(findings_markdown(rows, run))
+    pooled = flavour_errors(results)
+    written = []
+    for (flavour, corner), kinds in sorted(pooled.items()):
+        for kind, errors in sorted(kinds.items()):
+            written.append(histogram(errors, f"fitted {kind} model against the kit, {flavour} {corner}",
+                                     folder / f"model_kit_{kind}_{flavour}_{corner}.png"))
+    corners = sorted({result["corner"] for result in results})
+    signoff_median = None
+    for corner in corners:
+        median, reference_rows = signoff_reference(signoff_folder, corner)
+        signoff_median = median if signoff_median is None else signoff_median
+        flavours = {}
+        for row in reference_rows:
+            flavour = row["cell"].rpartition("_")[2]
+            flavours.setdefault(flavour, []).append(row["error_pct"])
+        for flavour, errors in sorted(flavours.items()):
+            written.append(histogram(errors, f"written tables against the kit (signoff), {flavour} {corner}",
+                                     folder / f"reference_{flavour}_{corner}.png"))
+    (folder / "summary.md").write_text(summary_markdown(results, run, signoff_median, pooled))
+    return rows, written
