@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 JAMLIMIT := $(VENV)/bin/jamlimit
 SET ?= sample
 
-.PHONY: run test check-limits venv
+.PHONY: run test check-limits check-kit venv
 
 venv: $(VENV)/installed
 
@@ -36,3 +36,7 @@ test: venv
 check-limits:
 	@test -x $(PYTHON) || $(MAKE) venv
 	$(PYTHON) -m pytest -q tests/test_limits.py
+
+check-kit:
+	@test -x $(PYTHON) || $(MAKE) venv
+	$(PYTHON) -m pytest -q tests/test_kit.py

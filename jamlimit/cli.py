@@ -21,9 +21,12 @@ def _job(args):
                 "crashed": f"{type(error).__name__}: {error}", "errors": [f"crash: {error}"]}
 
 
-def characterise(set_name, build, cache, workers):
+def characterise(set_name, build, cache, workers, only=None):
     jobs = [(cell, flavour, corner, str(build), str(cache))
-            for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS]
+            for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS
+            if not only or sets.full_name(cell, flavour) in only]
+    if only and len(jobs) != len(only):
+        raise SystemExit(f"jamlimit: --only names cells outside the {set_name} set: {sorted(only)}")
     results = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for result in pool.map(_job, jobs):
@@ -63,7 +66,11 @@ def cmd_run(args):
     build = ROOT / "build" / args.set
     cache = ROOT / "build" / "cache"
     command = f"jamlimit run --set {args.set}"
-    results = characterise(args.set, build, cache, args.jobs)
+    only = set(args.only.split(",")) if args.only else None
+    results = characterise(args.set, build, cache, args.jobs, only)
+    if only:
+        print("jamlimit: --only builds part of the set, so no library list is written")
+        return 0
     written, left_out = write_libraries(results, build, command)
     for path in written:
         print(f"wrote {path}")
@@ -162,6 +169,7 @@ def main(argv=None):
     run = commands.add_parser("run", help="characterise, fit, limit and write a cell set")
     run.add_argument("--set", default="sample", choices=sorted(sets.SETS))
     run.add_argument("--jobs", type=int, default=os.cpu_count())
+    run.add_argument("--only", help="comma-separated full cell names of the set, while working")
     run.set_defaults(handler=cmd_run)
     for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
                                 ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),

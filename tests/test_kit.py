@@ -54,6 +54,12 @@ def test_prepared_inverter_passes_flavour_guard(inverter_text):
     assert netlist.ports == ["VSS", "VDD", "A", "Y"]
 
 
+def test_sl_cell_passes_flavour_guard(tmp_path):
+    path, netlist = kit.prepare("XOR2xp5", "SL", tmp_path)
+    assert {device.model for device in netlist.devices.values()} == {"nmos_slvt", "pmos_slvt"}
+    assert path.read_text().count("_slvt") == len(netlist.devices)
+
+
 @pytest.mark.parametrize("old, new", [("nmos_rvt", "nmos_slvt"), ("pmos_rvt", "pmos_lvt")])
 def test_flavour_guard_refuses_foreign_model(inverter_text, old, new):
     changed = inverter_text.replace(f" {old} ", f" {new} ", 1)
