@@ -198,7 +198,18 @@ def _arc_control(job, state, t1, stop, step):
     return lines
 
 
-def arc_point(job, arc_state, slew, load, expected=None):
+def _loads(job, state, other_load):
+    """Every output carries the table's load, unless the other outputs are given their own (None: same)."""
+    lines = []
+    for pin in job.lib.outputs():
+        if pin.name == state.output or other_load is None:
+            lines.append(f"C{pin.name} {pin.name} 0 {{cl}}")
+        elif other_load > 0:
+            lines.append(f"C{pin.name} {pin.name} 0 {spice.number(other_load * job.cap_scale)}")
+    return "\n".join(lines)
+
+
+def arc_point(job, arc_state, slew, load, expected=None, other_load=None):
     state = arc_state.state
     t0, t1, stop, step = window(job, arc_state, slew, load, expected)
     params = _point_params(job, state, slew, load, t0, t1)
@@ -209,10 +220,11 @@ def arc_point(job, arc_state, slew, load, expected=None):
         models=job.models, netlist=job.netlist_path, temp=spice.number(job.header.nom_temperature),
         vdd=spice.number(job.vdd), slew=params["sl"], load=params["cl"], t0=params["t0"], t1=params["t1"],
         levels=_levels(job, state), sources=_sources(job, state), ports=" ".join(job.netlist.ports),
-        cell=job.name, loads="\n".join(f"C{name} {name} 0 {{cl}}" for name in outputs),
+        cell=job.name, loads=_loads(job, state, other_load),
         saves=" ".join(f"v({pin})" for pin in [p.name for p in job.lib.inputs()] + outputs),
         control="\n".join(_arc_control(job, state, t1, stop, step)))
-    return spice.Point(f"{state.label} {slew:g} {load:g}", deck, params, control, list(MEASURES), job.includes)
+    name = f"{state.label} {slew:g} {load:g}" + ("" if other_load is None else f" others {other_load:g}")
+    return spice.Point(name, deck, params, control, list(MEASURES), job.includes)
 
 
 def tables_from(job, arc_state, result):
@@ -252,9 +264,10 @@ class StateTables:
         return bool(self.failures) or bool(self.misses)
 
 
-def measure(job, requests, title):
+def measure(job, requests, title, other_load=None, expected=None):
     """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request."""
-    points = [arc_point(job, arc_state, slew, load) for arc_state, slew, load in requests]
+    points = [arc_point(job, arc_state, slew, load, None if expected is None else expected(arc_state, slew, load),
+                        other_load) for arc_state, slew, load in requests]
     if not points:
         return []
     results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}")

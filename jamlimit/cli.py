@@ -2,7 +2,7 @@ import argparse
 import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import subprocess
@@ -28,8 +28,11 @@ def characterise(set_name, build, cache, workers, only=None):
     if only and len(jobs) != len(only):
         raise SystemExit(f"jamlimit: --only names cells outside the {set_name} set: {sorted(only)}")
     results = []
+    longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        for result in pool.map(_job, jobs):
+        futures = [pool.submit(_job, job) for job in longest_first]
+        for future in as_completed(futures):
+            result = future.result()
             path = flow.save(result, build / "jobs")
             cost = result.get("cost", {})
             print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
@@ -37,7 +40,8 @@ def characterise(set_name, build, cache, workers, only=None):
                   f"peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
                   + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})", flush=True)
             results.append(result)
-    return results
+    order = [sets.full_name(cell, flavour) for cell, flavour, *_ in jobs]
+    return sorted(results, key=lambda result: order.index(result["cell"]))
 
 
 def write_libraries(results, build, command):

@@ -145,6 +145,72 @@ def _pin_limit(job, pin_name, grids, fits):
     return record
 
 
+def _other_expected(job, grid, other_pins, other_load):
+    """Window estimate where an output waits for another output that carries its own load."""
+    def expected(arc_state, slew, load):
+        delay, transition = ch.estimate(job, arc_state, slew, load)
+        if not other_load:
+            return delay, transition
+        extra_delay, extra_transition = 0.0, 0.0
+        for pin in other_pins:
+            arcs = [arc for arc in pin.arcs if arc.related_pin == arc_state.state.related]
+            if arcs:
+                other_delay, other_transition = ch.estimate(job, ch.ArcState(arc_state.state, arcs[0]), slew,
+                                                            other_load)
+                extra_delay = max(extra_delay, other_delay + other_transition)
+                extra_transition = max(extra_transition, other_transition)
+        return delay + extra_delay, max(transition, extra_transition)
+    return expected
+
+
+def _other_loads(job, grids, pin_limits):
+    """Direct runs of each state with the other outputs unloaded and at their own max_capacitance."""
+    outputs = job.lib.outputs()
+    checks, problems = [], []
+    for grid in grids:
+        if grid.failures or grid.misses:
+            continue
+        state = grid.arc_state.state
+        others = [pin for pin in outputs if pin.name != state.output]
+        own = pin_limits.get(state.output, {})
+        other_limits = [pin_limits.get(pin.name, {}).get("max_capacitance") for pin in others]
+        if "max_capacitance" not in own or None in other_limits:
+            problems.append(f"{grid.arc_state.label}: no limit to load the outputs with")
+            continue
+        slew = grid.slews[len(grid.slews) // 2]
+        light = grid.loads[0]
+        table_values = grid.points[(slew, light)]
+        for other_load in (0.0, min(other_limits)):
+            expected = _other_expected(job, grid, others, other_load)
+            answers = ch.measure(job, [(grid.arc_state, slew, light), (grid.arc_state, own["slew"],
+                                                                      own["max_capacitance"])],
+                                 f"{grid.arc_state.label} others at {other_load:g}", other_load, expected)
+            (light_values, light_reason), (limit_values, limit_reason) = answers
+            check = {"state": grid.arc_state.label, "other_load": other_load, "slew": slew, "load": light,
+                     "errors": {}, "limit": None}
+            if light_values is None:
+                check["failed"] = light_reason
+            else:
+                for name in ch.TABLES:
+                    error = light_values[name] - table_values[name]
+                    allowed = limits.bound(abs(table_values[name]), job.time_scale)
+                    check["errors"][name] = {"table": table_values[name], "run": light_values[name],
+                                             "error": error, "passed": abs(error) <= allowed}
+            if limit_values is None:
+                check["failed"] = (check.get("failed", "") + " " + limit_reason).strip()
+            else:
+                worst = max(limit_values["rise_transition"], limit_values["fall_transition"])
+                allowed = limits.bound(own["max_transition"], job.time_scale)
+                check["limit"] = {"load": own["max_capacitance"], "transition": worst,
+                                  "max_transition": own["max_transition"],
+                                  "passed": worst - own["max_transition"] <= allowed}
+            check["passed"] = ("failed" not in check and all(item["passed"] for item in check["errors"].values())
+                               and check["limit"]["passed"])
+            checks.append(check)
+    return {"checks": checks, "problems": problems,
+            "passed": not problems and all(check["passed"] for check in checks)}
+
+
 def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
     started = time.monotonic()
     job = ch.make_job(cell, flavour, corner, build, cache_folder, lib_dir)
@@ -185,6 +251,10 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
             ch.extend_loads(grid, limit)
     ch.fill(job, grids, "extended loads")
     ch.refine(job, grids)
+
+    # OTHER OUTPUTS
+    if len(job.lib.outputs()) > 1:
+        result["other_loads"] = _other_loads(job, grids, result["limits"])
 
     # MODEL ERRORS
     result["states"] = []

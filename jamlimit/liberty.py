@@ -139,6 +139,9 @@ def write(result, lib, path, command):
     """One library for one cell and corner from a job's result; refuses what it cannot write in full."""
     if result.get("errors"):
         raise LibertyError(f"{result['cell']}: the job has errors: {'; '.join(result['errors'])}")
+    if result.get("other_loads") and not result["other_loads"]["passed"]:
+        raise LibertyError(f"{result['cell']}: an output misses its tables or limit when the other outputs carry "
+                           "their own loads")
     states = result["states"]
     templates = {}
     cell_lines = [f"  cell ({result['cell']}) {{", f"    area : {lib.area:g};"]

@@ -154,9 +154,19 @@ def _netlist_part(deck):
     return head
 
 
+def _shared_part(deck):
+    """The netlist without its title and .param lines, which alterparam may change."""
+    lines = _netlist_part(deck).split("\n")[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".param"))
+
+
 def session_deck(points, title):
     if not points:
         raise SpiceError("empty session")
+    shared = _shared_part(points[0].deck)
+    for point in points[1:]:
+        if _shared_part(point.deck) != shared:
+            raise SpiceError(f"{point.name} differs from {points[0].name} in more than its parameters")
     lines = [f"* jamlimit session: {title}", _netlist_part(points[0].deck).split("\n", 1)[1].rstrip(), ".control",
              "set noaskquit"]
     for index, point in enumerate(points):

@@ -106,7 +106,28 @@ def job_items(result):
             items.append(Item(f"{OWN}:refine:{result['cell']}/{result['corner']}/{state['state']}", False,
                               f"{len(state['misses'])} midpoints still miss after {state['rounds']} rounds, worst "
                               f"{worst['table']} {worst['error_pct']:.1f} %", worst["error_pct"], 2.5))
-    return items + _limits_items(result) + _unseen_items(result)
+    return items + _limits_items(result) + _unseen_items(result) + _other_load_items(result)
+
+
+def _other_load_items(result):
+    record = result.get("other_loads")
+    if not record:
+        return []
+    key = f"{OWN}:other_load:{result['cell']}/{result['corner']}"
+    worst, where = 0.0, "none"
+    for check in record["checks"]:
+        for name, item in check["errors"].items():
+            share = 100.0 * abs(item["error"]) / abs(item["table"])
+            if not item["passed"] and share > worst:
+                worst, where = share, f"{check['state']} {name} with the other outputs at {check['other_load']:.4g}"
+        if check["limit"] and not check["limit"]["passed"]:
+            share = 100.0 * (check["limit"]["transition"] / check["limit"]["max_transition"] - 1)
+            if share > worst:
+                worst, where = share, f"{check['state']} transition at its limit, others at {check['other_load']:.4g}"
+    failed = sum(not check["passed"] for check in record["checks"])
+    detail = (f"{failed} of {len(record['checks'])} runs miss; worst {worst:.1f} % ({where})"
+              + ("; " + "; ".join(record["problems"]) if record["problems"] else ""))
+    return [Item(key, record["passed"], detail, worst, 5.0)]
 
 
 def collect(results, written, mapping):
