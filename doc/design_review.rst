@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for ordinary operation, for limits and errors, and for budgets before the first cells were built. We keep each finding here with what covers it in this repository. A finding whose part is not built yet waits for it, and that part stands on ``signoff/pending``.
+The findings below come from the design review of the plan, which looked at ordinary operation, at limits and errors, and at budgets. We keep each finding here with what covers it in this repository. A finding whose part is not built yet waits for it, and that part stands on ``signoff/pending``.
 
 Findings R1 to R13
 ------------------
@@ -34,7 +34,7 @@ Findings R1 to R13
      - SIMPLE outputs follow the 4000 ps default, so their limits lie far past the shipped load axis.
      - high
      - A final pass extends each load axis to the pin's max_capacitance, and the writer refuses a shorter table.
-     - ``tests/test_liberty.py`` (short table refused), ``tests/test_window.py`` (axis extension); the SIMPLE cells are not built yet
+     - ``tests/test_liberty.py`` (short table refused), ``tests/test_window.py`` (axis extension and a window that cuts a transition); signoff ``arcs`` on XOR2xp5_SL and FAx1_R in the sample, whose load axes run to about 320 fF
    * - R5
      - A check that cannot run either stops CI before signoff or passes silently.
      - high
@@ -64,7 +64,7 @@ Findings R1 to R13
      - The rvt-for-slvt fault trips the flavour guard, which signoff does not count as a catch.
      - high
      - The guard stays, and the fault is registered as a command on the kit test of an SL cell.
-     - guard in ``tests/test_kit.py``; the fault waits for an SL cell in the sample
+     - fault ``rvt_card_for_slvt``, caught by ``make check-kit`` (``test_sl_cell_passes_flavour_guard`` prints the guard's message) in signoff ``faults``
    * - R11
      - ``reset`` frees nothing, so a session grows by every plot it keeps.
      - medium
@@ -78,8 +78,8 @@ Findings R1 to R13
    * - R13
      - One FAx1 session sets the sample's cost.
      - medium
-     - The sample becomes INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R with the six-cell release.
-     - waits for the six-cell release
+     - The sample is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R. Jobs start longest first, so the FAx1 session starts at once.
+     - points, core-seconds and peak session memory printed per cell; CI time in the closing note of the issue that changes it
 
 Cases from the second review
 ----------------------------

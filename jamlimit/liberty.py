@@ -167,7 +167,7 @@ def write(result, lib, path, command):
     for pin in lib.outputs():
         limit = result["limits"].get(pin.name, {})
         if "max_capacitance" not in limit or not limit.get("verification", {}).get("passed"):
-            raise LibertyError(f"{result['cell']}/{pin.name}: no verified max_capacitance")
+            raise LibertyError(f"{result['cell']}/{pin.name}: no max_capacitance that passed its direct run")
         max_capacitance = limit["max_capacitance"]
         cell_lines += [f"    pin ({pin.name}) {{", "      direction : output;", f'      function : "{pin.function}";',
                        f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",

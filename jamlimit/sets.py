@@ -17,7 +17,7 @@ DEVICE_SUFFIX = {"R": "rvt", "L": "lvt", "SL": "slvt"}
 MODEL_FILE = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
 
 SETS = {
-    "sample": [("INVx8", "R"), ("BUFx4f", "R")],
+    "sample": [("INVx8", "R"), ("BUFx4f", "R"), ("XOR2xp5", "SL"), ("AOI22xp5", "L"), ("FAx1", "R")],
     "library": [(cell, flavour) for flavour in FLAVOURS for cell in CELLS],
 }
 

@@ -258,12 +258,12 @@ def simulate(points, folder, cache, title):
     """Run the points that the cache does not hold; every result is cached, failed ones too."""
     keys = [cache_key(point) for point in points]
     results = [cache.get(key) for key in keys]
-    todo = [index for index, result in enumerate(results) if result is None]
-    cost = SessionCost(cached=len(points) - len(todo))
-    if todo:
-        fresh, run_cost = run_session([points[index] for index in todo], folder, title)
+    missing = [index for index, result in enumerate(results) if result is None]
+    cost = SessionCost(cached=len(points) - len(missing))
+    if missing:
+        fresh, run_cost = run_session([points[index] for index in missing], folder, title)
         cost.add(run_cost)
-        for index, result in zip(todo, fresh):
+        for index, result in zip(missing, fresh):
             cache.put(keys[index], result)
             results[index] = result
     return results, cost

@@ -62,11 +62,11 @@ def test_write_refuses_result_with_errors(inverter_lib, tmp_path):
         liberty.write(result, inverter_lib, tmp_path / "errors.lib", "unit")
 
 
-def test_write_refuses_unverified_limit(inverter_lib, tmp_path):
+def test_write_refuses_limit_that_failed_its_run(inverter_lib, tmp_path):
     result = inverter_result()
     result["limits"]["Y"]["verification"]["passed"] = False
-    with pytest.raises(liberty.LibertyError, match="no verified max_capacitance"):
-        liberty.write(result, inverter_lib, tmp_path / "unverified.lib", "unit")
+    with pytest.raises(liberty.LibertyError, match="no max_capacitance that passed its direct run"):
+        liberty.write(result, inverter_lib, tmp_path / "failed_run.lib", "unit")
 
 
 def test_write_refuses_missing_capacitance(inverter_lib, tmp_path):

@@ -30,7 +30,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, with an equivalence proof |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit map` and `jamlimit verdicts` run the last two stages on their own. The cache of measured points is `build/cache/`, keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit map`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own, and `jamlimit report` writes the findings, the limits and fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache of measured points is `build/cache/`, keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 ## Checks
 
@@ -43,6 +43,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | fitted model against the kit's tables, per flavour and corner | median at most 25 % |
 | fitted model on the refinement midpoints (never fitted), per arc state, kind and edge | median at most 25 % |
 | refinement midpoints against bilinear interpolation | 2.5 % or 1 ps after at most two rounds |
+| multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
 
 The design review and what covers each finding are in `doc/design_review.rst`.
