@@ -168,7 +168,8 @@ def _other_loads(job, grids, pin_limits):
     outputs = job.lib.outputs()
     checks, problems = [], []
     for grid in grids:
-        if grid.failures or grid.misses:
+        if grid.failures:
+            problems.append(f"{grid.arc_state.label}: base grid has failed points")
             continue
         state = grid.arc_state.state
         others = [pin for pin in outputs if pin.name != state.output]
@@ -244,17 +245,22 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
             result["limits"][pin.name] = {"pin": pin.name, "error": str(error)}
             result["errors"].append(f"limit {pin.name}: {error}")
 
-    # FINAL GRID
-    for grid in grids:
-        limit = result["limits"].get(grid.arc_state.state.output, {}).get("max_capacitance")
-        if limit is not None:
-            ch.extend_loads(grid, limit)
-    ch.fill(job, grids, "extended loads")
-    ch.refine(job, grids)
-
     # OTHER OUTPUTS
     if len(job.lib.outputs()) > 1:
         result["other_loads"] = _other_loads(job, grids, result["limits"])
+
+    # FINAL GRID
+    # A cell that misses with its outputs loaded apart is left out, so its final pass would write nothing.
+    if result.get("other_loads", {}).get("passed", True):
+        for grid in grids:
+            limit = result["limits"].get(grid.arc_state.state.output, {}).get("max_capacitance")
+            if limit is not None:
+                ch.extend_loads(grid, limit)
+        ch.fill(job, grids, "extended loads")
+        ch.refine(job, grids)
+        result["final_pass"] = "done"
+    else:
+        result["final_pass"] = "skipped, because the outputs miss when loaded apart"
 
     # MODEL ERRORS
     result["states"] = []

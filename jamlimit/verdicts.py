@@ -22,7 +22,6 @@ NOT_BUILT = {
     "current:rule_file": "no current-density rule file has been supplied",
     "peer:charlib": "the CharLib comparison is not built yet",
     "timing:paths": "the timed paths, SPEF and SDF checks are not built yet",
-    "review:fax1_con_load": "FAx1 is not built, so SN has not been run with CON at its own limit",
 }
 
 ACCURACY = ("model_kit", "unseen", "paths")
