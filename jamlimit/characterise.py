@@ -57,7 +57,7 @@ class Job:
 
 def make_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
     name = sets.full_name(cell, flavour)
-    folder = Path(build) / "run" / f"{name}.{corner}"
+    folder = Path(build).resolve() / "run" / f"{name}.{corner}"
     path = shipped.shipped_path(lib_dir or shipped.lib_dir("asap7"), cell, flavour, corner)
     lib = shipped.read_cell(path, name)
     netlist_path, netlist = kit.prepare(cell, flavour, folder / "netlist")
@@ -401,6 +401,26 @@ def refine(job, grids):
     found = check_midpoints(job, grids, "midpoints, final")
     for grid in grids:
         grid.misses = sorted(found[id(grid)], reverse=True)
+
+
+def extend_loads_down(grid, least_pin_capacitance):
+    """Prepend loads, each half the first, until the axis starts at or below the least input pin."""
+    if least_pin_capacitance <= 0:
+        raise CharacteriseError(f"least input pin capacitance {least_pin_capacitance} is not positive")
+    while grid.loads[0] > least_pin_capacitance:
+        grid.loads.insert(0, grid.loads[0] / 2)
+
+
+def least_input_capacitance(flavour, corner, lib_dir=None):
+    """The smallest shipped input pin capacitance over the cells of one flavour; sets only the load range."""
+    folder = lib_dir or shipped.lib_dir("asap7")
+    values = []
+    for cell in sets.CELLS:
+        lib = shipped.read_cell(shipped.shipped_path(folder, cell, flavour, corner), sets.full_name(cell, flavour))
+        values += [pin.capacitance for pin in lib.inputs() if pin.capacitance]
+    if not values:
+        raise CharacteriseError(f"no shipped input capacitance for flavour {flavour}")
+    return min(values)
 
 
 def extend_loads(grid, max_capacitance):

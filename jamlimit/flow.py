@@ -252,7 +252,12 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
     # FINAL GRID
     # A cell that misses with its outputs loaded apart is left out, so its final pass would write nothing.
     if result.get("other_loads", {}).get("passed", True):
+        # Tables start at or below the smallest input pin of the cell family, because OpenSTA would
+        # otherwise extrapolate from the first interval (INVx8 at 0.5 fF: 30 % slow).
+        least_pin = ch.least_input_capacitance(flavour, corner, lib_dir)
+        result["least_input_capacitance"] = least_pin
         for grid in grids:
+            ch.extend_loads_down(grid, least_pin)
             limit = result["limits"].get(grid.arc_state.state.output, {}).get("max_capacitance")
             if limit is not None:
                 ch.extend_loads(grid, limit)

@@ -70,3 +70,14 @@ def test_extend_loads_reaches_limit():
     ch.extend_loads(grid, 200.0)
     assert grid.loads[-1] >= 200.0 and grid.loads[:2] == [1.0, 23.04]
     assert np.all(np.diff(grid.loads) > 0)
+
+
+def test_extend_loads_down_reaches_least_pin():
+    grid = ch.StateTables(None, [5.0, 10.0], [5.76, 11.52])
+    ch.extend_loads_down(grid, 0.51)
+    assert grid.loads == [0.36, 0.72, 1.44, 2.88, 5.76, 11.52]
+    grid = ch.StateTables(None, [5.0, 10.0], [0.36, 0.72])
+    ch.extend_loads_down(grid, 0.51)
+    assert grid.loads == [0.36, 0.72]
+    with pytest.raises(ch.CharacteriseError):
+        ch.extend_loads_down(grid, 0.0)
