@@ -99,7 +99,7 @@ Cases from the second review
      - The wire study is not built. It must fit r_t from the 90 % crossing against lumped load (slope over 2.21) and test that with a plain resistor as driver. Row ``jamlimit:study:wire``.
    * - 3
      - The accuracy gate on points the fit never saw had no bound.
-     - Built. The median fit error on the refinement midpoints must be at most 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI.
+     - Built. The median fit error on the refinement midpoints inside the base grid must be at most 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI. Midpoints on load axes extended past the base grid lie outside the fitted range; their error is reported beside it and gates nothing.
    * - 4
      - A related pin whose slowest state is left out gets an unconditional group that is too fast.
      - Built. The writer refuses the cell when any state of a pin has a failed, missing or missed table, so the cell is left out and listed (``tests/test_liberty.py``, slowest state missing in both positions).

@@ -54,14 +54,17 @@ def _against_kit(job, grid, fits):
 
 
 def _unseen(job, grid, fits):
-    """Fit error on the refinement midpoints, none of which entered the fit."""
-    errors = {}
+    """Fit error on the refinement midpoints, none of which entered the fit, split by whether they lie
+    inside the base grid that the fit saw or beyond it on an extended axis."""
+    base = grid.arc_state.reference.tables["cell_rise"]
+    inside, beyond = {}, {}
     for (s, c, name), (simulated, _) in grid.midpoint_errors.items():
         edge = "rise" if "rise" in name else "fall"
         kind = "delay" if name.startswith("cell_") else "transition"
-        errors.setdefault(f"{kind}_{edge}", []).append(
+        within = base.index_1[0] <= s <= base.index_1[-1] and base.index_2[0] <= c <= base.index_2[-1]
+        (inside if within else beyond).setdefault(f"{kind}_{edge}", []).append(
             model.error_pct(fits[(kind, edge)](s, c, job.cap_scale, job.time_scale), simulated))
-    return errors
+    return inside, beyond
 
 
 def _two_pass(job, pin_grids, fits, target, slew, title):
@@ -279,7 +282,7 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
             own = {(kind, edge): fits[(label, kind, edge)] for kind in ("delay", "transition") for edge in EDGES}
             try:
                 record["against_kit"] = _against_kit(job, grid, own)
-                record["unseen"] = _unseen(job, grid, own)
+                record["unseen"], record["unseen_beyond_base"] = _unseen(job, grid, own)
             except model.ModelError as error:
                 result["errors"].append(f"model {label}: {error}")
         result["states"].append(record)

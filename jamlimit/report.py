@@ -161,17 +161,21 @@ def summary_markdown(results, run, signoff_median, corner_medians):
     lines += ["", "Signoff's `reference` figure (written tables against the kit, median): "
               + ("signoff has not run" if signoff_median is None else f"{signoff_median:.2f} %") + ".", "",
               "## Fits", "",
+              "Unseen points are the refinement midpoints inside the base grid that the fit saw; midpoints on"
+              " load axes extended past that grid are reported apart and gate nothing.", "",
               "| cell | state | fit | t_0 or u_0 (ps) | k_s or u_s | V (V) | I_sat (mA) | r_t (kohm) | rms (ps) |"
-              " unseen median | unseen max |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              " unseen median | unseen max | beyond base median |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for state in result.get("states", []):
             for name, fit in sorted(state.get("fits", {}).items()):
                 unseen = state.get("unseen", {}).get(name) or [float("nan")]
+                beyond = state.get("unseen_beyond_base", {}).get(name)
                 lines.append(f"| {result['cell']} | {state['state']} | {name} | {fit['intercept']:.3g} |"
                              f" {fit['slope']:.3g} | {fit['voltage']:.3g} | {fit['isat'] * 1e3:.3g} |"
                              f" {fit['r_t'] / 1e3:.3g} | {fit['residual_rms']:.3g} |"
-                             f" {statistics.median(unseen):.1f} % | {max(unseen):.0f} % |")
+                             f" {statistics.median(unseen):.1f} % | {max(unseen):.0f} % |"
+                             + (f" {statistics.median(beyond):.1f} % |" if beyond else " none |"))
     return "\n".join(lines) + "\n"
 
 

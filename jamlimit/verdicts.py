@@ -66,7 +66,8 @@ def _unseen_items(result):
                 continue
             median = statistics.median(errors)
             items.append(Item(key, median <= UNSEEN_MEDIAN_PCT,
-                              f"median fit error on {len(errors)} refinement midpoints, max {max(errors):.1f} %",
+                              f"median fit error on {len(errors)} refinement midpoints inside the base grid, "
+                              f"max {max(errors):.1f} %",
                               median, UNSEEN_MEDIAN_PCT))
     return items
 

@@ -41,7 +41,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | direct run at max_capacitance, limiting state and edge | within 5 % or 2 ps of max_transition |
 | direct runs of the other states and edges at that load | at most 5 % or 2 ps over max_transition |
 | fitted model against the kit's tables, per flavour and corner | median at most 25 % |
-| fitted model on the refinement midpoints (never fitted), per arc state, kind and edge | median at most 25 % |
+| fitted model on the refinement midpoints inside the base grid (never fitted), per arc state, kind and edge | median at most 25 % |
 | refinement midpoints against bilinear interpolation | 2.5 % or 1 ps after at most two rounds |
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
