@@ -143,8 +143,20 @@ def _pin_limit(job, pin_name, grids, fits):
     else:
         _, receiver_second = _two_pass(job, pin_grids, fits, receiver, slew, f"{pin_name} receiver brackets")
         receiver_load, receiver_limiting = limits.least_load(receiver_second)
+        answers = ch.measure(job, [(grid.arc_state, slew, receiver_load) for grid in pin_grids],
+                             f"{pin_name} receiver-limited load")
+        transitions = {}
+        for grid, (values, _) in zip(pin_grids, answers):
+            for edge in EDGES:
+                transitions[f"{grid.arc_state.label}:{edge}"] = None if values is None else values[f"{edge}_transition"]
+        others = {label: value for label, value in transitions.items() if label != receiver_limiting}
+        check = limits.verify(receiver, transitions[receiver_limiting], others, job.time_scale)
         record["receiver_limit"].update(load=receiver_load, limiting=receiver_limiting,
-                                        same_as_max_capacitance=False)
+                                        same_as_max_capacitance=False,
+                                        direct_run={"passed": check.passed, "transition":
+                                                    transitions[receiver_limiting],
+                                                    "error_pct": 100 * check.limiting_error / receiver,
+                                                    "detail": check.detail})
     return record
 
 
@@ -196,18 +208,16 @@ def _other_loads(job, grids, pin_limits):
                 check["failed"] = light_reason
             else:
                 for name in ch.TABLES:
-                    error = light_values[name] - table_values[name]
-                    allowed = limits.bound(abs(table_values[name]), job.time_scale)
+                    error, passed = limits.agrees(table_values[name], light_values[name], job.time_scale)
                     check["errors"][name] = {"table": table_values[name], "run": light_values[name],
-                                             "error": error, "passed": abs(error) <= allowed}
+                                             "error": error, "passed": passed}
             if limit_values is None:
                 check["failed"] = (check.get("failed", "") + " " + limit_reason).strip()
             else:
                 worst = max(limit_values["rise_transition"], limit_values["fall_transition"])
-                allowed = limits.bound(own["max_transition"], job.time_scale)
                 check["limit"] = {"load": own["max_capacitance"], "transition": worst,
                                   "max_transition": own["max_transition"],
-                                  "passed": worst - own["max_transition"] <= allowed}
+                                  "passed": limits.under_limit(worst, own["max_transition"], job.time_scale)}
             check["passed"] = ("failed" not in check and all(item["passed"] for item in check["errors"].values())
                                and check["limit"]["passed"])
             checks.append(check)

@@ -59,6 +59,21 @@ def bound(max_transition, time_scale):
     return max(BOUND_PCT / 100.0 * max_transition, BOUND_PS * 1e-12 / time_scale)
 
 
+def agrees(table_value, run_value, time_scale):
+    """A direct run against a table value: error and whether it is within 5 % or 2 ps of the table."""
+    if not (math.isfinite(table_value) and math.isfinite(run_value)):
+        raise LimitError(f"cannot compare {run_value} with {table_value}")
+    error = run_value - table_value
+    return error, abs(error) <= bound(abs(table_value), time_scale)
+
+
+def under_limit(transition, max_transition, time_scale):
+    """A transition may exceed max_transition by no more than the bound."""
+    if not (math.isfinite(transition) and math.isfinite(max_transition)):
+        raise LimitError(f"cannot compare {transition} with {max_transition}")
+    return transition - max_transition <= bound(max_transition, time_scale)
+
+
 @dataclass
 class Verdict:
     passed: bool

@@ -56,6 +56,19 @@ def _limits_items(result):
     return items
 
 
+def _receiver_items(result):
+    items = []
+    for pin, record in result.get("limits", {}).items():
+        run = record.get("receiver_limit", {}).get("direct_run")
+        if run is None:
+            continue
+        items.append(Item(f"{OWN}:receiver:{result['cell']}/{result['corner']}/{pin}", run["passed"],
+                          f"receiver-limited load {record['receiver_limit']['load']:.4g}, direct run "
+                          f"{run['transition']} against {record['receiver_limit']['max_transition']:g}: "
+                          f"{run['detail']}", run["error_pct"], 5.0))
+    return items
+
+
 def _unseen_items(result):
     items = []
     for state in result.get("states", []):
@@ -106,7 +119,8 @@ def job_items(result):
             items.append(Item(f"{OWN}:refine:{result['cell']}/{result['corner']}/{state['state']}", False,
                               f"{len(state['misses'])} midpoints still miss after {state['rounds']} rounds, worst "
                               f"{worst['table']} {worst['error_pct']:.1f} %", worst["error_pct"], 2.5))
-    return items + _limits_items(result) + _unseen_items(result) + _other_load_items(result)
+    return (items + _limits_items(result) + _receiver_items(result) + _unseen_items(result)
+            + _other_load_items(result))
 
 
 def _other_load_items(result):

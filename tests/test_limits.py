@@ -134,3 +134,29 @@ def test_verify_worst_other_in_both_orders():
                                               (320.0, {"Y.B:fall": math.nan})])
 def test_verify_missing_transition_fails(limiting, others):
     assert not limits.verify(320.0, limiting, others, PS).passed
+
+
+# DIRECT RUNS AGAINST TABLES
+
+@pytest.mark.parametrize("run, passed", [(105.1, False), (104.9, True), (94.9, False), (95.1, True)])
+def test_agrees_share_bound_both_ways(run, passed):
+    error, ok = limits.agrees(100.0, run, 1e-12)
+    assert ok is passed and error == pytest.approx(run - 100.0)
+
+
+@pytest.mark.parametrize("run, passed", [(22.1, False), (21.9, True), (17.9, False), (18.1, True)])
+def test_agrees_floor_bound_both_ways(run, passed):
+    assert limits.agrees(20.0, run, 1e-12)[1] is passed
+
+
+@pytest.mark.parametrize("table, run", [(math.nan, 10.0), (10.0, math.inf)])
+def test_agrees_refuses_garbled_values(table, run):
+    with pytest.raises(limits.LimitError):
+        limits.agrees(table, run, 1e-12)
+
+
+@pytest.mark.parametrize("transition, passed", [(4200.1, False), (4199.9, True), (1000.0, True)])
+def test_under_limit(transition, passed):
+    assert limits.under_limit(transition, 4000.0, 1e-12) is passed
+    with pytest.raises(limits.LimitError):
+        limits.under_limit(math.nan, 4000.0, 1e-12)

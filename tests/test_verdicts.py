@@ -84,3 +84,25 @@ def test_missing_model_errors_fail_the_median():
 def test_unseen_without_points_fails():
     items = [item for item in verdicts.job_items(result_with_medians([])) if ":unseen:" in item.key]
     assert not items[0].passed
+
+
+def other_load_result(first, second):
+    def check(state, run):
+        passed = abs(run - 40.0) <= 2.0
+        return {"state": state, "other_load": 200.0, "passed": passed, "limit": {"passed": True},
+                "errors": {"cell_rise": {"table": 40.0, "run": run, "error": run - 40.0, "passed": passed}}}
+    checks = [check("SN.A.B0CI1", first), check("SN.B.A0CI1", second)]
+    return {"cell": "FAx1_ASAP7_75t_R", "corner": "tt", "errors": [], "states": [], "limits": {},
+            "other_loads": {"checks": checks, "problems": [], "passed": all(c["passed"] for c in checks)}}
+
+
+@pytest.mark.parametrize("first, second, worst, where", [
+    (80.0, 60.0, 100.0, "SN.A.B0CI1"), (60.0, 80.0, 100.0, "SN.B.A0CI1")])
+def test_other_load_item_names_the_worst_in_both_orders(first, second, worst, where):
+    [item] = [item for item in verdicts.job_items(other_load_result(first, second)) if ":other_load:" in item.key]
+    assert not item.passed and item.figure == pytest.approx(worst) and where in item.detail
+
+
+def test_other_load_item_passes_when_runs_agree():
+    [item] = [item for item in verdicts.job_items(other_load_result(41.0, 39.0)) if ":other_load:" in item.key]
+    assert item.passed
