@@ -106,6 +106,17 @@ def _two_pass(job, pin_grids, fits, target, slew, title):
     return first, second
 
 
+def _direct_runs(job, pin_grids, slew, load, limiting, target, title):
+    """Every state of a pin at one load: the limiting state must land on target, the others stay under it."""
+    answers = ch.measure(job, [(grid.arc_state, slew, load) for grid in pin_grids], title)
+    transitions = {}
+    for grid, (values, _) in zip(pin_grids, answers):
+        for edge in EDGES:
+            transitions[f"{grid.arc_state.label}:{edge}"] = None if values is None else values[f"{edge}_transition"]
+    others = {label: value for label, value in transitions.items() if label != limiting}
+    return transitions, limits.verify(target, transitions[limiting], others, job.time_scale)
+
+
 def _pin_limit(job, pin_name, grids, fits):
     max_transition, source = limits.output_max_transition(job.lib, pin_name)
     pin_grids = [grid for grid in grids if grid.arc_state.state.output == pin_name]
@@ -123,14 +134,8 @@ def _pin_limit(job, pin_name, grids, fits):
     record["first_estimate"] = first_least
     record["first_error_pct"] = 100 * (first_least - load) / load
 
-    # direct runs at the limit
-    answers = ch.measure(job, [(grid.arc_state, slew, load) for grid in pin_grids], f"{pin_name} verification")
-    transitions = {}
-    for grid, (values, reason) in zip(pin_grids, answers):
-        for edge in EDGES:
-            transitions[f"{grid.arc_state.label}:{edge}"] = None if values is None else values[f"{edge}_transition"]
-    others = {label: value for label, value in transitions.items() if label != limiting}
-    verdict = limits.verify(max_transition, transitions[limiting], others, job.time_scale)
+    transitions, verdict = _direct_runs(job, pin_grids, slew, load, limiting, max_transition,
+                                        f"{pin_name} verification")
     record["verification"] = {"passed": verdict.passed, "limiting_transition": transitions[limiting],
                               "error": verdict.limiting_error,
                               "error_pct": 100 * verdict.limiting_error / max_transition,
@@ -143,14 +148,8 @@ def _pin_limit(job, pin_name, grids, fits):
     else:
         _, receiver_second = _two_pass(job, pin_grids, fits, receiver, slew, f"{pin_name} receiver brackets")
         receiver_load, receiver_limiting = limits.least_load(receiver_second)
-        answers = ch.measure(job, [(grid.arc_state, slew, receiver_load) for grid in pin_grids],
-                             f"{pin_name} receiver-limited load")
-        transitions = {}
-        for grid, (values, _) in zip(pin_grids, answers):
-            for edge in EDGES:
-                transitions[f"{grid.arc_state.label}:{edge}"] = None if values is None else values[f"{edge}_transition"]
-        others = {label: value for label, value in transitions.items() if label != receiver_limiting}
-        check = limits.verify(receiver, transitions[receiver_limiting], others, job.time_scale)
+        transitions, check = _direct_runs(job, pin_grids, slew, receiver_load, receiver_limiting, receiver,
+                                          f"{pin_name} receiver-limited load")
         record["receiver_limit"].update(load=receiver_load, limiting=receiver_limiting,
                                         same_as_max_capacitance=False,
                                         direct_run={"passed": check.passed, "transition":
