@@ -21,7 +21,7 @@ def _job(args):
                 "crashed": f"{type(error).__name__}: {error}", "errors": [f"crash: {error}"]}
 
 
-def characterise(set_name, build, cache, workers, only=None):
+def characterise(set_name, build, cache, workers, only=None, run=""):
     jobs = [(cell, flavour, corner, str(build), str(cache))
             for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS
             if not only or sets.full_name(cell, flavour) in only]
@@ -33,6 +33,7 @@ def characterise(set_name, build, cache, workers, only=None):
         futures = [pool.submit(_job, job) for job in longest_first]
         for future in as_completed(futures):
             result = future.result()
+            result["run"] = run
             path = flow.save(result, build / "jobs")
             cost = result.get("cost", {})
             print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
@@ -71,7 +72,7 @@ def cmd_run(args):
     cache = ROOT / "build" / "cache"
     command = f"jamlimit run --set {args.set}"
     only = set(args.only.split(",")) if args.only else None
-    results = characterise(args.set, build, cache, args.jobs, only)
+    results = characterise(args.set, build, cache, args.jobs, only, run_label(command))
     if only:
         print("jamlimit: --only builds part of the set, so no library list is written")
         return 0
@@ -111,7 +112,8 @@ def _results(build, set_name):
 def cmd_report(args):
     build = ROOT / "build" / args.set
     results = [result for result in _results(build, args.set) if "states" in result]
-    rows, pictures = report.write_reports(results, build / "reports", run_label(f"jamlimit run --set {args.set}"),
+    runs = sorted({result.get("run") or "an unlabelled run" for result in results})
+    rows, pictures = report.write_reports(results, build / "reports", "; ".join(runs),
                                           ROOT / "build" / "signoff" / args.set)
     for row in rows:
         print(f"{row['cell']}/{row['pin']}: derived {row['derived']:.4g}, shipped {row['shipped']:.4g} "
