@@ -1,25 +1,52 @@
 # Samples
 
-`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C). It was made at commit 313c98e and copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. The figures below come from the same run and from `signoff run signoff/sample.toml` on its output.
+`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. `library/` holds the findings table and the histograms of `jamlimit report --set library`.
 
-## Limits
+The figures below come from `jamlimit run --set sample` and `jamlimit run --set library` at commit 2a0485e, with `signoff run signoff/sample.toml` and `signoff run signoff/library.toml` on their output. Both builds reused the point cache of earlier runs, so their own cost figures are not costs. A fresh sample build in CI at commit 10d97fc, whose tables differ from these only below each pin's first shipped load, took 1,227 points and 1,019 core-seconds for the FAx1_R session, the longest of the sample.
 
-Both output pins take the INVBUF file's `default_max_transition` of 320 ps, since neither has its own. The direct run is the limiting state and edge at the derived load and the largest index slew (320 ps). The first estimate is the base-grid fit solved at that slew, before the bracketing runs.
+## Limits of the sample
 
-| cell | pin | max_capacitance (fF) | limiting edge | direct run | first estimate error |
-|---|---|---|---|---|---|
-| INVx8_ASAP7_75t_R | Y | 227.3 | rise | 319.09 ps (-0.28 %) | -0.60 % |
-| BUFx4f_ASAP7_75t_R | Y | 139.4 | rise | 319.95 ps (-0.02 %) | -0.85 % |
+The direct run is the limiting state and edge at the derived load and the largest index slew (320 ps). The first estimate is the base-grid fit solved at that slew, before the bracketing runs.
+
+| cell | pin | max_transition (ps) | max_capacitance (fF) | limiting state and edge | direct run error | first estimate error |
+|---|---|---|---|---|---|---|
+| INVx8_ASAP7_75t_R | Y | 320 | 227.3 | Y.A rise | -0.28 % | -0.60 % |
+| BUFx4f_ASAP7_75t_R | Y | 320 | 139.4 | Y.A rise | -0.02 % | -0.85 % |
+| XOR2xp5_ASAP7_75t_SL | Y | 4000 | 321.9 | Y.A.B1 rise | +0.00 % | +0.50 % |
+| AOI22xp5_ASAP7_75t_L | Y | 320 | 18.36 | Y.B1.A10A21B21 rise | -0.09 % | +0.53 % |
+| FAx1_ASAP7_75t_R | CON | 4000 | 229.2 | CON.A.B1CI0 rise | +0.00 % | +0.52 % |
+| FAx1_ASAP7_75t_R | SN | 4000 | 157.0 | SN.CI.A0B0 rise | +0.00 % | +0.04 % |
+
+Every output takes its file's `default_max_transition`, since none has its own. FAx1_R is left out of the written library. Its SN output waits for CON, so with CON at its own max_capacitance (229 fF) SN's delay at 40 ps and 0.72 fF is 1972 ps against 46.2 ps in a table simulated with equal loads, and with CON unloaded it is 22 % short. Signoff loads every output equally and cannot see this, so the cell stands on `signoff/pending` under a `tool:` row.
 
 ## Drive model against the kit
 
-The fitted model, evaluated at each of the 49 grid points of the kit's table of the same arc and edge, has a median error of 5.3 % over both cells of flavour R (392 points). Delay alone is 7.9 % (worst 183 %, at the lightest loads, where the linear intrinsic term is poorest), and transition alone is 4.0 % (worst 35 %). On the refinement midpoints, which the fit never saw, the median error per edge is 9.7 % to 11.2 % for the INVx8 delays and at most 4.0 % elsewhere. Signoff's `reference` figure, our written ngspice tables against the kit, is a median of 3.50 %.
+The fitted model is evaluated at every grid point of the kit's table of the same arc and edge. The medians below pool all cells of a flavour, FAx1 included, over the library set (the gate is 25 %).
+
+| flavour | all points | delay | transition |
+|---|---|---|---|
+| R | 4.51 % | 5.5 % | 3.9 % |
+| L | 3.93 % | 5.3 % | 3.1 % |
+| SL | 3.97 % | 4.9 % | 3.1 % |
+
+The worst single points lie at the lightest loads and slowest slews, where the kit's delay is near zero and the linear intrinsic term is poorest. Signoff's `reference` figure, our written ngspice tables against the kit, is a median of 2.48 % for the sample and 2.67 % for the library.
 
 ## Findings
 
-| cell | pin | derived (fF) | shipped (fF) | difference | finding |
-|---|---|---|---|---|---|
-| INVx8_ASAP7_75t_R | Y | 227.3 | 368.6 | -38.3 % | yes |
-| BUFx4f_ASAP7_75t_R | Y | 139.4 | 184.3 | -24.4 % | no (inside 25 %) |
+A finding is a pin whose derived and shipped max_capacitance differ by more than 25 %. The receiver-limited load is where the output transition reaches 320 ps, the least input max_transition of every shipped file here, and each was checked by a direct run within 0.3 % of 320 ps.
 
-The shipped max_capacitance of INVx8 is the last load of its table, where the kit's own rise transition at 320 ps of input slew is 465 ps. The receiver-limited load of both pins equals max_capacitance, because the least input max_transition of the INVBUF file is also 320 ps.
+| cell | derived (fF) | shipped (fF) | difference | receiver-limited load (fF) |
+|---|---|---|---|---|
+| INVx8_R / L / SL | 227.3 / 260.4 / 285.6 | 368.6 | -38 % / -29 % / -23 % | same as max_capacitance |
+| BUFx4f_R / L / SL | 139.4 / 163.7 / 182.4 | 184.3 | -24 % / -11 % / -1 % | same as max_capacitance |
+| AOI22xp5_R / L / SL | 15.37 / 18.36 / 20.67 | 23.04 | -33 % / -20 % / -10 % | same as max_capacitance |
+| XOR2xp5_R / L / SL | 233.8 / 281.6 / 321.9 | 23.04 | about +900 % to +1300 % | 16.17 / 19.41 / 21.69 |
+| MAJIxp5_R / L / SL | 230.9 / 277.5 / 316.9 | 23.04 | about +900 % to +1300 % | 15.16 / 18.09 / 20.39 |
+| FAx1 CON, R / L / SL | 229.2 / 275.1 / 313.7 | 46.08 | about +400 % to +580 % | 14.60 / 17.41 / 19.60 |
+| FAx1 SN, R / L / SL | 157.0 / 190.2 / 218.6 | 46.08 | about +240 % to +370 % | 10.12 / 12.26 / 13.91 |
+
+The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 ps default allows ten times the shipped load range. A designer who keeps every input under its own 320 ps must use the receiver-limited loads instead, which lie below the shipped 23.04 fF and 46.08 fF.
+
+## Library signoff
+
+`signoff run signoff/library.toml` ends SIGNOFF OPEN. The only failed items are `liberty` FAx1_ASAP7_75t_R, _L and _SL `/tt/present`, the three left-out FAx1 cells, each under its pending row. The other 15 cell-flavours pass `liberty`, `logic`, all 825 `arcs` items and `reference`, and the three planted faults are caught.
