@@ -69,7 +69,7 @@ Findings R1 to R13
      - ``reset`` frees nothing, so a session grows by every plot it keeps.
      - medium
      - Each point saves only its measured vectors and the loop runs ``destroy all`` after its measures.
-     - peak session memory printed per cell
+     - peak session memory printed per cell, from ngspice's own ``rusage space`` (``tests/test_spice.py`` holds it under 60 MB; twelve FAx1 points held 13 MB resident, the same as one)
    * - R12
      - CharLib starts one ngspice run per point without KLU.
      - medium

@@ -176,7 +176,7 @@ def session_deck(points, title):
         lines.append("reset")
         lines += point.control
         lines.append("destroy all")
-    lines += ["echo \"JLEND\"", "quit", ".endc", ".end"]
+    lines += ["rusage space", "echo \"JLEND\"", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -217,6 +217,19 @@ def parse_output(text, points):
     return results, ended
 
 
+def _high_water_kb(pid):
+    """Peak resident memory of the running ngspice image, sampled while it runs. ru_maxrss is no use
+    here, because it also counts the forked Python worker before its exec."""
+    try:
+        with open(f"/proc/{pid}/status") as status:
+            for line in status:
+                if line.startswith("VmHWM:"):
+                    return int(line.split()[1])
+    except (OSError, ValueError, IndexError):
+        pass
+    return 0
+
+
 def run_session(points, folder, title, timeout_per_point=120):
     """One ngspice process for all points; returns results and its cost."""
     folder = Path(folder)
@@ -233,7 +246,9 @@ def run_session(points, folder, title, timeout_per_point=120):
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
         limit = timeout_per_point * max(1, len(points))
+        peak_kb = 0
         while True:
+            peak_kb = max(peak_kb, _high_water_kb(process.pid))
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
@@ -243,9 +258,12 @@ def run_session(points, folder, title, timeout_per_point=120):
                 raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
             time.sleep(0.05)
     process.returncode = os.waitstatus_to_exitcode(status)
-    cost = SessionCost(points=len(points), core_seconds=usage.ru_utime + usage.ru_stime, peak_kb=usage.ru_maxrss,
+    cost = SessionCost(points=len(points), core_seconds=usage.ru_utime + usage.ru_stime, peak_kb=peak_kb,
                        logs=[str(log)])
     text = log.read_text(errors="replace")
+    reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", text)
+    if reported:
+        cost.peak_kb = max(cost.peak_kb, int(float(reported[-1]) * 1024))
     results, ended = parse_output(text, points)
     if process.returncode != 0 or not ended:
         raise SpiceError(f"ngspice session crashed (exit {process.returncode}); log {log}")

@@ -115,3 +115,16 @@ def test_session_with_end_marker_returns_values(tmp_path):
     results, cost = spice.run_session([point()], tmp_path, "unit")
     assert results[0].values == {"a": 1.0} and results[0].failed == []
     assert cost.points == 1
+
+
+def test_session_memory_is_ngspice_own(tmp_path):
+    # The pytest process holding this test is far above 60 MB, so a figure that counted the
+    # forked Python image instead of ngspice's would fail here.
+    deck = DECK.replace("R1 1 0 1k", ".param r=1k\nR1 1 0 {r}")
+    session = [point(deck), point(deck)]
+    for index, item in enumerate(session):
+        item.params = {"r": 1000 + index}
+        item.control = ["echo \"JLM a 1\""]
+    _, cost = spice.run_session(session, tmp_path, "unit")
+    assert "Maximum ngspice program size" in (tmp_path / "session.log").read_text()
+    assert 1_000 < cost.peak_kb < 60_000
