@@ -128,3 +128,12 @@ def test_session_memory_is_ngspice_own(tmp_path):
     _, cost = spice.run_session(session, tmp_path, "unit")
     assert "Maximum ngspice program size" in (tmp_path / "session.log").read_text()
     assert 1_000 < cost.peak_kb < 60_000
+
+
+def test_session_refuses_points_with_other_netlists():
+    first = point(DECK)
+    first.params = {"r": 1}
+    other = point(DECK.replace("V1 1 0 1", "V1 1 0 2"))
+    other.params = {"r": 2}
+    with pytest.raises(spice.SpiceError, match="more than its parameters"):
+        spice.session_deck([first, other], "unit")

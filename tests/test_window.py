@@ -81,3 +81,21 @@ def test_extend_loads_down_reaches_least_pin():
     assert grid.loads == [0.36, 0.72]
     with pytest.raises(ch.CharacteriseError):
         ch.extend_loads_down(grid, 0.0)
+
+
+def test_states_of_one_pin_must_start_on_one_grid():
+    def grid(related, loads):
+        state = logic.State("Y", related, {}, "negative_unate", None)
+        return ch.StateTables(SimpleNamespace(state=state, label=f"Y.{related}"), [5.0, 10.0], loads)
+    same = [grid("A", [1.0, 2.0]), grid("A", [1.0, 2.0]), grid("B", [1.0, 4.0])]
+    assert sorted(len(members) for members in ch.pin_groups(same)) == [1, 2]
+    with pytest.raises(ch.CharacteriseError, match="different grids"):
+        ch.pin_groups([grid("A", [1.0, 2.0]), grid("A", [1.0, 3.0])])
+
+
+def test_split_group_moves_every_state_of_a_pin():
+    slews, loads = [0.0, 10.0, 20.0, 30.0], [0.0, 10.0, 20.0]
+    bent = grid_with([[s * s + c for c in loads] for s in slews], slews, loads)
+    flat = grid_with([[s + c for c in loads] for s in slews], slews, loads)
+    assert ch.split_group([bent, flat], {id(bent): [(0.1, 1, 0, "cell_rise")]})
+    assert bent.slews == flat.slews == [0.0, 10.0, 15.0, 20.0, 30.0]
