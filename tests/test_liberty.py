@@ -159,3 +159,16 @@ def test_cell_with_a_failed_state_is_refused(inverter_lib, tmp_path, missing):
     with pytest.raises(liberty.LibertyError, match="failed or misses"):
         liberty.write(result, inverter_lib, tmp_path / "missing.lib", "unit")
     assert not (tmp_path / "missing.lib").exists()
+
+
+@pytest.mark.parametrize("passed", [False, True])
+def test_cell_missing_with_outputs_loaded_apart_is_refused(inverter_lib, tmp_path, passed):
+    result = inverter_result()
+    result["other_loads"] = {"checks": [], "problems": [], "passed": passed}
+    target = tmp_path / "apart.lib"
+    if passed:
+        assert liberty.write(result, inverter_lib, target, "unit").is_file()
+    else:
+        with pytest.raises(liberty.LibertyError, match="other outputs"):
+            liberty.write(result, inverter_lib, target, "unit")
+        assert not target.exists()
