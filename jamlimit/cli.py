@@ -1,11 +1,10 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
-
-import subprocess
 
 from . import flow, liberty, mapping, report, sets, shipped, verdicts
 

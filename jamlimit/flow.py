@@ -159,7 +159,7 @@ def _pin_limit(job, pin_name, grids, fits):
     return record
 
 
-def _other_expected(job, grid, other_pins, other_load):
+def _other_expected(job, other_pins, other_load):
     """Window estimate where an output waits for another output that carries its own load."""
     def expected(arc_state, slew, load):
         delay, transition = ch.estimate(job, arc_state, slew, load)
@@ -196,7 +196,7 @@ def _other_loads(job, grids, pin_limits):
         light = grid.loads[0]
         table_values = grid.points[(slew, light)]
         for other_load in (0.0, min(other_limits)):
-            expected = _other_expected(job, grid, others, other_load)
+            expected = _other_expected(job, others, other_load)
             answers = ch.measure(job, [(grid.arc_state, slew, light), (grid.arc_state, own["slew"],
                                                                       own["max_capacitance"])],
                                  f"{grid.arc_state.label} others at {other_load:g}", other_load, expected)

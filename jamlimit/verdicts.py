@@ -139,8 +139,9 @@ def _other_load_items(result):
             if share > worst:
                 worst, where = share, f"{check['state']} transition at its limit, others at {check['other_load']:.4g}"
     failed = sum(not check["passed"] for check in record["checks"])
+    unmeasured = [f"{check['state']}: {check['failed']}" for check in record["checks"] if "failed" in check]
     detail = (f"{failed} of {len(record['checks'])} runs miss; worst {worst:.1f} % ({where})"
-              + ("; " + "; ".join(record["problems"]) if record["problems"] else ""))
+              + "".join(f"; {text}" for text in unmeasured + record["problems"]))
     return [Item(key, record["passed"], detail, worst, 5.0)]
 
 

@@ -106,3 +106,12 @@ def test_other_load_item_names_the_worst_in_both_orders(first, second, worst, wh
 def test_other_load_item_passes_when_runs_agree():
     [item] = [item for item in verdicts.job_items(other_load_result(41.0, 39.0)) if ":other_load:" in item.key]
     assert item.passed
+
+
+def test_other_load_run_without_measures_fails_and_says_why():
+    result = other_load_result(41.0, 39.0)
+    result["other_loads"]["checks"].append({"state": "SN.A.B1CI0", "other_load": 0.0, "passed": False,
+                                            "failed": "measure failed: d1", "errors": {}, "limit": None})
+    result["other_loads"]["passed"] = False
+    [item] = [item for item in verdicts.job_items(result) if ":other_load:" in item.key]
+    assert not item.passed and "SN.A.B1CI0: measure failed: d1" in item.detail
