@@ -16,6 +16,7 @@ $(VENV)/installed: pyproject.toml
 run: venv
 	$(JAMLIMIT) run --set $(SET)
 	$(JAMLIMIT) map --set $(SET)
+	$(JAMLIMIT) paths --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
@@ -25,6 +26,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
 	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
+	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \

@@ -17,8 +17,14 @@ $loads
 tran $step $stop
 meas tran q_rise integ i($sense) from=$from_rise to=$to_rise
 meas tran q_fall integ i($sense) from=$from_fall to=$to_fall
+meas tran t_half_rise when v($pin)=$half_rise rise=1 td=$from_rise
+meas tran t_half_fall when v($pin)=$half_fall fall=1 td=$from_fall
+meas tran q_half_rise integ i($sense) from=$from_rise to=$$&t_half_rise
+meas tran q_half_fall integ i($sense) from=$from_fall to=$$&t_half_fall
 echo "JLM q_rise $$&q_rise"
 echo "JLM q_fall $$&q_fall"
+echo "JLM q_half_rise $$&q_half_rise"
+echo "JLM q_half_fall $$&q_half_fall"
 echo "JLEND"
 .endc
 .end

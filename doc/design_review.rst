@@ -103,3 +103,76 @@ Cases from the second review
    * - 4
      - A related pin whose slowest state is left out gets an unconditional group that is too fast.
      - Built. The writer refuses the cell when any state of a pin has a failed, missing or missed table, so the cell is left out and listed (``tests/test_liberty.py``, slowest state missing in both positions).
+
+Receiver capacitance for timed paths (R19)
+------------------------------------------
+
+OpenSTA with NLDM tables takes one capacitance per input pin and edge, and uses it both for the driver's delay and for the driver's slew and max_capacitance check. The whole-swing charge suits the slew and the limit, while the charge up to the input's 50 % crossing suits the delay, and a Miller-heavy input draws much of its charge after that point (INVx8_R A: 4.54 fF over the swing, 3.33 fF to 50 % at 40 ps). With whole-swing values the timed paths ran up to 14 % slow in OpenSTA.
+
+We write each input pin's ``rise_capacitance`` and ``fall_capacitance`` as the mean of the two charges, each taken per volt of the swing that it covers, at the middle slew of the pin's index and the first load, in the same ``capacitance.sp`` run. ``capacitance`` is the mean of the two edges. The trials below used the sample libraries of one build, with only the pin capacitances changed, against the same ngspice paths (``sta/paths.tcl`` and ``jamlimit/paths.py``, default delay calculator). The worst error is over the gated paths p1 to p6 and both input edges, and the last column says whether OpenSTA flags the over-limit net (AOI22xp5_L driving five INVx8_R at the largest index slew, 370 ps in ngspice against 320 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 15 20
+
+   * - pin capacitance
+     - worst path error
+     - p3 (rise / fall input)
+     - over-limit net flagged
+   * - whole swing
+     - +14.1 % (p3)
+     - +14.1 % / +11.1 %
+     - yes
+   * - 0.90 of whole swing
+     - +8.4 % (p4)
+     - +5.3 % / +2.3 %
+     - yes
+   * - 0.85 of whole swing
+     - +7.3 % (p4)
+     - +1.0 % / −2.1 %
+     - yes
+   * - 0.80 of whole swing
+     - −6.6 % (p3)
+     - −3.4 % / −6.6 %
+     - no (18.16 fF against 18.36 fF)
+   * - 0.75 of whole swing
+     - −11.1 % (p3)
+     - −7.9 % / −11.1 %
+     - no
+   * - 0.70 of whole swing
+     - −15.6 % (p3)
+     - −12.3 % / −15.6 %
+     - no
+   * - mean of the two charges, at the middle index slew (chosen)
+     - +8.4 % (p4)
+     - +2.7 % / −0.6 %
+     - yes
+   * - the same at 160 ps
+     - +8.7 % (p4)
+     - +4.0 % / +1.1 %
+     - yes
+   * - the same at 320 ps
+     - +8.9 % (p4)
+     - +4.6 % / +1.9 %
+     - yes
+
+The mean lies between 0.84 and 1.10 of the whole-swing charge over the sample's input pins (INVx8_R A 0.87, BUFx4f_R A 0.86, XOR2xp5_SL A 0.96 and B 1.04 rising, AOI22xp5_L 0.87 to 0.96), so signoff's capacitance comparison (within 1.35 of the whole-swing charge) still holds. The choice was made on this path set, so the path set is not held out from it. Its margin is narrow on both sides: below about 0.81 of the whole swing the over-limit net is no longer flagged, and the wired path p4 stays the worst at about +8.4 %, most of it from OpenSTA's slew merging at the XOR2xp5_SL output (see the findings report). OpenSTA's ``-violators`` form of ``report_check_types`` drops a violation of under 1 fF, so the path check reads the full report. The trials at 0.85 and 0.80 were judged on the full report.
+
+Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, libraries of commit 79dd0b1): the charge to the 50 % crossing alone (delays within 10 %, but the over-limit net read 16.7 fF and 245 ps and was not flagged), a charge over 10 % to 90 % of the input at 40 ps (p4 +10.7 %), and CCS output-current tables with ``receiver_capacitance`` groups (p3 +14.2 % / +11.3 % with ``ccs_ceff``, because this OpenSTA reads the receiver groups but uses the pin capacitance; ``report_dcalc`` with a SPEF crashed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - covered by
+   * - R14
+     - Charge to 50 % depends on the slew at which it is taken, and a slow driver into fan-out runs fast with it.
+     - p3 and p3s (AOI22xp5_L into four INVx8_R at 40 ps and at the largest index slew) in the timed-path gate
+   * - R15
+     - With charge to 50 % the fan-out net over its limit is not flagged.
+     - the over-limit case (five INVx8_R at the largest index slew), whose check is that OpenSTA flags the net; ``tests/test_paths.py`` (unflagged net over its limit fails, bounds just past 5 % and 2 ps)
+   * - R19
+     - Whole-swing pin capacitance puts the timed paths up to 14 % slow in OpenSTA.
+     - the written capacitance above; ``tests/test_measure.py`` (a Miller input by hand: 2.5 fF rising and 3.5 fF falling); the timed-path gate in CI, ``jamlimit:paths`` verdicts

@@ -439,21 +439,42 @@ def capacitance(job, pin, arc_state):
     state = arc_state.state
     params = _point_params(job, state, slew, load, t0, t1)
     outputs = [p.name for p in job.lib.outputs()]
+    # Share of the swing that the input has covered at its delay threshold
+    half = {"rise": job.threshold("input_threshold", "rise"), "fall": 1 - job.threshold("input_threshold", "fall")}
     deck = spice.render(
         "capacitance.sp", job=f"{job.name} {job.corner} {pin} via {state.label}", models=job.models,
         netlist=job.netlist_path, temp=spice.number(job.header.nom_temperature), vdd=spice.number(job.vdd),
         slew=params["sl"], load=params["cl"], t0=params["t0"], t1=params["t1"],
         levels=_levels(job, state), sources=_sources(job, state), ports=" ".join(job.netlist.ports),
         cell=job.name, loads="\n".join(f"C{name} {name} 0 {{cl}}" for name in outputs),
-        saves=f"i(V{pin})", sense=f"V{pin}", step=spice.number(step), stop=spice.number(stop),
-        from_rise=spice.number(t0), to_rise=spice.number(t1), from_fall=spice.number(t1), to_fall=spice.number(stop))
-    point = spice.Point(f"capacitance {pin}", deck, {}, [], ["q_rise", "q_fall"], job.includes)
+        saves=f"i(V{pin}) v({pin})", sense=f"V{pin}", pin=pin, step=spice.number(step), stop=spice.number(stop),
+        from_rise=spice.number(t0), to_rise=spice.number(t1), from_fall=spice.number(t1), to_fall=spice.number(stop),
+        half_rise=spice.number(job.threshold("input_threshold", "rise") * job.vdd),
+        half_fall=spice.number(job.threshold("input_threshold", "fall") * job.vdd))
+    measures = ["q_rise", "q_fall", "q_half_rise", "q_half_fall"]
+    point = spice.Point(f"capacitance {pin}", deck, {}, [], measures, job.includes)
     results, cost = spice.simulate([point], job.folder / f"capacitance_{pin}", job.cache, f"{job.name} {pin}")
     job.cost.add(cost)
     result = results[0]
     if result.failed:
         raise CharacteriseError(f"{job.name}/{pin} capacitance: measure failed {result.failed}")
-    return {edge: abs(result.values[f"q_{edge}"]) / job.vdd / job.cap_scale for edge in ("rise", "fall")}
+    return pin_capacitance(result.values, job.vdd, half, job.cap_scale)
+
+
+def pin_capacitance(values, vdd, half, cap_scale):
+    """Written pin capacitance per input edge: the mean of the charge to the input's delay threshold over
+    that part of the swing and the charge over the whole swing (see R19 of the design review)."""
+    measured = {}
+    for edge in ("rise", "fall"):
+        swing = abs(values[f"q_{edge}"]) / vdd / cap_scale
+        to_half = abs(values[f"q_half_{edge}"]) / (half[edge] * vdd) / cap_scale
+        if not (swing > 0 and to_half > 0):
+            raise CharacteriseError(f"input charge is not positive ({edge}: {swing:g} over the swing, "
+                                    f"{to_half:g} to the threshold)")
+        measured[edge] = (swing + to_half) / 2
+        measured[f"{edge}_swing"] = swing
+        measured[f"{edge}_threshold"] = to_half
+    return measured
 
 
 def isat(job, arc_state, edge):

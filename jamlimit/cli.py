@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import flow, liberty, mapping, report, sets, shipped, verdicts
+from . import flow, liberty, mapping, paths, report, sets, shipped, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -112,8 +112,9 @@ def cmd_report(args):
     build = ROOT / "build" / args.set
     results = [result for result in _results(build, args.set) if "states" in result]
     runs = sorted({result.get("run") or "an unlabelled run" for result in results})
+    timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
     rows, pictures = report.write_reports(results, build / "reports", "; ".join(runs),
-                                          ROOT / "build" / "signoff" / args.set)
+                                          ROOT / "build" / "signoff" / args.set, timed)
     for row in rows:
         print(f"{row['cell']}/{row['pin']}: derived {row['derived']:.4g}, shipped {row['shipped']:.4g} "
               f"({row['difference_pct']:+.1f} %){' finding' if row['finding'] else ''}; receiver-limited load "
@@ -137,6 +138,13 @@ def cmd_map(args):
     return 0 if all(record["passed"] for record in records) else 1
 
 
+def cmd_paths(args):
+    try:
+        return paths.run_set(args.set, run=run_label(f"jamlimit paths --set {args.set}"))
+    except paths.PathError as error:
+        raise SystemExit(f"jamlimit: {error}")
+
+
 def _read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -151,7 +159,8 @@ def cmd_verdicts(args):
         {"written": [], "left_out": {r["cell"]: "the run wrote no library list" for r in results}}
     mapped = _read_json(build / "mapping.json", "mapping result") if (build / "mapping.json").exists() else \
         [{"flavour": "*", "corner": "*", "passed": False, "message": "the mapping check did not run"}]
-    items = verdicts.collect(results, written, mapped)
+    timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
+    items = verdicts.collect(results, written, mapped, timed)
     path = verdicts.write(items, build / "verdicts.json")
     rows = verdicts.read_pending(ROOT / "signoff" / "pending")
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -178,7 +187,8 @@ def main(argv=None):
     run.set_defaults(handler=cmd_run)
     for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
                                 ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),
-                                ("report", cmd_report, "write findings, model summary and histograms")):
+                                ("report", cmd_report, "write findings, model summary and histograms"),
+                                ("paths", cmd_paths, "time the fixed paths in OpenSTA against ngspice")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--set", default="sample", choices=sorted(sets.SETS))
         sub.set_defaults(handler=handler)

@@ -136,6 +136,46 @@ def findings_markdown(rows, run):
     return "\n".join(lines) + "\n"
 
 
+SLEW_GAP_PCT = 25.0    # OpenSTA's output slew against ngspice's, per path stage
+
+
+def opensta_markdown(timed):
+    """OpenSTA's own findings, with the stages of the timed paths where its slew departs from ngspice's."""
+    lines = ["", "## OpenSTA", "",
+             "OpenSTA 3.1.0 takes the slew at a cell output as the largest over every timing arc into the pin, "
+             "including `when` groups that case analysis disables (`report_edges` lists them as disabled by "
+             "constant) and, with the side input held by `set_case_analysis` on a port, the arcs from that pin "
+             "looked up at a slew of zero. The delay still comes from the enabled arc only. Removing the "
+             "unconditional groups does not change it, and tying the side input in the netlist drops only the "
+             "side pin's arcs. `sta/slew_merge.tcl` and `sta/slew_merge.v` show it on one XOR2 with made-up "
+             "tables (`tests/test_slew_merge.py`). The stages of the timed paths below are those whose OpenSTA "
+             f"output slew differs from ngspice's by more than {SLEW_GAP_PCT:g} %.", ""]
+    rows = []
+    for record in (timed or {}).get("records", []):
+        for stage in record.get("stages", []):
+            sta, spice = stage.get("sta_slew_ps"), stage.get("spice_slew_ps")
+            if sta is None or not spice:
+                continue
+            gap = 100.0 * (sta - spice) / spice
+            if abs(gap) > SLEW_GAP_PCT:
+                rows.append(f"| {record['name']} | {record['edge']} | {stage['instance']} | {stage['cell']} |"
+                            f" {sta:.2f} | {spice:.2f} | {gap:+.0f} % |")
+    if timed is None:
+        lines.append("The timed paths have not run, so no stage is listed.")
+    elif rows:
+        lines += ["| path | input edge | instance | cell | slew OpenSTA (ps) | slew ngspice (ps) | difference |",
+                  "|---|---|---|---|---|---|---|"] + rows
+    else:
+        lines.append("No stage of the timed paths differs by that much.")
+    lines += ["",
+              "`report_check_types -violators` leaves out a max_capacitance violation whose slack is under one unit "
+              "of capacitance, which the full report marks VIOLATED. On the over-limit net of the timed paths "
+              "(AOI22xp5_L driving five INVx8_R) a trial with smaller pin capacitances gave 19.29 fF against "
+              "18.36 fF, VIOLATED in the full report and absent from the `-violators` form, so `sta/paths.tcl` "
+              "reads the full report. `sta/violators.tcl` shows it (`tests/test_sta_violators.py`)."]
+    return "\n".join(lines) + "\n"
+
+
 def summary_markdown(results, run, signoff_median, corner_medians):
     lines = ["# Limits and drive model", "", f"Made by `{run}`.", "",
              "| cell | pin | max_capacitance (fF) | limiting | direct run error | first estimate error |"
@@ -179,11 +219,11 @@ def summary_markdown(results, run, signoff_median, corner_medians):
     return "\n".join(lines) + "\n"
 
 
-def write_reports(results, folder, run, signoff_folder):
+def write_reports(results, folder, run, signoff_folder, timed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rows = findings(results)
-    (folder / "findings.md").write_text(findings_markdown(rows, run))
+    (folder / "findings.md").write_text(findings_markdown(rows, run) + opensta_markdown(timed))
     pooled = flavour_errors(results)
     written = []
     for (flavour, corner), kinds in sorted(pooled.items()):

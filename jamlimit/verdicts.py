@@ -21,7 +21,6 @@ NOT_BUILT = {
     "study:current": "the output-current study is not built yet",
     "current:rule_file": "no current-density rule file has been supplied",
     "peer:charlib": "the CharLib comparison is not built yet",
-    "timing:paths": "the timed paths, SPEF and SDF checks are not built yet",
 }
 
 ACCURACY = ("model_kit", "unseen", "paths")
@@ -145,8 +144,27 @@ def _other_load_items(result):
     return [Item(key, record["passed"], detail, worst, 5.0)]
 
 
-def collect(results, written, mapping):
+def path_items(timed):
+    """The timed-path gate: one item per judged path and input edge, and one for its coverage."""
+    if timed is None:
+        return [Item(f"{OWN}:paths:run", False, "the timed-path check did not run")]
     items = []
+    for record in timed["records"]:
+        if not record["judged"]:
+            continue
+        what = "over-limit case" if record["over_limit"] else "path"
+        error = "no error" if record["error_pct"] is None else f"{record['error_pct']:+.1f} %"
+        items.append(Item(f"{OWN}:paths:{record['name']}/{record['edge']}", record["passed"],
+                          f"{what}: OpenSTA against ngspice {error}" + "".join(f"; {text}" for text in record["messages"]),
+                          None if record["error_pct"] is None else abs(record["error_pct"]),
+                          None if record["over_limit"] else 10.0))
+    items.append(Item(f"{OWN}:paths:coverage", not timed["problems"],
+                      "; ".join(timed["problems"]) or "every written cell drives and receives on a judged path"))
+    return items
+
+
+def collect(results, written, mapping, timed=None):
+    items = path_items(timed)
     for result in results:
         items += job_items(result)
     items += kit_median_items(results)

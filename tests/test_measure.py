@@ -106,3 +106,34 @@ def test_capacitance_of_plain_capacitor(inverter_lib, tmp_path):
     measured = ch.capacitance(job, "A", state)
     assert measured["rise"] == pytest.approx(2.0, rel=0.02)
     assert measured["fall"] == pytest.approx(2.0, rel=0.02)
+    assert measured["rise_threshold"] == pytest.approx(measured["rise_swing"], rel=0.02)
+
+
+def test_capacitance_of_a_miller_input(inverter_lib, tmp_path):
+    # Hand sums: up to the 50 % crossing 1 + 1 fF rising and 1 + 3 x 1 fF falling, over the swing
+    # 1 + 2 x 1 fF, so 2.5 fF and 3.5 fF are written
+    job = fake_job(inverter_lib, "UNIT_MILLER_CAP", CASES / "unit_miller_cap.sp", tmp_path)
+    state = ch.arc_states(job)[0]
+    measured = ch.capacitance(job, "A", state)
+    for edge, threshold, written in (("rise", 2.0, 2.5), ("fall", 4.0, 3.5)):
+        assert measured[f"{edge}_threshold"] == pytest.approx(threshold, rel=0.04)
+        assert measured[f"{edge}_swing"] == pytest.approx(3.0, rel=0.04)
+        assert measured[edge] == pytest.approx(written, rel=0.04)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"q_rise": 3e-15, "q_fall": 3e-15, "q_half_rise": 0.0, "q_half_fall": 1e-15}, "not positive"),
+    ({"q_rise": 0.0, "q_fall": 3e-15, "q_half_rise": 1e-15, "q_half_fall": 1e-15}, "not positive"),
+])
+def test_pin_capacitance_refuses_an_empty_charge(values, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.pin_capacitance(values, 0.7, {"rise": 0.5, "fall": 0.5}, 1e-15)
+
+
+def test_pin_capacitance_uses_the_share_of_each_edge():
+    # 40 % threshold: a rising input has covered 40 % of the swing there, a falling one 60 %
+    values = {"q_rise": 7e-16, "q_fall": -7e-16, "q_half_rise": 2.8e-16, "q_half_fall": -4.2e-16}
+    measured = ch.pin_capacitance(values, 0.7, {"rise": 0.4, "fall": 0.6}, 1e-15)
+    assert measured["rise_threshold"] == pytest.approx(1.0)
+    assert measured["fall_threshold"] == pytest.approx(1.0)
+    assert measured["rise"] == pytest.approx(1.0) and measured["fall"] == pytest.approx(1.0)

@@ -1,0 +1,443 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from jamlimit import characterise as ch
+from jamlimit import kit, paths, shipped, table
+
+CASES = Path(__file__).parent / "cases"
+INV, BUF, XOR, ADDER = "INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"
+LIBS = {cell: CASES / f"paths_{cell}.lib" for cell in (INV, BUF, XOR, ADDER)}
+
+
+def chain(name, tie=0, slew=30, load=6, wires=None):
+    stages = [paths.Stage(INV, "A", "Y"), paths.Stage(BUF, "A", "Y"), paths.Stage(XOR, "A", "Y", {"B": tie})]
+    return paths.TimingPath(name, stages, slew, load, wires)
+
+
+def timed(tmp_path, path, **options):
+    plan = paths.plan_path(path, LIBS)
+    spef = None
+    if path.wires:
+        spef = tmp_path / f"{path.name}.spef"
+        paths.write_spef(plan, spef, options.pop("drop", ()))
+        if "garble" in options:
+            spef.write_text(options.pop("garble")(spef.read_text()))
+    return plan, paths.run_sta(plan, tmp_path / "sta", spef, **options)
+
+
+# HAND SUM
+
+def _arc(cell, output, related, when):
+    arcs = [arc for arc in cell.pins[output].arcs if arc.related_pin == related and arc.when == when]
+    assert len(arcs) == 1
+    return arcs[0].tables
+
+
+@pytest.mark.parametrize("tie, when", [(0, "!B"), (1, "B")])
+def test_path_delay_is_the_sum_of_its_arcs(tmp_path, tie, when):
+    plan, run = timed(tmp_path, chain("hand", tie))
+    assert run.messages == []
+    sta, messages = paths.sta_delays(plan, run)
+    assert messages == []
+
+    # The unconditional XOR2 group is slower than both states, so a match also shows that OpenSTA took
+    # the when group of the tied state
+    cells = {cell: shipped.read_cell(file, cell) for cell, file in LIBS.items()}
+    arcs = [_arc(cells[INV], "Y", "A", None), _arc(cells[BUF], "Y", "A", None), _arc(cells[XOR], "Y", "A", when)]
+    loads = [cells[BUF].pins["A"].capacitance, cells[XOR].pins["A"].capacitance, 6.0]
+    senses = ["negative_unate", "positive_unate", "positive_unate" if tie == 0 else "negative_unate"]
+    for start in paths.EDGES:
+        edge, slew, total = start, 30.0, 0.0
+        for tables, load, sense in zip(arcs, loads, senses):
+            if sense == "negative_unate":
+                edge = paths.FLIP[edge]
+            delay, transition = tables[f"cell_{edge}"], tables[f"{edge}_transition"]
+            total += table.bilinear(delay.index_1, delay.index_2, delay.values, slew, load)
+            slew = table.bilinear(transition.index_1, transition.index_2, transition.values, slew, load)
+        assert sta[start]["output_edge"] == edge
+        assert sta[start]["delay_ps"] == pytest.approx(total, abs=1e-3)
+
+
+# EDGES
+
+def test_swapped_edge_fails_the_comparison(tmp_path):
+    plan, run = timed(tmp_path, chain("swap"))
+    sta, messages = paths.sta_delays(plan, run)
+    assert messages == []
+    same = {edge: dict(sta[edge]) for edge in paths.EDGES}
+    for edge in paths.EDGES:
+        error, passed, messages = paths.compare(sta[edge], same[edge])
+        assert passed and error == 0.0 and messages == []
+
+    # The made-up delays of the two edges lie within the bound, so only the edge check catches the swap
+    error, passed, messages = paths.compare(sta["rise"], same["fall"])
+    assert abs(error) < paths.LIMIT_PCT
+    assert not passed
+    assert any("edges differ" in message for message in messages)
+
+
+def test_stage_senses_must_match_opensta(tmp_path):
+    plan, run = timed(tmp_path, chain("senses"))
+    plan.senses[2] = "negative_unate"
+    _, messages = paths.sta_delays(plan, run)
+    assert any("the stage senses give" in message for message in messages)
+
+
+# MULTI-OUTPUT CELLS
+
+def test_spare_output_carries_the_stated_load(tmp_path):
+    stages = [paths.Stage(INV, "A", "Y"), paths.Stage(ADDER, "A", "SN", {"B": 0, "CI": 0}), paths.Stage(BUF, "A", "Y")]
+    plan, run = timed(tmp_path, paths.TimingPath("adder", stages, 30, 3))
+    assert run.messages == []
+    assert ".CON(spare_u2_CON)" in (tmp_path / "sta" / "adder.v").read_text()
+    sta, messages = paths.sta_delays(plan, run)
+    assert messages == []
+
+    # SN takes its when arc for B = CI = 0, not the slower unconditional one
+    adder = shipped.read_cell(LIBS[ADDER], ADDER)
+    tables = _arc(adder, "SN", "A", "(!B * !CI)")
+    points = {pin: (arrival, slew) for pin, _, arrival, slew in run.points[("calculated", "fall")]}
+    delay = tables["cell_fall"]
+    expected = table.bilinear(delay.index_1, delay.index_2, delay.values, points["u2/A"][1], 1.0)
+    assert points["u2/SN"][0] - points["u2/A"][0] == pytest.approx(expected, abs=1e-3)
+
+    netlists = {cell: kit.prepare(*cell.split("_ASAP7_75t_"), tmp_path / "netlist") for cell in plan.path.cells}
+    deck, _, _ = paths.spice_deck(plan, netlists, (1e-12, 2e-10, 4e-10, 4e-13))
+    assert "Cspare_u2_CON spare_u2_CON 0 3e-15" in deck
+    assert "Cout out 0 3e-15" in deck
+    adder_line = next(line for line in deck.splitlines() if line.startswith("Xu2 "))
+    ports = dict(zip(netlists[ADDER][1].ports, adder_line.split()[1:-1]))
+    assert ports == {"VSS": "VSS", "VDD": "VDD", "A": "n1", "B": "VSS", "CI": "VSS", "CON": "spare_u2_CON",
+                     "SN": "n2"}
+
+
+# SPEF
+
+def test_wired_path_is_annotated(tmp_path):
+    plan, run = timed(tmp_path, chain("wired", wires=[paths.Wire(80, 1.2), paths.Wire(200, 0.6)]))
+    assert run.messages == []
+    arrivals = {pin: arrival for pin, _, arrival, _ in run.points[("calculated", "rise")]}
+    assert arrivals["u2/A"] > arrivals["u1/Y"]
+    assert arrivals["u3/A"] > arrivals["u2/Y"]
+    text = (tmp_path / "wired.spef").read_text()
+    assert "*R_UNIT 1 KOHM" in text and "*C_UNIT 1 FF" in text
+    assert re.search(r"^\*D_NET n1 1\.2$", text, re.M)
+
+
+def test_missing_spef_net_fails(tmp_path):
+    _, run = timed(tmp_path, chain("dropped", wires=[paths.Wire(80, 1.2), paths.Wire(200, 0.6)]), drop=("n2",))
+    assert any("net n2 has no parasitics" in message for message in run.messages)
+
+
+def test_garbled_spef_fails_with_the_opensta_message(tmp_path):
+    garble = lambda text: text.replace("*RES\n1 u1:Y", "*RES\nu1:Y", 1)
+    _, run = timed(tmp_path, chain("garbled", wires=[paths.Wire(80, 1.2), paths.Wire(200, 0.6)]), garble=garble)
+    assert any(message.startswith("OpenSTA: Error") and "garbled.spef" in message for message in run.messages)
+    assert run.points == {}
+
+
+# SDF
+
+def test_sdf_equals_the_arc_delays(tmp_path):
+    plan, run = timed(tmp_path, chain("sdf", wires=[paths.Wire(80, 1.2), paths.Wire(200, 0.6)]))
+    result = paths.check_sdf(plan, run)
+    assert result["passed"], result["messages"]
+    assert result["worst_ps"] <= paths.SDF_ROUNDING
+
+    # OpenSTA writes every arc of XOR2 with its COND, the check picks the tied state's own
+    entries = paths.read_sdf(run.sdf)
+    assert {entry[4] for entry in entries if entry[1] == "u3"} == {None, "B == 1'b0", "B == 1'b1"}
+
+    text = run.sdf.read_text()
+    changed = re.sub(r"(\(COND B == 1'b0\s+\(IOPATH A Y )\(([0-9.]+)::([0-9.]+)\)",
+                     lambda m: f"{m.group(1)}({float(m.group(2)) + 1:.4f}::{float(m.group(3)) + 1:.4f})", text)
+    assert changed != text
+    run.sdf.write_text(changed)
+    result = paths.check_sdf(plan, run)
+    assert not result["passed"]
+    assert any("u3/A -> u3/Y" in message for message in result["messages"])
+
+
+def test_garbled_sdf_fails_with_the_opensta_message(tmp_path):
+    _, run = timed(tmp_path, chain("clean"))
+    assert run.messages == []
+    garbled = tmp_path / "garbled.sdf"
+    garbled.write_text(run.sdf.read_text()[:-40])
+    _, run = timed(tmp_path, chain("clean"), sdf=str(garbled))
+    assert any(message.startswith("OpenSTA: Error") and "garbled.sdf" in message for message in run.messages)
+
+
+# FAILURES BEFORE ANY RUN
+
+def test_missing_library_fails_with_its_reason(tmp_path):
+    majority = paths.Stage("MAJIxp5_ASAP7_75t_R", "A", "Y", {"B": 1, "C": 0})
+    records = paths.run_paths(LIBS, [paths.TimingPath("majority", [paths.Stage(INV, "A", "Y"), majority], 30, 4)],
+                              tmp_path)
+    assert [record["edge"] for record in records] == ["rise", "fall"]
+    for record in records:
+        assert not record["passed"] and record["sta_ps"] is None
+        assert record["messages"] == ["no library for MAJIxp5_ASAP7_75t_R among the given files"]
+
+    folders = paths.find_libraries([tmp_path], [INV])[1]
+    assert str(tmp_path) in folders[INV]
+
+
+def test_path_through_an_unwritten_cell_is_not_judged(tmp_path):
+    path = paths.TimingPath("adder", [paths.Stage(INV, "A", "Y"), paths.Stage(ADDER, "A", "CON", {"B": 1, "CI": 0})],
+                            30, 3)
+    records = paths.run_paths(LIBS, [path], tmp_path, written={INV, BUF, XOR})
+    assert [record["judged"] for record in records] == [False, False]
+    assert all("FAx1_ASAP7_75t_R not in the written library" in record["messages"][0] for record in records)
+
+
+def test_side_levels_must_sensitise(tmp_path):
+    path = chain("loose")
+    path.stages[2] = paths.Stage(XOR, "A", "Y")
+    with pytest.raises(paths.PathError, match="side levels must cover exactly"):
+        paths.plan_path(path, LIBS)
+
+
+def test_opensta_warning_fails(tmp_path):
+    text = LIBS[BUF].read_text().replace("timing_sense : positive_unate;", "timing_sense : sideways;")
+    warned = tmp_path / "warned.lib"
+    warned.write_text(text)
+    plan = paths.plan_path(chain("warned"), {**LIBS, BUF: warned})
+    run = paths.run_sta(plan, tmp_path / "sta")
+    assert any(message.startswith("OpenSTA: Warning") and "sideways" in message for message in run.messages)
+
+
+# GATE
+
+def test_gate_fails_on_a_made_up_library(tmp_path):
+    # The hand-written INVx8 tables are several times slower than the cell, so ngspice must disagree
+    path = paths.TimingPath("slow", [paths.Stage(INV, "A", "Y"), paths.Stage(INV, "A", "Y")], 20, 8)
+    records = paths.run_paths(LIBS, [path], tmp_path)
+    for record in records:
+        assert record["spice_ps"] > 0 and record["sta_ps"] > 2 * record["spice_ps"]
+        assert record["error_pct"] > paths.LIMIT_PCT and not record["passed"]
+        assert record["sdf_passed"]
+        assert len(record["stages"]) == 2
+    report = paths.write_report(records, [], tmp_path / "paths.md")
+    rows = [line for line in report.read_text().splitlines() if re.match(r"\| slow \| (rise|fall) \| 20 \|", line)]
+    assert len(rows) == 2 and all(row.endswith("| FAIL |") for row in rows)
+
+
+# WIRE UNITS
+
+SETRC = "set_layer_rc -layer M2 -resistance 4.62311E-02 -capacitance 1.84542E-01\n"
+
+
+def test_layer_rc_in_the_liberty_units(tmp_path):
+    setrc = tmp_path / "setRC.tcl"
+    setrc.write_text(SETRC)
+    header = shipped.read_cell(LIBS[INV], INV).header
+
+    # Hand sum: 100 um of M2 is 4.62 kohm and 18.45 fF
+    resistance, capacitance = paths.layer_rc("M2", header, setrc)
+    assert 100 * resistance == pytest.approx(4623.11)
+    assert 100 * capacitance == pytest.approx(18.4542)
+
+    with pytest.raises(paths.PathError, match="no layer M9"):
+        paths.layer_rc("M9", header, setrc)
+    with pytest.raises(paths.PathError, match="cannot read"):
+        paths.layer_rc("M2", header, tmp_path / "missing.tcl")
+    header.units["capacitance"] = (1e-12, "1pf")
+    with pytest.raises(paths.PathError, match="units"):
+        paths.layer_rc("M2", header, setrc)
+
+
+# LIMITS
+
+@pytest.mark.parametrize("transition, limit, over", [
+    (336.0, 320.0, False), (336.1, 320.0, True),     # 5 % of 320 ps is the larger bound
+    (22.0, 20.0, False), (22.1, 20.0, True),         # 2 ps is the larger bound
+    (319.0, 320.0, False), (15.0, 20.0, False),
+])
+def test_over_limit_bounds(transition, limit, over):
+    assert paths.over_limit(transition, limit) is over
+
+
+@pytest.mark.parametrize("transition, limit", [(None, 320.0), (300.0, None), (300.0, 0.0)])
+def test_over_limit_refuses_missing_values(transition, limit):
+    with pytest.raises(paths.PathError):
+        paths.over_limit(transition, limit)
+
+
+def _limited(tmp_path, name, cell, pin, value):
+    text = LIBS[cell].read_text()
+    block = re.search(rf"pin \({pin}\) \{{.*?\n    \}}", text, re.S).group(0)
+    changed = re.sub(r"max_transition : [0-9.]+;", f"max_transition : {value};", block)
+    if "max_transition" not in block:
+        changed = block.replace("direction :", f"max_transition : {value};\n      direction :", 1)
+    file = tmp_path / f"{name}.lib"
+    file.write_text(text.replace(block, changed))
+    return file
+
+
+@pytest.mark.parametrize("driver, receiver, least", [(300, 320, 300), (320, 300, 300)])
+def test_net_limit_takes_the_least_pin(tmp_path, driver, receiver, least):
+    libs = {**LIBS, INV: _limited(tmp_path, "inv", INV, "Y", driver), BUF: _limited(tmp_path, "buf", BUF, "A", receiver)}
+    plan = paths.plan_path(chain("limits"), libs)
+    assert plan.net_limit(1) == least
+
+
+def _measured(plan, slews, far=None):
+    return {"edge": "rise", "slews": slews, "far_slews": far or [None] * len(slews)}
+
+
+def test_unflagged_net_over_its_limit_fails(tmp_path):
+    plan = paths.plan_path(chain("flags"), LIBS)
+    measured = _measured(plan, [400.0, 30.0, 20.0])
+    nets, messages = paths.judge_nets(plan, measured, {1: [], 2: [], 3: []})
+    assert [net["over"] for net in nets] == [True, False, False]
+    assert len(messages) == 1 and "net n1" in messages[0] and "does not flag" in messages[0]
+
+    nets, messages = paths.judge_nets(plan, measured, {1: ["max slew"], 2: [], 3: []})
+    assert messages == []
+
+
+@pytest.mark.parametrize("driver_end, far_end", [(400.0, 30.0), (30.0, 400.0)])
+def test_net_transition_is_the_greater_end(tmp_path, driver_end, far_end):
+    path = chain("ends", wires=[paths.Wire(80, 1.2), None])
+    plan = paths.plan_path(path, LIBS)
+    nets, _ = paths.judge_nets(plan, _measured(plan, [driver_end, 30.0, 20.0], [far_end, None, None]),
+                               {1: ["max slew"], 2: [], 3: []})
+    assert nets[0]["spice_ps"] == 400.0 and nets[0]["over"]
+
+
+def test_net_without_a_transition_fails(tmp_path):
+    plan = paths.plan_path(chain("empty"), LIBS)
+    _, messages = paths.judge_nets(plan, _measured(plan, [None, 30.0, 20.0]), {1: [], 2: [], 3: []})
+    assert messages == ["no ngspice transition on net n1"]
+
+
+# OPENSTA CHECK REPORT
+
+CHECKS = """JLSTA checks begin
+max slew
+
+Pin                                    Limit    Slew   Slack
+------------------------------------------------------------
+u1/Y                                  320.00  326.57   -6.57 (VIOLATED)
+u2/A                                  320.00  318.74    1.26 (MET)
+
+max capacitance
+
+Pin                                    Limit     Cap   Slack
+------------------------------------------------------------
+u1/Y                                   18.36   19.29   -0.93 (VIOLATED)
+
+u2/Y                                  227.27    5.76  221.51 (MET)
+
+JLSTA checks end
+JLSTA done
+"""
+
+
+def _read(text):
+    run = paths.StaRun([], {}, Path("sta.log"), Path("out.sdf"))
+    paths._read_sta_output(run, text, 0)
+    return run
+
+
+def test_check_report_is_read():
+    run = _read(CHECKS)
+    assert run.flags == {"u1/Y": ["max slew", "max capacitance"]}
+    assert not any("check" in message for message in run.messages)
+
+
+def test_garbled_check_report_fails():
+    run = _read(CHECKS.replace("u2/A                                  320.00  318.74", "u2/A 320.00 xx"))
+    assert any("unparsed OpenSTA check line" in message for message in run.messages)
+    run = _read(CHECKS.replace("JLSTA checks begin\n", "").replace("JLSTA checks end\n", "")
+                .replace("max slew\n", "").replace("max capacitance\n", ""))
+    assert any("printed no limit check report" in message or "unparsed" in message for message in run.messages)
+    run = _read("JLSTA done\n")
+    assert any("printed no limit check report" in message for message in run.messages)
+
+
+# FAN-OUT
+
+def test_fanout_receivers_load_the_net(tmp_path):
+    receivers = [paths.Receiver(XOR, "A", {"B": 1}, 2.0), paths.Receiver(INV, "A", {}, 3.0)]
+    stages = [paths.Stage(INV, "A", "Y", {}, receivers), paths.Stage(BUF, "A", "Y")]
+    plan, run = timed(tmp_path, paths.TimingPath("fan", stages, 30, 6))
+    assert run.messages == []
+    verilog = (tmp_path / "sta" / "fan.v").read_text()
+    assert "XOR2xp5_ASAP7_75t_R r1_1 (.A(n1), .B(tie_r1_1_B), .Y(spare_r1_1_Y));" in verilog
+    assert "INVx8_ASAP7_75t_R r1_2 (.A(n1), .Y(spare_r1_2_Y));" in verilog
+
+    # Hand sum: the INVx8 stage sees the three written pin capacitances
+    cells = {cell: shipped.read_cell(file, cell) for cell, file in LIBS.items()}
+    load = cells[BUF].pins["A"].capacitance + cells[XOR].pins["A"].capacitance + cells[INV].pins["A"].capacitance
+    assert plan.net_load(1) == pytest.approx(load)
+    delay = _arc(cells[INV], "Y", "A", None)["cell_fall"]
+    points = {pin: arrival for pin, _, arrival, _ in run.points[("calculated", "rise")]}
+    assert points["u1/Y"] - points["u1/A"] == pytest.approx(
+        table.bilinear(delay.index_1, delay.index_2, delay.values, 30.0, load), abs=1e-3)
+
+    netlists = {cell: kit.prepare(*cell.split("_ASAP7_75t_"), tmp_path / "netlist") for cell in plan.path.cells}
+    deck, _, _ = paths.spice_deck(plan, netlists, (1e-12, 2e-10, 4e-10, 4e-13))
+    assert "Cspare_r1_1_Y spare_r1_1_Y 0 2e-15" in deck and "Cspare_r1_2_Y spare_r1_2_Y 0 3e-15" in deck
+    receiver = next(line for line in deck.splitlines() if line.startswith("Xr1_1 "))
+    ports = dict(zip(netlists[XOR][1].ports, receiver.split()[1:-1]))
+    assert ports["A"] == "n1" and ports["B"] == "VDD" and ports["Y"] == "spare_r1_1_Y"
+
+
+def test_window_keeps_its_size_under_a_small_change():
+    assert paths._series(1.01e-10) == pytest.approx(2e-10)
+    assert paths._series(1.9e-10) == pytest.approx(2e-10)
+    assert paths._series(2.0e-10) == pytest.approx(2e-10)
+    assert paths._series(2.1e-10) == pytest.approx(5e-10)
+    assert paths._series(6e-10) == pytest.approx(1e-9)
+
+
+# GATE COVERAGE
+
+def _covered(name, drivers, receivers, judged=True, over=False):
+    return {"name": name, "judged": judged, "over_limit": over, "drivers": drivers, "receivers": receivers}
+
+
+def test_gate_over_no_path_fails():
+    assert paths.coverage([], {INV}) == ["the gate judged no path"]
+    assert paths.coverage([_covered("a", [INV], [INV], judged=False)], {INV}) == ["the gate judged no path"]
+    assert paths.coverage([_covered("a", [INV], [INV], over=True)], {INV}) == ["the gate judged no path"]
+
+
+def test_gate_needs_every_written_cell_as_driver_and_receiver():
+    records = [_covered("a", [INV, BUF], [BUF])]
+    assert paths.coverage(records, {INV, BUF}) == [f"{INV} receives on no judged path"]
+    records = [_covered("a", [INV], [INV, BUF])]
+    assert paths.coverage(records, {INV, BUF}) == [f"{BUF} drives no judged path"]
+    assert paths.coverage(records + [_covered("b", [BUF], [])], {INV, BUF}) == []
+
+
+def test_missing_library_list_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="library list"):
+        paths.written_cells(tmp_path)
+    (tmp_path / "written.json").write_text("{")
+    with pytest.raises(paths.PathError, match="library list"):
+        paths.written_cells(tmp_path)
+
+
+# SECOND SIMULATION
+
+def test_path_delay_matches_the_characterisation_deck(tmp_path):
+    # One INVx8_R stage at a grid point of its table, timed by the path deck and by the arc deck
+    slew, load = 20.0, 5.76
+    job = ch.make_job("INVx8", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    state = ch.arc_states(job)[0]
+    values, _ = ch.measure(job, [(state, slew, load)], "second simulation")[0]
+
+    path = paths.TimingPath("single", [paths.Stage(INV, "A", "Y")], slew, load)
+    sample = {INV: Path(__file__).parent.parent / "samples" / "INVx8_ASAP7_75t_R.tt.lib"}
+    records = paths.run_paths(sample, [path], tmp_path / "paths", tmp_path / "cache")
+    delays = {record["edge"]: record["spice_ps"] for record in records}
+    assert abs(values["cell_fall"] - values["cell_rise"]) > 0.05 * values["cell_fall"]
+    assert delays["rise"] == pytest.approx(values["cell_fall"], rel=0.02)
+    assert delays["fall"] == pytest.approx(values["cell_rise"], rel=0.02)
+    slews = {record["edge"]: record["stages"][0]["spice_slew_ps"] for record in records}
+    assert slews["rise"] == pytest.approx(values["fall_transition"], rel=0.02)
+    assert slews["fall"] == pytest.approx(values["rise_transition"], rel=0.02)

@@ -15,7 +15,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 
 ## Flow
 
-`jamlimit run --set sample` runs one job per cell, flavour and corner in a process pool, and each job runs one ngspice session at a time in its own folder under `build/<set>/run/`. A job characterises the shipped index grid, fits the model, solves and checks the limits, and then extends each load axis from the least shipped input pin capacitance of the cell's flavour up to the pin's max_capacitance and refines it, so that OpenSTA never extrapolates over a legal load. A multi-output cell is also run with its other outputs unloaded and at their own max_capacitance, and it is left out of the library when its tables or limits miss there.
+`jamlimit run --set sample` runs one job per cell, flavour and corner in a process pool, and each job runs one ngspice session at a time in its own folder under `build/<set>/run/`. A job characterises the shipped index grid, fits the model, solves and checks the limits, and then extends each load axis from the least shipped input pin capacitance of the cell's flavour up to the pin's max_capacitance and refines it, so that OpenSTA never extrapolates over a legal load. A multi-output cell is also run with its other outputs unloaded and at their own max_capacitance, and it is left out of the library when its tables or limits miss there. An input pin's written capacitance is the mean of the charge it draws up to its 50 % crossing and the charge over the whole swing, per edge, because OpenSTA uses the one value both for a driver's delay and for its slew and max_capacitance checks (R19 in `doc/design_review.rst`).
 
 | stage | module | result |
 |---|---|---|
@@ -28,9 +28,10 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | limits | `jamlimit/limits.py` | max_capacitance per output pin and its direct runs |
 | liberty | `jamlimit/liberty.py` | `build/<set>/lib/<corner>/<cell>.lib` |
 | mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, with an equivalence proof |
+| timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit map`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own, and `jamlimit report` writes the findings, the limits and fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache of measured points is `build/cache/`, keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit map`, `jamlimit paths`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own, and `jamlimit report` writes the findings, the limits and fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache of measured points is `build/cache/`, keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 ## Checks
 
@@ -45,5 +46,6 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | refinement midpoints against bilinear interpolation | 2.5 % or 1 ps after at most two rounds |
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
+| timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
 
 The design review and what covers each finding are in `doc/design_review.rst`.
