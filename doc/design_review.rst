@@ -156,7 +156,7 @@ We write each input pin's ``rise_capacitance`` and ``fall_capacitance`` as the m
      - +4.6 % / +1.9 %
      - yes
 
-The mean lies between 0.84 and 1.10 of the whole-swing charge over the sample's input pins (INVx8_R A 0.87, BUFx4f_R A 0.86, XOR2xp5_SL A 0.96 and B 1.04 rising, AOI22xp5_L 0.87 to 0.96), so signoff's capacitance comparison (within 1.35 of the whole-swing charge) still holds. The choice was made on this path set, so the path set is not held out from it. Its margin is narrow on both sides: below about 0.81 of the whole swing the over-limit net is no longer flagged, and the wired path p4 stays the worst at about +8.4 %, most of it from OpenSTA's slew merging at the XOR2xp5_SL output (see the findings report). OpenSTA's ``-violators`` form of ``report_check_types`` drops a violation of under 1 fF, so the path check reads the full report. The trials at 0.85 and 0.80 were judged on the full report.
+The mean lies between 0.86 and 1.04 of the whole-swing charge over the sample's input pins (INVx8_R A 0.87, BUFx4f_R A 0.86, XOR2xp5_SL A 0.96 and B 0.93 falling and 1.04 rising, AOI22xp5_L 0.87 to 0.96, FAx1_R 0.93 to 0.99), so signoff's capacitance comparison (within 1.35 of the whole-swing charge) still holds. The choice was made on this path set, so the path set is not held out from it. Its margin is narrow on both sides: below about 0.81 of the whole swing the over-limit net is no longer flagged, and the wired path p4 stays the worst at about +8.4 %, most of it from OpenSTA's slew merging at the XOR2xp5_SL output (see the findings report). OpenSTA's ``-violators`` form of ``report_check_types`` drops a violation of under 1 fF, so the path check reads the full report. The trials at 0.85 and 0.80 were judged on the full report.
 
 Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, libraries of commit 79dd0b1): the charge to the 50 % crossing alone (delays within 10 %, but the over-limit net read 16.7 fF and 245 ps and was not flagged), a charge over 10 % to 90 % of the input at 40 ps (p4 +10.7 %), and CCS output-current tables with ``receiver_capacitance`` groups (p3 +14.2 % / +11.3 % with ``ccs_ceff``, because this OpenSTA reads the receiver groups but uses the pin capacitance; ``report_dcalc`` with a SPEF crashed).
 

@@ -1065,8 +1065,30 @@ def judge_nets(plan, measured, flags):
     return nets, messages
 
 
+def describe(path):
+    """One line of the path's stages, side levels, fan-out and wires."""
+    parts = []
+    for k, stage in enumerate(path.stages):
+        sides = ", ".join(f"{pin}={level}" for pin, level in sorted(stage.sides.items()))
+        text = f"{stage.cell} {stage.input} to {stage.output}" + (f" ({sides})" if sides else "")
+        if stage.fanout:
+            counts = {}
+            for receiver in stage.fanout:
+                counts[(receiver.cell, receiver.input, receiver.load)] = counts.get(
+                    (receiver.cell, receiver.input, receiver.load), 0) + 1
+            text += "".join(f", beside {count} {cell} {pin} each with {load:g} fF"
+                            for (cell, pin, load), count in counts.items())
+        if path.wires and k < len(path.wires) and path.wires[k]:
+            wire = path.wires[k]
+            text += f", then {wire.resistance / 1e3:.3g} kohm and {wire.capacitance:.3g} fF in {SEGMENTS} sections"
+        parts.append(text)
+    slew = "the largest index slew" if path.slew == "largest" else f"{path.slew:g} ps"
+    return "; ".join(parts) + f"; {path.load:g} fF at the output, {slew} at the input"
+
+
 def _record(path, edge, messages, **values):
     record = {"name": path.name, "edge": edge, "judged": True, "over_limit": path.over_limit,
+              "description": describe(path),
               "output_edge": None, "sta_ps": None, "spice_ps": None, "error_pct": None, "passed": False,
               "spef": path.spef, "sdf_passed": False, "sdf_worst_ps": None, "stages": [], "nets": [],
               "cells": path.cells, "drivers": [stage.cell for stage in path.stages],
@@ -1173,7 +1195,7 @@ def _result(record):
 
 def write_report(records, problems, path, run=""):
     lines = ["# Paths in OpenSTA against ngspice", "",
-             f"Made by {run}." if run else "",
+             f"Made by `{run}`." if run else "", "",
              f"A path passes when OpenSTA's delay from the input's 50 % crossing to the output's is within "
              f"{LIMIT_PCT:g} % of ngspice for that input edge, every SDF delay equals OpenSTA's own, and every net "
              f"whose ngspice transition exceeds its max_transition by more than {FLAG_PCT:g} % or {FLAG_PS:g} ps is "
@@ -1186,6 +1208,8 @@ def write_report(records, problems, path, run=""):
         lines.append(f"| {record['name']} | {record['edge']} | {_cell(record.get('slew_ps'), 0)} | "
                      f"{'yes' if record['spef'] else 'no'} | {_cell(record['sta_ps'], 2)} | "
                      f"{_cell(record['spice_ps'], 2)} | {error} | {sdf} | {_result(record)} |")
+    lines += ["", "## Paths", "", "| path | stages |", "|---|---|"]
+    lines += [f"| {record['name']} | {record['description']} |" for record in records if record["edge"] == "rise"]
     lines += ["", "## Stages", "",
               "| path | input edge | instance | cell | delay OpenSTA (ps) | delay ngspice (ps) | "
               "slew OpenSTA (ps) | slew ngspice (ps) |", "|---|---|---|---|---|---|---|---|"]

@@ -148,8 +148,12 @@ def opensta_markdown(timed):
              "looked up at a slew of zero. The delay still comes from the enabled arc only. Removing the "
              "unconditional groups does not change it, and tying the side input in the netlist drops only the "
              "side pin's arcs. `sta/slew_merge.tcl` and `sta/slew_merge.v` show it on one XOR2 with made-up "
-             "tables (`tests/test_slew_merge.py`). The stages of the timed paths below are those whose OpenSTA "
-             f"output slew differs from ngspice's by more than {SLEW_GAP_PCT:g} %.", ""]
+             "tables (`tests/test_slew_merge.py`).", "",
+             f"The stages of the timed paths below are those whose OpenSTA output slew differs from ngspice's by "
+             f"more than {SLEW_GAP_PCT:g} %. Where OpenSTA is higher, the cell has other `when` groups from the "
+             "same pin and the merging above is the likely cause. Where it is lower, the stage is driven by a slow "
+             "real edge whose shape differs from the driver waveform at the same 10 % to 90 % slew. The path "
+             "delays are judged in `paths.md`.", ""]
     rows = []
     for record in (timed or {}).get("records", []):
         for stage in record.get("stages", []):

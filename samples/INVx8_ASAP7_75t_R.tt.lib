@@ -68,9 +68,9 @@ library (jamlimit_INVx8_ASAP7_75t_R_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.53879;
-      rise_capacitance : 4.53879;
-      fall_capacitance : 4.53879;
+      capacitance : 3.94099;
+      rise_capacitance : 3.93522;
+      fall_capacitance : 3.94675;
       max_transition : 320;
     }
     pin (Y) {
