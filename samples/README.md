@@ -50,3 +50,20 @@ The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 
 ## Library signoff
 
 `signoff run signoff/library.toml` ends SIGNOFF OPEN. The only failed items are `liberty` FAx1_ASAP7_75t_R, _L and _SL `/tt/present`, the three left-out FAx1 cells, each under its pending row. The other 15 cell-flavours pass `liberty`, `logic`, all 825 `arcs` items and `reference`, and the three planted faults are caught.
+
+## Timed paths
+
+`jamlimit paths --set sample` at commit b41dfce timed the fixed paths of the sample in OpenSTA 3.1.0 (default delay calculator, case analysis on the side inputs, max analysis) and in ngspice on the kit netlists, with the library's driver waveform at the path input. `build/sample/reports/paths.md` lists every stage. Each input pin carries the mean of its charge to the 50 % crossing and its whole-swing charge (R19 in `doc/design_review.rst`).
+
+| path | cells | ngspice, rise / fall input (ps) | OpenSTA error |
+|---|---|---|---|
+| p1 | INVx8_R, XOR2xp5_SL A (B=0), AOI22xp5_L A1 (A2=1, B1=B2=0), BUFx4f_R; 5.76 fF, 20 ps | 53.23 / 57.51 | +6.9 % / +3.8 % |
+| p2 | INVx8_R, BUFx4f_R, INVx8_R; 5.76 fF, 20 ps | 33.90 / 33.50 | +5.0 % / +4.6 % |
+| p3 | AOI22xp5_L A1 (A2=1, B1=1, B2=0) into four INVx8_R, each with 5.76 fF; 40 ps | 114.21 / 144.06 | +2.7 % / −0.6 % |
+| p3s | p3 at the largest index slew (320 ps) | 160.56 / 202.54 | +1.6 % / −1.1 % |
+| p4 | p1 with 50 µm of M2 (2.31 kΩ, 9.23 fF, 20 sections, also as SPEF) after the INVx8 | 70.33 / 76.72 | +8.4 % / +5.0 % |
+| p5 | BUFx4f_R, AOI22xp5_L B2, XOR2xp5_SL B (A=1), INVx8_R; 5.76 fF, 80 ps | 83.62 / 81.85 | +3.8 % / +7.2 % |
+| p6 | XOR2xp5_SL A (B=1) into BUFx4f_R and two more BUFx4f_R, each with 5.76 fF; 40 ps | 49.36 / 55.98 | +4.0 % / +3.2 % |
+| over | AOI22xp5_L A1 into five INVx8_R at 320 ps | 185.54 / 233.94 | +1.1 % / −1.6 % (not gated) |
+
+The path through FAx1_R (p7) is not judged, because FAx1 is left out of the library. In the over-limit case the AOI22's rising output reaches 370 ps in ngspice against its 320 ps max_transition, and OpenSTA flags the net (19.7 fF of pin capacitance against 18.36 fF). The worst path is p4, whose XOR2 stage output slew is 17.8 ps in OpenSTA against 8.1 ps in ngspice. That is OpenSTA's slew merging over disabled `when` groups, described in the findings report.
