@@ -92,21 +92,56 @@ def signoff_reference(folder, corner):
     return median, rows
 
 
-def histogram(errors, title, path):
+BINS_PER_DECADE = 5
+LOG_FLOOR_PCT = 1e-3   # least left edge of the log axis
+
+
+def _histogram_errors(errors):
+    values = list(errors)
+    if not values:
+        raise ReportError("no errors to draw")
+    for value in values:
+        if value is None or not math.isfinite(value) or value < 0:
+            raise ReportError(f"cannot draw an error of {value}")
+    return values
+
+
+def log_bins(errors):
+    """Equal bins on a log axis, whole decades from the least error (at most down to the floor) to the greatest."""
+    values = _histogram_errors(errors)
+    positive = [value for value in values if value > 0]
+    low = math.floor(math.log10(max(min(positive, default=LOG_FLOOR_PCT), LOG_FLOOR_PCT)))
+    high = max(math.ceil(math.log10(max(positive))) if positive else low, low + 1)
+    return [10.0 ** (low + step / BINS_PER_DECADE) for step in range((high - low) * BINS_PER_DECADE + 1)]
+
+
+def histogram_figure(errors, title, bound=PIN_MEDIAN_PCT):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    values = _histogram_errors(errors)
+    bins = log_bins(values)
+    below = sum(value < bins[0] for value in values)
     figure, axes = pyplot.subplots(figsize=(5, 3.2))
-    bins = [0, 2.5, 5, 10, 15, 20, 25, 35, 50, 75, 100, 150, 200]
-    clipped = [min(error, bins[-1] - 0.01) for error in errors]
-    axes.hist(clipped, bins=bins, color="#4a6fa5", edgecolor="white")
-    axes.axvline(statistics.median(errors), color="#b03a2e", linestyle="--", label="median")
-    axes.set_xlabel("error against the kit (%), last bin holds all above 150")
-    axes.set_ylabel("grid points")
+    axes.hist([max(value, bins[0]) for value in values], bins=bins, color="#4a6fa5", edgecolor="white")
+    axes.set_xscale("log")
+    axes.axvline(statistics.median(values), color="#b03a2e", linestyle="--",
+                 label=f"median {statistics.median(values):.3g} %")
+    axes.axvline(bound, color="#333333", linestyle=":", label=f"{bound:g} % bar")
+    axes.set_xlabel(f"error (%), {BINS_PER_DECADE} equal bins per decade"
+                    + (f", {below} below {bins[0]:g} % in the first" if below else ""))
+    axes.set_ylabel(f"points of {len(values)}")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
+    return figure
+
+
+def histogram(errors, title, path, bound=PIN_MEDIAN_PCT):
+    figure = histogram_figure(errors, title, bound)
+    from matplotlib import pyplot
+
     figure.savefig(path, dpi=90)
     pyplot.close(figure)
     return path

@@ -1,4 +1,5 @@
 import math
+import statistics
 from types import SimpleNamespace
 
 import numpy as np
@@ -79,6 +80,56 @@ def test_arc_without_shipped_table_fails():
         flow._against_kit(job, grid, {("delay", "rise"): fit})
 
 
+# HISTOGRAMS
+
 def test_histogram_writes_png(tmp_path):
     path = report.histogram(list(np.linspace(0, 180, 50)), "test", tmp_path / "h.png")
     assert path.read_bytes()[:4] == b"\x89PNG"
+
+
+def drawn(errors):
+    from matplotlib import pyplot
+
+    figure = report.histogram_figure(errors, "test")
+    [axes] = figure.axes
+    bars = axes.patches
+    assert all(left.get_x() + left.get_width() == pytest.approx(right.get_x()) for left, right in zip(bars, bars[1:]))
+    edges = [bar.get_x() for bar in bars] + [bars[-1].get_x() + bars[-1].get_width()]
+    lines = {line.get_label(): line.get_xdata()[0] for line in axes.lines}
+    counts = [bar.get_height() for bar in bars]
+    scale = axes.get_xscale()
+    pyplot.close(figure)
+    return edges, lines, counts, scale
+
+
+def test_histogram_bins_are_equal_on_a_log_axis():
+    errors = [0.04, 0.3, 2.0, 7.5, 8.0, 31.0, 180.0]
+    edges, _, counts, scale = drawn(errors)
+    steps = np.diff(np.log10(edges))
+    assert scale == "log" and steps == pytest.approx(np.full(len(steps), 1 / report.BINS_PER_DECADE))
+    assert edges[0] <= min(errors) and edges[-1] >= max(errors) and sum(counts) == len(errors)
+
+
+def test_histogram_marks_median_and_bar():
+    errors = [0.5, 3.0, 12.0, 40.0, 90.0]
+    _, lines, _, _ = drawn(errors)
+    assert lines[f"median {statistics.median(errors):.3g} %"] == pytest.approx(12.0)
+    assert lines["25 % bar"] == pytest.approx(report.PIN_MEDIAN_PCT)
+
+
+@pytest.mark.parametrize("errors", [[0.02, 5.0, 300.0], [300.0, 5.0, 0.02]])
+def test_log_bins_span_least_and_greatest_in_either_order(errors):
+    edges = report.log_bins(errors)
+    assert edges[0] == pytest.approx(0.01) and edges[-1] == pytest.approx(1000.0)
+
+
+def test_histogram_counts_an_exact_point_in_the_first_bin():
+    edges, _, counts, _ = drawn([0.0, 0.5, 4.0])
+    assert sum(counts) == 3 and edges[0] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, math.nan], [math.inf], [-1.0, 2.0], [None]])
+def test_histogram_refuses_empty_or_unreadable_errors(errors, tmp_path):
+    with pytest.raises(report.ReportError):
+        report.histogram(errors, "test", tmp_path / "h.png")
+    assert not (tmp_path / "h.png").exists()
