@@ -113,8 +113,14 @@ def cmd_report(args):
     results = [result for result in _results(build, args.set) if "states" in result]
     runs = sorted({result.get("run") or "an unlabelled run" for result in results})
     timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
-    rows, pictures = report.write_reports(results, build / "reports", "; ".join(runs),
-                                          ROOT / "build" / "signoff" / args.set, timed)
+    try:
+        written = report.read_written(build / "written.json")
+        pending = verdicts.read_pending(ROOT / "signoff" / "pending")
+        own = verdicts.tally(verdicts.load(build / "verdicts.json"), pending, args.set, written["left_out"])
+        rows, pictures = report.write_reports(results, build / "reports", "; ".join(runs),
+                                              ROOT / "build" / "signoff" / args.set, written, own, timed)
+    except (report.ReportError, verdicts.VerdictError) as error:
+        raise SystemExit(f"jamlimit: {error}")
     for row in rows:
         print(f"{row['cell']}/{row['pin']}: derived {row['derived']:.4g}, shipped {row['shipped']:.4g} "
               f"({row['difference_pct']:+.1f} %){' finding' if row['finding'] else ''}; receiver-limited load "

@@ -4,6 +4,8 @@ import json
 import statistics
 from pathlib import Path
 
+from . import limits, sets
+
 FINDING_PCT = 25.0
 PIN_MEDIAN_PCT = 25.0
 
@@ -37,6 +39,19 @@ def findings(results):
                          "receiver_max_transition": record.get("receiver_limit", {}).get("max_transition"),
                          "receiver_pin": record.get("receiver_limit", {}).get("pin")})
     return rows
+
+
+def read_written(path):
+    """The run's library list: the files written and the cells left out, each with its reason."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"cannot read the library list {path}: {error}") from None
+    if not (isinstance(record, dict) and isinstance(record.get("written"), list)
+            and isinstance(record.get("left_out"), dict)):
+        raise ReportError(f"{path}: a library list holds 'written' and 'left_out'")
+    return record
 
 
 def pin_kit_errors(result):
@@ -171,6 +186,94 @@ def findings_markdown(rows, run):
     return "\n".join(lines) + "\n"
 
 
+def other_load_rows(results):
+    """Per cell, output and load on the other outputs: the runs, those that miss, and the worst table error."""
+    rows = []
+    for result in results:
+        record = result.get("other_loads")
+        if record is None:
+            if len(result.get("limits", {})) > 1:
+                raise ReportError(f"{result['cell']}: no runs with the outputs loaded apart")
+            continue
+        if not record.get("checks"):
+            raise ReportError(f"{result['cell']}: the runs with the outputs loaded apart hold no check")
+        groups = {}
+        for check in record["checks"]:
+            groups.setdefault((check["state"].split(".")[0], check["other_load"]), []).append(check)
+        for (output, other_load), checks in sorted(groups.items()):
+            worst = None
+            for check in checks:
+                for name, item in sorted(check["errors"].items()):
+                    if not (math.isfinite(item["table"]) and math.isfinite(item["run"])) or item["table"] == 0:
+                        raise ReportError(f"{result['cell']} {check['state']} {name}: cannot compare "
+                                          f"{item['run']} with {item['table']}")
+                    share = 100.0 * (item["run"] - item["table"]) / abs(item["table"])
+                    if worst is None or abs(share) > abs(worst["error_pct"]):
+                        worst = {"error_pct": share, "state": check["state"], "table": name,
+                                 "run": item["run"], "value": item["table"]}
+            rows.append({"cell": result["cell"], "base": sets.split_name(result["cell"])[0], "output": output,
+                         "other_load": other_load, "runs": len(checks),
+                         "misses": sum(not check["passed"] for check in checks),
+                         "unmeasured": [f"{check['state']}: {check['failed']}" for check in checks
+                                        if "failed" in check],
+                         "limit_misses": sum(check["limit"] is not None and not check["limit"]["passed"]
+                                             for check in checks),
+                         "worst": worst, "problems": record["problems"]})
+    return rows
+
+
+def _worst_text(row):
+    worst = row["worst"]
+    if worst is None:
+        return "no run gave a measure"
+    return (f"{worst['error_pct']:+.0f} % ({worst['table']} of {worst['state']}, {worst['run']:.4g} ps against"
+            f" {worst['value']:.4g} ps)")
+
+
+def _fax1_markdown(rows):
+    lines = ["", "FAx1's SN output is gated directly by the CON net, so SN's delay depends on the load on CON. An NLDM"
+             " table of SN is indexed by SN's own load, and ours are simulated with CON at the same load, so it cannot"
+             " hold that dependence. The SN runs measure it:", ""]
+    for cell in sorted({row["cell"] for row in rows if row["base"] == "FAx1"}):
+        sn = {row["other_load"] > 0: row for row in rows if row["cell"] == cell and row["output"] == "SN"}
+        if set(sn) != {False, True}:
+            raise ReportError(f"{cell}: SN is not run with CON both unloaded and at its max_capacitance")
+        lines.append(f"- {cell}: SN's worst error is {_worst_text(sn[True])} with CON at"
+                     f" {sn[True]['other_load']:.4g} fF, and {_worst_text(sn[False])} with CON unloaded.")
+    lines += ["", "NLDM can hold the dependence only through timing groups of SN related to the CON output, and"
+              " OpenSTA reads such a group with a warning (Warning 1212, timing group from output port). FAx1 is"
+              " therefore left out of the library while its SN runs miss."]
+    return lines
+
+
+def other_loads_markdown(results):
+    rows = other_load_rows(results)
+    if not rows:
+        return ""
+    lines = ["", "## Outputs loaded apart", "",
+             "The tables of a multi-output cell are simulated with every output at the same load. Each state is also"
+             " run with the other outputs unloaded and at their least own max_capacitance, at the middle index slew"
+             f" and the first load, where its delay and transition must lie within {limits.BOUND_PCT:g} % or"
+             f" {limits.BOUND_PS:g} ps of the table, and at its own max_capacitance, where its transition must not"
+             " exceed max_transition by more than that.", "",
+             "| cell | output | other outputs at (fF) | runs | runs that miss | limit runs over | worst table error |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['output']} | {row['other_load']:.4g} | {row['runs']} | {row['misses']} |"
+                     f" {row['limit_misses']} | {_worst_text(row)} |")
+    notes = sorted({text for row in rows for text in row["unmeasured"] + row["problems"]})
+    if notes:
+        lines += ["", "Runs that gave no measure, and states that were not run:", ""] + [f"- {_cell(text)}"
+                                                                                            for text in notes]
+    if any(row["base"] == "FAx1" for row in rows):
+        lines += _fax1_markdown(rows)
+    return "\n".join(lines) + "\n"
+
+
+def _cell(text):
+    return str(text).replace("|", "\\|").replace("\n", " ")
+
+
 SLEW_GAP_PCT = 25.0    # OpenSTA's output slew against ngspice's, per path stage
 
 
@@ -211,71 +314,113 @@ def opensta_markdown(timed):
     return "\n".join(lines) + "\n"
 
 
-def summary_markdown(results, run, signoff_median, corner_medians):
-    lines = ["# Limits and drive model", "", f"Made by `{run}`.", "",
-             "| cell | pin | max_capacitance (fF) | limiting | direct run error | first estimate error |"
-             " points | core-s | peak session MB |",
-             "|---|---|---|---|---|---|---|---|---|"]
+def _median_worst(errors):
+    if not errors:
+        return "missing | missing"
+    return f"{statistics.median(errors):.1f} % | {max(errors):.0f} %"
+
+
+def library_markdown(written):
+    left_out = written["left_out"]
+    count = f"{len(left_out)} cell is" if len(left_out) == 1 else f"{len(left_out)} cells are"
+    lines = ["", "## Library", "", f"{len(written['written'])} libraries are written and {count} left out."]
+    if left_out:
+        lines += ["", "| cell left out | reason |", "|---|---|"]
+        lines += [f"| {name} | {_cell(reason)} |" for name, reason in sorted(left_out.items())]
+    return lines
+
+
+def verdict_markdown(own):
+    lines = ["", "## Own verdicts", "",
+             f"The {own.passed + own.failed} own verdicts of `jamlimit verdicts`, judged again against the pending"
+             f" list: {own.passed} pass, {own.pending} fail under a pending row, and {len(own.problems)} problems."]
+    if own.problems:
+        lines += [""] + [f"- {_cell(problem)}" for problem in own.problems]
+    return lines
+
+
+def summary_markdown(results, run, signoff_median, corner_medians, written, own):
+    lines = ["# Limits and drive model", "", f"Made by `{run}`."]
+    lines += library_markdown(written) + verdict_markdown(own)
+    lines += ["", "## Limits", "",
+              "| cell | pin | max_capacitance (fF) | limiting | direct run error | first estimate error |"
+              " points | core-s | peak session MB |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         cost = result.get("cost", {})
         for pin, record in sorted(result.get("limits", {}).items()):
             if "max_capacitance" not in record:
-                lines.append(f"| {result['cell']} | {pin} | failed: {record.get('error')} | | | | | | |")
+                lines.append(f"| {result['cell']} | {pin} | failed: {_cell(record.get('error'))} | | | | | | |")
                 continue
             verification = record["verification"]
             lines.append(f"| {result['cell']} | {pin} | {record['max_capacitance']:.4g} | {record['limiting']} |"
                          f" {verification['error_pct']:+.2f} % | {record['first_error_pct']:+.2f} % |"
                          f" {cost.get('points', 0)} + {cost.get('cached', 0)} cached |"
                          f" {cost.get('core_seconds', 0):.0f} | {cost.get('peak_session_kb', 0) / 1024:.0f} |")
-    lines += ["", "## Model against the kit", "", "| flavour | corner | kind | points | median | max |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "## Model against the kit", "",
+              "The drive model is evaluated at every grid point of the kit's table of the same arc and edge. Its"
+              f" median per flavour and corner is the claim's own figure, with a bar of {PIN_MEDIAN_PCT:g} %.", "",
+              "| flavour | corner | kind | points | median | max |", "|---|---|---|---|---|---|"]
     for (flavour, corner), kinds in sorted(corner_medians.items()):
         for kind, errors in sorted(kinds.items()):
-            lines.append(f"| {flavour} | {corner} | {kind} | {len(errors)} | {statistics.median(errors):.1f} % |"
-                         f" {max(errors):.0f} % |")
+            lines.append(f"| {flavour} | {corner} | {kind} | {len(errors)} | {_median_worst(errors)} |")
     lines += ["", "Signoff's `reference` figure (written tables against the kit, median): "
               + ("signoff has not run" if signoff_median is None else f"{signoff_median:.2f} %") + ".", "",
               "## Fits", "",
-              "Unseen points are the refinement midpoints inside the base grid that the fit saw; midpoints on"
-              " load axes extended past that grid are reported apart and gate nothing.", "",
+              "Kit median and kit max are the drive model against every grid point of the kit's table, per arc"
+              " state, kind and edge, and the max shows where the small model stops holding. Midpoints are the"
+              " refinement midpoints inside the base grid, none of which entered the fit. Their median is an own"
+              f" gate of {PIN_MEDIAN_PCT:g} % per state, kind and edge, and midpoints on load axes extended past the"
+              " base grid are reported apart and gate nothing. No written table value comes from the drive model,"
+              " so these figures are not the bound on points that a model never saw. That bound is held where a"
+              " model is used, by the refinement midpoints of every written table against bilinear interpolation"
+              " and by the direct run at each limit.", "",
               "| cell | state | fit | t_0 or u_0 (ps) | k_s or u_s | V (V) | I_sat (mA) | r_t (kohm) | rms (ps) |"
-              " unseen median | unseen max | beyond base median |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              " kit median | kit max | midpoints median | midpoints max | beyond base median |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for state in result.get("states", []):
             for name, fit in sorted(state.get("fits", {}).items()):
-                unseen = state.get("unseen", {}).get(name) or [float("nan")]
+                kit = state.get("against_kit", {}).get(name)
+                unseen = state.get("unseen", {}).get(name)
                 beyond = state.get("unseen_beyond_base", {}).get(name)
                 lines.append(f"| {result['cell']} | {state['state']} | {name} | {fit['intercept']:.3g} |"
                              f" {fit['slope']:.3g} | {fit['voltage']:.3g} | {fit['isat'] * 1e3:.3g} |"
                              f" {fit['r_t'] / 1e3:.3g} | {fit['residual_rms']:.3g} |"
-                             f" {statistics.median(unseen):.1f} % | {max(unseen):.0f} % |"
+                             f" {_median_worst(kit)} | {_median_worst(unseen)} |"
                              + (f" {statistics.median(beyond):.1f} % |" if beyond else " none |"))
     return "\n".join(lines) + "\n"
 
 
-def write_reports(results, folder, run, signoff_folder, timed=None):
+def write_reports(results, folder, run, signoff_folder, written, own, timed=None):
+    """Every text and histogram is made before the first file is written, so a failure leaves the old reports."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     rows = findings(results)
-    (folder / "findings.md").write_text(findings_markdown(rows, run) + opensta_markdown(timed))
+    findings_text = findings_markdown(rows, run) + other_loads_markdown(results) + opensta_markdown(timed)
     pooled = flavour_errors(results)
-    written = []
+    pictures = []
     for (flavour, corner), kinds in sorted(pooled.items()):
         for kind, errors in sorted(kinds.items()):
-            written.append(histogram(errors, f"fitted {kind} model against the kit, {flavour} {corner}",
-                                     folder / f"model_kit_{kind}_{flavour}_{corner}.png"))
-    corners = sorted({result["corner"] for result in results})
+            pictures.append((errors, f"fitted {kind} model against the kit, {flavour} {corner}",
+                             f"model_kit_{kind}_{flavour}_{corner}.png"))
     signoff_median = None
-    for corner in corners:
+    for corner in sorted({result["corner"] for result in results}):
         median, reference_rows = signoff_reference(signoff_folder, corner)
         signoff_median = median if signoff_median is None else signoff_median
         flavours = {}
         for row in reference_rows:
-            flavour = row["cell"].rpartition("_")[2]
-            flavours.setdefault(flavour, []).append(row["error_pct"])
+            flavours.setdefault(row["cell"].rpartition("_")[2], []).append(row["error_pct"])
         for flavour, errors in sorted(flavours.items()):
-            written.append(histogram(errors, f"written tables against the kit (signoff), {flavour} {corner}",
-                                     folder / f"reference_{flavour}_{corner}.png"))
-    (folder / "summary.md").write_text(summary_markdown(results, run, signoff_median, pooled))
-    return rows, written
+            pictures.append((errors, f"written tables against the kit (signoff), {flavour} {corner}",
+                             f"reference_{flavour}_{corner}.png"))
+    summary_text = summary_markdown(results, run, signoff_median, pooled, written, own)
+    for errors, title, _ in pictures:
+        try:
+            _histogram_errors(errors)
+        except ReportError as error:
+            raise ReportError(f"{title}: {error}") from None
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "findings.md").write_text(findings_text)
+    (folder / "summary.md").write_text(summary_text)
+    return rows, [histogram(errors, title, folder / name) for errors, title, name in pictures]

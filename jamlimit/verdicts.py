@@ -78,9 +78,9 @@ def _unseen_items(result):
                 continue
             median = statistics.median(errors)
             items.append(Item(key, median <= UNSEEN_MEDIAN_PCT,
-                              f"median fit error on {len(errors)} refinement midpoints inside the base grid, "
-                              f"max {max(errors):.1f} %",
-                              median, UNSEEN_MEDIAN_PCT))
+                              f"median drive-model error on {len(errors)} refinement midpoints inside the base "
+                              f"grid, worst {max(errors):.1f} %; an own gate, since the tables written there are "
+                              "held by the refine check", median, UNSEEN_MEDIAN_PCT))
     return items
 
 
@@ -188,8 +188,12 @@ def collect(results, written, mapping, timed=None):
 # PENDING LIST
 
 def read_pending(path):
+    try:
+        content = Path(path).read_text()
+    except OSError as error:
+        raise VerdictError(f"cannot read the pending list {path}: {error}") from None
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(content.splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
@@ -229,6 +233,25 @@ def judge(items, rows, set_name, left_out=()):
     return problems
 
 
+@dataclass
+class Tally:
+    passed: int
+    failed: int
+    pending: int          # failed, under an own pending row, not an accuracy gate
+    problems: list
+
+
+def tally(items, rows, set_name, left_out=()):
+    """Own verdicts counted as judge sees them: pass, fail under a pending row, and problems."""
+    if not items:
+        raise VerdictError("no own verdicts to count")
+    own_rows = [key for key, _, _ in rows if key.startswith(f"{OWN}:")]
+    failed = [item for item in items if not item.passed]
+    pending = [item for item in failed if item.key.split(":")[1] not in ACCURACY
+               and any(fnmatch.fnmatchcase(item.key, row) for row in own_rows)]
+    return Tally(len(items) - len(failed), len(failed), len(pending), judge(items, rows, set_name, left_out))
+
+
 def write(items, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -238,6 +261,12 @@ def write(items, path):
 
 def load(path):
     try:
-        return [Item(**record) for record in json.loads(Path(path).read_text())]
+        items = [Item(**record) for record in json.loads(Path(path).read_text())]
     except (OSError, ValueError, TypeError) as error:
         raise VerdictError(f"cannot read verdicts {path}: {error}") from None
+    if not items:
+        raise VerdictError(f"cannot read verdicts {path}: it holds none")
+    for item in items:
+        if not (isinstance(item.key, str) and item.key.startswith(f"{OWN}:") and isinstance(item.passed, bool)):
+            raise VerdictError(f"cannot read verdicts {path}: garbled item {item}")
+    return items

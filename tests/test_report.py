@@ -1,3 +1,4 @@
+import json
 import math
 import statistics
 from types import SimpleNamespace
@@ -5,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jamlimit import flow, model, report
+from jamlimit import cli, flow, model, report, verdicts
 
 
 @pytest.mark.parametrize("derived, shipped, expected", [
@@ -133,3 +134,142 @@ def test_histogram_refuses_empty_or_unreadable_errors(errors, tmp_path):
     with pytest.raises(report.ReportError):
         report.histogram(errors, "test", tmp_path / "h.png")
     assert not (tmp_path / "h.png").exists()
+
+
+# OUTPUTS LOADED APART
+
+def loaded_apart_check(state, other_load, run, table=46.0, name="cell_fall"):
+    passed = abs(run - table) <= max(0.05 * table, 2.0)
+    return {"state": state, "other_load": other_load, "slew": 40.0, "load": 0.72, "passed": passed,
+            "limit": {"passed": True}, "errors": {name: {"table": table, "run": run, "error": run - table,
+                                                         "passed": passed}}}
+
+
+def fax1_result(first, second):
+    checks = [loaded_apart_check("SN.A.B0CI1", 229.2, first), loaded_apart_check("SN.CI.A1B0", 229.2, second),
+              loaded_apart_check("SN.A.B0CI1", 0.0, 36.0), loaded_apart_check("SN.CI.A1B0", 0.0, 40.0),
+              loaded_apart_check("CON.A.B1CI0", 157.0, 45.0), loaded_apart_check("CON.A.B1CI0", 0.0, 46.5)]
+    return {"cell": "FAx1_ASAP7_75t_R", "flavour": "R", "corner": "tt", "limits": {"CON": {}, "SN": {}},
+            "other_loads": {"checks": checks, "problems": [], "passed": False}}
+
+
+@pytest.mark.parametrize("first, second, state", [(1972.0, 900.0, "SN.A.B0CI1"), (900.0, 1972.0, "SN.CI.A1B0")])
+def test_loaded_apart_worst_error_from_the_record_in_either_order(first, second, state):
+    [row] = [row for row in report.other_load_rows([fax1_result(first, second)])
+             if row["output"] == "SN" and row["other_load"] > 0]
+    assert row["worst"]["state"] == state and row["worst"]["error_pct"] == pytest.approx(100 * (1972 - 46) / 46)
+    assert row["misses"] == 2 and row["runs"] == 2
+
+
+def test_fax1_finding_gives_measured_errors_and_the_reason():
+    text = report.other_loads_markdown([fax1_result(1972.0, 900.0)])
+    assert "## Outputs loaded apart" in text and "Warning 1212" in text
+    assert f"{100 * (1972 - 46) / 46:+.0f} % (cell_fall of SN.A.B0CI1, 1972 ps against 46 ps) with CON at 229.2 fF" \
+        in text
+    assert f"{100 * (36 - 46) / 46:+.0f} % (cell_fall of SN.A.B0CI1, 36 ps against 46 ps) with CON unloaded" in text
+
+
+def test_single_output_cells_add_no_loaded_apart_section():
+    assert report.other_loads_markdown([{"cell": "INVx8_ASAP7_75t_R", "limits": {"Y": {}}}]) == ""
+
+
+def test_multi_output_cell_without_loaded_apart_runs_fails():
+    result = fax1_result(1972.0, 900.0)
+    del result["other_loads"]
+    with pytest.raises(report.ReportError, match="no runs with the outputs loaded apart"):
+        report.other_loads_markdown([result])
+
+
+def test_fax1_without_a_loaded_sn_run_fails():
+    result = fax1_result(1972.0, 900.0)
+    result["other_loads"]["checks"] = [check for check in result["other_loads"]["checks"]
+                                       if not (check["state"].startswith("SN") and check["other_load"] > 0)]
+    with pytest.raises(report.ReportError, match="SN is not run with CON"):
+        report.other_loads_markdown([result])
+
+
+def test_loaded_apart_run_without_measure_is_listed():
+    result = fax1_result(1972.0, 900.0)
+    result["other_loads"]["checks"].append({"state": "SN.A.B1CI0", "other_load": 0.0, "passed": False,
+                                            "failed": "measure failed: d1", "errors": {}, "limit": None})
+    text = report.other_loads_markdown([result])
+    assert "- SN.A.B1CI0: measure failed: d1" in text
+
+
+def test_loaded_apart_zero_table_value_fails():
+    result = fax1_result(1972.0, 900.0)
+    result["other_loads"]["checks"][0]["errors"]["cell_fall"]["table"] = 0.0
+    with pytest.raises(report.ReportError, match="cannot compare"):
+        report.other_load_rows([result])
+
+
+# SUMMARY
+
+def own_tally():
+    items = [verdicts.Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", True, "within bound"),
+             verdicts.Item("jamlimit:study:wire", False, "not built"),
+             verdicts.Item("jamlimit:study:current", False, "not built")]
+    rows = [("jamlimit:study:wire", "reason", 1)]
+    return verdicts.tally(items, rows, "sample")
+
+
+def fit_record():
+    return {"intercept": 5.0, "slope": 0.1, "voltage": 0.35, "isat": 0.7e-3, "r_t": 500.0, "residual_rms": 1.0}
+
+
+def test_summary_names_left_out_cells_and_counts_own_verdicts():
+    written = {"written": ["a.lib", "b.lib"], "left_out": {"FAx1_ASAP7_75t_R": "SN misses with CON loaded apart"}}
+    text = report.summary_markdown([], "test", None, {}, written, own_tally())
+    assert "2 libraries are written and 1 cell is left out." in text
+    assert "| FAx1_ASAP7_75t_R | SN misses with CON loaded apart |" in text
+    assert "1 pass, 1 fail under a pending row, and 1 problems" in text
+    assert "- failure without a pending row: jamlimit:study:current: not built" in text
+
+
+def test_summary_gives_the_kit_worst_beside_the_median_per_arc():
+    state = {"state": "Y.A", "fits": {"delay_rise": fit_record()}, "against_kit": {"delay_rise": [1.0, 2.0, 90.0]},
+             "unseen": {"delay_rise": [3.0, 4.0, 30.0]}}
+    result = {"cell": "INVx8_ASAP7_75t_R", "states": [state], "limits": {}}
+    text = report.summary_markdown([result], "test", None, {}, {"written": [], "left_out": {}}, own_tally())
+    assert "| 2.0 % | 90 % | 4.0 % | 30 % | none |" in text
+
+
+def test_summary_marks_missing_kit_errors():
+    state = {"state": "Y.A", "fits": {"delay_rise": fit_record()}}
+    result = {"cell": "INVx8_ASAP7_75t_R", "states": [state], "limits": {}}
+    text = report.summary_markdown([result], "test", None, {}, {"written": [], "left_out": {}}, own_tally())
+    assert "| missing | missing | missing | missing | none |" in text
+
+
+@pytest.mark.parametrize("content", [None, "not json", json.dumps({"written": []}), json.dumps([1, 2])])
+def test_library_list_missing_or_garbled_names_the_file(content, tmp_path):
+    path = tmp_path / "written.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(report.ReportError, match="written.json"):
+        report.read_written(path)
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("jamlimit:study:wire  not built\n")
+    (tmp_path / "build" / "sample").mkdir(parents=True)
+    return tmp_path / "build" / "sample"
+
+
+def test_report_without_library_list_fails_and_writes_nothing(project):
+    with pytest.raises(SystemExit, match="written.json"):
+        cli.main(["report", "--set", "sample"])
+    assert not (project / "reports").exists()
+
+
+@pytest.mark.parametrize("content", [None, "[]"])
+def test_report_without_verdicts_fails_and_writes_nothing(project, content):
+    (project / "written.json").write_text(json.dumps({"written": [], "left_out": {}}))
+    if content is not None:
+        (project / "verdicts.json").write_text(content)
+    with pytest.raises(SystemExit, match="verdicts.json"):
+        cli.main(["report", "--set", "sample"])
+    assert not (project / "reports").exists()

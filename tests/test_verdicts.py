@@ -115,3 +115,52 @@ def test_other_load_run_without_measures_fails_and_says_why():
     result["other_loads"]["passed"] = False
     [item] = [item for item in verdicts.job_items(result) if ":other_load:" in item.key]
     assert not item.passed and "SN.A.B1CI0: measure failed: d1" in item.detail
+
+
+# COUNTS FOR THE SUMMARY
+
+def test_tally_counts_pass_pending_and_problems():
+    items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", True, "within bound"),
+             Item("jamlimit:study:wire", False, "not built"),
+             Item("jamlimit:study:current", False, "not built"),
+             Item("jamlimit:model_kit:R/tt", False, "median 30 %", 30.0, 25.0)]
+    tally = verdicts.tally(items, rows("jamlimit:study:wire", "jamlimit:model_kit:R/tt"), "sample")
+    assert (tally.passed, tally.failed, tally.pending) == (1, 3, 1)
+    assert len(tally.problems) == 3    # no row for current, accuracy gate missed, accuracy row
+
+
+def test_tally_counts_a_row_covering_nothing_as_a_problem():
+    items = [Item("jamlimit:study:wire", True, "built")]
+    tally = verdicts.tally(items, rows("jamlimit:study:wire"), "sample")
+    assert (tally.passed, tally.pending) == (1, 0) and "covers nothing" in tally.problems[0]
+
+
+def test_tally_of_no_verdicts_fails():
+    with pytest.raises(verdicts.VerdictError):
+        verdicts.tally([], rows(), "sample")
+
+
+@pytest.mark.parametrize("content", [None, "[]", "{", '[{"key": "jamlimit:study:wire"}]',
+                                     '[{"key": "jamlimit:study:wire", "passed": "no", "detail": ""}]',
+                                     '[{"key": "wire", "passed": false, "detail": ""}]'])
+def test_verdicts_missing_empty_or_garbled_name_the_file(content, tmp_path):
+    path = tmp_path / "verdicts.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(verdicts.VerdictError, match="verdicts.json"):
+        verdicts.load(path)
+
+
+def test_verdicts_written_are_read_back(tmp_path):
+    items = [Item("jamlimit:study:wire", False, "not built")]
+    assert verdicts.load(verdicts.write(items, tmp_path / "verdicts.json")) == items
+
+
+def test_missing_pending_list_names_the_file(tmp_path):
+    with pytest.raises(verdicts.VerdictError, match="pending"):
+        verdicts.read_pending(tmp_path / "pending")
+
+
+def test_unseen_item_is_named_an_own_gate():
+    [item] = [item for item in verdicts.job_items(result_with_medians([4.0, 0.5, 80.0])) if ":unseen:" in item.key]
+    assert "own gate" in item.detail and "worst 80.0 %" in item.detail
