@@ -93,13 +93,13 @@ Cases from the second review
      - state here
    * - 1
      - FAx1's SN is characterised with CON at the same load, so SN is never run with CON at its own limit.
-     - FAx1 is not built. Its SN arcs and limit must also be run with CON unloaded and at CON's max_capacitance, and FAx1 stays out of the library while those runs miss. Row ``jamlimit:review:fax1_con_load``.
+     - Built. Each state of SN and CON is also run with the other output unloaded and at its own max_capacitance (``jamlimit:other_load`` verdicts). SN is gated directly by the CON net, so its delay follows the load on CON, which an equal-load NLDM table cannot hold. NLDM could carry it only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port). FAx1 is therefore left out of every library, and the findings report gives the measured errors. The rows that stand are ``jamlimit:other_load:FAx1_ASAP7_75t_*/tt``, ``jamlimit:library:FAx1_ASAP7_75t_*``, and signoff's ``sample:liberty:FAx1_ASAP7_75t_R/tt/present`` and ``library:liberty:FAx1_ASAP7_75t_R/tt/present`` with its L and SL rows.
    * - 2
      - r_t = V_d/I_sat comes from the 50 % delay, while Sakurai's formula needs a 90 % resistance.
      - The wire study is not built. It must fit r_t from the 90 % crossing against lumped load (slope over 2.21) and test that with a plain resistor as driver. Row ``jamlimit:study:wire``.
    * - 3
      - The accuracy gate on points the fit never saw had no bound.
-     - Built. The median fit error on the refinement midpoints inside the base grid must be at most 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI. Midpoints on load axes extended past the base grid lie outside the fitted range; their error is reported beside it and gates nothing.
+     - Built. The bound on points that a model never saw is the worst error, 5 % or 2 ps, and it is met where a model is used (jamlimit architecture, Checks and who makes them). Every refinement midpoint of a written table must lie within 2.5 % or 1 ps of bilinear interpolation, or the table is left out (``jamlimit:refine``), and the limit model must lie within 5 % or 2 ps of the direct run at each limit (``jamlimit:limits``). No written table value comes from the drive model. Its median error on the refinement midpoints inside the base grid is an own gate of 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI. Its error against the kit over the whole grid is the claim's own figure, a median per flavour and corner, and the summary gives the worst per arc state and edge beside it. Midpoints on load axes extended past the base grid lie outside the fitted range, so their error is reported apart and gates nothing.
    * - 4
      - A related pin whose slowest state is left out gets an unconditional group that is too fast.
      - Built. The writer refuses the cell when any state of a pin has a failed, missing or missed table, so the cell is left out and listed (``tests/test_liberty.py``, slowest state missing in both positions).
