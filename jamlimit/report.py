@@ -332,8 +332,8 @@ def library_markdown(written):
 
 def verdict_markdown(own):
     lines = ["", "## Own verdicts", "",
-             f"The {own.passed + own.failed} own verdicts of `jamlimit verdicts`, judged again against the pending"
-             f" list: {own.passed} pass, {own.pending} fail under a pending row, and {len(own.problems)} problems."]
+             f"`verdicts.json` holds {own.passed + own.failed} own verdicts. Judged against `signoff/pending`,"
+             f" {own.passed} pass, {own.pending} fail under a pending row, and {len(own.problems)} problems are found."]
     if own.problems:
         lines += [""] + [f"- {_cell(problem)}" for problem in own.problems]
     return lines

@@ -222,7 +222,8 @@ def test_summary_names_left_out_cells_and_counts_own_verdicts():
     text = report.summary_markdown([], "test", None, {}, written, own_tally())
     assert "2 libraries are written and 1 cell is left out." in text
     assert "| FAx1_ASAP7_75t_R | SN misses with CON loaded apart |" in text
-    assert "1 pass, 1 fail under a pending row, and 1 problems" in text
+    assert "`verdicts.json` holds 3 own verdicts" in text
+    assert "1 pass, 1 fail under a pending row, and 1 problems are found" in text
     assert "- failure without a pending row: jamlimit:study:current: not built" in text
 
 
