@@ -11,7 +11,29 @@ make run     # the main job on the sample set
 make test    # every check: unit tests, the sample build, mapping, own verdicts, signoff
 ```
 
-The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and OSDI, yosys, and `signoff`, the sign-off command of this machine. Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list, `signoff/pending`, which `make test` prints. `PDK_ROOT` and `FLOW_HOME` must point at the kit and the flow's platforms.
+The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and OSDI, yosys, and `signoff`, the sign-off command of this machine. Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list, `signoff/pending`, which `make test` prints.
+
+| setting | default | meaning |
+|---|---|---|
+| `PDK_ROOT` | none, must be set | folder that holds the kit as `asap7/`, with its netlists and model cards |
+| `FLOW_HOME` | none, must be set | flow folder whose `platforms/asap7/` holds the shipped NLDM Liberty and `setRC.tcl` |
+| `SET=` | `sample` | set that `make run` builds, for example `make run SET=library` |
+| `--set` | `sample` | set of a `jamlimit` command (`sample` or `library`) |
+| `--jobs` | number of CPUs | worker processes of `jamlimit run`, each running one job at a time |
+| `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; no library list is written |
+
+A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set.
+
+| path under `build/<set>/` | written by | holds |
+|---|---|---|
+| `jobs/<cell>.<corner>.json` | `jamlimit run` | one job's results: grids, fits, limits, model errors, cost |
+| `lib/<corner>/<cell>.lib` | `jamlimit run` | the written libraries |
+| `written.json` | `jamlimit run` | the libraries written and the cells left out, with the reason |
+| `mapping.json`, `paths.json` | `jamlimit map`, `jamlimit paths` | mapping and timed-path results |
+| `verdicts.json` | `jamlimit verdicts` | own verdicts |
+| `reports/` | `jamlimit report`, `jamlimit paths` | `findings.md`, `summary.md`, `paths.md` and the histograms |
+
+`make check-limits` and `make check-kit` run only the limit tests and the kit tests. Signoff's planted faults run them in a copy of the project. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
 
 ## Flow
 
@@ -31,7 +53,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit map`, `jamlimit paths`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own, and `jamlimit report` writes the findings, the limits and fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache of measured points is `build/cache/`, keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit map`, `jamlimit paths`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 ## Checks
 
@@ -41,11 +63,13 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 |---|---|
 | direct run at max_capacitance, limiting state and edge | within 5 % or 2 ps of max_transition |
 | direct runs of the other states and edges at that load | at most 5 % or 2 ps over max_transition |
-| fitted model against the kit's tables, per flavour and corner | median at most 25 % |
-| fitted model on the refinement midpoints inside the base grid (never fitted), per arc state, kind and edge | median at most 25 % |
-| refinement midpoints against bilinear interpolation | 2.5 % or 1 ps after at most two rounds |
+| refinement midpoints of every written table against bilinear interpolation | 2.5 % or 1 ps after at most two rounds, or the table is left out |
+| drive model against the kit's tables at every grid point, per flavour and corner (the claim's figure) | median at most 25 %, worst per arc state and edge reported |
+| drive model on the refinement midpoints inside the base grid, per arc state, kind and edge | median at most 25 % (own gate) |
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
+
+The specification bounds the worst error on points that a model never saw at 5 % or 2 ps. We meet it where a model is used, with the refinement midpoints of every written table against bilinear interpolation and with the direct run at each limit (the first three rows). No written table value comes from the drive model, which is coarse over the whole grid. Its two medians are the claim's own figure against the kit and our own gate on the midpoints, and neither is the bound on unseen points. `summary.md` gives each arc state's worst error against the kit beside its median, because that is where the small model stops holding.
 
 The design review and what covers each finding are in `doc/design_review.rst`.
