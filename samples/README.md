@@ -1,6 +1,16 @@
 # Samples
 
-`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. `library/` holds the findings table and the histograms of `jamlimit report --set library`.
+`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. `library/` holds the findings table and the histograms of `jamlimit report --set library`, made from the library build at commit 2a0485e with the report of that time. They predate the log-axis histograms and the findings section on outputs loaded apart described below.
+
+## Reading the reports
+
+`jamlimit report` writes three kinds of file into `build/<set>/reports/`.
+
+- `findings.md` lists each output pin's derived and shipped max_capacitance, marks a finding where they differ by more than 25 %, and gives the receiver-limited load. A section on outputs loaded apart follows for multi-output cells, with the runs that miss and the worst table error taken from the job results, and the reason FAx1 stays out. The OpenSTA section lists the stages of the timed paths where OpenSTA's slew departs from ngspice's.
+- `summary.md` starts with the cells left out of the library and the reason for each, read from `written.json`, and the counts of own verdicts from `verdicts.json` judged against `signoff/pending` (pass, fail under a pending row, problems). It then gives each pin's limit with its direct-run error and cost, the drive model against the kit per flavour, and the fits. The fits table gives per arc state, kind and edge the median and worst error against the kit, and the median and worst on the refinement midpoints.
+- The histograms `model_kit_<kind>_<flavour>_<corner>.png` show the drive model's error against the kit, and `reference_<flavour>_<corner>.png` show our written tables against the kit as signoff's `reference` check reads them. The bins are of equal width on a logarithmic error axis, five to a decade, and each bar counts the points in its bin. The dashed line is the median and the dotted line the 25 % bar.
+
+`jamlimit report` fails, and writes nothing, when `written.json`, `verdicts.json` or `signoff/pending` is missing or cannot be read.
 
 The figures below come from `jamlimit run --set sample` and `jamlimit run --set library` at commit 2a0485e, with `signoff run signoff/sample.toml` and `signoff run signoff/library.toml` on their output. Both builds reused the point cache of earlier runs, so their own cost figures are not costs. A fresh sample build in CI at commit 10d97fc, whose tables differ from these only below each pin's first shipped load, took 1,227 points and 1,019 core-seconds for the FAx1_R session, the longest of the sample.
 
@@ -17,7 +27,9 @@ The direct run is the limiting state and edge at the derived load and the larges
 | FAx1_ASAP7_75t_R | CON | 4000 | 229.2 | CON.A.B1CI0 rise | +0.00 % | +0.52 % |
 | FAx1_ASAP7_75t_R | SN | 4000 | 157.0 | SN.CI.A0B0 rise | +0.00 % | +0.04 % |
 
-Every output takes its file's `default_max_transition`, since none has its own. FAx1_R is left out of the written library. Its SN output waits for CON, so with CON at its own max_capacitance (229 fF) SN's delay at 40 ps and 0.72 fF is 1972 ps against 46.2 ps in a table simulated with equal loads, and with CON unloaded it is 22 % short. Signoff loads every output equally and cannot see this, so the cell stands on `signoff/pending` under a `tool:` row.
+Every output takes its file's `default_max_transition`, since none has its own.
+
+FAx1_R is left out of the written library. Its SN output is gated directly by the CON net, so SN's delay depends on the load on CON. With CON at its own max_capacitance (229 fF), SN's cell_fall at 40 ps and 0.72 fF is 1972 ps against 46.2 ps in a table simulated with equal loads (+4166 %), and with CON unloaded it is 22 % short. In the library build FAx1_L misses by +4944 % with CON at 275 fF and FAx1_SL by +5725 % at 314 fF. An NLDM table of SN is indexed by SN's own load, so it cannot hold this. NLDM can carry the dependence only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port), so FAx1 stays out. It stands on `signoff/pending` as a model miss with these errors. The rows are not `tool:` rows, because signoff itself is not at fault.
 
 ## Drive model against the kit
 
