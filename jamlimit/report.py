@@ -211,7 +211,8 @@ def other_load_rows(results):
                     if worst is None or abs(share) > abs(worst["error_pct"]):
                         worst = {"error_pct": share, "state": check["state"], "table": name,
                                  "run": item["run"], "value": item["table"]}
-            rows.append({"cell": result["cell"], "base": sets.split_name(result["cell"])[0], "output": output,
+            base = result.get("base") or sets.split_name(result["cell"])[0]
+            rows.append({"cell": result["cell"], "base": base, "output": output,
                          "other_load": other_load, "runs": len(checks),
                          "misses": sum(not check["passed"] for check in checks),
                          "unmeasured": [f"{check['state']}: {check['failed']}" for check in checks
@@ -241,8 +242,11 @@ def _fax1_markdown(rows):
         lines.append(f"- {cell}: SN's worst error is {_worst_text(sn[True])} with CON at"
                      f" {sn[True]['other_load']:.4g} fF, and {_worst_text(sn[False])} with CON unloaded.")
     lines += ["", "NLDM can hold the dependence only through timing groups of SN related to the CON output, and"
-              " OpenSTA reads such a group with a warning (Warning 1212, timing group from output port). FAx1 is"
-              " therefore left out of the library while its SN runs miss."]
+              " OpenSTA reads such a group with a warning (Warning 1212, timing group from output port)."]
+    if any(row["misses"] for row in rows if row["base"] == "FAx1" and row["output"] == "SN"):
+        lines[-1] += " FAx1 is therefore left out of the library while its SN runs miss."
+    else:
+        lines[-1] += " Here the SN runs agree with the tables."
     return lines
 
 
@@ -252,8 +256,8 @@ def other_loads_markdown(results):
         return ""
     lines = ["", "## Outputs loaded apart", "",
              "The tables of a multi-output cell are simulated with every output at the same load. Each state is also"
-             " run with the other outputs unloaded and at their least own max_capacitance, at the middle index slew"
-             f" and the first load, where its delay and transition must lie within {limits.BOUND_PCT:g} % or"
+             " run with the other outputs unloaded and at the least of their own max_capacitance, at the middle index"
+             f" slew and the first load, where its delay and transition must lie within {limits.BOUND_PCT:g} % or"
              f" {limits.BOUND_PS:g} ps of the table, and at its own max_capacitance, where its transition must not"
              " exceed max_transition by more than that.", "",
              "| cell | output | other outputs at (fF) | runs | runs that miss | limit runs over | worst table error |",

@@ -274,3 +274,14 @@ def test_report_without_verdicts_fails_and_writes_nothing(project, content):
     with pytest.raises(SystemExit, match="verdicts.json"):
         cli.main(["report", "--set", "sample"])
     assert not (project / "reports").exists()
+
+
+def test_fax1_finding_says_when_sn_runs_agree():
+    result = fax1_result(46.5, 45.5)
+    result["other_loads"]["checks"] = [check for check in result["other_loads"]["checks"]
+                                       if check["state"].startswith("SN")]
+    for check in result["other_loads"]["checks"]:
+        check["errors"]["cell_fall"]["run"] = 46.5
+        check["passed"] = True
+    text = report.other_loads_markdown([result])
+    assert "Here the SN runs agree with the tables." in text and "left out" not in text
