@@ -74,7 +74,7 @@ def _unseen_items(result):
         for name, errors in state.get("unseen", {}).items():
             key = f"{OWN}:unseen:{result['cell']}/{result['corner']}/{state['state']}/{name}"
             if not errors:
-                items.append(Item(key, False, "no unseen points"))
+                items.append(Item(key, False, "no refinement midpoint inside the base grid"))
                 continue
             median = statistics.median(errors)
             items.append(Item(key, median <= UNSEEN_MEDIAN_PCT,
