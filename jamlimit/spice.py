@@ -180,41 +180,98 @@ def session_deck(points, title):
     return "\n".join(lines) + "\n"
 
 
-def parse_output(text, points):
-    """Return one Result per point; a point with no JLPOINT line was never reached."""
-    results = [None] * len(points)
-    current = None
-    values = {}
-    ended = False
+class SessionLog:
+    """Reads a session log as it grows. A point is finished once the next JLPOINT line or JLEND follows its
+    measures; a point, measure or end marker that the session did not ask for is an error naming the log."""
 
-    def close():
-        if current is not None:
-            expected = points[current].measures
-            failed = [name for name in expected if name not in values]
-            results[current] = Result({name: values[name] for name in expected if name in values}, failed)
+    def __init__(self, points, log):
+        self.points = points
+        self.log = log
+        self.results = [None] * len(points)
+        self.current = None
+        self.values = {}
+        self.named = set()
+        self.ended = False
+        self.partial = ""
 
-    for line in text.splitlines():
+    def feed(self, text, final=False):
+        """Take the next piece of the log; return the indices of the points that it finished."""
+        lines = (self.partial + text).split("\n")
+        self.partial = "" if final else lines.pop()
+        finished = []
+        for line in lines:
+            finished += self._line(line)
+        return finished
+
+    def _refuse(self, problem):
+        raise SpiceError(f"{problem}; log {self.log}")
+
+    def _close(self):
+        if self.current is None:
+            return []
+        expected = self.points[self.current].measures
+        failed = [name for name in expected if name not in self.values]
+        self.results[self.current] = Result({name: self.values[name] for name in expected if name in self.values},
+                                            failed)
+        return [self.current]
+
+    def _line(self, line):
         if line.startswith("JLPOINT "):
-            close()
-            current = int(line.split()[1])
-            values = {}
-        elif line.startswith("JLM "):
+            if self.ended:
+                self._refuse(f"point line after JLEND: {line}")
             words = line.split()
-            if current is None and len(points) != 1:
-                raise SpiceError(f"measure outside a point: {line}")
-            if current is None:
-                current = 0
+            if len(words) != 2 or not words[1].isdigit():
+                self._refuse(f"garbled point line: {line}")
+            index = int(words[1])
+            if index >= len(self.points):
+                self._refuse(f"point {index} was not asked for ({len(self.points)} points)")
+            if index == self.current or self.results[index] is not None:
+                self._refuse(f"point {index} appears twice")
+            following = 0 if self.current is None else self.current + 1
+            if index != following:
+                self._refuse(f"point {index} where point {following} was due")
+            finished = self._close()
+            self.current = index
+            self.values = {}
+            self.named = set()
+            return finished
+
+        if line.startswith("JLM "):
+            if self.ended:
+                self._refuse(f"measure after JLEND: {line}")
+            if self.current is None:
+                if len(self.points) != 1:
+                    self._refuse(f"measure outside a point: {line}")
+                self.current = 0
+            words = line.split()
+            if len(words) < 2 or words[1] not in self.points[self.current].measures:
+                self._refuse(f"measure not asked for in point {self.current}: {line}")
+            if words[1] in self.named:
+                self._refuse(f"second value of {words[1]} in point {self.current}: {line}")
+            self.named.add(words[1])
             if len(words) == 3:
                 try:
                     value = float(words[2])
                 except ValueError:
-                    continue
+                    return []
                 if math.isfinite(value):
-                    values[words[1]] = value
-        elif line.strip() == "JLEND":
-            ended = True
-    close()
-    return results, ended
+                    self.values[words[1]] = value
+            return []
+
+        if line.strip() == "JLEND":
+            if self.ended:
+                self._refuse("second JLEND")
+            self.ended = True
+            return self._close()
+        return []
+
+
+def parse_output(text, points, log):
+    """Return one Result per point and whether the log ended; a point that no JLPOINT line or JLEND closed
+    is None."""
+    reader = SessionLog(points, log)
+    reader.feed(text, final=True)
+    return reader.results, reader.ended
 
 
 def _high_water_kb(pid):
@@ -264,7 +321,7 @@ def run_session(points, folder, title, timeout_per_point=120):
     reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", text)
     if reported:
         cost.peak_kb = max(cost.peak_kb, int(float(reported[-1]) * 1024))
-    results, ended = parse_output(text, points)
+    results, ended = parse_output(text, points, log)
     if process.returncode != 0 or not ended:
         raise SpiceError(f"ngspice session crashed (exit {process.returncode}); log {log}")
     if any(result is None for result in results):

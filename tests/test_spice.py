@@ -83,11 +83,22 @@ def test_garbled_cache_record_raises(tmp_path, kind):
 
 # OUTPUT PARSING
 
+LOG = "run/session/session.log"
+
+
+def session_text(values, end=True):
+    """Log of a session whose points give the measures a and b, one value list per point."""
+    lines = []
+    for index, (a, b) in enumerate(values):
+        lines += [f"JLPOINT {index}", f"JLM a {a}", f"JLM b {b}"]
+    return lines + (["JLEND"] if end else [])
+
+
 @pytest.mark.parametrize("line", ["", "JLM b", "JLM b ", "JLM b abc", "JLM b nan"])
 def test_missing_or_garbled_measure_fails_point(line):
     points = [point(measures=("a", "b")), point(measures=("a", "b"))]
     text = "\n".join(["JLPOINT 0", "JLM a 1.5e-12", line, "JLPOINT 1", "JLM a 2e-12", "JLM b 3e-12", "JLEND"])
-    results, ended = spice.parse_output(text, points)
+    results, ended = spice.parse_output(text, points, LOG)
     assert ended
     assert results[0].failed == ["b"]
     assert results[0].values == {"a": 1.5e-12}
@@ -95,13 +106,83 @@ def test_missing_or_garbled_measure_fails_point(line):
     assert results[1].values == {"a": 2e-12, "b": 3e-12}
 
 
-def test_unreached_point_and_missing_end():
-    results, ended = spice.parse_output("JLPOINT 0\nJLM a 1\n", [point(), point()])
+def test_point_unfinished_without_next_point_or_end():
+    results, ended = spice.parse_output("JLPOINT 0\nJLM a 1\nJLPOINT 1\nJLM a 2\n", [point(), point()], LOG)
     assert not ended
     assert results[0].values == {"a": 1.0}
     assert results[1] is None
 
 
+def test_log_read_in_pieces_finishes_each_point_once():
+    points = [point(measures=("a", "b")) for _ in range(3)]
+    text = "\n".join(session_text([(1, 2), (3, 4), (5, 6)])) + "\n"
+    reader = spice.SessionLog(points, LOG)
+    finished = []
+    for start in range(0, len(text), 7):
+        finished += reader.feed(text[start:start + 7])
+    assert finished == [0, 1, 2]
+    assert reader.ended
+    assert [result.values for result in reader.results] == [{"a": 1, "b": 2}, {"a": 3, "b": 4}, {"a": 5, "b": 6}]
+
+
+GARBLED_LOGS = {
+    "point not asked for": (["JLPOINT 0", "JLM a 1", "JLM b 2", "JLPOINT 3", "JLM a 1", "JLEND"],
+                            "point 3 was not asked for"),
+    "point number garbled": (["JLPOINT 0", "JLM a 1", "JLPOINT x1", "JLEND"], "garbled point line"),
+    "point skipped": (["JLPOINT 0", "JLM a 1", "JLM b 2", "JLPOINT 2", "JLEND"], "point 2 where point 1 was due"),
+    "measure not asked for": (["JLPOINT 0", "JLM a 1", "JLM c 2", "JLM b 2", "JLPOINT 1", "JLEND"],
+                              "measure not asked for in point 0: JLM c 2"),
+    "measure without a name": (["JLPOINT 0", "JLM ", "JLEND"], "measure not asked for"),
+    "second value": (["JLPOINT 0", "JLM a 1", "JLM b 2", "JLM a 1", "JLPOINT 1", "JLEND"],
+                     "second value of a in point 0"),
+    "second value after a failed one": (["JLPOINT 0", "JLM a", "JLM a 1", "JLEND"], "second value of a"),
+    "measure after end": ([*session_text([(1, 2), (3, 4)]), "JLM a 1"], "measure after JLEND"),
+    "second end": ([*session_text([(1, 2), (3, 4)]), "JLEND"], "second JLEND"),
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED_LOGS)
+def test_garbled_log_raises_naming_log(kind):
+    lines, message = GARBLED_LOGS[kind]
+    points = [point(measures=("a", "b")) for _ in range(3)]
+    with pytest.raises(spice.SpiceError, match=re.escape(message) + ".*" + re.escape(LOG)):
+        spice.parse_output("\n".join(lines), points, LOG)
+
+
+def interleave(first, second, every, lag):
+    """Lines of two logs written into one file: the second starts `lag` lines late, then `every` lines of
+    one alternate with `every` of the other."""
+    merged = first[:lag]
+    first = first[lag:]
+    for start in range(0, max(len(first), len(second)), every):
+        merged += first[start:start + every] + second[start:start + every]
+    return merged
+
+
+@pytest.mark.parametrize("every, lag", [(1, 0), (1, 1), (2, 0), (3, 2), (3, 5)])
+def test_two_sessions_interleaved_raise(every, lag):
+    # Two runs of one job write the same points, so every number they log was asked for
+    first = session_text([(1, 2), (3, 4), (5, 6)])
+    second = session_text([(1.5, 2.5), (3.5, 4.5), (5.5, 6.5)])
+    points = [point(measures=("a", "b")) for _ in range(3)]
+    with pytest.raises(spice.SpiceError, match=r"point 0 appears twice.*" + re.escape(LOG)):
+        spice.parse_output("\n".join(interleave(first, second, every, lag)), points, LOG)
+
+
+def test_two_sessions_overwriting_point_lines_raise():
+    # Without O_APPEND the second writer overwrites the first in place, so its JLPOINT line can be lost
+    first = session_text([(1, 2), (3, 4), (5, 6)])
+    second = [line for line in session_text([(1.5, 2.5), (3.5, 4.5), (5.5, 6.5)]) if not line.startswith("JLP")]
+    points = [point(measures=("a", "b")) for _ in range(3)]
+    with pytest.raises(spice.SpiceError, match=r"second value of a in point 0.*" + re.escape(LOG)):
+        spice.parse_output("\n".join(interleave(first, second, 1, 2)), points, LOG)
+
+
+def test_second_session_after_first_ended_raises():
+    first = session_text([(1, 2), (3, 4)])
+    points = [point(measures=("a", "b")) for _ in range(2)]
+    with pytest.raises(spice.SpiceError, match="point line after JLEND"):
+        spice.parse_output("\n".join(first + first), points, LOG)
 # SESSIONS
 
 def test_session_without_end_marker_raises_with_log(tmp_path):
