@@ -130,21 +130,49 @@ class Cache:
             return None
         try:
             record = json.loads(path.read_text())
-            if record["key"] != key:
-                raise ValueError("key differs from file name")
-            values = {name: float(value) for name, value in record["values"].items()}
-            failed = list(record["failed"])
-        except (ValueError, KeyError, TypeError) as error:
+        except ValueError as error:
             raise CacheError(f"garbled cache record {path}: {error}") from None
-        return Result(values, failed, cached=True)
+        problem = _record_problem(record, key)
+        if problem:
+            raise CacheError(f"garbled cache record {path}: {problem}")
+        values = {name: float(value) for name, value in record["values"].items()}
+        return Result(values, list(record["failed"]), cached=True)
 
     def put(self, key, result):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         record = {"key": key, "values": result.values, "failed": result.failed}
-        tmp = path.with_suffix(".tmp")
-        tmp.write_text(json.dumps(record))
-        tmp.replace(path)
+        # A temporary name per process, so that two runs writing one record never share a half-written file
+        temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(record, allow_nan=False))
+        temporary.replace(path)
+
+
+def _finite(value):
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def _record_problem(record, key):
+    if not isinstance(record, dict):
+        return f"a {type(record).__name__}, not an object"
+    if set(record) != {"key", "values", "failed"}:
+        return f"fields {sorted(record)}"
+    if record["key"] != key:
+        return "key differs from file name"
+    values, failed = record["values"], record["failed"]
+    if not isinstance(values, dict):
+        return "values are not an object"
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not _finite(value):
+            return f"value of {name} is {value!r:.40}"
+    if not isinstance(failed, list) or not all(isinstance(name, str) for name in failed):
+        return "failed is not a list of names"
+    if set(failed) & set(values):
+        return f"{sorted(set(failed) & set(values))} both failed and measured"
+    return None
 
 
 # SESSIONS

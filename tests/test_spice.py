@@ -62,23 +62,85 @@ def test_cache_round_trip(tmp_path):
     assert result.values == {"a": 1.5e-12} and result.failed == ["b"] and result.cached
 
 
+def record(key, **fields):
+    return json.dumps({"key": key, "values": {"a": 1.0}, "failed": [], **fields})
+
+
 GARBLED = {
+    "empty file": lambda key: "",
     "not json": lambda key: "{not json",
-    "other key": lambda key: json.dumps({"key": "0" * 64, "values": {"a": 1.0}, "failed": []}),
-    "text value": lambda key: json.dumps({"key": key, "values": {"a": "abc"}, "failed": []}),
-    "no failed list": lambda key: json.dumps({"key": key, "values": {"a": 1.0}}),
+    "truncated": lambda key: record(key)[:-9],
     "list": lambda key: "[]",
+    "list of a record": lambda key: f"[{record(key)}]",
+    "other key": lambda key: record("0" * 64),
+    "text value": lambda key: record(key, values={"a": "abc"}),
+    "number as text": lambda key: record(key, values={"a": "1.5e-12"}),
+    "true as value": lambda key: record(key, values={"a": True}),
+    "null value": lambda key: record(key, values={"a": None}),
+    "nan value": lambda key: record(key, values={"a": float("nan")}),
+    "infinite value": lambda key: record(key, values={"a": float("inf")}),
+    "huge integer": lambda key: record(key).replace("1.0", "1" + "0" * 400),
+    "values a list": lambda key: record(key, values=[1.0]),
+    "failed a text": lambda key: record(key, failed="b"),
+    "failed and measured": lambda key: record(key, failed=["a"]),
+    "no failed list": lambda key: json.dumps({"key": key, "values": {"a": 1.0}}),
+    "extra field": lambda key: record(key, note="x"),
+    "binary": lambda key: "\udcff",
 }
+
+
+def write_record(cache, key, text):
+    path = cache.path(key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes(text.encode(errors="surrogateescape"))
+    return path
 
 
 @pytest.mark.parametrize("kind", GARBLED)
 def test_garbled_cache_record_raises(tmp_path, kind):
     cache = spice.Cache(tmp_path)
     key = spice.cache_key(point())
-    cache.path(key).parent.mkdir(parents=True)
-    cache.path(key).write_text(GARBLED[kind](key))
-    with pytest.raises(spice.CacheError, match="garbled cache record"):
+    path = write_record(cache, key, GARBLED[kind](key))
+    with pytest.raises(spice.CacheError, match="garbled cache record " + re.escape(str(path))):
         cache.get(key)
+
+
+def test_whole_record_reads_back(tmp_path):
+    cache = spice.Cache(tmp_path)
+    key = spice.cache_key(point())
+    write_record(cache, key, record(key, values={"a": 2}, failed=["b"]))
+    result = cache.get(key)
+    assert result.values == {"a": 2.0} and isinstance(result.values["a"], float) and result.failed == ["b"]
+
+
+def test_garbled_record_stops_simulate_and_stays(tmp_path):
+    cache = spice.Cache(tmp_path / "cache")
+    points = [point(), point(DECK.replace("1k", "2k"))]
+    key = spice.cache_key(points[1])
+    path = write_record(cache, key, GARBLED["truncated"](key))
+    before = path.read_bytes()
+    with pytest.raises(spice.CacheError, match=re.escape(str(path))):
+        spice.simulate(points, tmp_path / "run", cache, "unit")
+    assert path.read_bytes() == before
+    assert not (tmp_path / "run").exists()
+    assert cache.get(spice.cache_key(points[0])) is None
+
+
+def test_record_written_through_temporary_file(tmp_path, monkeypatch):
+    cache = spice.Cache(tmp_path)
+    key = spice.cache_key(point())
+    renamed = []
+    real_replace = type(tmp_path).replace
+
+    def replace(self, target):
+        renamed.append((self, target))
+        return real_replace(self, target)
+
+    monkeypatch.setattr(type(tmp_path), "replace", replace)
+    cache.put(key, spice.Result({"a": 1.0}, []))
+    [(source, target)] = renamed
+    assert source.parent == target.parent and source.name.endswith(".tmp") and target == cache.path(key)
+    assert not source.exists() and cache.get(key).values == {"a": 1.0}
 
 
 # OUTPUT PARSING
