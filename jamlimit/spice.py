@@ -107,12 +107,33 @@ def _file_hash(path):
     return _hashes[stamp]
 
 
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)", re.IGNORECASE | re.MULTILINE)
+
+
 def cache_key(point):
+    """SHA-256 of the deck with each include path replaced by the file's content hash, of the content hashes
+    of every include (the OSDI library is loaded by .spiceinit, not the deck) and of the ngspice version. The
+    key holds no path, so a clone in another folder finds the same records."""
+    hashes = {}
+    for path in point.includes:
+        content = _file_hash(path)
+        hashes[str(path)] = content
+        hashes[str(Path(path).resolve())] = content
+    deck = point.deck
+    for path in sorted(hashes, key=len, reverse=True):
+        deck = deck.replace(path, hashes[path])
+
+    # Refuse a deck that still names a file, whose content would then not be in the key
+    for match in INCLUDE.finditer(deck):
+        if match.group(2) not in hashes.values():
+            raise SpiceError(f"{point.name}: deck includes {match.group(2)}, which is not among its hashed files")
+    if f"{ROOT}/" in deck:
+        raise SpiceError(f"{point.name}: deck names a path inside {ROOT}")
+
     digest = hashlib.sha256()
-    digest.update(point.deck.encode())
-    for path in sorted(str(p) for p in point.includes):
-        digest.update(path.encode())
-        digest.update(_file_hash(path).encode())
+    digest.update(deck.encode())
+    for content in sorted(set(hashes.values())):
+        digest.update(content.encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 

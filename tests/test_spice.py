@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from jamlimit import characterise as ch
 from jamlimit import spice
 
 DECK = """* unit deck
@@ -49,6 +50,42 @@ def test_key_changes_with_included_file(tmp_path):
 def test_key_fails_on_missing_include(tmp_path):
     with pytest.raises(OSError):
         spice.cache_key(point(includes=[tmp_path / "missing.pm"]))
+
+
+def inverter_point(build):
+    job = ch.make_job("INVx8", "R", "tt", build, build / "cache")
+    return job, ch.arc_point(job, ch.arc_states(job)[0], 40.0, 23.04)
+
+
+def test_key_same_for_netlist_copies_in_two_folders(tmp_path):
+    first_job, first = inverter_point(tmp_path / "one" / "build")
+    second_job, second = inverter_point(tmp_path / "two" / "clone" / "build")
+    assert first_job.netlist_path != second_job.netlist_path
+    assert str(first_job.netlist_path) in first.deck and str(second_job.netlist_path) in second.deck
+    assert spice.cache_key(first) == spice.cache_key(second)
+
+
+def test_key_differs_by_one_device(tmp_path):
+    first_job, first = inverter_point(tmp_path / "one" / "build")
+    second_job, second = inverter_point(tmp_path / "two" / "build")
+    lines = second_job.netlist_path.read_text().split("\n")
+    devices = [index for index, line in enumerate(lines) if line.startswith("NM")]
+    assert len(devices) > 1
+    del lines[devices[-1]]
+    second_job.netlist_path.write_text("\n".join(lines))
+    assert spice.cache_key(first) != spice.cache_key(second)
+
+
+def test_key_refuses_deck_naming_other_files(tmp_path):
+    model = tmp_path / "unit.pm"
+    model.write_text("* corner one\n")
+    deck = DECK.replace("V1 1 0 1", f'.include "{model}"\nV1 1 0 1')
+    assert spice.cache_key(point(deck, includes=[model]))
+    with pytest.raises(spice.SpiceError, match=f"includes {re.escape(str(model))}, which is not among"):
+        spice.cache_key(point(deck))
+    inside = DECK.replace("R1 1 0 1k", f"R1 1 0 1k\n.options filename={spice.ROOT}/run/x")
+    with pytest.raises(spice.SpiceError, match="names a path inside"):
+        spice.cache_key(point(inside))
 
 
 # CACHE RECORDS
