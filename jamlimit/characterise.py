@@ -270,7 +270,8 @@ def measure(job, requests, title, other_load=None, expected=None):
                         other_load) for arc_state, slew, load in requests]
     if not points:
         return []
-    results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}")
+    results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}",
+                                   job.corner)
     job.cost.add(cost)
     return [tables_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
 
@@ -453,7 +454,8 @@ def capacitance(job, pin, arc_state):
         half_fall=spice.number(job.threshold("input_threshold", "fall") * job.vdd))
     measures = ["q_rise", "q_fall", "q_half_rise", "q_half_fall"]
     point = spice.Point(f"capacitance {pin}", deck, {}, [], measures, job.includes)
-    results, cost = spice.simulate([point], job.folder / f"capacitance_{pin}", job.cache, f"{job.name} {pin}")
+    results, cost = spice.simulate([point], job.folder / f"capacitance_{pin}", job.cache, f"{job.name} {pin}",
+                                   job.corner)
     job.cost.add(cost)
     result = results[0]
     if result.failed:
@@ -493,7 +495,7 @@ def isat(job, arc_state, edge):
         ports=" ".join(job.netlist.ports), cell=job.name, output=state.output, hold=spice.number(hold),
         others="")
     point = spice.Point(f"isat {state.label} {edge}", deck, {}, [], ["isat"], job.includes)
-    results, cost = spice.simulate([point], job.folder / "isat", job.cache, f"{job.name} isat")
+    results, cost = spice.simulate([point], job.folder / "isat", job.cache, f"{job.name} isat", job.corner)
     job.cost.add(cost)
     result = results[0]
     if result.failed:

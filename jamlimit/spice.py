@@ -10,10 +10,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import kit
+from . import kit, sets
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
+PROGRESS_EVERY = 50
 
 
 class SpiceError(Exception):
@@ -336,8 +337,25 @@ def _high_water_kb(pid):
     return 0
 
 
-def run_session(points, folder, title, timeout_per_point=120):
-    """One ngspice process for all points; returns results and its cost."""
+def _core_seconds(pid):
+    """User and system time of a child that has not been reaped yet."""
+    with open(f"/proc/{pid}/stat") as stat:
+        fields = stat.read().rpartition(")")[2].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def progress_line(title, corner, done, planned, core_seconds):
+    cell, _, what = title.partition(" ")
+    try:
+        cell, flavour = sets.split_name(cell)
+    except ValueError:
+        flavour = "-"
+    return f"{cell} {flavour} {corner or '-'} {what}: {done} of {planned} points, {core_seconds:.1f} core-s"
+
+
+def run_session(points, folder, title, timeout_per_point=120, store=None, corner=None):
+    """One ngspice process for all points; returns results and its cost. Each point goes to store as soon as
+    the log shows it finished, so a session killed part way keeps the points it finished."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit.write_spiceinit(folder)
@@ -347,47 +365,68 @@ def run_session(points, folder, title, timeout_per_point=120):
         deck.write_text(points[0].deck)
     else:
         deck.write_text(session_deck(points, title))
+    reader = SessionLog(points, log)
+    done = 0
+
+    def take(finished, core_seconds):
+        nonlocal done
+        for index in finished:
+            if store:
+                store(index, reader.results[index])
+            done += 1
+            if done % PROGRESS_EVERY == 0 or done == len(points) > PROGRESS_EVERY:
+                print(progress_line(title, corner, done, len(points), core_seconds()), flush=True)
+
     started = time.monotonic()
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        limit = timeout_per_point * max(1, len(points))
-        peak_kb = 0
-        while True:
-            peak_kb = max(peak_kb, _high_water_kb(process.pid))
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - started > limit:
-                process.kill()
-                pid, status, usage = os.wait4(process.pid, 0)
-                raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
-            time.sleep(0.05)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cost = SessionCost(points=len(points), core_seconds=usage.ru_utime + usage.ru_stime, peak_kb=peak_kb,
-                       logs=[str(log)])
-    text = log.read_text(errors="replace")
-    reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", text)
+    limit = timeout_per_point * max(1, len(points))
+    peak_kb = 0
+    with open(log, errors="replace") as follow:
+        try:
+            while True:
+                peak_kb = max(peak_kb, _high_water_kb(process.pid))
+                take(reader.feed(follow.read()), lambda: _core_seconds(process.pid))
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() - started > limit:
+                    raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
+                time.sleep(0.05)
+        except BaseException:
+            process.kill()
+            process.returncode = os.waitstatus_to_exitcode(os.wait4(process.pid, 0)[1])
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        core_seconds = usage.ru_utime + usage.ru_stime
+        take(reader.feed(follow.read(), final=True), lambda: core_seconds)
+
+    cost = SessionCost(points=len(points), core_seconds=core_seconds, peak_kb=peak_kb, logs=[str(log)])
+    reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", log.read_text(errors="replace"))
     if reported:
         cost.peak_kb = max(cost.peak_kb, int(float(reported[-1]) * 1024))
-    results, ended = parse_output(text, points, log)
-    if process.returncode != 0 or not ended:
+    if process.returncode != 0 or not reader.ended:
         raise SpiceError(f"ngspice session crashed (exit {process.returncode}); log {log}")
-    if any(result is None for result in results):
+    if any(result is None for result in reader.results):
         raise SpiceError(f"ngspice session skipped points; log {log}")
-    return results, cost
+    return reader.results, cost
 
 
-def simulate(points, folder, cache, title):
-    """Run the points that the cache does not hold; every result is cached, failed ones too."""
+def simulate(points, folder, cache, title, corner=None):
+    """Run the points that the cache does not hold; each result is cached as soon as its point finishes,
+    failed ones too."""
     keys = [cache_key(point) for point in points]
     results = [cache.get(key) for key in keys]
     missing = [index for index, result in enumerate(results) if result is None]
     cost = SessionCost(cached=len(points) - len(missing))
     if missing:
-        fresh, run_cost = run_session([points[index] for index in missing], folder, title)
+        def store(index, result):
+            cache.put(keys[missing[index]], result)
+
+        fresh, run_cost = run_session([points[index] for index in missing], folder, title, store=store,
+                                      corner=corner)
         cost.add(run_cost)
         for index, result in zip(missing, fresh):
-            cache.put(keys[index], result)
             results[index] = result
     return results, cost
