@@ -41,12 +41,14 @@ class Result:
     values: dict
     failed: list
     cached: bool = False
+    repeat: bool = False     # written by this process earlier in the run
 
 
 @dataclass
 class SessionCost:
     points: int = 0
-    cached: int = 0
+    cached: int = 0          # records from an earlier run
+    repeats: int = 0         # records written earlier in this run
     core_seconds: float = 0.0
     peak_kb: int = 0
     logs: list = field(default_factory=list)
@@ -54,6 +56,7 @@ class SessionCost:
     def add(self, other):
         self.points += other.points
         self.cached += other.cached
+        self.repeats += other.repeats
         self.core_seconds += other.core_seconds
         self.peak_kb = max(self.peak_kb, other.peak_kb)
         self.logs += other.logs
@@ -139,9 +142,12 @@ def cache_key(point):
     return digest.hexdigest()
 
 
+_written = set()     # record paths that this process wrote
+
+
 class Cache:
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
 
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
@@ -158,7 +164,7 @@ class Cache:
         if problem:
             raise CacheError(f"garbled cache record {path}: {problem}")
         values = {name: float(value) for name, value in record["values"].items()}
-        return Result(values, list(record["failed"]), cached=True)
+        return Result(values, list(record["failed"]), cached=True, repeat=path in _written)
 
     def put(self, key, result):
         path = self.path(key)
@@ -168,6 +174,7 @@ class Cache:
         temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
         temporary.write_text(json.dumps(record, allow_nan=False))
         temporary.replace(path)
+        _written.add(path)
 
 
 def _finite(value):
@@ -419,7 +426,8 @@ def simulate(points, folder, cache, title, corner=None):
     keys = [cache_key(point) for point in points]
     results = [cache.get(key) for key in keys]
     missing = [index for index, result in enumerate(results) if result is None]
-    cost = SessionCost(cached=len(points) - len(missing))
+    repeats = sum(1 for result in results if result is not None and result.repeat)
+    cost = SessionCost(cached=len(points) - len(missing) - repeats, repeats=repeats)
     if missing:
         def store(index, result):
             cache.put(keys[missing[index]], result)

@@ -104,7 +104,7 @@ def test_killed_session_keeps_finished_points(tmp_path):
     session = (folder / "session.sp").read_text()
     assert len(re.findall(r'^echo "JLPOINT \d+"$', session, re.MULTILINE)) == count - kept
     assert re.findall(r"^alterparam r=(\S+)$", session, re.MULTILINE) == unfinished
-    assert (cost.points, cost.cached) == (count - kept, kept)
+    assert (cost.points, cost.cached, cost.repeats) == (count - kept, kept, 0)
     assert all(not result.failed and result.values["t"] > 0 for result in results)
     assert len(records(cache_folder)) == count
 
@@ -152,3 +152,29 @@ def test_core_seconds_of_a_running_child():
     child.returncode = 0
     child.stdout.close()
     assert 0.05 < running <= usage.ru_utime + usage.ru_stime + 0.02
+
+
+# CACHED AND REPEATED POINTS
+
+def test_points_written_in_this_run_are_repeats(tmp_path):
+    cache = spice.Cache(tmp_path / "cache")
+    title = "UNIT_DIVIDER_ASAP7_75t_R divider"
+    _, first = spice.simulate(divider_points(3), tmp_path / "session", cache, title)
+    assert (first.points, first.cached, first.repeats) == (3, 0, 0)
+    _, again = spice.simulate(divider_points(4)[1:], tmp_path / "session", cache, title)
+    assert (again.points, again.cached, again.repeats) == (1, 0, 2)
+
+
+def test_points_of_an_earlier_run_are_cached(tmp_path):
+    title = "UNIT_DIVIDER_ASAP7_75t_R divider"
+    assert run_in_child("divider_points", 3, tmp_path / "earlier", tmp_path / "cache", title).wait() == 0
+    cache = spice.Cache(tmp_path / "cache")
+    for _ in range(2):
+        _, cost = spice.simulate(divider_points(4), tmp_path / "session", cache, title)
+    assert (cost.points, cost.cached, cost.repeats) == (0, 3, 1)
+
+
+def test_cost_sums_repeats():
+    total = spice.SessionCost(points=2, cached=1, repeats=3)
+    total.add(spice.SessionCost(points=1, cached=4, repeats=5))
+    assert (total.points, total.cached, total.repeats) == (3, 5, 8)
