@@ -10,10 +10,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from . import kit
+from . import kit, sets
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
+PROGRESS_EVERY = 50
 
 
 class SpiceError(Exception):
@@ -40,12 +41,14 @@ class Result:
     values: dict
     failed: list
     cached: bool = False
+    repeat: bool = False     # written by this process earlier in the run
 
 
 @dataclass
 class SessionCost:
     points: int = 0
-    cached: int = 0
+    cached: int = 0          # records from an earlier run
+    repeats: int = 0         # records written earlier in this run
     core_seconds: float = 0.0
     peak_kb: int = 0
     logs: list = field(default_factory=list)
@@ -53,6 +56,7 @@ class SessionCost:
     def add(self, other):
         self.points += other.points
         self.cached += other.cached
+        self.repeats += other.repeats
         self.core_seconds += other.core_seconds
         self.peak_kb = max(self.peak_kb, other.peak_kb)
         self.logs += other.logs
@@ -107,19 +111,43 @@ def _file_hash(path):
     return _hashes[stamp]
 
 
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\"\s]+)", re.IGNORECASE | re.MULTILINE)
+
+
 def cache_key(point):
+    """SHA-256 of the deck with each include path replaced by the file's content hash, of the content hashes
+    of every include (the OSDI library is loaded by .spiceinit, not the deck) and of the ngspice version. The
+    key holds no path, so a clone in another folder finds the same records."""
+    hashes = {}
+    for path in point.includes:
+        content = _file_hash(path)
+        hashes[str(path)] = content
+        hashes[str(Path(path).resolve())] = content
+    deck = point.deck
+    for path in sorted(hashes, key=len, reverse=True):
+        deck = deck.replace(path, hashes[path])
+
+    # Refuse a deck that still names a file, whose content would then not be in the key
+    for match in INCLUDE.finditer(deck):
+        if match.group(2) not in hashes.values():
+            raise SpiceError(f"{point.name}: deck includes {match.group(2)}, which is not among its hashed files")
+    if f"{ROOT}/" in deck:
+        raise SpiceError(f"{point.name}: deck names a path inside {ROOT}")
+
     digest = hashlib.sha256()
-    digest.update(point.deck.encode())
-    for path in sorted(str(p) for p in point.includes):
-        digest.update(path.encode())
-        digest.update(_file_hash(path).encode())
+    digest.update(deck.encode())
+    for content in sorted(set(hashes.values())):
+        digest.update(content.encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 
 
+_written = set()     # record paths that this process wrote
+
+
 class Cache:
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
 
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
@@ -130,21 +158,50 @@ class Cache:
             return None
         try:
             record = json.loads(path.read_text())
-            if record["key"] != key:
-                raise ValueError("key differs from file name")
-            values = {name: float(value) for name, value in record["values"].items()}
-            failed = list(record["failed"])
-        except (ValueError, KeyError, TypeError) as error:
+        except ValueError as error:
             raise CacheError(f"garbled cache record {path}: {error}") from None
-        return Result(values, failed, cached=True)
+        problem = _record_problem(record, key)
+        if problem:
+            raise CacheError(f"garbled cache record {path}: {problem}")
+        values = {name: float(value) for name, value in record["values"].items()}
+        return Result(values, list(record["failed"]), cached=True, repeat=path in _written)
 
     def put(self, key, result):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
         record = {"key": key, "values": result.values, "failed": result.failed}
-        tmp = path.with_suffix(".tmp")
-        tmp.write_text(json.dumps(record))
-        tmp.replace(path)
+        # A temporary name per process, so that two runs writing one record never share a half-written file
+        temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+        temporary.write_text(json.dumps(record, allow_nan=False))
+        temporary.replace(path)
+        _written.add(path)
+
+
+def _finite(value):
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def _record_problem(record, key):
+    if not isinstance(record, dict):
+        return f"a {type(record).__name__}, not an object"
+    if set(record) != {"key", "values", "failed"}:
+        return f"fields {sorted(record)}"
+    if record["key"] != key:
+        return "key differs from file name"
+    values, failed = record["values"], record["failed"]
+    if not isinstance(values, dict):
+        return "values are not an object"
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not _finite(value):
+            return f"value of {name} is {value!r:.40}"
+    if not isinstance(failed, list) or not all(isinstance(name, str) for name in failed):
+        return "failed is not a list of names"
+    if set(failed) & set(values):
+        return f"{sorted(set(failed) & set(values))} both failed and measured"
+    return None
 
 
 # SESSIONS
@@ -180,41 +237,98 @@ def session_deck(points, title):
     return "\n".join(lines) + "\n"
 
 
-def parse_output(text, points):
-    """Return one Result per point; a point with no JLPOINT line was never reached."""
-    results = [None] * len(points)
-    current = None
-    values = {}
-    ended = False
+class SessionLog:
+    """Reads a session log as it grows. A point is finished once the next JLPOINT line or JLEND follows its
+    measures; a point, measure or end marker that the session did not ask for is an error naming the log."""
 
-    def close():
-        if current is not None:
-            expected = points[current].measures
-            failed = [name for name in expected if name not in values]
-            results[current] = Result({name: values[name] for name in expected if name in values}, failed)
+    def __init__(self, points, log):
+        self.points = points
+        self.log = log
+        self.results = [None] * len(points)
+        self.current = None
+        self.values = {}
+        self.named = set()
+        self.ended = False
+        self.partial = ""
 
-    for line in text.splitlines():
+    def feed(self, text, final=False):
+        """Take the next piece of the log; return the indices of the points that it finished."""
+        lines = (self.partial + text).split("\n")
+        self.partial = "" if final else lines.pop()
+        finished = []
+        for line in lines:
+            finished += self._line(line)
+        return finished
+
+    def _refuse(self, problem):
+        raise SpiceError(f"{problem}; log {self.log}")
+
+    def _close(self):
+        if self.current is None:
+            return []
+        expected = self.points[self.current].measures
+        failed = [name for name in expected if name not in self.values]
+        self.results[self.current] = Result({name: self.values[name] for name in expected if name in self.values},
+                                            failed)
+        return [self.current]
+
+    def _line(self, line):
         if line.startswith("JLPOINT "):
-            close()
-            current = int(line.split()[1])
-            values = {}
-        elif line.startswith("JLM "):
+            if self.ended:
+                self._refuse(f"point line after JLEND: {line}")
             words = line.split()
-            if current is None and len(points) != 1:
-                raise SpiceError(f"measure outside a point: {line}")
-            if current is None:
-                current = 0
+            if len(words) != 2 or not words[1].isdigit():
+                self._refuse(f"garbled point line: {line}")
+            index = int(words[1])
+            if index >= len(self.points):
+                self._refuse(f"point {index} was not asked for ({len(self.points)} points)")
+            if index == self.current or self.results[index] is not None:
+                self._refuse(f"point {index} appears twice")
+            following = 0 if self.current is None else self.current + 1
+            if index != following:
+                self._refuse(f"point {index} where point {following} was due")
+            finished = self._close()
+            self.current = index
+            self.values = {}
+            self.named = set()
+            return finished
+
+        if line.startswith("JLM "):
+            if self.ended:
+                self._refuse(f"measure after JLEND: {line}")
+            if self.current is None:
+                if len(self.points) != 1:
+                    self._refuse(f"measure outside a point: {line}")
+                self.current = 0
+            words = line.split()
+            if len(words) < 2 or words[1] not in self.points[self.current].measures:
+                self._refuse(f"measure not asked for in point {self.current}: {line}")
+            if words[1] in self.named:
+                self._refuse(f"second value of {words[1]} in point {self.current}: {line}")
+            self.named.add(words[1])
             if len(words) == 3:
                 try:
                     value = float(words[2])
                 except ValueError:
-                    continue
+                    return []
                 if math.isfinite(value):
-                    values[words[1]] = value
-        elif line.strip() == "JLEND":
-            ended = True
-    close()
-    return results, ended
+                    self.values[words[1]] = value
+            return []
+
+        if line.strip() == "JLEND":
+            if self.ended:
+                self._refuse("second JLEND")
+            self.ended = True
+            return self._close()
+        return []
+
+
+def parse_output(text, points, log):
+    """Return one Result per point and whether the log ended; a point that no JLPOINT line or JLEND closed
+    is None."""
+    reader = SessionLog(points, log)
+    reader.feed(text, final=True)
+    return reader.results, reader.ended
 
 
 def _high_water_kb(pid):
@@ -230,8 +344,25 @@ def _high_water_kb(pid):
     return 0
 
 
-def run_session(points, folder, title, timeout_per_point=120):
-    """One ngspice process for all points; returns results and its cost."""
+def _core_seconds(pid):
+    """User and system time of a child that has not been reaped yet."""
+    with open(f"/proc/{pid}/stat") as stat:
+        fields = stat.read().rpartition(")")[2].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def progress_line(title, corner, done, planned, core_seconds):
+    cell, _, what = title.partition(" ")
+    try:
+        cell, flavour = sets.split_name(cell)
+    except ValueError:
+        flavour = "-"
+    return f"{cell} {flavour} {corner or '-'} {what}: {done} of {planned} points, {core_seconds:.1f} core-s"
+
+
+def run_session(points, folder, title, timeout_per_point=120, store=None, corner=None):
+    """One ngspice process for all points; returns results and its cost. Each point goes to store as soon as
+    the log shows it finished, so a session killed part way keeps the points it finished."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kit.write_spiceinit(folder)
@@ -241,47 +372,69 @@ def run_session(points, folder, title, timeout_per_point=120):
         deck.write_text(points[0].deck)
     else:
         deck.write_text(session_deck(points, title))
+    reader = SessionLog(points, log)
+    done = 0
+
+    def take(finished, core_seconds):
+        nonlocal done
+        for index in finished:
+            if store:
+                store(index, reader.results[index])
+            done += 1
+            if done % PROGRESS_EVERY == 0 or done == len(points) > PROGRESS_EVERY:
+                print(progress_line(title, corner, done, len(points), core_seconds()), flush=True)
+
     started = time.monotonic()
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        limit = timeout_per_point * max(1, len(points))
-        peak_kb = 0
-        while True:
-            peak_kb = max(peak_kb, _high_water_kb(process.pid))
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - started > limit:
-                process.kill()
-                pid, status, usage = os.wait4(process.pid, 0)
-                raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
-            time.sleep(0.05)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cost = SessionCost(points=len(points), core_seconds=usage.ru_utime + usage.ru_stime, peak_kb=peak_kb,
-                       logs=[str(log)])
-    text = log.read_text(errors="replace")
-    reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", text)
+    limit = timeout_per_point * max(1, len(points))
+    peak_kb = 0
+    with open(log, errors="replace") as follow:
+        try:
+            while True:
+                peak_kb = max(peak_kb, _high_water_kb(process.pid))
+                take(reader.feed(follow.read()), lambda: _core_seconds(process.pid))
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() - started > limit:
+                    raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
+                time.sleep(0.05)
+        except BaseException:
+            process.kill()
+            process.returncode = os.waitstatus_to_exitcode(os.wait4(process.pid, 0)[1])
+            raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        core_seconds = usage.ru_utime + usage.ru_stime
+        take(reader.feed(follow.read(), final=True), lambda: core_seconds)
+
+    cost = SessionCost(points=len(points), core_seconds=core_seconds, peak_kb=peak_kb, logs=[str(log)])
+    reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", log.read_text(errors="replace"))
     if reported:
         cost.peak_kb = max(cost.peak_kb, int(float(reported[-1]) * 1024))
-    results, ended = parse_output(text, points)
-    if process.returncode != 0 or not ended:
+    if process.returncode != 0 or not reader.ended:
         raise SpiceError(f"ngspice session crashed (exit {process.returncode}); log {log}")
-    if any(result is None for result in results):
+    if any(result is None for result in reader.results):
         raise SpiceError(f"ngspice session skipped points; log {log}")
-    return results, cost
+    return reader.results, cost
 
 
-def simulate(points, folder, cache, title):
-    """Run the points that the cache does not hold; every result is cached, failed ones too."""
+def simulate(points, folder, cache, title, corner=None):
+    """Run the points that the cache does not hold; each result is cached as soon as its point finishes,
+    failed ones too."""
     keys = [cache_key(point) for point in points]
     results = [cache.get(key) for key in keys]
     missing = [index for index, result in enumerate(results) if result is None]
-    cost = SessionCost(cached=len(points) - len(missing))
+    repeats = sum(1 for result in results if result is not None and result.repeat)
+    cost = SessionCost(cached=len(points) - len(missing) - repeats, repeats=repeats)
     if missing:
-        fresh, run_cost = run_session([points[index] for index in missing], folder, title)
+        def store(index, result):
+            cache.put(keys[missing[index]], result)
+
+        fresh, run_cost = run_session([points[index] for index in missing], folder, title, store=store,
+                                      corner=corner)
         cost.add(run_cost)
         for index, result in zip(missing, fresh):
-            cache.put(keys[index], result)
             results[index] = result
     return results, cost
