@@ -20,12 +20,17 @@ def _job(args):
                 "crashed": f"{type(error).__name__}: {error}", "errors": [f"crash: {error}"]}
 
 
+def _cells(set_name, only=None):
+    cells = [(cell, flavour) for cell, flavour in sets.SETS[set_name]
+             if not only or sets.full_name(cell, flavour) in only]
+    if only and len(cells) != len(only):
+        raise SystemExit(f"jamlimit: --only names cells outside the {set_name} set: {sorted(only)}")
+    return cells
+
+
 def characterise(set_name, build, cache, workers, only=None, run=""):
     jobs = [(cell, flavour, corner, str(build), str(cache))
-            for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS
-            if not only or sets.full_name(cell, flavour) in only]
-    if only and len(jobs) != len(only):
-        raise SystemExit(f"jamlimit: --only names cells outside the {set_name} set: {sorted(only)}")
+            for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
     with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -66,11 +71,18 @@ def write_libraries(results, build, command):
     return written, left_out
 
 
+# RUN
+
 def cmd_run(args):
-    build = ROOT / "build" / args.set
-    cache = ROOT / "build" / "cache"
+    build = args.build.resolve() / args.set
+    cache = args.build.resolve() / "cache"
     command = f"jamlimit run --set {args.set}"
     only = set(args.only.split(",")) if args.only else None
+    cells = _cells(args.set, only)
+    try:
+        flow.check_inputs(cells, sets.BUILT_CORNERS)
+    except flow.InputError as error:
+        raise SystemExit(f"jamlimit: {error}; no job started") from None
     results = characterise(args.set, build, cache, args.jobs, only, run_label(command))
     if only:
         print("jamlimit: --only builds part of the set, so no library list is written")
@@ -184,6 +196,8 @@ def main(argv=None):
     run.add_argument("--set", default="sample", choices=sorted(sets.SETS))
     run.add_argument("--jobs", type=int, default=os.cpu_count())
     run.add_argument("--only", help="comma-separated full cell names of the set, while working")
+    run.add_argument("--build", type=Path, default=ROOT / "build",
+                     help="folder of the set folders and the simulation cache (default: %(default)s)")
     run.set_defaults(handler=cmd_run)
     for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
                                 ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),

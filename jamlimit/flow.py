@@ -1,12 +1,13 @@
 import json
 import math
+import shutil
 import time
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise as ch
-from . import limits, model, spice
+from . import kit, limits, model, sets, shipped, spice
 
 EDGES = ("rise", "fall")
 
@@ -312,6 +313,40 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
                       "core_seconds": job.cost.core_seconds, "peak_session_kb": job.cost.peak_kb,
                       "wall_seconds": time.monotonic() - started}
     return result
+
+
+# INPUTS
+
+class InputError(Exception):
+    pass
+
+
+def check_inputs(cells, corners, lib_dir=None):
+    """Everything the jobs of a run read, checked before the first one starts: the simulator, the kit files,
+    each cell's subckt and its shipped Liberty, and every shipped cell that sets the load range."""
+    try:
+        # SIMULATOR
+        if shutil.which("ngspice") is None:
+            raise InputError("ngspice is not on PATH")
+        spice.ngspice_version()
+
+        # KIT
+        kit.osdi_file()
+        for corner in corners:
+            kit.model_file(corner)
+        for cell, flavour in cells:
+            name = sets.full_name(cell, flavour)
+            kit.check_flavour(kit.parse(kit.prepare_text(name, flavour), name, flavour))
+
+        # SHIPPED LIBERTY
+        folder = lib_dir or shipped.lib_dir("asap7")
+        for corner in corners:
+            for cell, flavour in cells:
+                shipped.read_cell(shipped.shipped_path(folder, cell, flavour, corner), sets.full_name(cell, flavour))
+            for flavour in sorted({flavour for _, flavour in cells}):
+                ch.least_input_capacitance(flavour, corner, folder)
+    except (kit.KitError, shipped.ShippedError, spice.SpiceError, ch.CharacteriseError, OSError) as error:
+        raise InputError(str(error)) from None
 
 
 def save(result, folder):

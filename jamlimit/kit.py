@@ -56,9 +56,10 @@ def pdk_root():
 def kit_dir(kit="asap7"):
     if kit not in KITS:
         raise KitError(f"unknown kit '{kit}': only {', '.join(KITS)} is on this machine")
-    path = pdk_root() / kit
+    root = pdk_root()
+    path = root / kit
     if not path.is_dir():
-        raise KitError(f"kit folder missing: {path}")
+        raise KitError(f"PDK_ROOT={root} holds no {kit} kit: {path} is not a folder")
     return path
 
 
@@ -123,6 +124,11 @@ def _subckt_blocks(text):
     return {name: "".join(lines) for name, lines in blocks.items()}
 
 
+def _ended(block):
+    last = block.rstrip().splitlines()[-1].split()
+    return bool(last) and last[0].lower() == ".ends"
+
+
 _cache = {}
 
 
@@ -138,6 +144,8 @@ def cut_cell(cell_name, flavour, kit="asap7"):
     if cell_name not in blocks:
         raise KitError(f"{cell_name} is not in {netlist_file(flavour, kit)}")
     top = blocks[cell_name]
+    if not _ended(top):
+        raise KitError(f"{netlist_file(flavour, kit)}: subckt {cell_name} has no .ends; is the file cut short?")
     called = []
     for line in _logical_lines(top):
         words = _strip_comment(line).split()
@@ -147,6 +155,9 @@ def cut_cell(cell_name, flavour, kit="asap7"):
     if missing:
         raise KitError(f"{cell_name} calls subcircuits not in the kit file: {missing}")
     ordered = list(dict.fromkeys(called))
+    cut = [name for name in ordered if not _ended(blocks[name])]
+    if cut:
+        raise KitError(f"{netlist_file(flavour, kit)}: subckt {cut[0]} has no .ends; is the file cut short?")
     return [blocks[name] for name in ordered] + [top]
 
 

@@ -2,6 +2,7 @@ import bisect
 import gzip
 import os
 import re
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -93,7 +94,7 @@ def lib_dir(kit):
         raise ShippedError("FLOW_HOME is not set, cannot find the asap7 Liberty folder")
     folder = Path(home) / "platforms" / "asap7" / "lib" / "NLDM"
     if not folder.is_dir():
-        raise ShippedError(f"asap7 Liberty folder {folder} does not exist")
+        raise ShippedError(f"FLOW_HOME={home} holds no asap7 platform: {folder} does not exist")
     return folder
 
 
@@ -146,8 +147,17 @@ def _read_text(path):
         else:
             data = path.read_bytes()
         return data.decode("utf-8")
-    except (OSError, EOFError, UnicodeDecodeError) as error:
+    except EOFError:
+        raise ShippedError(f"{path} line {_gzip_lines(path)}: the compressed file ends there, before its "
+                           "end-of-stream marker; is the file cut short?") from None
+    except (OSError, UnicodeDecodeError) as error:
         raise ShippedError(f"{path}: cannot read Liberty file ({error})") from error
+
+
+def _gzip_lines(path):
+    # Text lines that a cut gzip stream still holds
+    data = zlib.decompressobj(zlib.MAX_WBITS | 16).decompress(path.read_bytes())
+    return data.count(b"\n") + 1
 
 
 def _head(text, start, brace):
@@ -217,7 +227,8 @@ def _slice(text, path, cell):
     if library is None:
         raise ShippedError(f"{path}: no library group found")
     if depth != 0:
-        raise ShippedError(f"{path}: library group is not closed (unbalanced braces)")
+        raise ShippedError(f"{path} line {_line(text, len(text))}: the file ends before the library group of line "
+                           f"{_line(text, library)} closes ({depth} groups open); is it cut short?")
     if header_end is None:
         raise ShippedError(f"{path}: no cell group at library level")
     if not found:
