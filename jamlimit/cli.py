@@ -77,14 +77,13 @@ def cmd_run(args):
     build = args.build.resolve() / args.set
     cache = args.build.resolve() / "cache"
     command = f"jamlimit run --set {args.set}"
-    only = set(args.only.split(",")) if args.only else None
-    cells = _cells(args.set, only)
+    cells = _cells(args.set, args.only)
     try:
         flow.check_inputs(cells, sets.BUILT_CORNERS)
     except flow.InputError as error:
         raise SystemExit(f"jamlimit: {error}; no job started") from None
-    results = characterise(args.set, build, cache, args.jobs, only, run_label(command))
-    if only:
+    results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command))
+    if args.only:
         print("jamlimit: --only builds part of the set, so no library list is written")
         return 0
     written, left_out = write_libraries(results, build, command)
@@ -189,13 +188,32 @@ def cmd_verdicts(args):
     return 1 if problems else 0
 
 
+def _workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers would run nothing; give 1 or more")
+    return count
+
+
+def _names(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"'{text}' holds an empty cell name")
+    return set(names)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jamlimit")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="characterise, fit, limit and write a cell set")
-    run.add_argument("--set", default="sample", choices=sorted(sets.SETS))
-    run.add_argument("--jobs", type=int, default=os.cpu_count())
-    run.add_argument("--only", help="comma-separated full cell names of the set, while working")
+    run.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    run.add_argument("--jobs", type=_workers, default=os.cpu_count(),
+                     help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
+                          "of this machine)")
+    run.add_argument("--only", type=_names, help="comma-separated full cell names of the set, while working")
     run.add_argument("--build", type=Path, default=ROOT / "build",
                      help="folder of the set folders and the simulation cache (default: %(default)s)")
     run.set_defaults(handler=cmd_run)
@@ -204,7 +222,7 @@ def main(argv=None):
                                 ("report", cmd_report, "write findings, model summary and histograms"),
                                 ("paths", cmd_paths, "time the fixed paths in OpenSTA against ngspice")):
         sub = commands.add_parser(name, help=text)
-        sub.add_argument("--set", default="sample", choices=sorted(sets.SETS))
+        sub.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
         sub.set_defaults(handler=handler)
     args = parser.parse_args(argv)
     return args.handler(args)

@@ -44,6 +44,26 @@ def stopped_run(root, *options):
     return str(stop.value.code)
 
 
+# OPTIONS
+
+@pytest.mark.parametrize("option, value", [("--only", ""), ("--only", f"{INVERTER},"), ("--jobs", "0"),
+                                           ("--jobs", "-1"), ("--jobs", "two")])
+def test_bad_option_is_a_clear_error(no_jobs, capsys, option, value):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["run", option, value])
+    assert stop.value.code == 2
+    assert f"error: argument {option}" in capsys.readouterr().err
+
+
+def test_set_and_jobs_show_their_defaults(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["run", "--help"])
+    assert stop.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert "--set {library,sample} cell set (default: sample)" in text
+    assert f"(default: {os.cpu_count()}, the cores of this machine)" in text
+
+
 # TOOLS AND VARIABLES
 
 @pytest.mark.parametrize("variable", ["PDK_ROOT", "FLOW_HOME"])
