@@ -1,14 +1,19 @@
 import argparse
+import fcntl
 import json
+import multiprocessing
 import os
+import signal
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import flow, liberty, mapping, paths, report, sets, shipped, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
+STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
 
 
 def _job(args):
@@ -28,23 +33,62 @@ def _cells(set_name, only=None):
     return cells
 
 
+# WORKERS
+
+def _worker_start():
+    # Each worker leads its own process group, which its ngspice sessions join, so that one signal to the
+    # group stops both; the parent's handlers are not the worker's
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+def _stop(number, frame):
+    workers = multiprocessing.active_children()
+    for worker in workers:
+        try:
+            os.killpg(worker.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            worker.terminate()   # forked but not yet leading its group
+    for _ in range(STOP_POLLS):
+        if not any(worker.is_alive() for worker in workers):
+            break
+        time.sleep(0.1)
+    for worker in workers:
+        try:
+            os.killpg(worker.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    print(f"jamlimit: stopped by {signal.Signals(number).name}; {len(workers)} workers and their ngspice ended",
+          file=sys.stderr, flush=True)
+    os._exit(128 + number)
+
+
 def characterise(set_name, build, cache, workers, only=None, run=""):
     jobs = [(cell, flavour, corner, str(build), str(cache))
             for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_job, job) for job in longest_first]
-        for future in as_completed(futures):
-            result = future.result()
-            result["run"] = run
-            path = flow.save(result, build / "jobs")
-            cost = result.get("cost", {})
-            print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
-                  f"{cost.get('cached', 0)} cached, {cost.get('core_seconds', 0):.1f} core-s, "
-                  f"peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
-                  + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})", flush=True)
-            results.append(result)
+    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
+    with ProcessPoolExecutor(max_workers=workers, initializer=_worker_start) as pool:
+        for number in handlers:
+            signal.signal(number, _stop)
+        try:
+            futures = [pool.submit(_job, job) for job in longest_first]
+            for future in as_completed(futures):
+                result = future.result()
+                result["run"] = run
+                path = flow.save(result, build / "jobs")
+                cost = result.get("cost", {})
+                print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
+                      f"{cost.get('cached', 0)} cached, {cost.get('core_seconds', 0):.1f} core-s, "
+                      f"peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
+                      + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})",
+                      flush=True)
+                results.append(result)
+        finally:
+            for number, handler in handlers.items():
+                signal.signal(number, handler)
     order = [sets.full_name(cell, flavour) for cell, flavour, *_ in jobs]
     return sorted(results, key=lambda result: order.index(result["cell"]))
 
@@ -73,26 +117,46 @@ def write_libraries(results, build, command):
 
 # RUN
 
+def _lock(build):
+    """Held while a run writes build/<set>, and by its workers; a second run of the set stops at once."""
+    build.mkdir(parents=True, exist_ok=True)
+    path = build / "run.lock"
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "unknown"
+        handle.close()
+        raise SystemExit(f"jamlimit: another jamlimit run of this set holds {path} (process {holder}); "
+                         "wait for it to end or stop it") from None
+    handle.truncate(0)
+    handle.write(f"{os.getpid()}\n")
+    handle.flush()
+    return handle
+
+
 def cmd_run(args):
     build = args.build.resolve() / args.set
     cache = args.build.resolve() / "cache"
     command = f"jamlimit run --set {args.set}"
     cells = _cells(args.set, args.only)
-    try:
-        flow.check_inputs(cells, sets.BUILT_CORNERS)
-    except flow.InputError as error:
-        raise SystemExit(f"jamlimit: {error}; no job started") from None
-    results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command))
-    if args.only:
-        print("jamlimit: --only builds part of the set, so no library list is written")
+    with _lock(build):
+        try:
+            flow.check_inputs(cells, sets.BUILT_CORNERS)
+        except flow.InputError as error:
+            raise SystemExit(f"jamlimit: {error}; no job started") from None
+        results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command))
+        if args.only:
+            print("jamlimit: --only builds part of the set, so no library list is written")
+            return 0
+        written, left_out = write_libraries(results, build, command)
+        for path in written:
+            print(f"wrote {path}")
+        for name, reason in left_out.items():
+            print(f"left out {name}: {reason}")
+        (build / "written.json").write_text(json.dumps({"written": written, "left_out": left_out}, indent=1))
         return 0
-    written, left_out = write_libraries(results, build, command)
-    for path in written:
-        print(f"wrote {path}")
-    for name, reason in left_out.items():
-        print(f"left out {name}: {reason}")
-    (build / "written.json").write_text(json.dumps({"written": written, "left_out": left_out}, indent=1))
-    return 0
 
 
 def run_label(command):

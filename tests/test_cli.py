@@ -2,6 +2,10 @@ import gzip
 import json
 import os
 import re
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -187,3 +191,83 @@ def test_cut_kit_netlist_stops_the_run(no_jobs, built, monkeypatch, tmp_path, in
     monkeypatch.setenv("PDK_ROOT", str(home))
     assert f"{netlist}: subckt {INVERTER} has no .ends" in stopped_run(root)
     assert unchanged(files)
+
+
+# RUNS IN PROCESSES
+
+POLLS = 600   # of 0.1 s
+
+
+def wait_for(condition, polls=POLLS):
+    for _ in range(polls):
+        if condition():
+            return True
+        time.sleep(0.1)
+    return condition()
+
+
+def processes(folder):
+    """Live processes that work in folder or name it on their command line: (id, command, folder)."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").strip()
+            where = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if str(folder) in command or where == str(folder) or where.startswith(f"{folder}/"):
+            found.append((int(entry.name), command, where))
+    return found
+
+
+def sessions(root):
+    return [pid for pid, command, where in processes(root) if command.startswith("ngspice")]
+
+
+def start_run(tmp_path):
+    root = tmp_path / "build"
+    with open(tmp_path / "run.out", "w") as out:
+        run = subprocess.Popen([sys.executable, "-m", "jamlimit.cli", "run", "--build", str(root), *ONE_CELL],
+                               cwd=tmp_path, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return run, root
+
+
+def end_run(run, tmp_path):
+    for pid, _, _ in processes(tmp_path):
+        os.kill(pid, signal.SIGKILL)
+    if run.poll() is None:
+        run.kill()
+    run.wait()
+
+
+@pytest.mark.spice
+def test_second_run_of_a_set_stops_at_once(tmp_path):
+    run, root = start_run(tmp_path)
+    lock = root / "sample" / "run.lock"
+    try:
+        held = wait_for(lambda: lock.exists() and lock.read_text() == f"{run.pid}\n")
+        assert held, (tmp_path / "run.out").read_text()
+        second = subprocess.run([sys.executable, "-m", "jamlimit.cli", "run", "--build", str(root), *ONE_CELL],
+                                cwd=tmp_path, capture_output=True, text=True, timeout=60)
+        assert second.returncode == 1
+        assert f"another jamlimit run of this set holds {lock} (process {run.pid})" in second.stderr
+        assert run.poll() is None
+    finally:
+        end_run(run, tmp_path)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
+def test_stopped_run_leaves_no_process(tmp_path, number):
+    run, root = start_run(tmp_path)
+    try:
+        assert wait_for(lambda: sessions(root)), (tmp_path / "run.out").read_text()
+        run.send_signal(number)
+        assert wait_for(lambda: run.poll() is not None)
+        assert wait_for(lambda: not processes(tmp_path)), processes(tmp_path)
+        assert run.returncode == 128 + number
+        assert f"stopped by {signal.Signals(number).name}" in (tmp_path / "run.out").read_text()
+    finally:
+        end_run(run, tmp_path)
