@@ -64,6 +64,16 @@ def _stop(number, frame):
     os._exit(128 + number)
 
 
+def job_line(result, path):
+    if result.get("crashed"):
+        return f"{result['cell']} {result['corner']}: FAILED, {result['crashed']} ({path})"
+    cost = result.get("cost", {})
+    return (f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
+            f"{cost.get('cached', 0)} cached, "
+            f"{cost.get('core_seconds', 0):.1f} core-s, peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
+            + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})")
+
+
 def characterise(set_name, build, cache, workers, only=None, run=""):
     jobs = [(cell, flavour, corner, str(build), str(cache))
             for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
@@ -79,12 +89,7 @@ def characterise(set_name, build, cache, workers, only=None, run=""):
                 result = future.result()
                 result["run"] = run
                 path = flow.save(result, build / "jobs")
-                cost = result.get("cost", {})
-                print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
-                      f"{cost.get('cached', 0)} cached, {cost.get('core_seconds', 0):.1f} core-s, "
-                      f"peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
-                      + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})",
-                      flush=True)
+                print(job_line(result, path), flush=True)
                 results.append(result)
         finally:
             for number, handler in handlers.items():
@@ -94,11 +99,11 @@ def characterise(set_name, build, cache, workers, only=None, run=""):
 
 
 def write_libraries(results, build, command):
-    written, left_out = [], {}
+    written, left_out, failed = [], {}, {}
     for result in results:
         name = result["cell"]
         if result.get("crashed"):
-            left_out[name] = result["crashed"]
+            failed[name] = result["crashed"]
             continue
         lib = shipped.read_cell(result["shipped"], name)
         target = build / "lib" / result["corner"] / f"{name}.lib"
@@ -107,12 +112,13 @@ def write_libraries(results, build, command):
             if misses:
                 raise liberty.LibertyError("model against the kit misses on " + ", ".join(
                     f"{pin} (median {median:.1f} % over {report.PIN_MEDIAN_PCT:g} %)" for pin, median in misses.items()))
-            written.append(str(liberty.write(result, lib, target, command)))
+            with flow.replacing(target) as temporary:
+                liberty.write(result, lib, temporary, command)
+            written.append(str(target))
         except (liberty.LibertyError, report.ReportError) as error:
             left_out[name] = str(error)
-            if target.exists():
-                target.unlink()
-    return written, left_out
+            target.unlink(missing_ok=True)
+    return written, left_out, failed
 
 
 # RUN
@@ -147,16 +153,22 @@ def cmd_run(args):
         except flow.InputError as error:
             raise SystemExit(f"jamlimit: {error}; no job started") from None
         results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command))
+        crashed = [result["cell"] for result in results if result.get("crashed")]
         if args.only:
             print("jamlimit: --only builds part of the set, so no library list is written")
-            return 0
-        written, left_out = write_libraries(results, build, command)
+            return 1 if crashed else 0
+
+        written, left_out, failed = write_libraries(results, build, command)
         for path in written:
             print(f"wrote {path}")
         for name, reason in left_out.items():
             print(f"left out {name}: {reason}")
-        (build / "written.json").write_text(json.dumps({"written": written, "left_out": left_out}, indent=1))
-        return 0
+        for name, reason in failed.items():
+            print(f"FAILED {name}: {reason}; its last good record and library stay, and are refused until it "
+                  "runs again")
+        flow.write_file(build / "written.json", json.dumps({"written": written, "left_out": left_out,
+                                                             "failed": failed}, indent=1))
+        return 1 if failed else 0
 
 
 def run_label(command):
@@ -168,6 +180,27 @@ def run_label(command):
     except (OSError, subprocess.CalledProcessError):
         return f"{command}, outside a git checkout"
     return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+# BUILT RESULTS
+
+def _check_built(build, set_name):
+    """Refuse a set with a failed job, a missing job record, or a library older than its job record."""
+    problems = []
+    for cell, flavour in sets.SETS[set_name]:
+        name = sets.full_name(cell, flavour)
+        for corner in sets.BUILT_CORNERS:
+            record = build / "jobs" / f"{name}.{corner}.json"
+            failed = build / "jobs" / f"{name}.{corner}.failed.json"
+            library = build / "lib" / corner / f"{name}.lib"
+            if failed.exists():
+                problems.append(f"the last job of {name} {corner} failed: {failed}")
+            elif not record.exists():
+                problems.append(f"no job record {record}")
+            elif library.exists() and library.stat().st_mtime_ns < record.stat().st_mtime_ns:
+                problems.append(f"library {library} is older than its job record {record}")
+    if problems:
+        raise SystemExit("jamlimit: " + "; ".join(problems) + f"; run jamlimit run --set {set_name} again")
 
 
 def _results(build, set_name):
@@ -185,6 +218,7 @@ def _results(build, set_name):
 
 def cmd_report(args):
     build = ROOT / "build" / args.set
+    _check_built(build, args.set)
     results = [result for result in _results(build, args.set) if "states" in result]
     runs = sorted({result.get("run") or "an unlabelled run" for result in results})
     timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
@@ -200,6 +234,7 @@ def cmd_report(args):
 
 def cmd_map(args):
     build = ROOT / "build" / args.set
+    _check_built(build, args.set)
     records = []
     for corner in sets.BUILT_CORNERS:
         for flavour in sorted({flavour for _, flavour in sets.SETS[args.set]}):
@@ -209,11 +244,12 @@ def cmd_map(args):
             print(f"mapping {flavour} {corner}: {'pass' if result['passed'] else 'FAIL'} ({result['method']}) "
                   f"{result['message']}")
             records.append(result)
-    (build / "mapping.json").write_text(json.dumps(records, indent=1, default=str))
+    flow.write_file(build / "mapping.json", json.dumps(records, indent=1, default=str))
     return 0 if all(record["passed"] for record in records) else 1
 
 
 def cmd_paths(args):
+    _check_built(ROOT / "build" / args.set, args.set)
     try:
         return paths.run_set(args.set, run=run_label(f"jamlimit paths --set {args.set}"))
     except paths.PathError as error:
@@ -229,6 +265,7 @@ def _read_json(path, what):
 
 def cmd_verdicts(args):
     build = ROOT / "build" / args.set
+    _check_built(build, args.set)
     results = _results(build, args.set)
     written = _read_json(build / "written.json", "library list") if (build / "written.json").exists() else \
         {"written": [], "left_out": {r["cell"]: "the run wrote no library list" for r in results}}

@@ -1,7 +1,9 @@
 import json
 import math
+import os
 import shutil
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -349,11 +351,39 @@ def check_inputs(cells, corners, lib_dir=None):
         raise InputError(str(error)) from None
 
 
+# RESULT FILES
+
+@contextmanager
+def replacing(path):
+    """A temporary path that replaces path by a rename once the block succeeds, so that a failed or
+    stopped write leaves the previous file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.tmp")
+    try:
+        yield temporary
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def write_file(path, text):
+    with replacing(path) as temporary:
+        temporary.write_text(text)
+    return Path(path)
+
+
 def save(result, folder):
+    """A crashed job is written beside the last good record, which it leaves in place; a good one replaces
+    that record and clears the failure."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{result['cell']}.{result['corner']}.json"
-    path.write_text(json.dumps(result, indent=1, default=_plain))
+    stem = f"{result['cell']}.{result['corner']}"
+    failed = folder / f"{stem}.failed.json"
+    text = json.dumps(result, indent=1, default=_plain)
+    if result.get("crashed"):
+        return write_file(failed, text)
+    path = write_file(folder / f"{stem}.json", text)
+    failed.unlink(missing_ok=True)
     return path
 
 

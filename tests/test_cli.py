@@ -10,10 +10,11 @@ from pathlib import Path
 
 import pytest
 
-from jamlimit import cli, shipped
+from jamlimit import cli, flow, liberty, mapping, paths, report, sets, shipped, spice, verdicts
 
 INVERTER = "INVx8_ASAP7_75t_R"
 ONE_CELL = ["--only", INVERTER, "--jobs", "1"]
+SAMPLE = [sets.full_name(cell, flavour) for cell, flavour in sets.SETS["sample"]]
 
 
 @pytest.fixture
@@ -271,3 +272,169 @@ def test_stopped_run_leaves_no_process(tmp_path, number):
         assert f"stopped by {signal.Signals(number).name}" in (tmp_path / "run.out").read_text()
     finally:
         end_run(run, tmp_path)
+# RESULT FILES
+
+def good(cell=INVERTER, points=40):
+    return {"cell": cell, "base": sets.split_name(cell)[0], "flavour": sets.split_name(cell)[1], "corner": "tt",
+            "errors": [], "cost": {"points": points}}
+
+
+def crashed(cell=INVERTER):
+    return dict(good(cell), crashed="SpiceError: ngspice is not on PATH", errors=["crash: ngspice is not on PATH"])
+
+
+def test_crashed_job_leaves_the_last_good_record(tmp_path):
+    record = flow.save(good(), tmp_path)
+    kept = record.read_text()
+    failure = flow.save(crashed(), tmp_path)
+    assert record.read_text() == kept
+    assert failure.name == f"{INVERTER}.tt.failed.json" and "crashed" in json.loads(failure.read_text())
+
+    assert flow.save(good(points=41), tmp_path) == record
+    assert json.loads(record.read_text())["cost"]["points"] == 41
+    assert not failure.exists()
+
+
+def cut_writes(monkeypatch):
+    """Every text write from here on stops halfway, as a full disk or a kill would leave it."""
+    def half(path, text, *args, **kwargs):
+        with open(path, "w") as stream:
+            stream.write(text[:len(text) // 2])
+        raise OSError("no space left on device")
+    monkeypatch.setattr(Path, "write_text", half)
+
+
+def test_stopped_job_record_write_leaves_the_last_record(tmp_path, monkeypatch):
+    record = flow.save(good(), tmp_path)
+    kept = record.read_text()
+    cut_writes(monkeypatch)
+    with pytest.raises(OSError):
+        flow.save(good(points=41), tmp_path)
+    assert record.read_text() == kept
+    assert [path.name for path in tmp_path.iterdir()] == [record.name]
+
+
+def test_stopped_library_write_leaves_the_last_library(built, monkeypatch):
+    root, files = built
+    monkeypatch.setattr(shipped, "read_cell", lambda path, name: None)
+    monkeypatch.setattr(report, "pin_model_misses", lambda result: {})
+    monkeypatch.setattr(liberty, "write", lambda result, lib, path, command: Path(path).write_text(
+        "library (later) {\n}\n"))
+    cut_writes(monkeypatch)
+    with pytest.raises(OSError):
+        cli.write_libraries([dict(good(), shipped="unused")], root / "sample", "jamlimit run")
+    assert unchanged(files)
+    assert sorted(path.name for path in (root / "sample" / "lib" / "tt").iterdir()) == [f"{INVERTER}.lib"]
+
+
+@pytest.fixture
+def fake_run(monkeypatch):
+    """cmd_run on given job results, with libraries written as one line each."""
+    def use(results):
+        monkeypatch.setattr(flow, "check_inputs", lambda cells, corners: None)
+        monkeypatch.setattr(cli, "characterise", lambda *args: results)
+        monkeypatch.setattr(shipped, "read_cell", lambda path, name: name)
+        monkeypatch.setattr(report, "pin_model_misses", lambda result: result.get("misses", {}))
+        monkeypatch.setattr(liberty, "write", lambda result, lib, path, command: Path(path).write_text(
+            f"library ({lib}) {{\n}}\n"))
+    return use
+
+
+def test_failed_job_is_named_and_its_library_kept(built, fake_run):
+    root, files = built
+    buffer, xor = "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_SL"
+    fake_run([crashed(), dict(good(buffer), shipped=""), dict(good(xor), shipped="", misses={"Y": 30.0})])
+    assert cli.main(["run", "--build", str(root), "--jobs", "1"]) == 1
+
+    library = root / "sample" / "lib" / "tt" / f"{INVERTER}.lib"
+    assert library.read_text() == files[library][0]
+    written = json.loads((root / "sample" / "written.json").read_text())
+    assert written["written"] == [str(root / "sample" / "lib" / "tt" / f"{buffer}.lib")]
+    assert list(written["failed"]) == [INVERTER] and list(written["left_out"]) == [xor]
+
+
+def test_failed_job_of_a_partial_run_fails_the_run(built, fake_run):
+    root, files = built
+    fake_run([crashed()])
+    assert cli.main(["run", "--build", str(root), *ONE_CELL]) == 1
+    assert unchanged(files)
+
+
+@pytest.mark.xfail(strict=True, reason="report.write_reports writes findings.md in place; report.py is not "
+                                       "changed on this branch")
+def test_stopped_report_write_leaves_the_last_report(tmp_path, monkeypatch):
+    findings = tmp_path / "findings.md"
+    findings.write_text("# earlier findings\n")
+    cut_writes(monkeypatch)
+    with pytest.raises(OSError):
+        report.write_reports([], tmp_path, "unit run", tmp_path / "signoff")
+    assert findings.read_text() == "# earlier findings\n"
+
+
+def test_crashed_job_is_printed_and_written_apart(tmp_path, monkeypatch, capsys):
+    def crash(*args):
+        raise spice.SpiceError("ngspice is not on PATH")
+    monkeypatch.setattr(flow, "run_job", crash)
+    results = cli.characterise("sample", tmp_path / "sample", tmp_path / "cache", 1, {INVERTER})
+    assert results[0]["crashed"] == "SpiceError: ngspice is not on PATH"
+    assert f"{INVERTER} tt: FAILED" in capsys.readouterr().out
+    assert [path.name for path in (tmp_path / "sample" / "jobs").iterdir()] == [f"{INVERTER}.tt.failed.json"]
+
+
+# REFUSED LIBRARIES
+
+@pytest.fixture
+def sample_build(tmp_path, monkeypatch):
+    """The clone's build/sample in tmp_path, every job recorded and every library newer than its record;
+    a command that gets past its checks fails the test."""
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    build = tmp_path / "build" / "sample"
+    for name in SAMPLE:
+        record = build / "jobs" / f"{name}.tt.json"
+        library = build / "lib" / "tt" / f"{name}.lib"
+        for path in (record, library):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("{}\n")
+        os.utime(record, ns=(10**18, 10**18))
+        os.utime(library, ns=(10**18 + 1, 10**18 + 1))
+    (build / "written.json").write_text(json.dumps({"written": [], "left_out": {}}))
+
+    def ran(*args, **kwargs):
+        raise AssertionError("the command ran")
+    for module, name in ((mapping, "check_mapping"), (verdicts, "collect"), (report, "write_reports"),
+                         (paths, "run_set")):
+        monkeypatch.setattr(module, name, ran)
+    return build
+
+
+def failed_job(build):
+    path = build / "jobs" / f"{INVERTER}.tt.failed.json"
+    path.write_text(json.dumps(crashed()))
+    return path
+
+
+def older_library(build):
+    path = build / "lib" / "tt" / f"{INVERTER}.lib"
+    os.utime(path, ns=(10**18 - 1, 10**18 - 1))
+    return path
+
+
+def missing_record(build):
+    path = build / "jobs" / f"{SAMPLE[-1]}.tt.json"
+    path.unlink()
+    return path
+
+
+@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths"])
+@pytest.mark.parametrize("defect", [failed_job, older_library, missing_record])
+def test_command_refuses_what_is_not_current(sample_build, command, defect):
+    named = defect(sample_build)
+    with pytest.raises(SystemExit) as stop:
+        cli.main([command, "--set", "sample"])
+    assert str(named) in str(stop.value.code)
+
+
+@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths"])
+def test_command_takes_a_current_build(sample_build, command):
+    with pytest.raises(AssertionError, match="the command ran"):
+        cli.main([command, "--set", "sample"])
