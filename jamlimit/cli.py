@@ -69,7 +69,7 @@ def job_line(result, path):
         return f"{result['cell']} {result['corner']}: FAILED, {result['crashed']} ({path})"
     cost = result.get("cost", {})
     return (f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
-            f"{cost.get('cached', 0)} cached, "
+            f"{cost.get('repeats', 0)} repeats, {cost.get('cached', 0)} cached, "
             f"{cost.get('core_seconds', 0):.1f} core-s, peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
             + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})")
 

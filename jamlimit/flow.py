@@ -311,10 +311,15 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
         except (ch.CharacteriseError, spice.SpiceError) as error:
             result["errors"].append(f"capacitance {pin.name}: {error}")
 
-    result["cost"] = {"points": job.cost.points, "cached": job.cost.cached,
-                      "core_seconds": job.cost.core_seconds, "peak_session_kb": job.cost.peak_kb,
-                      "wall_seconds": time.monotonic() - started}
+    result["cost"] = cost_record(job.cost, started)
     return result
+
+
+def cost_record(cost, started):
+    # Sessions of an older spice module count no repeats
+    return {"points": cost.points, "repeats": getattr(cost, "repeats", 0), "cached": cost.cached,
+            "core_seconds": cost.core_seconds, "peak_session_kb": cost.peak_kb,
+            "wall_seconds": time.monotonic() - started}
 
 
 # INPUTS

@@ -272,6 +272,8 @@ def test_stopped_run_leaves_no_process(tmp_path, number):
         assert f"stopped by {signal.Signals(number).name}" in (tmp_path / "run.out").read_text()
     finally:
         end_run(run, tmp_path)
+
+
 # RESULT FILES
 
 def good(cell=INVERTER, points=40):
@@ -438,3 +440,21 @@ def test_command_refuses_what_is_not_current(sample_build, command, defect):
 def test_command_takes_a_current_build(sample_build, command):
     with pytest.raises(AssertionError, match="the command ran"):
         cli.main([command, "--set", "sample"])
+
+
+# PER-JOB LINE
+
+def test_job_cost_counts_repeats():
+    cost = spice.SessionCost(points=40, cached=3)
+    cost.repeats = 7
+    assert flow.cost_record(cost, time.monotonic())["repeats"] == 7
+    assert flow.cost_record(spice.SessionCost(), time.monotonic())["repeats"] == 0
+
+
+def test_job_line_shows_repeats_apart_from_cached(tmp_path, monkeypatch, capsys):
+    result = dict(good(), cost={"points": 40, "repeats": 7, "cached": 3, "core_seconds": 12.5,
+                                "peak_session_kb": 3072})
+    monkeypatch.setattr(flow, "run_job", lambda *args: result)
+    cli.characterise("sample", tmp_path / "sample", tmp_path / "cache", 1, {INVERTER})
+    assert (f"{INVERTER} tt: 40 points simulated, 7 repeats, 3 cached, 12.5 core-s, peak session 3.0 MB"
+            in capsys.readouterr().out)
