@@ -1,14 +1,19 @@
 import argparse
+import fcntl
 import json
+import multiprocessing
 import os
+import signal
 import subprocess
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import flow, liberty, mapping, paths, report, sets, shipped, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
+STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
 
 
 def _job(args):
@@ -20,36 +25,85 @@ def _job(args):
                 "crashed": f"{type(error).__name__}: {error}", "errors": [f"crash: {error}"]}
 
 
+def _cells(set_name, only=None):
+    cells = [(cell, flavour) for cell, flavour in sets.SETS[set_name]
+             if not only or sets.full_name(cell, flavour) in only]
+    if only and len(cells) != len(only):
+        raise SystemExit(f"jamlimit: --only names cells outside the {set_name} set: {sorted(only)}")
+    return cells
+
+
+# WORKERS
+
+def _worker_start():
+    # Each worker leads its own process group, which its ngspice sessions join, so that one signal to the
+    # group stops both; the parent's handlers are not the worker's
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+def _stop(number, frame):
+    workers = multiprocessing.active_children()
+    for worker in workers:
+        try:
+            os.killpg(worker.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            worker.terminate()   # forked but not yet leading its group
+    for _ in range(STOP_POLLS):
+        if not any(worker.is_alive() for worker in workers):
+            break
+        time.sleep(0.1)
+    for worker in workers:
+        try:
+            os.killpg(worker.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    print(f"jamlimit: stopped by {signal.Signals(number).name}; {len(workers)} workers and their ngspice ended",
+          file=sys.stderr, flush=True)
+    os._exit(128 + number)
+
+
+def job_line(result, path):
+    if result.get("crashed"):
+        return f"{result['cell']} {result['corner']}: FAILED, {result['crashed']} ({path})"
+    cost = result.get("cost", {})
+    return (f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
+            f"{cost.get('repeats', 0)} repeats, {cost.get('cached', 0)} cached, "
+            f"{cost.get('core_seconds', 0):.1f} core-s, peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
+            + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})")
+
+
 def characterise(set_name, build, cache, workers, only=None, run=""):
     jobs = [(cell, flavour, corner, str(build), str(cache))
-            for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS
-            if not only or sets.full_name(cell, flavour) in only]
-    if only and len(jobs) != len(only):
-        raise SystemExit(f"jamlimit: --only names cells outside the {set_name} set: {sorted(only)}")
+            for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(_job, job) for job in longest_first]
-        for future in as_completed(futures):
-            result = future.result()
-            result["run"] = run
-            path = flow.save(result, build / "jobs")
-            cost = result.get("cost", {})
-            print(f"{result['cell']} {result['corner']}: {cost.get('points', 0)} points simulated, "
-                  f"{cost.get('cached', 0)} cached, {cost.get('core_seconds', 0):.1f} core-s, "
-                  f"peak session {cost.get('peak_session_kb', 0) / 1024:.1f} MB"
-                  + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})", flush=True)
-            results.append(result)
+    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
+    with ProcessPoolExecutor(max_workers=workers, initializer=_worker_start) as pool:
+        for number in handlers:
+            signal.signal(number, _stop)
+        try:
+            futures = [pool.submit(_job, job) for job in longest_first]
+            for future in as_completed(futures):
+                result = future.result()
+                result["run"] = run
+                path = flow.save(result, build / "jobs")
+                print(job_line(result, path), flush=True)
+                results.append(result)
+        finally:
+            for number, handler in handlers.items():
+                signal.signal(number, handler)
     order = [sets.full_name(cell, flavour) for cell, flavour, *_ in jobs]
     return sorted(results, key=lambda result: order.index(result["cell"]))
 
 
 def write_libraries(results, build, command):
-    written, left_out = [], {}
+    written, left_out, failed = [], {}, {}
     for result in results:
         name = result["cell"]
         if result.get("crashed"):
-            left_out[name] = result["crashed"]
+            failed[name] = result["crashed"]
             continue
         lib = shipped.read_cell(result["shipped"], name)
         target = build / "lib" / result["corner"] / f"{name}.lib"
@@ -58,30 +112,63 @@ def write_libraries(results, build, command):
             if misses:
                 raise liberty.LibertyError("model against the kit misses on " + ", ".join(
                     f"{pin} (median {median:.1f} % over {report.PIN_MEDIAN_PCT:g} %)" for pin, median in misses.items()))
-            written.append(str(liberty.write(result, lib, target, command)))
+            with flow.replacing(target) as temporary:
+                liberty.write(result, lib, temporary, command)
+            written.append(str(target))
         except (liberty.LibertyError, report.ReportError) as error:
             left_out[name] = str(error)
-            if target.exists():
-                target.unlink()
-    return written, left_out
+            target.unlink(missing_ok=True)
+    return written, left_out, failed
+
+
+# RUN
+
+def _lock(build):
+    """Held while a run writes build/<set>, and by its workers; a second run of the set stops at once."""
+    build.mkdir(parents=True, exist_ok=True)
+    path = build / "run.lock"
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "unknown"
+        handle.close()
+        raise SystemExit(f"jamlimit: another jamlimit run of this set holds {path} (process {holder}); "
+                         "wait for it to end or stop it") from None
+    handle.truncate(0)
+    handle.write(f"{os.getpid()}\n")
+    handle.flush()
+    return handle
 
 
 def cmd_run(args):
-    build = ROOT / "build" / args.set
-    cache = ROOT / "build" / "cache"
+    build = args.build.resolve() / args.set
+    cache = args.build.resolve() / "cache"
     command = f"jamlimit run --set {args.set}"
-    only = set(args.only.split(",")) if args.only else None
-    results = characterise(args.set, build, cache, args.jobs, only, run_label(command))
-    if only:
-        print("jamlimit: --only builds part of the set, so no library list is written")
-        return 0
-    written, left_out = write_libraries(results, build, command)
-    for path in written:
-        print(f"wrote {path}")
-    for name, reason in left_out.items():
-        print(f"left out {name}: {reason}")
-    (build / "written.json").write_text(json.dumps({"written": written, "left_out": left_out}, indent=1))
-    return 0
+    cells = _cells(args.set, args.only)
+    with _lock(build):
+        try:
+            flow.check_inputs(cells, sets.BUILT_CORNERS)
+        except flow.InputError as error:
+            raise SystemExit(f"jamlimit: {error}; no job started") from None
+        results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command))
+        crashed = [result["cell"] for result in results if result.get("crashed")]
+        if args.only:
+            print("jamlimit: --only builds part of the set, so no library list is written")
+            return 1 if crashed else 0
+
+        written, left_out, failed = write_libraries(results, build, command)
+        for path in written:
+            print(f"wrote {path}")
+        for name, reason in left_out.items():
+            print(f"left out {name}: {reason}")
+        for name, reason in failed.items():
+            print(f"FAILED {name}: {reason}; its last good record and library stay, and are refused until it "
+                  "runs again")
+        flow.write_file(build / "written.json", json.dumps({"written": written, "left_out": left_out,
+                                                             "failed": failed}, indent=1))
+        return 1 if failed else 0
 
 
 def run_label(command):
@@ -93,6 +180,27 @@ def run_label(command):
     except (OSError, subprocess.CalledProcessError):
         return f"{command}, outside a git checkout"
     return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+# BUILT RESULTS
+
+def _check_built(build, set_name):
+    """Refuse a set with a failed job, a missing job record, or a library older than its job record."""
+    problems = []
+    for cell, flavour in sets.SETS[set_name]:
+        name = sets.full_name(cell, flavour)
+        for corner in sets.BUILT_CORNERS:
+            record = build / "jobs" / f"{name}.{corner}.json"
+            failed = build / "jobs" / f"{name}.{corner}.failed.json"
+            library = build / "lib" / corner / f"{name}.lib"
+            if failed.exists():
+                problems.append(f"the last job of {name} {corner} failed: {failed}")
+            elif not record.exists():
+                problems.append(f"no job record {record}")
+            elif library.exists() and library.stat().st_mtime_ns < record.stat().st_mtime_ns:
+                problems.append(f"library {library} is older than its job record {record}")
+    if problems:
+        raise SystemExit("jamlimit: " + "; ".join(problems) + f"; run jamlimit run --set {set_name} again")
 
 
 def _results(build, set_name):
@@ -110,6 +218,7 @@ def _results(build, set_name):
 
 def cmd_report(args):
     build = ROOT / "build" / args.set
+    _check_built(build, args.set)
     results = [result for result in _results(build, args.set) if "states" in result]
     runs = sorted({result.get("run") or "an unlabelled run" for result in results})
     timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
@@ -131,6 +240,7 @@ def cmd_report(args):
 
 def cmd_map(args):
     build = ROOT / "build" / args.set
+    _check_built(build, args.set)
     records = []
     for corner in sets.BUILT_CORNERS:
         for flavour in sorted({flavour for _, flavour in sets.SETS[args.set]}):
@@ -140,11 +250,12 @@ def cmd_map(args):
             print(f"mapping {flavour} {corner}: {'pass' if result['passed'] else 'FAIL'} ({result['method']}) "
                   f"{result['message']}")
             records.append(result)
-    (build / "mapping.json").write_text(json.dumps(records, indent=1, default=str))
+    flow.write_file(build / "mapping.json", json.dumps(records, indent=1, default=str))
     return 0 if all(record["passed"] for record in records) else 1
 
 
 def cmd_paths(args):
+    _check_built(ROOT / "build" / args.set, args.set)
     try:
         return paths.run_set(args.set, run=run_label(f"jamlimit paths --set {args.set}"))
     except paths.PathError as error:
@@ -160,6 +271,7 @@ def _read_json(path, what):
 
 def cmd_verdicts(args):
     build = ROOT / "build" / args.set
+    _check_built(build, args.set)
     results = _results(build, args.set)
     written = _read_json(build / "written.json", "library list") if (build / "written.json").exists() else \
         {"written": [], "left_out": {r["cell"]: "the run wrote no library list" for r in results}}
@@ -183,20 +295,41 @@ def cmd_verdicts(args):
     return 1 if problems else 0
 
 
+def _workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers would run nothing; give 1 or more")
+    return count
+
+
+def _names(text):
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"'{text}' holds an empty cell name")
+    return set(names)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jamlimit")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="characterise, fit, limit and write a cell set")
-    run.add_argument("--set", default="sample", choices=sorted(sets.SETS))
-    run.add_argument("--jobs", type=int, default=os.cpu_count())
-    run.add_argument("--only", help="comma-separated full cell names of the set, while working")
+    run.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    run.add_argument("--jobs", type=_workers, default=os.cpu_count(),
+                     help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
+                          "of this machine)")
+    run.add_argument("--only", type=_names, help="comma-separated full cell names of the set, while working")
+    run.add_argument("--build", type=Path, default=ROOT / "build",
+                     help="folder of the set folders and the simulation cache (default: %(default)s)")
     run.set_defaults(handler=cmd_run)
     for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
                                 ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),
                                 ("report", cmd_report, "write findings, model summary and histograms"),
                                 ("paths", cmd_paths, "time the fixed paths in OpenSTA against ngspice")):
         sub = commands.add_parser(name, help=text)
-        sub.add_argument("--set", default="sample", choices=sorted(sets.SETS))
+        sub.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
         sub.set_defaults(handler=handler)
     args = parser.parse_args(argv)
     return args.handler(args)

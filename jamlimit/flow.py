@@ -1,12 +1,15 @@
 import json
 import math
+import os
+import shutil
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise as ch
-from . import limits, model, spice
+from . import kit, limits, model, sets, shipped, spice
 
 EDGES = ("rise", "fall")
 
@@ -308,17 +311,84 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
         except (ch.CharacteriseError, spice.SpiceError) as error:
             result["errors"].append(f"capacitance {pin.name}: {error}")
 
-    result["cost"] = {"points": job.cost.points, "cached": job.cost.cached,
-                      "core_seconds": job.cost.core_seconds, "peak_session_kb": job.cost.peak_kb,
-                      "wall_seconds": time.monotonic() - started}
+    result["cost"] = cost_record(job.cost, started)
     return result
 
 
+def cost_record(cost, started):
+    # Sessions of an older spice module count no repeats
+    return {"points": cost.points, "repeats": getattr(cost, "repeats", 0), "cached": cost.cached,
+            "core_seconds": cost.core_seconds, "peak_session_kb": cost.peak_kb,
+            "wall_seconds": time.monotonic() - started}
+
+
+# INPUTS
+
+class InputError(Exception):
+    pass
+
+
+def check_inputs(cells, corners, lib_dir=None):
+    """Everything the jobs of a run read, checked before the first one starts: the simulator, the kit files,
+    each cell's subckt and its shipped Liberty, and every shipped cell that sets the load range."""
+    try:
+        # SIMULATOR
+        if shutil.which("ngspice") is None:
+            raise InputError("ngspice is not on PATH")
+        spice.ngspice_version()
+
+        # KIT
+        kit.osdi_file()
+        for corner in corners:
+            kit.model_file(corner)
+        for cell, flavour in cells:
+            name = sets.full_name(cell, flavour)
+            kit.check_flavour(kit.parse(kit.prepare_text(name, flavour), name, flavour))
+
+        # SHIPPED LIBERTY
+        folder = lib_dir or shipped.lib_dir("asap7")
+        for corner in corners:
+            for cell, flavour in cells:
+                shipped.read_cell(shipped.shipped_path(folder, cell, flavour, corner), sets.full_name(cell, flavour))
+            for flavour in sorted({flavour for _, flavour in cells}):
+                ch.least_input_capacitance(flavour, corner, folder)
+    except (kit.KitError, shipped.ShippedError, spice.SpiceError, ch.CharacteriseError, OSError) as error:
+        raise InputError(str(error)) from None
+
+
+# RESULT FILES
+
+@contextmanager
+def replacing(path):
+    """A temporary path that replaces path by a rename once the block succeeds, so that a failed or
+    stopped write leaves the previous file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.tmp")
+    try:
+        yield temporary
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def write_file(path, text):
+    with replacing(path) as temporary:
+        temporary.write_text(text)
+    return Path(path)
+
+
 def save(result, folder):
+    """A crashed job is written beside the last good record, which it leaves in place; a good one replaces
+    that record and clears the failure."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{result['cell']}.{result['corner']}.json"
-    path.write_text(json.dumps(result, indent=1, default=_plain))
+    stem = f"{result['cell']}.{result['corner']}"
+    failed = folder / f"{stem}.failed.json"
+    text = json.dumps(result, indent=1, default=_plain)
+    if result.get("crashed"):
+        return write_file(failed, text)
+    path = write_file(folder / f"{stem}.json", text)
+    failed.unlink(missing_ok=True)
     return path
 
 
