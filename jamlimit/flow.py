@@ -3,13 +3,13 @@ import math
 import os
 import shutil
 import time
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 from . import characterise as ch
 from . import kit, limits, model, sets, shipped, spice
+from .files import replacing, write_file
 
 EDGES = ("rise", "fall")
 
@@ -357,26 +357,6 @@ def check_inputs(cells, corners, lib_dir=None):
 
 
 # RESULT FILES
-
-@contextmanager
-def replacing(path):
-    """A temporary path that replaces path by a rename once the block succeeds, so that a failed or
-    stopped write leaves the previous file whole."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    try:
-        yield temporary
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-
-
-def write_file(path, text):
-    with replacing(path) as temporary:
-        temporary.write_text(text)
-    return Path(path)
-
 
 def save(result, folder):
     """A crashed job is written beside the last good record, which it leaves in place; a good one replaces

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import __version__, characterise, kit, logic, sets, shipped, spice
+from .files import write_file
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
@@ -1230,10 +1231,7 @@ def write_report(records, problems, path, run=""):
     notes += [f"- gate: {problem}" for problem in problems]
     if notes:
         lines += ["", "## Messages", ""] + notes
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(line for line in lines if line is not None) + "\n")
-    return path
+    return write_file(path, "\n".join(line for line in lines if line is not None) + "\n")
 
 
 # COMMAND
@@ -1263,7 +1261,7 @@ def run_set(set_name, lib_dirs=None, run=""):
     records = run_paths(lib_dirs, sample_paths(header), build / "paths", ROOT / "build" / "cache", written)
     problems = coverage(records, written)
     passed = not problems and all(record["passed"] for record in records if record["judged"])
-    (build / "paths.json").write_text(json.dumps({"records": records, "problems": problems, "passed": passed},
+    write_file(build / "paths.json", json.dumps({"records": records, "problems": problems, "passed": passed},
                                                  indent=1))
     report = write_report(records, problems, build / "reports" / "paths.md", run)
     for record in records:

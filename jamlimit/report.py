@@ -5,6 +5,7 @@ import statistics
 from pathlib import Path
 
 from . import limits, sets
+from .files import replacing, write_file
 
 FINDING_PCT = 25.0
 PIN_MEDIAN_PCT = 25.0
@@ -157,7 +158,8 @@ def histogram(errors, title, path, bound=PIN_MEDIAN_PCT):
     figure = histogram_figure(errors, title, bound)
     from matplotlib import pyplot
 
-    figure.savefig(path, dpi=90)
+    with replacing(path) as temporary:
+        figure.savefig(temporary, dpi=90, format="png")
     pyplot.close(figure)
     return path
 
@@ -429,6 +431,6 @@ def write_reports(results, folder, run, signoff_folder, written, own, timed=None
             raise ReportError(f"{title}: {error}") from None
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "findings.md").write_text(findings_text)
-    (folder / "summary.md").write_text(summary_text)
+    write_file(folder / "findings.md", findings_text)
+    write_file(folder / "summary.md", summary_text)
     return rows, [histogram(errors, title, folder / name) for errors, title, name in pictures]

@@ -5,6 +5,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import report, sets
+from .files import write_file
 
 OWN = "jamlimit"
 KIT_MEDIAN_PCT = 25.0
@@ -255,7 +256,7 @@ def tally(items, rows, set_name, left_out=()):
 def write(items, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps([asdict(item) for item in items], indent=1))
+    write_file(path, json.dumps([asdict(item) for item in items], indent=1))
     return path
 
 

@@ -362,14 +362,13 @@ def test_failed_job_of_a_partial_run_fails_the_run(built, fake_run):
     assert unchanged(files)
 
 
-@pytest.mark.xfail(strict=True, reason="report.write_reports writes findings.md in place; report.py is not "
-                                       "changed on this branch")
 def test_stopped_report_write_leaves_the_last_report(tmp_path, monkeypatch):
     findings = tmp_path / "findings.md"
     findings.write_text("# earlier findings\n")
     cut_writes(monkeypatch)
     with pytest.raises(OSError):
-        report.write_reports([], tmp_path, "unit run", tmp_path / "signoff")
+        report.write_reports([], tmp_path, "unit run", tmp_path / "signoff", {"written": [], "left_out": {}},
+                             verdicts.Tally(1, 0, 0, []))
     assert findings.read_text() == "# earlier findings\n"
 
 
@@ -400,6 +399,10 @@ def sample_build(tmp_path, monkeypatch):
         os.utime(record, ns=(10**18, 10**18))
         os.utime(library, ns=(10**18 + 1, 10**18 + 1))
     (build / "written.json").write_text(json.dumps({"written": [], "left_out": {}}))
+    (build / "verdicts.json").write_text(json.dumps([{"key": "jamlimit:study:wire", "passed": False,
+                                                      "detail": "not built", "figure": None, "bound": None}]))
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("jamlimit:study:wire  not built\n")
 
     def ran(*args, **kwargs):
         raise AssertionError("the command ran")

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jamlimit import cli, flow, model, report, verdicts
+from jamlimit import cli, flow, model, report, sets, verdicts
 
 
 @pytest.mark.parametrize("derived, shipped, expected", [
@@ -256,7 +256,11 @@ def project(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text("jamlimit:study:wire  not built\n")
-    (tmp_path / "build" / "sample").mkdir(parents=True)
+    (tmp_path / "build" / "sample" / "jobs").mkdir(parents=True)
+    for cell, flavour in sets.SETS["sample"]:
+        name = sets.full_name(cell, flavour)
+        (tmp_path / "build" / "sample" / "jobs" / f"{name}.tt.json").write_text(json.dumps(
+            {"cell": name, "base": cell, "flavour": flavour, "corner": "tt", "errors": []}))
     return tmp_path / "build" / "sample"
 
 
