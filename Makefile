@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 JAMLIMIT := $(VENV)/bin/jamlimit
 SET ?= sample
 
-.PHONY: run test check-limits check-kit venv
+.PHONY: run test check-limits check-kit check-paths venv
 
 venv: $(VENV)/installed
 
@@ -42,3 +42,7 @@ check-limits:
 check-kit:
 	@test -x $(PYTHON) || $(MAKE) venv
 	$(PYTHON) -m pytest -q tests/test_kit.py
+
+check-paths:
+	@test -x $(PYTHON) || $(MAKE) venv
+	$(PYTHON) -m pytest -q tests/test_paths.py -k "over_limit or flag"
