@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 JAMLIMIT := $(VENV)/bin/jamlimit
 SET ?= sample
 
-.PHONY: run test check-limits check-kit check-paths venv
+.PHONY: run test check-limits check-kit check-paths check-step venv
 
 venv: $(VENV)/installed
 
@@ -46,3 +46,8 @@ check-kit:
 check-paths:
 	@test -x $(PYTHON) || $(MAKE) venv
 	$(PYTHON) -m pytest -q tests/test_paths.py -k "over_limit or flag"
+
+# The deck's time step against a tight reference on the full grids of three arcs; not part of make test
+check-step:
+	@test -x $(PYTHON) || $(MAKE) venv
+	$(JAMLIMIT) check-step

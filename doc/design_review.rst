@@ -58,8 +58,8 @@ Findings R1 to R13
    * - R9
      - A fixed 1 ps step makes one FAx1 session longer than CI.
      - high
-     - Each window is sized from the expected delay and transition, with a maximum step of a thousandth of the window, and a point whose output has not settled in its window fails.
-     - ``tests/test_window.py``; points and core-seconds printed per cell
+     - Each window is sized from the expected delay and transition, and a point whose output has not settled in its window fails. The maximum step is the faster expected output transition of the point over 20 (a thousandth of the window before), chosen against a tight reference in ``doc/performance.md``.
+     - ``tests/test_window.py``; ``tests/test_stepcheck.py`` (three points against the tight reference) and ``make check-step`` (the full grids); points and core-seconds printed per cell
    * - R10
      - The rvt-for-slvt fault trips the flavour guard, which signoff does not count as a catch.
      - high

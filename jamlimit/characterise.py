@@ -9,6 +9,9 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("d1", "s1", "e1", "d2", "s2", "e2")
 SETTLE = 0.02        # share of the supply left at the end of a half window
 WINDOW_MARGIN = 1.2
+STEP_DIVISOR = 20        # maximum step as a share of the faster expected output transition
+TIGHT_STEPS = 10000      # maximum step of the tight reference, as a share of the window
+TIGHT_RELTOL = 1e-5
 MAX_ROUNDS = 2
 MAX_AXIS_POINTS = 13
 
@@ -124,8 +127,17 @@ def estimate(job, arc_state, slew, load):
     return max(delay, 1.0), max(transition, 1.0)
 
 
-def window(job, arc_state, slew, load, expected=None):
-    """Start of each input edge and the stop time, in seconds, with the maximum step."""
+def fastest_transition(job, arc_state, slew, load):
+    """The shorter output transition of the two edges expected at a point, from the shipped table."""
+    tables = arc_state.reference.tables
+    transition = min(table.bilinear(tables[name].index_1, tables[name].index_2, tables[name].values, slew, load,
+                                    True) for name in ("rise_transition", "fall_transition"))
+    return max(transition, 1.0)
+
+
+def window(job, arc_state, slew, load, expected=None, tight=False):
+    """Start of each input edge and the stop time, in seconds, with the maximum step. The step follows the
+    faster output edge; a tight run takes a tenth of a thousandth of the window instead."""
     shape, _ = waveform_shape(job.header)
     ramp = shape[-1] * slew
     delay, transition = expected or estimate(job, arc_state, slew, load)
@@ -133,7 +145,9 @@ def window(job, arc_state, slew, load, expected=None):
     t0 = 0.05 * half + 1e-12
     t1 = t0 + half
     stop = t1 + half
-    return t0, t1, stop, stop / 1000.0
+    if tight:
+        return t0, t1, stop, stop / TIGHT_STEPS
+    return t0, t1, stop, fastest_transition(job, arc_state, slew, load) * job.time_scale / STEP_DIVISOR
 
 
 def _sources(job, state):
@@ -209,9 +223,9 @@ def _loads(job, state, other_load):
     return "\n".join(lines)
 
 
-def arc_point(job, arc_state, slew, load, expected=None, other_load=None):
+def arc_point(job, arc_state, slew, load, expected=None, other_load=None, tight=False):
     state = arc_state.state
-    t0, t1, stop, step = window(job, arc_state, slew, load, expected)
+    t0, t1, stop, step = window(job, arc_state, slew, load, expected, tight)
     params = _point_params(job, state, slew, load, t0, t1)
     control = _arc_control(job, state, t1, stop, step)
     outputs = [pin.name for pin in job.lib.outputs()]
@@ -222,8 +236,10 @@ def arc_point(job, arc_state, slew, load, expected=None, other_load=None):
         levels=_levels(job, state), sources=_sources(job, state), ports=" ".join(job.netlist.ports),
         cell=job.name, loads=_loads(job, state, other_load),
         saves=" ".join(f"v({pin})" for pin in [p.name for p in job.lib.inputs()] + outputs),
-        control="\n".join(_arc_control(job, state, t1, stop, step)))
-    name = f"{state.label} {slew:g} {load:g}" + ("" if other_load is None else f" others {other_load:g}")
+        control="\n".join(_arc_control(job, state, t1, stop, step)),
+        tolerance=f" reltol={TIGHT_RELTOL:g}" if tight else "")
+    name = (f"{state.label} {slew:g} {load:g}" + ("" if other_load is None else f" others {other_load:g}")
+            + (" tight" if tight else ""))
     return spice.Point(name, deck, params, control, list(MEASURES), job.includes)
 
 
@@ -264,10 +280,10 @@ class StateTables:
         return bool(self.failures) or bool(self.misses)
 
 
-def measure(job, requests, title, other_load=None, expected=None):
+def measure(job, requests, title, other_load=None, expected=None, tight=False):
     """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request."""
     points = [arc_point(job, arc_state, slew, load, None if expected is None else expected(arc_state, slew, load),
-                        other_load) for arc_state, slew, load in requests]
+                        other_load, tight) for arc_state, slew, load in requests]
     if not points:
         return []
     results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}",

@@ -8,12 +8,14 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager
 from pathlib import Path
 
-from . import flow, liberty, mapping, paths, report, sets, shipped, verdicts
+from . import flow, liberty, mapping, paths, report, sets, shipped, stepcheck, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
+CONNECT_TIMEOUT = "10s"   # to reach a Dask scheduler
 
 
 def _job(args):
@@ -74,13 +76,37 @@ def job_line(result, path):
             + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})")
 
 
-def characterise(set_name, build, cache, workers, only=None, run=""):
+def connect(scheduler):
+    """A Dask client on a running scheduler; one that cannot be reached stops the run before any job."""
+    try:
+        from distributed import Client
+    except ImportError as error:
+        raise SystemExit(f"jamlimit: --scheduler needs the distributed package ({error})") from None
+    try:
+        return Client(scheduler, timeout=CONNECT_TIMEOUT, set_as_default=False)
+    except (OSError, TimeoutError, ValueError) as error:
+        raise SystemExit(f"jamlimit: cannot reach the Dask scheduler at {scheduler} ({error}); no job started") \
+            from None
+
+
+@contextmanager
+def executor(workers, client=None):
+    """The local process pool, or the executor of a Dask client whose workers share the build folder."""
+    if client is None:
+        with ProcessPoolExecutor(max_workers=workers, initializer=_worker_start) as pool:
+            yield pool
+    else:
+        with client.get_executor() as pool:
+            yield pool
+
+
+def characterise(set_name, build, cache, workers, only=None, run="", client=None):
     jobs = [(cell, flavour, corner, str(build), str(cache))
             for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
     handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
-    with ProcessPoolExecutor(max_workers=workers, initializer=_worker_start) as pool:
+    with executor(workers, client) as pool:
         for number in handlers:
             signal.signal(number, _stop)
         try:
@@ -152,7 +178,12 @@ def cmd_run(args):
             flow.check_inputs(cells, sets.BUILT_CORNERS)
         except flow.InputError as error:
             raise SystemExit(f"jamlimit: {error}; no job started") from None
-        results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command))
+        client = connect(args.scheduler) if args.scheduler else None
+        try:
+            results = characterise(args.set, build, cache, args.jobs, args.only, run_label(command), client)
+        finally:
+            if client is not None:
+                client.close()
         crashed = [result["cell"] for result in results if result.get("crashed")]
         if args.only:
             print("jamlimit: --only builds part of the set, so no library list is written")
@@ -321,6 +352,8 @@ def main(argv=None):
                      help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
                           "of this machine)")
     run.add_argument("--only", type=_names, help="comma-separated full cell names of the set, while working")
+    run.add_argument("--scheduler", help="address of a Dask scheduler whose workers share the build folder "
+                     "(default: a local process pool)")
     run.add_argument("--build", type=Path, default=ROOT / "build",
                      help="folder of the set folders and the simulation cache (default: %(default)s)")
     run.set_defaults(handler=cmd_run)
@@ -331,6 +364,9 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
         sub.set_defaults(handler=handler)
+    step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
+                               "set of arcs (about 20 core-minutes)")
+    step.set_defaults(handler=lambda args: stepcheck.main([]))
     args = parser.parse_args(argv)
     return args.handler(args)
 

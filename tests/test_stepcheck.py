@@ -1,0 +1,58 @@
+import pytest
+
+from jamlimit import characterise as ch
+from jamlimit import stepcheck
+
+
+def _row(table, change):
+    return {"where": "here", "table": table, "value": 100 + change, "reference": 100.0, "change_pct": change}
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.4), (-0.4, 0.2)])
+def test_worst_takes_the_greatest_change_in_both_orders(first, second):
+    found = stepcheck.worst([_row("cell_rise", first), _row("cell_fall", second), _row("rise_transition", 0.1)])
+    assert found["delay"]["change_pct"] == -0.4
+    assert found["transition"]["change_pct"] == 0.1
+
+
+def test_no_rows_fails():
+    with pytest.raises(stepcheck.StepError, match="no point"):
+        stepcheck.worst([])
+
+
+def test_missing_value_fails(monkeypatch, tmp_path):
+    job = ch.make_job("INVx8", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    requests = stepcheck.grid_requests(job)[:2]
+    good = {name: 10.0 for name in ch.TABLES}
+    answers = iter([[(good, None), (good, None)], [(good, None), (None, "measure failed: s2")]])
+    monkeypatch.setattr(ch, "measure", lambda *args, **kwargs: next(answers))
+    with pytest.raises(stepcheck.StepError, match="measure failed: s2"):
+        stepcheck.compare(job, requests, "test")
+
+
+def test_unknown_arc_state_fails(tmp_path):
+    job = ch.make_job("INVx8", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    with pytest.raises(stepcheck.StepError, match="no arc state Y.B"):
+        stepcheck.grid_requests(job, ("Y.B",))
+
+
+def test_tight_deck_differs_only_in_step_and_tolerance(tmp_path):
+    job = ch.make_job("INVx8", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    state = ch.arc_states(job)[0]
+    plain = ch.arc_point(job, state, 20.0, 5.76)
+    tight = ch.arc_point(job, state, 20.0, 5.76, tight=True)
+    assert ".options klu abstol=1e-11\n" in plain.deck
+    assert ".options klu abstol=1e-11 reltol=1e-05\n" in tight.deck
+    t0, t1, stop, step = ch.window(job, state, 20.0, 5.76)
+    assert ch.window(job, state, 20.0, 5.76, tight=True) == (t0, t1, stop, stop / ch.TIGHT_STEPS)
+    assert step == pytest.approx(ch.fastest_transition(job, state, 20.0, 5.76) * 1e-12 / ch.STEP_DIVISOR)
+
+
+# The worst point of each arc of the fixed set in the full check, against the tight reference
+@pytest.mark.spice
+def test_step_holds_on_three_points(tmp_path):
+    points = {("Y.A", 320.0, 5.76), ("SN.A.B1CI0", 80.0, 46.08), ("CON.A.B1CI0", 320.0, 5.76)}
+    rows, _ = stepcheck.run(tmp_path / "build", tmp_path / "cache", points=points)
+    assert len(rows) == 3 * len(ch.TABLES)
+    for kind, row in stepcheck.worst(rows).items():
+        assert abs(row["change_pct"]) <= stepcheck.BOUND_PCT, (kind, row)

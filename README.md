@@ -22,6 +22,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `--jobs` | number of CPUs | worker processes of `jamlimit run`, each running one job at a time |
 | `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; no library list is written |
 | `--build` | `build/<set>` | folder of one `jamlimit run`; the other commands read `build/<set>` |
+| `--scheduler` | a local process pool | address of a Dask scheduler (`tcp://host:8786`) that takes the jobs of `jamlimit run` |
 
 A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. Before any job starts, the run checks the tools, `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells, and stops with the name of what is missing or cut. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and `map`, `paths`, `verdicts` and `report` refuse a library whose job failed or whose record is newer. Every result file is written through a temporary file and a rename.
 
@@ -34,7 +35,9 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
 | `reports/` | `jamlimit report`, `jamlimit paths` | `findings.md`, `summary.md`, `paths.md` and the histograms |
 
-`make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. Signoff's planted faults run them in a copy of the project. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
+`make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %.
+
+With `--scheduler` every job still runs one ngspice session in its own run folder, so the build folder and its cache must be on a filesystem that every Dask worker shares, at the same path, and each worker needs the project installed, ngspice, `PDK_ROOT` and `FLOW_HOME`. A scheduler that cannot be reached stops the run before any job starts. Signoff's planted faults run them in a copy of the project. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
 
 ## Flow
 
