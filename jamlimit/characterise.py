@@ -10,6 +10,7 @@ MEASURES = ("d1", "s1", "e1", "d2", "s2", "e2")
 SETTLE = 0.02        # share of the supply left at the end of a half window
 WINDOW_MARGIN = 1.2
 STEP_DIVISOR = 20        # maximum step as a share of the faster expected output transition
+WINDOW_STEPS = 1000      # least maximum step, as a share of the window
 TIGHT_STEPS = 10000      # maximum step of the tight reference, as a share of the window
 TIGHT_RELTOL = 1e-5
 MAX_ROUNDS = 2
@@ -137,7 +138,7 @@ def fastest_transition(job, arc_state, slew, load):
 
 def window(job, arc_state, slew, load, expected=None, tight=False):
     """Start of each input edge and the stop time, in seconds, with the maximum step. The step follows the
-    faster output edge; a tight run takes a tenth of a thousandth of the window instead."""
+    faster output edge, and a tight run takes a tenth of a thousandth of the window instead."""
     shape, _ = waveform_shape(job.header)
     ramp = shape[-1] * slew
     delay, transition = expected or estimate(job, arc_state, slew, load)
@@ -147,7 +148,10 @@ def window(job, arc_state, slew, load, expected=None, tight=False):
     stop = t1 + half
     if tight:
         return t0, t1, stop, stop / TIGHT_STEPS
-    return t0, t1, stop, fastest_transition(job, arc_state, slew, load) * job.time_scale / STEP_DIVISOR
+    # Never finer than a thousandth of the window: an output that waits for another output's heavy load
+    # has a long window, and its own edge would otherwise cost tens of thousands of steps
+    step = fastest_transition(job, arc_state, slew, load) * job.time_scale / STEP_DIVISOR
+    return t0, t1, stop, max(step, stop / WINDOW_STEPS)
 
 
 def _sources(job, state):

@@ -68,9 +68,9 @@ library (jamlimit_INVx8_ASAP7_75t_R_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 3.94099;
-      rise_capacitance : 3.93522;
-      fall_capacitance : 3.94675;
+      capacitance : 3.93971;
+      rise_capacitance : 3.93394;
+      fall_capacitance : 3.94549;
       max_transition : 320;
     }
     pin (Y) {
@@ -78,7 +78,7 @@ library (jamlimit_INVx8_ASAP7_75t_R_tt) {
       function : "!A";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      max_capacitance : 227.273;
+      max_capacitance : 227.034;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
@@ -87,60 +87,60 @@ library (jamlimit_INVx8_ASAP7_75t_R_tt) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 34.56, 46.08, 69.12, 92.16, 184.32, 368.64");
           values ( \
-            "3.83255, 4.13084, 4.61964, 5.48106, 7.09556, 10.1869, 16.2417, 22.2581, 28.2636, 40.2627, 52.256, 100.215, 196.119", \
-            "4.84405, 5.24245, 5.94617, 7.11577, 8.94865, 12.0647, 18.1493, 24.18, 30.1938, 42.2013, 54.2002, 102.165, 198.073", \
-            "6.2123, 6.76086, 7.73164, 9.34813, 11.8936, 15.7762, 21.9844, 28.039, 34.0672, 46.0919, 58.0996, 106.081, 201.993", \
-            "7.9939, 8.75947, 10.119, 12.3856, 15.9514, 21.3393, 29.3342, 35.7447, 41.8082, 53.8708, 65.8988, 113.914, 209.843", \
-            "10.3676, 11.4036, 13.2554, 16.3915, 21.4246, 29.0172, 40.1643, 48.9168, 56.4171, 69.3483, 81.4474, 129.561, 225.542", \
-            "12.1122, 13.3393, 15.5505, 19.3161, 25.3885, 34.6997, 48.3381, 58.9715, 68.0486, 83.4937, 96.8043, 145.168, 241.223", \
-            "13.5397, 14.9354, 17.4326, 21.7055, 28.619, 39.321, 55.066, 67.3608, 77.7746, 95.4605, 110.568, 160.721, 256.887", \
-            "15.8676, 17.5234, 20.5073, 25.6004, 33.8884, 46.773, 66.0723, 81.0945, 93.8756, 115.378, 133.667, 191.427, 288.137", \
-            "17.7761, 19.6486, 23.0192, 28.8001, 38.1905, 52.8725, 75.0055, 92.4033, 107.119, 131.985, 152.98, 218.861, 319.268" \
+            "3.83011, 4.12977, 4.61982, 5.48192, 7.09663, 10.1883, 16.2438, 22.2648, 28.2696, 40.273, 52.2756, 100.257, 196.205", \
+            "4.84304, 5.24226, 5.94403, 7.11525, 8.94944, 12.0663, 18.1503, 24.1849, 30.1965, 42.2115, 54.2175, 102.181, 198.142", \
+            "6.21093, 6.75998, 7.72954, 9.34756, 11.8934, 15.7764, 21.9857, 28.0431, 34.0663, 46.1004, 58.114, 106.124, 202.029", \
+            "7.99211, 8.75761, 10.1168, 12.3845, 15.9505, 21.3375, 29.3342, 35.7487, 41.8171, 53.8743, 65.9123, 113.949, 209.93", \
+            "10.3645, 11.4002, 13.2542, 16.3878, 21.4209, 29.014, 40.1587, 48.9153, 56.4162, 69.3465, 81.4472, 129.581, 225.608", \
+            "12.1107, 13.3391, 15.5472, 19.3135, 25.3855, 34.6927, 48.3323, 58.9662, 68.0438, 83.491, 96.8018, 145.183, 241.259", \
+            "13.5345, 14.9291, 17.4307, 21.7023, 28.6159, 39.3122, 55.0601, 67.3497, 77.77, 95.455, 110.564, 160.744, 256.903", \
+            "15.8593, 17.519, 20.5043, 25.5995, 33.8815, 46.7622, 66.0628, 81.0814, 93.8601, 115.367, 133.657, 191.422, 288.183", \
+            "17.7713, 19.6414, 23.0126, 28.8011, 38.1878, 52.8681, 74.9864, 92.3834, 107.095, 131.974, 152.961, 218.853, 319.323" \
           );
         }
         rise_transition (delay_template_9x13) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 34.56, 46.08, 69.12, 92.16, 184.32, 368.64");
           values ( \
-            "2.92378, 3.24562, 3.94749, 5.47152, 8.71015, 15.4443, 29.1066, 42.785, 56.4661, 83.8294, 111.193, 220.654, 439.577", \
-            "4.32838, 4.74113, 5.42128, 6.68946, 9.62161, 15.9643, 29.2259, 42.7904, 56.4658, 83.8287, 111.193, 220.655, 439.58", \
-            "6.05746, 6.61319, 7.63875, 9.42824, 12.3535, 18.0958, 30.6002, 43.6226, 56.9026, 83.8846, 111.193, 220.654, 439.582", \
-            "8.6938, 9.47683, 10.8877, 13.3107, 17.2624, 23.704, 35.1522, 47.3465, 59.9448, 85.8439, 112.289, 220.654, 439.581", \
-            "12.5765, 13.7037, 15.714, 19.0878, 24.4803, 32.911, 46.1869, 57.6181, 69.3126, 93.607, 118.69, 223.094, 439.582", \
-            "15.8068, 17.1299, 19.5345, 23.6497, 30.2164, 40.3214, 55.8171, 68.6822, 80.2333, 103.499, 127.595, 228.783, 441.02", \
-            "18.6492, 20.1803, 22.9013, 27.569, 35.1523, 46.6988, 64.1932, 78.4908, 91.1837, 114.295, 137.677, 236.211, 444.711", \
-            "23.7237, 25.571, 28.8314, 34.456, 43.5596, 57.6516, 78.6352, 95.4653, 110.222, 136.185, 159.488, 254.184, 456.258", \
-            "28.3377, 30.438, 34.1649, 40.5505, 50.8795, 67.047, 91.063, 110.18, 126.741, 155.64, 181.199, 274.42, 471.268" \
+            "2.92367, 3.24629, 3.94832, 5.47546, 8.7135, 15.4449, 29.116, 42.801, 56.4723, 83.8584, 111.189, 220.657, 439.603", \
+            "4.32367, 4.74518, 5.42341, 6.69428, 9.62855, 15.9767, 29.2381, 42.7887, 56.4761, 83.8362, 111.235, 220.704, 439.6", \
+            "6.0643, 6.6243, 7.6493, 9.44007, 12.3693, 18.1155, 30.6234, 43.6458, 56.9299, 83.92, 111.241, 220.719, 439.716", \
+            "8.71144, 9.49907, 10.9045, 13.3266, 17.2789, 23.7257, 35.1686, 47.3883, 59.983, 85.8954, 112.307, 220.716, 439.663", \
+            "12.6044, 13.723, 15.7389, 19.1081, 24.5072, 32.9511, 46.251, 57.7046, 69.3532, 93.6814, 118.779, 223.213, 439.634", \
+            "15.8365, 17.1412, 19.5649, 23.6817, 30.2637, 40.3659, 55.8783, 68.7509, 80.2594, 103.586, 127.717, 228.924, 441.2", \
+            "18.6882, 20.2004, 22.931, 27.5967, 35.1895, 46.7593, 64.2453, 78.5509, 91.2648, 114.431, 137.807, 236.482, 444.943", \
+            "23.7699, 25.612, 28.9065, 34.4849, 43.6332, 57.7002, 78.7708, 95.5863, 110.35, 136.305, 159.76, 254.35, 456.48", \
+            "28.4132, 30.4786, 34.1918, 40.5527, 50.9742, 67.1298, 91.2123, 110.362, 126.934, 155.739, 181.321, 274.623, 471.802" \
           );
         }
         cell_fall (delay_template_9x13) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 34.56, 46.08, 69.12, 92.16, 184.32, 368.64");
           values ( \
-            "3.5467, 3.8199, 4.29033, 5.03752, 6.39086, 8.96826, 14.0201, 19.0427, 24.0576, 34.0787, 44.0955, 84.152, 164.255", \
-            "4.42839, 4.79314, 5.43284, 6.4949, 8.16328, 10.8118, 15.8895, 20.9234, 25.9439, 35.9712, 45.9918, 86.052, 166.157", \
-            "5.62327, 6.12069, 6.99301, 8.45499, 10.756, 14.2586, 19.643, 24.6991, 29.7319, 39.7715, 49.7977, 89.8682, 169.975", \
-            "7.19424, 7.87534, 9.08762, 11.1192, 14.321, 19.1815, 26.3963, 32.1683, 37.2948, 47.3721, 57.415, 97.5071, 177.624", \
-            "9.22219, 10.1583, 11.8296, 14.6359, 19.1273, 25.934, 35.9706, 43.8594, 50.6398, 62.3002, 72.5913, 112.781, 192.927", \
-            "10.631, 11.7613, 13.7719, 17.1752, 22.6066, 30.9288, 43.1518, 52.7418, 60.9132, 74.8733, 86.8923, 128.019, 208.225", \
-            "11.715, 13.0099, 15.3159, 19.2026, 25.4369, 34.9812, 49.0876, 60.1107, 69.5092, 85.4441, 99.1056, 143.181, 223.509", \
-            "13.3629, 14.9191, 17.6989, 22.408, 29.947, 41.5194, 58.754, 72.2235, 83.6548, 103.036, 119.499, 171.704, 254.015", \
-            "14.6074, 16.3631, 19.5297, 24.9092, 33.5468, 46.825, 66.5913, 82.1605, 95.3521, 117.623, 136.565, 196.04, 284.356" \
+            "3.54674, 3.81988, 4.29033, 5.0388, 6.39175, 8.9698, 14.0228, 19.0486, 24.0622, 34.0802, 44.1123, 84.1905, 164.335", \
+            "4.42794, 4.79281, 5.43225, 6.49444, 8.16311, 10.8123, 15.8917, 20.9298, 25.948, 35.9802, 45.9994, 86.0704, 166.227", \
+            "5.62159, 6.11993, 6.99111, 8.45281, 10.7543, 14.2577, 19.6455, 24.7031, 29.7303, 39.7763, 49.8055, 89.8962, 169.987", \
+            "7.19317, 7.87235, 9.08404, 11.1155, 14.3172, 19.1772, 26.3928, 32.1674, 37.3029, 47.3795, 57.4294, 97.5426, 177.704", \
+            "9.22291, 10.1527, 11.824, 14.6311, 19.1209, 25.9284, 35.9647, 43.8496, 50.6356, 62.2982, 72.588, 112.807, 192.995", \
+            "10.6234, 11.7581, 13.7692, 17.1697, 22.6022, 30.9184, 43.1375, 52.7268, 60.8963, 74.8692, 86.886, 128.02, 208.251", \
+            "11.7105, 13.0063, 15.3116, 19.2001, 25.4299, 34.9753, 49.0808, 60.0953, 69.4954, 85.425, 99.1002, 143.179, 223.552", \
+            "13.3525, 14.9105, 17.6914, 22.4023, 29.9344, 41.5105, 58.7319, 72.2147, 83.6439, 103.024, 119.474, 171.685, 254.043", \
+            "14.6009, 16.3592, 19.5153, 24.9108, 33.5426, 46.8041, 66.5671, 82.1421, 95.3238, 117.592, 136.528, 196.026, 284.362" \
           );
         }
         fall_transition (delay_template_9x13) {
           index_1 ("5, 10, 20, 40, 80, 120, 160, 240, 320");
           index_2 ("0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 34.56, 46.08, 69.12, 92.16, 184.32, 368.64");
           values ( \
-            "2.41552, 2.66232, 3.20814, 4.4013, 6.94617, 12.2361, 23.0634, 33.9214, 44.782, 66.5064, 88.2316, 175.131, 348.932", \
-            "3.45025, 3.80289, 4.47506, 5.59653, 7.88684, 12.8618, 23.2827, 33.9595, 44.7842, 66.5059, 88.2312, 175.129, 348.933", \
-            "4.93109, 5.39405, 6.24108, 7.75565, 10.4068, 15.0191, 24.8119, 35.0242, 45.4521, 66.6907, 88.2394, 175.131, 348.934", \
-            "7.33178, 7.96704, 9.09338, 11.0558, 14.3535, 19.9011, 29.3743, 38.9477, 48.7992, 69.0793, 89.8314, 175.182, 348.936", \
-            "11.1153, 11.9998, 13.5767, 16.264, 20.5959, 27.5959, 38.9674, 48.8372, 58.1435, 77.217, 96.8235, 178.612, 349.089", \
-            "14.3475, 15.4229, 17.321, 20.553, 25.7907, 33.9822, 46.9751, 58.0474, 68.1299, 86.924, 105.876, 184.984, 351.573", \
-            "17.2332, 18.4744, 20.6931, 24.3786, 30.3646, 39.6404, 54.082, 66.1985, 77.1367, 97.016, 115.696, 192.902, 356.194", \
-            "22.4653, 23.9735, 26.6993, 31.2223, 38.4336, 49.632, 66.598, 80.5809, 93.0186, 115.319, 135.58, 211.154, 369.096", \
-            "27.2197, 28.9897, 32.12, 37.3559, 45.6721, 58.3848, 77.6947, 93.2907, 107.068, 131.523, 153.518, 230.85, 385.07" \
+            "2.4192, 2.66442, 3.21126, 4.40535, 6.94886, 12.2415, 23.0723, 33.9421, 44.7929, 66.5153, 88.2768, 175.239, 349.16", \
+            "3.45436, 3.80922, 4.47884, 5.60663, 7.88843, 12.8719, 23.3016, 33.9804, 44.7946, 66.5323, 88.2681, 175.16, 349.108", \
+            "4.94935, 5.4086, 6.24683, 7.77148, 10.4268, 15.0319, 24.8269, 35.0597, 45.488, 66.7358, 88.2881, 175.244, 348.889", \
+            "7.35416, 7.99023, 9.11397, 11.0773, 14.3788, 19.9361, 29.3928, 38.9697, 48.8678, 69.147, 89.9062, 175.318, 349.183", \
+            "11.1459, 12.0117, 13.5868, 16.304, 20.6405, 27.625, 39.0452, 48.8798, 58.2397, 77.3017, 96.9061, 178.697, 349.343", \
+            "14.3702, 15.463, 17.3478, 20.5725, 25.8609, 34.0384, 47.0382, 58.1239, 68.2437, 87.0405, 105.984, 185.037, 351.831", \
+            "17.2558, 18.5102, 20.7353, 24.4432, 30.4035, 39.7183, 54.1403, 66.2612, 77.2307, 97.1522, 115.893, 193.187, 356.428", \
+            "22.5299, 24.0003, 26.7466, 31.289, 38.5193, 49.7111, 66.6537, 80.7028, 93.1686, 115.469, 135.725, 211.424, 369.292", \
+            "27.2516, 28.9913, 32.1584, 37.4379, 45.76, 58.5333, 77.8047, 93.357, 107.188, 131.838, 153.714, 231.189, 385.646" \
           );
         }
       }

@@ -46,6 +46,12 @@ def test_tight_deck_differs_only_in_step_and_tolerance(tmp_path):
     t0, t1, stop, step = ch.window(job, state, 20.0, 5.76)
     assert ch.window(job, state, 20.0, 5.76, tight=True) == (t0, t1, stop, stop / ch.TIGHT_STEPS)
     assert step == pytest.approx(ch.fastest_transition(job, state, 20.0, 5.76) * 1e-12 / ch.STEP_DIVISOR)
+    assert step > stop / ch.WINDOW_STEPS
+
+    # An output that waits 5 ns for another output has a long window: a thousandth of it wins
+    t0, t1, stop, step = ch.window(job, state, 20.0, 5.76, expected=(5000.0, 50.0))
+    assert step == pytest.approx(stop / ch.WINDOW_STEPS)
+    assert step > ch.fastest_transition(job, state, 20.0, 5.76) * 1e-12 / ch.STEP_DIVISOR
 
 
 # The worst point of each arc of the fixed set in the full check, against the tight reference
