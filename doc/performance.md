@@ -1,0 +1,49 @@
+# Performance
+
+The cost of a build is the CPU time of its ngspice sessions, printed per job as core-seconds. Each characterisation point is one transient of `decks/arc.sp`, and its maximum time step sets most of that cost, because the window must hold both output edges and is mostly flat output.
+
+## Time step
+
+The maximum step is the faster of the two output transitions that the shipped table gives for the point, divided by 20, and never less than a thousandth of the window. Before, it was a thousandth of the window. The floor matters only where an output waits for another output's load (FAx1 SN with CON at its max_capacitance), whose window runs to several nanoseconds while its own edge stays short.
+
+We chose the divisor against a tight reference (a ten-thousandth of the window and `reltol=1e-5`) on the full shipped 7 by 7 grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, 147 points and four values each. The rows below came from a script outside the project that replaced the step in `characterise.window` and ran the points of `jamlimit check-step`, on commit c8a2d1c, while a CI run shared the machine. The cost per point therefore compares rows with each other, not with the sample figures below.
+
+| maximum step | worst delay change | worst transition change | INVx8_R core-s a point | FAx1_R core-s a point |
+|---|---|---|---|---|
+| a thousandth of the window (before) | 0.018 % | 0.289 % | 0.53 | 1.08 |
+| transition / 10 | 0.251 % | 1.134 % | 0.13 | 0.37 |
+| transition / 20 (chosen) | 0.054 % | 0.311 % | 0.22 | 0.55 |
+| transition / 40 | 0.025 % | 0.081 % | 0.30 | 0.76 |
+| tight reference | | | 4.88 | 9.36 |
+
+The bound is 0.5 %, so a divisor of 10 misses, and 20 halves the cost with margin. The worst transition changes sit at the slowest input slews, where the output edge is short against the window. Every point of the chosen step takes either the transition over 20 or a thousandth of the window, so its change is one of the two rows above. `make check-step` repeats the comparison on the committed code, and `tests/test_stepcheck.py` holds the worst point of each arc in CI. Note that the shipped transition overstates the simulated one by 1.08 to 1.36 times on these arcs, so the step is finer than a twentieth of the real edge. ngspice's own step control, left uncapped, gave errors of up to 80 % in transition, because its default charge tolerance is larger than the charge on a 1 fF load.
+
+## Sample
+
+Both builds ran `jamlimit run --set sample --jobs 5` from an empty cache on this 8-core machine, the first at commit c8a2d1c (a thousandth of the window) and the second with the code of commit d8f6245 (the chosen step; the committed INVx8 sample comes from that build), partly at the same time and beside other ngspice work. A point is one transient. The point counts are equal, because no refinement decision changed.
+
+| cell | points | core-s before | core-s after | core-s a point before | core-s a point after |
+|---|---|---|---|---|---|
+| INVx8_R | 247 | 134.3 | 52.9 | 0.54 | 0.21 |
+| BUFx4f_R | 134 | 67.8 | 30.5 | 0.51 | 0.23 |
+| XOR2xp5_SL | 610 | 264.4 | 117.5 | 0.43 | 0.19 |
+| AOI22xp5_L | 1303 | 382.4 | 150.4 | 0.29 | 0.12 |
+| FAx1_R | 1245 | 1376.9 | 576.1 | 1.11 | 0.46 |
+| sample | 3539 | 2225.8 | 927.4 | 0.63 | 0.26 |
+
+The sample's cost fell by 58 % in this pair. Against the 1,464 core-s of the last clean CI run before this change, recorded in a quieter period, the fall is 37 %. The pair shows that the machine's load alone raised the old figure to 2,226 core-s, so only the pair compares like with like.
+
+## Library
+
+`jamlimit run --set library` at commit d8f6245, from an empty cache with the default eight workers, took 1,063 s of wall time beside other ngspice work. The three FAx1 sessions set that time.
+
+| cell | R points | R core-s | L points | L core-s | SL points | SL core-s |
+|---|---|---|---|---|---|---|
+| INVx8 | 247 | 60.3 | 247 | 55.7 | 178 | 37.7 |
+| BUFx4f | 134 | 36.4 | 134 | 38.7 | 134 | 38.9 |
+| AOI22xp5 | 1645 | 199.5 | 1303 | 156.1 | 1303 | 152.1 |
+| XOR2xp5 | 710 | 131.3 | 610 | 114.2 | 610 | 124.1 |
+| MAJIxp5 | 1053 | 154.9 | 1015 | 145.8 | 1039 | 143.2 |
+| FAx1 | 1245 | 639.5 | 1245 | 679.4 | 1245 | 673.5 |
+
+The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone is 56 % of it, because its direct runs with the other output loaded apart and its long windows cost about twice a point of any other cell.
