@@ -1,4 +1,5 @@
 import hashlib
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -310,6 +311,92 @@ def _trace_to_rail(netlist, union, start, rails, output_nodes):
                     seen.add(other)
                     frontier.append(other)
     return None
+
+
+# SOURCE RESISTORS
+
+@dataclass
+class SourceResistor:
+    name: str
+    node: str             # new node between the devices' source terminals and the source net
+    source_net: str
+    pin: str
+    polarity: str
+    ohms: float
+    devices: list         # (device name, terminal)
+
+
+def source_resistors(netlist, ohms):
+    """One resistor per output pin, polarity and source node. ohms maps (pin, polarity) to a resistance.
+    Fingers whose sources meet at one node share its resistor, so that the whole stage current passes
+    R_s and the drop at I_sat is R_s times I_sat, as in the thesis's single device."""
+    resistors, owners = [], {}
+    for pin, polarity in sorted(ohms):
+        value = ohms[(pin, polarity)]
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise KitError(f"{netlist.cell}: source resistance {value} for {pin} {polarity} is not positive")
+        stage = [device for device in output_stage(netlist, pin) if device.polarity == polarity]
+        if not stage:
+            raise KitError(f"{netlist.cell}: no {polarity}-channel device in the output stage of {pin}")
+        groups = {}
+        for device in stage:
+            if owners.setdefault(device.name, pin) != pin:
+                raise KitError(f"{netlist.cell}: {device.name} is in the output stages of {owners[device.name]} "
+                               f"and {pin}")
+            groups.setdefault(device.source_net, []).append(device)
+        for index, (net, members) in enumerate(sorted(groups.items()), 1):
+            tag = f"{pin}_{polarity}{index}"
+            resistors.append(SourceResistor(f"Rsource_{tag}", f"source_{tag}", net, pin, polarity, value,
+                                            [(device.name, device.source_terminal) for device in members]))
+    return resistors
+
+
+TERMINAL_POSITION = {"drain": 1, "source": 3}
+
+
+def with_source_resistors(netlist, resistors):
+    """The prepared netlist with each resistor between its devices' source terminals and the source net;
+    every other line is kept as it is."""
+    moved = {}
+    for resistor in resistors:
+        for device, terminal in resistor.devices:
+            moved[device] = (TERMINAL_POSITION[terminal], resistor)
+    taken = {node.lower() for node in _node_names(netlist.text)}
+    for resistor in resistors:
+        if resistor.node.lower() in taken:
+            raise KitError(f"{netlist.cell}: node {resistor.node} is already in the netlist")
+
+    out, current, placed = [], None, set()
+    for line in netlist.text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+        elif current == netlist.cell and words and words[0].lower() == ".ends":
+            out += [f"{resistor.name} {resistor.node} {resistor.source_net} {resistor.ohms:.6g}"
+                    for resistor in resistors]
+            current = None
+        elif current == netlist.cell and words and words[0] in moved:
+            position, resistor = moved[words[0]]
+            if words[position] != resistor.source_net:
+                raise KitError(f"{netlist.cell}: {words[0]} has {words[position]} where its source "
+                               f"{resistor.source_net} was found")
+            words[position] = resistor.node
+            line = " ".join(words)
+            placed.add(words[0])
+        out.append(line)
+    missing = sorted(set(moved) - placed)
+    if missing:
+        raise KitError(f"{netlist.cell}: no device line for {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def _node_names(text):
+    names = set()
+    for line in _logical_lines(text):
+        words = _strip_comment(line).split()
+        if words and not words[0].startswith(("*", ".", "+")):
+            names.update(words[1:])
+    return names
 
 
 # RUN FOLDERS

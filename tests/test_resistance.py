@@ -1,0 +1,307 @@
+import math
+import subprocess
+
+import pytest
+
+from jamlimit import characterise as ch
+from jamlimit import kit, resistance
+
+INVERTER = "INVx8_ASAP7_75t_R"
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def inverter_job(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("inverter")
+    return ch.make_job("INVx8", "R", "tt", folder / "build", folder / "cache")
+
+
+@pytest.fixture(scope="module")
+def adder_job(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("adder")
+    return ch.make_job("FAx1", "R", "tt", folder / "build", folder / "cache")
+
+
+def first_state(job, pin):
+    return next(arc_state for arc_state in ch.arc_states(job) if arc_state.state.output == pin)
+
+
+# THE COPY
+
+@pytest.mark.parametrize("which", ["inverter_job", "adder_job"])
+def test_copy_differs_only_by_resistors_and_their_nodes(request, tmp_path, which):
+    job = request.getfixturevalue(which)
+    before = job.netlist_path.read_bytes()
+    pins = [pin.name for pin in job.lib.outputs()]
+    ohms = {(pin, polarity): 100.0 + 10 * index for index, (pin, polarity)
+            in enumerate((pin, polarity) for pin in pins for polarity in "np")}
+    copy = resistance.copy_job(job, ohms, tmp_path / "copy")
+    assert job.netlist_path.read_bytes() == before
+    assert copy.netlist_path != job.netlist_path
+
+    original = job.netlist_path.read_text().splitlines()
+    changed = copy.netlist_path.read_text().splitlines()
+    resistors = {line.split()[1]: line.split() for line in changed if line.startswith("Rsource_")}
+    kept = [line for line in changed if not line.startswith("Rsource_")]
+    assert len(kept) == len(original)
+
+    stage = {device.name: (pin, device) for pin in pins for device in kit.output_stage(job.netlist, pin)}
+    moved = set()
+    for old_line, new_line in zip(original, kept):
+        if old_line == new_line:
+            continue
+        old_words, new_words = old_line.split(), new_line.split()
+        differing = [index for index, (a, b) in enumerate(zip(old_words, new_words)) if a != b]
+        assert len(old_words) == len(new_words) and len(differing) == 1, (old_line, new_line)
+        index = differing[0]
+        name, node = new_words[0], new_words[index]
+        pin, device = stage[name]
+
+        # the rail side of the channel, never the terminal on the output pin's PM_ instance
+        assert index == {"drain": 1, "source": 3}[device.source_terminal]
+        assert old_words[index] == device.source_net
+        _, nodes, _ = next(inst for inst in job.netlist.instances if inst[2] == f"PM_{job.name}%{pin}")
+        assert old_words[index] not in nodes
+
+        # one resistor from the new node to the old source net, at the value of its pin and polarity
+        assert resistors[node][2] == device.source_net
+        assert float(resistors[node][3]) == pytest.approx(ohms[(pin, device.polarity)])
+        moved.add(name)
+    assert moved == set(stage)
+    assert len(resistors) == len({(pin, device.polarity, device.source_net) for pin, device in stage.values()})
+
+
+def test_fingers_on_one_source_node_share_one_resistor(inverter_job):
+    resistors = kit.source_resistors(inverter_job.netlist, {("Y", "n"): 80.0, ("Y", "p"): 120.0})
+    assert [(item.polarity, item.source_net, len(item.devices), item.ohms) for item in resistors] == [
+        ("n", "VSS", 8, 80.0), ("p", "VDD", 8, 120.0)]
+
+
+@pytest.mark.parametrize("value", [0.0, -5.0, math.nan, None])
+def test_copy_refuses_a_resistance_that_is_not_positive(inverter_job, value):
+    with pytest.raises(kit.KitError, match="not positive"):
+        kit.source_resistors(inverter_job.netlist, {("Y", "n"): value})
+
+
+@pytest.mark.parametrize("which, pins", [("inverter_job", ["Y"]), ("adder_job", ["CON", "SN"])])
+def test_source_resistor_lowers_isat(request, tmp_path, which, pins):
+    job = request.getfixturevalue(which)
+    for pin in pins:
+        state = first_state(job, pin)
+        zero = {edge: ch.isat(job, state, edge) for edge in ("rise", "fall")}
+        ohms = {(pin, resistance.EDGE_POLARITY[edge]): resistance.source_resistance(0.10, job.vdd, zero[edge])
+                for edge in ("rise", "fall")}
+        copy = resistance.copy_job(job, ohms, tmp_path / pin)
+        for edge in ("rise", "fall"):
+            assert ch.isat(copy, state, edge) < 0.95 * zero[edge], (pin, edge)
+
+
+# PLACEMENT AGAINST A DECK WRITTEN BY HAND
+
+def hand_isat(job, folder, edge, supply_ohms=0.0, drain_ohms=0.0):
+    """I_sat of INVx8 with a resistor in the rail that feeds the edge, or between Y and its hold source."""
+    vss, vdd = ("vss_cell", "vdd") if edge == "fall" else ("0", "vdd_cell")
+    lines = ["* hand-placed source resistor", f'.include "{job.models}"', f'.include "{job.netlist_path}"',
+             ".options klu abstol=1e-11", ".temp 25", "VDD vdd 0 0.7",
+             f"VA A 0 {0.7 if edge == 'fall' else 0}",
+             f"RSUPPLY {'vss_cell 0' if edge == 'fall' else 'vdd_cell vdd'} {supply_ohms or 1e-6:g}",
+             f"X1 {vss} {vdd} A Y {job.name}",
+             f"RDRAIN Y held {drain_ohms or 1e-6:g}",
+             f"VHOLD held 0 {0.7 if edge == 'fall' else 0}",
+             ".control", "op", 'echo "UNIT isat $&i(VHOLD)"', ".endc", ".end"]
+    folder.mkdir(parents=True)
+    kit.write_spiceinit(folder)
+    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = [line.split() for line in run.stdout.splitlines() if line.startswith("UNIT isat")]
+    assert run.returncode == 0 and len(found) == 1 and len(found[0]) == 3, run.stdout[-2000:]
+    return abs(float(found[0][2]))
+
+
+def test_placement_matches_resistor_in_the_rail_by_hand(inverter_job, tmp_path):
+    # Unequal values, so that resistors swapped between the n and p sides show as well
+    ohms = {"fall": 80.0, "rise": 120.0}
+    copy = resistance.copy_job(inverter_job, {("Y", "n"): ohms["fall"], ("Y", "p"): ohms["rise"]}, tmp_path / "copy")
+    state = first_state(inverter_job, "Y")
+    for edge in ("rise", "fall"):
+        zero = ch.isat(inverter_job, state, edge)
+        placed = ch.isat(copy, state, edge)
+        by_hand = hand_isat(inverter_job, tmp_path / f"hand_{edge}", edge, supply_ohms=ohms[edge])
+        on_drain = hand_isat(inverter_job, tmp_path / f"drain_{edge}", edge, drain_ohms=ohms[edge])
+        doubled = hand_isat(inverter_job, tmp_path / f"double_{edge}", edge, supply_ohms=2 * ohms[edge])
+
+        assert placed == pytest.approx(by_hand, rel=1e-3)
+        # the bound is far tighter than the change a drain-side or doubled resistor makes
+        assert abs(on_drain - placed) > 20e-3 * zero
+        assert abs(doubled - placed) > 20e-3 * zero
+
+
+# PREDICTION
+
+def test_predicted_shift_by_hand():
+    # 200 fF x 0.40 V x (1/0.64 mA - 1/0.80 mA) = 80e-15 C V x 312.5 /A = 25 ps
+    assert resistance.predicted_shift(200.0, 0.40, 0.80e-3, 0.64e-3, 1e-15, PS) == pytest.approx(25.0)
+    # currents in the other order give the opposite sign
+    assert resistance.predicted_shift(200.0, 0.40, 0.64e-3, 0.80e-3, 1e-15, PS) == pytest.approx(-25.0)
+
+
+def test_source_resistance_by_hand():
+    # 0.10 x 0.7 V / 0.75 mA = 93.33 ohm
+    assert resistance.source_resistance(0.10, 0.7, 0.75e-3) == pytest.approx(93.333, rel=1e-4)
+
+
+@pytest.mark.parametrize("current", [None, math.nan])
+def test_prediction_refuses_a_missing_isat(current):
+    with pytest.raises(resistance.ResistanceError, match="missing"):
+        resistance.predicted_shift(200.0, 0.40, 0.80e-3, current, 1e-15, PS)
+    with pytest.raises(resistance.ResistanceError, match="missing"):
+        resistance.predicted_shift(200.0, 0.40, current, 0.64e-3, 1e-15, PS)
+
+
+@pytest.mark.parametrize("current", [0.0, -0.64e-3])
+def test_prediction_refuses_a_current_that_is_not_positive(current):
+    with pytest.raises(resistance.ResistanceError, match="not positive"):
+        resistance.predicted_shift(200.0, 0.40, 0.80e-3, current, 1e-15, PS)
+    with pytest.raises(resistance.ResistanceError, match="not positive"):
+        resistance.source_resistance(0.10, 0.7, current)
+
+
+def test_targets_take_the_delay_fit_and_currents_of_each_edge(inverter_job):
+    fits = {"delay_rise": {"voltage": 0.43}, "delay_fall": {"voltage": 0.41},
+            "transition_rise": {"voltage": 0.87}, "transition_fall": {"voltage": 0.78}}
+    result = {"limits": {"Y": {"max_capacitance": 227.3, "limiting": "Y.A:rise"}},
+              "isat": {"Y.A": {"rise": 0.75e-3, "fall": 0.85e-3}}, "states": [{"state": "Y.A", "fits": fits}]}
+    [target], problems = resistance.targets(inverter_job, result)
+    assert problems == []
+    assert target.v_d == {"rise": 0.43, "fall": 0.41}
+    assert target.isat == {"rise": 0.75e-3, "fall": 0.85e-3}
+    assert target.loads == {"max_capacitance": 227.3, "middle": 46.08}
+    assert target.slew == 40.0
+
+
+def test_targets_name_a_pin_without_current(inverter_job):
+    result = {"limits": {"Y": {"max_capacitance": 227.3, "limiting": "Y.A:rise"}},
+              "isat": {"Y.A": {"rise": 0.75e-3}}, "states": [{"state": "Y.A", "fits": {
+                  "delay_rise": {"voltage": 0.43}, "delay_fall": {"voltage": 0.41}}}]}
+    found, problems = resistance.targets(inverter_job, result)
+    assert found == [] and problems == ["Y: state Y.A has no I_sat fall"]
+
+
+# JUDGE
+
+@pytest.mark.parametrize("predicted, holds", [
+    (105.01, False), (104.99, True), (94.99, False), (95.01, True),     # 5 % of a 100 ps shift
+    (12.01, False), (11.99, True), (7.99, False), (8.01, True),         # 2 ps on a 10 ps shift
+])
+def test_judge_just_past_each_bound(predicted, holds):
+    measured = 100.0 if predicted > 50 else 10.0
+    error, allowed, verdict = resistance.judge(predicted, measured, PS)
+    assert verdict is holds
+    assert error == pytest.approx(predicted - measured)
+    assert allowed == pytest.approx(5.0 if measured == 100.0 else 2.0)
+
+
+def values(predicted, measured):
+    return [{"fraction": fraction, "predicted": p, "measured": m}
+            for fraction, p, m in zip(resistance.FRACTIONS, predicted, measured)]
+
+
+def test_case_under_2ps_at_every_value_is_unresolved():
+    case = resistance.judge_case(values([0.5, 2.5, 6.0], [0.3, 1.5, 1.99]), PS)
+    assert [value["result"] for value in case] == ["unresolved"] * 3
+
+
+def test_case_reaching_2ps_once_is_judged():
+    case = resistance.judge_case(values([0.5, 2.5, 2.1], [0.3, 1.5, 2.0]), PS)
+    assert [value["result"] for value in case] == ["hold", "hold", "hold"]
+    case = resistance.judge_case(values([0.5, 2.5, 4.1], [0.3, 1.5, 2.0]), PS)
+    assert [value["result"] for value in case] == ["hold", "hold", "miss"]
+
+
+def test_case_value_without_a_measure_or_a_prediction_fails():
+    case = resistance.judge_case(values([1.0, None, 10.0], [None, 5.0, 10.0]), PS)
+    assert [value["result"] for value in case] == ["failed", "failed", "hold"]
+    assert "failed" in resistance.counts([{"cases": [{"values": case}]}])
+
+
+def test_judge_refuses_a_missing_shift():
+    with pytest.raises(resistance.ResistanceError, match="missing"):
+        resistance.judge(None, 10.0, PS)
+    with pytest.raises(resistance.ResistanceError, match="missing"):
+        resistance.judge(10.0, math.nan, PS)
+
+
+# FINDINGS
+
+def test_solve_resistance_meets_the_target():
+    # A stage that behaves as 700 ohm in series with R_s: 0.7 V / (700 + R)
+    calls = []
+
+    def current_at(ohms):
+        calls.append(ohms)
+        return 0.7 / (700.0 + ohms)
+    ohms, current, trials = resistance.solve_resistance(current_at, 1e-3, 0.2e-3, 300.0)
+    assert ohms == pytest.approx(2800.0, rel=2e-3)
+    assert current == pytest.approx(0.2e-3, rel=resistance.SEARCH_TOLERANCE)
+    assert len(calls) == len(trials) <= resistance.SEARCH_RUNS
+
+
+def test_solve_resistance_stops_after_its_count():
+    with pytest.raises(resistance.ResistanceError, match="16 I_sat runs"):
+        resistance.solve_resistance(lambda ohms: 0.9e-3, 1e-3, 0.2e-3, 300.0)
+
+
+def test_solve_resistance_refuses_a_target_above_isat():
+    with pytest.raises(resistance.ResistanceError, match="not below"):
+        resistance.solve_resistance(lambda ohms: 0.9e-3, 1e-3, 1.2e-3, 300.0)
+
+
+def finding_row(max_transition, receiver):
+    return {"max_transition": max_transition, "source": "default_max_transition", "shipped": 23.04,
+            "receiver_max_transition": receiver, "receiver_load": 21.69}
+
+
+def test_other_cause_where_the_output_follows_a_higher_default():
+    assert resistance.other_cause(finding_row(4000.0, 320.0)) == (
+        "the limit follows the 4000 ps default_max_transition; at the inputs' 320 ps the load is 21.69 fF "
+        "(-6 % from the shipped)")
+    assert resistance.other_cause(finding_row(320.0, 320.0)) is None
+
+
+def hand_delays(job, folder, slew, load, n_ohms, p_ohms):
+    """Delays in ps of INVx8 with resistors in its VSS and VDD lines, from a deck of our own."""
+    wave = job.header.driver_waveform
+    times = wave["values"][list(wave["index_1"]).index(slew)]
+    points = ["0 0"] + [f"{20 + t:.6g}p {0.7 * v:.6g}" for t, v in zip(times, wave["index_2"])]
+    points += [f"{1020 + t:.6g}p {0.7 * (1 - v):.6g}" for t, v in zip(times, wave["index_2"])]
+    lines = ["* hand-placed source resistors, transient", f'.include "{job.models}"',
+             f'.include "{job.netlist_path}"', ".options klu abstol=1e-11", ".temp 25", "VDD vdd 0 0.7",
+             f"VA A 0 PWL({' '.join(points)})", f"RN vss_cell 0 {n_ohms:g}", f"RP vdd_cell vdd {p_ohms:g}",
+             f"X1 vss_cell vdd_cell A Y {job.name}", f"CY Y 0 {load:g}f", ".control", "tran 0.2p 2000p 0 0.2p",
+             "meas tran fall trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1",
+             "meas tran rise trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 rise=1",
+             'echo "UNIT fall $&fall"', 'echo "UNIT rise $&rise"', ".endc", ".end"]
+    folder.mkdir(parents=True)
+    kit.write_spiceinit(folder)
+    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = {line.split()[1]: float(line.split()[2]) / PS for line in run.stdout.splitlines()
+             if line.startswith("UNIT ") and len(line.split()) == 3}
+    assert run.returncode == 0 and set(found) == {"rise", "fall"}, run.stdout[-2000:]
+    return found
+
+
+def test_measured_shift_matches_resistors_in_the_rails_by_hand(inverter_job, tmp_path):
+    slew, load, n_ohms, p_ohms = 40.0, 100.0, 80.0, 120.0
+    state = first_state(inverter_job, "Y")
+    copy = resistance.copy_job(inverter_job, {("Y", "n"): n_ohms, ("Y", "p"): p_ohms}, tmp_path / "copy")
+    expected = resistance.scaled(inverter_job, 1.5)
+    [(without, _)] = ch.measure(inverter_job, [(state, slew, load)], "unit", expected=expected)
+    [(placed, _)] = ch.measure(copy, [(state, slew, load)], "unit", expected=expected)
+    plain = hand_delays(inverter_job, tmp_path / "plain", slew, load, 1e-6, 1e-6)
+    by_hand = hand_delays(inverter_job, tmp_path / "hand", slew, load, n_ohms, p_ohms)
+    for edge in ("rise", "fall"):
+        shift = placed[f"cell_{edge}"] - without[f"cell_{edge}"]
+        hand_shift = by_hand[edge] - plain[edge]
+        # swapped sides would show, since the two resistors and shifts differ by half
+        assert shift == pytest.approx(hand_shift, rel=0.02)
