@@ -15,6 +15,7 @@ $(VENV)/installed: pyproject.toml
 
 run: venv
 	$(JAMLIMIT) run --set $(SET)
+	$(JAMLIMIT) explain --set $(SET)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
@@ -25,6 +26,7 @@ test: venv
 	@failed=""; \
 	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
 	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
+	$(JAMLIMIT) explain --set sample || failed="$$failed explain"; \
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \

@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import flow, liberty, mapping, paths, report, sets, shipped, stepcheck, verdicts
+from . import flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -293,6 +293,34 @@ def cmd_paths(args):
         raise SystemExit(f"jamlimit: {error}")
 
 
+def cmd_explain(args):
+    build = ROOT / "build" / args.set
+    _check_built(build, args.set)
+    results = [result for result in _results(build, args.set) if "limits" in result]
+    longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
+    jobs = [(result, str(build), str(ROOT / "build" / "cache")) for result in longest_first]
+    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
+    with _lock(build), executor(args.jobs) as pool:
+        for number in handlers:
+            signal.signal(number, _stop)
+        try:
+            records = list(pool.map(resistance.study_job, jobs))
+        finally:
+            for number, handler in handlers.items():
+                signal.signal(number, handler)
+    order = [result["cell"] for result in results]
+    records.sort(key=lambda record: order.index(record["cell"]))
+    path = resistance.write(records, build, run_label(f"jamlimit explain --set {args.set}"))
+    for record in records:
+        found = resistance.counts([record])
+        print(f"{record['cell']} {record['corner']}: {found['hold']} hold, {found['miss']} miss, "
+              f"{found['unresolved']} unresolved, {found['failed']} failed; {resistance.cost_line(record)}")
+        for problem in resistance.undecided(record):
+            print(f"  FAIL {problem}")
+    print(f"resistance records in {path}, report in {build / 'reports' / 'resistance.md'}")
+    return 1 if any(resistance.undecided(record) for record in records) else 0
+
+
 def _read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -309,7 +337,13 @@ def cmd_verdicts(args):
     mapped = _read_json(build / "mapping.json", "mapping result") if (build / "mapping.json").exists() else \
         [{"flavour": "*", "corner": "*", "passed": False, "message": "the mapping check did not run"}]
     timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
-    items = verdicts.collect(results, written, mapped, timed)
+    study = None
+    if (build / "resistance.json").exists():
+        try:
+            study = resistance.load(build / "resistance.json")
+        except resistance.ResistanceError as error:
+            raise SystemExit(f"jamlimit: {error}")
+    items = verdicts.collect(results, written, mapped, timed, study)
     path = verdicts.write(items, build / "verdicts.json")
     rows = verdicts.read_pending(ROOT / "signoff" / "pending")
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -364,6 +398,11 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
         sub.set_defaults(handler=handler)
+    explain = commands.add_parser("explain", help="series source resistance study of a built set")
+    explain.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    explain.add_argument("--jobs", type=_workers, default=os.cpu_count(),
+                         help="worker processes, one cell each (default: %(default)s, the cores of this machine)")
+    explain.set_defaults(handler=cmd_explain)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")
     step.set_defaults(handler=lambda args: stepcheck.main([]))

@@ -4,7 +4,7 @@ import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import report, sets
+from . import report, resistance, sets
 from .files import write_file
 
 OWN = "jamlimit"
@@ -17,7 +17,6 @@ NOT_BUILT = {
     "corner:ff": "the FF corner is for the next release",
     "corner:ss": "the SS corner is for the next release",
     "cells:seq": "the SEQ flip-flops are for the next release",
-    "study:resistance": "the series-resistance study is not built yet",
     "study:wire": "the wire study is not built yet",
     "study:current": "the output-current study is not built yet",
     "current:rule_file": "no current-density rule file has been supplied",
@@ -145,6 +144,47 @@ def _other_load_items(result):
     return [Item(key, record["passed"], detail, worst, 5.0)]
 
 
+def _case_text(case, value):
+    where = f"{case['pin']} {case['edge']} at {case['load']:.4g} fF, drop {value['fraction']:g} ({value['ohms']:.4g} ohm)"
+    if value["result"] == "unresolved":
+        return f"{where}: unresolved, measured {value['measured']:.2f} ps"
+    share = resistance.error_share(value)
+    return (f"{where}: predicted {value['predicted']:.2f} ps, measured {value['measured']:.2f} ps, error "
+            f"{value['error']:+.2f} ps ({share:+.1f} %)")
+
+
+def resistance_items(results, study):
+    """The series-resistance study per cell: that it ran on the current job record and decided everything,
+    its cases against the judge, and the answer for each finding. A missing record fails."""
+    cells = {} if study is None else study.get("cells", {})
+    items = []
+    for result in results:
+        tail = f"{result['cell']}/{result['corner']}"
+        record = cells.get(tail)
+        run_key = f"{OWN}:resistance_run:{tail}"
+        if record is None:
+            items.append(Item(run_key, False, "no record of the series-resistance study (jamlimit explain)"))
+            continue
+        if record.get("digest") != resistance.digest(result):
+            items.append(Item(run_key, False, "the series-resistance study ran on an older job record"))
+            continue
+        problems = resistance.undecided(record)
+        found = resistance.counts([record])
+        items.append(Item(run_key, not problems, "; ".join(problems) or
+                          f"{sum(found.values())} cases and {len(record['findings'])} findings decided"))
+        listed = resistance.misses(record)
+        shares = [abs(resistance.error_share(value)) for _, value in listed if value["result"] == "miss"]
+        summary = (f"{found['hold']} hold, {found['miss']} miss, {found['unresolved']} unresolved, "
+                   f"{found['failed']} failed")
+        items.append(Item(f"{OWN}:resistance:{tail}", not listed and not problems,
+                          "; ".join([summary] + [_case_text(case, value) for case, value in listed]),
+                          max(shares) if shares else None, resistance.BOUND_PCT))
+        for finding in record["findings"]:
+            items.append(Item(f"{OWN}:resistance_finding:{tail}/{finding['pin']}", finding["decided"],
+                              finding["answer"]))
+    return items
+
+
 def path_items(timed):
     """The timed-path gate: one item per judged path and input edge, and one for its coverage."""
     if timed is None:
@@ -164,8 +204,8 @@ def path_items(timed):
     return items
 
 
-def collect(results, written, mapping, timed=None):
-    items = path_items(timed)
+def collect(results, written, mapping, timed=None, study=None):
+    items = path_items(timed) + resistance_items(results, study)
     for result in results:
         items += job_items(result)
     items += kit_median_items(results)

@@ -430,7 +430,7 @@ def missing_record(build):
     return path
 
 
-@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths"])
+@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths", "explain"])
 @pytest.mark.parametrize("defect", [failed_job, older_library, missing_record])
 def test_command_refuses_what_is_not_current(sample_build, command, defect):
     named = defect(sample_build)

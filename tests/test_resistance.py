@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import kit, resistance
+from jamlimit import kit, resistance, verdicts
 
 INVERTER = "INVx8_ASAP7_75t_R"
 PS = 1e-12
@@ -134,6 +134,45 @@ def test_placement_matches_resistor_in_the_rail_by_hand(inverter_job, tmp_path):
         # the bound is far tighter than the change a drain-side or doubled resistor makes
         assert abs(on_drain - placed) > 20e-3 * zero
         assert abs(doubled - placed) > 20e-3 * zero
+
+
+def hand_delays(job, folder, slew, load, n_ohms, p_ohms):
+    """Delays in ps of INVx8 with resistors in its VSS and VDD lines, from a deck of our own."""
+    wave = job.header.driver_waveform
+    times = wave["values"][list(wave["index_1"]).index(slew)]
+    points = ["0 0"] + [f"{20 + t:.6g}p {0.7 * v:.6g}" for t, v in zip(times, wave["index_2"])]
+    points += [f"{1020 + t:.6g}p {0.7 * (1 - v):.6g}" for t, v in zip(times, wave["index_2"])]
+    lines = ["* hand-placed source resistors, transient", f'.include "{job.models}"',
+             f'.include "{job.netlist_path}"', ".options klu abstol=1e-11", ".temp 25", "VDD vdd 0 0.7",
+             f"VA A 0 PWL({' '.join(points)})", f"RN vss_cell 0 {n_ohms:g}", f"RP vdd_cell vdd {p_ohms:g}",
+             f"X1 vss_cell vdd_cell A Y {job.name}", f"CY Y 0 {load:g}f", ".control", "tran 0.2p 2000p 0 0.2p",
+             "meas tran fall trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1",
+             "meas tran rise trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 rise=1",
+             'echo "UNIT fall $&fall"', 'echo "UNIT rise $&rise"', ".endc", ".end"]
+    folder.mkdir(parents=True)
+    kit.write_spiceinit(folder)
+    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = {line.split()[1]: float(line.split()[2]) / PS for line in run.stdout.splitlines()
+             if line.startswith("UNIT ") and len(line.split()) == 3}
+    assert run.returncode == 0 and set(found) == {"rise", "fall"}, run.stdout[-2000:]
+    return found
+
+
+def test_measured_shift_matches_resistors_in_the_rails_by_hand(inverter_job, tmp_path):
+    slew, load, n_ohms, p_ohms = 40.0, 100.0, 80.0, 120.0
+    state = first_state(inverter_job, "Y")
+    copy = resistance.copy_job(inverter_job, {("Y", "n"): n_ohms, ("Y", "p"): p_ohms}, tmp_path / "copy")
+    expected = resistance.scaled(inverter_job, 1.5)
+    [(without, _)] = ch.measure(inverter_job, [(state, slew, load)], "unit", expected=expected)
+    [(placed, _)] = ch.measure(copy, [(state, slew, load)], "unit", expected=expected)
+    plain = hand_delays(inverter_job, tmp_path / "plain", slew, load, 1e-6, 1e-6)
+    by_hand = hand_delays(inverter_job, tmp_path / "hand", slew, load, n_ohms, p_ohms)
+    for edge in ("rise", "fall"):
+        shift = placed[f"cell_{edge}"] - without[f"cell_{edge}"]
+        hand_shift = by_hand[edge] - plain[edge]
+        # swapped sides would show, since the two resistors and shifts differ by half
+        assert shift == pytest.approx(hand_shift, rel=0.02)
 
 
 # PREDICTION
@@ -268,40 +307,77 @@ def test_other_cause_where_the_output_follows_a_higher_default():
     assert resistance.other_cause(finding_row(320.0, 320.0)) is None
 
 
-def hand_delays(job, folder, slew, load, n_ohms, p_ohms):
-    """Delays in ps of INVx8 with resistors in its VSS and VDD lines, from a deck of our own."""
-    wave = job.header.driver_waveform
-    times = wave["values"][list(wave["index_1"]).index(slew)]
-    points = ["0 0"] + [f"{20 + t:.6g}p {0.7 * v:.6g}" for t, v in zip(times, wave["index_2"])]
-    points += [f"{1020 + t:.6g}p {0.7 * (1 - v):.6g}" for t, v in zip(times, wave["index_2"])]
-    lines = ["* hand-placed source resistors, transient", f'.include "{job.models}"',
-             f'.include "{job.netlist_path}"', ".options klu abstol=1e-11", ".temp 25", "VDD vdd 0 0.7",
-             f"VA A 0 PWL({' '.join(points)})", f"RN vss_cell 0 {n_ohms:g}", f"RP vdd_cell vdd {p_ohms:g}",
-             f"X1 vss_cell vdd_cell A Y {job.name}", f"CY Y 0 {load:g}f", ".control", "tran 0.2p 2000p 0 0.2p",
-             "meas tran fall trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1",
-             "meas tran rise trig v(A) val=0.35 fall=1 targ v(Y) val=0.35 rise=1",
-             'echo "UNIT fall $&fall"', 'echo "UNIT rise $&rise"', ".endc", ".end"]
-    folder.mkdir(parents=True)
-    kit.write_spiceinit(folder)
-    (folder / "hand.sp").write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    found = {line.split()[1]: float(line.split()[2]) / PS for line in run.stdout.splitlines()
-             if line.startswith("UNIT ") and len(line.split()) == 3}
-    assert run.returncode == 0 and set(found) == {"rise", "fall"}, run.stdout[-2000:]
-    return found
+# VERDICTS
+
+def record(result, results, findings=()):
+    cases = [{"pin": "Y", "edge": "rise", "load": 227.3, "load_kind": "max_capacitance", "values": [
+        dict(value, ohms=20.0 * (index + 1)) for index, value in enumerate(results)]}]
+    return {"cells": {f"{result['cell']}/tt": {"cell": result["cell"], "corner": "tt",
+                                                "digest": resistance.digest(result), "cases": cases,
+                                                "findings": list(findings), "problems": []}}}
 
 
-def test_measured_shift_matches_resistors_in_the_rails_by_hand(inverter_job, tmp_path):
-    slew, load, n_ohms, p_ohms = 40.0, 100.0, 80.0, 120.0
-    state = first_state(inverter_job, "Y")
-    copy = resistance.copy_job(inverter_job, {("Y", "n"): n_ohms, ("Y", "p"): p_ohms}, tmp_path / "copy")
-    expected = resistance.scaled(inverter_job, 1.5)
-    [(without, _)] = ch.measure(inverter_job, [(state, slew, load)], "unit", expected=expected)
-    [(placed, _)] = ch.measure(copy, [(state, slew, load)], "unit", expected=expected)
-    plain = hand_delays(inverter_job, tmp_path / "plain", slew, load, 1e-6, 1e-6)
-    by_hand = hand_delays(inverter_job, tmp_path / "hand", slew, load, n_ohms, p_ohms)
-    for edge in ("rise", "fall"):
-        shift = placed[f"cell_{edge}"] - without[f"cell_{edge}"]
-        hand_shift = by_hand[edge] - plain[edge]
-        # swapped sides would show, since the two resistors and shifts differ by half
-        assert shift == pytest.approx(hand_shift, rel=0.02)
+RESULT = {"cell": INVERTER, "corner": "tt", "limits": {}}
+HOLD = {"fraction": 0.02, "predicted": 10.0, "measured": 10.1, "error": -0.1, "result": "hold"}
+MISS = {"fraction": 0.10, "predicted": 31.55, "measured": 26.87, "error": 4.68, "result": "miss"}
+
+
+def by_key(items):
+    return {item.key: item for item in items}
+
+
+def test_missing_study_fails():
+    items = by_key(verdicts.resistance_items([RESULT], None))
+    assert not items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
+
+
+def test_study_of_an_older_record_fails():
+    study = record(dict(RESULT, run="an older run"), [HOLD])
+    items = by_key(verdicts.resistance_items([RESULT], study))
+    assert not items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
+    assert "older job record" in items[f"jamlimit:resistance_run:{INVERTER}/tt"].detail
+
+
+def test_miss_fails_with_its_error_and_holding_cell_passes():
+    items = by_key(verdicts.resistance_items([RESULT], record(RESULT, [HOLD, MISS])))
+    assert items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
+    item = items[f"jamlimit:resistance:{INVERTER}/tt"]
+    assert not item.passed
+    assert "Y rise at 227.3 fF, drop 0.1 (40 ohm): predicted 31.55 ps, measured 26.87 ps, error +4.68 ps (+17.4 %)" \
+        in item.detail
+    assert item.figure == pytest.approx(17.42, rel=1e-3)
+    assert by_key(verdicts.resistance_items([RESULT], record(RESULT, [HOLD])))[
+        f"jamlimit:resistance:{INVERTER}/tt"].passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_miss_is_the_figure_in_both_orders(order):
+    smaller = dict(MISS, fraction=0.22, predicted=35.05, measured=32.81, error=2.24)
+    item = by_key(verdicts.resistance_items([RESULT], record(RESULT, [MISS, smaller][::order])))[
+        f"jamlimit:resistance:{INVERTER}/tt"]
+    assert item.figure == pytest.approx(17.42, rel=1e-3)
+
+
+def test_miss_on_a_zero_shift_is_listed():
+    value = dict(MISS, measured=0.0, error=31.55)
+    assert resistance.error_share(value) == math.inf
+    item = by_key(verdicts.resistance_items([RESULT], record(RESULT, [value])))[f"jamlimit:resistance:{INVERTER}/tt"]
+    assert not item.passed and "(+inf %)" in item.detail
+
+
+def test_unresolved_and_failed_cases_do_not_pass():
+    unresolved = dict(HOLD, measured=1.2, result="unresolved")
+    failed = dict(HOLD, measured=None, result="failed", reason="run with R_s: measure failed")
+    for value in (unresolved, failed):
+        items = by_key(verdicts.resistance_items([RESULT], record(RESULT, [value])))
+        assert not items[f"jamlimit:resistance:{INVERTER}/tt"].passed
+    items = by_key(verdicts.resistance_items([RESULT], record(RESULT, [failed])))
+    assert not items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
+
+
+def test_undecided_finding_fails():
+    finding = {"pin": "Y", "decided": False, "answer": "undecided: an I_sat with R_s was not measured"}
+    items = by_key(verdicts.resistance_items([RESULT], record(RESULT, [HOLD], [finding])))
+    assert not items[f"jamlimit:resistance_finding:{INVERTER}/tt/Y"].passed
+    assert not items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
+
