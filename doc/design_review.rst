@@ -24,7 +24,7 @@ Findings R1 to R13
      - No drain of INVx8 sits on Y, so a resistor placed by drain lands nowhere.
      - high
      - Output-stage devices are found through the output pin's ``PM_`` instance, and the source is the channel terminal traced to a rail.
-     - ``tests/test_kit.py`` (INVx8 and BUFx4f output stages); the resistance study that uses it is not built yet
+     - ``tests/test_kit.py`` (INVx8 and BUFx4f output stages); ``tests/test_resistance.py``: the source resistor lowers I_sat on INVx8_R (Y) and FAx1_R (CON and SN), the copy differs from the prepared netlist only by the resistors and their nodes and each moved terminal is the rail side of an output-stage device, and INVx8_R with the same resistors placed by hand in its VSS and VDD lines gives the same I_sat within 0.1 % and the same delay shifts within 2 %, where a doubled resistor or one on the drain side moves I_sat by more than 2 %; ``jamlimit explain`` in CI on the sample
    * - R3
      - The written tables hold ngspice values, so signoff ``reference`` never judges the fitted model.
      - medium

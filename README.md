@@ -32,8 +32,9 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 | `lib/<corner>/<cell>.lib` | `jamlimit run` | the written libraries |
 | `written.json` | `jamlimit run` | the libraries written and the cells left out, with the reason |
 | `mapping.json`, `paths.json` | `jamlimit map`, `jamlimit paths` | mapping and timed-path results |
+| `resistance.json` | `jamlimit explain` | the series-resistance study per cell: resistances, currents, shifts, findings, cost |
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
-| `reports/` | `jamlimit report`, `jamlimit paths` | `findings.md`, `summary.md`, `paths.md` and the histograms |
+| `reports/` | `jamlimit report`, `jamlimit paths`, `jamlimit explain` | `findings.md`, `summary.md`, `paths.md`, `resistance.md` and the histograms |
 
 `make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %.
 
@@ -54,10 +55,11 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 | limits | `jamlimit/limits.py` | max_capacitance per output pin and its direct runs |
 | liberty | `jamlimit/liberty.py` | `build/<set>/lib/<corner>/<cell>.lib` |
 | mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, with an equivalence proof |
+| series resistance | `jamlimit/resistance.py` | `build/<set>/reports/resistance.md`: predicted and measured delay shifts with a resistor in the source of each output-stage transistor, and what a source resistance can say about each finding |
 | timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit map`, `jamlimit paths`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 ## Checks
 
@@ -72,8 +74,19 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | drive model on the refinement midpoints inside the base grid, per arc state, kind and edge | median at most 25 % (own gate) |
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
+| series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
 
 The specification bounds the worst error on points that a model never saw at 5 % or 2 ps. We meet it where a model is used, with the refinement midpoints of every written table against bilinear interpolation and with the direct run at each limit (the first three rows). No written table value comes from the drive model, which is coarse over the whole grid. Its two medians are the claim's own figure against the kit and our own gate on the midpoints, and neither is the bound on unseen points. `summary.md` gives each arc state's worst error against the kit beside its median, because that is where the small model stops holding.
 
 The design review and what covers each finding are in `doc/design_review.rst`.
+
+## Series source resistance
+
+`jamlimit explain --set <set>` reads the job records of a built set and tests the drive model's extrinsic term against a resistance in the source of the output stage (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, sections 2.8 and 2.12). For each cell it writes copies of the prepared netlist with a resistor between the rail side of every output-stage transistor and its source net. The devices are found through the output pin's `PM_` instance as for `isat.sp`, the drain side gets no resistor, and fingers whose sources meet at one node share one resistor, so that the whole stage current passes it. The original netlist is not changed, and each copy is its own include file, so its content keys its own cache records.
+
+For the limiting state of each output pin the resistances are set so that R_s·I_sat/V_DD is 0.02, 0.10 and 0.22 on each edge, I_sat is measured again on each copy, and the predicted shift C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)) is compared with direct runs with and without the resistors. These runs use the middle slew of the shipped index, at the pin's max_capacitance and at the middle load of the index, and share one window and time step. A prediction holds within 5 % of the measured shift or 2 ps, and a case whose shift stays under 2 ps at every resistance is unresolved. For each finding of the findings report the study also states whether a source resistance could move the derived limit onto the shipped one, checked by one direct run at that resistance, and names the limit's other cause where the job record shows one.
+
+The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors.
+
+On the sample, `jamlimit explain --set sample` at commit d764d85, on the job records of `jamlimit run --set sample` at commit bb120ca, judged 72 cases. 57 hold, 15 miss and none is unresolved. Every cell has at least one miss. In a clone with an empty cache it simulated 95 points in 17.7 core-seconds (FAx1_R 35 points and 10.2 core-seconds) and took 17 s with three workers, so it adds well under a minute to CI.
