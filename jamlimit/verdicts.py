@@ -1,5 +1,6 @@
 import fnmatch
 import json
+import math
 import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -174,6 +175,7 @@ def resistance_items(results, study):
                           f"{sum(found.values())} cases and {len(record['findings'])} findings decided"))
         listed = resistance.misses(record)
         shares = [abs(resistance.error_share(value)) for _, value in listed if value["result"] == "miss"]
+        shares = [share for share in shares if math.isfinite(share)]
         summary = (f"{found['hold']} hold, {found['miss']} miss, {found['unresolved']} unresolved, "
                    f"{found['failed']} failed")
         items.append(Item(f"{OWN}:resistance:{tail}", not listed and not problems,

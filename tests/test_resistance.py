@@ -363,6 +363,7 @@ def test_miss_on_a_zero_shift_is_listed():
     assert resistance.error_share(value) == math.inf
     item = by_key(verdicts.resistance_items([RESULT], record(RESULT, [value])))[f"jamlimit:resistance:{INVERTER}/tt"]
     assert not item.passed and "(+inf %)" in item.detail
+    assert item.figure is None
 
 
 def test_unresolved_and_failed_cases_do_not_pass():
