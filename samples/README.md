@@ -79,3 +79,18 @@ The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 
 | over | AOI22xp5_L A1 into five INVx8_R at 320 ps | 185.54 / 233.94 | +1.1 % / −1.6 % (not gated) |
 
 The path through FAx1_R (p7) is not judged, because FAx1 is left out of the library. In the over-limit case the AOI22's rising output reaches 370 ps in ngspice against its 320 ps max_transition, and OpenSTA flags the net (19.7 fF of pin capacitance against 18.36 fF). The worst path is p4, whose XOR2 stage output slew is 17.8 ps in OpenSTA against 8.1 ps in ngspice. That is OpenSTA's slew merging over disabled `when` groups, described in the findings report.
+
+## Series source resistance
+
+`jamlimit explain --set library` at commit 3b18887, on the job records of `jamlimit run --set library` at commit 0a52e08, judged 252 cases (cell, output pin, edge, load and resistance). 196 hold, 56 miss and none is unresolved. Each entry is holds and misses out of 12 cases, 24 for FAx1 with its two outputs. The worst miss is the predicted shift against the measured one.
+
+| cell | R | L | SL | worst miss (R / L / SL) |
+|---|---|---|---|---|
+| INVx8 | 8 / 4 | 8 / 4 | 10 / 2 | +18.0 % (+10.53 ps) / +17.1 % (+8.00 ps) / +11.6 % (+4.53 ps) |
+| BUFx4f | 10 / 2 | 11 / 1 | 12 / 0 | +7.2 % (+5.16 ps) / +6.0 % (+3.47 ps) / none |
+| AOI22xp5 | 10 / 2 | 9 / 3 | 11 / 1 | +13.2 % (+2.31 ps) / +15.8 % (+2.15 ps) / +15.2 % (+3.87 ps) |
+| XOR2xp5 | 6 / 6 | 6 / 6 | 8 / 4 | +9.5 % (+57.86 ps) / +10.0 % (+48.90 ps) / +7.8 % (+32.62 ps) |
+| MAJIxp5 | 6 / 6 | 6 / 6 | 6 / 6 | +12.9 % (+79.39 ps) / +15.1 % (+74.84 ps) / +12.4 % (+51.81 ps) |
+| FAx1 (CON, SN) | 22 / 2 | 24 / 0 | 23 / 1 | −19.4 % (−2.94 ps) / none / −19.8 % (−2.68 ps) |
+
+The extrinsic term over-predicts the shift at max_capacitance by about 6 % to 18 % on every cell but FAx1, whose SN shift at the middle load it under-predicts by about 19 %. A source resistance accounts for none of the 15 findings. INVx8 R and L and AOI22xp5 R already derive a limit below the shipped one, so no positive resistance can raise it. For the 12 SIMPLE outputs the resistance that would move the limit onto the shipped one is a source drop of 1.3 to 9.1 times V_DD, and the direct run there gives 4418 ps to 5053 ps against 4000 ps. Those limits follow the 4000 ps `default_max_transition`.
