@@ -16,7 +16,7 @@ We chose the divisor against a tight reference (a ten-thousandth of the window a
 | transition / 40 | 0.025 % | 0.081 % | 0.30 | 0.76 |
 | tight reference | | | 4.88 | 9.36 |
 
-The bound is 0.5 %, so a divisor of 10 misses, and 20 halves the cost with margin. The worst transition changes sit at the slowest input slews, where the output edge is short against the window. Every point of the chosen step takes either the transition over 20 or a thousandth of the window, so its change is one of the two rows above. `make check-step` repeats the comparison on the committed code, and `tests/test_stepcheck.py` holds the worst point of each arc in CI. Note that the shipped transition overstates the simulated one by 1.08 to 1.36 times on these arcs, so the step is finer than a twentieth of the real edge. ngspice's own step control, left uncapped, gave errors of up to 80 % in transition, because its default charge tolerance is larger than the charge on a 1 fF load.
+The bound is 0.5 %, so a divisor of 10 misses, and 20 halves the cost with margin. The worst transition changes sit at the slowest input slews, where the output edge is short against the window. Every point of the chosen step takes either the transition over 20 or a thousandth of the window, so its change is one of the two rows above. `make check-step` repeats the comparison on the committed code. At commit 45ef957 it gave a worst change of 0.054 % in delay (FAx1_R SN from A at 5 ps and 0.72 fF) and 0.311 % in transition (INVx8_R Y at 320 ps and 5.76 fF), over 588 values, in 1,293 core-s with the tight reference. `tests/test_stepcheck.py` holds the worst point of each arc in CI. Note that the shipped transition overstates the simulated one by 1.08 to 1.36 times on these arcs, so the step is finer than a twentieth of the real edge. ngspice's own step control, left uncapped, gave errors of up to 80 % in transition, because its default charge tolerance is larger than the charge on a 1 fF load.
 
 ## Sample
 
