@@ -17,6 +17,7 @@ run: venv
 	$(JAMLIMIT) run --set $(SET)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
+	$(JAMLIMIT) wire --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
@@ -27,6 +28,7 @@ test: venv
 	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
+	$(JAMLIMIT) wire --set sample || failed="$$failed wire"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \

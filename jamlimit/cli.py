@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import flow, liberty, mapping, paths, report, sets, shipped, stepcheck, verdicts
+from . import flow, liberty, mapping, paths, report, sets, shipped, stepcheck, verdicts, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -309,7 +309,8 @@ def cmd_verdicts(args):
     mapped = _read_json(build / "mapping.json", "mapping result") if (build / "mapping.json").exists() else \
         [{"flavour": "*", "corner": "*", "passed": False, "message": "the mapping check did not run"}]
     timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
-    items = verdicts.collect(results, written, mapped, timed)
+    studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
+    items = verdicts.collect(results, written, mapped, timed) + verdicts.wire_items(studied, args.set)
     path = verdicts.write(items, build / "verdicts.json")
     rows = verdicts.read_pending(ROOT / "signoff" / "pending")
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -324,6 +325,23 @@ def cmd_verdicts(args):
     print(f"own checks: {len(items) - failed} pass, {failed} fail (pending rows cover {failed - len([p for p in problems if 'without a pending row' in p or 'accuracy gate missed' in p])}), "
           f"{len(problems)} problems")
     return 1 if problems else 0
+
+
+def cmd_wire(args):
+    build = ROOT / "build" / args.set
+    _check_built(build, args.set)
+    try:
+        record = wire.run_set(args.set, build, ROOT / "build" / "cache", args.jobs,
+                              run_label(f"jamlimit wire --set {args.set}"))
+    except (wire.WireError, paths.PathError) as error:
+        raise SystemExit(f"jamlimit: {error}")
+    for line in wire.summary_lines(record):
+        print(line)
+    print(f"wire report in {build / 'reports' / 'wire.md'}")
+    unfinished = wire.unfinished(record)
+    for text in unfinished:
+        print(f"jamlimit: wire study incomplete: {text}")
+    return 1 if unfinished else 0
 
 
 def _workers(text):
@@ -364,6 +382,12 @@ def main(argv=None):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
         sub.set_defaults(handler=handler)
+    study = commands.add_parser("wire", help="Sakurai's formula against a ladder, the cells' prediction and the "
+                                "longest wire under max_transition")
+    study.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    study.add_argument("--jobs", type=_workers, default=os.cpu_count(),
+                       help="worker processes, each running one ngspice at a time (default: %(default)s)")
+    study.set_defaults(handler=cmd_wire)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")
     step.set_defaults(handler=lambda args: stepcheck.main([]))

@@ -4,7 +4,7 @@ import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import report, sets
+from . import limits, report, sets
 from .files import write_file
 
 OWN = "jamlimit"
@@ -18,7 +18,6 @@ NOT_BUILT = {
     "corner:ss": "the SS corner is for the next release",
     "cells:seq": "the SEQ flip-flops are for the next release",
     "study:resistance": "the series-resistance study is not built yet",
-    "study:wire": "the wire study is not built yet",
     "study:current": "the output-current study is not built yet",
     "current:rule_file": "no current-density rule file has been supplied",
     "peer:charlib": "the CharLib comparison is not built yet",
@@ -161,6 +160,56 @@ def path_items(timed):
                           None if record["over_limit"] else 10.0))
     items.append(Item(f"{OWN}:paths:coverage", not timed["problems"],
                       "; ".join(timed["problems"]) or "every written cell drives and receives on a judged path"))
+    return items
+
+
+def wire_items(study, set_name):
+    """The wire study: the formula grid, and per cell, output pin and layer the longest wire's direct run and
+    its SPEF; a missing record, cell, pin or layer is a failing item."""
+    if study is None:
+        return [Item(f"{OWN}:wire:run", False, "the wire study did not run")]
+    if study.get("set") != set_name:
+        return [Item(f"{OWN}:wire:run", False, f"the wire record is of the {study.get('set')} set")]
+    grid = study["formula"]
+    summary = grid.get("summary")
+    detail = "; ".join(grid.get("failures", [])) or "complete"
+    if summary:
+        detail = (f"worst {summary['worst_pct']:+.2f} %, median {summary['median_pct']:+.2f} % over "
+                  f"{summary['count']} points, reported beside the thesis's 1.1 % and not gated; {detail}")
+    items = [Item(f"{OWN}:wire:formula", bool(grid.get("complete")), detail,
+                  None if not summary else abs(summary["worst_pct"]))]
+    records = {record["cell"]: record for record in study["cells"]}
+    for cell, flavour in sets.SETS[set_name]:
+        name = sets.full_name(cell, flavour)
+        for corner in sets.BUILT_CORNERS:
+            key = f"{OWN}:wire:{name}/{corner}"
+            record = records.get(name)
+            if record is None or "error" in record or not record.get("pins"):
+                items.append(Item(key, False, "no wire record" if record is None else
+                                  record.get("error", "no output pin studied")))
+                continue
+            for pin, entry in sorted(record["pins"].items()):
+                if "error" in entry:
+                    items.append(Item(f"{key}/{pin}", False, entry["error"]))
+                    continue
+                rows = entry.get("comparison", [])
+                failed = [row for row in rows if "failed" in row]
+                wanted = 2 * len(study["layers"]) * len(study["lengths"])
+                items.append(Item(f"{key}/{pin}/compare", not failed and len(rows) == wanted,
+                                  f"{len(rows) - len(failed)} of {wanted} cell runs into the ladder measured; "
+                                  "reported, not gated"))
+                for layer in study["layers"]:
+                    found = entry.get("longest", {}).get(layer)
+                    if found is None:
+                        items.append(Item(f"{key}/{pin}/{layer}", False, "no longest wire"))
+                        continue
+                    length = "" if found.get("length") is None else f"{found['length']:.4g} um: "
+                    error = found.get("error_pct")
+                    items.append(Item(f"{key}/{pin}/{layer}", bool(found.get("passed")), length + found["detail"],
+                                      None if error is None else abs(error), limits.BOUND_PCT))
+                    spef = found.get("spef")
+                    if spef and spef.get("judged"):
+                        items.append(Item(f"{key}/{pin}/{layer}/spef", bool(spef["passed"]), spef["detail"]))
     return items
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from jamlimit import cli, flow, liberty, mapping, paths, report, sets, shipped, spice, verdicts
+from jamlimit import cli, flow, liberty, mapping, paths, report, sets, shipped, spice, verdicts, wire
 
 INVERTER = "INVx8_ASAP7_75t_R"
 ONE_CELL = ["--only", INVERTER, "--jobs", "1"]
@@ -407,7 +407,7 @@ def sample_build(tmp_path, monkeypatch):
     def ran(*args, **kwargs):
         raise AssertionError("the command ran")
     for module, name in ((mapping, "check_mapping"), (verdicts, "collect"), (report, "write_reports"),
-                         (paths, "run_set")):
+                         (paths, "run_set"), (wire, "run_set")):
         monkeypatch.setattr(module, name, ran)
     return build
 
@@ -430,7 +430,7 @@ def missing_record(build):
     return path
 
 
-@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths"])
+@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths", "wire"])
 @pytest.mark.parametrize("defect", [failed_job, older_library, missing_record])
 def test_command_refuses_what_is_not_current(sample_build, command, defect):
     named = defect(sample_build)
@@ -439,7 +439,7 @@ def test_command_refuses_what_is_not_current(sample_build, command, defect):
     assert str(named) in str(stop.value.code)
 
 
-@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths"])
+@pytest.mark.parametrize("command", ["map", "verdicts", "report", "paths", "wire"])
 def test_command_takes_a_current_build(sample_build, command):
     with pytest.raises(AssertionError, match="the command ran"):
         cli.main([command, "--set", "sample"])

@@ -164,3 +164,91 @@ def test_missing_pending_list_names_the_file(tmp_path):
 def test_unseen_item_is_named_an_own_gate():
     [item] = [item for item in verdicts.job_items(result_with_medians([4.0, 0.5, 80.0])) if ":unseen:" in item.key]
     assert "own gate" in item.detail and "worst 80.0 %" in item.detail
+
+
+# WIRE STUDY
+
+SAMPLE = ["INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_L",
+          "FAx1_ASAP7_75t_R"]
+LAYERS = ["M2", "M3"]
+
+
+def longest(passed=True, length=120.0, error=-0.2, spef=True):
+    return {"layer": "M2", "length": length, "transition": 319.4, "error_pct": error, "passed": passed,
+            "detail": "within bound" if passed else "far-end transition 340 is +20 from 320",
+            "spef": {"judged": spef, "passed": True if spef else None, "detail": "OpenSTA reads it with no warning"}}
+
+
+def study(**changes):
+    rows = [{"layer": layer, "length": 25.0, "edge": edge, "spice_ps": 40.0} for layer in LAYERS
+            for edge in ("rise", "fall")]
+    pin = {"pin": "Y", "comparison": rows, "longest": {layer: longest() for layer in LAYERS}}
+    record = {"set": "sample", "layers": LAYERS, "lengths": [25.0],
+              "formula": {"complete": True, "failures": [],
+                          "summary": {"worst_pct": -3.85, "median_pct": -2.28, "count": 81}},
+              "cells": [{"cell": name, "corner": "tt", "pins": {"Y": pin}} for name in SAMPLE]}
+    record.update(changes)
+    return record
+
+
+def wire_failures(record):
+    return [item.key for item in verdicts.wire_items(record, "sample") if not item.passed]
+
+
+def test_wire_study_that_did_not_run_fails():
+    items = verdicts.wire_items(None, "sample")
+    assert [(item.key, item.passed) for item in items] == [("jamlimit:wire:run", False)]
+    assert wire_failures(study(set="library")) == ["jamlimit:wire:run"]
+
+
+def test_complete_wire_study_passes():
+    items = verdicts.wire_items(study(), "sample")
+    assert wire_failures(study()) == []
+    keys = [item.key for item in items]
+    assert "jamlimit:wire:formula" in keys
+    assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3" in keys
+    assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3/spef" in keys
+    assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/compare" in keys
+
+
+def test_wire_miss_missing_layer_and_missing_cell_fail():
+    record = study()
+    record["cells"][0] = {"cell": SAMPLE[0], "corner": "tt", "pins": {"Y": dict(
+        record["cells"][0]["pins"]["Y"], longest={"M2": longest(passed=False, error=6.25)})}}
+    del record["cells"][-1]
+    assert wire_failures(record) == ["jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2",
+                                     "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3",
+                                     "jamlimit:wire:FAx1_ASAP7_75t_R/tt"]
+
+
+def test_wire_run_that_failed_fails():
+    record = study(formula={"complete": False, "failures": ["R/r_t 0.1, C/c_l 0.1: measure failed: t90"]})
+    record["cells"][1] = {"cell": SAMPLE[1], "corner": "tt", "pins": {}, "error": "crash: SpiceError"}
+    rows = record["cells"][2]["pins"]["Y"]["comparison"]
+    record["cells"][2]["pins"]["Y"] = dict(record["cells"][2]["pins"]["Y"],
+                                           comparison=rows[:-1] + [dict(rows[-1], failed="measure failed: n2")])
+    record["cells"][3] = {"cell": SAMPLE[3], "corner": "tt", "pins": {"Y": {"pin": "Y", "error": "no limit"}}}
+    assert wire_failures(record) == ["jamlimit:wire:formula", "jamlimit:wire:BUFx4f_ASAP7_75t_R/tt",
+                                     "jamlimit:wire:XOR2xp5_ASAP7_75t_SL/tt/Y/compare",
+                                     "jamlimit:wire:AOI22xp5_ASAP7_75t_L/tt/Y"]
+
+
+def test_zero_length_wire_passes_and_unjudged_spef_gives_no_item():
+    record = study()
+    zero = dict(longest(length=0.0, error=None), spef=None,
+                detail="over the limit with no wire (330 against 320), so the longest wire is zero")
+    unjudged = longest(spef=False)
+    record["cells"][0]["pins"]["Y"] = dict(record["cells"][0]["pins"]["Y"], longest={"M2": zero, "M3": unjudged})
+    items = {item.key: item for item in verdicts.wire_items(record, "sample")}
+    assert items["jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2"].passed
+    assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2/spef" not in items
+    assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3/spef" not in items
+
+
+def test_wire_miss_stands_under_its_row():
+    record = study()
+    record["cells"][0]["pins"]["Y"] = dict(record["cells"][0]["pins"]["Y"],
+                                           longest={"M2": longest(passed=False, error=6.25), "M3": longest()})
+    items = verdicts.wire_items(record, "sample")
+    assert verdicts.judge(items, rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2"), "sample") == []
+    assert verdicts.judge(items, rows(), "sample")[0].startswith("failure without a pending row: jamlimit:wire:")
