@@ -334,6 +334,9 @@ def formula_grid(folder, cache, ratios=RATIOS):
     record["complete"] = not failures and len(rows) == len(cases) and len(checks) == len(corners)
     if rows:
         record["summary"] = spread([row["error_pct"] for row in rows])
+        line = [row["error_pct"] for row in rows if row["r_ratio"] >= 1 and row["c_ratio"] >= 1]
+        if line:
+            record["line_summary"] = spread(line)
     if checks:
         record["ladder_worst_pct"] = max((check["error_pct"] for check in checks), key=abs)
     return record
@@ -545,6 +548,31 @@ def compare(job, case, layers, lengths, r_90, folder):
     return rows
 
 
+def slower_edge(values):
+    """The larger far-end transition of the two output edges of one run."""
+    return max(values[edge]["transition"] for edge in EDGES)
+
+
+def steeper(fits):
+    """The transition fit of the edge whose transition grows fastest with load."""
+    return max((fits[f"transition_{edge}"] for edge in EDGES), key=lambda fit: fit["voltage"] / fit["isat"])
+
+
+def judge_states(transitions, searched, limit, time_scale):
+    """The direct run of every state at the reported length: the searched state within 5 % or 2 ps of the
+    limit, and no other state over it by more than that. A state without a transition fails."""
+    passed, detail = judge(transitions.get(searched), limit, time_scale)
+    problems = [] if passed else [detail]
+    for label, value in sorted(transitions.items()):
+        if label == searched:
+            continue
+        if value is None or not math.isfinite(value):
+            problems.append(f"{label} gave no far-end transition")
+        elif not limits.under_limit(value, limit, time_scale):
+            problems.append(f"{label} reaches {value:.4g}, over {limit:g} by more than the bound")
+    return not problems, "; ".join(problems) or "within bound"
+
+
 def far_transitions(job, case, layer, length, slew, states, folder, title):
     """The larger far-end transition of the two edges per state, None where a run failed, with reasons."""
     wire = layer.wire(length)
@@ -553,7 +581,7 @@ def far_transitions(job, case, layer, length, slew, states, folder, title):
     transitions, reasons = {}, []
     for arc_state, run in zip(states, _run(job, points, folder, title)):
         values, reason = far_end(job, arc_state, run)
-        transitions[arc_state.label] = None if values is None else max(values[edge]["transition"] for edge in EDGES)
+        transitions[arc_state.label] = None if values is None else slower_edge(values)
         if values is None:
             reasons.append(f"{arc_state.label}: {reason}")
     return transitions, reasons
@@ -570,7 +598,7 @@ def longest_wire(job, case, layer, folder, written_lib):
         return found[case.arc_state.label]
 
     try:
-        fit = max((case.fits[f"transition_{edge}"] for edge in EDGES), key=lambda item: item["voltage"] / item["isat"])
+        fit = steeper(case.fits)
         guess = first_guess(fit, case.search_slew, case.load, layer, limit, job.time_scale, job.cap_scale)
         found = search(transition_at, limit, limits.bound(limit, job.time_scale), guess)
     except WireError as error:
@@ -588,13 +616,10 @@ def longest_wire(job, case, layer, folder, written_lib):
     transitions, reasons = far_transitions(job, case, layer, found.length, case.search_slew, case.states,
                                            folder / "direct", f"{case.pin} {layer.name} direct")
     own = transitions[case.arc_state.label]
-    passed, detail = judge(own, limit, job.time_scale)
-    others = {label: value for label, value in transitions.items() if label != case.arc_state.label}
-    over = [f"{label} reaches {value:.4g}" for label, value in sorted(others.items())
-            if value is not None and not limits.under_limit(value, limit, job.time_scale)]
-    problems = ([] if passed else [detail]) + reasons + over
+    passed, detail = judge_states(transitions, case.arc_state.label, limit, job.time_scale)
     entry.update(transition=own, error_pct=None if own is None else 100.0 * (own - limit) / limit,
-                 others=others, passed=not problems, detail="; ".join(problems) or "within bound")
+                 others={label: value for label, value in transitions.items() if label != case.arc_state.label},
+                 passed=passed, detail="; ".join(reasons + [detail]) if reasons else detail)
     entry["spef"] = spef_check(job, case, layer, found.length, folder / "spef", written_lib)
     return entry
 
@@ -780,8 +805,12 @@ def formula_markdown(grid):
               f"| worst | {summary['worst_pct']:+.2f} % (R/r_t {worst['r_ratio']:g}, C/c_l {worst['c_ratio']:g}) |",
               f"| median | {summary['median_pct']:+.2f} % |",
               f"| range | {summary['least_pct']:+.2f} % to {summary['greatest_pct']:+.2f} % |",
-              f"| points | {summary['count']} |",
-              f"| thesis | within {grid['thesis_pct']:g} % |", "",
+              f"| points | {summary['count']} |"]
+    line = grid.get("line_summary")
+    if line:
+        lines.append(f"| range where R/r_t and C/c_l are both 1 or more | {line['least_pct']:+.2f} % to "
+                     f"{line['greatest_pct']:+.2f} % over {line['count']} points |")
+    lines += [f"| thesis | within {grid['thesis_pct']:g} % |", "",
               "Error in percent by R/r_t (rows) and C/c_l (columns):", "",
               "| R/r_t | " + " | ".join(f"{value:g}" for value in ratios) + " |",
               "|---|" + "---|" * len(ratios)]
@@ -865,11 +894,15 @@ def longest_markdown(record):
 
 def write_report(record, path):
     cost = record["cost"]
-    runs = sorted({cell.get("job_run") or "an unlabelled run" for cell in record["cells"]})
+    runs = sorted({cell["job_run"] or "an unlabelled run" for cell in record["cells"] if "job_run" in cell})
     lines = ["# Wire study", "", f"Made by `{record['run']}`." if record["run"] else "",
-             f"Fits, limits and input capacitances come from the job records of `{'`; `'.join(runs)}`.", "",
+             f"Fits, limits and input capacitances come from the job records of `{'`; `'.join(runs)}`." if runs
+             else "No job record could be read.", "",
              f"The study ran {cost['points']} ngspice points in {cost['core_seconds']:.0f} core-seconds, and "
              f"{cost['cached']} more came from the cache.", ""]
+    if record["set"] == "sample":
+        lines += ["CI runs the whole study on the sample set, which is its cut of five cell-flavours. The library "
+                  "set runs by the same command, `jamlimit wire --set library`, outside CI.", ""]
     lines += formula_markdown(record["formula"]) + [""]
     lines += prediction_markdown(record) + [""]
     lines += longest_markdown(record) + [""]

@@ -144,6 +144,8 @@ def test_formula_grid_against_hand_sums(tmp_path):
     # The grid is symmetric in R/r_t and C/c_l, which a swapped axis would not show but a wrong ratio would
     assert rows[(0.1, 10.0)]["ladder_ps"] == pytest.approx(rows[(10.0, 0.1)]["ladder_ps"], rel=1e-3)
     assert all(abs(check["error_pct"]) < 0.1 for check in record["ladder_check"])
+    assert record["line_summary"]["count"] == 1
+    assert record["line_summary"]["worst_pct"] == rows[(10.0, 10.0)]["error_pct"]
 
 
 def test_linear_run_that_did_not_settle_fails():
@@ -317,6 +319,32 @@ def test_direct_run_just_past_the_two_picosecond_bound(transition, passed):
     assert wire.judge(transition, 20.0, 1e-12)[0] is passed
 
 
+@pytest.mark.parametrize("transitions, passed, message", [
+    ({"Y.A.B0": 330.0, "Y.A.B1": 300.0}, True, "within bound"),
+    ({"Y.A.B0": 330.0, "Y.A.B1": 336.0}, True, "within bound"),
+    ({"Y.A.B0": 330.0, "Y.A.B1": 336.01}, False, "Y.A.B1 reaches 336"),
+    ({"Y.A.B1": 336.01, "Y.A.B0": 330.0}, False, "Y.A.B1 reaches 336"),
+    ({"Y.A.B0": 303.0, "Y.A.B1": 300.0}, False, "far-end transition 303"),
+    ({"Y.A.B0": 330.0, "Y.A.B1": None}, False, "Y.A.B1 gave no far-end transition"),
+    ({"Y.A.B1": 300.0}, False, "no far-end transition"),
+])
+def test_direct_run_of_every_state(transitions, passed, message):
+    verdict = wire.judge_states(transitions, "Y.A.B0", 320.0, 1e-12)
+    assert verdict[0] is passed and message in verdict[1]
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(65.0, 57.0, 65.0), (57.0, 65.0, 65.0)])
+def test_slower_edge_in_both_orders(rise, fall, expected):
+    assert wire.slower_edge({"rise": {"transition": rise}, "fall": {"transition": fall}}) == expected
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(0.9, 0.7, "rise"), (0.7, 0.9, "fall")])
+def test_steeper_edge_in_both_orders(rise, fall, expected):
+    fits = {"transition_rise": {"voltage": rise, "isat": 1e-3, "edge": "rise"},
+            "transition_fall": {"voltage": fall, "isat": 1e-3, "edge": "fall"}}
+    assert wire.steeper(fits)["edge"] == expected
+
+
 def test_first_guess_from_the_lumped_model(setrc, shape_lib):
     layer = wire.read_layer("M2", shape_lib.header, setrc)
     fit = {"intercept": 20.0, "slope": 0.0, "voltage": 1.0, "isat": 1e-3}
@@ -435,3 +463,50 @@ def test_pin_without_a_limit_fails():
         wire.pin_case(job, {"limits": {"Y": {"pin": "Y", "error": "no solved load"}}}, "Y")
     with pytest.raises(wire.WireError, match="no limit"):
         wire.pin_case(job, {"limits": {}}, "Y")
+
+
+# REPORT
+
+def report_record():
+    grid = {"driver_ohm": 1e3, "load_ff": 10.0, "ratios": [0.1, 10.0], "segments": 20, "check_segments": 100,
+            "thesis_pct": 1.1, "failures": [], "complete": True,
+            "rows": [{"r_ratio": r, "c_ratio": c, "ladder_ps": 100.0, "formula_ps": 100.0 + error,
+                      "error_pct": error} for (r, c), error in (((0.1, 0.1), -3.85), ((0.1, 10.0), -3.4),
+                                                                ((10.0, 0.1), -3.4), ((10.0, 10.0), 0.72))],
+            "ladder_check": [{"r_ratio": 10.0, "c_ratio": 10.0, "segments_20_ps": 1473.43,
+                              "segments_100_ps": 1473.17, "error_pct": 0.018}],
+            "cost": {"points": 85, "cached": 0, "core_seconds": 6.1}}
+    grid["summary"] = wire.spread([row["error_pct"] for row in grid["rows"]])
+    fits = {edge: {"ohm": 582.0, "intercept_s": 18.3e-12, "residual_max_pct": 0.4, "r_t_ohm": 572.0,
+                   "linear_ohm": 825.0} for edge in wire.EDGES}
+    comparison = [{"layer": "M2", "length": 25.0, "edge": edge, "resistance_ohm": 1155.8, "capacitance_ff": 4.61,
+                   "spice_ps": 41.2, "linear_ps": 44.0, "r90_ps": 47.1, "linear_error_pct": 6.9,
+                   "r90_error_pct": 14.3} for edge in wire.EDGES]
+    pin = {"pin": "Y", "state": "Y.A", "receiver": "A", "load": 4.539,
+           "far_end_limit": {"limit": 320.0, "set_by": "both"},
+           "layers": {"M2": {"ohm_per_um": 46.2311, "ff_per_um": 0.184542}}, "r_90": fits, "comparison": comparison,
+           "longest": {"M2": {"layer": "M2", "length": 166.3, "transition": 319.9, "error_pct": -0.03,
+                              "passed": True, "detail": "within bound",
+                              "spef": {"judged": True, "passed": True, "detail": "OpenSTA reads it with no warning"}}}}
+    cells = [{"cell": INV, "corner": "tt", "job_run": "jamlimit run --set sample at commit abc1234", "pins": {"Y": pin},
+              "cost": {"points": 69, "cached": 0, "core_seconds": 21.1}},
+             {"cell": "FAx1_ASAP7_75t_R", "corner": "tt", "pins": {}, "error": "crash: SpiceError: no log"}]
+    record = {"set": "sample", "run": "jamlimit wire --set sample at commit abc1234", "layers": ["M2"],
+              "lengths": [25.0], "left_out_layers": wire.LEFT_OUT, "formula": grid, "cells": cells}
+    record["cost"] = wire.total_cost(record)
+    return record
+
+
+def test_report_holds_every_section_and_names_its_runs(tmp_path):
+    text = wire.write_report(report_record(), tmp_path / "wire.md").read_text()
+    for heading in ("## Sakurai's formula against the ladder", "## The cells' prediction",
+                    "## Longest wires under max_transition", "## Messages", "## Cost"):
+        assert heading in text
+    assert "Made by `jamlimit wire --set sample at commit abc1234`." in text
+    assert "job records of `jamlimit run --set sample at commit abc1234`" in text
+    assert "| worst | -3.85 % (R/r_t 0.1, C/c_l 0.1) |" in text
+    assert "| INVx8_ASAP7_75t_R | Y | M2 | +6.9 | +6.9 | +14.3 | +14.3 | 2 |" in text
+    assert "| M2 | 166.3 | 7.688 | 30.69 | 319.9 | -0.03 | pass | pass |" in text
+    assert "M1, because its capacitance in setRC.tcl is a placeholder" in text
+    assert "- FAx1_ASAP7_75t_R: crash: SpiceError: no log" in text
+    assert wire.unfinished(report_record()) == ["FAx1_ASAP7_75t_R: crash: SpiceError: no log"]
