@@ -30,6 +30,7 @@ LEFT_OUT = {"M1": "its capacitance in setRC.tcl is a placeholder (1e-10)"}
 LENGTHS = (25.0, 100.0, 400.0)   # um, the cell comparison on every layer
 DOUBLINGS = 12
 SEARCH_STEPS = 8
+ROUNDS = 3               # searches per layer, each on the slowest state of the last direct run
 FIRST_GUESS = 50.0       # um, where the drive model gives no positive guess
 EDGES = ("rise", "fall")
 LN2 = math.log(2.0)
@@ -558,6 +559,12 @@ def steeper(fits):
     return max((fits[f"transition_{edge}"] for edge in EDGES), key=lambda fit: fit["voltage"] / fit["isat"])
 
 
+def slowest(transitions):
+    """The state with the largest far-end transition; None where no state gave one."""
+    found = {label: value for label, value in transitions.items() if value is not None and math.isfinite(value)}
+    return max(sorted(found), key=lambda label: found[label]) if found else None
+
+
 def judge_states(transitions, searched, limit, time_scale):
     """The direct run of every state at the reported length: the searched state within 5 % or 2 ps of the
     limit, and no other state over it by more than that. A state without a transition fails."""
@@ -588,37 +595,50 @@ def far_transitions(job, case, layer, length, slew, states, folder, title):
 
 
 def longest_wire(job, case, layer, folder, written_lib):
-    """The bounded search on the limiting state, then one direct run of every state at the reported length."""
+    """The bounded search on one state, then one direct run of every state at the reported length. The search
+    starts on the pin's limiting state at lumped load; where another state is slower at the reported length, it
+    runs again on that state, at most ROUNDS times in all."""
     limit = case.limit["limit"]
-    entry = {"layer": layer.name, "limit": limit, "slew": case.search_slew}
+    entry = {"layer": layer.name, "limit": limit, "slew": case.search_slew, "rounds": []}
+    searched = case.arc_state
+    states = {arc_state.label: arc_state for arc_state in case.states}
+    guess = first_guess(steeper(case.fits), case.search_slew, case.load, layer, limit, job.time_scale,
+                        job.cap_scale)
+    for number in range(1, ROUNDS + 1):
+        def transition_at(length, searched=searched):
+            found, _ = far_transitions(job, case, layer, length, case.search_slew, [searched],
+                                       folder / "search", f"{case.pin} {layer.name} search")
+            return found[searched.label]
 
-    def transition_at(length):
-        found, _ = far_transitions(job, case, layer, length, case.search_slew, [case.arc_state],
-                                   folder / "search", f"{case.pin} {layer.name} search")
-        return found[case.arc_state.label]
+        try:
+            found = search(transition_at, limit, limits.bound(limit, job.time_scale), guess)
+        except WireError as error:
+            entry.update(state=searched.label, passed=False, detail=f"search failed on {searched.label}: {error}")
+            return entry
+        entry.update(state=searched.label, length=found.length, zero=found.zero,
+                     probes=[list(item) for item in found.trail], bracket=list(found.bracket))
+        if found.zero:
+            entry.update(passed=True, transition=found.trail[0][1], error_pct=None, spef=None,
+                         detail=f"{searched.label} is over the limit with no wire ({found.trail[0][1]:.4g} against "
+                                f"{limit:g}), so the longest wire is zero")
+            return entry
 
-    try:
-        fit = steeper(case.fits)
-        guess = first_guess(fit, case.search_slew, case.load, layer, limit, job.time_scale, job.cap_scale)
-        found = search(transition_at, limit, limits.bound(limit, job.time_scale), guess)
-    except WireError as error:
-        entry.update(passed=False, detail=f"search failed: {error}")
-        return entry
-    entry.update(length=found.length, zero=found.zero, probes=[list(item) for item in found.trail],
-                 bracket=list(found.bracket))
-    if found.zero:
-        entry.update(passed=True, transition=found.trail[0][1], error_pct=None, spef=None,
-                     detail=f"over the limit with no wire ({found.trail[0][1]:.4g} against {limit:g}), "
-                            "so the longest wire is zero")
-        return entry
+        # DIRECT RUN
+        transitions, reasons = far_transitions(job, case, layer, found.length, case.search_slew, case.states,
+                                               folder / "direct", f"{case.pin} {layer.name} direct")
+        passed, detail = judge_states(transitions, searched.label, limit, job.time_scale)
+        entry["rounds"].append({"state": searched.label, "length": found.length,
+                                "transition": transitions[searched.label], "passed": passed})
+        slowest_label = slowest(transitions)
+        if passed or reasons or slowest_label == searched.label:
+            break
+        searched, guess = states[slowest_label], found.length
 
-    # DIRECT RUN
-    transitions, reasons = far_transitions(job, case, layer, found.length, case.search_slew, case.states,
-                                           folder / "direct", f"{case.pin} {layer.name} direct")
-    own = transitions[case.arc_state.label]
-    passed, detail = judge_states(transitions, case.arc_state.label, limit, job.time_scale)
+    own = transitions[searched.label]
+    if len(entry["rounds"]) > 1:
+        detail += f" after {len(entry['rounds'])} searches, the last on {searched.label}"
     entry.update(transition=own, error_pct=None if own is None else 100.0 * (own - limit) / limit,
-                 others={label: value for label, value in transitions.items() if label != case.arc_state.label},
+                 others={label: value for label, value in transitions.items() if label != searched.label},
                  passed=passed, detail="; ".join(reasons + [detail]) if reasons else detail)
     entry["spef"] = spef_check(job, case, layer, found.length, folder / "spef", written_lib)
     return entry
@@ -863,16 +883,19 @@ def longest_markdown(record):
     lines = ["## Longest wires under max_transition", "",
              "The far-end limit is the least of the driving pin's max_transition and the receiving input's, each "
              "read from its own Liberty file. The receiver is the cell's own input pin with the largest "
-             "whole-swing charge, which is c_l. The search runs the pin's limiting state at the largest index "
-             f"slew, brackets the limit by doubling and narrows it by at most {SEARCH_STEPS} steps of regula falsi. "
-             "One direct run of every state of the pin at the reported length then judges it: the searched "
-             "state within 5 % or 2 ps of the limit, and no other state over it by more. A driver over the limit "
-             f"with no wire is reported as zero length. Left out: {left_out}.", "",
-             "| cell | pin | receiver | c_l (fF) | limit (ps) | set by | layer | length (um) | R (kohm) | C (fF) | "
-             "direct run (ps) | error (%) | result | SPEF |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "whole-swing charge, which is c_l. The search runs the pin's limiting state at lumped load at the "
+             "largest index slew, brackets the limit by doubling and narrows it by at most "
+             f"{SEARCH_STEPS} steps of regula falsi. One direct run of every state of the pin at the reported length "
+             "then judges it: the searched state within 5 % or 2 ps of the limit, and no other state over it by "
+             "more. Where another state is slower there, the search runs again on that state, at most "
+             f"{ROUNDS} times in all. A driver over the limit with no wire is reported as zero length. Left out: "
+             f"{left_out}.", "",
+             "| cell | pin | receiver | c_l (fF) | limit (ps) | set by | layer | searched state | length (um) | "
+             "R (kohm) | C (fF) | direct run (ps) | error (%) | result | SPEF |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):
         if "error" in entry:
-            lines.append(f"| {cell['cell']} | {pin} | | | | | | | | | | | FAIL | |")
+            lines.append(f"| {cell['cell']} | {pin} | | | | | | | | | | | | FAIL | |")
             continue
         limit = entry["far_end_limit"]
         for layer, found in entry["longest"].items():
@@ -885,7 +908,8 @@ def longest_markdown(record):
             capacitance = None if length is None else per_um["ff_per_um"] * length
             lines.append(
                 f"| {cell['cell']} | {pin} | {entry['receiver']} | {entry['load']:.3f} | {limit['limit']:g} | "
-                f"{limit['set_by']} | {layer} | {_number(length, 1)} | {_number(resistance, 3)} | "
+                f"{limit['set_by']} | {layer} | {found.get('state', '')} | {_number(length, 1)} | "
+                f"{_number(resistance, 3)} | "
                 f"{_number(capacitance, 2)} | {_number(found.get('transition'), 1)} | "
                 f"{_number(found.get('error_pct'), 2, True)} | {'pass' if found.get('passed') else 'FAIL'} | "
                 f"{spef_text} |")

@@ -333,6 +333,58 @@ def test_direct_run_of_every_state(transitions, passed, message):
     assert verdict[0] is passed and message in verdict[1]
 
 
+@pytest.mark.parametrize("transitions, expected", [
+    ({"Y.A": 330.0, "Y.B": 300.0}, "Y.A"), ({"Y.A": 300.0, "Y.B": 330.0}, "Y.B"),
+    ({"Y.B": 330.0, "Y.A": 300.0}, "Y.B"), ({"Y.A": None, "Y.B": 300.0}, "Y.B"), ({"Y.A": None}, None)])
+def test_slowest_state_in_both_orders(transitions, expected):
+    assert wire.slowest(transitions) == expected
+
+
+def fake_pin(monkeypatch, curves, rounds=None):
+    """A pin of two states whose far-end transitions follow the given functions of length, without ngspice."""
+    def far_transitions(job, case, layer, length, slew, states, folder, title):
+        return {state.label: curves[state.label](length) for state in states}, []
+
+    monkeypatch.setattr(wire, "far_transitions", far_transitions)
+    monkeypatch.setattr(wire, "spef_check", lambda *args: None)
+    if rounds:
+        monkeypatch.setattr(wire, "ROUNDS", rounds)
+    states = [SimpleNamespace(label=label) for label in curves]
+    fit = {"intercept": 20.0, "slope": 0.0, "voltage": 1.0, "isat": 1e-3}
+    case = SimpleNamespace(limit={"limit": 320.0}, search_slew=320.0, states=states, arc_state=states[0],
+                           fits={"transition_rise": fit, "transition_fall": fit}, load=4.5, pin="Y")
+    job = SimpleNamespace(time_scale=1e-12, cap_scale=1e-15)
+    return job, case, wire.Layer("M2", 46.2311, 0.184542)
+
+
+def test_longest_wire_searches_again_on_a_slower_state(monkeypatch, tmp_path):
+    # Y.A, the limiting state at lumped load, reaches 320 ps at 110 um, where Y.B is at 344 ps (over 336);
+    # Y.B reaches 320 ps at 100 um
+    job, case, layer = fake_pin(monkeypatch, {"Y.A": lambda length: 100 + 2 * length,
+                                              "Y.B": lambda length: 80 + 2.4 * length})
+    entry = wire.longest_wire(job, case, layer, tmp_path, None)
+    assert entry["passed"] and entry["state"] == "Y.B"
+    assert entry["length"] == pytest.approx(100.0)
+    assert [item["state"] for item in entry["rounds"]] == ["Y.A", "Y.B"]
+    assert "after 2 searches, the last on Y.B" in entry["detail"]
+
+
+def test_longest_wire_with_its_rounds_spent_fails(monkeypatch, tmp_path):
+    job, case, layer = fake_pin(monkeypatch, {"Y.A": lambda length: 100 + 2 * length,
+                                              "Y.B": lambda length: 80 + 2.4 * length}, rounds=1)
+    entry = wire.longest_wire(job, case, layer, tmp_path, None)
+    assert not entry["passed"] and entry["state"] == "Y.A"
+    assert "Y.B reaches 344" in entry["detail"]
+
+
+def test_longest_wire_of_a_state_over_the_limit_with_no_wire(monkeypatch, tmp_path):
+    # Y.A is under the limit with no wire, Y.B is not, so the second search reports zero length
+    job, case, layer = fake_pin(monkeypatch, {"Y.A": lambda length: 100 + 2 * length,
+                                              "Y.B": lambda length: 330 + 2 * length})
+    entry = wire.longest_wire(job, case, layer, tmp_path, None)
+    assert entry["passed"] and entry["zero"] and entry["length"] == 0.0 and entry["state"] == "Y.B"
+
+
 @pytest.mark.parametrize("rise, fall, expected", [(65.0, 57.0, 65.0), (57.0, 65.0, 65.0)])
 def test_slower_edge_in_both_orders(rise, fall, expected):
     assert wire.slower_edge({"rise": {"transition": rise}, "fall": {"transition": fall}}) == expected
@@ -485,7 +537,7 @@ def report_record():
     pin = {"pin": "Y", "state": "Y.A", "receiver": "A", "load": 4.539,
            "far_end_limit": {"limit": 320.0, "set_by": "both"},
            "layers": {"M2": {"ohm_per_um": 46.2311, "ff_per_um": 0.184542}}, "r_90": fits, "comparison": comparison,
-           "longest": {"M2": {"layer": "M2", "length": 166.3, "transition": 319.9, "error_pct": -0.03,
+           "longest": {"M2": {"layer": "M2", "state": "Y.A", "length": 166.3, "transition": 319.9, "error_pct": -0.03,
                               "passed": True, "detail": "within bound",
                               "spef": {"judged": True, "passed": True, "detail": "OpenSTA reads it with no warning"}}}}
     cells = [{"cell": INV, "corner": "tt", "job_run": "jamlimit run --set sample at commit abc1234", "pins": {"Y": pin},
@@ -506,7 +558,7 @@ def test_report_holds_every_section_and_names_its_runs(tmp_path):
     assert "job records of `jamlimit run --set sample at commit abc1234`" in text
     assert "| worst | -3.85 % (R/r_t 0.1, C/c_l 0.1) |" in text
     assert "| INVx8_ASAP7_75t_R | Y | M2 | +6.9 | +6.9 | +14.3 | +14.3 | 2 |" in text
-    assert "| M2 | 166.3 | 7.688 | 30.69 | 319.9 | -0.03 | pass | pass |" in text
+    assert "| M2 | Y.A | 166.3 | 7.688 | 30.69 | 319.9 | -0.03 | pass | pass |" in text
     assert "M1, because its capacitance in setRC.tcl is a placeholder" in text
     assert "- FAx1_ASAP7_75t_R: crash: SpiceError: no log" in text
     assert wire.unfinished(report_record()) == ["FAx1_ASAP7_75t_R: crash: SpiceError: no log"]
