@@ -49,12 +49,12 @@ Findings R1 to R13
      - The wire study judged the far end against the driver's 4000 ps instead of the receiver's 320 ps.
      - medium
      - The far-end limit is the least of the driver's and receiver's max_transition, read per file.
-     - waits for the wire study
+     - ``tests/test_wire.py`` (``test_far_end_limit_takes_the_receiver_under_a_default_driver`` on a SIMPLE cell at TT, and ``test_far_end_limit_takes_the_least_in_both_orders``, where each file carries a smaller decoy on the pin that must not be read); ``jamlimit:wire`` verdicts per cell, output pin and layer, whose records name the limit, the pin and file it came from and which side set it. In ``jamlimit wire --set sample`` at commit 671cabb, XOR2xp5_SL and FAx1_R are limited by their receivers' 320 ps against their outputs' 4000 ps default, and XOR2xp5_SL's longest M2 wire is 93 µm.
    * - R8
      - ``setRC.tcl`` states no unit, and a wrong reading scales every wire.
      - medium
      - Units come from the Liberty header, with a hand-calculated case (100 µm of M2 is 4.62 kΩ and 18.5 fF).
-     - waits for the wire study
+     - ``tests/test_paths.py`` (``test_layer_rc_in_the_liberty_units``) and ``tests/test_wire.py``: ``test_layer_by_hand`` (4623.11 Ω and 18.4542 fF), ``test_unknown_liberty_unit_fails``, ``test_missing_setrc_fails``, ``test_setrc_without_the_layer_fails``, ``test_layer_outside_the_study_fails`` (M1 is left out, its capacitance being a placeholder), and ``test_wire_as_spef_read_by_opensta``, whose SPEF net carries the same 18.4542 fF and 4.62311 kΩ
    * - R9
      - A fixed 1 ps step makes one FAx1 session longer than CI.
      - high
@@ -96,7 +96,7 @@ Cases from the second review
      - Built. Each state of SN and CON is also run with the other output unloaded and at its own max_capacitance (``jamlimit:other_load`` verdicts). SN is gated directly by the CON net, so its delay follows the load on CON, which an equal-load NLDM table cannot hold. NLDM could carry it only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port). FAx1 is therefore left out of every library, and the findings report gives the measured errors. The rows that stand are ``jamlimit:other_load:FAx1_ASAP7_75t_*/tt``, ``jamlimit:library:FAx1_ASAP7_75t_*``, and signoff's ``sample:liberty:FAx1_ASAP7_75t_R/tt/present`` and ``library:liberty:FAx1_ASAP7_75t_R/tt/present`` with its L and SL rows.
    * - 2
      - r_t = V_d/I_sat comes from the 50 % delay, while Sakurai's formula needs a 90 % resistance.
-     - The wire study is not built. It must fit r_t from the 90 % crossing against lumped load (slope over 2.21) and test that with a plain resistor as driver. Row ``jamlimit:study:wire``.
+     - Built, with the fix of R18 in the design review's second round. The drive model's r_t = V_d/I_sat is a 50 % slope, so the cell's prediction uses the linear driver with the same 50 % slope, r_t/ln 2, and the model's intrinsic term. r_90, fitted on the cell's far-end 90 % crossings against the lumped loads of the shipped index (slope over 2.21, with its own intercept), is reported beside it. ``test_plain_resistor_driver_is_recovered`` fits the drive model to a 1 kΩ resistor's 50 % delays and recovers 1.000 kΩ within 1 %, and the same runs give r_90 = ln 10/2.21 kΩ. Both predictions are compared with the transistor-level cell driving the ladder in ``build/<set>/reports/wire.md``, with no pass mark. In ``jamlimit wire --set library`` at commit 671cabb, over 756 runs of the cells into the ladder, r_t/ln 2 with the model's intrinsic term predicts the far end's 90 % crossing late by a median of 26.5 % (−4.9 % to +55.0 %), and r_90 with its own intercept late by 5.7 % (−0.9 % to +19.1 %). ``jamlimit:study:wire`` has left the pending list.
    * - 3
      - The accuracy gate on points the fit never saw had no bound.
      - Built. The bound on points that a model never saw is the worst error, 5 % or 2 ps, and it is met where a model is used (jamlimit architecture, Checks and who makes them). Every refinement midpoint of a written table must lie within 2.5 % or 1 ps of bilinear interpolation, or the table is left out (``jamlimit:refine``), and the limit model must lie within 5 % or 2 ps of the direct run at each limit (``jamlimit:limits``). No written table value comes from the drive model. Its median error on the refinement midpoints inside the base grid is an own gate of 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI. Its error against the kit over the whole grid is the claim's own figure, a median per flavour and corner, and the summary gives the worst per arc state and edge beside it. Midpoints on load axes extended past the base grid lie outside the fitted range, so their error is reported apart and gates nothing.
