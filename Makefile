@@ -18,6 +18,7 @@ run: venv
 	$(JAMLIMIT) explain --set $(SET)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
+	$(JAMLIMIT) wire --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
@@ -29,6 +30,7 @@ test: venv
 	$(JAMLIMIT) explain --set sample || failed="$$failed explain"; \
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
+	$(JAMLIMIT) wire --set sample || failed="$$failed wire"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \
