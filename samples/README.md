@@ -94,3 +94,48 @@ The path through FAx1_R (p7) is not judged, because FAx1 is left out of the libr
 | FAx1 (CON, SN) | 22 / 2 | 24 / 0 | 23 / 1 | −19.4 % (−2.94 ps) / none / −19.8 % (−2.68 ps) |
 
 The extrinsic term over-predicts the shift at max_capacitance by about 6 % to 18 % on every cell but FAx1, whose SN shift at the middle load it under-predicts by about 19 %. A source resistance accounts for none of the 15 findings. INVx8 R and L and AOI22xp5 R already derive a limit below the shipped one, so no positive resistance can raise it. For the 12 SIMPLE outputs the resistance that would move the limit onto the shipped one is a source drop of 1.3 to 9.1 times V_DD, and the direct run there gives 4418 ps to 5053 ps against 4000 ps. Those limits follow the 4000 ps `default_max_transition`.
+
+## Driven wire
+
+`jamlimit wire --set library` at commit 671cabb, on the job records of `jamlimit run --set library` at the same commit, made the figures below. Sakurai's formula is taken from the far end's 90 % crossing of a 20-segment ladder driven by a step through a linear resistor, over 9 by 9 values of R/r_t and C/c_l from 0.1 to 10. The ladder itself is within 0.018 % of a 100-segment ladder at the grid's corners.
+
+| figure | formula against the ladder |
+|---|---|
+| worst | −3.85 % (R/r_t 0.1, C/c_l 0.1) |
+| median | −2.28 % |
+| range | −3.85 % to +1.09 % |
+| range with R/r_t and C/c_l both 1 or more | −0.90 % to +1.09 % |
+
+The thesis gives 1.1 %. The formula holds that only where the line dominates, and near a lumped load it drifts towards 2.21/ln 10, about 4 % short.
+
+The cells' prediction of the far end's 90 % crossing was compared with the transistor-level cell driving the same ladder, at the middle index slew, on 25, 100 and 400 µm of M2 to M7, both edges, in 756 runs.
+
+| prediction | median error | range |
+|---|---|---|
+| r_t/ln 2 with the drive model's intrinsic term | +26.5 % | −4.9 % to +55.0 % |
+| r_90 with its own intercept | +5.7 % | −0.9 % to +19.1 % |
+
+The longest wire (µm) whose far end stays under 320 ps at the largest index slew is given below. It is set by the driver, the receiver or both, and every length was checked by a direct run of every state at that length, the worst within 0.33 % of the limit. M1 is left out because its capacitance in `setRC.tcl` is a placeholder.
+
+| cell | pin | set by | M2 | M3 | M4 | M5 | M6 | M7 |
+|---|---|---|---|---|---|---|---|---|
+| INVx8_R | Y | both | 166 | 206 | 250 | 269 | 335 | 360 |
+| BUFx4f_R | Y | both | 182 | 225 | 261 | 282 | 341 | 370 |
+| AOI22xp5_R | Y | both | 73 | 88 | 75 | 83 | 82 | 97 |
+| XOR2xp5_R | Y | receiver | 74 | 90 | 77 | 85 | 84 | 100 |
+| MAJIxp5_R | Y | receiver | 69 | 83 | 71 | 78 | 78 | 92 |
+| FAx1_R | CON / SN | receiver | 65 / 42 | 79 / 51 | 67 / 42 | 74 / 47 | 74 / 46 | 88 / 55 |
+| INVx8_L | Y | both | 167 | 207 | 254 | 273 | 342 | 366 |
+| BUFx4f_L | Y | both | 184 | 227 | 265 | 286 | 349 | 378 |
+| AOI22xp5_L | Y | both | 84 | 102 | 88 | 97 | 97 | 115 |
+| XOR2xp5_L | Y | receiver | 86 | 104 | 91 | 100 | 100 | 119 |
+| MAJIxp5_L | Y | receiver | 80 | 97 | 84 | 93 | 93 | 110 |
+| FAx1_L | CON / SN | receiver | 77 / 51 | 93 / 62 | 81 / 52 | 89 / 58 | 89 / 57 | 106 / 68 |
+| INVx8_SL | Y | both | 166 | 205 | 253 | 272 | 343 | 366 |
+| BUFx4f_SL | Y | both | 185 | 228 | 268 | 289 | 353 | 382 |
+| AOI22xp5_SL | Y | both | 92 | 111 | 98 | 108 | 109 | 129 |
+| XOR2xp5_SL | Y | receiver | 93 | 113 | 100 | 110 | 111 | 131 |
+| MAJIxp5_SL | Y | receiver | 91 | 110 | 98 | 108 | 109 | 129 |
+| FAx1_SL | CON / SN | receiver | 80 / 60 | 97 / 72 | 85 / 62 | 94 / 68 | 94 / 67 | 112 / 80 |
+
+OpenSTA read the SPEF of every written cell's wires (90 files) with no warning. The 36 FAx1 files were not judged, because FAx1 is in no written library.
