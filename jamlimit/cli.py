@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts, wire
+from . import files, flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -138,7 +138,7 @@ def write_libraries(results, build, command):
             if misses:
                 raise liberty.LibertyError("model against the kit misses on " + ", ".join(
                     f"{pin} (median {median:.1f} % over {report.PIN_MEDIAN_PCT:g} %)" for pin, median in misses.items()))
-            with flow.replacing(target) as temporary:
+            with files.replacing(target) as temporary:
                 liberty.write(result, lib, temporary, command)
             written.append(str(target))
         except (liberty.LibertyError, report.ReportError) as error:
@@ -197,7 +197,7 @@ def cmd_run(args):
         for name, reason in failed.items():
             print(f"FAILED {name}: {reason}; its last good record and library stay, and are refused until it "
                   "runs again")
-        flow.write_file(build / "written.json", json.dumps({"written": written, "left_out": left_out,
+        files.write_file(build / "written.json", json.dumps({"written": written, "left_out": left_out,
                                                              "failed": failed}, indent=1))
         return 1 if failed else 0
 
@@ -281,7 +281,7 @@ def cmd_map(args):
             print(f"mapping {flavour} {corner}: {'pass' if result['passed'] else 'FAIL'} ({result['method']}) "
                   f"{result['message']}")
             records.append(result)
-    flow.write_file(build / "mapping.json", json.dumps(records, indent=1, default=str))
+    files.write_file(build / "mapping.json", json.dumps(records, indent=1, default=str))
     return 0 if all(record["passed"] for record in records) else 1
 
 

@@ -1,6 +1,9 @@
+import math
 import os
 from contextlib import contextmanager
 from pathlib import Path
+
+import numpy as np
 
 
 @contextmanager
@@ -21,3 +24,12 @@ def write_file(path, text):
     with replacing(path) as temporary:
         temporary.write_text(text)
     return Path(path)
+
+
+def plain(value):
+    """JSON form of a numpy number; a value that is not finite is written as null."""
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    raise TypeError(f"cannot write {type(value)}")

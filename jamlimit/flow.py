@@ -1,15 +1,11 @@
 import json
-import math
-import os
 import shutil
 import time
 from pathlib import Path
 
-import numpy as np
-
 from . import characterise as ch
 from . import kit, limits, model, sets, shipped, spice
-from .files import replacing, write_file
+from .files import plain, write_file
 
 EDGES = ("rise", "fall")
 
@@ -364,7 +360,7 @@ def save(result, folder):
     folder = Path(folder)
     stem = f"{result['cell']}.{result['corner']}"
     failed = folder / f"{stem}.failed.json"
-    text = json.dumps(result, indent=1, default=_plain)
+    text = json.dumps(result, indent=1, default=plain)
     if result.get("crashed"):
         return write_file(failed, text)
     path = write_file(folder / f"{stem}.json", text)
@@ -372,9 +368,3 @@ def save(result, folder):
     return path
 
 
-def _plain(value):
-    if isinstance(value, (np.floating, np.integer)):
-        return value.item()
-    if isinstance(value, float) and not math.isfinite(value):
-        return None
-    raise TypeError(f"cannot write {type(value)}")

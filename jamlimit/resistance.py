@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import characterise as ch
 from . import flow, kit, limits, report, spice
-from .files import write_file
+from .files import plain, write_file
 
 FRACTIONS = (0.02, 0.10, 0.22)     # source drop at the unperturbed I_sat, as a share of V_DD
 BOUND_PCT = 5.0
@@ -434,7 +434,7 @@ def load(path):
 def write(records, build, run):
     study = {"run": run, "fractions": list(FRACTIONS),
              "cells": {f"{record['cell']}/{record['corner']}": record for record in records}}
-    path = write_file(Path(build) / "resistance.json", json.dumps(study, indent=1, default=flow._plain))
+    path = write_file(Path(build) / "resistance.json", json.dumps(study, indent=1, default=plain))
     text = markdown(records, run)
     write_file(Path(build) / "reports" / "resistance.md", text)
     return path

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import characterise as ch
 from . import kit, limits, logic, paths, sets, shipped, spice
-from .files import write_file
+from .files import plain, write_file
 
 SEGMENTS = 20
 CHECK_SEGMENTS = 100
@@ -776,7 +776,7 @@ def run_set(set_name, build, cache, jobs, run="", setrc=None):
     record = {"set": set_name, "run": run, "layers": list(LAYERS), "lengths": list(LENGTHS),
               "left_out_layers": LEFT_OUT, "formula": grid.result(), "cells": cells}
     record["cost"] = total_cost(record)
-    write_file(build / "wire.json", json.dumps(record, indent=1, default=_plain))
+    write_file(build / "wire.json", json.dumps(record, indent=1, default=plain))
     write_report(record, build / "reports" / "wire.md")
     return record
 
@@ -785,14 +785,6 @@ def total_cost(record):
     parts = [record["formula"].get("cost", {})] + [cell.get("cost", {}) for cell in record["cells"]]
     return {name: sum(part.get(name, 0) for part in parts)
             for name in ("points", "cached", "repeats", "core_seconds")}
-
-
-def _plain(value):
-    if isinstance(value, (np.floating, np.integer)):
-        return value.item()
-    if isinstance(value, float) and not math.isfinite(value):
-        return None
-    raise TypeError(f"cannot write {type(value)}")
 
 
 # REPORT
