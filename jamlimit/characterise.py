@@ -128,15 +128,28 @@ def estimate(job, arc_state, slew, load):
     return max(delay, 1.0), max(transition, 1.0)
 
 
-def fastest_transition(job, arc_state, slew, load):
-    """The shorter output transition of the two edges expected at a point, from the shipped table."""
+def fastest_transition(job, arc_state, slew, load, other_load=None):
+    """The shortest output transition expected at a point, from the shipped tables, over both edges and, where
+    the other outputs carry a load of their own, over their edges at that load too."""
     tables = arc_state.reference.tables
     transition = min(table.bilinear(tables[name].index_1, tables[name].index_2, tables[name].values, slew, load,
                                     True) for name in ("rise_transition", "fall_transition"))
+    if other_load is not None:
+        for pin in job.lib.outputs():
+            if pin.name == arc_state.state.output:
+                continue
+            for arc in pin.arcs:
+                if arc.related_pin != arc_state.state.related:
+                    continue
+                for name in ("rise_transition", "fall_transition"):
+                    if name in arc.tables:
+                        other = arc.tables[name]
+                        transition = min(transition, table.bilinear(other.index_1, other.index_2, other.values,
+                                                                    slew, other_load, True))
     return max(transition, 1.0)
 
 
-def window(job, arc_state, slew, load, expected=None, tight=False):
+def window(job, arc_state, slew, load, expected=None, tight=False, other_load=None):
     """Start of each input edge and the stop time, in seconds, with the maximum step. The step follows the
     faster output edge, and a tight run takes a tenth of a thousandth of the window instead."""
     shape, _ = waveform_shape(job.header)
@@ -150,7 +163,7 @@ def window(job, arc_state, slew, load, expected=None, tight=False):
         return t0, t1, stop, stop / TIGHT_STEPS
     # Never finer than a thousandth of the window: an output that waits for another output's heavy load
     # has a long window, and its own edge would otherwise cost tens of thousands of steps
-    step = fastest_transition(job, arc_state, slew, load) * job.time_scale / STEP_DIVISOR
+    step = fastest_transition(job, arc_state, slew, load, other_load) * job.time_scale / STEP_DIVISOR
     return t0, t1, stop, max(step, stop / WINDOW_STEPS)
 
 
@@ -229,7 +242,7 @@ def _loads(job, state, other_load):
 
 def arc_point(job, arc_state, slew, load, expected=None, other_load=None, tight=False):
     state = arc_state.state
-    t0, t1, stop, step = window(job, arc_state, slew, load, expected, tight)
+    t0, t1, stop, step = window(job, arc_state, slew, load, expected, tight, other_load)
     params = _point_params(job, state, slew, load, t0, t1)
     control = _arc_control(job, state, t1, stop, step)
     outputs = [pin.name for pin in job.lib.outputs()]

@@ -62,3 +62,16 @@ def test_step_holds_on_three_points(tmp_path):
     assert len(rows) == 3 * len(ch.TABLES)
     for kind, row in stepcheck.worst(rows).items():
         assert abs(row["change_pct"]) <= stepcheck.BOUND_PCT, (kind, row)
+
+
+def test_step_follows_an_unloaded_other_output(tmp_path):
+    # FAx1 CON with SN unloaded: SN's edge is faster than CON's at 0.72 fF, and a step sized on CON's alone
+    # let ngspice stop part way through those runs
+    job = ch.make_job("FAx1", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    state = next(state for state in ch.arc_states(job) if state.label == "CON.A.B1CI0")
+    own = ch.fastest_transition(job, state, 40.0, 0.72)
+    unloaded = ch.fastest_transition(job, state, 40.0, 0.72, other_load=0.0)
+    heavy = ch.fastest_transition(job, state, 40.0, 0.72, other_load=157.0)
+    assert unloaded < 0.5 * own
+    assert heavy == own
+    assert ch.window(job, state, 40.0, 0.72, other_load=0.0)[3] < ch.window(job, state, 40.0, 0.72)[3]

@@ -4,7 +4,7 @@ The cost of a build is the CPU time of its ngspice sessions, printed per job as 
 
 ## Time step
 
-The maximum step is the faster of the two output transitions that the shipped table gives for the point, divided by 20, and never less than a thousandth of the window. Before, it was a thousandth of the window. The floor matters only where an output waits for another output's load (FAx1 SN with CON at its max_capacitance), whose window runs to several nanoseconds while its own edge stays short.
+The maximum step is the faster of the two output transitions that the shipped table gives for the point, divided by 20, and never less than a thousandth of the window. Before, it was a thousandth of the window. The floor matters only where an output waits for another output's load (FAx1 SN with CON at its max_capacitance), whose window runs to several nanoseconds while its own edge stays short. Where the other outputs carry a load of their own, their edges at that load count too. Without that, three FAx1 CON runs with SN unloaded stopped part way in ngspice in the CI runs of commits 45ef957 and 03c2e37, and the other-output check listed them as failed measures.
 
 We chose the divisor against a tight reference (a ten-thousandth of the window and `reltol=1e-5`) on the full shipped 7 by 7 grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, 147 points and four values each. The rows below came from a script outside the project that replaced the step in `characterise.window` and ran the points of `jamlimit check-step`, on commit c8a2d1c, while a CI run shared the machine. The cost per point therefore compares rows with each other, not with the sample figures below.
 
@@ -31,7 +31,7 @@ Both builds ran `jamlimit run --set sample --jobs 5` from an empty cache on this
 | FAx1_R | 1245 | 1376.9 | 576.1 | 1.11 | 0.46 |
 | sample | 3539 | 2225.8 | 927.4 | 0.63 | 0.26 |
 
-The sample's cost fell by 58 % in this pair. Against the 1,464 core-s of the last clean CI run before this change, recorded in a quieter period, the fall is 37 %. The pair shows that the machine's load alone raised the old figure to 2,226 core-s, so only the pair compares like with like.
+The sample's cost fell by 58 % in this pair. The CI run of commit 03c2e37 on a clean clone, with the machine otherwise idle, took 32.5, 48.3, 92.9, 118.1 and 434.5 core-s for the five cells, 726 core-s in all, half of the 1,464 core-s below. The later fix for unloaded other outputs adds 42 points and 32 core-s to FAx1_R. Against the 1,464 core-s of the last clean CI run before this change, recorded in a quieter period, the fall is 37 %. The pair shows that the machine's load alone raised the old figure to 2,226 core-s, so only the pair compares like with like.
 
 ## Library
 
