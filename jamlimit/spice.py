@@ -381,7 +381,7 @@ def run_session(points, folder, title, timeout_per_point=120, store=None, corner
             if store:
                 store(index, reader.results[index])
             done += 1
-            if done % PROGRESS_EVERY == 0 or done == len(points) > PROGRESS_EVERY:
+            if done % PROGRESS_EVERY == 0 and done < len(points):
                 print(progress_line(title, corner, done, len(points), core_seconds()), flush=True)
 
     started = time.monotonic()
@@ -408,6 +408,10 @@ def run_session(points, folder, title, timeout_per_point=120, store=None, corner
         process.returncode = os.waitstatus_to_exitcode(status)
         core_seconds = usage.ru_utime + usage.ru_stime
         take(reader.feed(follow.read(), final=True), lambda: core_seconds)
+
+    # The last line waits for the exit, so that it carries the session's own cost
+    if done == len(points) >= PROGRESS_EVERY:
+        print(progress_line(title, corner, done, len(points), core_seconds), flush=True)
 
     cost = SessionCost(points=len(points), core_seconds=core_seconds, peak_kb=peak_kb, logs=[str(log)])
     reported = re.findall(r"Maximum ngspice program size =\s*([0-9.]+)\s*MB", log.read_text(errors="replace"))
