@@ -3,6 +3,7 @@ import fcntl
 import json
 import multiprocessing
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -11,7 +12,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import files, flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts, wire
+from . import (files, flow, liberty, mapping, paths, project, records, report, resistance, sets, shipped, stepcheck,
+               verdicts, wire)
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -169,10 +171,10 @@ def _lock(build):
 
 
 def cmd_run(args):
-    build = args.build.resolve() / args.set
-    cache = args.build.resolve() / "cache"
-    command = f"jamlimit run --set {args.set}"
     cells = _cells(args.set, args.only)
+    found = _build(args, ("jobs", "run", *(f"lib/{corner}" for corner in sets.BUILT_CORNERS)), cache=True)
+    build, cache = found.folder, found.cache
+    command = f"jamlimit run --set {args.set}"
     with _lock(build):
         try:
             flow.check_inputs(cells, sets.BUILT_CORNERS)
@@ -184,11 +186,6 @@ def cmd_run(args):
         finally:
             if client is not None:
                 client.close()
-        crashed = [result["cell"] for result in results if result.get("crashed")]
-        if args.only:
-            print("jamlimit: --only builds part of the set, so no library list is written")
-            return 1 if crashed else 0
-
         written, left_out, failed = write_libraries(results, build, command)
         for path in written:
             print(f"wrote {path}")
@@ -197,6 +194,10 @@ def cmd_run(args):
         for name, reason in failed.items():
             print(f"FAILED {name}: {reason}; its last good record and library stay, and are refused until it "
                   "runs again")
+        if args.only:
+            print(f"jamlimit: --only runs part of the set, so the library list {build / 'written.json'} is left "
+                  "as it was")
+            return 1 if failed else 0
         files.write_file(build / "written.json", json.dumps({"written": written, "left_out": left_out,
                                                              "failed": failed}, indent=1))
         return 1 if failed else 0
@@ -213,10 +214,37 @@ def run_label(command):
     return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
+# BUILD FOLDER
+
+def _build(args, folders=(), cache=False):
+    try:
+        return project.build(args.build, getattr(args, "set", "step"), folders, cache)
+    except project.ProjectError as error:
+        raise SystemExit(f"jamlimit: {error}") from None
+
+
+def _tools(*names):
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        raise SystemExit(f"jamlimit: {' and '.join(missing)} not on PATH; nothing was run")
+
+
 # BUILT RESULTS
 
-def _check_built(build, set_name):
-    """Refuse a set with a failed job, a missing job record, or a library older than its job record."""
+def _listed(build):
+    """Libraries of the library list, or None where it cannot be read; the commands that need it say so."""
+    try:
+        written = json.loads((build / "written.json").read_text())["written"]
+        return {Path(path) for path in written}
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+
+
+def _check_built(found):
+    """Refuse a set with a failed job, a missing job record, a library older than its job record, or a library
+    list that disagrees with the libraries; return the job records, each checked against its schema."""
+    build, set_name = found.folder, found.set_name
+    listed = _listed(build)
     problems = []
     for cell, flavour in sets.SETS[set_name]:
         name = sets.full_name(cell, flavour)
@@ -230,27 +258,30 @@ def _check_built(build, set_name):
                 problems.append(f"no job record {record}")
             elif library.exists() and library.stat().st_mtime_ns < record.stat().st_mtime_ns:
                 problems.append(f"library {library} is older than its job record {record}")
+            elif listed is not None and (library in listed) != library.exists():
+                problems.append(f"library {library} is {'missing from' if library in listed else 'not in'} the "
+                                f"library list {build / 'written.json'}")
     if problems:
-        raise SystemExit("jamlimit: " + "; ".join(problems) + f"; run jamlimit run --set {set_name} again")
+        raise SystemExit("jamlimit: " + "; ".join(problems) + f"; run {found.command('run')} again")
+    try:
+        return records.read_jobs(build, set_name)
+    except records.RecordError as error:
+        raise SystemExit(f"jamlimit: {error}; nothing was written, run {found.command('run')} again") from None
 
 
-def _results(build, set_name):
-    results = []
-    for cell, flavour in sets.SETS[set_name]:
-        for corner in sets.BUILT_CORNERS:
-            path = build / "jobs" / f"{sets.full_name(cell, flavour)}.{corner}.json"
-            if path.exists():
-                results.append(_read_json(path, "job result"))
-            else:
-                results.append({"cell": sets.full_name(cell, flavour), "flavour": flavour, "corner": corner,
-                                "errors": [f"no job result {path}"]})
-    return results
+def _current(found, names):
+    """Stop where a result that the command reads is older than what it was made from."""
+    problems = [f"{problem}; run {found.command(records.COMMANDS[name])}" for name in names
+                if (problem := records.stale(found.folder, found.set_name, name))]
+    if problems:
+        raise SystemExit("jamlimit: " + "; ".join(problems))
 
 
 def cmd_report(args):
-    build = ROOT / "build" / args.set
-    _check_built(build, args.set)
-    results = [result for result in _results(build, args.set) if "states" in result]
+    found = _build(args, ("reports",))
+    build = found.folder
+    results = _check_built(found)
+    _current(found, ("verdicts.json", "paths.json"))
     runs = sorted({result.get("run") or "an unlabelled run" for result in results})
     timed = _read_json(build / "paths.json", "path result") if (build / "paths.json").exists() else None
     try:
@@ -258,7 +289,7 @@ def cmd_report(args):
         pending = verdicts.read_pending(ROOT / "signoff" / "pending")
         own = verdicts.tally(verdicts.load(build / "verdicts.json"), pending, args.set, written["left_out"])
         rows, pictures = report.write_reports(results, build / "reports", "; ".join(runs),
-                                              ROOT / "build" / "signoff" / args.set, written, own, timed)
+                                              found.root / "signoff" / args.set, written, own, timed)
     except (report.ReportError, verdicts.VerdictError) as error:
         raise SystemExit(f"jamlimit: {error}")
     for row in rows:
@@ -270,55 +301,73 @@ def cmd_report(args):
 
 
 def cmd_map(args):
-    build = ROOT / "build" / args.set
-    _check_built(build, args.set)
-    records = []
+    _tools("yosys")
+    found = _build(args, ("mapping",))
+    build = found.folder
+    _check_built(found)
+    read = records.inputs(build, args.set, "mapping.json")
+    mapped = []
     for corner in sets.BUILT_CORNERS:
         for flavour in sorted({flavour for _, flavour in sets.SETS[args.set]}):
-            libs = sorted((build / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib"))
+            libs = records.flavour_libraries(build, corner, flavour)
             result = mapping.check_mapping([str(path) for path in libs], build / "mapping" / f"{flavour}.{corner}")
             result.update(flavour=flavour, corner=corner, libraries=[str(path) for path in libs])
             print(f"mapping {flavour} {corner}: {'pass' if result['passed'] else 'FAIL'} ({result['method']}) "
                   f"{result['message']}")
-            records.append(result)
-    files.write_file(build / "mapping.json", json.dumps(records, indent=1, default=str))
-    return 0 if all(record["passed"] for record in records) else 1
+            mapped.append(result)
+    if not all(record["ran"] for record in mapped):
+        path = records.fail(build, "mapping.json", found.command("map"),
+                            "; ".join(record["message"] for record in mapped if not record["ran"]))
+        print(f"jamlimit: Yosys did not run to its end, so the last mapping result stays and {path} is written")
+        return 1
+    files.write_file(build / "mapping.json", json.dumps(mapped, indent=1, default=str))
+    records.tie(build, "mapping.json", read)
+    return 0 if all(record["passed"] for record in mapped) else 1
 
 
 def cmd_paths(args):
-    _check_built(ROOT / "build" / args.set, args.set)
+    _tools("sta", "ngspice")
+    found = _build(args, ("paths", "reports"), cache=True)
+    _check_built(found)
+    read = records.inputs(found.folder, args.set, "paths.json")
     try:
-        return paths.run_set(args.set, run=run_label(f"jamlimit paths --set {args.set}"))
+        passed = paths.run_set(found.folder, found.cache, run=run_label(found.command("paths")))
     except paths.PathError as error:
+        records.fail(found.folder, "paths.json", found.command("paths"), error)
         raise SystemExit(f"jamlimit: {error}")
+    records.tie(found.folder, "paths.json", read)
+    return passed
 
 
 def cmd_explain(args):
-    build = ROOT / "build" / args.set
-    _check_built(build, args.set)
-    results = [result for result in _results(build, args.set) if "limits" in result]
+    _tools("ngspice")
+    found = _build(args, ("run", "reports"), cache=True)
+    build = found.folder
+    results = _check_built(found)
+    read = records.inputs(build, args.set, "resistance.json")
     longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
-    jobs = [(result, str(build), str(ROOT / "build" / "cache")) for result in longest_first]
+    jobs = [(result, str(build), str(found.cache)) for result in longest_first]
     handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
     with _lock(build), executor(args.jobs) as pool:
         for number in handlers:
             signal.signal(number, _stop)
         try:
-            records = list(pool.map(resistance.study_job, jobs))
+            studied = list(pool.map(resistance.study_job, jobs))
         finally:
             for number, handler in handlers.items():
                 signal.signal(number, handler)
     order = [result["cell"] for result in results]
-    records.sort(key=lambda record: order.index(record["cell"]))
-    path = resistance.write(records, build, run_label(f"jamlimit explain --set {args.set}"))
-    for record in records:
+    studied.sort(key=lambda record: order.index(record["cell"]))
+    path = resistance.write(studied, build, run_label(found.command("explain")))
+    records.tie(build, "resistance.json", read)
+    for record in studied:
         found = resistance.counts([record])
         print(f"{record['cell']} {record['corner']}: {found['hold']} hold, {found['miss']} miss, "
               f"{found['unresolved']} unresolved, {found['failed']} failed; {resistance.cost_line(record)}")
         for problem in resistance.undecided(record):
             print(f"  FAIL {problem}")
     print(f"resistance records in {path}, report in {build / 'reports' / 'resistance.md'}")
-    return 1 if any(resistance.undecided(record) for record in records) else 0
+    return 1 if any(resistance.undecided(record) for record in studied) else 0
 
 
 def _read_json(path, what):
@@ -329,9 +378,15 @@ def _read_json(path, what):
 
 
 def cmd_verdicts(args):
-    build = ROOT / "build" / args.set
-    _check_built(build, args.set)
-    results = _results(build, args.set)
+    found = _build(args)
+    build = found.folder
+    results = _check_built(found)
+    _current(found, records.STUDIES)
+    try:
+        rows = verdicts.read_pending(ROOT / "signoff" / "pending")
+    except verdicts.VerdictError as error:
+        raise SystemExit(f"jamlimit: {error}") from None
+    read = records.inputs(build, args.set, "verdicts.json")
     written = _read_json(build / "written.json", "library list") if (build / "written.json").exists() else \
         {"written": [], "left_out": {r["cell"]: "the run wrote no library list" for r in results}}
     mapped = _read_json(build / "mapping.json", "mapping result") if (build / "mapping.json").exists() else \
@@ -346,7 +401,7 @@ def cmd_verdicts(args):
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
     items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
     path = verdicts.write(items, build / "verdicts.json")
-    rows = verdicts.read_pending(ROOT / "signoff" / "pending")
+    records.tie(build, "verdicts.json", read)
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
     for item in items:
         state = "pass" if item.passed else "FAIL"
@@ -362,13 +417,17 @@ def cmd_verdicts(args):
 
 
 def cmd_wire(args):
-    build = ROOT / "build" / args.set
-    _check_built(build, args.set)
+    _tools("ngspice", "sta")
+    found = _build(args, ("wire", "reports"), cache=True)
+    build = found.folder
+    _check_built(found)
+    read = records.inputs(build, args.set, "wire.json")
     try:
-        record = wire.run_set(args.set, build, ROOT / "build" / "cache", args.jobs,
-                              run_label(f"jamlimit wire --set {args.set}"))
+        record = wire.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")))
     except (wire.WireError, paths.PathError) as error:
+        records.fail(build, "wire.json", found.command("wire"), error)
         raise SystemExit(f"jamlimit: {error}")
+    records.tie(build, "wire.json", read)
     for line in wire.summary_lines(record):
         print(line)
     print(f"wire report in {build / 'reports' / 'wire.md'}")
@@ -406,8 +465,6 @@ def main(argv=None):
     run.add_argument("--only", type=_names, help="comma-separated full cell names of the set, while working")
     run.add_argument("--scheduler", help="address of a Dask scheduler whose workers share the build folder "
                      "(default: a local process pool)")
-    run.add_argument("--build", type=Path, default=ROOT / "build",
-                     help="folder of the set folders and the simulation cache (default: %(default)s)")
     run.set_defaults(handler=cmd_run)
     for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
                                 ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),
@@ -429,7 +486,10 @@ def main(argv=None):
     study.set_defaults(handler=cmd_wire)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")
-    step.set_defaults(handler=lambda args: stepcheck.main([]))
+    step.set_defaults(handler=lambda args: stepcheck.main([] if args.build is None else ["--build", str(args.build)]))
+    for sub in commands.choices.values():
+        sub.add_argument("--build", type=Path, help="folder of the set folders and the simulation cache (default: "
+                         "build/ of the jamlimit checkout that the command runs in)")
     args = parser.parse_args(argv)
     return args.handler(args)
 

@@ -141,11 +141,16 @@ def check_mapping(lib_paths, workdir, yosys="yosys", timeout=TIMEOUT):
         "equivalent": False,
         "log": str(log),
         "message": "",
+        "ran": True,
     }
 
     def fail(message):
         result["message"] = message
         return result
+
+    def not_run(message):
+        result["ran"] = False
+        return fail(message)
 
     # LIBRARIES
     libs = [Path(path).resolve() for path in lib_paths]
@@ -193,7 +198,7 @@ def check_mapping(lib_paths, workdir, yosys="yosys", timeout=TIMEOUT):
 
     # RUN
     if shutil.which(yosys) is None:
-        return fail(f"yosys not found: {yosys}")
+        return not_run(f"yosys not found: {yosys}")
     env = dict(os.environ, TMPDIR="/tmp")
     env.setdefault("TERM", "dumb")
     try:
@@ -202,9 +207,9 @@ def check_mapping(lib_paths, workdir, yosys="yosys", timeout=TIMEOUT):
             cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout,
         )
     except subprocess.TimeoutExpired:
-        return fail(f"yosys timed out after {timeout} s")
+        return not_run(f"yosys timed out after {timeout} s")
     except OSError as error:
-        return fail(f"cannot run yosys: {error}")
+        return not_run(f"cannot run yosys: {error}")
     log_text = log.read_text(errors="replace") if log.is_file() else ""
     error = last_error(run.stderr, log_text)
 

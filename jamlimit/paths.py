@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import __version__, characterise, kit, logic, sets, shipped, spice
+from . import __version__, characterise, kit, logic, project, sets, shipped, spice
 from .files import write_file
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1246,8 +1246,8 @@ def written_cells(build):
     return {Path(path).stem for path in written}
 
 
-def run_set(set_name, lib_dirs=None, run=""):
-    build = ROOT / "build" / set_name
+def run_set(build, cache, lib_dirs=None, run=""):
+    build = Path(build)
     lib_dirs = [Path(folder) for folder in lib_dirs] if lib_dirs else [build / "lib" / CORNER]
     written = written_cells(build)
     header = None
@@ -1258,7 +1258,7 @@ def run_set(set_name, lib_dirs=None, run=""):
             break
     if header is None:
         raise PathError(f"no written library in {', '.join(str(folder) for folder in lib_dirs)}")
-    records = run_paths(lib_dirs, sample_paths(header), build / "paths", ROOT / "build" / "cache", written)
+    records = run_paths(lib_dirs, sample_paths(header), build / "paths", cache, written)
     problems = coverage(records, written)
     passed = not problems and all(record["passed"] for record in records if record["judged"])
     write_file(build / "paths.json", json.dumps({"records": records, "problems": problems, "passed": passed},
@@ -1278,9 +1278,15 @@ def run_set(set_name, lib_dirs=None, run=""):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jamlimit.paths")
     parser.add_argument("--set", default="sample", choices=sorted(sets.SETS))
+    parser.add_argument("--build", type=Path, help="folder of the set folders and the simulation cache (default: "
+                        "build/ of the checkout the command runs in)")
     parser.add_argument("--lib-dir", action="append", help="folder of <cell>.lib files, searched in order")
     args = parser.parse_args(argv)
-    return run_set(args.set, args.lib_dir)
+    try:
+        found = project.build(args.build, args.set, ("paths", "reports"), cache=True)
+    except project.ProjectError as error:
+        raise SystemExit(f"jamlimit.paths: {error}") from None
+    return run_set(found.folder, found.cache, args.lib_dir)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 import dataclasses
-import hashlib
 import json
 import math
 import time
 from pathlib import Path
 
 from . import characterise as ch
-from . import flow, kit, limits, report, spice
+from . import flow, kit, limits, records, report, spice
 from .files import plain, write_file
 
 FRACTIONS = (0.02, 0.10, 0.22)     # source drop at the unperturbed I_sat, as a share of V_DD
@@ -25,7 +24,7 @@ class ResistanceError(Exception):
 
 def digest(result):
     """Content of a job record, so that a study of an older record is known as such."""
-    return hashlib.sha256(json.dumps(result, sort_keys=True, default=str).encode()).hexdigest()
+    return records.job_digest(result)
 
 
 # PREDICTION

@@ -3,9 +3,8 @@ import sys
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit, shipped, spice
+from . import kit, project, shipped, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 0.5
 ARCS = (("INVx8", "R", None), ("FAx1", "R", ("SN.A.B1CI0", "CON.A.B1CI0")))
 
@@ -73,9 +72,15 @@ def run(build, cache, arcs=ARCS, points=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jamlimit check-step")
-    parser.parse_args(argv)
+    parser.add_argument("--build", type=Path, help="folder of the set folders and the simulation cache (default: "
+                        "build/ of the checkout the command runs in)")
+    args = parser.parse_args(argv)
     try:
-        rows, cost = run(ROOT / "build" / "step", ROOT / "build" / "cache")
+        found = project.build(args.build, "step", cache=True)
+    except project.ProjectError as error:
+        raise SystemExit(f"jamlimit: {error}") from None
+    try:
+        rows, cost = run(found.folder, found.cache)
         found = worst(rows)
     except (StepError, ch.CharacteriseError, kit.KitError, shipped.ShippedError, spice.SpiceError) as error:
         print(f"check-step: {error}")

@@ -166,7 +166,8 @@ def resistance_items(results, study):
             items.append(Item(run_key, False, "no record of the series-resistance study (jamlimit explain)"))
             continue
         if record.get("digest") != resistance.digest(result):
-            items.append(Item(run_key, False, "the series-resistance study ran on an older job record"))
+            items.append(Item(run_key, False, "the series-resistance study ran on an older job record; run "
+                              "jamlimit explain again"))
             continue
         problems = resistance.undecided(record)
         found = resistance.counts([record])

@@ -10,6 +10,7 @@ import numpy as np
 from . import characterise as ch
 from . import kit, limits, logic, paths, sets, shipped, spice
 from .files import plain, write_file
+from .records import RecordError, job_path, read_job
 
 SEGMENTS = 20
 CHECK_SEGMENTS = 100
@@ -744,12 +745,10 @@ def job_records(build, set_name):
     for cell, flavour in sets.SETS[set_name]:
         for corner in sets.BUILT_CORNERS:
             name = sets.full_name(cell, flavour)
-            path = Path(build) / "jobs" / f"{name}.{corner}.json"
             try:
-                records.append(json.loads(path.read_text()))
-            except (OSError, ValueError) as error:
-                records.append({"cell": name, "corner": corner,
-                                "error": f"cannot read the job record {path}: {error}"})
+                records.append(read_job(job_path(build, name, corner), name, corner))
+            except RecordError as error:
+                records.append({"cell": name, "corner": corner, "error": str(error)})
     return records
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from jamlimit import cli, flow, liberty, mapping, paths, report, sets, shipped, spice, verdicts, wire
+from jamlimit import cli, flow, liberty, mapping, paths, records, report, sets, shipped, spice, verdicts, wire
 
 INVERTER = "INVx8_ASAP7_75t_R"
 ONE_CELL = ["--only", INVERTER, "--jobs", "1"]
@@ -384,23 +384,35 @@ def test_crashed_job_is_printed_and_written_apart(tmp_path, monkeypatch, capsys)
 
 # REFUSED LIBRARIES
 
+def checkout(folder, monkeypatch):
+    """A jamlimit checkout in folder, which the commands run in; its signoff/pending is the package's."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pyproject.toml").write_text('[project]\nname = "jamlimit"\n')
+    monkeypatch.chdir(folder)
+    monkeypatch.setattr(cli, "ROOT", folder)
+    return folder
+
+
 @pytest.fixture
-def sample_build(tmp_path, monkeypatch):
-    """The clone's build/sample in tmp_path, every job recorded and every library newer than its record;
+def sample_build(tmp_path, monkeypatch, make_job_record):
+    """The build/sample of a checkout in tmp_path, every job recorded and every library newer than its record;
     a command that gets past its checks fails the test."""
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    checkout(tmp_path, monkeypatch)
     build = tmp_path / "build" / "sample"
     for name in SAMPLE:
         record = build / "jobs" / f"{name}.tt.json"
         library = build / "lib" / "tt" / f"{name}.lib"
-        for path in (record, library):
+        for path, text in ((record, json.dumps(make_job_record(name))), (library, f"library ({name}) {{\n}}\n")):
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text("{}\n")
+            path.write_text(text)
         os.utime(record, ns=(10**18, 10**18))
         os.utime(library, ns=(10**18 + 1, 10**18 + 1))
-    (build / "written.json").write_text(json.dumps({"written": [], "left_out": {}}))
+    (build / "written.json").write_text(json.dumps({"written": [str(build / "lib" / "tt" / f"{name}.lib")
+                                                                for name in SAMPLE], "left_out": {}}))
+    read = records.inputs(build, "sample", "verdicts.json")
     (build / "verdicts.json").write_text(json.dumps([{"key": "jamlimit:study:wire", "passed": False,
                                                       "detail": "not built", "figure": None, "bound": None}]))
+    records.tie(build, "verdicts.json", read)
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text("jamlimit:study:wire  not built\n")
 

@@ -252,15 +252,16 @@ def test_library_list_missing_or_garbled_names_the_file(content, tmp_path):
 
 
 @pytest.fixture
-def project(tmp_path, monkeypatch):
+def project(tmp_path, monkeypatch, make_job_record):
     monkeypatch.setattr(cli, "ROOT", tmp_path)
+    (tmp_path / "pyproject.toml").write_text('[project]\nname = "jamlimit"\n')
+    monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text("jamlimit:study:wire  not built\n")
     (tmp_path / "build" / "sample" / "jobs").mkdir(parents=True)
     for cell, flavour in sets.SETS["sample"]:
         name = sets.full_name(cell, flavour)
-        (tmp_path / "build" / "sample" / "jobs" / f"{name}.tt.json").write_text(json.dumps(
-            {"cell": name, "base": cell, "flavour": flavour, "corner": "tt", "errors": []}))
+        (tmp_path / "build" / "sample" / "jobs" / f"{name}.tt.json").write_text(json.dumps(make_job_record(name)))
     return tmp_path / "build" / "sample"
 
 

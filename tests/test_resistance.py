@@ -332,10 +332,16 @@ def test_missing_study_fails():
 
 
 def test_study_of_an_older_record_fails():
-    study = record(dict(RESULT, run="an older run"), [HOLD])
+    study = record(dict(RESULT, limits={"Y": {"pin": "Y", "error": "no solved load"}}), [HOLD])
     items = by_key(verdicts.resistance_items([RESULT], study))
     assert not items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
     assert "older job record" in items[f"jamlimit:resistance_run:{INVERTER}/tt"].detail
+
+
+def test_study_of_a_rerun_from_the_cache_is_current():
+    study = record(dict(RESULT, run="an older run", cost={"points": 40}), [HOLD])
+    items = by_key(verdicts.resistance_items([dict(RESULT, cost={"points": 0, "cached": 40})], study))
+    assert items[f"jamlimit:resistance_run:{INVERTER}/tt"].passed
 
 
 def test_miss_fails_with_its_error_and_holding_cell_passes():
