@@ -156,13 +156,14 @@ class Cache:
         path = self.path(key)
         if not path.exists():
             return None
+        # A garbled record stays until it is deleted, so that it can be looked at; it is never simulated over
         try:
             record = json.loads(path.read_text())
         except ValueError as error:
-            raise CacheError(f"garbled cache record {path}: {error}") from None
+            raise CacheError(f"garbled cache record {path}: {error}; delete it and run again") from None
         problem = _record_problem(record, key)
         if problem:
-            raise CacheError(f"garbled cache record {path}: {problem}")
+            raise CacheError(f"garbled cache record {path}: {problem}; delete it and run again")
         values = {name: float(value) for name, value in record["values"].items()}
         return Result(values, list(record["failed"]), cached=True, repeat=path in _written)
 
