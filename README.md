@@ -20,11 +20,15 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `SET=` | `sample` | set that `make run` builds, for example `make run SET=library` |
 | `--set` | `sample` | set of a `jamlimit` command (`sample` or `library`) |
 | `--jobs` | number of CPUs | worker processes of `jamlimit run`, each running one job at a time |
-| `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; no library list is written |
-| `--build` | `build/<set>` | folder of one `jamlimit run`; the other commands read `build/<set>` |
+| `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; their libraries are written and `written.json` is left as it was |
+| `--build` | `build/` of the checkout that the command runs in | folder of the set folders and the cache, for every command |
 | `--scheduler` | a local process pool | address of a Dask scheduler (`tcp://host:8786`) that takes the jobs of `jamlimit run` |
 
-A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. Before any job starts, the run checks the tools, `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells, and stops with the name of what is missing or cut. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and `map`, `paths`, `verdicts` and `report` refuse a library whose job failed or whose record is newer. Every result file is written through a temporary file and a rename.
+A build of a set goes to `build/<set>/`. The build folder belongs to the jamlimit checkout that holds the working folder, found upward by its `pyproject.toml`, and not to the checkout the package was installed from, whose decks, `sta/`, `synth/` and `signoff/pending` are still the ones read. The first command in a build folder writes the checkout's path to `build/checkout`, and a build folder of another checkout (a clone copied with `cp -a`, for example) is refused with both paths. Outside a checkout `--build` must be given. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A garbled cache record stops its job with the record's path, and deleting that file lets the next run simulate the point again. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once.
+
+Every command checks the folders it writes and the tools it calls before it starts (ngspice for `run`, `explain`, `paths` and `wire`, yosys for `map`, sta for `paths` and `wire`), and stops with one line naming what is missing or read-only. Before any job starts, the run also checks `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and the later commands refuse a library whose job failed or whose record is newer, and a library list that does not match the libraries. They also check every job record against the schema in `jamlimit/records.py`, and a bad record stops the command with its file and key before any result file is rewritten. Every result file is written through a temporary file and a rename.
+
+Each result of `explain`, `map`, `paths`, `wire` and `verdicts` has a file `<result>.inputs.json` beside it that holds the SHA-256 of everything its command read: job records without their cost and run label, the library list and the libraries, and for `verdicts` the four study results. `verdicts` and `report` refuse a result whose inputs have changed since, and name the command that writes it again. A rerun from a full cache writes the same job records and libraries, so it leaves every result current. When `map`, `paths` or `wire` fails as a step (Yosys could not run, or the study stopped on an error), it writes `<result>.failed.json` beside the last good result, which is refused until the command succeeds.
 
 | path under `build/<set>/` | written by | holds |
 |---|---|---|
@@ -35,6 +39,7 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 | `resistance.json` | `jamlimit explain` | the series-resistance study per cell: resistances, currents, shifts, findings, cost |
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
 | `wire.json` | `jamlimit wire` | the wire study's records: formula grid, cell predictions, longest wires |
+| `<result>.inputs.json`, `<result>.failed.json` | the command of each result | digests of what the result was made from, and the error of a failed attempt |
 | `reports/` | `jamlimit report`, `jamlimit paths`, `jamlimit explain`, `jamlimit wire` | `findings.md`, `summary.md`, `paths.md`, `resistance.md`, `wire.md` and the histograms |
 
 `make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %. Signoff's planted faults run these targets in a copy of the project.
@@ -92,6 +97,6 @@ The design review and what covers each finding are in `doc/design_review.rst`.
 
 For the limiting state of each output pin the resistances are set so that R_s·I_sat/V_DD is 0.02, 0.10 and 0.22 on each edge, I_sat is measured again on each copy, and the predicted shift C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)) is compared with direct runs with and without the resistors. These runs use the middle slew of the shipped index, at the pin's max_capacitance and at the middle load of the index, and share one window and time step. A prediction holds within 5 % of the measured shift or 2 ps, and a case whose shift stays under 2 ps at every resistance is unresolved. For each finding of the findings report the study also states whether a source resistance could move the derived limit onto the shipped one, checked by one direct run at that resistance, and names the limit's other cause where the job record shows one.
 
-The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors.
+The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record was made from a job record of other content (its cost and run label aside), `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors.
 
 On the sample, `jamlimit explain --set sample` at commit d764d85, on the job records of `jamlimit run --set sample` at commit bb120ca, judged 72 cases. 57 hold, 15 miss and none is unresolved. Every cell has at least one miss. In a clone with an empty cache it simulated 95 points in 17.7 core-seconds (FAx1_R 35 points and 10.2 core-seconds) and took 17 s with three workers, so it adds well under a minute to CI.

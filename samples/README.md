@@ -10,7 +10,7 @@
 - `summary.md` starts with the cells left out of the library and the reason for each, read from `written.json`, and the counts of own verdicts from `verdicts.json` judged against `signoff/pending` (pass, fail under a pending row, problems). It then gives each pin's limit with its direct-run error and cost, the drive model against the kit per flavour, and the fits. The fits table gives per arc state, kind and edge the median and worst error against the kit, and the median and worst on the refinement midpoints.
 - The histograms `model_kit_<kind>_<flavour>_<corner>.png` show the drive model's error against the kit, and `reference_<flavour>_<corner>.png` show our written tables against the kit as signoff's `reference` check reads them. The bins are of equal width on a logarithmic error axis, five to a decade, and each bar counts the points in its bin. The dashed line is the median and the dotted line the 25 % bar.
 
-`jamlimit report` fails, and writes nothing, when `written.json`, `verdicts.json` or `signoff/pending` is missing or cannot be read.
+`jamlimit report` fails, and writes nothing, when `written.json`, `verdicts.json` or `signoff/pending` is missing or cannot be read, or when `verdicts.json` or `paths.json` was made from other inputs than the build now holds.
 
 The figures below come from `jamlimit run --set sample` and `jamlimit run --set library` at commit 2a0485e, with `signoff run signoff/sample.toml` and `signoff run signoff/library.toml` on their output. Both builds reused the point cache of earlier runs, so their own cost figures are not costs. A fresh sample build in CI at commit 10d97fc, whose tables differ from these only below each pin's first shipped load, took 1,227 points and 1,019 core-seconds for the FAx1_R session, the longest of the sample.
 
