@@ -270,7 +270,8 @@ def _check_built(found):
 
 
 def _current(found, names):
-    """Stop where a result that the command reads is older than what it was made from."""
+    """Stop where a result that the command reads was made from other inputs than the build now holds, or
+    where the last attempt to write it failed."""
     problems = [f"{problem}; run {found.command(records.COMMANDS[name])}" for name in names
                 if (problem := records.stale(found.folder, found.set_name, name))]
     if problems:
@@ -361,9 +362,9 @@ def cmd_explain(args):
     path = resistance.write(studied, build, run_label(found.command("explain")))
     records.tie(build, "resistance.json", read)
     for record in studied:
-        found = resistance.counts([record])
-        print(f"{record['cell']} {record['corner']}: {found['hold']} hold, {found['miss']} miss, "
-              f"{found['unresolved']} unresolved, {found['failed']} failed; {resistance.cost_line(record)}")
+        counted = resistance.counts([record])
+        print(f"{record['cell']} {record['corner']}: {counted['hold']} hold, {counted['miss']} miss, "
+              f"{counted['unresolved']} unresolved, {counted['failed']} failed; {resistance.cost_line(record)}")
         for problem in resistance.undecided(record):
             print(f"  FAIL {problem}")
     print(f"resistance records in {path}, report in {build / 'reports' / 'resistance.md'}")

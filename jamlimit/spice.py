@@ -156,7 +156,7 @@ class Cache:
         path = self.path(key)
         if not path.exists():
             return None
-        # A garbled record stays until it is deleted, so that it can be looked at; it is never simulated over
+        # A garbled record is kept for a look and never simulated over, so the message asks for its deletion
         try:
             record = json.loads(path.read_text())
         except ValueError as error:

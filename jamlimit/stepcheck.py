@@ -76,11 +76,11 @@ def main(argv=None):
                         "build/ of the checkout the command runs in)")
     args = parser.parse_args(argv)
     try:
-        found = project.build(args.build, "step", cache=True)
+        build = project.build(args.build, "step", cache=True)
     except project.ProjectError as error:
         raise SystemExit(f"jamlimit: {error}") from None
     try:
-        rows, cost = run(found.folder, found.cache)
+        rows, cost = run(build.folder, build.cache)
         found = worst(rows)
     except (StepError, ch.CharacteriseError, kit.KitError, shipped.ShippedError, spice.SpiceError) as error:
         print(f"check-step: {error}")

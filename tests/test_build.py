@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import job_record
-from jamlimit import cli, flow, liberty, mapping, paths, records, report, resistance, sets, shipped, spice, wire
+from jamlimit import cli, flow, liberty, mapping, paths, report, resistance, sets, shipped, spice, wire
 
 INVERTER = "INVx8_ASAP7_75t_R"
 SAMPLE = [sets.full_name(cell, flavour) for cell, flavour in sets.SETS["sample"]]
@@ -67,7 +67,7 @@ def build_set(root, note=""):
     folder = root / "build" / "sample"
     listed = []
     for name in SAMPLE:
-        path = records.job_path(folder, name, "tt")
+        path = folder / "jobs" / f"{name}.tt.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(job_record(name)))
         library = folder / "lib" / "tt" / f"{name}.lib"
@@ -207,7 +207,7 @@ def test_bad_job_record_stops_the_command_and_writes_nothing(project, studies, c
     for name in ("summary.md", "findings.md"):
         (folder / "reports" / name).write_text(f"# earlier {name}\n")
     change, message = BAD_RECORDS[kind]
-    bad = records.job_path(folder, SAMPLE[2], "tt")
+    bad = folder / "jobs" / f"{SAMPLE[2]}.tt.json"
     bad.write_text(json.dumps(change(json.loads(bad.read_text()))))
     library = folder / "lib" / "tt" / f"{SAMPLE[2]}.lib"
     os.utime(library, ns=(bad.stat().st_mtime_ns + 1,) * 2)
@@ -322,6 +322,9 @@ def test_rerun_from_the_cache_keeps_the_studies_current(project, studies, fake_j
     fake_jobs(rerun)
     assert cli.main(["run", "--jobs", "1"]) == 0
     cli.main(["verdicts"])
+    items = json.loads((project / "build" / "sample" / "verdicts.json").read_text())
+    studied = [item for item in items if item["key"].startswith("jamlimit:resistance_run:")]
+    assert len(studied) == len(SAMPLE) and all(item["passed"] for item in studied)
     cli.main(["report"])
 
 

@@ -24,11 +24,11 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `--build` | `build/` of the checkout that the command runs in | folder of the set folders and the cache, for every command |
 | `--scheduler` | a local process pool | address of a Dask scheduler (`tcp://host:8786`) that takes the jobs of `jamlimit run` |
 
-A build of a set goes to `build/<set>/`. The build folder belongs to the jamlimit checkout that holds the working folder, found upward by its `pyproject.toml`, and not to the checkout the package was installed from, whose decks, `sta/`, `synth/` and `signoff/pending` are still the ones read. The first command in a build folder writes the checkout's path to `build/checkout`, and a build folder of another checkout (a clone copied with `cp -a`, for example) is refused with both paths. Outside a checkout `--build` must be given. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A garbled cache record stops its job with the record's path, and deleting that file lets the next run simulate the point again. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once.
+A build of a set goes to `build/<set>/` of the jamlimit checkout that holds the working folder, found upward by its `pyproject.toml`, even when the package was installed from another checkout, whose decks, `sta/`, `synth/` and `signoff/pending` are the ones read. The build folder records its checkout in `build/checkout`, and every command refuses a build folder of another checkout (one copied with `cp -a`, for example) and names both. Outside a checkout `--build` must be given. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A garbled cache record stops its job with the record's path, and deleting that file has the point simulated again. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once.
 
-Every command checks the folders it writes and the tools it calls before it starts (ngspice for `run`, `explain`, `paths` and `wire`, yosys for `map`, sta for `paths` and `wire`), and stops with one line naming what is missing or read-only. Before any job starts, the run also checks `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and the later commands refuse a library whose job failed or whose record is newer, and a library list that does not match the libraries. They also check every job record against the schema in `jamlimit/records.py`, and a bad record stops the command with its file and key before any result file is rewritten. Every result file is written through a temporary file and a rename.
+Before it starts, every command checks that it can write its folders and that the tools it calls are on PATH (ngspice, yosys for `map`, sta for `paths` and `wire`), and stops with one line naming what is missing or read-only. The run also checks `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them. The later commands refuse a library whose job failed or whose record is newer, a library list that disagrees with the libraries, and a job record that departs from the schema in `jamlimit/records.py`, which they name by file and key before any result file is rewritten. Every result file is written through a temporary file and a rename.
 
-Each result of `explain`, `map`, `paths`, `wire` and `verdicts` has a file `<result>.inputs.json` beside it that holds the SHA-256 of everything its command read: job records without their cost and run label, the library list and the libraries, and for `verdicts` the four study results. `verdicts` and `report` refuse a result whose inputs have changed since, and name the command that writes it again. A rerun from a full cache writes the same job records and libraries, so it leaves every result current. When `map`, `paths` or `wire` fails as a step (Yosys could not run, or the study stopped on an error), it writes `<result>.failed.json` beside the last good result, which is refused until the command succeeds.
+Beside each result of `explain`, `map`, `paths`, `wire` and `verdicts`, `<result>.inputs.json` holds the SHA-256 of what its command read (job records without their cost and run label, the library list, the libraries, and for `verdicts` the four study results). `verdicts` and `report` refuse a result whose inputs have changed and name the command to run again. A rerun from a full cache leaves every result current, because it writes the same records and libraries. A step of `map`, `paths` or `wire` that fails (Yosys could not run, or the study stopped on an error) writes `<result>.failed.json` beside the last good result, which is then refused until the command succeeds.
 
 | path under `build/<set>/` | written by | holds |
 |---|---|---|
