@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-MARK = "checkout"    # in the build folder: the checkout that made it
+MARK = "checkout"    # file in the build folder that names the checkout it belongs to
 
 
 class ProjectError(Exception):

@@ -30,8 +30,8 @@ class Tagged:
     absent: object
 
 
-# A dict is an object with those keys (a trailing ? marks an optional one), a one-item list is a list of
-# such items, and a type is a leaf; float stands for any number.
+# A dict is an object with those keys, where a trailing ? marks an optional one. A one-item list is a list of
+# such items, and a type is a leaf, with float for any number.
 FIT = {"kind": str, "edge": str, "intercept": float, "slope": float, "voltage": float, "isat": float,
        "residual_rms": float, "residual_max_pct": float, "points": int, "r_t": float}
 
@@ -169,7 +169,7 @@ def file_digest(path):
 
 # RESULT TIES
 
-# Result files of the later commands; each is tied to the content of what it read by a file beside it
+# Result files of the later commands, each tied by a file beside it to the content of what it read
 COMMANDS = {"resistance.json": "explain", "mapping.json": "map", "paths.json": "paths", "wire.json": "wire",
             "verdicts.json": "verdicts"}
 STUDIES = ("mapping.json", "paths.json", "resistance.json", "wire.json")

@@ -187,6 +187,27 @@ def test_yosys_that_cannot_run_leaves_its_failure_beside_the_last_mapping(projec
     assert message.endswith("run jamlimit map --set sample")
 
 
+@pytest.mark.parametrize("command, module, error", [("paths", paths, paths.PathError),
+                                                     ("wire", wire, wire.WireError)])
+def test_failed_study_leaves_its_failure_beside_the_last_result(project, studies, monkeypatch, command, module,
+                                                                 error):
+    folder = build_set(project)
+    run_all()
+    kept = (folder / f"{command}.json").read_text()
+
+    def stopped_study(*args, **kwargs):
+        raise error("no written library in the library list")
+    monkeypatch.setattr(module, "run_set", stopped_study)
+    assert stopped(command, *(["--jobs", "1"] if command == "wire" else [])) == (
+        "jamlimit: no written library in the library list")
+    assert (folder / f"{command}.json").read_text() == kept
+    failure = json.loads((folder / f"{command}.failed.json").read_text())
+    assert failure == {"command": f"jamlimit {command} --set sample", "error": "no written library in the library list"}
+    message = stopped("verdicts")
+    assert f"the last attempt to write {folder / f'{command}.json'} failed" in message
+    assert message.endswith(f"run jamlimit {command} --set sample")
+
+
 # JOB RECORDS
 
 BAD_RECORDS = {
