@@ -1,13 +1,17 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit, shipped, spice
+from . import kit, limits, shipped, spice, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 BOUND_PCT = 0.5
 ARCS = (("INVx8", "R", None), ("FAx1", "R", ("SN.A.B1CI0", "CON.A.B1CI0")))
+# Longest M2 wire of each output, from jamlimit wire --set library at commit 671cabb
+WIRES = (("INVx8_ASAP7_75t_R", "Y", 166.0), ("XOR2xp5_ASAP7_75t_SL", "Y", 93.0))
+WIRE_LENGTHS = (0.0, 100.0)   # um of M2 at the middle index slew, beside the longest wire at the largest
 
 
 class StepError(Exception):
@@ -47,13 +51,71 @@ def compare(job, requests, title):
     return rows
 
 
+def wire_points(job, case, layer, longest):
+    """The wire study's cell runs of one pin: no wire and 100 um of M2 at the middle slew, and the longest
+    M2 wire at the largest slew, each with its production step and with the tight one."""
+    found = []
+    for slew, length in [(case.middle_slew, length) for length in WIRE_LENGTHS] + [(case.search_slew, longest)]:
+        rc = layer.wire(length)
+        expected = case.expected(job, rc, slew)
+        found.append((slew, length, [wire.cell_point(job, case.arc_state, slew, rc, case.load, case.load, expected,
+                                                     f"{case.pin} M2 {length:g} um at {slew:g}", tight=tight)
+                                     for tight in (False, True)]))
+    return found
+
+
+def compare_wires(job, case, layer, longest, title):
+    """Change of every far-end figure of the wire study's step against the tight reference, in per cent."""
+    requests = wire_points(job, case, layer, longest)
+    points = [point for _, _, pair in requests for point in pair]
+    results, cost = wire.simulate(points, job.folder / "step", job.cache, f"{job.name} {title}")
+    job.cost.add(cost)
+    rows = []
+    for number, (slew, length, _) in enumerate(requests):
+        where = f"{job.name} {case.arc_state.label} M2 {length:g} um at {slew:g} ps"
+        usual, problem = wire.far_end(job, case.arc_state, results[2 * number])
+        reference, reference_problem = wire.far_end(job, case.arc_state, results[2 * number + 1])
+        if usual is None or reference is None:
+            raise StepError(f"{where}: no value ({problem or reference_problem})")
+        for edge in wire.EDGES:
+            for name, kind in (("far_90", "far-end 90 % time"), ("transition", "far-end transition")):
+                if not reference[edge][name] > 0:
+                    raise StepError(f"{where}: reference {edge} {name} is {reference[edge][name]}")
+                rows.append({"where": where, "table": f"{edge} {name}", "kind": kind, "value": usual[edge][name],
+                             "reference": reference[edge][name],
+                             "change_pct": 100.0 * (usual[edge][name] - reference[edge][name])
+                             / reference[edge][name]})
+    return rows
+
+
+def wire_rows(build, cache, records, wires=WIRES):
+    """Every fixed wire point, from the job records of a built set (a folder of <cell>.tt.json)."""
+    rows, cost = [], spice.SessionCost()
+    for name, pin, longest in wires:
+        path = Path(records) / f"{name}.tt.json"
+        try:
+            result = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise StepError(f"cannot read the job record {path} ({error}); run jamlimit run --set sample first")
+        try:
+            job = wire.make_job(result, build, cache)
+            case = wire.pin_case(job, result, pin)
+            layer = wire.read_layer("M2", job.header)
+        except (wire.WireError, limits.LimitError, KeyError) as error:
+            raise StepError(f"{name}/{pin}: {error}") from None
+        rows += compare_wires(job, case, layer, longest, "wire step check")
+        cost.add(job.cost)
+    return rows, cost
+
+
 def worst(rows):
-    """Worst absolute change per kind (delay, transition); no rows is an error, never a pass."""
+    """Worst absolute change per kind (delay, transition and the wire's far-end figures); no rows is an error,
+    never a pass."""
     if not rows:
         raise StepError("no point was compared")
     found = {}
     for row in rows:
-        kind = "delay" if row["table"].startswith("cell_") else "transition"
+        kind = row.get("kind") or ("delay" if row["table"].startswith("cell_") else "transition")
         if kind not in found or abs(row["change_pct"]) > abs(found[kind]["change_pct"]):
             found[kind] = row
     return found
@@ -76,8 +138,13 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         rows, cost = run(ROOT / "build" / "step", ROOT / "build" / "cache")
+        wired, wire_cost = wire_rows(ROOT / "build" / "step", ROOT / "build" / "cache",
+                                     ROOT / "build" / "sample" / "jobs")
+        rows += wired
+        cost.add(wire_cost)
         found = worst(rows)
-    except (StepError, ch.CharacteriseError, kit.KitError, shipped.ShippedError, spice.SpiceError) as error:
+    except (StepError, ch.CharacteriseError, kit.KitError, shipped.ShippedError, spice.SpiceError,
+            wire.WireError) as error:
         print(f"check-step: {error}")
         return 1
     passed = all(abs(row["change_pct"]) <= BOUND_PCT for row in found.values())

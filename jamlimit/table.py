@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 
 class TableError(Exception):
@@ -12,11 +13,6 @@ def _check_axis(axis, name):
     if not np.all(np.isfinite(axis)) or np.any(np.diff(axis) <= 0):
         raise TableError(f"{name} must be finite and strictly increasing: {list(axis)}")
     return axis
-
-
-def _interval(axis, value):
-    index = int(np.searchsorted(axis, value, side="right")) - 1
-    return min(max(index, 0), len(axis) - 2)
 
 
 def bilinear(index_1, index_2, values, x, y, extrapolate=False):
@@ -33,12 +29,10 @@ def bilinear(index_1, index_2, values, x, y, extrapolate=False):
         if not (index_1[0] - tolerance <= x <= index_1[-1] + tolerance
                 and index_2[0] - tolerance <= y <= index_2[-1] + tolerance):
             raise TableError(f"({x}, {y}) lies outside the table")
-    i = _interval(index_1, x)
-    j = _interval(index_2, y)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    # With no fill value the interpolator carries the end intervals on, as Liberty's lookup does
+    lookup = RegularGridInterpolator((index_1, index_2), values, method="linear", bounds_error=False,
+                                     fill_value=None)
+    return float(lookup([[x, y]])[0])
 
 
 def misses(simulated, predicted, percent=2.5, absolute=1.0):

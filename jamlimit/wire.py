@@ -24,6 +24,7 @@ LINEAR_SPAN = 4.0        # window of a linear run over the formula's 90 % time
 CELL_STEPS = 100         # maximum step of a cell run as a share of its half window
 STEP_DIVISOR = 40        # and as a share of the expected far-end 90 % time
 CELL_SPAN = 4.0          # half window over the expected far-end 90 % time, besides the input ramp
+TIGHT_FACTOR = 10        # the step check's reference takes a tenth of the cell run's step
 SETTLE = 0.02            # share of the supply left at the end of a half window
 LAYERS = ("M2", "M3", "M4", "M5", "M6", "M7")
 LEFT_OUT = {"M1": "its capacitance in setRC.tcl is a placeholder (1e-10)"}
@@ -206,7 +207,7 @@ def linear_point(name, driver, resistance, capacitance, load, segments=SEGMENTS)
         vdd=f"{vdd:g}", wire_resistance=params["rw"], wire_capacitance=params["cw"], load=params["cl"],
         parameters=f"rd={params['rd']} tr={params['tr']}", levels="",
         driver="Vstep src 0 PWL(0 0 {tr} {vdd})\nRdriver src near {rd}", ladder=ladder, far=far, loads="",
-        saves=f"v(src) v({far})", control="\n".join(control))
+        saves=f"v(src) v({far})", control="\n".join(control), tolerance="")
     return spice.Point(name, deck, params, control, ["t90", "d50", "end"], [])
 
 
@@ -235,9 +236,10 @@ def simulate(points, folder, cache, title):
     return results, cost
 
 
-def cell_point(job, arc_state, slew, wire, load, other_load, expected, name):
+def cell_point(job, arc_state, slew, wire, load, other_load, expected, name, tight=False):
     """The cell drives the ladder from its output pin; the input follows the library's driver waveform.
-    slew and loads in library units, wire as ohm and F, expected far-end 90 % time in s."""
+    slew and loads in library units, wire as ohm and F, expected far-end 90 % time in s. A tight run is the
+    step check's reference."""
     state = arc_state.state
     shape, _ = ch.waveform_shape(job.header)
     ramp = shape[-1] * slew * job.time_scale
@@ -246,6 +248,8 @@ def cell_point(job, arc_state, slew, wire, load, other_load, expected, name):
     t1 = t0 + half
     stop = t1 + half
     step = min(half / CELL_STEPS, max(expected, 1e-12) / STEP_DIVISOR)
+    if tight:
+        step /= TIGHT_FACTOR
     resistance, capacitance = wire
     params = ch._point_params(job, state, slew, load, t0, t1)
     params.update(rw=spice.number(resistance), cw=spice.number(capacitance))
@@ -278,8 +282,9 @@ def cell_point(job, arc_state, slew, wire, load, other_load, expected, name):
         parameters=f"sl={params['sl']} t0={params['t0']} t1={params['t1']}", levels=ch._levels(job, state),
         driver=ch._sources(job, state) + f"\nX1 {' '.join(job.netlist.ports)} {job.name}", ladder=ladder, far=far,
         loads="\n".join(f"C{pin} {pin} 0 {spice.number(other_load * job.cap_scale)}" for pin in others),
-        saves=" ".join(f"v({node})" for node in inputs + [state.output, far]), control="\n".join(control))
-    return spice.Point(name, deck, params, control, measures, job.includes)
+        saves=" ".join(f"v({node})" for node in inputs + [state.output, far]), control="\n".join(control),
+        tolerance=f" reltol={ch.TIGHT_RELTOL:g}" if tight else "")
+    return spice.Point(name + (" tight" if tight else ""), deck, params, control, measures, job.includes)
 
 
 def far_end(job, arc_state, result):
@@ -838,25 +843,33 @@ def formula_markdown(grid):
     return lines
 
 
+def slope_ratio(fitted):
+    """The 90 % load slope over the 50 % one, 2.21·r_90/r_t; a linear resistor gives 2.21/ln 2."""
+    return 2.21 * fitted["ohm"] / fitted["r_t_ohm"]
+
+
 def prediction_markdown(record):
     lines = ["## The cells' prediction", "",
              "Each output pin's limiting state drives the ladder at the middle slew of its index, with c_l at the far "
              "end and every other output loaded with c_l. The figure is the time from the input's delay threshold to "
-             "the far end's 90 % crossing. The first prediction takes the linear driver r_t/ln 2, which has the "
-             "drive model's 50 % slope r_t = V_d/I_sat, and adds the model's intrinsic term t_0 + k_s·s. The second "
-             "takes r_90, fitted on the cell's far-end 90 % times at the lumped loads of the shipped index (slope "
-             "over 2.21), with its own intercept. Neither is fitted on a wire run. Errors are the prediction "
-             f"against ngspice, over lengths of {', '.join(f'{value:g}' for value in record['lengths'])} um and "
-             "both output edges.", "",
-             "| cell | pin | state | edge | r_t (kohm) | r_t/ln 2 (kohm) | r_90 (kohm) | r_90 intercept (ps) | "
-             "r_90 fit, worst residual (%) |", "|---|---|---|---|---|---|---|---|---|"]
+             "the far end's 90 % crossing. The cell's prediction takes r_90, fitted on the cell's far-end 90 % times "
+             "at the lumped loads of the shipped index (slope over 2.21), with its own intercept. The thesis's "
+             "direct reading is given beside it: the linear driver r_t/ln 2, which has the drive model's 50 % slope "
+             "r_t = V_d/I_sat, with the model's intrinsic term t_0 + k_s·s. A transistor is no linear resistor, so "
+             "its 90 % load slope is a smaller multiple of its 50 % slope than a resistor's "
+             f"2.21/ln 2 = {2.21 / LN2:.2f}, and r_t/ln 2 puts the far end late. Neither prediction is fitted on a "
+             f"wire run. Errors are the prediction against ngspice, over lengths of "
+             f"{', '.join(f'{value:g}' for value in record['lengths'])} um and both output edges.", "",
+             "| cell | pin | state | edge | r_90 (kohm) | r_90 intercept (ps) | r_90 fit, worst residual (%) | "
+             "r_t (kohm) | r_t/ln 2 (kohm) | 90 % slope over 50 % slope |", "|---|---|---|---|---|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):
         for edge, fitted in entry.get("r_90", {}).items():
-            lines.append(f"| {cell['cell']} | {pin} | {entry['state']} | {edge} | {fitted['r_t_ohm'] / 1e3:.3f} | "
-                         f"{fitted['linear_ohm'] / 1e3:.3f} | {fitted['ohm'] / 1e3:.3f} | "
-                         f"{fitted['intercept_s'] * 1e12:.2f} | {fitted['residual_max_pct']:.2f} |")
-    lines += ["", "| cell | pin | layer | r_t/ln 2 median (%) | r_t/ln 2 worst (%) | r_90 median (%) | "
-              "r_90 worst (%) | runs |", "|---|---|---|---|---|---|---|---|"]
+            lines.append(f"| {cell['cell']} | {pin} | {entry['state']} | {edge} | {fitted['ohm'] / 1e3:.3f} | "
+                         f"{fitted['intercept_s'] * 1e12:.2f} | {fitted['residual_max_pct']:.2f} | "
+                         f"{fitted['r_t_ohm'] / 1e3:.3f} | {fitted['linear_ohm'] / 1e3:.3f} | "
+                         f"{slope_ratio(fitted):.2f} |")
+    lines += ["", "| cell | pin | layer | r_90 median (%) | r_90 worst (%) | r_t/ln 2 median (%) | "
+              "r_t/ln 2 worst (%) | runs |", "|---|---|---|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):
         for layer in record["layers"]:
             rows = [row for row in entry.get("comparison", []) if row["layer"] == layer and "failed" not in row]
@@ -864,8 +877,8 @@ def prediction_markdown(record):
                 continue
             linear = spread([row["linear_error_pct"] for row in rows])
             ninety = spread([row["r90_error_pct"] for row in rows])
-            lines.append(f"| {cell['cell']} | {pin} | {layer} | {linear['median_pct']:+.1f} | "
-                         f"{linear['worst_pct']:+.1f} | {ninety['median_pct']:+.1f} | {ninety['worst_pct']:+.1f} | "
+            lines.append(f"| {cell['cell']} | {pin} | {layer} | {ninety['median_pct']:+.1f} | "
+                         f"{ninety['worst_pct']:+.1f} | {linear['median_pct']:+.1f} | {linear['worst_pct']:+.1f} | "
                          f"{len(rows)} |")
     return lines
 

@@ -75,3 +75,20 @@ def test_step_follows_an_unloaded_other_output(tmp_path):
     assert unloaded < 0.5 * own
     assert heavy == own
     assert ch.window(job, state, 40.0, 0.72, other_load=0.0)[3] < ch.window(job, state, 40.0, 0.72)[3]
+
+
+def test_wire_rows_need_the_job_records(tmp_path):
+    with pytest.raises(stepcheck.StepError, match="run jamlimit run --set sample first"):
+        stepcheck.wire_rows(tmp_path / "build", tmp_path / "cache", tmp_path / "jobs")
+
+
+def test_worst_keeps_the_wire_kinds_apart():
+    rows = [{"table": "rise far_90", "kind": "far-end 90 % time", "change_pct": -0.3},
+            {"table": "fall far_90", "kind": "far-end 90 % time", "change_pct": 0.2},
+            {"table": "rise transition", "kind": "far-end transition", "change_pct": 0.1},
+            {"table": "cell_rise", "change_pct": 0.05}]
+    for order in (rows, rows[::-1]):
+        found = stepcheck.worst(order)
+        assert found["far-end 90 % time"]["change_pct"] == -0.3
+        assert found["far-end transition"]["change_pct"] == 0.1
+        assert found["delay"]["change_pct"] == 0.05

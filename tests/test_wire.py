@@ -442,16 +442,15 @@ def test_cell_into_no_wire_matches_the_arc_deck(inverter_job, tmp_path):
         assert table[f"cell_{edge}"] < found[edge]["far_90"] < table[f"cell_{edge}"] + table[f"{edge}_transition"]
 
 
+# The longest M2 wire of INVx8_R (166 um), the worst point of jamlimit check-step's wire part at 671cabb
 @pytest.mark.spice
-def test_cell_into_a_wire_holds_against_a_tight_step(inverter_job, tmp_path, monkeypatch):
+def test_cell_into_a_wire_holds_against_a_tight_step(inverter_job, tmp_path):
     job = inverter_job
     [state] = ch.arc_states(job)
-    wire_rc = (4623.11, 18.4542e-15)        # 100 um of M2
-    point = wire.cell_point(job, state, 320.0, wire_rc, 4.5, 4.5, 300e-12, "unit wire")
-    monkeypatch.setattr(wire, "CELL_STEPS", 2000)
-    monkeypatch.setattr(wire, "STEP_DIVISOR", 1e-6)
-    tight = wire.cell_point(job, state, 320.0, wire_rc, 4.5, 4.5, 300e-12, "unit wire tight")
-    assert tight.deck != point.deck
+    wire_rc = (46.2311 * 166.0, 0.184542e-15 * 166.0)
+    point = wire.cell_point(job, state, 320.0, wire_rc, 4.5, 4.5, 400e-12, "unit wire")
+    tight = wire.cell_point(job, state, 320.0, wire_rc, 4.5, 4.5, 400e-12, "unit wire", tight=True)
+    assert "reltol=1e-05" in tight.deck and "reltol" not in point.deck
     results, _ = wire.simulate([point, tight], tmp_path / "run", job.cache, "unit")
     usual, _ = wire.far_end(job, state, results[0])
     reference, _ = wire.far_end(job, state, results[1])
@@ -500,6 +499,13 @@ def test_spef_without_opensta_fails(tmp_path, setrc, monkeypatch):
     monkeypatch.setattr(paths.shutil, "which", lambda name: None)
     record = wire.spef_check(job, case, layer, 100.0, tmp_path, CASES / f"paths_{INV}.lib")
     assert record["judged"] and record["passed"] is False and "not on PATH" in record["detail"]
+
+
+def test_slope_ratio_of_a_resistor_and_of_a_transistor():
+    # A resistor R: r_t = R ln 2 from its 50 % delay and r_90 = R, so 2.21/ln 2 = 3.188
+    assert wire.slope_ratio({"ohm": 1000.0, "r_t_ohm": 1000.0 * math.log(2)}) == pytest.approx(3.188, abs=1e-3)
+    # INVx8_R fall in the review's probe: 90 % slope 2.37 times the 50 % one, so r_90 = 2.37 r_t / 2.21
+    assert wire.slope_ratio({"ohm": 2.37 * 500.0 / 2.21, "r_t_ohm": 500.0}) == pytest.approx(2.37)
 
 
 # JOB RECORDS
@@ -557,7 +563,9 @@ def test_report_holds_every_section_and_names_its_runs(tmp_path):
     assert "Made by `jamlimit wire --set sample at commit abc1234`." in text
     assert "job records of `jamlimit run --set sample at commit abc1234`" in text
     assert "| worst | -3.85 % (R/r_t 0.1, C/c_l 0.1) |" in text
-    assert "| INVx8_ASAP7_75t_R | Y | M2 | +6.9 | +6.9 | +14.3 | +14.3 | 2 |" in text
+    # r_90 is the cell's prediction and comes first; r_t/ln 2 follows as the thesis's direct reading
+    assert "| INVx8_ASAP7_75t_R | Y | M2 | +14.3 | +14.3 | +6.9 | +6.9 | 2 |" in text
+    assert "| INVx8_ASAP7_75t_R | Y | Y.A | rise | 0.582 | 18.30 | 0.40 | 0.572 | 0.825 | 2.25 |" in text
     assert "| M2 | Y.A | 166.3 | 7.688 | 30.69 | 319.9 | -0.03 | pass | pass |" in text
     assert "M1, because its capacitance in setRC.tcl is a placeholder" in text
     assert "- FAx1_ASAP7_75t_R: crash: SpiceError: no log" in text
