@@ -985,6 +985,12 @@ def summary_lines(record):
         lines.append(f"formula against the {SEGMENTS}-segment ladder: worst {summary['worst_pct']:+.2f} %, median "
                      f"{summary['median_pct']:+.2f} %, range {summary['least_pct']:+.2f} % to "
                      f"{summary['greatest_pct']:+.2f} % over {summary['count']} points (thesis: {THESIS_PCT:g} %)")
+    compared = [row for _, _, entry in _pins(record) for row in entry.get("comparison", []) if "failed" not in row]
+    if compared:
+        ninety = spread([row["r90_error_pct"] for row in compared])
+        linear = spread([row["linear_error_pct"] for row in compared])
+        lines.append(f"cells into the ladder: r_90 median {ninety['median_pct']:+.1f} %, r_t/ln 2 median "
+                     f"{linear['median_pct']:+.1f} % over {len(compared)} runs")
     for cell, pin, entry in _pins(record):
         if "error" in entry:
             lines.append(f"FAIL {cell['cell']}/{pin}: {entry['error']}")

@@ -570,3 +570,8 @@ def test_report_holds_every_section_and_names_its_runs(tmp_path):
     assert "M1, because its capacitance in setRC.tcl is a placeholder" in text
     assert "- FAx1_ASAP7_75t_R: crash: SpiceError: no log" in text
     assert wire.unfinished(report_record()) == ["FAx1_ASAP7_75t_R: crash: SpiceError: no log"]
+
+
+def test_summary_gives_both_predictions_r90_first():
+    lines = wire.summary_lines(report_record())
+    assert "cells into the ladder: r_90 median +14.3 %, r_t/ln 2 median +6.9 % over 2 runs" in lines
