@@ -96,7 +96,7 @@ Cases from the second review
      - Built. Each state of SN and CON is also run with the other output unloaded and at its own max_capacitance (``jamlimit:other_load`` verdicts). SN is gated directly by the CON net, so its delay follows the load on CON, which an equal-load NLDM table cannot hold. NLDM could carry it only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port). FAx1 is therefore left out of every library, and the findings report gives the measured errors. The rows that stand are ``jamlimit:other_load:FAx1_ASAP7_75t_*/tt``, ``jamlimit:library:FAx1_ASAP7_75t_*``, and signoff's ``sample:liberty:FAx1_ASAP7_75t_R/tt/present`` and ``library:liberty:FAx1_ASAP7_75t_R/tt/present`` with its L and SL rows.
    * - 2
      - r_t = V_d/I_sat comes from the 50 % delay, while Sakurai's formula needs a 90 % resistance.
-     - Built, with the fix of R18 in the design review's second round. The drive model's r_t = V_d/I_sat is a 50 % slope, so the cell's prediction uses the linear driver with the same 50 % slope, r_t/ln 2, and the model's intrinsic term. r_90, fitted on the cell's far-end 90 % crossings against the lumped loads of the shipped index (slope over 2.21, with its own intercept), is reported beside it. ``test_plain_resistor_driver_is_recovered`` fits the drive model to a 1 kΩ resistor's 50 % delays and recovers 1.000 kΩ within 1 %, and the same runs give r_90 = ln 10/2.21 kΩ. Both predictions are compared with the transistor-level cell driving the ladder in ``build/<set>/reports/wire.md``, with no pass mark. In ``jamlimit wire --set library`` at commit 671cabb, over 756 runs of the cells into the ladder, r_t/ln 2 with the model's intrinsic term predicts the far end's 90 % crossing late by a median of 26.5 % (−4.9 % to +55.0 %), and r_90 with its own intercept late by 5.7 % (−0.9 % to +19.1 %). ``jamlimit:study:wire`` has left the pending list.
+     - Built, first with the fix of R18 in the design review's second round, which R21 below reverses. The drive model's r_t = V_d/I_sat is a 50 % slope, so the first build used the linear driver with the same 50 % slope, r_t/ln 2, and the model's intrinsic term, with r_90 (fitted on the cell's far-end 90 % crossings against the lumped loads of the shipped index, slope over 2.21, with its own intercept) reported beside it. ``test_plain_resistor_driver_is_recovered`` fits the drive model to a 1 kΩ resistor's 50 % delays and recovers 1.000 kΩ within 1 %, and the same runs give r_90 = ln 10/2.21 kΩ. Both predictions are compared with the transistor-level cell driving the ladder in ``build/<set>/reports/wire.md``, with no pass mark. In ``jamlimit wire --set library`` at commit 671cabb, over 756 runs of the cells into the ladder, r_t/ln 2 with the model's intrinsic term predicts the far end's 90 % crossing late by a median of 26.5 % (−4.9 % to +55.0 %), and r_90 with its own intercept late by 5.7 % (−0.9 % to +19.1 %). ``jamlimit:study:wire`` has left the pending list.
    * - 3
      - The accuracy gate on points the fit never saw had no bound.
      - Built. The bound on points that a model never saw is the worst error, 5 % or 2 ps, and it is met where a model is used (jamlimit architecture, Checks and who makes them). Every refinement midpoint of a written table must lie within 2.5 % or 1 ps of bilinear interpolation, or the table is left out (``jamlimit:refine``), and the limit model must lie within 5 % or 2 ps of the direct run at each limit (``jamlimit:limits``). No written table value comes from the drive model. Its median error on the refinement midpoints inside the base grid is an own gate of 25 % per arc state, kind and output edge (``jamlimit:unseen`` verdicts), and a miss fails CI. Its error against the kit over the whole grid is the claim's own figure, a median per flavour and corner, and the summary gives the worst per arc state and edge beside it. Midpoints on load axes extended past the base grid lie outside the fitted range, so their error is reported apart and gates nothing.
@@ -176,3 +176,20 @@ Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, 
    * - R19
      - Whole-swing pin capacitance puts the timed paths up to 14 % slow in OpenSTA.
      - the written capacitance above; ``tests/test_measure.py`` (a Miller input by hand: 2.5 fF rising and 3.5 fF falling); the timed-path gate in CI, ``jamlimit:paths`` verdicts
+
+Wire driver (R21)
+-----------------
+
+R18 took r_t/ln 2 as the cell's linear driver in Sakurai's formula, because a plain 1 kΩ resistor is recovered exactly that way. A transistor is no linear resistor. Its far end's 90 % load slope is a smaller multiple of its 50 % slope than a resistor's 2.21/ln 2 = 3.19, so r_t/ln 2 overstates the driver and puts the far end late. The cell's prediction is therefore r_90 with its own intercept, and r_t/ln 2 with the model's intrinsic term is reported beside it as the thesis's direct reading. The wire report lists r_90 first, with the slope ratio 2.21·r_90/r_t of every output edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - covered by
+   * - R21
+     - r_t/ln 2 predicts the cells' far-end 90 % crossing late by a median of 26.5 % (−4.9 % to +55.0 %) over the library's 756 wire runs, against 5.7 % (−0.9 % to +19.1 %) for r_90. In ``jamlimit wire --set library`` at commit 5315046 the slope ratio 2.21·r_90/r_t is 2.03 to 2.54 over the 42 output edges, median 2.27 (INVx8_R 2.25 rising and 2.11 falling, with r_t from the whole-grid fit).
+     - ``tests/test_wire.py``: ``test_slope_ratio_of_a_resistor_and_of_a_transistor`` (a resistor gives 3.188, a slope ratio of 2.37 is read back), ``test_report_holds_every_section_and_names_its_runs`` and ``test_summary_gives_both_predictions_r90_first`` (r_90 ahead of r_t/ln 2 in the report and the printed summary); ``test_plain_resistor_driver_is_recovered`` still holds the conversion on a resistor
+

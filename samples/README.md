@@ -108,12 +108,12 @@ The extrinsic term over-predicts the shift at max_capacitance by about 6 % to 18
 
 The thesis gives 1.1 %. The formula holds that only where the line dominates, and near a lumped load it drifts towards 2.21/ln 10, about 4 % short.
 
-The cells' prediction of the far end's 90 % crossing was compared with the transistor-level cell driving the same ladder, at the middle index slew, on 25, 100 and 400 µm of M2 to M7, both edges, in 756 runs.
+The cells' prediction of the far end's 90 % crossing was compared with the transistor-level cell driving the same ladder, at the middle index slew, on 25, 100 and 400 µm of M2 to M7, both edges, in 756 runs. The cell's prediction is r_90, fitted on the cell's far-end 90 % crossings at the lumped loads of the shipped index, with its own intercept. The thesis's direct reading, the linear driver r_t/ln 2 with the drive model's intrinsic term, is given beside it. A linear resistor's 90 % load slope is 2.21/ln 2 = 3.19 times its 50 % slope, while a transistor's is much less: 2.21·r_90/r_t is 2.03 to 2.54 over the 42 output edges of the library, with a median of 2.27 (INVx8_R 2.25 rising and 2.11 falling). Here r_t is the whole-grid fit's V_d/I_sat. So r_t/ln 2 overstates the driver by about 40 %, and its far end comes late (R21 in `doc/design_review.rst`). The figures come from `jamlimit wire --set library` at commit 5315046 (report change only; the r_90 and r_t/ln 2 errors are the same as at 671cabb), on the job records of `jamlimit run --set library` at commit 34fa060.
 
 | prediction | median error | range |
 |---|---|---|
-| r_t/ln 2 with the drive model's intrinsic term | +26.5 % | −4.9 % to +55.0 % |
-| r_90 with its own intercept | +5.7 % | −0.9 % to +19.1 % |
+| r_90 with its own intercept (the cell's prediction) | +5.7 % | −0.9 % to +19.1 % |
+| r_t/ln 2 with the drive model's intrinsic term (the thesis's reading) | +26.5 % | −4.9 % to +55.0 % |
 
 The longest wire (µm) whose far end stays under 320 ps at the largest index slew is given below. It is set by the driver, the receiver or both, and every length was checked by a direct run of every state at that length, the worst within 0.33 % of the limit. M1 is left out because its capacitance in `setRC.tcl` is a placeholder.
 
