@@ -240,9 +240,9 @@ def _loads(job, state, other_load):
     return "\n".join(lines)
 
 
-def arc_point(job, arc_state, slew, load, expected=None, other_load=None, tight=False):
+def arc_point(job, arc_state, slew, load, expected=None, other_load=None, tight=False, timing=None):
     state = arc_state.state
-    t0, t1, stop, step = window(job, arc_state, slew, load, expected, tight, other_load)
+    t0, t1, stop, step = timing or window(job, arc_state, slew, load, expected, tight, other_load)
     params = _point_params(job, state, slew, load, t0, t1)
     control = _arc_control(job, state, t1, stop, step)
     outputs = [pin.name for pin in job.lib.outputs()]
@@ -297,10 +297,15 @@ class StateTables:
         return bool(self.failures) or bool(self.misses)
 
 
-def measure(job, requests, title, other_load=None, expected=None, tight=False):
-    """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request."""
+def measure(job, requests, title, other_load=None, expected=None, tight=False, timings=None):
+    """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request.
+    Timings, where given, set each request's window and step (t0, t1, stop, step) in place of its own."""
+    if timings is None:
+        timings = [None] * len(requests)
+    if len(timings) != len(requests):
+        raise CharacteriseError(f"{len(timings)} timings for {len(requests)} requests")
     points = [arc_point(job, arc_state, slew, load, None if expected is None else expected(arc_state, slew, load),
-                        other_load, tight) for arc_state, slew, load in requests]
+                        other_load, tight, timing) for (arc_state, slew, load), timing in zip(requests, timings)]
     if not points:
         return []
     results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}",

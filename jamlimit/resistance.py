@@ -14,6 +14,7 @@ BOUND_PCT = 5.0
 BOUND_PS = 2.0
 EDGE_POLARITY = {"rise": "p", "fall": "n"}
 LOADS = ("max_capacitance", "middle")
+SPAN = 0.5                         # loads of the local slope, judged load times 1 - SPAN and 1 + SPAN
 SEARCH_RUNS = 16                   # I_sat runs to find the resistance that meets a shipped limit
 SEARCH_TOLERANCE = 1e-3            # on the current, as a share of the target
 WINDOW_FALLBACK = 2.0              # window scale where no I_sat with R_s was measured
@@ -50,6 +51,45 @@ def predicted_shift(load, v_d, isat_zero, isat_resistor, cap_scale, time_scale):
     voltage = _positive(v_d, "V_d", "V")
     capacitance = _positive(load, "load", "library units")
     return capacitance * cap_scale * voltage * (1 / with_resistor - 1 / zero) / time_scale
+
+
+def neighbour_loads(load):
+    """The two loads around a judged one whose delays give the local load slope."""
+    centre = _positive(load, "judged load", "library units")
+    return centre * (1 - SPAN), centre * (1 + SPAN)
+
+
+def local_slope(loads, delays):
+    """Load slope of the delay between two loads, in library time per library capacitance."""
+    (lower, upper), (delay_lower, delay_upper) = loads, delays
+    for value, what in ((delay_lower, "delay at the lower load"), (delay_upper, "delay at the upper load")):
+        if value is None or isinstance(value, bool) or not math.isfinite(value):
+            raise ResistanceError(f"{what} is missing")
+    if not _positive(upper, "upper load", "library units") > _positive(lower, "lower load", "library units"):
+        raise ResistanceError(f"upper load {upper:g} is not above the lower load {lower:g}")
+    return (delay_upper - delay_lower) / (upper - lower)
+
+
+def local_voltage(slope, isat_zero, cap_scale, time_scale):
+    """V_d of the extrinsic term at one slew and load: the local load slope times I_sat(0)."""
+    return (_positive(slope, "local load slope", "ps/fF") * time_scale / cap_scale
+            * _positive(isat_zero, "I_sat without R_s", "A"))
+
+
+def swing_current(load, transition, swing, cap_scale, time_scale):
+    """Mean current into the lumped load between the output's slew thresholds: the charge it takes there,
+    C_L times the voltage between the thresholds, over the transition time."""
+    return (_positive(load, "load", "library units") * cap_scale * _positive(swing, "threshold swing", "V")
+            / (_positive(transition, "output transition", "library units") * time_scale))
+
+
+def drop_ratio(isat_zero, isat, swing_zero, swing):
+    """The DC I_sat drop over the drop of the swing-averaged current, and both drops; None where the
+    swing-averaged current did not fall."""
+    dc = 1 - _positive(isat, "I_sat with R_s", "A") / _positive(isat_zero, "I_sat without R_s", "A")
+    averaged = 1 - _positive(swing, "swing current with R_s", "A") / _positive(swing_zero, "swing current without "
+                                                                                "R_s", "A")
+    return (dc / averaged if averaged > 0 else None), dc, averaged
 
 
 # JUDGE
@@ -218,9 +258,9 @@ def _isat(job, arc_state, edge):
         return None, str(error)
 
 
-def _measure(job, requests, title, expected):
+def _measure(job, requests, title, expected=None, timings=None):
     try:
-        return ch.measure(job, requests, title, expected=expected)
+        return ch.measure(job, requests, title, expected=expected, timings=timings)
     except spice.SpiceError as error:
         return [(None, f"session failed: {error}")] * len(requests)
 
@@ -231,6 +271,92 @@ def scaled(job, scale, least_transition=0.0):
         delay, transition = ch.estimate(job, arc_state, slew, load)
         return delay * scale, max(transition * scale, least_transition)
     return expected
+
+
+def shared_timing(job, arc_state, slew, load, scale):
+    """Window and step of every run at one judged load and around it: the window of the upper load of the
+    local slope at the scale, and the step of the lower one, which is the finest of the three."""
+    lower, upper = neighbour_loads(load)
+    t0, t1, stop, _ = ch.window(job, arc_state, slew, upper, scaled(job, scale)(arc_state, slew, upper))
+    step = ch.fastest_transition(job, arc_state, slew, lower) * job.time_scale / ch.STEP_DIVISOR
+    return t0, t1, stop, max(step, stop / ch.WINDOW_STEPS)
+
+
+def threshold_swing(job, edge):
+    return (job.threshold("slew_upper_threshold", edge) - job.threshold("slew_lower_threshold", edge)) * job.vdd
+
+
+def judged_case(job, target, edge, kind, load, zero, near, runs, currents):
+    """One case over the three resistances, judged on the local V_d. The whole-grid prediction and the ratio of
+    the DC to the swing-averaged current drop are kept beside each value and never judged."""
+    name, transition = f"cell_{edge}", f"{edge}_transition"
+    zero_values, zero_reason = zero
+    loads = neighbour_loads(load)
+    case = {"pin": target.pin, "state": target.arc_state.label, "edge": edge, "load_kind": kind, "load": load,
+            "slew": target.slew, "isat_zero": target.isat[edge], "v_d": None, "v_d_grid": target.v_d[edge],
+            "local": {"loads": list(loads), "delays": [None if values is None else values[name] for values, _ in near],
+                      "slope": None},
+            "delay_zero": None if zero_values is None else zero_values[name], "swing_zero": None}
+
+    # LOCAL SLOPE
+    local_problem = "; ".join(f"run at {around:.4g}: {reason}" for around, (values, reason) in zip(loads, near)
+                              if values is None)
+    if not local_problem:
+        try:
+            case["local"]["slope"] = local_slope(loads, case["local"]["delays"])
+            case["v_d"] = local_voltage(case["local"]["slope"], target.isat[edge], job.cap_scale, job.time_scale)
+        except ResistanceError as error:
+            local_problem = str(error)
+    if zero_values is not None:
+        try:
+            case["swing_zero"] = swing_current(load, zero_values[transition], threshold_swing(job, edge),
+                                               job.cap_scale, job.time_scale)
+        except ResistanceError as error:
+            case["swing_reason"] = str(error)
+
+    # VALUES
+    values = []
+    for fraction, (run_values, run_reason) in zip(FRACTIONS, runs, strict=True):
+        ohm, current, reason = currents[(target.pin, edge, fraction)]
+        value = {"fraction": fraction, "ohms": ohm, "isat": current, "predicted": None, "predicted_grid": None,
+                 "measured": None, "delay": None if run_values is None else run_values[name], "swing": None,
+                 "isat_drop": None, "swing_drop": None, "drop_ratio": None}
+        problems = []
+        if zero_values is None:
+            problems.append(f"run without R_s: {zero_reason}")
+        if run_values is None:
+            problems.append(f"run with R_s: {run_reason}")
+        if not problems:
+            value["measured"] = run_values[name] - zero_values[name]
+        if local_problem:
+            problems.append(f"local slope: {local_problem}")
+        else:
+            try:
+                value["predicted"] = predicted_shift(load, case["v_d"], target.isat[edge], current, job.cap_scale,
+                                                     job.time_scale)
+            except ResistanceError as error:
+                problems.append(f"prediction: {reason or error}")
+        if problems:
+            value["reason"] = "; ".join(problems)
+
+        # Reported beside the judged prediction
+        try:
+            value["predicted_grid"] = predicted_shift(load, target.v_d[edge], target.isat[edge], current,
+                                                      job.cap_scale, job.time_scale)
+        except ResistanceError as error:
+            value["grid_reason"] = reason or str(error)
+        try:
+            if run_values is None or case["swing_zero"] is None:
+                raise ResistanceError("no swing current " + ("with" if run_values is None else "without") + " R_s")
+            value["swing"] = swing_current(load, run_values[transition], threshold_swing(job, edge), job.cap_scale,
+                                           job.time_scale)
+            value["drop_ratio"], value["isat_drop"], value["swing_drop"] = drop_ratio(
+                target.isat[edge], current, case["swing_zero"], value["swing"])
+        except ResistanceError as error:
+            value["swing_reason"] = str(error)
+        values.append(value)
+    case["values"] = judge_case(values, job.time_scale)
+    return case
 
 
 def study_cell(result, build, cache_folder, lib_dir=None):
@@ -257,51 +383,28 @@ def study_cell(result, build, cache_folder, lib_dir=None):
                     {"edge": edge, "fraction": fraction, "ohms": ohm, "isat_zero": target.isat[edge],
                      "isat": current, "reason": reason})
 
-    # One window for the runs with and without R_s, so that their time steps match
+    # One window and step for the runs with and without R_s and around each judged load
     ratios = [target.isat[edge] / currents[(target.pin, edge, FRACTIONS[-1])][1] for target in found
               for edge in ("rise", "fall") if currents[(target.pin, edge, FRACTIONS[-1])][1]]
-    expected = scaled(job, max(ratios) if ratios else WINDOW_FALLBACK)
+    scale = max(ratios) if ratios else WINDOW_FALLBACK
+    judged = [(target, kind, load) for target in found for kind, load in target.loads.items()]
+    timings = [shared_timing(job, target.arc_state, target.slew, load, scale) for target, _, load in judged]
 
     # DIRECT RUNS
-    requests = [(target.arc_state, target.slew, load) for target in found for load in target.loads.values()]
-    without = _measure(plain, requests, "source resistance, none", expected)
-    with_resistor = {fraction: _measure(copies[fraction], requests, f"source resistance {fraction:g}", expected)
-                     for fraction in FRACTIONS}
+    requests = [(target.arc_state, target.slew, load) for target, _, load in judged]
+    around = [(target.arc_state, target.slew, near) for target, _, load in judged for near in neighbour_loads(load)]
+    without = _measure(plain, requests + around, "source resistance, none",
+                       timings=timings + [timing for timing in timings for _ in range(2)])
+    with_resistor = {fraction: _measure(copies[fraction], requests, f"source resistance {fraction:g}",
+                                        timings=timings) for fraction in FRACTIONS}
 
     # CASES
-    position = 0
-    for target in found:
-        for kind, load in target.loads.items():
-            zero_values, zero_reason = without[position]
-            for edge in ("rise", "fall"):
-                name = f"cell_{edge}"
-                values = []
-                for fraction in FRACTIONS:
-                    ohm, current, reason = currents[(target.pin, edge, fraction)]
-                    run_values, run_reason = with_resistor[fraction][position]
-                    value = {"fraction": fraction, "ohms": ohm, "isat": current, "predicted": None,
-                             "measured": None, "delay": None if run_values is None else run_values[name]}
-                    problems = []
-                    if zero_values is None:
-                        problems.append(f"run without R_s: {zero_reason}")
-                    if run_values is None:
-                        problems.append(f"run with R_s: {run_reason}")
-                    if not problems:
-                        value["measured"] = run_values[name] - zero_values[name]
-                    try:
-                        value["predicted"] = predicted_shift(load, target.v_d[edge], target.isat[edge], current,
-                                                             job.cap_scale, job.time_scale)
-                    except ResistanceError as error:
-                        problems.append(f"prediction: {reason or error}")
-                    if problems:
-                        value["reason"] = "; ".join(problems)
-                    values.append(value)
-                record["cases"].append({
-                    "pin": target.pin, "state": target.arc_state.label, "edge": edge, "load_kind": kind,
-                    "load": load, "slew": target.slew, "v_d": target.v_d[edge], "isat_zero": target.isat[edge],
-                    "delay_zero": None if zero_values is None else zero_values[name],
-                    "values": judge_case(values, job.time_scale)})
-            position += 1
+    for position, (target, kind, load) in enumerate(judged):
+        near = without[len(judged) + 2 * position:len(judged) + 2 * position + 2]
+        runs = [with_resistor[fraction][position] for fraction in FRACTIONS]
+        for edge in ("rise", "fall"):
+            record["cases"].append(judged_case(job, target, edge, kind, load, without[position], near, runs,
+                                               currents))
 
     # FINDINGS
     for row in report.findings([result]):
@@ -415,6 +518,14 @@ def misses(record):
             if value["result"] in ("miss", "unresolved")]
 
 
+def beside(value):
+    """The figures kept beside a judged value: the whole-grid prediction and the drop ratio."""
+    grid = value.get("predicted_grid")
+    ratio = value.get("drop_ratio")
+    return (f"whole-grid V_d {'none' if grid is None else f'{grid:.2f} ps'}, "
+            f"DC over swing drop {'none' if ratio is None else f'{ratio:.3f}'}")
+
+
 def cost_line(record):
     cost = record.get("cost", {})
     return (f"{cost.get('points', 0)} points simulated, {cost.get('cached', 0) + cost.get('repeats', 0)} cached, "
@@ -444,6 +555,10 @@ def _ps(value, digits=2):
     return "none" if value is None else f"{value:.{digits}f}"
 
 
+def _volts(value):
+    return "none" if value is None else f"{value:.3f}"
+
+
 def markdown(records, run):
     total = counts(records)
     lines = ["# Series source resistance", "", f"Made by `{run}`.", "",
@@ -453,13 +568,22 @@ def markdown(records, run):
              "from the limiting state's I_sat without R_s, so that the source drop R_s·I_sat/V_DD is "
              + ", ".join(f"{fraction:g}" for fraction in FRACTIONS) + " of V_DD on each edge (the p-channel "
              "resistors from the rising edge, the n-channel ones from the falling edge). I_sat is measured again "
-             "with `isat.sp` on each copy, and the predicted shift is C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)) with V_d "
-             "from the delay fit without R_s. No run with R_s enters a fit.", "",
+             "with `isat.sp` on each copy, and the predicted shift is C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)). V_d is "
+             "the extrinsic term as the model holds it at the judged slew and load: the load slope of the delay "
+             f"between {1 - SPAN:g} and {1 + SPAN:g} times the judged load, in runs without R_s at the same slew, "
+             "times I_sat(0). No run with R_s enters a fit.", "",
              "The direct runs are of the limiting state of each pin at the middle slew of the shipped index, at the "
              "pin's derived max_capacitance and at the middle load of the shipped index. The runs with and without "
-             "R_s share one window and time step. A prediction holds where it lies within "
-             f"{BOUND_PCT:g} % of the measured shift or {BOUND_PS:g} ps, whichever is larger. A case whose measured "
-             f"shift is under {BOUND_PS:g} ps at every value is unresolved.", "",
+             "R_s and the two runs of the local slope share one window and time step. A prediction holds where it "
+             f"lies within {BOUND_PCT:g} % of the measured shift or {BOUND_PS:g} ps, whichever is larger. A case "
+             f"whose measured shift is under {BOUND_PS:g} ps at every value is unresolved.", "",
+             "Two figures stand beside each value and are not judged. The whole-grid prediction takes V_d from the "
+             "delay fit over the whole base grid, which has no cross term of slew and load. The drop ratio is the "
+             "drop of the DC I_sat over the drop of the current averaged over the output's swing, both against the "
+             "runs without R_s. That current is the charge that the lumped load takes between the output's slew "
+             "thresholds over the transition time, from the same direct runs. A ratio above 1 means that the DC "
+             "current loses more to R_s than the current that charges the load, which makes the prediction high.",
+             "",
              "## Cases", "",
              "A case is one cell, pin, edge, load and value.", "",
              "| hold | miss | unresolved | failed |", "|---|---|---|---|",
@@ -479,17 +603,30 @@ def markdown(records, run):
         if record.get("crashed"):
             lines.append(f"The study crashed: {record['crashed']}.")
             continue
-        lines += ["| pin | state | edge | load (fF) | drop | R_s (ohm) | I_sat (mA) | I_sat drop | predicted (ps) |"
-                  " measured (ps) | error (ps) | bound (ps) | result |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        lines += ["| pin | state | edge | load (fF) | lower, upper (fF) | delays (ps) | slope (ps/fF) | V_d local (V) |"
+                  " V_d grid (V) |", "|---|---|---|---|---|---|---|---|---|"]
+        for case in record["cases"]:
+            local = case["local"]
+            delays = ", ".join(_ps(delay) for delay in local["delays"])
+            slope = "none" if local["slope"] is None else f"{local['slope']:.4f}"
+            lines.append(f"| {case['pin']} | {case['state']} | {case['edge']} | {case['load']:.4g} |"
+                         f" {local['loads'][0]:.4g}, {local['loads'][1]:.4g} | {delays} | {slope} |"
+                         f" {_volts(case['v_d'])} | {_volts(case['v_d_grid'])} |")
+        lines += ["", "| pin | edge | load (fF) | drop | R_s (ohm) | I_sat (mA) | I_sat drop | predicted (ps) |"
+                  " measured (ps) | error (ps) | bound (ps) | result | whole grid (ps) | swing drop | drop ratio |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for case in record["cases"]:
             for value in case["values"]:
                 drop = ("none" if value["isat"] is None
                         else f"{100 * (1 - value['isat'] / case['isat_zero']):.1f} %")
                 current = "none" if value["isat"] is None else f"{value['isat'] * 1e3:.4g}"
-                lines.append(f"| {case['pin']} | {case['state']} | {case['edge']} | {case['load']:.4g} |"
+                swing = "none" if value.get("swing_drop") is None else f"{100 * value['swing_drop']:.1f} %"
+                ratio = "none" if value.get("drop_ratio") is None else f"{value['drop_ratio']:.3f}"
+                lines.append(f"| {case['pin']} | {case['edge']} | {case['load']:.4g} |"
                              f" {value['fraction']:g} | {value['ohms']:.4g} | {current} | {drop} |"
                              f" {_ps(value['predicted'])} | {_ps(value['measured'])} | {_ps(value.get('error'))} |"
-                             f" {_ps(value.get('allowed'))} | {value['result']} |")
+                             f" {_ps(value.get('allowed'))} | {value['result']} | {_ps(value.get('predicted_grid'))} |"
+                             f" {swing} | {ratio} |")
         for problem in undecided(record):
             lines.append(f"- {problem}")
 
@@ -502,7 +639,8 @@ def markdown(records, run):
             share = error_share(value)
             lines.append(f"- miss: {record['cell']} {case['pin']} {case['edge']} at {case['load']:.4g} fF, drop "
                          f"{value['fraction']:g} ({value['ohms']:.4g} ohm): predicted {value['predicted']:.2f} ps, "
-                         f"measured {value['measured']:.2f} ps, error {value['error']:+.2f} ps ({share:+.1f} %)")
+                         f"measured {value['measured']:.2f} ps, error {value['error']:+.2f} ps ({share:+.1f} %); "
+                         f"{beside(value)}")
         else:
             lines.append(f"- unresolved: {record['cell']} {case['pin']} {case['edge']} at {case['load']:.4g} fF, drop"
                          f" {value['fraction']:g}: measured {value['measured']:.2f} ps")

@@ -150,7 +150,7 @@ def _case_text(case, value):
         return f"{where}: unresolved, measured {value['measured']:.2f} ps"
     share = resistance.error_share(value)
     return (f"{where}: predicted {value['predicted']:.2f} ps, measured {value['measured']:.2f} ps, error "
-            f"{value['error']:+.2f} ps ({share:+.1f} %)")
+            f"{value['error']:+.2f} ps ({share:+.1f} %); {resistance.beside(value)}")
 
 
 def resistance_items(results, study):
@@ -296,6 +296,25 @@ def read_pending(path):
     return rows
 
 
+def row_cells(key):
+    """Cells of the library whose names the first part of an own row's subject matches; empty where it names
+    no cell (a flavour, a corner, a path or a part not built)."""
+    subject = key.split(":", 2)[2] if key.count(":") >= 2 else ""
+    first = subject.split("/")[0]
+    return [name for name in (sets.full_name(cell, flavour) for cell, flavour in sets.SETS["library"])
+            if fnmatch.fnmatchcase(name, first)]
+
+
+def in_set(key, set_name):
+    """Whether an own row is judged on a set. A row that names cells is judged only where the set holds one of
+    them, so that a row of a library-only cell neither covers nor misses anything on the sample."""
+    if set_name not in sets.SETS:
+        raise VerdictError(f"no set {set_name!r}")
+    named = row_cells(key)
+    members = {sets.full_name(cell, flavour) for cell, flavour in sets.SETS[set_name]}
+    return not named or any(name in members for name in named)
+
+
 def judge(items, rows, set_name, left_out=()):
     """Return the problems: own failures no row covers, own rows covering nothing, accuracy rows, left-out cells."""
     problems = []
@@ -304,6 +323,7 @@ def judge(items, rows, set_name, left_out=()):
         check = key.split(":")[1]
         if check in ACCURACY:
             problems.append(f"pending row {number} ({key}) stands on an accuracy gate")
+    own_rows = [row for row in own_rows if in_set(row[0], set_name)]
     for item in items:
         if item.passed:
             continue
@@ -337,7 +357,7 @@ def tally(items, rows, set_name, left_out=()):
     """Own verdicts counted as judge sees them: pass, fail under a pending row, and problems."""
     if not items:
         raise VerdictError("no own verdicts to count")
-    own_rows = [key for key, _, _ in rows if key.startswith(f"{OWN}:")]
+    own_rows = [key for key, _, _ in rows if key.startswith(f"{OWN}:") and in_set(key, set_name)]
     failed = [item for item in items if not item.passed]
     pending = [item for item in failed if item.key.split(":")[1] not in ACCURACY
                and any(fnmatch.fnmatchcase(item.key, row) for row in own_rows)]

@@ -226,6 +226,147 @@ def test_targets_name_a_pin_without_current(inverter_job):
     assert found == [] and problems == ["Y: state Y.A has no I_sat fall"]
 
 
+# LOCAL SLOPE
+
+def test_local_slope_and_shift_by_hand():
+    # INVx8_R fall at 227.3 fF: delays 40.00 ps at 113.65 fF and 91.00 ps at 340.95 fF
+    loads = resistance.neighbour_loads(227.3)
+    assert loads == pytest.approx((113.65, 340.95))
+    slope = resistance.local_slope(loads, (40.0, 91.0))
+    assert slope == pytest.approx(51.0 / 227.3)                     # 0.22437 ps/fF
+
+    # 0.22437 ps/fF is 224.37 ohm; times 1.70 mA gives 0.38143 V
+    v_d = resistance.local_voltage(slope, 1.70e-3, 1e-15, PS)
+    assert v_d == pytest.approx(0.38143, rel=1e-4)
+
+    # 227.3 fF x 0.38143 V x (1/1.15 mA - 1/1.70 mA) = 51.0 ps x (1.70/1.15 - 1) = 24.39 ps
+    shift = resistance.predicted_shift(227.3, v_d, 1.70e-3, 1.15e-3, 1e-15, PS)
+    assert shift == pytest.approx(24.391, rel=1e-4)
+
+
+def test_local_slope_refuses_swapped_or_equal_loads():
+    with pytest.raises(resistance.ResistanceError, match="not above"):
+        resistance.local_slope((340.95, 113.65), (91.0, 40.0))
+    with pytest.raises(resistance.ResistanceError, match="not above"):
+        resistance.local_slope((113.65, 113.65), (40.0, 40.0))
+
+
+@pytest.mark.parametrize("delays", [(None, 91.0), (40.0, math.nan), (40.0, None)])
+def test_local_slope_refuses_a_missing_delay(delays):
+    with pytest.raises(resistance.ResistanceError, match="missing"):
+        resistance.local_slope((113.65, 340.95), delays)
+
+
+def test_local_voltage_refuses_a_slope_that_is_not_positive():
+    with pytest.raises(resistance.ResistanceError, match="not positive"):
+        resistance.local_voltage(resistance.local_slope((113.65, 340.95), (91.0, 40.0)), 1.7e-3, 1e-15, PS)
+
+
+def test_swing_current_and_drop_ratio_by_hand():
+    # 100 fF x 0.56 V (10 % to 90 % of 0.7 V) over 50 ps = 1.12 mA, and over 62.5 ps = 0.896 mA
+    zero = resistance.swing_current(100.0, 50.0, 0.56, 1e-15, PS)
+    placed = resistance.swing_current(100.0, 62.5, 0.56, 1e-15, PS)
+    assert (zero, placed) == pytest.approx((1.12e-3, 0.896e-3))
+
+    # DC I_sat 1.70 to 1.15 mA (32.35 %) against the swing's 20 %
+    ratio, dc, swing = resistance.drop_ratio(1.70e-3, 1.15e-3, zero, placed)
+    assert (dc, swing) == pytest.approx((0.32353, 0.20), rel=1e-4)
+    assert ratio == pytest.approx(1.6176, rel=1e-4)
+
+    # a swing current that did not fall gives no ratio
+    assert resistance.drop_ratio(1.70e-3, 1.15e-3, zero, zero)[0] is None
+
+
+def test_shared_timing_holds_every_load_of_a_case(inverter_job):
+    state = first_state(inverter_job, "Y")
+    load, scale = 46.08, 1.4
+    t0, t1, stop, step = resistance.shared_timing(inverter_job, state, 40.0, load, scale)
+    for near in (load, *resistance.neighbour_loads(load)):
+        own = ch.window(inverter_job, state, 40.0, near, resistance.scaled(inverter_job, scale)(state, 40.0, near))
+        assert stop >= own[2] and t1 - t0 >= own[1] - own[0]
+        assert step <= own[3]
+
+
+def slope_target(job):
+    return resistance.Target("Y", first_state(job, "Y"), "rise", 227.3, 40.0, 46.08,
+                             {"rise": 1.50e-3, "fall": 1.70e-3}, {"rise": 0.46, "fall": 0.45})
+
+
+def run(fall_delay, fall_transition):
+    return {"cell_fall": fall_delay, "fall_transition": fall_transition, "cell_rise": 50.0, "rise_transition": 80.0}
+
+
+def case_currents(target):
+    return {("Y", edge, fraction): (fraction * 1000, current, None) for edge in ("rise", "fall")
+            for fraction, current in zip(resistance.FRACTIONS, (1.66e-3, 1.50e-3, 1.15e-3))}
+
+
+def test_case_is_judged_on_the_local_slope(inverter_job):
+    target = slope_target(inverter_job)
+    zero = (run(60.0, 100.0), None)
+    near = [(run(40.0, 60.0), None), (run(91.0, 140.0), None)]
+    # measured shifts 1.25, 7.5 and 24.0 ps against the local prediction 51 ps x (1.70/I - 1)
+    runs = [(run(61.25, 101.0), None), (run(67.5, 110.0), None), (run(84.0, 131.0), None)]
+    case = resistance.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, zero, near, runs,
+                                  case_currents(target))
+    assert case["local"]["slope"] == pytest.approx(51.0 / 227.3)
+    assert case["v_d"] == pytest.approx(0.38143, rel=1e-4) and case["v_d_grid"] == 0.45
+    predicted = [value["predicted"] for value in case["values"]]
+    assert predicted == pytest.approx([51.0 * (1.70 / 1.66 - 1), 51.0 * (1.70 / 1.50 - 1), 24.391], rel=1e-4)
+    assert [value["result"] for value in case["values"]] == ["hold", "hold", "hold"]
+
+    # the whole-grid figure stands beside it, 227.3 fF x 0.45 V x (1/1.15 mA - 1/1.70 mA) = 28.78 ps
+    assert case["values"][2]["predicted_grid"] == pytest.approx(28.776, rel=1e-4)
+    # DC drop 32.35 % against the swing's 1 - 100/131 = 23.66 %
+    assert case["values"][2]["swing_drop"] == pytest.approx(31 / 131)
+    assert case["values"][2]["drop_ratio"] == pytest.approx((1 - 1.15 / 1.70) / (31 / 131))
+
+
+@pytest.mark.parametrize("near, reason", [
+    ([(None, "measure failed: d1"), (run(91.0, 140.0), None)], "run at 113.7: measure failed: d1"),
+    ([(run(91.0, 140.0), None), (run(40.0, 60.0), None)], "local load slope -0.224373 ps/fF is not positive"),
+])
+def test_case_without_a_local_slope_fails(inverter_job, near, reason):
+    target = slope_target(inverter_job)
+    runs = [(run(61.25, 101.0), None), (run(67.5, 110.0), None), (run(84.0, 131.0), None)]
+    case = resistance.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
+                                  near, runs, case_currents(target))
+    assert [value["result"] for value in case["values"]] == ["failed"] * 3
+    assert all(reason in value["reason"] for value in case["values"]), case["values"][0]["reason"]
+    # the whole-grid figure is still reported, and never judged
+    assert all(value["predicted_grid"] is not None for value in case["values"])
+
+
+def test_case_without_a_run_with_resistor_keeps_no_ratio(inverter_job):
+    target = slope_target(inverter_job)
+    near = [(run(40.0, 60.0), None), (run(91.0, 140.0), None)]
+    runs = [(run(61.25, 101.0), None), (None, "output did not settle"), (run(84.0, 131.0), None)]
+    case = resistance.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
+                                  near, runs, case_currents(target))
+    failed = case["values"][1]
+    assert failed["result"] == "failed" and failed["drop_ratio"] is None
+    assert "no swing current with R_s" in failed["swing_reason"]
+    text = resistance.markdown([{"cell": INVERTER, "corner": "tt", "cases": [case], "findings": [],
+                                 "problems": []}], "unit")
+    assert "| Y | Y.A | fall | 227.3 | 113.7, 341 | 40.00, 91.00 | 0.2244 | 0.381 | 0.450 |" in text
+    assert "| 28.78 | 23.7 % | 1.367 |" in text
+
+
+def test_local_slope_matches_a_deck_written_by_hand(inverter_job, tmp_path):
+    # The study's runs around the middle load at one shared window, against our own deck at each load
+    state = first_state(inverter_job, "Y")
+    slew, load = 40.0, 46.08
+    loads = resistance.neighbour_loads(load)
+    timing = resistance.shared_timing(inverter_job, state, slew, load, 1.4)
+    runs = ch.measure(inverter_job, [(state, slew, near) for near in loads], "unit", timings=[timing, timing])
+    by_hand = [hand_delays(inverter_job, tmp_path / f"hand_{index}", slew, near, 1e-6, 1e-6)
+               for index, near in enumerate(loads)]
+    for edge in ("rise", "fall"):
+        slope = resistance.local_slope(loads, [values[f"cell_{edge}"] for values, _ in runs])
+        hand_slope = (by_hand[1][edge] - by_hand[0][edge]) / (loads[1] - loads[0])
+        assert slope == pytest.approx(hand_slope, rel=0.005), edge
+
+
 # JUDGE
 
 @pytest.mark.parametrize("predicted, holds", [
