@@ -117,6 +117,76 @@ def test_other_load_run_without_measures_fails_and_says_why():
     assert not item.passed and "SN.A.B1CI0: measure failed: d1" in item.detail
 
 
+# ROWS PER SET
+
+MAJORITY = "jamlimit:resistance:MAJIxp5_ASAP7_75t_R/tt"      # a cell of the library only
+INVERTER = "jamlimit:resistance:INVx8_ASAP7_75t_R/tt"        # a cell of both sets
+
+
+def miss(key):
+    return Item(key, False, "2 miss", 12.9, 5.0)
+
+
+def test_library_only_row_is_not_judged_on_the_sample():
+    items = [miss(INVERTER)]
+    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "sample") == []
+
+
+def test_library_only_row_covers_its_miss_on_the_library():
+    items = [miss(INVERTER), miss(MAJORITY)]
+    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "library") == []
+
+
+def test_library_miss_without_a_row_fails():
+    items = [miss(INVERTER), miss(MAJORITY)]
+    problems = verdicts.judge(items, rows(INVERTER), "library")
+    assert problems == [f"failure without a pending row: {MAJORITY}: 2 miss"]
+
+
+@pytest.mark.parametrize("set_name", ["sample", "library"])
+def test_stale_row_of_a_cell_in_the_set_covers_nothing(set_name):
+    items = [Item(INVERTER, True, "12 hold")] + ([miss(MAJORITY)] if set_name == "library" else [])
+    problems = verdicts.judge(items, rows(INVERTER, MAJORITY), set_name)
+    assert problems == [f"pending row 1 ({INVERTER}) covers nothing"]
+
+
+def test_stale_library_only_row_covers_nothing_on_the_library():
+    items = [miss(INVERTER), Item(MAJORITY, True, "12 hold")]
+    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "sample") == []
+    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "library") == [
+        f"pending row 2 ({MAJORITY}) covers nothing"]
+
+
+def test_row_naming_no_cell_of_the_kit_is_judged_on_every_set():
+    key = "jamlimit:resistance:INVx9_ASAP7_75t_R/tt"
+    for set_name in ("sample", "library"):
+        assert verdicts.judge([miss(INVERTER)], rows(INVERTER, key), set_name) == [
+            f"pending row 2 ({key}) covers nothing"]
+
+
+def test_wildcard_row_is_judged_where_the_set_holds_one_of_its_cells():
+    key = "jamlimit:resistance:MAJIxp5_ASAP7_75t_*/tt"
+    assert verdicts.row_cells(key) == [f"MAJIxp5_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")]
+    assert verdicts.judge([], rows(key), "sample") == []
+    assert verdicts.judge([], rows(key), "library") == [f"pending row 1 ({key}) covers nothing"]
+
+
+def test_accuracy_row_of_a_library_only_cell_fails_on_the_sample():
+    key = "jamlimit:unseen:MAJIxp5_ASAP7_75t_R/tt/Y.A.B1C0/delay_rise"
+    assert verdicts.judge([], rows(key), "sample") == [f"pending row 1 ({key}) stands on an accuracy gate"]
+
+
+def test_tally_leaves_rows_of_other_sets_out():
+    items = [miss(INVERTER)]
+    tally = verdicts.tally(items, rows(INVERTER, MAJORITY), "sample")
+    assert (tally.failed, tally.pending, tally.problems) == (1, 1, [])
+
+
+def test_unknown_set_fails():
+    with pytest.raises(verdicts.VerdictError, match="nokit"):
+        verdicts.judge([miss(INVERTER)], rows(INVERTER), "nokit")
+
+
 # COUNTS FOR THE SUMMARY
 
 def test_tally_counts_pass_pending_and_problems():
