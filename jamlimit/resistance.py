@@ -522,7 +522,7 @@ def beside(value):
     """The figures kept beside a judged value: the whole-grid prediction and the drop ratio."""
     grid = value.get("predicted_grid")
     ratio = value.get("drop_ratio")
-    return (f"whole-grid V_d {'none' if grid is None else f'{grid:.2f} ps'}, "
+    return (f"whole-grid prediction {'none' if grid is None else f'{grid:.2f} ps'}, "
             f"DC over swing drop {'none' if ratio is None else f'{ratio:.3f}'}")
 
 
