@@ -582,8 +582,7 @@ def markdown(records, run):
              "drop of the DC I_sat over the drop of the current averaged over the output's swing, both against the "
              "runs without R_s. That current is the charge that the lumped load takes between the output's slew "
              "thresholds over the transition time, from the same direct runs. A ratio above 1 means that the DC "
-             "current loses more to R_s than the current that charges the load, which makes the prediction high.",
-             "",
+             "current loses more to R_s than the current that charges the load.", "",
              "## Cases", "",
              "A case is one cell, pin, edge, load and value.", "",
              "| hold | miss | unresolved | failed |", "|---|---|---|---|",

@@ -67,7 +67,7 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 
 ## Checks
 
-Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our own checks write verdicts, and `jamlimit verdicts` fails on an own failure that no pending row covers, on an own row that covers nothing, on a missed accuracy gate, and on a cell left out of a library without its signoff row.
+Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our own checks write verdicts, and `jamlimit verdicts` fails on an own failure that no pending row covers, on an own row that covers nothing, on a missed accuracy gate, and on a cell left out of a library without its signoff row. An own row whose key names cells (`jamlimit:resistance:MAJIxp5_ASAP7_75t_R/tt`, or a pattern such as `FAx1_ASAP7_75t_*`) is judged only on a set that holds one of them, so one pending list serves the sample and the library. On such a set it must cover a failure, and on any other set it is not read.
 
 | check | bound |
 |---|---|
@@ -78,7 +78,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | drive model on the refinement midpoints inside the base grid, per arc state, kind and edge | median at most 25 % (own gate) |
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
-| series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
+| series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term at the local load slope against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
 | longest wire per cell, output pin and layer M2 to M7 (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
 
@@ -90,8 +90,10 @@ The design review and what covers each finding are in `doc/design_review.rst`.
 
 `jamlimit explain --set <set>` reads the job records of a built set and tests the drive model's extrinsic term against a resistance in the source of the output stage (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, sections 2.8 and 2.12). For each cell it writes copies of the prepared netlist with a resistor between the rail side of every output-stage transistor and its source net. The devices are found through the output pin's `PM_` instance as for `isat.sp`, the drain side gets no resistor, and fingers whose sources meet at one node share one resistor, so that the whole stage current passes it. The original netlist is not changed, and each copy is its own include file, so its content keys its own cache records.
 
-For the limiting state of each output pin the resistances are set so that R_s·I_sat/V_DD is 0.02, 0.10 and 0.22 on each edge, I_sat is measured again on each copy, and the predicted shift C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)) is compared with direct runs with and without the resistors. These runs use the middle slew of the shipped index, at the pin's max_capacitance and at the middle load of the index, and share one window and time step. A prediction holds within 5 % of the measured shift or 2 ps, and a case whose shift stays under 2 ps at every resistance is unresolved. For each finding of the findings report the study also states whether a source resistance could move the derived limit onto the shipped one, checked by one direct run at that resistance, and names the limit's other cause where the job record shows one.
+For the limiting state of each output pin the resistances are set so that R_s·I_sat/V_DD is 0.02, 0.10 and 0.22 on each edge, I_sat is measured again on each copy, and the predicted shift C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)) is compared with direct runs with and without the resistors. These runs use the middle slew of the shipped index, at the pin's max_capacitance and at the middle load of the index. V_d is the extrinsic term as the model holds it at that slew and load: the load slope of the delay between 0.5 and 1.5 times the judged load, from two more runs without R_s, times I_sat(0). I_sat stays the DC current of `isat.sp`, since that is the claim. The limit stage's local refit is not used here, because it refits the transition model at the largest index slew only. Every run of one judged load, with and without R_s and at the two slope loads, shares one window (that of the upper slope load, stretched by the largest I_sat ratio) and one time step (that of the lower slope load). A prediction holds within 5 % of the measured shift or 2 ps, and a case whose shift stays under 2 ps at every resistance is unresolved. For each finding of the findings report the study also states whether a source resistance could move the derived limit onto the shipped one, checked by one direct run at that resistance, and names the limit's other cause where the job record shows one.
 
-The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors.
+Two figures are reported beside each case and never judged. The whole-grid prediction takes V_d from the delay fit over the whole base grid, which has no cross term of slew and load. On INVx8_R at 40 ps and 227.0 fF that V_d is 0.429 V (rise) and 0.416 V (fall) against 0.390 V and 0.370 V from the local slope, and it put most of the earlier misses at +6 % to +18 %. The drop ratio is the DC I_sat drop over the drop of the current averaged over the output's swing, which is the charge taken by the lumped load between the output's 10 % and 90 % crossings over the time between them, from the same direct runs. A ratio above 1 means that R_s costs the DC current more than the current that charges the load.
 
-On the sample, `jamlimit explain --set sample` at commit d764d85, on the job records of `jamlimit run --set sample` at commit bb120ca, judged 72 cases. 57 hold, 15 miss and none is unresolved. Every cell has at least one miss. In a clone with an empty cache it simulated 95 points in 17.7 core-seconds (FAx1_R 35 points and 10.2 core-seconds) and took 17 s with three workers, so it adds well under a minute to CI.
+The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors, and a row of a cell that only the library holds is read only when the library is judged.
+
+SAMPLE_FIGURES
