@@ -229,19 +229,22 @@ def test_targets_name_a_pin_without_current(inverter_job):
 # LOCAL SLOPE
 
 def test_local_slope_and_shift_by_hand():
-    # INVx8_R fall at 227.3 fF: delays 40.00 ps at 113.65 fF and 91.00 ps at 340.95 fF
-    loads = resistance.neighbour_loads(227.3)
-    assert loads == pytest.approx((113.65, 340.95))
-    slope = resistance.local_slope(loads, (40.0, 91.0))
-    assert slope == pytest.approx(51.0 / 227.3)                     # 0.22437 ps/fF
+    # INVx8_R Y fall at 227.03 fF and 40 ps, the figures of the sample run
+    loads = resistance.neighbour_loads(227.03)
+    assert loads == pytest.approx((113.515, 340.545))
+    slope = resistance.local_slope(loads, (66.7256, 165.406))
+    assert slope == pytest.approx(0.43466, rel=1e-4)                 # 98.6804 ps over 227.03 fF
 
-    # 0.22437 ps/fF is 224.37 ohm; times 1.70 mA gives 0.38143 V
-    v_d = resistance.local_voltage(slope, 1.70e-3, 1e-15, PS)
-    assert v_d == pytest.approx(0.38143, rel=1e-4)
+    # 0.43466 ps/fF is 434.66 ohm, times I_sat(0) 0.851745 mA gives 0.37022 V
+    v_d = resistance.local_voltage(slope, 0.851745e-3, 1e-15, PS)
+    assert v_d == pytest.approx(0.37022, rel=1e-4)
 
-    # 227.3 fF x 0.38143 V x (1/1.15 mA - 1/1.70 mA) = 51.0 ps x (1.70/1.15 - 1) = 24.39 ps
-    shift = resistance.predicted_shift(227.3, v_d, 1.70e-3, 1.15e-3, 1e-15, PS)
-    assert shift == pytest.approx(24.391, rel=1e-4)
+    # drop 0.22, I_sat 0.573786 mA: 227.03 fF x 0.37022 V x (1/0.573786 mA - 1/0.851745 mA)
+    # = 98.6804 ps x (0.851745/0.573786 - 1) = 47.80 ps, against 53.72 ps with the whole-grid 0.41605 V
+    shift = resistance.predicted_shift(227.03, v_d, 0.851745e-3, 0.573786e-3, 1e-15, PS)
+    assert shift == pytest.approx(47.804, rel=1e-4)
+    grid = resistance.predicted_shift(227.03, 0.41605, 0.851745e-3, 0.573786e-3, 1e-15, PS)
+    assert grid == pytest.approx(53.722, rel=1e-4)
 
 
 def test_local_slope_refuses_swapped_or_equal_loads():
