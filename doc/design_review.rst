@@ -176,3 +176,23 @@ Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, 
    * - R19
      - Whole-swing pin capacitance puts the timed paths up to 14 % slow in OpenSTA.
      - the written capacitance above; ``tests/test_measure.py`` (a Miller input by hand: 2.5 fF rising and 3.5 fF falling); the timed-path gate in CI, ``jamlimit:paths`` verdicts
+
+Series resistance at the judged point (R20)
+-------------------------------------------
+
+The series-resistance study predicts each delay shift through the extrinsic term, C_L·V_d·(1/I_sat(R_s) − 1/I_sat(0)). It took V_d from the delay fit over the whole base grid, which has no cross term of slew and load, so at the judged point it judged the fit's coarseness more than the claim. V_d is now the load slope of the delay at the judged slew and load times I_sat(0). The slope comes from two runs without R_s at 0.5 and 1.5 times the judged load, at the same slew and in the same window and time step as the runs with and without R_s. The limit stage's local refit is not used, because it refits the transition model at the largest index slew, while the study judges delays at the middle index slew. I_sat stays the DC current of ``isat.sp``. Beside each case the report gives the whole-grid prediction and the ratio of the DC I_sat drop to the drop of the current averaged over the output's swing (the lumped load's charge between the output's 10 % and 90 % crossings over the time between them).
+
+On INVx8_R Y at 40 ps and 227.0 fF the local V_d is 0.390 V (rise) and 0.370 V (fall), against 0.429 V and 0.416 V over the whole grid. At drop 0.22 the fall shift is predicted at 47.80 ps against 46.80 ps measured (+2.1 %), where the whole-grid V_d gives 53.72 ps (+14.8 %). The rise shift is predicted at 62.87 ps against 58.58 ps (+7.3 %), with a drop ratio of 1.068 (DC I_sat down 34.7 %, swing current down 32.5 %). These figures come from ``jamlimit explain --set sample`` at commit eabeeb0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - R20
+     - The whole-grid V_d put most of the study's misses at +6 % to +18 %, so the study judged the fit and not the extrinsic term.
+     - Predict with the local load slope at the judged slew and load times I_sat(0), and report the whole-grid prediction and the drop ratio beside each case.
+     - ``tests/test_resistance.py``: ``test_local_slope_and_shift_by_hand`` (INVx8_R Y fall at 227.03 fF: 98.68 ps over 227.03 fF is 0.4347 ps/fF, times 0.8517 mA is 0.3702 V, and the shift at 0.5738 mA is 47.80 ps), ``test_local_slope_matches_a_deck_written_by_hand`` (the study's runs at 23.04 and 69.12 fF against a deck of our own, within 0.5 %), ``test_case_is_judged_on_the_local_slope`` and ``test_case_without_a_local_slope_fails``; ``jamlimit explain`` on the sample in CI and on the library, with its misses on ``signoff/pending``
