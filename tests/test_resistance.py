@@ -290,6 +290,13 @@ def test_shared_timing_holds_every_load_of_a_case(inverter_job):
         assert step <= own[3]
 
 
+def test_timings_not_one_per_request_fail(inverter_job):
+    state = first_state(inverter_job, "Y")
+    timing = resistance.shared_timing(inverter_job, state, 40.0, 46.08, 1.4)
+    with pytest.raises(ch.CharacteriseError, match="1 timings for 2 requests"):
+        ch.measure(inverter_job, [(state, 40.0, 23.04), (state, 40.0, 69.12)], "unit", timings=[timing])
+
+
 def slope_target(job):
     return resistance.Target("Y", first_state(job, "Y"), "rise", 227.3, 40.0, 46.08,
                              {"rise": 1.50e-3, "fall": 1.70e-3}, {"rise": 0.46, "fall": 0.45})
