@@ -96,4 +96,4 @@ Two figures are reported beside each case and never judged. The whole-grid predi
 
 The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors, and a row of a cell that only the library holds is read only when the library is judged.
 
-SAMPLE_FIGURES
+On the sample, `jamlimit explain --set sample` at commit eabeeb0, on the job records of `jamlimit run --set sample` at commit 314fa9e, judged 72 cases. 67 hold, 5 miss and none is unresolved, where the whole-grid V_d would miss 15. The misses are INVx8_R and BUFx4f_R rising at max_capacitance and FAx1_R SN rising at the middle load. In a worktree with an empty cache it simulated 119 points in 30.8 core-seconds (FAx1_R 43 points and 17.9 core-seconds) and took 32 s with three workers, so it adds well under a minute to CI. The library's figures are in `samples/README.md`.

@@ -82,18 +82,22 @@ The path through FAx1_R (p7) is not judged, because FAx1 is left out of the libr
 
 ## Series source resistance
 
-`jamlimit explain --set library` at commit 3b18887, on the job records of `jamlimit run --set library` at commit 0a52e08, judged 252 cases (cell, output pin, edge, load and resistance). 196 hold, 56 miss and none is unresolved. Each entry is holds and misses out of 12 cases, 24 for FAx1 with its two outputs. The worst miss is the predicted shift against the measured one.
+`jamlimit explain --set library` at commit 5df0f90, on the job records of `jamlimit run --set library` at the same commit, judged 252 cases (cell, output pin, edge, load and resistance). 240 hold, 12 miss and none is unresolved. The prediction takes V_d from the local load slope, the delay difference between 0.5 and 1.5 times the judged load over that span, at the judged slew and without R_s, times I_sat(0). Judged against the same runs, the whole-grid V_d would miss 56 cases, which is the count of the earlier study. Each entry is holds and misses out of 12 cases, 24 for FAx1 with its two outputs. The worst miss is the predicted shift against the measured one.
 
 | cell | R | L | SL | worst miss (R / L / SL) |
 |---|---|---|---|---|
-| INVx8 | 8 / 4 | 8 / 4 | 10 / 2 | +18.0 % (+10.53 ps) / +17.1 % (+8.00 ps) / +11.6 % (+4.53 ps) |
-| BUFx4f | 10 / 2 | 11 / 1 | 12 / 0 | +7.2 % (+5.16 ps) / +6.0 % (+3.47 ps) / none |
-| AOI22xp5 | 10 / 2 | 9 / 3 | 11 / 1 | +13.2 % (+2.31 ps) / +15.8 % (+2.15 ps) / +15.2 % (+3.87 ps) |
-| XOR2xp5 | 6 / 6 | 6 / 6 | 8 / 4 | +9.5 % (+57.86 ps) / +10.0 % (+48.90 ps) / +7.8 % (+32.62 ps) |
-| MAJIxp5 | 6 / 6 | 6 / 6 | 6 / 6 | +12.9 % (+79.39 ps) / +15.1 % (+74.84 ps) / +12.4 % (+51.81 ps) |
-| FAx1 (CON, SN) | 22 / 2 | 24 / 0 | 23 / 1 | −19.4 % (−2.94 ps) / none / −19.8 % (−2.68 ps) |
+| INVx8 | 11 / 1 | 11 / 1 | 12 / 0 | +7.3 % (+4.29 ps) / +5.4 % (+2.52 ps) / none |
+| BUFx4f | 10 / 2 | 11 / 1 | 12 / 0 | +6.6 % (+4.74 ps) / +5.3 % (+3.10 ps) / none |
+| AOI22xp5 | 11 / 1 | 12 / 0 | 12 / 0 | −20.2 % (−2.64 ps) / none / none |
+| XOR2xp5 | 12 / 0 | 12 / 0 | 12 / 0 | none |
+| MAJIxp5 | 10 / 2 | 12 / 0 | 12 / 0 | −21.2 % (−2.17 ps) / none / none |
+| FAx1 (CON, SN) | 22 / 2 | 24 / 0 | 22 / 2 | −19.6 % (−2.97 ps) / none / −23.5 % (−3.05 ps) |
 
-The extrinsic term over-predicts the shift at max_capacitance by about 6 % to 18 % on every cell but FAx1, whose SN shift at the middle load it under-predicts by about 19 %. A source resistance accounts for none of the 15 findings. INVx8 R and L and AOI22xp5 R already derive a limit below the shipped one, so no positive resistance can raise it. For the 12 SIMPLE outputs the resistance that would move the limit onto the shipped one is a source drop of 1.3 to 9.1 times V_DD, and the direct run there gives 4418 ps to 5053 ps against 4000 ps. Those limits follow the 4000 ps `default_max_transition`.
+Two kinds of miss remain. At max_capacitance the rise shift of INVx8 and BUFx4f (R and L) is over-predicted by 5.3 % to 7.3 %, all but one at drop 0.22. There the DC I_sat loses 1.005 to 1.068 times as much as the current averaged over the output's swing (INVx8_R rise: 34.7 % against 32.5 %). At the middle load (2.88 fF and 5.76 fF) the shift is under-predicted by 2.2 ps to 6.2 ps (17 % to 24 %) on AOI22xp5_R, MAJIxp5_R, FAx1_R SN and FAx1_SL CON, where the whole-grid prediction is low as well (by 1.6 ps to 6.2 ps) and the drop ratio lies between 0.87 and 1.02. The extrinsic term carries no shift of the cell's own intrinsic delay, which is a large share at these loads, but we have not run a case that separates it. Over every case the drop ratio lies between 0.77 and 1.22.
+
+On the sample, `jamlimit explain --set sample` at commit eabeeb0, on the job records of `jamlimit run --set sample` at commit 314fa9e, gives the same figures for its five cells. 67 of 72 cases hold, and the misses are those of INVx8_R, BUFx4f_R and FAx1_R above. In the worktree with an empty cache it simulated 119 points in 30.8 core-seconds (FAx1_R 43 points and 17.9 core-seconds) and took 32 s with three workers.
+
+A source resistance accounts for none of the 15 findings. INVx8 R and L and AOI22xp5 R already derive a limit below the shipped one, so no positive resistance can raise it. For the 12 SIMPLE outputs the resistance that would move the limit onto the shipped one is a source drop of 1.3 to 9.1 times V_DD, and the direct run there gives 4418 ps to 5053 ps against 4000 ps. Those limits follow the 4000 ps `default_max_transition`.
 
 ## Driven wire
 
