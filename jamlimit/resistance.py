@@ -87,8 +87,8 @@ def drop_ratio(isat_zero, isat, swing_zero, swing):
     """The DC I_sat drop over the drop of the swing-averaged current, and both drops; None where the
     swing-averaged current did not fall."""
     dc = 1 - _positive(isat, "I_sat with R_s", "A") / _positive(isat_zero, "I_sat without R_s", "A")
-    averaged = 1 - _positive(swing, "swing current with R_s", "A") / _positive(swing_zero, "swing current without "
-                                                                                "R_s", "A")
+    averaged = 1 - (_positive(swing, "swing current with R_s", "A")
+                    / _positive(swing_zero, "swing current without R_s", "A"))
     return (dc / averaged if averaged > 0 else None), dc, averaged
 
 
