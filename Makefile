@@ -2,6 +2,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 JAMLIMIT := $(VENV)/bin/jamlimit
 SET ?= sample
+JOBS ?=
+WORKERS := $(if $(JOBS),--jobs $(JOBS))
 
 .PHONY: run test check-limits check-kit check-paths check-step venv
 
@@ -14,11 +16,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 run: venv
-	$(JAMLIMIT) run --set $(SET)
-	$(JAMLIMIT) explain --set $(SET)
+	$(JAMLIMIT) run --set $(SET) $(WORKERS)
+	$(JAMLIMIT) explain --set $(SET) $(WORKERS)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
-	$(JAMLIMIT) wire --set $(SET)
+	$(JAMLIMIT) wire --set $(SET) $(WORKERS)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
@@ -26,11 +28,11 @@ run: venv
 test: venv
 	@failed=""; \
 	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
-	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
-	$(JAMLIMIT) explain --set sample || failed="$$failed explain"; \
+	$(JAMLIMIT) run --set sample $(WORKERS) || failed="$$failed run"; \
+	$(JAMLIMIT) explain --set sample $(WORKERS) || failed="$$failed explain"; \
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
-	$(JAMLIMIT) wire --set sample || failed="$$failed wire"; \
+	$(JAMLIMIT) wire --set sample $(WORKERS) || failed="$$failed wire"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \

@@ -4,6 +4,7 @@ import json
 import multiprocessing
 import os
 import signal
+import socket
 import subprocess
 import sys
 import time
@@ -11,11 +12,12 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import files, flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts, wire
+from . import files, flow, liberty, mapping, paths, report, resistance, sets, shipped, spice, stepcheck, verdicts, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
-CONNECT_TIMEOUT = "10s"   # to reach a Dask scheduler
+HANDSHAKE_GUARD = 60   # seconds for a Dask scheduler to send its handshake, a hang guard only
+FORK = multiprocessing.get_context("fork")
 
 
 def _job(args):
@@ -37,7 +39,14 @@ def _cells(set_name, only=None):
 
 # WORKERS
 
-def _worker_start():
+def default_jobs():
+    return len(os.sched_getaffinity(0))
+
+
+def _worker_start(parent):
+    # A parent that dies without stopping its workers (SIGKILL, a crash) takes them and their ngspice along
+    spice.end_with_parent(parent)
+
     # Each worker leads its own process group, which its ngspice sessions join, so that one signal to the
     # group stops both; the parent's handlers are not the worker's
     os.setpgid(0, 0)
@@ -66,6 +75,18 @@ def _stop(number, frame):
     os._exit(128 + number)
 
 
+@contextmanager
+def _stopping():
+    """SIGTERM and SIGINT end the workers and their ngspice before the run, from before the first worker starts
+    until the last has ended."""
+    handlers = {number: signal.signal(number, _stop) for number in (signal.SIGTERM, signal.SIGINT)}
+    try:
+        yield
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+
+
 def job_line(result, path):
     if result.get("crashed"):
         return f"{result['cell']} {result['corner']}: FAILED, {result['crashed']} ({path})"
@@ -80,11 +101,37 @@ def connect(scheduler):
     """A Dask client on a running scheduler; one that cannot be reached stops the run before any job."""
     try:
         from distributed import Client
+        from distributed.comm.addressing import parse_address, parse_host_port
     except ImportError as error:
         raise SystemExit(f"jamlimit: --scheduler needs the distributed package ({error})") from None
     try:
-        return Client(scheduler, timeout=CONNECT_TIMEOUT, set_as_default=False)
-    except (OSError, TimeoutError, ValueError) as error:
+        scheme, location = parse_address(scheduler, strict=True)
+        host, port = parse_host_port(location)
+        if scheme != "tcp":
+            raise ValueError(f"{scheme}:// is not tcp://")
+        if not host:
+            raise ValueError("no host")
+    except (ValueError, TypeError) as error:
+        raise SystemExit(f"jamlimit: --scheduler {scheduler} is not a scheduler address of the form "
+                         f"tcp://host:port ({error}); no job started") from None
+
+    # The kernel bounds the connection by its count of SYN retries, and a closed port refuses at once. A
+    # scheduler sends its handshake as soon as it accepts, and Dask waits for it without a limit, so the probe
+    # waits for its first byte under a hang guard.
+    try:
+        with socket.create_connection((host, port)) as probe:
+            probe.settimeout(HANDSHAKE_GUARD)
+            if not probe.recv(1):
+                raise ConnectionError("the connection was closed without a handshake")
+    except TimeoutError:
+        raise SystemExit(f"jamlimit: the Dask scheduler at {scheduler} accepted the connection but sent no "
+                         f"handshake within {HANDSHAKE_GUARD} s; no job started") from None
+    except OSError as error:
+        raise SystemExit(f"jamlimit: cannot reach the Dask scheduler at {scheduler} ({error}); no job started") \
+            from None
+    try:
+        return Client(scheduler, set_as_default=False)
+    except OSError as error:
         raise SystemExit(f"jamlimit: cannot reach the Dask scheduler at {scheduler} ({error}); no job started") \
             from None
 
@@ -93,7 +140,8 @@ def connect(scheduler):
 def executor(workers, client=None):
     """The local process pool, or the executor of a Dask client whose workers share the build folder."""
     if client is None:
-        with ProcessPoolExecutor(max_workers=workers, initializer=_worker_start) as pool:
+        with ProcessPoolExecutor(max_workers=workers, mp_context=FORK, initializer=_worker_start,
+                                 initargs=(os.getpid(),)) as pool:
             yield pool
     else:
         with client.get_executor() as pool:
@@ -105,21 +153,14 @@ def characterise(set_name, build, cache, workers, only=None, run="", client=None
             for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
-    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
-    with executor(workers, client) as pool:
-        for number in handlers:
-            signal.signal(number, _stop)
-        try:
-            futures = [pool.submit(_job, job) for job in longest_first]
-            for future in as_completed(futures):
-                result = future.result()
-                result["run"] = run
-                path = flow.save(result, build / "jobs")
-                print(job_line(result, path), flush=True)
-                results.append(result)
-        finally:
-            for number, handler in handlers.items():
-                signal.signal(number, handler)
+    with _stopping(), executor(workers, client) as pool:
+        futures = [pool.submit(_job, job) for job in longest_first]
+        for future in as_completed(futures):
+            result = future.result()
+            result["run"] = run
+            path = flow.save(result, build / "jobs")
+            print(job_line(result, path), flush=True)
+            results.append(result)
     order = [sets.full_name(cell, flavour) for cell, flavour, *_ in jobs]
     return sorted(results, key=lambda result: order.index(result["cell"]))
 
@@ -149,23 +190,60 @@ def write_libraries(results, build, command):
 
 # RUN
 
+def _alive(pid):
+    try:
+        with open(f"/proc/{pid}/stat") as stat:
+            return stat.read().rpartition(")")[2].split()[0] != "Z"
+    except (OSError, IndexError):
+        return False
+
+
+def _holders(path):
+    """Processes of this user with a handle on path."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit() or int(entry.name) == os.getpid():
+            continue
+        try:
+            if any(os.readlink(handle) == str(path) for handle in (entry / "fd").iterdir()):
+                found.append(int(entry.name))
+        except OSError:
+            continue
+    return sorted(found)
+
+
+@contextmanager
 def _lock(build):
-    """Held while a run writes build/<set>, and by its workers; a second run of the set stops at once."""
+    """Held while a run writes build/<set>, and by its workers, which inherit it, so a second run of the set
+    stops at once. The file names the run's process while it holds the lock, and a run that ends normally
+    empties it, so a name in a free lock is a run that was stopped or killed."""
     build.mkdir(parents=True, exist_ok=True)
     path = build / "run.lock"
-    handle = open(path, "a+")
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
+    with open(path, "a+") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "unknown"
+            if holder.isdigit() and not _alive(int(holder)):
+                others = ", ".join(map(str, _holders(path))) or "that this user cannot see"
+                raise SystemExit(f"jamlimit: process {holder}, which took {path}, is gone, but processes {others} "
+                                 "still hold the lock; stop them") from None
+            raise SystemExit(f"jamlimit: another jamlimit run of this set holds {path} (process {holder}); "
+                             "wait for it to end or stop it") from None
+
         handle.seek(0)
-        holder = handle.read().strip() or "unknown"
-        handle.close()
-        raise SystemExit(f"jamlimit: another jamlimit run of this set holds {path} (process {holder}); "
-                         "wait for it to end or stop it") from None
-    handle.truncate(0)
-    handle.write(f"{os.getpid()}\n")
-    handle.flush()
-    return handle
+        earlier = handle.read().strip()
+        if earlier:
+            print(f"jamlimit: took over {path} from process {earlier}, which ended without releasing it",
+                  file=sys.stderr, flush=True)
+        handle.truncate(0)
+        handle.write(f"{os.getpid()}\n")
+        handle.flush()
+        try:
+            yield
+        finally:
+            handle.truncate(0)
 
 
 def cmd_run(args):
@@ -299,15 +377,8 @@ def cmd_explain(args):
     results = [result for result in _results(build, args.set) if "limits" in result]
     longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
     jobs = [(result, str(build), str(ROOT / "build" / "cache")) for result in longest_first]
-    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
-    with _lock(build), executor(args.jobs) as pool:
-        for number in handlers:
-            signal.signal(number, _stop)
-        try:
-            records = list(pool.map(resistance.study_job, jobs))
-        finally:
-            for number, handler in handlers.items():
-                signal.signal(number, handler)
+    with _lock(build), _stopping(), executor(args.jobs) as pool:
+        records = list(pool.map(resistance.study_job, jobs))
     order = [result["cell"] for result in results]
     records.sort(key=lambda record: order.index(record["cell"]))
     path = resistance.write(records, build, run_label(f"jamlimit explain --set {args.set}"))
@@ -400,9 +471,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="characterise, fit, limit and write a cell set")
     run.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    run.add_argument("--jobs", type=_workers, default=os.cpu_count(),
+    run.add_argument("--jobs", type=_workers, default=default_jobs(),
                      help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
-                          "of this machine)")
+                          "that this process may use)")
     run.add_argument("--only", type=_names, help="comma-separated full cell names of the set, while working")
     run.add_argument("--scheduler", help="address of a Dask scheduler whose workers share the build folder "
                      "(default: a local process pool)")
@@ -418,14 +489,16 @@ def main(argv=None):
         sub.set_defaults(handler=handler)
     explain = commands.add_parser("explain", help="series source resistance study of a built set")
     explain.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    explain.add_argument("--jobs", type=_workers, default=os.cpu_count(),
-                         help="worker processes, one cell each (default: %(default)s, the cores of this machine)")
+    explain.add_argument("--jobs", type=_workers, default=default_jobs(),
+                         help="worker processes, one cell each (default: %(default)s, the cores that this process "
+                              "may use)")
     explain.set_defaults(handler=cmd_explain)
     study = commands.add_parser("wire", help="Sakurai's formula against a ladder, the cells' prediction and the "
                                 "longest wire under max_transition")
     study.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    study.add_argument("--jobs", type=_workers, default=os.cpu_count(),
-                       help="worker processes, each running one ngspice at a time (default: %(default)s)")
+    study.add_argument("--jobs", type=_workers, default=default_jobs(),
+                       help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
+                            "that this process may use)")
     study.set_defaults(handler=cmd_wire)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")

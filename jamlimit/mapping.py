@@ -9,7 +9,7 @@ from jamlimit.sets import CELLS, full_name, split_name
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 DESIGN_SOURCE = SYNTH / "mapping_design.v"
-TIMEOUT = 120  # seconds for one Yosys run
+TIMEOUT = 120  # seconds for one Yosys run, a hang guard only
 
 # design parts and the cells each one needs
 PARTS = {
@@ -196,13 +196,14 @@ def check_mapping(lib_paths, workdir, yosys="yosys", timeout=TIMEOUT):
         return fail(f"yosys not found: {yosys}")
     env = dict(os.environ, TMPDIR="/tmp")
     env.setdefault("TERM", "dumb")
+    # Yosys gives no count to bound a script by, so a guard far above its run time stays
     try:
         run = subprocess.run(
             [yosys, "-q", "-l", str(log), "-s", str(script)],
-            cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout,
+            cwd=workdir, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=timeout,
         )
     except subprocess.TimeoutExpired:
-        return fail(f"yosys timed out after {timeout} s")
+        return fail(f"yosys gave no result within {timeout} s, so it is taken as hung; log {log}")
     except OSError as error:
         return fail(f"cannot run yosys: {error}")
     log_text = log.read_text(errors="replace") if log.is_file() else ""

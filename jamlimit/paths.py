@@ -25,7 +25,7 @@ SEGMENTS = 20          # pi sections per wired net
 WINDOW_MARGIN = 1.5
 STEPS = 5000         # maximum time step as a share of the window
 SETTLE = 0.02          # share of the supply left at the end of a half window
-STA_TIMEOUT = 60       # seconds for one OpenSTA run
+STA_TIMEOUT = 60       # seconds for one OpenSTA run, a hang guard only
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
 MARKS = {"^": "rise", "v": "fall"}
@@ -557,11 +557,13 @@ def run_sta(plan, folder, spef=None, sdf=None, command="sta"):
     script = folder / "run.tcl"
     script.write_text("".join(f"set {key} {value}\n" for key, value in values.items())
                       + f"source {_tcl(STA_SCRIPT)}\n")
+    # OpenSTA gives no count to bound a script by, so a guard far above its run time stays
     try:
         done = subprocess.run([command, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
-                              capture_output=True, text=True, timeout=STA_TIMEOUT)
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=STA_TIMEOUT)
     except subprocess.TimeoutExpired:
-        run.messages.append(f"OpenSTA timed out after {STA_TIMEOUT} s")
+        run.messages.append(f"{command} (OpenSTA) gave no result within {STA_TIMEOUT} s, so it is taken as hung; "
+                            f"script {script}")
         return run
     text = done.stdout + done.stderr
     log.write_text(text)

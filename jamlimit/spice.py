@@ -1,9 +1,11 @@
+import ctypes
 import hashlib
 import json
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -82,7 +84,27 @@ def number(value):
     return f"{value:.6g}"
 
 
+# PROCESS LIFETIME
+
+PR_SET_PDEATHSIG = 1
+_libc = ctypes.CDLL(None, use_errno=True)
+
+
+def end_with_parent(parent):
+    """Have the kernel kill this process when its parent ends, and end now if the parent has ended already.
+    The kernel acts when the parent's thread that started this process ends, so that thread must be the one
+    that waits for it."""
+    unused = ctypes.c_ulong(0)
+    if _libc.prctl(PR_SET_PDEATHSIG, ctypes.c_ulong(signal.SIGKILL), unused, unused, unused) != 0:
+        number = ctypes.get_errno()
+        raise OSError(number, f"prctl PR_SET_PDEATHSIG: {os.strerror(number)}")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
 # CACHE
+
+VERSION_GUARD = 30   # seconds for ngspice -v, a hang guard only
 
 _version = None
 
@@ -92,7 +114,11 @@ def ngspice_version():
     if _version is None:
         if shutil.which("ngspice") is None:
             raise SpiceError("ngspice is not on PATH")
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        try:
+            out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                                 timeout=VERSION_GUARD).stdout
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"ngspice -v gave no version within {VERSION_GUARD} s; it is hung") from None
         match = re.search(r"ngspice-(\S+)", out)
         if not match:
             raise SpiceError(f"cannot read the ngspice version from: {out.strip()[:200]}")
@@ -360,7 +386,7 @@ def progress_line(title, corner, done, planned, core_seconds):
     return f"{cell} {flavour} {corner or '-'} {what}: {done} of {planned} points, {core_seconds:.1f} core-s"
 
 
-def run_session(points, folder, title, timeout_per_point=120, store=None, corner=None):
+def run_session(points, folder, title, store=None, corner=None):
     """One ngspice process for all points; returns results and its cost. Each point goes to store as soon as
     the log shows it finished, so a session killed part way keeps the points it finished."""
     folder = Path(folder)
@@ -384,11 +410,11 @@ def run_session(points, folder, title, timeout_per_point=120, store=None, corner
             if done % PROGRESS_EVERY == 0 and done < len(points):
                 print(progress_line(title, corner, done, len(points), core_seconds()), flush=True)
 
-    started = time.monotonic()
+    # No time-out: every analysis is bounded by ngspice's own counts, and the session ends with its worker
+    worker = os.getpid()
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
-    limit = timeout_per_point * max(1, len(points))
+                                   stdin=subprocess.DEVNULL, preexec_fn=lambda: end_with_parent(worker))
     peak_kb = 0
     with open(log, errors="replace") as follow:
         try:
@@ -398,8 +424,6 @@ def run_session(points, folder, title, timeout_per_point=120, store=None, corner
                 pid, status, usage = os.wait4(process.pid, os.WNOHANG)
                 if pid:
                     break
-                if time.monotonic() - started > limit:
-                    raise SpiceError(f"ngspice session timed out after {limit} s; log {log}")
                 time.sleep(0.05)
         except BaseException:
             process.kill()

@@ -66,7 +66,7 @@ def test_set_and_jobs_show_their_defaults(capsys):
     assert stop.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
     assert "--set {library,sample} cell set (default: sample)" in text
-    assert f"(default: {os.cpu_count()}, the cores of this machine)" in text
+    assert f"(default: {len(os.sched_getaffinity(0))}, the cores that this process may use)" in text
 
 
 # TOOLS AND VARIABLES

@@ -41,3 +41,13 @@ def test_missing_yosys(tmp_path):
     result = check_mapping([CASES / "mapping_invbuf_R.lib"], tmp_path, yosys=str(tmp_path / "yosys"))
     assert not result["passed"]
     assert "yosys" in result["message"]
+
+
+def test_hung_yosys_fails_on_its_guard(tmp_path):
+    hung = tmp_path / "bin" / "yosys"
+    hung.parent.mkdir()
+    hung.write_text("#!/bin/sh\nexec sleep 600\n")
+    hung.chmod(0o755)
+    result = check_mapping([CASES / "mapping_invbuf_R.lib"], tmp_path / "run", yosys=str(hung), timeout=1)
+    assert not result["passed"]
+    assert result["message"].startswith("yosys gave no result within 1 s"), result["message"]

@@ -60,6 +60,17 @@ def test_path_delay_is_the_sum_of_its_arcs(tmp_path, tie, when):
         assert sta[start]["delay_ps"] == pytest.approx(total, abs=1e-3)
 
 
+def test_hung_opensta_fails_on_its_guard(tmp_path, monkeypatch):
+    hung = tmp_path / "bin" / "sta"
+    hung.parent.mkdir()
+    hung.write_text("#!/bin/sh\nexec sleep 600\n")
+    hung.chmod(0o755)
+    monkeypatch.setattr(paths, "STA_TIMEOUT", 1)
+    plan, run = timed(tmp_path, chain("hung"), command=str(hung))
+    assert [message.split(";")[0] for message in run.messages] == [
+        f"{hung} (OpenSTA) gave no result within 1 s, so it is taken as hung"]
+
+
 # EDGES
 
 def test_swapped_edge_fails_the_comparison(tmp_path):

@@ -109,6 +109,32 @@ def test_killed_session_keeps_finished_points(tmp_path):
     assert len(records(cache_folder)) == count
 
 
+def test_session_ends_with_its_killed_worker(tmp_path):
+    folder = tmp_path / "session"
+    child = run_in_child("charge_points", 200, folder, tmp_path / "cache", KILL_TITLE)
+    try:
+        while finished_in_log(folder / "session.log") < 1:
+            assert child.poll() is None, "the session ended before its worker was killed"
+            time.sleep(0.01)
+
+        # The worker alone, not its group, as a crash or the kernel would end it
+        os.kill(child.pid, signal.SIGKILL)
+        assert child.wait() == -signal.SIGKILL
+        for _ in range(100):
+            if not group_alive(child.pid):
+                break
+            time.sleep(0.05)
+        else:
+            pytest.fail("ngspice outlived its worker")
+        assert "JLEND" not in (folder / "session.log").read_text()
+    finally:
+        try:
+            os.killpg(child.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        child.wait()
+
+
 def test_crashed_session_keeps_points_before_the_crash(tmp_path):
     points = divider_points(4)
     points[2].control = ["op", 'echo "JLM a $&v(A)"', "quit"]

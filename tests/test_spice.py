@@ -1,6 +1,7 @@
 import json
 import os
 import re
+import shutil
 
 import pytest
 
@@ -282,6 +283,17 @@ def test_second_session_after_first_ended_raises():
     points = [point(measures=("a", "b")) for _ in range(2)]
     with pytest.raises(spice.SpiceError, match="point line after JLEND"):
         spice.parse_output("\n".join(first + first), points, LOG)
+def test_hung_version_probe_fails_on_its_guard(tmp_path, monkeypatch):
+    hung = tmp_path / "ngspice"
+    hung.write_text(f"#!/bin/sh\nexec {shutil.which('sleep')} 600\n")
+    hung.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.setattr(spice, "_version", None)
+    monkeypatch.setattr(spice, "VERSION_GUARD", 1)
+    with pytest.raises(spice.SpiceError, match=r"^ngspice -v gave no version within 1 s"):
+        spice.ngspice_version()
+
+
 # SESSIONS
 
 def test_session_without_end_marker_raises_with_log(tmp_path):

@@ -18,13 +18,14 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `PDK_ROOT` | none, must be set | folder that holds the kit as `asap7/`, with its netlists and model cards |
 | `FLOW_HOME` | none, must be set | flow folder whose `platforms/asap7/` holds the shipped NLDM Liberty and `setRC.tcl` |
 | `SET=` | `sample` | set that `make run` builds, for example `make run SET=library` |
+| `JOBS=` | unset | worker count that `make run` and `make test` pass as `--jobs` to `run`, `explain` and `wire` |
 | `--set` | `sample` | set of a `jamlimit` command (`sample` or `library`) |
-| `--jobs` | number of CPUs | worker processes of `jamlimit run`, each running one job at a time |
+| `--jobs` | cores that the process may use (`os.sched_getaffinity`) | worker processes of `jamlimit run`, `explain` and `wire`, each running one job at a time |
 | `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; no library list is written |
 | `--build` | `build/<set>` | folder of one `jamlimit run`; the other commands read `build/<set>` |
 | `--scheduler` | a local process pool | address of a Dask scheduler (`tcp://host:8786`) that takes the jobs of `jamlimit run` |
 
-A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. Before any job starts, the run checks the tools, `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells, and stops with the name of what is missing or cut. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and `map`, `paths`, `verdicts` and `report` refuse a library whose job failed or whose record is newer. Every result file is written through a temporary file and a rename.
+A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. The workers and their ngspice sessions end with the run, however it ends. SIGTERM and SIGINT stop them first, and a run that is killed or crashes takes them along through the kernel's parent-death signal. A run that ends normally empties `run.lock`, so the next run takes over a lock that still names a process, and says so. A lock that is still held after the process named in it has gone is refused, with the processes that hold it. Before any job starts, the run checks the tools, `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells, and stops with the name of what is missing or cut. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and `map`, `paths`, `verdicts` and `report` refuse a library whose job failed or whose record is newer. Every result file is written through a temporary file and a rename.
 
 | path under `build/<set>/` | written by | holds |
 |---|---|---|
@@ -39,7 +40,7 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 
 `make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %. Signoff's planted faults run these targets in a copy of the project.
 
-With `--scheduler` every job still runs one ngspice session in its own run folder, so the build folder and its cache must be on a filesystem that every Dask worker shares, at the same path, and each worker needs the project installed, ngspice, `PDK_ROOT` and `FLOW_HOME`. A scheduler that cannot be reached stops the run before any job starts. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
+With `--scheduler` every job still runs one ngspice session in its own run folder, so the build folder and its cache must be on a filesystem that every Dask worker shares, at the same path, and each worker needs the project installed, ngspice, `PDK_ROOT` and `FLOW_HOME`. The address must be of the form `tcp://host:port`. A scheduler that cannot be reached, or that accepts the connection and sends no handshake, stops the run before any job starts. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
 
 ## Flow
 
