@@ -42,6 +42,19 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 
 With `--scheduler` every job still runs one ngspice session in its own run folder, so the build folder and its cache must be on a filesystem that every Dask worker shares, at the same path, and each worker needs the project installed, ngspice, `PDK_ROOT` and `FLOW_HOME`. The address must be of the form `tcp://host:port`. A scheduler that cannot be reached, or that accepts the connection and sends no handshake, stops the run before any job starts. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
 
+## Time limits
+
+Limits on a run are counts. ngspice bounds every Newton solve by its iteration limits (`itl1`, `itl2` and `itl4` at their defaults, with its gmin and source stepping) and stops a transient whose step falls below its floor of 10^-11 of the maximum step, so a session has no time-out, and a loaded machine only makes it slower. A process that no count bounds keeps a guard in seconds, which turns a hang into a failure that names the process. Each guard lies over a hundred times above the slowest run of its process that we saw on this shared machine.
+
+| process | guard | slowest run seen |
+|---|---|---|
+| `ngspice -v`, the version probe | 30 s | 0.02 s in five runs by hand |
+| OpenSTA, one path or wire (`sta/paths.tcl`) | 60 s | 0.22 s in 47 runs |
+| Yosys, one flavour's mapping and proof | 120 s | 0.20 s in 6 runs |
+| a Dask scheduler's first handshake byte | 60 s | 0.001 s in 50 probes of a local one-worker cluster |
+
+The OpenSTA and Yosys runs are those of `jamlimit map`, `jamlimit paths` and `jamlimit wire --jobs 2` on the sample set and of `tests/test_mapping.py` and `tests/test_paths.py`, at commit 25973fe, timed by a wrapper around each tool. The Dask probes came from a script outside the project with the same socket calls as `cli.connect`.
+
 ## Flow
 
 `jamlimit run --set sample` runs one job per cell, flavour and corner in a process pool, and each job runs one ngspice session at a time in its own folder under `build/<set>/run/`. A job characterises the shipped index grid, fits the model, solves and checks the limits, and then extends each load axis from the least shipped input pin capacitance of the cell's flavour up to the pin's max_capacitance and refines it, so that OpenSTA never extrapolates over a legal load. A multi-output cell is also run with its other outputs unloaded and at their own max_capacitance, and it is left out of the library when its tables or limits miss there. An input pin's written capacitance is the mean of the charge it draws up to its 50 % crossing and the charge over the whole swing, per edge, because OpenSTA uses the one value both for a driver's delay and for its slew and max_capacitance checks (R19 in `doc/design_review.rst`).
