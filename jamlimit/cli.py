@@ -44,14 +44,14 @@ def default_jobs():
 
 
 def _worker_start(parent):
-    # A parent that dies without stopping its workers (SIGKILL, a crash) takes them and their ngspice along
-    spice.end_with_parent(parent)
-
     # Each worker leads its own process group, which its ngspice sessions join, so that one signal to the
     # group stops both; the parent's handlers are not the worker's
-    os.setpgid(0, 0)
     signal.signal(signal.SIGTERM, signal.SIG_DFL)
     signal.signal(signal.SIGINT, signal.SIG_DFL)
+    os.setpgid(0, 0)
+
+    # A parent that dies without stopping its workers (SIGKILL, a crash) takes them and their ngspice along
+    spice.end_with_parent(parent)
 
 
 def _stop(number, frame):

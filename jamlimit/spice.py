@@ -118,7 +118,8 @@ def ngspice_version():
             out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL,
                                  timeout=VERSION_GUARD).stdout
         except subprocess.TimeoutExpired:
-            raise SpiceError(f"ngspice -v gave no version within {VERSION_GUARD} s; it is hung") from None
+            raise SpiceError(f"ngspice -v gave no version within {VERSION_GUARD} s, so it is taken as hung") \
+                from None
         match = re.search(r"ngspice-(\S+)", out)
         if not match:
             raise SpiceError(f"cannot read the ngspice version from: {out.strip()[:200]}")
@@ -410,7 +411,8 @@ def run_session(points, folder, title, store=None, corner=None):
             if done % PROGRESS_EVERY == 0 and done < len(points):
                 print(progress_line(title, corner, done, len(points), core_seconds()), flush=True)
 
-    # No time-out: every analysis is bounded by ngspice's own counts, and the session ends with its worker
+    # No time-out, because ngspice bounds every analysis by its own counts. It ends with the process that
+    # started it.
     worker = os.getpid()
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,

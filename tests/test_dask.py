@@ -83,6 +83,6 @@ def test_scheduler_that_closes_at_once_cannot_be_reached():
         closer = threading.Thread(target=lambda: listener.accept()[0].close())
         closer.start()
         with pytest.raises(SystemExit, match=rf"cannot reach the Dask scheduler at {address} \(the connection "
-                                             "was closed without a handshake\)"):
+                                             r"was closed without a handshake\)"):
             cli.connect(address)
         closer.join()
