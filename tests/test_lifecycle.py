@@ -174,15 +174,17 @@ def test_killed_run_ends_its_ngspice(runs, tmp_path):
 
 # STOPPED RUN
 
-@pytest.mark.parametrize("point", ["checks", "job", "result", "shutdown"])
-def test_run_stopped_at_each_step_leaves_no_process(runs, tmp_path, point):
+# Before the pool the run has no worker to stop, and SIGTERM ends it as it would any process
+@pytest.mark.parametrize("point, code", [("checks", -signal.SIGTERM), ("job", 128 + signal.SIGTERM),
+                                         ("result", 128 + signal.SIGTERM), ("shutdown", 128 + signal.SIGTERM)])
+def test_run_stopped_at_each_step_leaves_no_process(runs, tmp_path, point, code):
     root = tmp_path / "build"
     run = runs.start(point, root)
     assert wait_for(lambda: runs.reached(point, run)), run.output.read_text()
     run.send_signal(signal.SIGTERM)
     assert wait_for(lambda: run.poll() is not None, polls=100)
     assert wait_for(lambda: not runs.left(), polls=100), runs.left()
-    assert run.returncode in (-signal.SIGTERM, 128 + signal.SIGTERM)
+    assert run.returncode == code, run.output.read_text()
     assert lock_is_free(root)
 
 
