@@ -25,7 +25,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `--build` | `build/<set>` | folder of one `jamlimit run`; the other commands read `build/<set>` |
 | `--scheduler` | a local process pool | address of a Dask scheduler (`tcp://host:8786`) that takes the jobs of `jamlimit run` |
 
-A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. The workers and their ngspice sessions end with the run, however it ends. SIGTERM and SIGINT stop them first, and a run that is killed or crashes takes them along through the kernel's parent-death signal. A run that ends normally empties `run.lock`, so the next run takes over a lock that still names a process, and says so. A lock that is still held after the process named in it has gone is refused, with the processes that hold it. Before any job starts, the run checks the tools, `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells, and stops with the name of what is missing or cut. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and `map`, `paths`, `verdicts` and `report` refuse a library whose job failed or whose record is newer. Every result file is written through a temporary file and a rename.
+A build of a set goes to `build/<set>/`. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. The workers of `jamlimit run` and `explain` and their ngspice sessions end with the run, however it ends. SIGTERM and SIGINT stop them first, and a run that is killed or crashes takes them along through the kernel's parent-death signal. A run that ends normally empties `run.lock`. A run that was stopped or killed leaves its process number there, and the next run takes the lock over and says so. A lock that is still held after the process named in it has gone is refused, with the processes that hold it. Before any job starts, the run checks the tools, `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells, and stops with the name of what is missing or cut. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them, and `map`, `paths`, `verdicts` and `report` refuse a library whose job failed or whose record is newer. Every result file is written through a temporary file and a rename.
 
 | path under `build/<set>/` | written by | holds |
 |---|---|---|
