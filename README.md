@@ -18,13 +18,14 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `PDK_ROOT` | none, must be set | folder that holds the kit as `asap7/`, with its netlists and model cards |
 | `FLOW_HOME` | none, must be set | flow folder whose `platforms/asap7/` holds the shipped NLDM Liberty and `setRC.tcl` |
 | `SET=` | `sample` | set that `make run` builds, for example `make run SET=library` |
+| `JOBS=` | unset | worker count that `make run` and `make test` pass as `--jobs` to `run`, `explain` and `wire` |
 | `--set` | `sample` | set of a `jamlimit` command (`sample` or `library`) |
-| `--jobs` | number of CPUs | worker processes of `jamlimit run`, each running one job at a time |
+| `--jobs` | cores that the process may use (`os.sched_getaffinity`) | worker processes of `jamlimit run`, `explain` and `wire`, each running one job at a time |
 | `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; their libraries are written and `written.json` is left as it was |
 | `--build` | `build/` of the checkout that the command runs in | folder of the set folders and the cache, for every command |
 | `--scheduler` | a local process pool | address of a Dask scheduler (`tcp://host:8786`) that takes the jobs of `jamlimit run` |
 
-A build of a set goes to `build/<set>/` of the jamlimit checkout that holds the working folder, found upward by its `pyproject.toml`, even when the package was installed from another checkout, whose decks, `sta/`, `synth/` and `signoff/pending` are the ones read. The build folder records its checkout in `build/checkout`, and every command refuses a build folder of another checkout (one copied with `cp -a`, for example) and names both. Outside a checkout `--build` must be given. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A garbled cache record stops its job with the record's path, and deleting that file has the point simulated again. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once.
+A build of a set goes to `build/<set>/` of the jamlimit checkout that holds the working folder, found upward by its `pyproject.toml`, even when the package was installed from another checkout, whose decks, `sta/`, `synth/` and `signoff/pending` are the ones read. The build folder records its checkout in `build/checkout`, and every command refuses a build folder of another checkout (one copied with `cp -a`, for example) and names both. Outside a checkout `--build` must be given. The cache of measured points, `build/cache/`, is shared by every set, and each point is stored as soon as its session finishes it, so a stopped run starts again where it stopped. A garbled cache record stops its job with the record's path, and deleting that file has the point simulated again. A run holds a lock on `build/<set>/`, so a second run of the same set stops at once. The workers of `jamlimit run` and `explain` and their ngspice sessions end with the run, however it ends. SIGTERM and SIGINT stop them first, and a run that is killed or crashes takes them along through the kernel's parent-death signal. A run that ends normally empties `run.lock`. A run that was stopped or killed leaves its process number there, and the next run takes the lock over and says so. A lock that is still held after the process named in it has gone is refused, with the processes that hold it.
 
 Before it starts, every command checks that it can write its folders and that the tools it calls are on PATH (ngspice, yosys for `map`, sta for `paths` and `wire`), and stops with one line naming what is missing or read-only. The run also checks `PDK_ROOT`, `FLOW_HOME`, the shipped Liberty files and the kit netlists of its cells. A job that fails leaves the last good record and library in place and writes `<cell>.<corner>.failed.json` beside them. The later commands refuse a library whose job failed or whose record is newer, a library list that disagrees with the libraries, and a job record that departs from the schema in `jamlimit/records.py`, which they name by file and key before any result file is rewritten. Every result file is written through a temporary file and a rename.
 
@@ -44,7 +45,20 @@ Beside each result of `explain`, `map`, `paths`, `wire` and `verdicts`, `<result
 
 `make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %. Signoff's planted faults run these targets in a copy of the project.
 
-With `--scheduler` every job still runs one ngspice session in its own run folder, so the build folder and its cache must be on a filesystem that every Dask worker shares, at the same path, and each worker needs the project installed, ngspice, `PDK_ROOT` and `FLOW_HOME`. A scheduler that cannot be reached stops the run before any job starts. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
+With `--scheduler` every job still runs one ngspice session in its own run folder, so the build folder and its cache must be on a filesystem that every Dask worker shares, at the same path, and each worker needs the project installed, ngspice, `PDK_ROOT` and `FLOW_HOME`. The address must be of the form `tcp://host:port`. A scheduler that cannot be reached, or that accepts the connection and sends no handshake, stops the run before any job starts. How to read the reports, and the figures of the committed samples, are given in `samples/README.md`.
+
+## Time limits
+
+Limits on a run are counts. ngspice bounds every Newton solve by its iteration limits (`itl1`, `itl2` and `itl4` at their defaults, with its gmin and source stepping) and stops a transient whose step falls below its floor of 10^-11 of the maximum step, so a session has no time-out, and a loaded machine only makes it slower. A process that no count bounds keeps a guard in seconds, which turns a hang into a failure that names the process. Each guard lies over a hundred times above the slowest run of its process that we saw on this shared machine.
+
+| process | guard | slowest run seen |
+|---|---|---|
+| `ngspice -v`, the version probe | 30 s | 0.02 s in five runs by hand |
+| OpenSTA, one path or wire (`sta/paths.tcl`) | 60 s | 0.22 s in 47 runs |
+| Yosys, one flavour's mapping and proof | 120 s | 0.20 s in 6 runs |
+| a Dask scheduler's first handshake byte | 60 s | 0.001 s in 50 probes of a local one-worker cluster |
+
+The OpenSTA and Yosys runs are those of `jamlimit map`, `jamlimit paths` and `jamlimit wire --jobs 2` on the sample set and of `tests/test_mapping.py` and `tests/test_paths.py`, at commit 25973fe, timed by a wrapper around each tool. The Dask probes came from a script outside the project with the same socket calls as `cli.connect`.
 
 ## Flow
 
