@@ -495,7 +495,9 @@ def cmd_wire(args):
     _check_built(found)
     read = records.inputs(build, args.set, "wire.json")
     try:
-        record = wire.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")))
+        with _stopping():
+            record = wire.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")),
+                                  executor=executor)
     except (wire.WireError, paths.PathError) as error:
         records.fail(build, "wire.json", found.command("wire"), error)
         raise SystemExit(f"jamlimit: {error}")

@@ -757,8 +757,9 @@ def job_records(build, set_name):
     return records
 
 
-def run_set(set_name, build, cache, jobs, run="", setrc=None):
-    """The whole study of one set, written to build/<set>/wire.json and reports/wire.md."""
+def run_set(set_name, build, cache, jobs, run="", setrc=None, executor=None):
+    """The whole study of one set, written to build/<set>/wire.json and reports/wire.md. executor(jobs) gives
+    the pool; the command passes its own, whose workers end with the run."""
     build, cache = Path(build).resolve(), Path(cache).resolve()
     written = paths.written_cells(build)
     results = job_records(build, set_name)
@@ -770,7 +771,7 @@ def run_set(set_name, build, cache, jobs, run="", setrc=None):
             continue
         library = build / "lib" / result["corner"] / f"{result['cell']}.lib"
         tasks.append((result, build, cache, str(library) if result["cell"] in written else None, setrc))
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
+    with (executor or (lambda count: ProcessPoolExecutor(max_workers=count)))(jobs) as pool:
         grid = pool.submit(_grid_task, (build / "wire" / "formula", cache))
         cells = list(pool.map(_cell_task, tasks))
     cells += [{"cell": result["cell"], "corner": result["corner"], "pins": {}, "error": result["error"]}

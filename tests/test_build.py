@@ -104,7 +104,7 @@ def studies(monkeypatch):
         (Path(build) / "paths.json").write_text(json.dumps({"records": [], "problems": [], "passed": True}))
         return 0
 
-    def wired(set_name, build, cache, jobs, run=""):
+    def wired(set_name, build, cache, jobs, run="", executor=None):
         record = {"set": set_name, "run": run, "layers": [], "lengths": [], "cells": [],
                   "formula": {"complete": True, "failures": []}}
         (Path(build) / "wire.json").write_text(json.dumps(record))
