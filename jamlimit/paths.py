@@ -148,6 +148,30 @@ def sample_paths(header, setrc=None):
     ]
 
 
+CHAIN = (("INVx8", "A", {}), ("BUFx4f", "A", {}), ("AOI22xp5", "A1", {"A2": 1, "B1": 0, "B2": 0}),
+         ("XOR2xp5", "A", {"B": 0}), ("MAJIxp5", "A", {"B": 1, "C": 0}))
+
+
+def chain_paths(written, fixed):
+    """One chain per flavour through its written cells, ending in its INVx8, for every flavour with a written
+    cell that the fixed paths leave without a judged path as driver or as receiver (the library set)."""
+    judged = [path for path in fixed if not path.over_limit and set(path.cells) <= set(written)]
+    uncovered = {cell for cell in written
+                 if not any(path.drives(cell) for path in judged) or not any(path.receives(cell) for path in judged)}
+    chains = []
+    for flavour in sets.FLAVOURS:
+        if not any(sets.split_name(cell)[1] == flavour for cell in uncovered):
+            continue
+        stages = [Stage(sets.full_name(base, flavour), pin, dict(sides)) for base, pin, sides in CHAIN
+                  if sets.full_name(base, flavour) in written]
+        inverter = sets.full_name("INVx8", flavour)
+        if inverter in written:
+            stages.append(Stage(inverter, "A", "Y"))
+        if len(stages) > 1:
+            chains.append(TimingPath(f"chain_{flavour}", stages, slew=20, load=INV_LOAD))
+    return chains
+
+
 # LIBRARIES
 
 def find_libraries(lib_dirs, cells):
@@ -1260,7 +1284,8 @@ def run_set(build, cache, lib_dirs=None, run=""):
             break
     if header is None:
         raise PathError(f"no written library in {', '.join(str(folder) for folder in lib_dirs)}")
-    records = run_paths(lib_dirs, sample_paths(header), build / "paths", cache, written)
+    fixed = sample_paths(header)
+    records = run_paths(lib_dirs, fixed + chain_paths(written, fixed), build / "paths", cache, written)
     problems = coverage(records, written)
     passed = not problems and all(record["passed"] for record in records if record["judged"])
     write_file(build / "paths.json", json.dumps({"records": records, "problems": problems, "passed": passed},

@@ -259,6 +259,43 @@ def test_layer_rc_in_the_liberty_units(tmp_path):
         paths.layer_rc("M2", header, setrc)
 
 
+# LIBRARY CHAINS
+
+SAMPLE_WRITTEN = {"INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_L"}
+
+
+def test_fixed_paths_cover_the_sample_without_a_chain(tmp_path):
+    setrc = tmp_path / "setRC.tcl"
+    setrc.write_text(SETRC)
+    fixed = paths.sample_paths(shipped.read_cell(LIBS[INV], INV).header, setrc)
+    assert paths.chain_paths(SAMPLE_WRITTEN, fixed) == []
+
+
+def test_library_gets_a_chain_for_each_flavour_through_every_written_cell(tmp_path):
+    setrc = tmp_path / "setRC.tcl"
+    setrc.write_text(SETRC)
+    fixed = paths.sample_paths(shipped.read_cell(LIBS[INV], INV).header, setrc)
+    written = {f"{cell}_ASAP7_75t_{flavour}" for cell in ("INVx8", "BUFx4f", "AOI22xp5", "XOR2xp5", "MAJIxp5")
+               for flavour in ("R", "L", "SL")}
+    chains = paths.chain_paths(written, fixed)
+    assert [chain.name for chain in chains] == ["chain_R", "chain_L", "chain_SL"]
+    for cell in written:
+        assert any(chain.drives(cell) for chain in chains + fixed) and any(
+            chain.receives(cell) for chain in chains + fixed), cell
+    assert [stage.cell for stage in chains[1].stages] == [
+        "INVx8_ASAP7_75t_L", "BUFx4f_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_L", "XOR2xp5_ASAP7_75t_L",
+        "MAJIxp5_ASAP7_75t_L", "INVx8_ASAP7_75t_L"]
+
+
+def test_chain_leaves_out_a_cell_that_is_not_written(tmp_path):
+    # A cell left out of the library is no stage of the chain, and the chain still ends in the inverter
+    written = {"INVx8_ASAP7_75t_L", "MAJIxp5_ASAP7_75t_L"}
+    [chain] = paths.chain_paths(written, [])
+    assert [stage.cell for stage in chain.stages] == ["INVx8_ASAP7_75t_L", "MAJIxp5_ASAP7_75t_L",
+                                                       "INVx8_ASAP7_75t_L"]
+    assert paths.chain_paths({"MAJIxp5_ASAP7_75t_L"}, []) == []
+
+
 # LIMITS
 
 @pytest.mark.parametrize("transition, limit, over", [
