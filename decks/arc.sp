@@ -11,6 +11,8 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 $sources
 X1 $ports $cell
+* Every output reaches its load through a 0 V source that senses the cell's own current
+$senses
 $loads
 .save $saves
 .control

@@ -7,7 +7,10 @@ from . import kit, logic, sets, shipped, spice, table
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = ("d1", "s1", "e1", "d2", "s2", "e2")
+CURRENT_MEASURES = ("q1", "w1", "h1", "l1", "j1", "q2", "w2", "h2", "l2", "j2")
+CURRENTS = ("peak", "charge", "square")    # A, C and A^2 s
 SETTLE = 0.02        # share of the supply left at the end of a half window
+SETTLE_CURRENT = 0.01    # share of an edge's peak current left at the end of its half window
 WINDOW_MARGIN = 1.2
 STEP_DIVISOR = 20        # maximum step as a share of the faster expected output transition
 WINDOW_STEPS = 1000      # least maximum step, as a share of the window
@@ -229,41 +232,83 @@ def _arc_control(job, state, t1, stop, step):
     return lines
 
 
-def _loads(job, state, other_load):
+def sense_source(pin):
+    return f"VSENSE_{pin}"
+
+
+def _loaded(job, state, other_load):
     """Every output carries the table's load, unless the other outputs are given their own (None: same)."""
-    lines = []
+    found = []
     for pin in job.lib.outputs():
         if pin.name == state.output or other_load is None:
-            lines.append(f"C{pin.name} {pin.name} 0 {{cl}}")
+            found.append((pin.name, "{cl}"))
         elif other_load > 0:
-            lines.append(f"C{pin.name} {pin.name} 0 {spice.number(other_load * job.cap_scale)}")
-    return "\n".join(lines)
+            found.append((pin.name, spice.number(other_load * job.cap_scale)))
+    return found
+
+
+def _loads(job, state, other_load):
+    return "\n".join(f"C{pin} {pin}_load 0 {load}" for pin, load in _loaded(job, state, other_load))
+
+
+def _senses(job, state, other_load):
+    return "\n".join(f"{sense_source(pin)} {pin} {pin}_load 0" for pin, _ in _loaded(job, state, other_load))
+
+
+def input_crossing(job, slew, edge):
+    """Time from the start of an input edge to the input's delay threshold on the driver waveform, in s."""
+    shape, levels = waveform_shape(job.header)
+    if np.any(np.diff(levels) <= 0):
+        raise CharacteriseError("the driver waveform's voltage index does not rise")
+    level = job.threshold("input_threshold", edge)
+    if edge == "fall":
+        level = 1 - level
+    return float(np.interp(level, levels, shape)) * slew * job.time_scale
+
+
+def _current_control(job, state, slew, t0, t1, stop, step):
+    """Each output edge's current from the input's delay threshold to the end of its half window: integral,
+    integral of the square, greatest and least value, and the value where the settling check reads the output."""
+    sense = f"i({sense_source(state.output)})"
+    lines = [f"let isquare = {sense}*{sense}"]
+    for tag, in_edge, start, end in (("1", "rise", t0, t1), ("2", "fall", t1, stop)):
+        span = f"from={spice.number(start + input_crossing(job, slew, in_edge))} to={spice.number(end)}"
+        lines += [f"meas tran q{tag} integ {sense} {span}",
+                  f"meas tran w{tag} integ isquare {span}",
+                  f"meas tran h{tag} max {sense} {span}",
+                  f"meas tran l{tag} min {sense} {span}",
+                  f"meas tran j{tag} find {sense} at={spice.number(end - 2 * step)}"]
+    lines += [f"echo \"JLM {name} $&{name}\"" for name in CURRENT_MEASURES]
+    return lines
 
 
 def arc_point(job, arc_state, slew, load, expected=None, other_load=None, tight=False):
     state = arc_state.state
     t0, t1, stop, step = window(job, arc_state, slew, load, expected, tight, other_load)
     params = _point_params(job, state, slew, load, t0, t1)
-    control = _arc_control(job, state, t1, stop, step)
+    control = _arc_control(job, state, t1, stop, step) + _current_control(job, state, slew, t0, t1, stop, step)
     outputs = [pin.name for pin in job.lib.outputs()]
+    senses = [sense_source(pin) for pin, _ in _loaded(job, state, other_load)]
     deck = spice.render(
         "arc.sp", job=f"{job.name} {job.corner} {state.label} slew {slew:g} load {load:g}",
         models=job.models, netlist=job.netlist_path, temp=spice.number(job.header.nom_temperature),
         vdd=spice.number(job.vdd), slew=params["sl"], load=params["cl"], t0=params["t0"], t1=params["t1"],
         levels=_levels(job, state), sources=_sources(job, state), ports=" ".join(job.netlist.ports),
-        cell=job.name, loads=_loads(job, state, other_load),
-        saves=" ".join(f"v({pin})" for pin in [p.name for p in job.lib.inputs()] + outputs),
-        control="\n".join(_arc_control(job, state, t1, stop, step)),
+        cell=job.name, senses=_senses(job, state, other_load), loads=_loads(job, state, other_load),
+        saves=" ".join([f"v({pin})" for pin in [p.name for p in job.lib.inputs()] + outputs]
+                       + [f"i({source})" for source in senses]),
+        control="\n".join(control),
         tolerance=f" reltol={TIGHT_RELTOL:g}" if tight else "")
     name = (f"{state.label} {slew:g} {load:g}" + ("" if other_load is None else f" others {other_load:g}")
             + (" tight" if tight else ""))
-    return spice.Point(name, deck, params, control, list(MEASURES), job.includes)
+    return spice.Point(name, deck, params, control, list(MEASURES + CURRENT_MEASURES), job.includes)
 
 
 def tables_from(job, arc_state, result):
     """The four table values of one point; None where a measure failed or the output did not settle."""
-    if result.failed:
-        return None, f"measure failed: {', '.join(result.failed)}"
+    failed = [name for name in result.failed if name in MEASURES]
+    if failed:
+        return None, f"measure failed: {', '.join(failed)}"
     first, second = _edges(arc_state.state)
     vdd = job.vdd
     finals = {"rise": vdd, "fall": 0.0}
@@ -276,6 +321,31 @@ def tables_from(job, arc_state, result):
     return values, None
 
 
+def currents_from(job, arc_state, result):
+    """Per output edge the signed peak current in A, the charge in C and the integral of the square in A^2 s;
+    None where a measure failed, the current had not settled by the end of the half window, or the charge runs
+    against the edge."""
+    failed = [name for name in CURRENT_MEASURES if name in result.failed or name not in result.values]
+    if failed:
+        return None, f"current measure failed: {', '.join(failed)}"
+    found = {}
+    for tag, edge in zip("12", _edges(arc_state.state)):
+        high, low = result.values[f"h{tag}"], result.values[f"l{tag}"]
+        peak = high if abs(high) >= abs(low) else low
+        charge, square, tail = (result.values[f"{name}{tag}"] for name in "qwj")
+
+        # A current still flowing at the end of the window means the window is short, not the current small
+        if abs(tail) > SETTLE_CURRENT * abs(peak):
+            return None, (f"{edge} current did not settle in its window ({tail:.3g} A at the end against a peak "
+                          f"of {abs(peak):.3g} A)")
+        if charge == 0 or (charge > 0) != (edge == "rise"):
+            return None, f"{edge} charge {charge:.3g} C runs against the edge"
+        if not square > 0:
+            return None, f"{edge} integral of the squared current is {square:.3g}"
+        found[edge] = {"peak": peak, "charge": charge, "square": square}
+    return found, None
+
+
 # GRIDS
 
 @dataclass
@@ -284,6 +354,7 @@ class StateTables:
     slews: list
     loads: list
     points: dict = field(default_factory=dict)     # (slew, load) -> table values
+    currents: dict = field(default_factory=dict)   # (slew, load) -> (currents_from record, reason)
     failures: dict = field(default_factory=dict)   # (slew, load) -> reason
     midpoint_errors: dict = field(default_factory=dict)
     rounds: int = 0
@@ -297,8 +368,9 @@ class StateTables:
         return bool(self.failures) or bool(self.misses)
 
 
-def measure(job, requests, title, other_load=None, expected=None, tight=False):
-    """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request."""
+def measure(job, requests, title, other_load=None, expected=None, tight=False, currents=None):
+    """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request. A list
+    given as currents gets the output current record or its failure per request."""
     points = [arc_point(job, arc_state, slew, load, None if expected is None else expected(arc_state, slew, load),
                         other_load, tight) for arc_state, slew, load in requests]
     if not points:
@@ -306,6 +378,8 @@ def measure(job, requests, title, other_load=None, expected=None, tight=False):
     results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}",
                                    job.corner)
     job.cost.add(cost)
+    if currents is not None:
+        currents += [currents_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
     return [tables_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
 
 
@@ -316,8 +390,10 @@ def fill(job, grids, title):
             for c in grid.loads:
                 if (s, c) not in grid.points and (s, c) not in grid.failures:
                     requests.append((grid, s, c))
-    answers = measure(job, [(grid.arc_state, s, c) for grid, s, c in requests], title)
-    for (grid, s, c), (values, reason) in zip(requests, answers):
+    currents = []
+    answers = measure(job, [(grid.arc_state, s, c) for grid, s, c in requests], title, currents=currents)
+    for (grid, s, c), (values, reason), found in zip(requests, answers, currents, strict=True):
+        grid.currents[(s, c)] = found
         if values is None:
             grid.failures[(s, c)] = reason
         else:

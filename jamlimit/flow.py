@@ -23,7 +23,26 @@ def _grid_record(grid):
               "misses": [{"error_pct": 100 * error, "cell": [i, j], "table": name} for error, i, j, name in grid.misses]}
     if not grid.failures:
         record["tables"] = {name: grid.array(name).tolist() for name in ch.TABLES}
+    record["currents"] = _current_record(grid)
     return record
+
+
+def _current_record(grid):
+    """Output current per edge on the grid, as arrays like the tables; null where a point has no current
+    record, with its reason under failures."""
+    arrays = {edge: {name: [[None] * len(grid.loads) for _ in grid.slews] for name in ch.CURRENTS}
+              for edge in EDGES}
+    failures = {}
+    for i, s in enumerate(grid.slews):
+        for j, c in enumerate(grid.loads):
+            found, reason = grid.currents.get((s, c), (None, "no current record"))
+            if found is None:
+                failures[_key((s, c))] = reason
+                continue
+            for edge in EDGES:
+                for name in ch.CURRENTS:
+                    arrays[edge][name][i][j] = found[edge][name]
+    return dict(arrays, failures=failures)
 
 
 def _fit_state(job, grid, isat):
@@ -105,9 +124,14 @@ def _two_pass(job, pin_grids, fits, target, slew, title):
     return first, second
 
 
-def _direct_runs(job, pin_grids, slew, load, limiting, target, title):
-    """Every state of a pin at one load: the limiting state must land on target, the others stay under it."""
-    answers = ch.measure(job, [(grid.arc_state, slew, load) for grid in pin_grids], title)
+def _direct_runs(job, pin_grids, slew, load, limiting, target, title, currents=None):
+    """Every state of a pin at one load: the limiting state must land on target, the others stay under it. A
+    dict given as currents gets each state's output current record."""
+    found = []
+    answers = ch.measure(job, [(grid.arc_state, slew, load) for grid in pin_grids], title, currents=found)
+    if currents is not None:
+        for grid, (record, reason) in zip(pin_grids, found, strict=True):
+            currents[grid.arc_state.label] = record if record is not None else {"failed": reason}
     transitions = {}
     for grid, (values, _) in zip(pin_grids, answers):
         for edge in EDGES:
@@ -133,13 +157,14 @@ def _pin_limit(job, pin_name, grids, fits):
     record["first_estimate"] = first_least
     record["first_error_pct"] = 100 * (first_least - load) / load
 
+    currents = {}
     transitions, verdict = _direct_runs(job, pin_grids, slew, load, limiting, max_transition,
-                                        f"{pin_name} verification")
+                                        f"{pin_name} verification", currents)
     record["verification"] = {"passed": verdict.passed, "limiting_transition": transitions[limiting],
                               "error": verdict.limiting_error,
                               "error_pct": 100 * verdict.limiting_error / max_transition,
                               "worst_other_excess": verdict.worst_other, "detail": verdict.detail,
-                              "transitions": transitions}
+                              "transitions": transitions, "currents": currents}
     receiver, receiver_pin = limits.least_input_max_transition(job.lib)
     record["receiver_limit"] = {"max_transition": receiver, "pin": receiver_pin}
     if receiver == max_transition:
