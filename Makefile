@@ -19,6 +19,7 @@ run: venv
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
 	$(JAMLIMIT) wire --set $(SET)
+	$(JAMLIMIT) current --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
@@ -31,6 +32,7 @@ test: venv
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
 	$(JAMLIMIT) wire --set sample || failed="$$failed wire"; \
+	$(JAMLIMIT) current --set sample || failed="$$failed current"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \

@@ -12,6 +12,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import files, flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts, wire
+from .studies import current
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -345,6 +346,11 @@ def cmd_verdicts(args):
             raise SystemExit(f"jamlimit: {error}")
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
     items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
+    try:
+        output_current = current.load(build / "current.json") if (build / "current.json").exists() else None
+    except current.CurrentError as error:
+        raise SystemExit(f"jamlimit: {error}")
+    items += verdicts.current_items(results, output_current, args.set)
     path = verdicts.write(items, build / "verdicts.json")
     rows = verdicts.read_pending(ROOT / "signoff" / "pending")
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -375,6 +381,23 @@ def cmd_wire(args):
     unfinished = wire.unfinished(record)
     for text in unfinished:
         print(f"jamlimit: wire study incomplete: {text}")
+    return 1 if unfinished else 0
+
+
+def cmd_current(args):
+    build = ROOT / "build" / args.set
+    _check_built(build, args.set)
+    command = f"jamlimit current --set {args.set}" + (f" --rules {args.rules}" if args.rules else "")
+    try:
+        record = current.run_set(args.set, build, args.rules, run_label(command))
+    except current.CurrentError as error:
+        raise SystemExit(f"jamlimit: {error}")
+    for line in current.summary_lines(record):
+        print(line)
+    print(f"current records in {build / 'current.json'}, report in {build / 'reports' / 'current.md'}")
+    unfinished = current.unfinished(record)
+    for text in unfinished:
+        print(f"jamlimit: current study incomplete: {text}")
     return 1 if unfinished else 0
 
 
@@ -427,6 +450,12 @@ def main(argv=None):
     study.add_argument("--jobs", type=_workers, default=os.cpu_count(),
                        help="worker processes, each running one ngspice at a time (default: %(default)s)")
     study.set_defaults(handler=cmd_wire)
+    output = commands.add_parser("current", help="peak and RMS output current over the grid, judged against the "
+                                 "group's current-density rule file")
+    output.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    output.add_argument("--rules", type=Path, help="the group's current-density rule file (TOML); without one the "
+                        "check is recorded as not run")
+    output.set_defaults(handler=cmd_current)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")
     step.set_defaults(handler=lambda args: stepcheck.main([]))

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import limits, report, resistance, sets
 from .files import write_file
+from .studies import current
 
 OWN = "jamlimit"
 KIT_MEDIAN_PCT = 25.0
@@ -18,8 +19,6 @@ NOT_BUILT = {
     "corner:ff": "the FF corner is for the next release",
     "corner:ss": "the SS corner is for the next release",
     "cells:seq": "the SEQ flip-flops are for the next release",
-    "study:current": "the output-current study is not built yet",
-    "current:rule_file": "no current-density rule file has been supplied",
     "peer:charlib": "the CharLib comparison is not built yet",
 }
 
@@ -252,6 +251,49 @@ def wire_items(study, set_name):
                     spef = found.get("spef")
                     if spef and spef.get("judged"):
                         items.append(Item(f"{key}/{pin}/{layer}/spef", bool(spef["passed"]), spef["detail"]))
+    return items
+
+
+def current_items(results, study, set_name):
+    """The output-current study: per cell that it ran on the current job record and measured every point,
+    whether the group's rule file was supplied, and per pin and layer the judged density."""
+    if study is None or study.get("set") != set_name:
+        return [Item(f"{OWN}:current:run", False, "the output-current study did not run (jamlimit current)"
+                     if study is None else f"the current record is of the {study.get('set')} set")]
+    cells = {f"{cell['cell']}/{cell['corner']}": cell for cell in study["cells"]}
+    items = []
+    for result in results:
+        tail = f"{result['cell']}/{result['corner']}"
+        record = cells.get(tail)
+        key = f"{OWN}:current_run:{tail}"
+        if record is None:
+            items.append(Item(key, False, "no record of the output-current study"))
+            continue
+        if record.get("digest") != current.digest(result):
+            items.append(Item(key, False, "the output-current study ran on an older job record"))
+            continue
+        points = sum(entry["points"] for entry in record["pins"].values())
+        items.append(Item(key, not record["problems"], "; ".join(record["problems"]) or
+                          f"{points} points with both edges' currents over {len(record['pins'])} output pins"))
+        for pin, rows in record.get("judged", {}).items():
+            for row in rows:
+                if not row["judged"]:
+                    continue
+                if "peak" not in row:
+                    items.append(Item(f"{OWN}:current:{tail}/{pin}/{row['layer']}", False, row["detail"]))
+                    continue
+                items.append(Item(f"{OWN}:current:{tail}/{pin}/{row['layer']}", row["passed"],
+                                  f"width {row['width_um']:g} um: peak {row['peak'] * 1e3:.4g} mA against "
+                                  f"{row['peak_limit'] * 1e3:.4g} mA, RMS {row['rms'] * 1e3:.4g} mA against "
+                                  f"{row['rms_limit'] * 1e3:.4g} mA, RMS limit held up to "
+                                  f"{row['highest_rate_hz'] / 1e9:.4g} GHz", row["share_pct"], 100.0))
+    rules = study["rules"]
+    if rules is None:
+        items.append(Item(f"{OWN}:current:rule_file", False, "no current-density rule file was supplied by the "
+                          "group, so the output-current check was not run"))
+    else:
+        items.append(Item(f"{OWN}:current:rule_file", True, f"judged against {rules['file']} "
+                          f"({rules['source']['title']}, section {rules['source']['section']})"))
     return items
 
 
