@@ -404,7 +404,8 @@ def test_study_without_rules_exits_zero_and_fails_the_rule_item(built, capsys):
     assert "not run" in items[-1].detail
     rows = [row for row in verdicts.read_pending(ROOT / "signoff" / "pending") if row[0].startswith("jamlimit:current")]
     assert rows and verdicts.judge(items, rows, "sample") == []
-    assert "no group" in rows[0][1] or "no current-density rule file" in rows[0][1]
+    assert [row[0] for row in rows] == ["jamlimit:current:rule_file"]
+    assert "not run" in rows[0][1] and "no current-density rule file" in rows[0][1]
 
 
 def test_study_with_rules_judges_every_pin_and_layer(built):

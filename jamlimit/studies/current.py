@@ -381,7 +381,7 @@ def judge_cell(cell, rules):
         peak, square = judged_figures(entry)
         widths = cell["widths"].get(pin)
         if not widths or peak is None or square is None:
-            rows.append({"layer": "*", "judged": True, "passed": False,
+            rows.append({"layer": "unjudged", "judged": True, "passed": False,
                          "detail": "not judged: " + ("no width from the LEF" if not widths else "no current")})
             continue
         for layer, width in sorted(widths.items()):
@@ -511,13 +511,14 @@ def write_report(record, path):
              "port and its load. For each output edge it integrates the current and its square, and takes the "
              "peak of |i|, from the input's 50 % crossing to the end of that edge's half window. A point whose "
              "current has not fallen to 1 % of its peak by the end of the half window has no record. The RMS "
-             f"at a toggle rate f, with one rise and one fall a period, is sqrt(f·(∫i² rise + ∫i² fall)). It is "
-             f"given here at {_rate(rate)}"
+             f"at a toggle rate f, with one rise and one fall a period, is sqrt(f·(∫i² rise + ∫i² fall)), which "
+             f"holds while both edges fit into one period. It is given here at {_rate(rate)}"
              + (", the rate of the rule file" if record["rules"] else
                 ", and at another rate it scales with the square root of f") + ".", "",
              "## Greatest currents over the grid", "",
              "Over every arc state and point of the pin's grid. The grid is the written table grid, or the "
-             "shipped index where the final pass was skipped.", "",
+             "shipped index where the final pass was skipped. It keeps the shipped index, whose last loads can lie "
+             "beyond the derived max_capacitance, so the greatest figure can lie at a load over the limit.", "",
              f"| cell | pin | states | points | peak (mA) | where | RMS at {_rate(rate)} (mA) | where |",
              "|---|---|---|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):

@@ -35,7 +35,8 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 | `resistance.json` | `jamlimit explain` | the series-resistance study per cell: resistances, currents, shifts, findings, cost |
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
 | `wire.json` | `jamlimit wire` | the wire study's records: formula grid, cell predictions, longest wires |
-| `reports/` | `jamlimit report`, `jamlimit paths`, `jamlimit explain`, `jamlimit wire` | `findings.md`, `summary.md`, `paths.md`, `resistance.md`, `wire.md` and the histograms |
+| `current.json` | `jamlimit current` | the output-current study per cell and output pin: greatest peak and squared-current integral, pin widths, judged densities |
+| `reports/` | `jamlimit report`, `jamlimit paths`, `jamlimit explain`, `jamlimit wire`, `jamlimit current` | `findings.md`, `summary.md`, `paths.md`, `resistance.md`, `wire.md`, `current.md` and the histograms |
 
 `make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %. Signoff's planted faults run these targets in a copy of the project.
 
@@ -49,7 +50,7 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 |---|---|---|
 | kit | `jamlimit/kit.py` | the cell and its `PM_` subcircuits cut from the kit's `.sp`, devices renamed for OSDI, flavour checked, output stage by connectivity |
 | shipped | `jamlimit/shipped.py` | header facts, pins, arcs and index grids of the shipped Liberty |
-| decks | `decks/arc.sp`, `capacitance.sp`, `isat.sp` | one rendered deck per point |
+| decks | `decks/arc.sp`, `capacitance.sp`, `isat.sp` | one rendered deck per point; `arc.sp` also senses each output's current through a 0 V source |
 | session | `jamlimit/spice.py` | one ngspice process per cell, flavour and corner over the points not cached |
 | characterise | `jamlimit/characterise.py` | base grid, refinement, input capacitance, I_sat |
 | model | `jamlimit/model.py` | t_0, k_s, V_d and u_0, u_s, V_t per arc state and edge |
@@ -59,9 +60,10 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 | series resistance | `jamlimit/resistance.py` | `build/<set>/reports/resistance.md`: predicted and measured delay shifts with a resistor in the source of each output-stage transistor, and what a source resistance can say about each finding |
 | timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | wire study | `jamlimit/wire.py`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
+| output current | `jamlimit/studies/current.py` | `build/<set>/reports/current.md`: greatest peak and RMS output current per pin over the grid and at max_capacitance, judged against the group's current-density rule file |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 `jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder, and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache.
 
@@ -81,6 +83,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
 | longest wire per cell, output pin and layer M2 to M7 (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
+| output current per output pin and metal layer (`jamlimit current --rules FILE`) | greatest peak and RMS at the file's toggle rate within the density limit times the pin's narrowest width; no rule file fails as not run |
 
 The specification bounds the worst error on points that a model never saw at 5 % or 2 ps. We meet it where a model is used, with the refinement midpoints of every written table against bilinear interpolation and with the direct run at each limit (the first three rows). No written table value comes from the drive model, which is coarse over the whole grid. Its two medians are the claim's own figure against the kit and our own gate on the midpoints, and neither is the bound on unseen points. `summary.md` gives each arc state's worst error against the kit beside its median, because that is where the small model stops holding.
 
@@ -95,3 +98,40 @@ For the limiting state of each output pin the resistances are set so that R_s·I
 The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors.
 
 On the sample, `jamlimit explain --set sample` at commit d764d85, on the job records of `jamlimit run --set sample` at commit bb120ca, judged 72 cases. 57 hold, 15 miss and none is unresolved. Every cell has at least one miss. In a clone with an empty cache it simulated 95 points in 17.7 core-seconds (FAx1_R 35 points and 10.2 core-seconds) and took 17 s with three workers, so it adds well under a minute to CI.
+
+## Output current
+
+A cell's output pin carries the whole charge of its load on every edge, and its metal must hold that current (Circuit Characterization and Performance Estimation, section 4.8). `decks/arc.sp` connects every output to its load through a 0 V source, so the sensed current is the cell's own and stays right when the load is a wire. For each output edge every characterisation run integrates that current and its square and takes its greatest and least value, from the input's 50 % crossing to the end of the edge's half window. A point whose current has not fallen to 1 % of its peak by the end of its half window, or whose charge runs against its edge, gets no current record, because a short window would otherwise read as a small current. The tables do not depend on these measures, and a failed current measure leaves the point's table values in place.
+
+The job record keeps, per arc state and edge, arrays over the written grid of the signed peak (A), the charge (C) and ∫i² dt (A²·s), with the reason for every point without a record. FAx1 is kept as well, over the shipped index, because its final pass is skipped. The direct runs of every state at the pin's max_capacitance and the largest index slew keep the same figures under `limits.<pin>.verification.currents`.
+
+`jamlimit current --set <set>` reads the job records of a built set and runs no simulation. Per output pin it reports the greatest peak |i| and the greatest RMS over every state and grid point, with the state, edge, slew and load of each, and the same over the runs at max_capacitance. The RMS at a toggle rate f, with one rise and one fall a period, is sqrt(f·(∫i² rise + ∫i² fall)) of one point. Without a rule file it is given at 1 GHz and scales with the square root of f. It writes `build/<set>/current.json` and `build/<set>/reports/current.md`, and exits non-zero when the rule file or a LEF cannot be read, or when a job record, point or pin has no current record.
+
+Each output pin's width is the narrowest side of its rectangles on each layer in the flavour's cell LEF (`$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_<flavour>_1x_*.lef`), and the layer type comes from the technology LEF in the same folder. A pin with no shape, a shape other than a rectangle, or a layer that the technology LEF does not define is an error that names the line. Every ASAP7 output pin studied here is 0.018 um wide on M1, and FAx1's CON also has an M2 shape and two V1 cuts. Cut layers are listed and not judged, because a limit per um of width does not fit a via.
+
+`jamlimit current --set <set> --rules FILE` judges each output pin on each metal layer that it has a shape on. The judged peak and RMS are the greatest over the grid and the runs at max_capacitance, and the limits are the file's densities times the pin's width on that layer. The report also gives the highest toggle rate at which the RMS limit still holds, (J_rms·W)²/(∫i² rise + ∫i² fall). Without `--rules` the check is recorded as not run, and `jamlimit verdicts` fails it as `jamlimit:current:rule_file`, which stands on the pending list until the group supplies a file.
+
+The rule file is ours, in TOML. Every value with a unit is a string holding a number and the unit.
+
+```toml
+toggle_rate = "1 GHz"
+
+[source]
+title = "title of the group's document"
+section = "its section"
+
+[layers.M1]
+peak = "2.0 mA/um"
+rms = "1.0 mA/um"
+```
+
+| key | meaning | units |
+|---|---|---|
+| `toggle_rate` | rate of the RMS that is judged, one rise and one fall a period | Hz, kHz, MHz, GHz |
+| `source.title`, `source.section` | the group's document and section that give the limits | text |
+| `layers.<layer>.peak` | limit on the peak current per um of width | mA/um (or mA/µm) |
+| `layers.<layer>.rms` | limit on the RMS current per um of width | mA/um (or mA/µm) |
+
+An unknown key, a missing key, a value without a unit or with an unknown one, a limit that is not positive, or text that is not TOML is an error that names the file and line. A metal layer that an output pin of the set uses and the file does not give is an error that names the pins and the layers the file gives. `tests/cases/current_rules.toml` is a test input with made-up limits, not a rule file.
+
+`jamlimit verdicts` keeps three kinds of item. `jamlimit:current_run:<cell>/<corner>` fails when the study ran on an older job record or a point, state or pin has no current record, `jamlimit:current:rule_file` fails when no rule file was given, and `jamlimit:current:<cell>/<corner>/<pin>/<layer>` holds each judged layer. A missing `current.json` fails as `jamlimit:current:run`.
