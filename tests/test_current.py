@@ -203,6 +203,7 @@ def test_greatest_peak_and_rms_in_both_orders():
             ("Y.A", "fall", 320.0, 100.0)
         assert entry["square"]["value"] == pytest.approx(6e-19 + 1e-20)
         assert (entry["square"]["state"], entry["square"]["slew"], entry["square"]["load"]) == ("Y.B", 5.0, 100.0)
+        assert entry["square"]["charge_share"] == pytest.approx(1.0)
 
 
 def test_greatest_at_max_capacitance_in_both_orders():

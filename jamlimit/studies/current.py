@@ -312,13 +312,15 @@ def pin_currents(result, pin, vdd, cap_scale):
                         problems.append(f"{pin} {label} at {slew:g}/{load:g}: no current and no reason")
                     continue
                 points += 1
+                share = {edge: abs(values[edge]["charge"]) / (load * cap_scale * vdd) for edge in EDGES}
                 for edge in EDGES:
                     where = {"state": label, "edge": edge, "slew": slew, "load": load}
                     peaks.append(dict(where, value=abs(values[edge]["peak"]), signed=values[edge]["peak"]))
-                    shares.append(dict(where, value=abs(values[edge]["charge"]) / (load * cap_scale * vdd)))
+                    shares.append(dict(where, value=share[edge]))
                 squares.append({"state": label, "slew": slew, "load": load,
                                 "value": values["rise"]["square"] + values["fall"]["square"],
-                                "rise": values["rise"]["square"], "fall": values["fall"]["square"]})
+                                "rise": values["rise"]["square"], "fall": values["fall"]["square"],
+                                "charge_share": min(share.values())})
     least_share = min(shares, key=lambda item: item["value"]) if shares else None
     record = {"pin": pin, "states": len(states), "points": points, "peak": _greatest(peaks),
               "square": _greatest(squares), "least_charge_share": least_share,
@@ -540,12 +542,14 @@ def write_report(record, path):
                      f"{_ma(_rms(at_limit['square'], rate))} | {square.get('state', '')} |")
     lines += ["", "## Charge counted", "",
               "The charge of an edge is C_L·ΔV over its interval, so its share of C_L·V_DD shows how much of the "
-              "swing falls after the input's 50 % crossing. The least share over the grid is given per pin.", "",
-              "| cell | pin | least share | where |", "|---|---|---|---|"]
+              "swing falls after the input's 50 % crossing. The least share over the grid is given per pin, and the "
+              "lesser share of the two edges at the point of the greatest RMS.", "",
+              "| cell | pin | least share | where | share at the greatest RMS |", "|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):
         share = entry.get("least_charge_share")
+        there = (entry.get("square") or {}).get("charge_share")
         lines.append(f"| {cell['cell']} | {pin} | {'' if not share else format(share['value'], '.3f')} | "
-                     f"{_where(share, cell)} |")
+                     f"{_where(share, cell)} | {'' if there is None else format(there, '.3f')} |")
     lines += ["", "## Pin widths", "",
               f"The narrowest shape of each output pin on each layer, from the flavour's LEF in `{record['lef']}`.",
               "", "| cell | pin | layer | type | width (um) | shapes |", "|---|---|---|---|---|---|"]
