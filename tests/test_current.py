@@ -151,6 +151,13 @@ def test_highest_rate_holds_the_rms_limit():
     assert not current.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 4e9 * (1 + 1e-6))["passed"]
 
 
+def test_fitting_rate_of_two_square_pulses():
+    # 0.5 mA for 200 ps and 0.3 mA for 300 ps fill a period of 500 ps
+    edges = {"rise": {"charge": 0.5e-3 * 200e-12, "square": 0.5e-3 ** 2 * 200e-12},
+             "fall": {"charge": -0.3e-3 * 300e-12, "square": 0.3e-3 ** 2 * 300e-12}}
+    assert current.fitting_rate(edges) == pytest.approx(2e9)
+
+
 def test_rms_takes_both_edges_of_one_period():
     assert current.rms(3e-19 + 1e-19, 1e9) == pytest.approx(math.sqrt(4e-10))
     assert current.rms(4e-19, 4e9) == pytest.approx(2 * current.rms(4e-19, 1e9))

@@ -33,6 +33,12 @@ def rms(square, rate):
     return math.sqrt(rate * square)
 
 
+def fitting_rate(edges):
+    """Highest toggle rate at which both edges fit into one period, each taken as a pulse of its own charge and
+    squared integral (width Q²/∫i² dt)."""
+    return 1 / sum(edges[edge]["charge"] ** 2 / edges[edge]["square"] for edge in EDGES)
+
+
 # RULE FILE
 
 _HEADER = re.compile(r"^\s*\[\s*([^\[\]]+?)\s*\]")
@@ -320,6 +326,7 @@ def pin_currents(result, pin, vdd, cap_scale):
                 squares.append({"state": label, "slew": slew, "load": load,
                                 "value": values["rise"]["square"] + values["fall"]["square"],
                                 "rise": values["rise"]["square"], "fall": values["fall"]["square"],
+                                "fitting_rate_hz": fitting_rate(values),
                                 "charge_share": min(share.values())})
     least_share = min(shares, key=lambda item: item["value"]) if shares else None
     record = {"pin": pin, "states": len(states), "points": points, "peak": _greatest(peaks),
@@ -353,7 +360,8 @@ def _at_limit(result, pin, states, problems):
                           "value": abs(found[edge]["peak"]), "signed": found[edge]["peak"]})
         squares.append({"state": label, "slew": slew, "load": load,
                         "value": found["rise"]["square"] + found["fall"]["square"],
-                        "rise": found["rise"]["square"], "fall": found["fall"]["square"]})
+                        "rise": found["rise"]["square"], "fall": found["fall"]["square"],
+                        "fitting_rate_hz": fitting_rate(found)})
     return {"slew": slew, "load": load, "peak": _greatest(peaks), "square": _greatest(squares)}
 
 
@@ -395,7 +403,7 @@ def judge_cell(cell, rules):
             found = judge(peak["value"], square["value"], width["width_um"], rules["layers"][layer],
                           rules["toggle_rate_hz"])
             rows.append(dict(found, layer=layer, judged=True, width_um=width["width_um"], peak_at=peak,
-                             square_at=square))
+                             square_at=square, fitting_rate_hz=square.get("fitting_rate_hz")))
     return judged
 
 
@@ -493,6 +501,10 @@ def _where(item, cell, edge=True):
     return f"{item['state']}{' ' + item['edge'] if edge else ''}, {slew:g} ps, {load:.4g} fF"
 
 
+def _fits(item):
+    return "" if not item or "fitting_rate_hz" not in item else _rate(item["fitting_rate_hz"])
+
+
 def _rms(item, rate):
     return None if not item else rms(item["value"], rate)
 
@@ -514,32 +526,37 @@ def write_report(record, path):
              "peak of |i|, from the input's 50 % crossing to the end of that edge's half window. A point whose "
              "current has not fallen to 1 % of its peak by the end of the half window has no record. The RMS "
              f"at a toggle rate f, with one rise and one fall a period, is sqrt(f·(∫i² rise + ∫i² fall)), which "
-             f"holds while both edges fit into one period. It is given here at {_rate(rate)}"
+             f"holds while both edges fit into one period. Each edge is taken as a pulse of width Q²/∫i² dt for "
+             "that, and the last column gives the rate at which the two widths fill the period. Above it the "
+             "figure describes no waveform that the cell can drive, and can exceed the peak. The RMS is given "
+             f"here at {_rate(rate)}"
              + (", the rate of the rule file" if record["rules"] else
                 ", and at another rate it scales with the square root of f") + ".", "",
              "## Greatest currents over the grid", "",
              "Over every arc state and point of the pin's grid. The grid is the written table grid, or the "
              "shipped index where the final pass was skipped. It keeps the shipped index, whose last loads can lie "
              "beyond the derived max_capacitance, so the greatest figure can lie at a load over the limit.", "",
-             f"| cell | pin | states | points | peak (mA) | where | RMS at {_rate(rate)} (mA) | where |",
-             "|---|---|---|---|---|---|---|---|"]
+             f"| cell | pin | states | points | peak (mA) | where | RMS at {_rate(rate)} (mA) | where | edges fit up to |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):
         lines.append(f"| {cell['cell']} | {pin} | {entry['states']} | {entry['points']} | "
                      f"{_ma((entry['peak'] or {}).get('value'))} | {_where(entry['peak'], cell)} | "
-                     f"{_ma(_rms(entry['square'], rate))} | {_where(entry['square'], cell, False)} |")
+                     f"{_ma(_rms(entry['square'], rate))} | {_where(entry['square'], cell, False)} | "
+                     f"{_fits(entry['square'])} |")
     lines += ["", "## At max_capacitance", "",
               "The direct runs of every state of the pin at its derived max_capacitance and the largest index slew.",
-              "", f"| cell | pin | max_capacitance (fF) | peak (mA) | where | RMS at {_rate(rate)} (mA) | state |",
-              "|---|---|---|---|---|---|---|"]
+              "", f"| cell | pin | max_capacitance (fF) | peak (mA) | where | RMS at {_rate(rate)} (mA) | state | "
+              "edges fit up to |", "|---|---|---|---|---|---|---|---|"]
     for cell, pin, entry in _pins(record):
         at_limit = entry.get("at_limit")
         if not at_limit:
-            lines.append(f"| {cell['cell']} | {pin} | | | | | |")
+            lines.append(f"| {cell['cell']} | {pin} | | | | | | |")
             continue
         square = at_limit["square"] or {}
         lines.append(f"| {cell['cell']} | {pin} | {at_limit['load'] * cell['cap_scale'] / 1e-15:.4g} | "
                      f"{_ma((at_limit['peak'] or {}).get('value'))} | {_where(at_limit['peak'], cell)} | "
-                     f"{_ma(_rms(at_limit['square'], rate))} | {square.get('state', '')} |")
+                     f"{_ma(_rms(at_limit['square'], rate))} | {square.get('state', '')} | "
+                     f"{_fits(at_limit['square'])} |")
     lines += ["", "## Charge counted", "",
               "The charge of an edge is C_L·ΔV over its interval, so its share of C_L·V_DD shows how much of the "
               "swing falls after the input's 50 % crossing. The least share over the grid is given per pin, and the "
@@ -567,17 +584,18 @@ def write_report(record, path):
                   f"{rules['source']['section']}) at {_rate(rate)}. A pin holds when its greatest peak and RMS, "
                   "over the grid and the runs at max_capacitance, are at most the density limit times its width.",
                   "", "| cell | pin | layer | width (um) | peak (mA) | limit (mA) | RMS (mA) | limit (mA) | "
-                  "highest rate | result |", "|---|---|---|---|---|---|---|---|---|---|"]
+                  "highest rate | edges fit up to | result |", "|---|---|---|---|---|---|---|---|---|---|---|"]
         for cell in record["cells"]:
             for pin, rows in cell.get("judged", {}).items():
                 for row in rows:
                     if "peak" not in row:
-                        lines.append(f"| {cell['cell']} | {pin} | {row['layer']} | | | | | | | "
+                        lines.append(f"| {cell['cell']} | {pin} | {row['layer']} | | | | | | | | "
                                      f"{'FAIL, ' if row['judged'] else ''}{row['detail']} |")
                         continue
                     lines.append(f"| {cell['cell']} | {pin} | {row['layer']} | {row['width_um']:g} | "
                                  f"{_ma(row['peak'])} | {_ma(row['peak_limit'])} | {_ma(row['rms'])} | "
                                  f"{_ma(row['rms_limit'])} | {_rate(row['highest_rate_hz'])} | "
+                                 f"{_fits(row['square_at'])} | "
                                  f"{'pass' if row['passed'] else 'FAIL'} |")
         lines.append("")
     problems = unfinished(record)
