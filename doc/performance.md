@@ -47,3 +47,9 @@ The sample's cost fell by 58 % in this pair. The CI run of commit 03c2e37 on a c
 | FAx1 | 1245 | 639.5 | 1245 | 679.4 | 1245 | 673.5 |
 
 The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone is 56 % of it, because its direct runs with the other output loaded apart and its long windows cost about twice a point of any other cell.
+
+## Output-current measures
+
+Since commit c2eedda every output reaches its load through a 0 V source, and every arc point runs ten more measures on its current (integral, integral of the square, greatest and least value, and the value at the end of each half window). To compare like with like, a script outside the project ran the same 98 FAx1_R points (SN and CON from A with B=1 and CI=0, the shipped index) with the deck before and after the change, both at once from empty caches on the shared machine, twice with the order of start swapped. They took 37.1 and 38.4 core-s, then 32.3 and 33.0 core-s, so a point costs 2 % to 3 % more. No table value of those points moved by more than 0.001 %, and on INVx8_R's written grid the largest change was 0.17 % (rise_transition at 10 ps and 0.36 fF, 0.008 ps).
+
+`jamlimit run --set library --jobs 4` at commit cd475df, beside the other helpers' runs, simulated the thirteen cell-flavours outside the sample in 2,008 core-s (FAx1_L and FAx1_SL 506 and 505 core-s), and took the sample's five from the cache of the sample build at commit c2eedda. The FAx1 sessions cost less than at commit d8f6245 above, so the machine's load hides the added 2 % to 3 % there.

@@ -139,3 +139,25 @@ The longest wire (µm) whose far end stays under 320 ps at the largest index sle
 | FAx1_SL | CON / SN | receiver | 80 / 60 | 97 / 72 | 85 / 62 | 94 / 68 | 94 / 67 | 112 / 80 |
 
 OpenSTA read the SPEF of every written cell's wires (90 files) with no warning. The 36 FAx1 files were not judged, because FAx1 is in no written library.
+
+## Output current
+
+The figures below come from `jamlimit current --set library` at commit c865765, on the job records of `jamlimit run --set library` at commit cd475df, whose arc deck and current measures are those of commit c2eedda. No rule file was given, so no pin was judged. Values are R / L / SL, in mA, and the RMS is at 1 GHz with one rise and one fall a period.
+
+| cell | pin | greatest peak | greatest RMS | max_capacitance (fF) | peak at max_capacitance | RMS at max_capacitance | edges fit up to, at max_capacitance (GHz) |
+|---|---|---|---|---|---|---|---|
+| INVx8 | Y | 0.847 / 1.020 / 1.151 | 0.540 / 0.585 / 0.617 | 227.0 / 260.2 / 285.3 | 0.632 / 0.705 / 0.765 | 0.358 / 0.408 / 0.443 | 1.27 / 1.29 / 1.33 |
+| BUFx4f | Y | 0.426 / 0.514 / 0.585 | 0.273 / 0.297 / 0.314 | 139.3 / 163.6 / 182.3 | 0.407 / 0.490 / 0.539 | 0.234 / 0.275 / 0.305 | 1.42 / 1.43 / 1.41 |
+| AOI22xp5 | Y | 0.064 / 0.081 / 0.096 | 0.038 / 0.042 / 0.045 | 15.36 / 18.35 / 20.65 | 0.047 / 0.057 / 0.065 | 0.026 / 0.031 / 0.035 | 1.52 / 1.57 / 1.63 |
+| XOR2xp5 | Y | 0.109 / 0.130 / 0.148 | 0.138 / 0.166 / 0.188 | 233.8 / 281.5 / 321.9 | 0.107 / 0.128 / 0.145 | 0.138 / 0.165 / 0.188 | 0.15 / 0.15 / 0.15 |
+| MAJIxp5 | Y | 0.062 / 0.078 / 0.090 | 0.114 / 0.138 / 0.158 | 230.8 / 277.5 / 316.9 | 0.060 / 0.075 / 0.088 | 0.113 / 0.137 / 0.156 | 0.12 / 0.12 / 0.12 |
+| FAx1 | CON | 0.064 / 0.079 / 0.092 | 0.050 / 0.056 / 0.060 | 229.1 / 275.0 / 313.7 | 0.060 / 0.075 / 0.088 | 0.112 / 0.136 / 0.156 | 0.12 / 0.12 / 0.12 |
+| FAx1 | SN | 0.061 / 0.076 / 0.089 | 0.047 / 0.052 / 0.056 | 157.0 / 190.2 / 218.6 | 0.059 / 0.075 / 0.087 | 0.086 / 0.105 / 0.120 | 0.14 / 0.14 / 0.14 |
+
+The greatest figures over the grid lie at the fastest index slew (5 ps, 10 ps for two peaks) and the largest load of the grid. For INVx8 and BUFx4f that load is the last shipped index value (368.6 fF and 184.3 fF), which lies beyond the derived max_capacitance, and for FAx1 it is 46.08 fF, because FAx1's final pass is skipped and its grid is the shipped index. The runs at max_capacitance are at the largest index slew (320 ps). INVx8's greatest peak is 0.994 to 0.995 of the falling I_sat that `isat.sp` measures in the same job (0.847 mA against 0.852 mA on R), which is what a fast input into a heavy load should give.
+
+The 1 GHz RMS holds only while both edges fit into one period. Each edge is taken as a pulse of width Q²/∫i² dt, and the last column gives the rate at which the two widths fill the period. At max_capacitance the SIMPLE cells (XOR2xp5, MAJIxp5, FAx1), whose limits follow the 4000 ps default, fit only up to 0.12 to 0.15 GHz, so their 1 GHz RMS there describes no waveform and exceeds the peak. At a rate f that fits, the RMS is the 1 GHz figure times the square root of f in GHz.
+
+Every output pin studied is 0.018 um wide on M1 in all three LEFs, and FAx1's CON also has an M2 shape of 0.018 um and two V1 cuts. At the point of each pin's greatest RMS the counted charge is 0.999 to 1.004 of C_L·V_DD. At slow input slews and the lightest loads much of the swing happens before the input's 50 % crossing and is not counted, down to 0.36 of C_L·V_DD on INVx8_SL at 320 ps and 0.36 fF, so the records there understate ∫i² dt.
+
+The study read 7,764 grid points of 126 arc states and ran no simulation of its own.
