@@ -105,11 +105,11 @@ A cell's output pin carries the whole charge of its load on every edge, and its 
 
 The job record keeps, per arc state and edge, arrays over the written grid of the signed peak (A), the charge (C) and ∫i² dt (A²·s), with the reason for every point without a record. FAx1 is kept as well, over the shipped index, because its final pass is skipped. The direct runs of every state at the pin's max_capacitance and the largest index slew keep the same figures under `limits.<pin>.verification.currents`.
 
-`jamlimit current --set <set>` reads the job records of a built set and runs no simulation. Per output pin it reports the greatest peak |i| and the greatest RMS over every state and grid point, with the state, edge, slew and load of each, and the same over the runs at max_capacitance. The RMS at a toggle rate f, with one rise and one fall a period, is sqrt(f·(∫i² rise + ∫i² fall)) of one point. Without a rule file it is given at 1 GHz and scales with the square root of f. It writes `build/<set>/current.json` and `build/<set>/reports/current.md`, and exits non-zero when the rule file or a LEF cannot be read, or when a job record, point or pin has no current record.
+`jamlimit current --set <set>` reads the job records of a built set and runs no simulation. Per output pin it reports the greatest peak |i| and the greatest RMS over every state and grid point, with the state, edge, slew and load of each, and the same over the runs at max_capacitance. The RMS at a toggle rate f, with one rise and one fall a period, is sqrt(f·(∫i² rise + ∫i² fall)) of one point. Without a rule file it is given at 1 GHz and scales with the square root of f. The formula holds while both edges fit into one period, so the report gives beside each RMS the rate at which they fill it, each edge taken as a pulse of width Q²/∫i² dt. It also gives the least share of C_L·V_DD that an edge's interval counts, because at slow input slews and light loads much of the swing happens before the input's 50 % crossing. It writes `build/<set>/current.json` and `build/<set>/reports/current.md`, and exits non-zero when the rule file or a LEF cannot be read, or when a job record, point or pin has no current record.
 
 Each output pin's width is the narrowest side of its rectangles on each layer in the flavour's cell LEF (`$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_<flavour>_1x_*.lef`), and the layer type comes from the technology LEF in the same folder. A pin with no shape, a shape other than a rectangle, or a layer that the technology LEF does not define is an error that names the line. Every ASAP7 output pin studied here is 0.018 um wide on M1, and FAx1's CON also has an M2 shape and two V1 cuts. Cut layers are listed and not judged, because a limit per um of width does not fit a via.
 
-`jamlimit current --set <set> --rules FILE` judges each output pin on each metal layer that it has a shape on. The judged peak and RMS are the greatest over the grid and the runs at max_capacitance, and the limits are the file's densities times the pin's width on that layer. The report also gives the highest toggle rate at which the RMS limit still holds, (J_rms·W)²/(∫i² rise + ∫i² fall). Without `--rules` the check is recorded as not run, and `jamlimit verdicts` fails it as `jamlimit:current:rule_file`, which stands on the pending list until the group supplies a file.
+`jamlimit current --set <set> --rules FILE` judges each output pin on each metal layer that it has a shape on. The judged peak and RMS are the greatest over the grid and the runs at max_capacitance, and the limits are the file's densities times the pin's width on that layer. The grid keeps the shipped index, whose last loads lie beyond the derived max_capacitance on some pins (INVx8, BUFx4f), so the judged figure can come from a load over the limit and errs on the safe side. The report also gives the highest toggle rate at which the RMS limit still holds, (J_rms·W)²/(∫i² rise + ∫i² fall). Without `--rules` the check is recorded as not run, and `jamlimit verdicts` fails it as `jamlimit:current:rule_file`, which stands on the pending list until the group supplies a file.
 
 The rule file is ours, in TOML. Every value with a unit is a string holding a number and the unit.
 
