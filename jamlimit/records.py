@@ -171,10 +171,10 @@ def file_digest(path):
 
 # Result files of the later commands, each tied by a file beside it to the content of what it read
 COMMANDS = {"resistance.json": "explain", "mapping.json": "map", "paths.json": "paths", "wire.json": "wire",
-            "verdicts.json": "verdicts"}
-STUDIES = ("mapping.json", "paths.json", "resistance.json", "wire.json")
+            "current.json": "current", "verdicts.json": "verdicts"}
+STUDIES = ("mapping.json", "paths.json", "resistance.json", "wire.json", "current.json")
 READS = {"resistance.json": ("jobs",), "mapping.json": ("libraries",), "paths.json": ("written",),
-         "wire.json": ("jobs", "written"), "verdicts.json": ("jobs", "written", "studies")}
+         "wire.json": ("jobs", "written"), "current.json": ("jobs",), "verdicts.json": ("jobs", "written", "studies")}
 
 
 def tie_path(folder, name):
