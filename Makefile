@@ -2,8 +2,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 JAMLIMIT := $(VENV)/bin/jamlimit
 SET ?= sample
+CHARLIB_VENV := .venv-charlib
 
-.PHONY: run test check-limits check-kit check-paths check-step venv
+.PHONY: run test check-limits check-kit check-paths check-step venv venv-charlib
 
 venv: $(VENV)/installed
 
@@ -13,17 +14,27 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-run: venv
+# CharLib pins numpy below 2 and liberty-parser 0.0.16, so it gets an environment of its own
+venv-charlib: $(CHARLIB_VENV)/installed
+
+$(CHARLIB_VENV)/installed: requirements-charlib.txt
+	python3 -m venv $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(CHARLIB_VENV)/bin/python -m pip install --quiet -r requirements-charlib.txt
+	touch $@
+
+run: venv venv-charlib
 	$(JAMLIMIT) run --set $(SET)
 	$(JAMLIMIT) explain --set $(SET)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
 	$(JAMLIMIT) wire --set $(SET)
+	$(JAMLIMIT) peer --set $(SET)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
 # Every step runs even when one before it fails; the target fails at the end.
-test: venv
+test: venv venv-charlib
 	@failed=""; \
 	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
 	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
@@ -31,6 +42,7 @@ test: venv
 	$(JAMLIMIT) map --set sample || failed="$$failed map"; \
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
 	$(JAMLIMIT) wire --set sample || failed="$$failed wire"; \
+	$(JAMLIMIT) peer --set sample || failed="$$failed peer"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \

@@ -12,6 +12,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import files, flow, liberty, mapping, paths, report, resistance, sets, shipped, stepcheck, verdicts, wire
+from .studies import peer
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -344,7 +345,12 @@ def cmd_verdicts(args):
         except resistance.ResistanceError as error:
             raise SystemExit(f"jamlimit: {error}")
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
-    items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
+    try:
+        compared = peer.load(build / "peer.json")
+    except peer.PeerError as error:
+        raise SystemExit(f"jamlimit: {error}")
+    items = (verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
+             + verdicts.peer_items(compared, results, args.set))
     path = verdicts.write(items, build / "verdicts.json")
     rows = verdicts.read_pending(ROOT / "signoff" / "pending")
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -376,6 +382,21 @@ def cmd_wire(args):
     for text in unfinished:
         print(f"jamlimit: wire study incomplete: {text}")
     return 1 if unfinished else 0
+
+
+def cmd_peer(args):
+    build = ROOT / "build" / args.set
+    _check_built(build, args.set)
+    with _lock(build):
+        try:
+            study = peer.run_set(args.set, build, ROOT / "build" / "cache", args.jobs,
+                                 run_label(f"jamlimit peer --set {args.set}"), _results(build, args.set))
+        except peer.PeerError as error:
+            raise SystemExit(f"jamlimit: {error}")
+    for line in peer.summary_lines(study):
+        print(line)
+    print(f"CharLib record in {build / 'peer.json'}, report in {build / 'reports' / 'peer.md'}")
+    return 0
 
 
 def _workers(text):
@@ -427,6 +448,11 @@ def main(argv=None):
     study.add_argument("--jobs", type=_workers, default=os.cpu_count(),
                        help="worker processes, each running one ngspice at a time (default: %(default)s)")
     study.set_defaults(handler=cmd_wire)
+    compare = commands.add_parser("peer", help="run CharLib on the set's cells and compare its tables with ours")
+    compare.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    compare.add_argument("--jobs", type=_workers, default=os.cpu_count(),
+                         help="cells studied at once, each running one simulator (default: %(default)s)")
+    compare.set_defaults(handler=cmd_peer)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")
     step.set_defaults(handler=lambda args: stepcheck.main([]))

@@ -6,6 +6,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import limits, report, resistance, sets
+from .studies import peer
 from .files import write_file
 
 OWN = "jamlimit"
@@ -20,7 +21,6 @@ NOT_BUILT = {
     "cells:seq": "the SEQ flip-flops are for the next release",
     "study:current": "the output-current study is not built yet",
     "current:rule_file": "no current-density rule file has been supplied",
-    "peer:charlib": "the CharLib comparison is not built yet",
 }
 
 ACCURACY = ("model_kit", "unseen", "paths")
@@ -252,6 +252,44 @@ def wire_items(study, set_name):
                     spef = found.get("spef")
                     if spef and spef.get("judged"):
                         items.append(Item(f"{key}/{pin}/{layer}/spef", bool(spef["passed"]), spef["detail"]))
+    return items
+
+
+def peer_items(study, results, set_name):
+    """The CharLib comparison: that it ran on the current job record of every cell of its scope, and then its
+    outcome, which fails with CharLib's own error where CharLib could not finish."""
+    run_key = f"{OWN}:peer_run:charlib"
+    if study is None:
+        return [Item(run_key, False, "no record of the CharLib comparison (jamlimit peer)")]
+    if study.get("set") != set_name:
+        return [Item(run_key, False, f"the CharLib record is of the {study.get('set')} set")]
+    wanted = peer.scope(set_name)
+    problems, records = [], []
+    for result in results:
+        if result["cell"] not in wanted:
+            continue
+        tail = f"{result['cell']}/{result['corner']}"
+        record = study["cells"].get(tail)
+        if record is None:
+            problems.append(f"no CharLib record of {tail}")
+        elif record.get("digest") != peer.digest(result):
+            problems.append(f"the CharLib record of {tail} is of an older job record")
+        else:
+            records.append((tail, record))
+    if problems or not records:
+        return [Item(run_key, False, "; ".join(problems) or "no cell of the scope has a job record")]
+    items = [Item(run_key, True, f"{len(records)} cells studied on their current job records")]
+    failed = [f"{tail}: {peer.failure_text(record)}" for tail, record in records if not record["passed"]]
+    if failed:
+        items.append(Item(f"{OWN}:peer:charlib", False, "; ".join(failed)))
+        return items
+    worst = max(abs(row["worst_pct"]) for _, record in records for row in record["comparison"]["rows"]
+                if row["points"])
+    outside = sum(len(row["outside"]) for _, record in records for row in record["comparison"]["rows"]
+                  if row["points"])
+    points = sum(peer.compared_points(record["comparison"]) for _, record in records)
+    items.append(Item(f"{OWN}:peer:charlib", True, f"{points} like points compared, {outside} outside "
+                      f"{peer.BOUND_PCT:g} % and {peer.BOUND_PS:g} ps; reported, not gated", worst))
     return items
 
 
