@@ -34,8 +34,9 @@ run: venv venv-charlib
 	$(JAMLIMIT) report --set $(SET)
 
 # Every step runs even when one before it fails; the target fails at the end.
-test: venv venv-charlib
+test: venv
 	@failed=""; \
+	$(MAKE) --no-print-directory venv-charlib || failed="$$failed venv-charlib"; \
 	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
 	$(JAMLIMIT) run --set sample || failed="$$failed run"; \
 	$(JAMLIMIT) explain --set sample || failed="$$failed explain"; \

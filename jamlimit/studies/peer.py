@@ -345,9 +345,10 @@ def read_tables(path):
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 related = timing.get("related_pin")
+                when = timing.get("when")
                 if related is None:
                     raise PeerError(f"{path}: {cell.args[0]}/{pin.args[0]} has a timing group without related_pin")
-                when = timing.get("when")
+                related, when = shipped._text(related), "" if when is None else shipped._text(when)
                 for name in KINDS:
                     for group in timing.get_groups(name):
                         where = f"{path}: {cell.args[0]}/{pin.args[0]} from {related} {name}"
@@ -355,13 +356,13 @@ def read_tables(path):
                             index_1 = _floats(group.get_array("index_1"), where).ravel() * to_ps
                             index_2 = _floats(group.get_array("index_2"), where).ravel() * to_ff
                             values = _floats(group.get_array("values"), where) * to_ps
-                        except (KeyError, AttributeError, TypeError) as error:
+                        except (KeyError, AttributeError, TypeError, ValueError) as error:
                             raise PeerError(f"{where}: {type(error).__name__} {error}") from None
                         if values.shape != (len(index_1), len(index_2)):
                             raise PeerError(f"{where}: values {values.shape} do not fit the index "
                                             f"{len(index_1)} x {len(index_2)}")
-                        key = (str(cell.args[0]).upper(), str(pin.args[0]), str(related), "" if when is None
-                               else str(when), name)
+                        key = (shipped._text(cell.args[0]).upper(), shipped._text(pin.args[0]), related, when,
+                               name)
                         if key in tables:
                             raise PeerError(f"{where}: the table appears twice")
                         tables[key] = (index_1, index_2, values)
@@ -569,7 +570,7 @@ def failure_text(record):
         simulations = attempt.get("simulations") or {}
         count = (f", {simulations.get('started', 0)} of {attempt['limit']} simulations started and "
                  f"{simulations.get('returned', 0)} finished" if simulations else "")
-        texts.append(f"{attempt['attempt']}: {_one_line(attempt['error'], 160)} in {attempt.get('where')}{count}")
+        texts.append(f"{attempt['attempt']}: {short_error(attempt['error'])} in {attempt.get('where')}{count}")
     if "comparison" in record and "error" in record["comparison"]:
         texts.append(record["comparison"]["error"])
     if "one_point" in record and not record["one_point"]["passed"]:
@@ -631,6 +632,15 @@ def _one_line(text, length=240):
     return text if len(text) <= length else text[:length - 3] + "..."
 
 
+def short_error(text, length=240):
+    """An exception on one line: its first line and the lines of ngspice's output that say what went wrong."""
+    lines = [line.strip() for line in str(text).splitlines() if line.strip()]
+    if not lines:
+        return ""
+    telling = list(dict.fromkeys(line for line in lines[1:] if re.search(r"error|unknown|unable", line, re.IGNORECASE)))
+    return _one_line(" ".join(lines[:1] + telling[:3]), length)
+
+
 def _number(value, digits=3):
     return "-" if value is None else f"{value:.{digits}g}"
 
@@ -676,7 +686,7 @@ def markdown(study):
                          f"{attempt['outcome']} | {simulations.get('started', '-')} / "
                          f"{simulations.get('returned', '-')} / {attempt['limit']} | "
                          f"{_number(attempt.get('wall_seconds'))} | "
-                         f"{'' if attempt['outcome'] == 'wrote' else _one_line(attempt['error']).replace('|', '/')} | "
+                         f"{'' if attempt['outcome'] == 'wrote' else short_error(attempt['error']).replace('|', '/')} | "
                          f"{attempt.get('where') or ''}"
                          + (f" ({attempt['innermost']})" if attempt.get("innermost") else "") + " |")
     lines.append("")
