@@ -74,7 +74,7 @@ Findings R1 to R13
      - CharLib starts one ngspice run per point without KLU.
      - medium
      - CharLib runs on INVx8_R over the base grid only in CI.
-     - waits for the peer comparison
+     - ``jamlimit peer`` in CI on INVx8_R over its base grid, with CharLib's simulation count, wall time and seconds per simulated edge beside ours in ``reports/peer.md``; ``--set library`` runs every cell outside CI
    * - R13
      - One FAx1 session sets the sample's cost.
      - medium

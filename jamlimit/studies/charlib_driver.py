@@ -1,9 +1,3 @@
-"""Runs CharLib once in its own environment (.venv-charlib) and records the outcome as JSON.
-
-It is started by jamlimit.studies.peer with the Python of .venv-charlib and must not import jamlimit, which is
-not installed there. CharLib itself is not changed: the driver only counts the analyses that PySpice starts
-and keeps ngspice's messages, so that a failure can be reported with CharLib's own error."""
-
 import argparse
 import json
 import os
@@ -13,6 +7,9 @@ import time
 import traceback
 from importlib import metadata
 from pathlib import Path
+
+# This file runs under the Python of .venv-charlib, where jamlimit is not installed, so it imports nothing of
+# ours. CharLib is left as published: PySpice's analyses are only counted and ngspice's lines kept.
 
 PACKAGES = ("charlib", "PySpice", "numpy", "liberty-parser", "matplotlib")
 ANALYSES = ("operating_point", "dc", "ac", "transient")
@@ -116,11 +113,13 @@ def main(argv=None):
     counts = {"started": 0, "returned": 0, "by_analysis": {}}
     log_path = folder / "ngspice-shared.txt"
     started = time.monotonic()
+    running = None
     try:
         with open(log_path, "w") as log:
             _count(counts, args.limit)
             _keep_messages(log)
             from charlib.characterizer import run
+            running = time.monotonic()
             run.run_charlib(argparse.Namespace(library=".", debug=False, multithreaded=False, comparewith=""))
         written = sorted(str(path) for path in (folder / "results").glob("*.lib"))
         record.update(outcome="wrote" if written else "failed", liberty=written,
@@ -137,7 +136,9 @@ def main(argv=None):
         match = MEASURE_LINE.match(line)
         if match:
             measures[match.group(1)] = measures.get(match.group(1), 0) + 1
-    record.update(wall_seconds=time.monotonic() - started, simulations=counts, shared_ngspice=_shared_version(),
+    ended = time.monotonic()
+    record.update(wall_seconds=ended - (running or started), import_seconds=(running or ended) - started,
+                  simulations=counts, shared_ngspice=_shared_version(),
                   printed_measures=measures, ngspice_tail=messages[-TAIL_LINES:])
     (folder / "attempt.json").write_text(json.dumps(record, indent=1))
     return 0

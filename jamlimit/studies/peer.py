@@ -34,9 +34,12 @@ SECONDS_PER_SIMULATION = 120    # only against a hung simulator; the real limit 
 MATCH = 1e-6                    # relative tolerance when index values are matched
 TIME_UNITS = {1e-12: "ps", 1e-9: "ns"}
 CAP_UNITS = {1e-15: "fF", 1e-12: "pF"}
-_running = set()                # CharLib process groups, ended if the study is stopped
 KINDS = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
          "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}
+OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
+              "fall_transition": "rise_transition"}
+
+_running = set()     # CharLib process groups, ended if the study is stopped
 
 
 class PeerError(Exception):
@@ -202,7 +205,8 @@ def configuration(result, lib, model_file, spiceinit, folder, attempt):
     name, simulator, osdi_through = attempt
     header = lib.header
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     netlist_text = cell_first(Path(result["netlist"]).read_text(), result["cell"])
     if osdi_through == "netlist":
         # ngspice -s reads no .spiceinit, so this attempt loads the library from a control block
@@ -445,10 +449,6 @@ def one_point_verdict(theirs, own, other):
     if abs(own_pct) > ONE_POINT_PCT:
         return False, own_pct, other_pct, f"misses our direct run by {own_pct:+.1f} %"
     return True, own_pct, other_pct, f"within {ONE_POINT_PCT:g} % of our direct run ({own_pct:+.1f} %)"
-
-
-OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
-              "fall_transition": "rise_transition"}
 
 
 def pick_point(comparison):
