@@ -356,3 +356,38 @@ def test_report_gives_charlib_error_and_the_differences(comparison):
     text = peer.markdown(study([compared]) | {"run": "test", "ci_cut": True})
     assert "| cell_fall | 9 | 0.00 | +21.00 | 0.00 | +5.10 | 2 |" in text
     assert "Only in ours: NAND2X1_TEST/Y/A/B/cell_rise" in text
+
+
+# PICKS
+
+def attempt(name, transient, finished, wall, core):
+    return {"attempt": name, "wall_seconds": wall, "core_seconds": core,
+            "simulations": {"started": finished, "returned": finished, "by_analysis": {"transient": transient}}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_speed_comes_from_the_attempt_that_finished_most(order):
+    attempts = [attempt("shared", 98, 99, 19.6, 18.0), attempt("subprocess", 1, 1, 2.0, 1.0)]
+    if order:
+        attempts.reverse()
+    speed = peer.charlib_speed(attempts)
+    assert speed["attempt"] == "shared"
+    assert speed["seconds_per_edge"] == pytest.approx(0.2)
+    assert speed["core_seconds_per_edge"] == pytest.approx(18.0 / 98)
+
+
+def test_speed_without_a_transient_run_is_none():
+    assert peer.charlib_speed([attempt("subprocess", 0, 0, 2.0, 1.0) | {"simulations": {"started": 1}}]) is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_one_point_is_where_our_edges_differ_most(order):
+    rise = [{"slew": 5.0, "load": 1.0, "ours": 10.0}, {"slew": 10.0, "load": 1.0, "ours": 10.0}]
+    fall = [{"slew": 5.0, "load": 1.0, "ours": 11.0}, {"slew": 10.0, "load": 1.0, "ours": 20.0}]
+    if order:
+        rise.reverse()
+        fall.reverse()
+    rows = [{"pin": "Y", "related": "A", "when": "", "table": "cell_rise", "points": 2, "values": rise},
+            {"pin": "Y", "related": "A", "when": "", "table": "cell_fall", "points": 2, "values": fall}]
+    spread, pin, related, table, chosen = peer.pick_point({"rows": rows})
+    assert chosen["slew"] == 10.0 and spread == pytest.approx(1.0)

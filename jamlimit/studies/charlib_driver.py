@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import sys
 import time
 import traceback
@@ -100,6 +101,14 @@ def _messages(path):
     return [line.rstrip() for line in lines if line.strip() and not VALUE_LINE.match(line)]
 
 
+def cpu_seconds():
+    """User and system time of this process and its finished children: the shared library runs inside it,
+    ngspice -s in children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="run folder holding config.yml and .spiceinit")
@@ -113,13 +122,13 @@ def main(argv=None):
     counts = {"started": 0, "returned": 0, "by_analysis": {}}
     log_path = folder / "ngspice-shared.txt"
     started = time.monotonic()
-    running = None
+    running, cpu = None, cpu_seconds()
     try:
         with open(log_path, "w") as log:
             _count(counts, args.limit)
             _keep_messages(log)
             from charlib.characterizer import run
-            running = time.monotonic()
+            running, cpu = time.monotonic(), cpu_seconds()
             run.run_charlib(argparse.Namespace(library=".", debug=False, multithreaded=False, comparewith=""))
         written = sorted(str(path) for path in (folder / "results").glob("*.lib"))
         record.update(outcome="wrote" if written else "failed", liberty=written,
@@ -138,6 +147,7 @@ def main(argv=None):
             measures[match.group(1)] = measures.get(match.group(1), 0) + 1
     ended = time.monotonic()
     record.update(wall_seconds=ended - (running or started), import_seconds=(running or ended) - started,
+                  core_seconds=cpu_seconds() - cpu,
                   simulations=counts, shared_ngspice=_shared_version(),
                   printed_measures=measures, ngspice_tail=messages[-TAIL_LINES:])
     (folder / "attempt.json").write_text(json.dumps(record, indent=1))

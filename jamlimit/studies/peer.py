@@ -466,7 +466,7 @@ def pick_point(comparison):
                           and p["load"] == point["load"]), None)
             if other is None:
                 continue
-            spread = abs(point["ours"] - other["ours"]) / abs(other["ours"])
+            spread = abs(point["ours"] - other["ours"]) / min(abs(point["ours"]), abs(other["ours"]))
             if best is None or spread > best[0]:
                 best = (spread, pin, related, table, point)
     return best
@@ -504,9 +504,10 @@ def own_speed(result, folder):
     grids = characterise.base_grids(job, characterise.arc_states(job))
     wall = time.monotonic() - started
     failed = sum(len(grid.failures) for grid in grids)
-    return {"points": job.cost.points, "edges": 2 * job.cost.points, "failed": failed,
-            "core_seconds": job.cost.core_seconds, "wall_seconds": wall,
-            "seconds_per_edge": wall / (2 * job.cost.points) if job.cost.points else None}
+    edges = 2 * job.cost.points
+    return {"points": job.cost.points, "edges": edges, "failed": failed, "core_seconds": job.cost.core_seconds,
+            "wall_seconds": wall, "seconds_per_edge": wall / edges if edges else None,
+            "core_seconds_per_edge": job.cost.core_seconds / edges if edges else None}
 
 
 def charlib_speed(attempts):
@@ -519,7 +520,8 @@ def charlib_speed(attempts):
         if edges and (best is None or finished > best["finished"]):
             best = {"attempt": attempt["attempt"], "edges": edges, "finished": finished,
                     "started": simulations.get("started", 0), "wall_seconds": attempt["wall_seconds"],
-                    "seconds_per_edge": attempt["wall_seconds"] / edges}
+                    "core_seconds": attempt["core_seconds"], "seconds_per_edge": attempt["wall_seconds"] / edges,
+                    "core_seconds_per_edge": attempt["core_seconds"] / edges}
     return best
 
 
@@ -645,22 +647,23 @@ def _number(value, digits=3):
     return "-" if value is None else f"{value:.{digits}g}"
 
 
-def speed_ratio(record):
+def speed_ratio(record, figure="seconds_per_edge"):
     speed = record.get("speed") or {}
     charlib, ours = speed.get("charlib"), speed.get("ours")
-    if not charlib or not ours or not ours.get("seconds_per_edge"):
+    if not charlib or not ours or not ours.get(figure):
         return None
-    return charlib["seconds_per_edge"] / ours["seconds_per_edge"]
+    return charlib[figure] / ours[figure]
 
 
 def summary_lines(study):
     lines = []
     for tail, record in study["cells"].items():
         outcome = "compared" if record["passed"] else "FAILED"
-        ratio = speed_ratio(record)
+        wall, core = speed_ratio(record), speed_ratio(record, "core_seconds_per_edge")
         lines.append(f"{tail}: {outcome}" + (f", {failure_text(record)}" if not record["passed"] else
                                              f", {compared_points(record['comparison'])} like points")
-                     + ("" if ratio is None else f"; CharLib takes {ratio:.2f} times our wall time per edge"))
+                     + ("" if wall is None else f"; CharLib takes {wall:.2f} times our wall time and {core:.2f} "
+                        "times our core-seconds per simulated edge"))
     return lines
 
 
@@ -772,8 +775,9 @@ def markdown(study):
     lines += ["## Speed", "",
               "Both from an empty cache in the same run on the same machine, one after the other. CharLib "
               "simulates one input edge per run; each of our runs holds both edges of a point.", "",
-              "| cell | simulator | simulated edges | wall s | s per edge | load average before / after |",
-              "|---|---|---|---|---|---|"]
+              "| cell | simulator | simulated edges | wall s | core-s | wall s per edge | core-s per edge "
+              "| load average before / after |",
+              "|---|---|---|---|---|---|---|---|"]
     for tail, record in study["cells"].items():
         speed = record.get("speed") or {}
         load = f"{record['load_average'][0]:.1f} / {record.get('load_average_after', [math.nan])[0]:.1f}"
@@ -781,13 +785,16 @@ def markdown(study):
         if charlib:
             lines.append(f"| {tail} | CharLib, {charlib['attempt']} ({charlib['finished']} of {charlib['started']} "
                          f"runs finished) | {charlib['edges']} | {charlib['wall_seconds']:.1f} | "
-                         f"{charlib['seconds_per_edge']:.3f} | {load} |")
+                         f"{charlib['core_seconds']:.1f} | {charlib['seconds_per_edge']:.3f} | "
+                         f"{charlib['core_seconds_per_edge']:.3f} | {load} |")
         else:
-            lines.append(f"| {tail} | CharLib | no transient run | - | - | {load} |")
+            lines.append(f"| {tail} | CharLib | no transient run | - | - | - | - | {load} |")
         if ours:
             lines.append(f"| {tail} | ours, base grid | {ours['edges']} | {ours['wall_seconds']:.1f} | "
-                         f"{_number(ours['seconds_per_edge'])} | {load} |")
-        ratio = speed_ratio(record)
-        if ratio is not None:
-            lines.append(f"\n{tail}: CharLib takes {ratio:.2f} times our wall time per simulated edge.\n")
+                         f"{ours['core_seconds']:.1f} | {_number(ours['seconds_per_edge'])} | "
+                         f"{_number(ours['core_seconds_per_edge'])} | {load} |")
+        wall, core = speed_ratio(record), speed_ratio(record, "core_seconds_per_edge")
+        if wall is not None:
+            lines.append(f"\n{tail}: CharLib takes {wall:.2f} times our wall time and {core:.2f} times our "
+                         "core-seconds per simulated edge.\n")
     return "\n".join(lines).rstrip() + "\n"
