@@ -391,3 +391,9 @@ def test_one_point_is_where_our_edges_differ_most(order):
             {"pin": "Y", "related": "A", "when": "", "table": "cell_fall", "points": 2, "values": fall}]
     spread, pin, related, table, chosen = peer.pick_point({"rows": rows})
     assert chosen["slew"] == 10.0 and spread == pytest.approx(1.0)
+
+
+def test_config_refuses_a_number_yaml_reads_as_text():
+    assert json.loads(peer.config_text({"loads": [0.72, 1.5e-3, 368.64], "name": "X1e5"}))["loads"][1] == 1.5e-3
+    with pytest.raises(peer.PeerError, match="1e-05"):
+        peer.config_text({"loads": [1e-05]})

@@ -248,15 +248,22 @@ def configuration(result, lib, model_file, spiceinit, folder, attempt):
         "area": lib.area,
         "plots": "none",
     }
-    # JSON is YAML too; every number here is written with a decimal point or as an integer, which PyYAML reads
-    # back as a number
-    write_file(folder / "config.yml", json.dumps({"settings": settings, "cells": {result["cell"].upper(): cell}},
-                                                 indent=1))
+    write_file(folder / "config.yml", config_text({"settings": settings, "cells": {result["cell"].upper(): cell}}))
     return {"attempt": name, "simulator": simulator, "osdi_through": osdi_through, "folder": str(folder),
             "slews": slews, "charlib_slews": charlib_slews, "loads": loads, "slew_span": span,
             "supply": header.nom_voltage, "temperature": header.nom_temperature, "thresholds": levels,
             "functions": cell["functions"], "grid_notes": notes,
             "limit": simulations_needed(lib, slews, loads)}
+
+
+def config_text(document):
+    """CharLib's YAML, written as JSON. PyYAML reads a number in exponent form without a decimal point (1e-05)
+    as text, so such a number is refused here."""
+    text = json.dumps(document, indent=1)
+    found = re.search(r"(?<![\w.])\d+[eE][-+]?\d+", text)
+    if found:
+        raise PeerError(f"the number {found.group(0)} would reach CharLib as text")
+    return text
 
 
 # RUNNING CHARLIB

@@ -98,3 +98,35 @@ For the limiting state of each output pin the resistances are set so that R_s·I
 The study writes `build/<set>/resistance.json` and `build/<set>/reports/resistance.md`. `jamlimit verdicts` reads the records, and a cell without a current record fails. Three verdicts are kept per cell. `jamlimit:resistance_run` fails when a run gave no figure or the record is older than the job record, `jamlimit:resistance` fails on any miss or unresolved case and lists each with its error, and `jamlimit:resistance_finding` fails when a finding was left undecided. Only `jamlimit:resistance` rows stand on `signoff/pending`, one per cell with its measured errors.
 
 On the sample, `jamlimit explain --set sample` at commit d764d85, on the job records of `jamlimit run --set sample` at commit bb120ca, judged 72 cases. 57 hold, 15 miss and none is unresolved. Every cell has at least one miss. In a clone with an empty cache it simulated 95 points in 17.7 core-seconds (FAx1_R 35 points and 10.2 core-seconds) and took 17 s with three workers, so it adds well under a minute to CI.
+
+## CharLib as a peer
+
+`jamlimit peer --set <set>` runs CharLib, an open-source characteriser built on PySpice and ngspice, on the cells of a built set and compares its tables with ours. CharLib 1.0.0 pins numpy below 2 and liberty-parser 0.0.16, so `make venv-charlib` installs it, PySpice 1.5 and their dependencies, each pinned in `requirements-charlib.txt`, into `.venv-charlib`. The project's own environment is not changed. CharLib starts one simulation per point without KLU, so CI runs it on INVx8_R over its base grid only (R12 in `doc/design_review.rst`), and `--set library` takes every cell of the library outside CI.
+
+CharLib's configuration is written from each job record. It gets the prepared netlist with the cell's own `.subckt` moved first, the kit's model card, `.spiceinit` with bsimcmg.osdi and one thread in its run folder, the supply, temperature and thresholds of the shipped header, and the shipped index grid. Names are given in capitals, because CharLib compares them that way. Where CharLib cannot take what we use, it keeps its own method:
+
+- CharLib drives a linear ramp over the whole swing for its index slew, so it is given our slew divided by the share of the swing between the slew thresholds (0.8 on ASAP7), and its index is mapped back before points are matched. Our decks keep the shipped driver waveform.
+- CharLib takes no side states. It runs every sensitising vector in both directions and writes, for each arc and edge, the vector with the greatest mean delay without `when`. We compare it with our timing group without `when`.
+- CharLib leaves the outputs it does not measure unloaded, and its decks take its own time step and no KLU.
+
+Each attempt runs in its own folder under `build/<set>/peer/<cell>.<corner>/`, through `jamlimit/studies/charlib_driver.py` in `.venv-charlib`. The driver leaves CharLib as published. It counts the analyses that PySpice starts, stops CharLib past the number its grid needs, and keeps ngspice's lines and CharLib's exception with the frame where it stopped. The back ends are tried in this order until one writes a Liberty file:
+
+| attempt | PySpice simulator | bsimcmg.osdi loaded by |
+|---|---|---|
+| `shared` | `ngspice-shared` (libngspice) | `.spiceinit` in the run folder |
+| `subprocess` | `ngspice-subprocess` (`ngspice -s`) | `.spiceinit` in the run folder |
+| `subprocess_control` | `ngspice-subprocess` | `pre_osdi` in a control block after the netlist, since `ngspice -s` reads no `.spiceinit` |
+
+Where CharLib writes a Liberty file, both files are read with liberty-parser, and every table value that both hold is compared at the index points that both hold. Per cell, pin, related pin and table, `reports/peer.md` gives the median and worst difference in percent and in ps and the points that differ by more than 5 % and more than 2 ps. Tables that only one file holds and grids that differ are listed. One CharLib value is then held against a direct run of `decks/arc.sp` at the same point, taken where our two edges differ most. It must lie within 10 % of the same edge and outside 10 % of the other edge, so that a factor of 2 or a swapped edge shows. The speed is measured in the same run, with our base grid of the same cell simulated again from an empty cache after CharLib.
+
+The command exits 0 once it has recorded an outcome, a comparison or CharLib's error, in `build/<set>/peer.json` and `reports/peer.md`, and fails when `.venv-charlib` or a job record is missing. `jamlimit verdicts` keeps two items. `jamlimit:peer_run:charlib` fails when the record is missing, is of another set or predates a job record, and no pending row covers it. `jamlimit:peer:charlib` fails with CharLib's error when no back end wrote a Liberty file, and when the comparison or the one-point check failed. The table differences are reported, not gated.
+
+On INVx8_R, `jamlimit peer --set sample` at commit a36e765 found that CharLib writes no Liberty file on any back end:
+
+| attempt | simulations started / finished of 99 | outcome |
+|---|---|---|
+| `shared` | 99 / 99 | `IndexError: prop_in_out` in `Harness.average_propagation_delay` while reading the measures back |
+| `subprocess` | 1 / 0 | `NameError` from PySpice: ngspice reported `Unknown model type bsimcmg_va` on the first run (the input capacitance) |
+| `subprocess_control` | 1 / 0 | `NameError: Expected label Circuit instead of Note` from PySpice's reader of ngspice 45's output |
+
+On the shared library ngspice loaded bsimcmg.osdi from `.spiceinit` and printed `prop_in_out` and `trans_out` for all 98 transient runs. CharLib stops because PySpice 1.5, the newest on the package registry, returns no measures in its analysis. CharLib's own install notes ask for a PySpice fork from its authors' repository, which is not a registry package, so we did not install it. The comparison therefore stands failed on `signoff/pending` as `jamlimit:peer:charlib` with this error. The speed beside ours is in `doc/performance.md`.
