@@ -387,12 +387,21 @@ def cmd_wire(args):
 def cmd_peer(args):
     build = ROOT / "build" / args.set
     _check_built(build, args.set)
-    with _lock(build):
+    try:
+        results = peer.chosen(args.set, _results(build, args.set))
+    except peer.PeerError as error:
+        raise SystemExit(f"jamlimit: {error}")
+    jobs = [(result, str(build), str(ROOT / "build" / "cache")) for result in results]
+    handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
+    with _lock(build), executor(args.jobs) as pool:
+        for number in handlers:
+            signal.signal(number, _stop)
         try:
-            study = peer.run_set(args.set, build, ROOT / "build" / "cache", args.jobs,
-                                 run_label(f"jamlimit peer --set {args.set}"), _results(build, args.set))
-        except peer.PeerError as error:
-            raise SystemExit(f"jamlimit: {error}")
+            records = list(pool.map(peer.study_job, jobs))
+        finally:
+            for number, handler in handlers.items():
+                signal.signal(number, handler)
+    study = peer.write(records, build, args.set, run_label(f"jamlimit peer --set {args.set}"))
     for line in peer.summary_lines(study):
         print(line)
     print(f"CharLib record in {build / 'peer.json'}, report in {build / 'reports' / 'peer.md'}")

@@ -274,7 +274,7 @@ def test_attempt_stops_at_its_count(inverter_record, tmp_path):
 def test_no_charlib_environment_stops_the_study(monkeypatch, tmp_path):
     monkeypatch.setattr(peer, "CHARLIB_VENV", tmp_path / "none")
     with pytest.raises(peer.PeerError, match="no CharLib environment"):
-        peer.run_set("sample", tmp_path, tmp_path / "cache", 1, "test", [])
+        peer.chosen("sample", [])
 
 
 # RECORD AND VERDICTS
@@ -397,3 +397,8 @@ def test_config_refuses_a_number_yaml_reads_as_text():
     assert json.loads(peer.config_text({"loads": [0.72, 1.5e-3, 368.64], "name": "X1e5"}))["loads"][1] == 1.5e-3
     with pytest.raises(peer.PeerError, match="1e-05"):
         peer.config_text({"loads": [1e-05]})
+
+
+def test_a_missing_job_record_stops_the_study():
+    with pytest.raises(peer.PeerError, match=INVERTER):
+        peer.chosen("sample", [{"cell": "BUFx4f_ASAP7_75t_R", "corner": "tt", "states": []}])

@@ -8,7 +8,6 @@ import signal
 import statistics
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +37,6 @@ KINDS = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
          "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}
 OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise", "rise_transition": "fall_transition",
               "fall_transition": "rise_transition"}
-
-_running = set()     # CharLib process groups, ended if the study is stopped
 
 
 class PeerError(Exception):
@@ -288,17 +285,18 @@ def run_attempt(folder, limit):
     with open(log, "w") as out:
         process = subprocess.Popen([str(charlib_python()), str(DRIVER), str(folder), "--limit", str(limit)],
                                    cwd=folder, env=env, stdout=out, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, start_new_session=True)
-        _running.add(process.pid)
+                                   stdin=subprocess.DEVNULL)
         try:
             code = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
+            process.kill()
             process.wait()
             return {"outcome": "failed", "error": f"no answer from CharLib after {timeout} s", "where": "timed out",
                     "liberty": [], "log": str(log)}
-        finally:
-            _running.discard(process.pid)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
     record_path = folder / "attempt.json"
     if code < 0:
         return {"outcome": "failed", "error": f"the CharLib process ended by {signal.Signals(-code).name}",
@@ -589,28 +587,24 @@ def failure_text(record):
 
 # THE SET
 
-
-def run_set(set_name, build, cache, workers, run, results):
-    """CharLib on every cell of the set's scope, each in its own run folder, and the record and report."""
+def chosen(set_name, results):
+    """The job records of the set's scope; a missing one, or no CharLib environment, stops the study."""
     charlib_python()
     wanted = scope(set_name)
-    chosen = [result for result in results if result["cell"] in wanted and "states" in result]
-    missing = sorted(set(wanted) - {result["cell"] for result in chosen})
+    found = [result for result in results if result["cell"] in wanted and "states" in result]
+    missing = sorted(set(wanted) - {result["cell"] for result in found})
     if missing:
         raise PeerError(f"no usable job record of {', '.join(missing)}")
-    pool = ThreadPoolExecutor(max_workers=workers)
-    try:
-        records = list(pool.map(lambda result: study_cell(result, build, cache), chosen))
-    except BaseException:
-        for group in list(_running):
-            try:
-                os.killpg(group, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-        pool.shutdown(wait=False, cancel_futures=True)
-        raise
-    pool.shutdown()
-    study = {"set": set_name, "run": run, "scope": wanted, "ci_cut": set_name in SCOPE,
+    return found
+
+
+def study_job(args):
+    result, build, cache = args
+    return study_cell(result, build, cache)
+
+
+def write(records, build, set_name, run):
+    study = {"set": set_name, "run": run, "scope": scope(set_name), "ci_cut": set_name in SCOPE,
              "cells": {f"{record['cell']}/{record['corner']}": record for record in records}}
     write_file(Path(build) / "peer.json", json.dumps(study, indent=1, default=plain))
     write_file(Path(build) / "reports" / "peer.md", markdown(study))
