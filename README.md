@@ -101,7 +101,7 @@ On the sample, `jamlimit explain --set sample` at commit d764d85, on the job rec
 
 ## CharLib as a peer
 
-`jamlimit peer --set <set>` runs CharLib, an open-source characteriser built on PySpice and ngspice, on the cells of a built set and compares its tables with ours. CharLib 1.0.0 pins numpy below 2 and liberty-parser 0.0.16, so `make venv-charlib` installs it, PySpice 1.5 and their dependencies, each pinned in `requirements-charlib.txt`, into `.venv-charlib`. The project's own environment is not changed. CharLib starts one simulation per point without KLU, so CI runs it on INVx8_R over its base grid only (R12 in `doc/design_review.rst`), and `--set library` takes every cell of the library outside CI.
+`jamlimit peer --set <set>` runs CharLib, an open-source characteriser built on PySpice and ngspice, on the cells of a built set and compares its tables with ours. CharLib 1.0.0 pins numpy below 2 and liberty-parser 0.0.16, so `make venv-charlib` installs it, PySpice 1.5 and their dependencies, each pinned in `requirements-charlib.txt`, into `.venv-charlib`. The project's own environment is not changed. CharLib starts one simulation per point and edge without KLU, so CI runs it on INVx8_R over its base grid only (R12 in `doc/design_review.rst`), and `--set library` takes every cell of the library outside CI.
 
 CharLib's configuration is written from each job record. It gets the prepared netlist with the cell's own `.subckt` moved first, the kit's model card, `.spiceinit` with bsimcmg.osdi and one thread in its run folder, the supply, temperature and thresholds of the shipped header, and the shipped index grid. Names are given in capitals, because CharLib compares them that way. Where CharLib cannot take what we use, it keeps its own method:
 
@@ -121,7 +121,7 @@ Where CharLib writes a Liberty file, both files are read with liberty-parser, an
 
 The command exits 0 once it has recorded an outcome, a comparison or CharLib's error, in `build/<set>/peer.json` and `reports/peer.md`, and fails when `.venv-charlib` or a job record is missing. `jamlimit verdicts` keeps two items. `jamlimit:peer_run:charlib` fails when the record is missing, is of another set or predates a job record, and no pending row covers it. `jamlimit:peer:charlib` fails with CharLib's error when no back end wrote a Liberty file, and when the comparison or the one-point check failed. The table differences are reported, not gated.
 
-On INVx8_R, `jamlimit peer --set sample` at commit a36e765 found that CharLib writes no Liberty file on any back end:
+On INVx8_R, `jamlimit peer --set sample` at commit 2f8843c found that CharLib writes no Liberty file on any back end:
 
 | attempt | simulations started / finished of 99 | outcome |
 |---|---|---|

@@ -47,3 +47,14 @@ The sample's cost fell by 58 % in this pair. The CI run of commit 03c2e37 on a c
 | FAx1 | 1245 | 639.5 | 1245 | 679.4 | 1245 | 673.5 |
 
 The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone is 56 % of it, because its direct runs with the other output loaded apart and its long windows cost about twice a point of any other cell.
+
+## CharLib beside us
+
+`jamlimit peer --set sample --jobs 2` at commit 2f8843c ran CharLib 1.0.0 on INVx8_R over its 7 by 7 base grid, and then our own base grid of the same cell from an empty cache, one after the other in the same worker. CharLib keeps no cache, so each of its runs is cold. Two library builds of other branches, seven workers in all, shared the machine, and the load average was 9.2 before and 9.6 after on 8 cores.
+
+| simulator | simulated edges | wall s | core-s | wall s per edge | core-s per edge |
+|---|---|---|---|---|---|
+| CharLib, shared libngspice | 98 (and one AC run) | 14.8 | 14.7 | 0.151 | 0.150 |
+| ours, `decks/arc.sp` | 98 (49 points) | 7.5 | 7.3 | 0.076 | 0.074 |
+
+CharLib took 1.98 times our wall time and 2.02 times our core-seconds per simulated edge. CharLib starts one simulation per edge, without KLU, and its stop time is 10,000 times the slew, cut short by ngspice's `autostop` once both measures are done. Our session runs both edges of a point in one transient with KLU and a window sized from the shipped tables. Our core-seconds are ngspice's alone, while CharLib's are those of its whole process, in which libngspice runs beside PySpice's deck writing and vector reading. CharLib failed after its runs, so these figures time its simulations and not a finished library. The same command at commit a36e765, at a load average of 19 beside this branch's own library build, gave 1.88 times our core-seconds per edge but 0.61 times our wall time, because our session got about a quarter of a core (34.3 s of wall time for 8.5 core-s). Under load only the core-seconds compare.
