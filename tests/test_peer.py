@@ -402,3 +402,27 @@ def test_config_refuses_a_number_yaml_reads_as_text():
 def test_a_missing_job_record_stops_the_study():
     with pytest.raises(peer.PeerError, match=INVERTER):
         peer.chosen("sample", [{"cell": "BUFx4f_ASAP7_75t_R", "corner": "tt", "states": []}])
+
+
+# THE DRIVER'S END
+
+@pytest.mark.parametrize("body, outcome", [
+    ("import sys; sys.exit(3)", "raises"),
+    ("open('attempt.json', 'w').write('{')", "raises"),
+    ("import os, signal; os.kill(os.getpid(), signal.SIGSEGV)", "SIGSEGV"),
+    ("import time; time.sleep(30)", "timed out"),
+])
+def test_a_driver_that_ends_without_a_record(monkeypatch, tmp_path, body, outcome):
+    driver = tmp_path / "driver.py"
+    driver.write_text(body + "\n")
+    monkeypatch.setattr(peer, "DRIVER", driver)
+    monkeypatch.setattr(peer, "SECONDS_PER_SIMULATION", 0.5)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if outcome == "raises":
+        with pytest.raises(peer.PeerError):
+            peer.run_attempt(folder, 2)
+        return
+    record = peer.run_attempt(folder, 2)
+    assert record["outcome"] == "failed"
+    assert outcome in record["error"] or outcome == record["where"]
