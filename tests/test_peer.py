@@ -360,9 +360,10 @@ def test_report_gives_charlib_error_and_the_differences(comparison):
 
 # PICKS
 
-def attempt(name, transient, finished, wall, core):
-    return {"attempt": name, "wall_seconds": wall, "core_seconds": core,
-            "simulations": {"started": finished, "returned": finished, "by_analysis": {"transient": transient}}}
+def attempt(name, transient, finished, wall, core, started=None):
+    return {"attempt": name, "wall_seconds": wall, "core_seconds": core, "slews": [5.0] * 7, "loads": [1.0] * 7,
+            "simulations": {"started": started or finished, "returned": finished,
+                            "by_analysis": {"transient": transient}}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -374,6 +375,16 @@ def test_speed_comes_from_the_attempt_that_finished_most(order):
     assert speed["attempt"] == "shared"
     assert speed["seconds_per_edge"] == pytest.approx(0.2)
     assert speed["core_seconds_per_edge"] == pytest.approx(18.0 / 98)
+    assert speed["whole_grid"]
+
+
+def test_a_run_that_stopped_part_way_gives_no_ratio():
+    speed = peer.charlib_speed([attempt("shared", 98, 98, 19.6, 18.0, started=99)])
+    assert not speed["whole_grid"]
+    ours = {"seconds_per_edge": 0.1, "core_seconds_per_edge": 0.1}
+    assert peer.speed_ratio({"speed": {"charlib": speed, "ours": ours}}) is None
+    whole = peer.charlib_speed([attempt("shared", 98, 99, 19.6, 18.0)])
+    assert peer.speed_ratio({"speed": {"charlib": whole, "ours": ours}}) == pytest.approx(2.0)
 
 
 def test_speed_without_a_transient_run_is_none():

@@ -516,17 +516,20 @@ def own_speed(result, folder):
 
 
 def charlib_speed(attempts):
-    """Seconds per simulated edge of the attempt that finished the most transient runs."""
+    """Seconds per simulated edge of the attempt that finished the most runs. An attempt that failed part way
+    covers the whole grid only where its finished transients hold every point in both directions."""
     best = None
     for attempt in attempts:
         simulations = attempt.get("simulations") or {}
         edges = (simulations.get("by_analysis") or {}).get("transient", 0)
         finished = simulations.get("returned", 0)
+        edges_finished = edges - (simulations.get("started", 0) - finished)
         if edges and (best is None or finished > best["finished"]):
             best = {"attempt": attempt["attempt"], "edges": edges, "finished": finished,
                     "started": simulations.get("started", 0), "wall_seconds": attempt["wall_seconds"],
                     "core_seconds": attempt["core_seconds"], "seconds_per_edge": attempt["wall_seconds"] / edges,
-                    "core_seconds_per_edge": attempt["core_seconds"] / edges}
+                    "core_seconds_per_edge": attempt["core_seconds"] / edges,
+                    "whole_grid": edges_finished >= 2 * len(attempt.get("slews", [])) * len(attempt.get("loads", []))}
     return best
 
 
@@ -651,7 +654,7 @@ def _number(value, digits=3):
 def speed_ratio(record, figure="seconds_per_edge"):
     speed = record.get("speed") or {}
     charlib, ours = speed.get("charlib"), speed.get("ours")
-    if not charlib or not ours or not ours.get(figure):
+    if not charlib or not charlib.get("whole_grid") or not ours or not ours.get(figure):
         return None
     return charlib[figure] / ours[figure]
 
@@ -784,8 +787,9 @@ def markdown(study):
         load = f"{record['load_average'][0]:.1f} / {record.get('load_average_after', [math.nan])[0]:.1f}"
         charlib, ours = speed.get("charlib"), speed.get("ours")
         if charlib:
+            part = "" if charlib.get("whole_grid") else ", part of one vector's grid"
             lines.append(f"| {tail} | CharLib, {charlib['attempt']} ({charlib['finished']} of {charlib['started']} "
-                         f"runs finished) | {charlib['edges']} | {charlib['wall_seconds']:.1f} | "
+                         f"runs finished{part}) | {charlib['edges']} | {charlib['wall_seconds']:.1f} | "
                          f"{charlib['core_seconds']:.1f} | {charlib['seconds_per_edge']:.3f} | "
                          f"{charlib['core_seconds_per_edge']:.3f} | {load} |")
         else:

@@ -139,3 +139,22 @@ The longest wire (µm) whose far end stays under 320 ps at the largest index sle
 | FAx1_SL | CON / SN | receiver | 80 / 60 | 97 / 72 | 85 / 62 | 94 / 68 | 94 / 67 | 112 / 80 |
 
 OpenSTA read the SPEF of every written cell's wires (90 files) with no warning. The 36 FAx1 files were not judged, because FAx1 is in no written library.
+
+## CharLib as a peer
+
+`jamlimit peer --set library --jobs 3` at commit 3e87d47, on the job records of `jamlimit run --set library --jobs 3` at commit de95b6c, ran CharLib 1.0.0 with PySpice 1.5 on all 18 cell-flavours over their base grids. It wrote no Liberty file for any cell on any back end, so no table was compared, and `jamlimit:peer:charlib` fails with the errors below. The study took 14 minutes of wall time, most of it in our own base grids from an empty cache (6,174 points, 1,352 core-s), which are run beside CharLib for the speed.
+
+Both subprocess attempts stopped at CharLib's first run on every cell, as on INVx8_R in CI: with `.spiceinit` alone ngspice -s reported `Unknown model type bsimcmg_va`, and with `pre_osdi` in the netlist PySpice could not read ngspice 45's output (`Expected label Circuit instead of Note`). The shared library loaded bsimcmg.osdi everywhere and stopped as follows.
+
+| cell | needed | R started / finished | L started / finished | SL started / finished | where the shared attempt stopped |
+|---|---|---|---|---|---|
+| INVx8 | 99 | 99 / 99 | 99 / 99 | 99 / 99 | `IndexError: prop_in_out` while reading the measures back |
+| BUFx4f | 99 | 1 / 0 | 1 / 0 | 1 / 0 | `NgSpiceCommandError: Command 'run' failed` in the first input-capacitance run |
+| AOI22xp5 | 1180 | 54 / 53 | 1 / 0 | 54 / 53 | the same error, in a delay run (R, SL) or the first run (L) |
+| XOR2xp5 | 394 | 1 / 0 | 1 / 0 | 1 / 0 | the same error in the first run |
+| MAJIxp5 | 591 | 53 / 52 | 53 / 52 | 1 / 0 | the same error, in a delay run (R, L) or the first run (SL) |
+| FAx1 | 1767 | 1 / 0 | 1 / 0 | 1 / 0 | the same error in the first run |
+
+The `NgSpiceCommandError` is PySpice's. Its shared-library callback takes every line that ngspice writes to stderr, other than those that start with `Warning:`, for an error, and ngspice writes `Note: Starting dynamic gmin stepping` there whenever an operating point needs gmin stepping. The runs that failed this way had printed their measures, or finished their AC sweep, before PySpice raised. INVx8 never needed gmin stepping, so it ran its whole grid and then met the missing measures of PySpice 1.5.
+
+Only INVx8 ran a whole grid, so only its speed compares. CharLib took 0.147, 0.140 and 0.149 core-s per simulated edge on R, L and SL, against 0.073, 0.071 and 0.065 for our base grid of the same cell, 2.0, 2.0 and 2.3 times ours, with the load average between 9 and 13 on 8 cores while other branches built their libraries.
