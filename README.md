@@ -129,4 +129,4 @@ On INVx8_R, `jamlimit peer --set sample` at commit 2f8843c found that CharLib wr
 | `subprocess` | 1 / 0 | `NameError` from PySpice: ngspice reported `Unknown model type bsimcmg_va` on the first run (the input capacitance) |
 | `subprocess_control` | 1 / 0 | `NameError: Expected label Circuit instead of Note` from PySpice's reader of ngspice 45's output |
 
-On the shared library ngspice loaded bsimcmg.osdi from `.spiceinit` and printed `prop_in_out` and `trans_out` for all 98 transient runs. CharLib stops because PySpice 1.5, the newest on the package registry, returns no measures in its analysis. CharLib's own install notes ask for a PySpice fork from its authors' repository, which is not a registry package, so we did not install it. The comparison therefore stands failed on `signoff/pending` as `jamlimit:peer:charlib` with this error. The speed beside ours is in `doc/performance.md`.
+On the shared library ngspice loaded bsimcmg.osdi from `.spiceinit` and printed `prop_in_out` and `trans_out` for all 98 transient runs. CharLib stops because PySpice 1.5, the newest on the package registry, returns no measures in its analysis. CharLib's own install notes ask for a PySpice fork from its authors' repository, which is not a registry package, so we did not install it. The comparison therefore stands failed on `signoff/pending` as `jamlimit:peer:charlib` with this error. On the library set most cells stop earlier on the shared library, because PySpice 1.5 takes ngspice's note on gmin stepping for an error (see `samples/README.md`). The speed beside ours is in `doc/performance.md`.

@@ -142,7 +142,7 @@ OpenSTA read the SPEF of every written cell's wires (90 files) with no warning. 
 
 ## CharLib as a peer
 
-`jamlimit peer --set library --jobs 3` at commit 3e87d47, on the job records of `jamlimit run --set library --jobs 3` at commit de95b6c, ran CharLib 1.0.0 with PySpice 1.5 on all 18 cell-flavours over their base grids. It wrote no Liberty file for any cell on any back end, so no table was compared, and `jamlimit:peer:charlib` fails with the errors below. The study took 14 minutes of wall time, most of it in our own base grids from an empty cache (6,174 points, 1,352 core-s), which are run beside CharLib for the speed.
+`jamlimit peer --set library --jobs 3` at commit 3e87d47, on the job records of `jamlimit run --set library --jobs 3` at commit da693c6 (whose characterisation code is that of main at 34fa060), ran CharLib 1.0.0 with PySpice 1.5 on all 18 cell-flavours over their base grids. It wrote no Liberty file for any cell on any back end, so no table was compared, and `jamlimit:peer:charlib` fails with the errors below. The study took 14 minutes of wall time, most of it in our own base grids from an empty cache (6,174 points, 1,352 core-s), which are run beside CharLib for the speed.
 
 Both subprocess attempts stopped at CharLib's first run on every cell, as on INVx8_R in CI: with `.spiceinit` alone ngspice -s reported `Unknown model type bsimcmg_va`, and with `pre_osdi` in the netlist PySpice could not read ngspice 45's output (`Expected label Circuit instead of Note`). The shared library loaded bsimcmg.osdi everywhere and stopped as follows.
 
