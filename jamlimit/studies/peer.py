@@ -393,6 +393,10 @@ def outside(difference_ps, difference_pct):
     return abs(difference_ps) > BOUND_PS and abs(difference_pct) > BOUND_PCT
 
 
+def _label(key):
+    return "/".join(part for part in key if part)
+
+
 def compare(ours, theirs, slew_span=1.0):
     """Point by point over the tables that both hold, at the index points that both hold. Their slews are
     multiplied by slew_span to give ours. Tables that only one side holds, and grids that differ, are listed."""
@@ -404,10 +408,9 @@ def compare(ours, theirs, slew_span=1.0):
         pairs_load = [(j, _match(their_loads, load)) for j, load in enumerate(our_loads)]
         pairs_slew = [(i, k) for i, k in pairs_slew if k is not None]
         pairs_load = [(j, k) for j, k in pairs_load if k is not None]
-        label = "/".join(part for part in key if part)
         if len(pairs_slew) != len(our_slews) or len(pairs_load) != len(our_loads) or \
                 len(their_slews) != len(our_slews) or len(their_loads) != len(our_loads):
-            grids.append(f"{label}: ours {len(our_slews)} x {len(our_loads)}, theirs {len(their_slews)} x "
+            grids.append(f"{_label(key)}: ours {len(our_slews)} x {len(our_loads)}, theirs {len(their_slews)} x "
                          f"{len(their_loads)}, {len(pairs_slew)} x {len(pairs_load)} like points")
         points = []
         for i, k in pairs_slew:
@@ -430,10 +433,9 @@ def compare(ours, theirs, slew_span=1.0):
                        outside=[point for point in points if outside(point["ps"], point["pct"])])
         row["values"] = points
         rows.append(row)
-    label = lambda key: "/".join(part for part in key if part)
     return {"rows": rows, "grids": grids,
-            "only_ours": [label(key) for key in sorted(set(ours) - set(theirs))],
-            "only_theirs": [label(key) for key in sorted(set(theirs) - set(ours))]}
+            "only_ours": [_label(key) for key in sorted(set(ours) - set(theirs))],
+            "only_theirs": [_label(key) for key in sorted(set(theirs) - set(ours))]}
 
 
 def compared_points(comparison):
