@@ -4,8 +4,9 @@ JAMLIMIT := $(VENV)/bin/jamlimit
 SET ?= sample
 JOBS ?=
 WORKERS := $(if $(JOBS),--jobs $(JOBS))
+CHARLIB_VENV := .venv-charlib
 
-.PHONY: run test check-limits check-kit check-paths check-step venv
+.PHONY: run test check-limits check-kit check-paths check-step venv venv-charlib
 
 venv: $(VENV)/installed
 
@@ -15,19 +16,30 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-run: venv
+# CharLib pins numpy below 2 and liberty-parser 0.0.16, so it gets an environment of its own
+CHARLIB_INSTALL := test requirements-charlib.txt -ot $(CHARLIB_VENV)/installed || { python3 -m venv $(CHARLIB_VENV) \
+	&& $(CHARLIB_VENV)/bin/python -m pip install --quiet --upgrade pip \
+	&& $(CHARLIB_VENV)/bin/python -m pip install --quiet -r requirements-charlib.txt \
+	&& touch $(CHARLIB_VENV)/installed; }
+
+venv-charlib:
+	@$(CHARLIB_INSTALL)
+
+run: venv venv-charlib
 	$(JAMLIMIT) run --set $(SET) $(WORKERS)
 	$(JAMLIMIT) explain --set $(SET) $(WORKERS)
 	$(JAMLIMIT) map --set $(SET)
 	$(JAMLIMIT) paths --set $(SET)
 	$(JAMLIMIT) wire --set $(SET) $(WORKERS)
 	$(JAMLIMIT) current --set $(SET)
+	$(JAMLIMIT) peer --set $(SET) $(WORKERS)
 	$(JAMLIMIT) verdicts --set $(SET)
 	$(JAMLIMIT) report --set $(SET)
 
 # Every step runs even when one before it fails; the target fails at the end.
 test: venv
 	@failed=""; \
+	$(CHARLIB_INSTALL) || failed="$$failed venv-charlib"; \
 	$(PYTHON) -m pytest -q tests || failed="$$failed pytest"; \
 	$(JAMLIMIT) run --set sample $(WORKERS) || failed="$$failed run"; \
 	$(JAMLIMIT) explain --set sample $(WORKERS) || failed="$$failed explain"; \
@@ -35,6 +47,7 @@ test: venv
 	$(JAMLIMIT) paths --set sample || failed="$$failed paths"; \
 	$(JAMLIMIT) wire --set sample $(WORKERS) || failed="$$failed wire"; \
 	$(JAMLIMIT) current --set sample || failed="$$failed current"; \
+	$(JAMLIMIT) peer --set sample $(WORKERS) || failed="$$failed peer"; \
 	$(JAMLIMIT) verdicts --set sample || failed="$$failed verdicts"; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \

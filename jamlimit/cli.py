@@ -15,7 +15,7 @@ from pathlib import Path
 
 from . import (files, flow, liberty, mapping, paths, project, records, report, resistance, sets, shipped, spice,
                stepcheck, verdicts, wire)
-from .studies import current
+from .studies import current, peer
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -478,6 +478,11 @@ def cmd_verdicts(args):
     except current.CurrentError as error:
         raise SystemExit(f"jamlimit: {error}")
     items += verdicts.current_items(results, output_current, args.set)
+    try:
+        compared = peer.load(build / "peer.json")
+    except peer.PeerError as error:
+        raise SystemExit(f"jamlimit: {error}")
+    items += verdicts.peer_items(compared, results, args.set)
     path = verdicts.write(items, build / "verdicts.json")
     records.tie(build, "verdicts.json", read)
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -537,6 +542,26 @@ def cmd_current(args):
     return 1 if unfinished else 0
 
 
+def cmd_peer(args):
+    found = _build(args, ("run", "reports"), cache=True)
+    build = found.folder
+    results = _check_built(found)
+    read = records.inputs(build, args.set, "peer.json")
+    try:
+        chosen = peer.chosen(args.set, results)
+    except peer.PeerError as error:
+        raise SystemExit(f"jamlimit: {error}")
+    jobs = [(result, str(build), str(found.cache)) for result in chosen]
+    with _lock(build), _stopping(), executor(args.jobs) as pool:
+        studied = list(pool.map(peer.study_job, jobs))
+    study = peer.write(studied, build, args.set, run_label(found.command("peer")))
+    records.tie(build, "peer.json", read)
+    for line in peer.summary_lines(study):
+        print(line)
+    print(f"CharLib record in {build / 'peer.json'}, report in {build / 'reports' / 'peer.md'}")
+    return 0
+
+
 def _workers(text):
     try:
         count = int(text)
@@ -592,6 +617,12 @@ def main(argv=None):
     output.add_argument("--rules", type=Path, help="the group's current-density rule file (TOML); without one the "
                         "check is recorded as not run")
     output.set_defaults(handler=cmd_current)
+    compare = commands.add_parser("peer", help="run CharLib on the set's cells and compare its tables with ours")
+    compare.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+    compare.add_argument("--jobs", type=_workers, default=default_jobs(),
+                         help="cells studied at once, each running one simulator (default: %(default)s, the cores "
+                              "that this process may use)")
+    compare.set_defaults(handler=cmd_peer)
     step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
                                "set of arcs (about 20 core-minutes)")
     step.set_defaults(handler=lambda args: stepcheck.main([] if args.build is None else ["--build", str(args.build)]))

@@ -162,7 +162,7 @@ def chain_paths(written, fixed):
     for flavour in sets.FLAVOURS:
         if not any(sets.split_name(cell)[1] == flavour for cell in uncovered):
             continue
-        stages = [Stage(sets.full_name(base, flavour), pin, dict(sides)) for base, pin, sides in CHAIN
+        stages = [Stage(sets.full_name(base, flavour), pin, "Y", dict(sides)) for base, pin, sides in CHAIN
                   if sets.full_name(base, flavour) in written]
         inverter = sets.full_name("INVx8", flavour)
         if inverter in written:

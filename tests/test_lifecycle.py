@@ -291,6 +291,6 @@ def test_make_passes_jobs_to_every_command_that_takes_it(target):
         shown = subprocess.run(["make", "-n", "-C", str(TESTS.parent), target, f"JOBS={jobs}"],
                                capture_output=True, text=True)
         assert shown.returncode == 0, shown.stderr
-        for command in ("run", "explain", "wire"):
+        for command in ("run", "explain", "wire", "peer"):
             assert f"jamlimit {command} --set sample{option}" in shown.stdout, (command, shown.stdout)
-        assert shown.stdout.count("--jobs") == len(option and "run explain wire".split()), shown.stdout
+        assert shown.stdout.count("--jobs") == len(option and "run explain wire peer".split()), shown.stdout

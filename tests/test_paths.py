@@ -287,6 +287,14 @@ def test_library_gets_a_chain_for_each_flavour_through_every_written_cell(tmp_pa
         "MAJIxp5_ASAP7_75t_L", "INVx8_ASAP7_75t_L"]
 
 
+def test_chain_is_planned_with_its_sides(tmp_path):
+    [chain] = paths.chain_paths({INV, BUF, XOR}, [])
+    assert [(stage.cell, stage.input, stage.output, stage.sides) for stage in chain.stages] == [
+        (INV, "A", "Y", {}), (BUF, "A", "Y", {}), (XOR, "A", "Y", {"B": 0}), (INV, "A", "Y", {})]
+    plan = paths.plan_path(chain, LIBS)
+    assert plan is not None
+
+
 def test_chain_leaves_out_a_cell_that_is_not_written(tmp_path):
     # A cell left out of the library is no stage of the chain, and the chain still ends in the inverter
     written = {"INVx8_ASAP7_75t_L", "MAJIxp5_ASAP7_75t_L"}

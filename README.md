@@ -4,7 +4,7 @@ jamlimit tests one claim on the ASAP7 kit: that a standard cell's output limits 
 
 ## Set-up
 
-Two commands, each of which creates `.venv` in the clone and installs the package:
+Two commands, each of which creates `.venv` in the clone and installs the package, and `.venv-charlib` with CharLib for the peer study:
 
 ```
 make run     # the main job on the sample set
@@ -41,8 +41,9 @@ Beside each result of `explain`, `map`, `paths`, `wire` and `verdicts`, `<result
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
 | `wire.json` | `jamlimit wire` | the wire study's records: formula grid, cell predictions, longest wires |
 | `current.json` | `jamlimit current` | the output-current study per cell and output pin: greatest peak and squared-current integral, pin widths, judged densities |
+| `peer.json`, `peer/` | `jamlimit peer` | CharLib's attempts, table differences and speed per cell; CharLib's run folders |
 | `<result>.inputs.json`, `<result>.failed.json` | the command of each result | digests of what the result was made from, and the error of a failed attempt |
-| `reports/` | `jamlimit report`, `jamlimit paths`, `jamlimit explain`, `jamlimit wire`, `jamlimit current` | `findings.md`, `summary.md`, `paths.md`, `resistance.md`, `wire.md`, `current.md` and the histograms |
+| `reports/` | `jamlimit report`, `jamlimit paths`, `jamlimit explain`, `jamlimit wire`, `jamlimit current`, `jamlimit peer` | `findings.md`, `summary.md`, `paths.md`, `resistance.md`, `wire.md`, `current.md`, `peer.md` and the histograms |
 
 `make check-limits`, `make check-kit` and `make check-paths` run only the limit tests, the kit tests and the timed-path bound tests. `make check-step` (about 20 core-minutes, outside `make test`) holds the deck's time step to a tight reference on the full grids of INVx8_R Y from A and FAx1_R SN and CON from A with B=1 and CI=0, within 0.5 %. Signoff's planted faults run these targets in a copy of the project.
 
@@ -80,9 +81,10 @@ The OpenSTA and Yosys runs are those of `jamlimit map`, `jamlimit paths` and `ja
 | timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | wire study | `jamlimit/wire.py`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
 | output current | `jamlimit/studies/current.py` | `build/<set>/reports/current.md`: greatest peak and RMS output current per pin over the grid and at max_capacitance, judged against the group's current-density rule file |
+| CharLib as a peer | `jamlimit/studies/peer.py`, `jamlimit/studies/charlib_driver.py` | `build/<set>/reports/peer.md`: CharLib's tables against ours on the same cells, thresholds and grid, or CharLib's error |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit peer`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 `jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder (r_90 with its own intercept, and r_t/ln 2 beside it as the thesis's direct reading; R21 in `doc/design_review.rst`), and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache. The wire study's cell runs take a step of their own (the smaller of a hundredth of the half window and the expected far-end 90 % time over 40). `make check-step` holds it to a reference with a tenth of that step and `reltol=1e-5` on six fixed points: INVx8_R Y and XOR2xp5_SL Y with no wire and with 100 µm of M2 at the middle index slew, and on their longest M2 wires (166 µm and 93 µm) at the largest, within 0.5 %.
 
@@ -103,6 +105,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
 | longest wire per cell, output pin and layer M2 to M7 (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
 | output current per output pin and metal layer (`jamlimit current --rules FILE`) | greatest peak and RMS at the file's toggle rate within the density limit times the pin's narrowest width; no rule file fails as not run |
+| CharLib on the same cells, thresholds and grid (`jamlimit peer`) | CharLib writes a Liberty file on one of its back ends, one of its values lies within 10 % of our direct run of the same edge and outside 10 % of the other edge; its table differences are reported, not gated |
 
 The specification bounds the worst error on points that a model never saw at 5 % or 2 ps. We meet it where a model is used, with the refinement midpoints of every written table against bilinear interpolation and with the direct run at each limit (the first three rows). No written table value comes from the drive model, which is coarse over the whole grid. Its two medians are the claim's own figure against the kit and our own gate on the midpoints, and neither is the bound on unseen points. `summary.md` gives each arc state's worst error against the kit beside its median, because that is where the small model stops holding.
 
@@ -156,3 +159,35 @@ rms = "1.0 mA/um"
 An unknown key, a missing key, a value without a unit or with an unknown one, a limit that is not positive, or text that is not TOML is an error that names the file and line. A metal layer that an output pin of the set uses and the file does not give is an error that names the pins and the layers the file gives. `tests/cases/current_rules.toml` is a test input with made-up limits, not a rule file.
 
 `jamlimit verdicts` keeps three kinds of item. `jamlimit:current_run:<cell>/<corner>` fails when the study ran on an older job record or a point, state or pin has no current record, `jamlimit:current:rule_file` fails when no rule file was given, and `jamlimit:current:<cell>/<corner>/<pin>/<layer>` holds each judged layer. A missing `current.json` fails as `jamlimit:current:run`.
+
+## CharLib as a peer
+
+`jamlimit peer --set <set>` runs CharLib, an open-source characteriser built on PySpice and ngspice, on the cells of a built set and compares its tables with ours. CharLib 1.0.0 pins numpy below 2 and liberty-parser 0.0.16, so `make venv-charlib` installs it, PySpice 1.5 and their dependencies, each pinned in `requirements-charlib.txt`, into `.venv-charlib`. The project's own environment is not changed. CharLib starts one simulation per point and edge without KLU, so CI runs it on INVx8_R over its base grid only (R12 in `doc/design_review.rst`), and `--set library` takes every cell of the library outside CI.
+
+CharLib's configuration is written from each job record. It gets the prepared netlist with the cell's own `.subckt` moved first, the kit's model card, `.spiceinit` with bsimcmg.osdi and one thread in its run folder, the supply, temperature and thresholds of the shipped header, and the shipped index grid. Names are given in capitals, because CharLib compares them that way. Where CharLib cannot take what we use, it keeps its own method:
+
+- CharLib drives a linear ramp over the whole swing for its index slew, so it is given our slew divided by the share of the swing between the slew thresholds (0.8 on ASAP7), and its index is mapped back before points are matched. Our decks keep the shipped driver waveform.
+- CharLib takes no side states. It runs every sensitising vector in both directions and writes, for each arc and edge, the vector with the greatest mean delay without `when`. We compare it with our timing group without `when`.
+- CharLib leaves the outputs it does not measure unloaded, and its decks take its own time step and no KLU.
+
+Each attempt runs in its own folder under `build/<set>/peer/<cell>.<corner>/`, through `jamlimit/studies/charlib_driver.py` in `.venv-charlib`. The driver leaves CharLib as published. It counts the analyses that PySpice starts, stops CharLib past the number its grid needs, and keeps ngspice's lines and CharLib's exception with the frame where it stopped. The back ends are tried in this order until one writes a Liberty file:
+
+| attempt | PySpice simulator | bsimcmg.osdi loaded by |
+|---|---|---|
+| `shared` | `ngspice-shared` (libngspice) | `.spiceinit` in the run folder |
+| `subprocess` | `ngspice-subprocess` (`ngspice -s`) | `.spiceinit` in the run folder |
+| `subprocess_control` | `ngspice-subprocess` | `pre_osdi` in a control block after the netlist, since `ngspice -s` reads no `.spiceinit` |
+
+Where CharLib writes a Liberty file, both files are read with liberty-parser, and every table value that both hold is compared at the index points that both hold. Per cell, pin, related pin and table, `reports/peer.md` gives the median and worst difference in percent and in ps and the points that differ by more than 5 % and more than 2 ps. Tables that only one file holds and grids that differ are listed. One CharLib value is then held against a direct run of `decks/arc.sp` at the same point, taken where our two edges differ most. It must lie within 10 % of the same edge and outside 10 % of the other edge, so that a factor of 2 or a swapped edge shows. The speed is measured in the same run, with our base grid of the same cell simulated again from an empty cache after CharLib.
+
+The command exits 0 once it has recorded an outcome, a comparison or CharLib's error, in `build/<set>/peer.json` and `reports/peer.md`, and fails when `.venv-charlib` or a job record is missing. `jamlimit verdicts` keeps two items. `jamlimit:peer_run:charlib` fails when the record is missing, is of another set or predates a job record, and no pending row covers it. `jamlimit:peer:charlib` fails with CharLib's error when no back end wrote a Liberty file, and when the comparison or the one-point check failed. The table differences are reported, not gated.
+
+On INVx8_R, `jamlimit peer --set sample` at commit 2f8843c found that CharLib writes no Liberty file on any back end:
+
+| attempt | simulations started / finished of 99 | outcome |
+|---|---|---|
+| `shared` | 99 / 99 | `IndexError: prop_in_out` in `Harness.average_propagation_delay` while reading the measures back |
+| `subprocess` | 1 / 0 | `NameError` from PySpice: ngspice reported `Unknown model type bsimcmg_va` on the first run (the input capacitance) |
+| `subprocess_control` | 1 / 0 | `NameError: Expected label Circuit instead of Note` from PySpice's reader of ngspice 45's output |
+
+On the shared library ngspice loaded bsimcmg.osdi from `.spiceinit` and printed `prop_in_out` and `trans_out` for all 98 transient runs. CharLib stops because PySpice 1.5, the newest on the package registry, returns no measures in its analysis. CharLib's own install notes ask for a PySpice fork from its authors' repository, which is not a registry package, so we did not install it. The comparison therefore stands failed on `signoff/pending` as `jamlimit:peer:charlib` with this error. On the library set most cells stop earlier on the shared library, because PySpice 1.5 takes ngspice's note on gmin stepping for an error (see `samples/README.md`). The speed beside ours is in `doc/performance.md`.

@@ -53,3 +53,14 @@ The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone i
 Since commit c2eedda every output reaches its load through a 0 V source, and every arc point runs ten more measures on its current (integral, integral of the square, greatest and least value, and the value at the end of each half window). To compare like with like, a script outside the project ran the same 98 FAx1_R points (SN and CON from A with B=1 and CI=0, the shipped index) with the deck before and after the change, both at once from empty caches on the shared machine, twice with the order of start swapped. They took 37.1 and 38.4 core-s, then 32.3 and 33.0 core-s, so a point costs 2 % to 3 % more. No table value of those points moved by more than 0.001 %, and on INVx8_R's written grid the largest change was 0.17 % (rise_transition at 10 ps and 0.36 fF, 0.008 ps).
 
 `jamlimit run --set library --jobs 4` at commit cd475df, beside the other helpers' runs, simulated the thirteen cell-flavours outside the sample in 2,008 core-s (FAx1_L and FAx1_SL 506 and 505 core-s), and took the sample's five from the cache of the sample build at commit c2eedda. The FAx1 sessions cost less than at commit d8f6245 above, so the machine's load hides the added 2 % to 3 % there.
+
+## CharLib beside us
+
+`jamlimit peer --set sample --jobs 2` at commit 2f8843c ran CharLib 1.0.0 on INVx8_R over its 7 by 7 base grid, and then our own base grid of the same cell from an empty cache, one after the other in the same worker. CharLib keeps no cache, so each of its runs is cold. Two library builds of other branches, seven workers in all, shared the machine, and the load average was 9.2 before and 9.6 after on 8 cores.
+
+| simulator | simulated edges | wall s | core-s | wall s per edge | core-s per edge |
+|---|---|---|---|---|---|
+| CharLib, shared libngspice | 98 (and one AC run) | 14.8 | 14.7 | 0.151 | 0.150 |
+| ours, `decks/arc.sp` | 98 (49 points) | 7.5 | 7.3 | 0.076 | 0.074 |
+
+CharLib took 1.98 times our wall time and 2.02 times our core-seconds per simulated edge. CharLib starts one simulation per edge, without KLU, and its stop time is 10,000 times the slew, cut short by ngspice's `autostop` once both measures are done. Our session runs both edges of a point in one transient with KLU and a window sized from the shipped tables. Our core-seconds are ngspice's alone, while CharLib's are those of its whole process, in which libngspice runs beside PySpice's deck writing and vector reading. CharLib failed after its runs, so these figures time its simulations and not a finished library. The same command at commit a36e765, at a load average of 19 beside this branch's own library build, gave 1.88 times our core-seconds per edge but 0.61 times our wall time, because our session got about a quarter of a core (34.3 s of wall time for 8.5 core-s). Under load only the core-seconds compare.
