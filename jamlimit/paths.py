@@ -24,6 +24,7 @@ SDF_ROUNDING = 0.6 * 10 ** -SDF_DIGITS
 SEGMENTS = 20          # pi sections per wired net
 WINDOW_MARGIN = 1.5
 STEPS = 5000         # maximum time step as a share of the window
+ABSTOL = 1e-11         # A, ngspice current tolerance for one copy of a cell
 SETTLE = 0.02          # share of the supply left at the end of a half window
 STA_TIMEOUT = 60       # seconds for one OpenSTA run
 EDGES = ("rise", "fall")
@@ -68,6 +69,7 @@ class TimingPath:
     load: float                 # fF on the output port and on every spare output of a path stage
     wires: list | None = None   # one Wire or None per internal net, written as SPEF
     over_limit: bool = False    # built to break a limit: judged on OpenSTA's flag, not on delay
+    expect_over: bool | None = None   # fan-out family: whether ngspice puts the first net over its limit
 
     @property
     def spef(self):
@@ -145,7 +147,55 @@ def sample_paths(header, setrc=None):
         TimingPath("p7", [INV, Stage("FAx1_ASAP7_75t_R", "A", "CON", {"B": 1, "CI": 0}), INV], slew=20,
                    load=INV_LOAD),
         TimingPath("over", _aoi_into(5), slew="largest", load=INV_LOAD, over_limit=True),
-    ]
+    ] + fanout_family()
+
+
+# FAN-OUT FAMILY
+
+FANOUT_LOAD = 1.0               # fF on every receiver output of the family
+FANOUT_DRIVERS = [INV, BUF, Stage("XOR2xp5_ASAP7_75t_SL", "A", "Y", {"B": 1}),
+                  Stage("AOI22xp5_ASAP7_75t_L", "B1", "Y", {"A1": 0, "A2": 1, "B2": 1})]
+FANOUT_RECEIVERS = [INV.cell, BUF.cell]
+# Least count of receivers at which ngspice puts the driven net more than 5 % or 2 ps over its
+# max_transition, at the largest index slew, found by ngspice runs on the sample build of commit 34fa060
+FANOUT_COUNTS = {
+    (INV.cell, INV.cell): 52, (INV.cell, BUF.cell): 229,
+    (BUF.cell, INV.cell): 32, (BUF.cell, BUF.cell): 144,
+    ("XOR2xp5_ASAP7_75t_SL", INV.cell): 5, ("XOR2xp5_ASAP7_75t_SL", BUF.cell): 23,
+    ("AOI22xp5_ASAP7_75t_L", INV.cell): 5, ("AOI22xp5_ASAP7_75t_L", BUF.cell): 19,
+}
+
+
+def _short(cell):
+    base, flavour = sets.split_name(cell)
+    return f"{base}_{flavour}"
+
+
+def fanout_path(driver, receiver, count, expect_over=None):
+    """The driver into count inputs A of the receiver, one of them on the path, every receiver output with
+    FANOUT_LOAD, at the largest index slew."""
+    if count < 1:
+        raise PathError(f"a fan-out of {count} receivers")
+    first = Stage(driver.cell, driver.input, driver.output, dict(driver.sides),
+                  [Receiver(receiver, "A", {}, FANOUT_LOAD) for _ in range(count - 1)])
+    return TimingPath(f"fan_{_short(driver.cell)}_{_short(receiver)}_{count}", [first, Stage(receiver, "A", "Y")],
+                      slew="largest", load=FANOUT_LOAD, expect_over=expect_over)
+
+
+def fanout_family(counts=None):
+    """Each driver into each receiver, one under, at and one over the count at which ngspice crosses."""
+    counts = FANOUT_COUNTS if counts is None else counts
+    family = []
+    for driver in FANOUT_DRIVERS:
+        for receiver in FANOUT_RECEIVERS:
+            crossing = counts.get((driver.cell, receiver))
+            if not isinstance(crossing, int) or crossing < 2:
+                raise PathError(f"no fan-out count for {driver.cell} into {receiver}")
+            family += [fanout_path(driver, receiver, count, count >= crossing)
+                       for count in (crossing - 1, crossing, crossing + 1)]
+    # The review case that opened the family (R27), 15 % over in ngspice
+    family.append(fanout_path(BUF, INV.cell, 35, True))
+    return family
 
 
 # LIBRARIES
@@ -297,6 +347,30 @@ class Plan:
                                   self.path.load if load is None else load))
         return items
 
+    def groups(self, j):
+        """Receivers on net j as ngspice runs them: alike receivers (same cell, input, sides and load) form one
+        instance of that many copies in parallel, named after the first. Returns [(members, Receiver)]."""
+        groups = {}
+        for name, receiver in self.receivers(j):
+            key = (receiver.cell, receiver.input, tuple(sorted(receiver.sides.items())), receiver.load)
+            groups.setdefault(key, ([], receiver))[0].append(name)
+        return list(groups.values())
+
+    def parallel(self):
+        """(cell, count) of every receiver group that ngspice runs as copies in parallel."""
+        return list(dict.fromkeys((receiver.cell, len(members)) for j in range(1, self.count + 1)
+                                  for members, receiver in self.groups(j) if len(members) > 1))
+
+    def spice_spares(self):
+        """Spare outputs as ngspice loads them: a group's first instance carries the load of all its copies."""
+        counts, merged = {}, set()
+        for j in range(1, self.count + 1):
+            for members, _ in self.groups(j):
+                counts[members[0]] = len(members)
+                merged.update(members[1:])
+        return [(port, name, pin, load * counts.get(name, 1)) for port, name, pin, load in self.spares()
+                if name not in merged]
+
     def hops(self):
         """Pins along the path as OpenSTA names them; a net hop and a cell hop alternate."""
         points = ["in"]
@@ -379,8 +453,9 @@ def _input_slew(plan):
 
 
 def _check_ranges(plan):
-    """A path under the gate keeps every net within its driver's max_capacitance; an over-limit case need not."""
-    if plan.path.over_limit:
+    """A path under the gate keeps every net within its driver's max_capacitance; an over-limit case and the
+    fan-out family, which are built around the limit, need not."""
+    if plan.path.over_limit or plan.path.expect_over is not None:
         return
     for j in range(1, plan.count + 1):
         stage = plan.path.stages[j - 1]
@@ -912,6 +987,64 @@ def _rails(sides):
     return {pin: "VDD" if level else "VSS" for pin, level in sides.items()}
 
 
+def prepare_netlists(plan, folder):
+    """Prepared netlist per cell, and per (cell, count) the copy that runs count copies in parallel."""
+    folder = Path(folder)
+    netlists = {}
+    for cell in plan.path.cells:
+        base, flavour = sets.split_name(cell)
+        netlists[cell] = kit.prepare(base, flavour, folder)
+    for cell, count in plan.parallel():
+        file = folder / f"{parallel_name(cell, count)}.sp"
+        text = parallel_netlist(netlists[cell][1].text, count)
+        if not file.exists() or file.read_text() != text:
+            file.write_text(text)
+        netlists[(cell, count)] = (file, None)
+    return netlists
+
+
+def parallel_name(cell, count):
+    return f"{cell}_x{count}"
+
+
+def parallel_netlist(text, count):
+    """A prepared netlist as count copies in parallel: every subcircuit renamed and every device, resistor and
+    capacitor given m=count. The copies sit on the same nets in the same state, so one scaled instance carries
+    their currents exactly and costs ngspice one cell instead of count."""
+    if not isinstance(count, int) or count < 2:
+        raise PathError(f"a parallel copy needs a whole count of at least 2, not {count}")
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    names = {line.split()[1] for line in lines if line.split() and line.split()[0].lower() == ".subckt"}
+    suffix = f"_x{count}"
+    out = []
+    for line in lines:
+        words = re.split(r"\s\$", line, maxsplit=1)[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            words[1] += suffix
+        elif head == ".ends":
+            words[1:] = [word + suffix for word in words[1:]]
+        elif head.startswith("x"):
+            if words[-1] not in names:
+                raise PathError(f"{words[0]} calls {words[-1]}, which the netlist does not hold")
+            words[-1] += suffix
+        elif head[0] in "nrc":
+            if any(word.lower().startswith("m=") for word in words):
+                raise PathError(f"{words[0]} already has a multiplier")
+            words.append(f"m={count}")
+        else:
+            raise PathError(f"cannot run in parallel: {line.strip()}")
+        out.append(" ".join(words))
+    return "\n".join(out) + "\n"
+
+
 def spice_deck(plan, netlists, window):
     """Deck of the whole path: rising input at t0, falling at t1, measures echoed as JLM lines."""
     path, header = plan.path, plan.header
@@ -923,14 +1056,15 @@ def spice_deck(plan, netlists, window):
     fall = [f"{spice.number(t1 + a * slew)} {spice.number(vdd * (1 - v))}" for a, v in zip(shape, levels)]
 
     # CELLS
-    spares = {(name, pin): port for port, name, pin, _ in plan.spares()}
+    spares = {(name, pin): port for port, name, pin, _ in plan.spice_spares()}
     cells = []
     for k, stage in enumerate(path.stages):
         connections = {**_rails(stage.sides), stage.input: plan.load_node(k), stage.output: plan.driver_node(k + 1)}
         cells.append(_instance_line(plan.instance(k), stage.cell, connections, spares, netlists[stage.cell][1]))
-        for name, receiver in plan.receivers(k + 1):
+        for members, receiver in plan.groups(k + 1):
             connections = {**_rails(receiver.sides), receiver.input: plan.load_node(k + 1)}
-            cells.append(_instance_line(name, receiver.cell, connections, spares, netlists[receiver.cell][1]))
+            subckt = receiver.cell if len(members) == 1 else parallel_name(receiver.cell, len(members))
+            cells.append(_instance_line(members[0], subckt, connections, spares, netlists[receiver.cell][1]))
 
     # WIRES AND LOADS
     wires = []
@@ -943,7 +1077,7 @@ def spice_deck(plan, netlists, window):
             wires += [f"R{nodes[i]} {nodes[i]} {nodes[i + 1]} {spice.number(value)}"
                       for i, value in enumerate(resistances)]
     loads = [f"Cout out 0 {spice.number(path.load * 1e-15)}"]
-    loads += [f"C{port} {port} 0 {spice.number(load * 1e-15)}" for port, _, _, load in plan.spares()]
+    loads += [f"C{port} {port} 0 {spice.number(load * 1e-15)}" for port, _, _, load in plan.spice_spares()]
     probes = ["in"] + [node for j in range(1, plan.count + 1)
                        for node in dict.fromkeys((plan.driver_node(j), plan.load_node(j)))]
 
@@ -973,8 +1107,10 @@ def spice_deck(plan, netlists, window):
     control += [f'echo "JLM {name} $&{name}"' for name in names]
     deck = spice.render(
         "path.sp", job=path.name, models=kit.model_file(CORNER),
-        netlists="\n".join(f'.include "{netlists[cell][0]}"' for cell in path.cells),
+        netlists="\n".join([f'.include "{netlists[cell][0]}"' for cell in path.cells]
+                           + [f'.include "{netlists[key][0]}"' for key in plan.parallel()]),
         temp=spice.number(header.nom_temperature), vdd=spice.number(vdd), source="0 0 " + " ".join(rise + fall),
+        abstol=spice.number(ABSTOL * max([count for _, count in plan.parallel()], default=1)),
         cells="\n".join(cells), wires="\n".join(wires), loads="\n".join(loads),
         saves=" ".join(f"v({node})" for node in probes), control="\n".join(control + ['echo "JLEND"', "quit"]))
     return deck, control, names
@@ -982,13 +1118,10 @@ def spice_deck(plan, netlists, window):
 
 def simulate_path(plan, sta, folder, cache):
     folder = Path(folder).resolve()
-    netlists = {}
-    for cell in plan.path.cells:
-        base, flavour = sets.split_name(cell)
-        netlists[cell] = kit.prepare(base, flavour, folder.parent / "netlist")
+    netlists = prepare_netlists(plan, folder.parent / "netlist")
     window = _window(plan, sta)
     deck, control, names = spice_deck(plan, netlists, window)
-    includes = [kit.model_file(CORNER), kit.osdi_file()] + [netlists[cell][0] for cell in plan.path.cells]
+    includes = [kit.model_file(CORNER), kit.osdi_file()] + [path for path, _ in netlists.values()]
     point = spice.Point(plan.path.name, deck, {}, control, names, includes)
     results, _ = spice.simulate([point], folder, spice.Cache(cache), f"path {plan.path.name}")
     result = results[0]
@@ -1089,6 +1222,7 @@ def describe(path):
 
 def _record(path, edge, messages, **values):
     record = {"name": path.name, "edge": edge, "judged": True, "over_limit": path.over_limit,
+              "expect_over": path.expect_over,
               "description": describe(path),
               "output_edge": None, "sta_ps": None, "spice_ps": None, "error_pct": None, "passed": False,
               "spef": path.spef, "sdf_passed": False, "sdf_worst_ps": None, "stages": [], "nets": [],
@@ -1157,7 +1291,29 @@ def run_path(path, lib_dirs, workdir, cache=None, written=None):
         for record in records:
             record["passed"] = False
             record["messages"].append("no net of this over-limit case is over its max_transition in ngspice")
+    problem = bracket(path, records)
+    if problem:
+        for record in records:
+            record["passed"] = False
+            record["messages"].append(problem)
     return records
+
+
+def bracket(path, records):
+    """A family member whose first net is over its limit in ngspice where its count says it is not, or the
+    reverse, no longer brackets the crossing, so its counts must be found again."""
+    if path.expect_over is None:
+        return None
+    first = [net for record in records for net in record["nets"] if net["net"] == "n1"]
+    if len(first) != len(EDGES):
+        return "no ngspice transition of the driven net to place the fan-out count against the limit"
+    over = any(net["over"] for net in first)
+    if over == path.expect_over:
+        return None
+    worst = max(first, key=lambda net: net["spice_ps"] / net["limit_ps"])
+    return (f"the fan-out count no longer brackets ngspice's crossing: the driven net reaches "
+            f"{worst['spice_ps']:.1f} ps against {worst['limit_ps']:g} ps, "
+            f"{'over' if over else 'not over'} the limit where the count expects {'over' if path.expect_over else 'not over'}")
 
 
 def coverage(records, written):
@@ -1200,7 +1356,9 @@ def write_report(records, problems, path, run=""):
              f"A path passes when OpenSTA's delay from the input's 50 % crossing to the output's is within "
              f"{LIMIT_PCT:g} % of ngspice for that input edge, every SDF delay equals OpenSTA's own, and every net "
              f"whose ngspice transition exceeds its max_transition by more than {FLAG_PCT:g} % or {FLAG_PS:g} ps is "
-             f"flagged by OpenSTA. The over-limit case is judged on the flag alone.", "",
+             f"flagged by OpenSTA. The over-limit case is judged on the flag alone. Each member of the fan-out family "
+             f"(`fan_<driver>_<receiver>_<count>`) is judged on both, and also fails when ngspice no longer puts "
+             f"its driven net over the limit at the count where the family expects it, or does so below.", "",
              "| path | input edge | slew (ps) | SPEF | OpenSTA (ps) | ngspice (ps) | error (%) | SDF | result |",
              "|---|---|---|---|---|---|---|---|---|"]
     for record in records:

@@ -386,6 +386,143 @@ def test_fanout_receivers_load_the_net(tmp_path):
     assert ports["A"] == "n1" and ports["B"] == "VDD" and ports["Y"] == "spare_r1_1_Y"
 
 
+# PARALLEL RECEIVERS
+
+def test_parallel_netlist_scales_every_element(tmp_path):
+    _, netlist = kit.prepare("INVx8", "R", tmp_path)
+    text = paths.parallel_netlist(netlist.text, 3)
+    lines = text.splitlines()
+    subckts = [line.split()[1] for line in lines if line.startswith(".subckt")]
+    assert subckts and all(name.endswith("_x3") for name in subckts)
+    assert f"{INV}_x3" in subckts
+    elements = [line for line in lines if line[0] in "NnRrCc"]
+    original = [line for line in netlist.text.splitlines() if line and line[0] in "NnRrCc"]
+    assert len(elements) == len(original) > 100
+    assert all(line.endswith(" m=3") for line in elements)
+    calls = [line.split()[-1] for line in lines if line[0] in "Xx"]
+    assert calls and all(name in subckts for name in calls)
+    assert "$" not in text and not any(line.startswith("+") for line in lines)
+
+
+@pytest.mark.parametrize("change, count, reason", [
+    (lambda text: text, 1, "at least 2"),
+    (lambda text: text, 2.5, "at least 2"),
+    (lambda text: re.sub(r"^(NM0 .*)$", r"\1 m=2", text, count=1, flags=re.M), 3, "already has a multiplier"),
+    (lambda text: text.replace("PM_INVx8_ASAP7_75t_R%Y\n", "PM_nokit%Y\n", 1), 3, "does not hold"),
+    (lambda text: text.replace(".ends", "L1 a b 1n\n.ends", 1), 3, "cannot run in parallel"),
+])
+def test_parallel_netlist_refuses_what_it_cannot_scale(tmp_path, change, count, reason):
+    _, netlist = kit.prepare("INVx8", "R", tmp_path)
+    changed = change(netlist.text)
+    assert count in (1, 2.5) or changed != netlist.text
+    with pytest.raises(paths.PathError, match=reason):
+        paths.parallel_netlist(changed, count)
+
+
+def _fan(name, loads, extra=()):
+    receivers = [paths.Receiver(INV, "A", {}, load) for load in loads] + list(extra)
+    return paths.TimingPath(name, [paths.Stage(BUF, "A", "Y", {}, receivers), paths.Stage(INV, "A", "Y")], 40, 1.0)
+
+
+def test_alike_receivers_run_as_one_instance(tmp_path):
+    path = _fan("alike", [1.0, 1.0, 2.0, 1.0], [paths.Receiver(XOR, "A", {"B": 1}, 1.0)])
+    plan = paths.plan_path(path, LIBS)
+    assert [(members, receiver.cell, receiver.load) for members, receiver in plan.groups(1)] == [
+        (["r1_1", "r1_2", "r1_4"], INV, 1.0), (["r1_3"], INV, 2.0), (["r1_5"], XOR, 1.0)]
+    assert plan.parallel() == [(INV, 3)]
+    assert [(port, load) for port, _, _, load in plan.spice_spares()] == [
+        ("spare_r1_1_Y", 3.0), ("spare_r1_3_Y", 2.0), ("spare_r1_5_Y", 1.0)]
+
+    netlists = paths.prepare_netlists(plan, tmp_path / "netlist")
+    deck, _, _ = paths.spice_deck(plan, netlists, (1e-12, 2e-10, 4e-10, 4e-13))
+    assert f"Xr1_1 VSS VDD n1 spare_r1_1_Y {INV}_x3" in deck
+    assert f"Xr1_3 VSS VDD n1 spare_r1_3_Y {INV}\n" in deck
+    assert "Xr1_2 " not in deck and "Xr1_4 " not in deck
+    assert "Cspare_r1_1_Y spare_r1_1_Y 0 3e-15" in deck and "Cspare_r1_2_Y" not in deck
+    assert f'.include "{tmp_path / "netlist" / f"{INV}_x3.sp"}"' in deck
+    assert ".options klu abstol=3e-11" in deck
+
+    # OpenSTA still sees every receiver
+    paths.write_verilog(plan, tmp_path / "alike.v")
+    verilog = (tmp_path / "alike.v").read_text()
+    assert all(f"{INV} r1_{i} " in verilog for i in (1, 2, 3, 4))
+
+
+def test_deck_without_alike_receivers_keeps_its_tolerance(tmp_path):
+    plan = paths.plan_path(_fan("apart", [1.0, 2.0]), LIBS)
+    assert plan.parallel() == []
+    deck, _, _ = paths.spice_deck(plan, paths.prepare_netlists(plan, tmp_path), (1e-12, 2e-10, 4e-10, 4e-13))
+    assert ".options klu abstol=1e-11" in deck and "_x" not in deck
+
+
+def test_parallel_receivers_match_separate_ones(tmp_path):
+    # Loads 0.1 aF apart keep the receivers separate in the second deck
+    records = {}
+    for name, loads in (("grouped", [1.0] * 4), ("separate", [1.0 + 1e-4 * i for i in range(4)])):
+        path = _fan(name, loads)
+        records[name] = {record["edge"]: record for record in
+                         paths.run_paths(LIBS, [path], tmp_path / "paths", tmp_path / "cache")}
+    assert "_x4" in (tmp_path / "paths" / "grouped" / "spice" / "session.sp").read_text()
+    assert "_x" not in (tmp_path / "paths" / "separate" / "spice" / "session.sp").read_text()
+    for edge in paths.EDGES:
+        grouped, separate = records["grouped"][edge], records["separate"][edge]
+        assert grouped["spice_ps"] == pytest.approx(separate["spice_ps"], rel=1e-3)
+        for one, other in zip(grouped["stages"], separate["stages"]):
+            assert one["spice_ps"] == pytest.approx(other["spice_ps"], rel=1e-3)
+            assert one["spice_slew_ps"] == pytest.approx(other["spice_slew_ps"], rel=1e-3)
+
+
+# FAN-OUT FAMILY
+
+def test_family_brackets_each_count():
+    counts = {key: 10 + i for i, key in enumerate(paths.FANOUT_COUNTS)}
+    family = paths.fanout_family(counts)
+    assert len(family) == 3 * len(counts) + 1
+    for (driver, receiver), crossing in counts.items():
+        members = [path for path in family if path.stages[0].cell == driver and path.stages[1].cell == receiver
+                   and path.name != "fan_BUFx4f_R_INVx8_R_35"]
+        assert [len(path.stages[0].fanout) + 1 for path in members] == [crossing - 1, crossing, crossing + 1]
+        assert [path.expect_over for path in members] == [False, True, True]
+        assert all(path.slew == "largest" and path.load == paths.FANOUT_LOAD for path in members)
+    review = [path for path in family if path.name == "fan_BUFx4f_R_INVx8_R_35"]
+    assert len(review) == 1 and review[0].expect_over and len(review[0].stages[0].fanout) == 34
+
+
+def test_family_without_a_count_fails():
+    counts = dict(paths.FANOUT_COUNTS)
+    counts.pop((BUF, INV))
+    with pytest.raises(paths.PathError, match="no fan-out count"):
+        paths.fanout_family(counts)
+
+
+def _bracketed(rise, fall, limit=320.0):
+    return [{"edge": edge, "nets": [{"net": "n1", "spice_ps": value, "limit_ps": limit,
+                                     "over": paths.over_limit(value, limit)}]}
+            for edge, value in (("rise", rise), ("fall", fall))]
+
+
+@pytest.mark.parametrize("rise, fall", [(337.0, 300.0), (300.0, 337.0)])
+def test_family_member_over_where_expected_passes(rise, fall):
+    path = paths.fanout_path(paths.BUF, INV, 32, True)
+    assert paths.bracket(path, _bracketed(rise, fall)) is None
+    assert "no longer brackets" in paths.bracket(paths.fanout_path(paths.BUF, INV, 31, False), _bracketed(rise, fall))
+
+
+def test_family_member_under_where_over_expected_fails():
+    path = paths.fanout_path(paths.BUF, INV, 32, True)
+    message = paths.bracket(path, _bracketed(336.0, 300.0))
+    assert "no longer brackets" in message and "336.0 ps" in message
+    assert paths.bracket(paths.fanout_path(paths.BUF, INV, 31, False), _bracketed(336.0, 300.0)) is None
+
+
+def test_family_member_without_its_net_fails():
+    path = paths.fanout_path(paths.BUF, INV, 32, True)
+    records = _bracketed(337.0, 300.0)
+    records[1]["nets"] = []
+    assert "no ngspice transition" in paths.bracket(path, records)
+    assert paths.bracket(paths.TimingPath("plain", path.stages, 40, 1.0), records) is None
+
+
 def test_window_keeps_its_size_under_a_small_change():
     assert paths._series(1.01e-10) == pytest.approx(2e-10)
     assert paths._series(1.9e-10) == pytest.approx(2e-10)
