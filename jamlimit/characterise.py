@@ -465,6 +465,23 @@ def extend_loads(grid, max_capacitance):
 
 # CAPACITANCE AND ISAT
 
+# Every limit of the sample is reached on a rising input, so rise_capacitance is the whole-swing charge, the
+# only share that let OpenSTA flag every fan-out net of the path bench over its limit. A falling input serves
+# the delay, and the timed paths held their bound for 0.80 to 0.90 of the whole swing (R27 in
+# doc/design_review.rst).
+FALL_SHARE = 0.85
+
+# Input pins whose written capacitance cannot meet both the timed-path bound and the flag rule; their cells
+# are left out of the library with this reason
+CAPACITANCE_MISSES = {
+    ("INVx8_ASAP7_75t_R", "A"): (
+        "model miss: no written capacitance of INVx8_R A serves both the timed-path bound and the flag rule; "
+        "at its whole-swing charge (4.54 fF rising) p3 (AOI22xp5_L into four INVx8_R, 40 ps) is +11.1 % slow "
+        "in OpenSTA against the 10 % bound, p3 holds only up to 0.985 of the whole swing, and below 0.97 of it "
+        "a fan-out net into INVx8_R 5.9 % over max_transition in ngspice goes unflagged (R27)"),
+}
+
+
 def capacitance(job, pin, arc_state):
     slews = arc_state.reference.tables["cell_rise"].index_1
     loads = arc_state.reference.tables["cell_rise"].index_2
@@ -493,12 +510,16 @@ def capacitance(job, pin, arc_state):
     result = results[0]
     if result.failed:
         raise CharacteriseError(f"{job.name}/{pin} capacitance: measure failed {result.failed}")
-    return pin_capacitance(result.values, job.vdd, half, job.cap_scale)
+    measured = pin_capacitance(result.values, job.vdd, half, job.cap_scale)
+    if (job.name, pin) in CAPACITANCE_MISSES:
+        measured["miss"] = CAPACITANCE_MISSES[(job.name, pin)]
+    return measured
 
 
 def pin_capacitance(values, vdd, half, cap_scale):
-    """Written pin capacitance per input edge: the mean of the charge to the input's delay threshold over
-    that part of the swing and the charge over the whole swing (see R19 of the design review)."""
+    """Written pin capacitance per input edge from the charge over the whole swing: all of it rising and
+    FALL_SHARE of it falling. The charge to the input's delay threshold, over that part of the swing, is kept
+    beside it."""
     measured = {}
     for edge in ("rise", "fall"):
         swing = abs(values[f"q_{edge}"]) / vdd / cap_scale
@@ -506,9 +527,10 @@ def pin_capacitance(values, vdd, half, cap_scale):
         if not (swing > 0 and to_half > 0):
             raise CharacteriseError(f"input charge is not positive ({edge}: {swing:g} over the swing, "
                                     f"{to_half:g} to the threshold)")
-        measured[edge] = (swing + to_half) / 2
         measured[f"{edge}_swing"] = swing
         measured[f"{edge}_threshold"] = to_half
+    measured["rise"] = measured["rise_swing"]
+    measured["fall"] = FALL_SHARE * measured["fall_swing"]
     return measured
 
 

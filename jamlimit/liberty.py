@@ -155,6 +155,8 @@ def write(result, lib, path, command):
         measured = result["capacitance"].get(pin.name)
         if measured is None:
             raise LibertyError(f"{result['cell']}/{pin.name}: no measured capacitance")
+        if measured.get("miss"):
+            raise LibertyError(f"{result['cell']}/{pin.name}: {measured['miss']}")
         cell_lines += [f"    pin ({pin.name}) {{", "      direction : input;",
                        f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
                        f"      capacitance : {(measured['rise'] + measured['fall']) / 2:.6g};",

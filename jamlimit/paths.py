@@ -147,6 +147,10 @@ def sample_paths(header, setrc=None):
         TimingPath("p7", [INV, Stage("FAx1_ASAP7_75t_R", "A", "CON", {"B": 1, "CI": 0}), INV], slew=20,
                    load=INV_LOAD),
         TimingPath("over", _aoi_into(5), slew="largest", load=INV_LOAD, over_limit=True),
+        TimingPath("p8", [BUF, XOR, AOI, BUF], slew=20, load=INV_LOAD),
+        TimingPath("p9", [BUF, XOR, AOI, BUF], slew=20, load=INV_LOAD, wires=[wire, None, None]),
+        TimingPath("p10", [BUF, Stage("AOI22xp5_ASAP7_75t_L", "B2", "Y", {"A1": 0, "A2": 0, "B1": 1}),
+                           Stage("XOR2xp5_ASAP7_75t_SL", "B", "Y", {"A": 1}), BUF], slew=80, load=INV_LOAD),
     ] + fanout_family()
 
 
@@ -157,7 +161,8 @@ FANOUT_DRIVERS = [INV, BUF, Stage("XOR2xp5_ASAP7_75t_SL", "A", "Y", {"B": 1}),
                   Stage("AOI22xp5_ASAP7_75t_L", "B1", "Y", {"A1": 0, "A2": 1, "B2": 1})]
 FANOUT_RECEIVERS = [INV.cell, BUF.cell]
 # Least count of receivers at which ngspice puts the driven net more than 5 % or 2 ps over its
-# max_transition, at the largest index slew, found by ngspice runs on the sample build of commit 34fa060
+# max_transition at the largest index slew, found by bisection with these decks (commit 4f1fea0) on the
+# sample libraries of commit 34fa060; bracket() fails a member when a change moves the crossing
 FANOUT_COUNTS = {
     (INV.cell, INV.cell): 52, (INV.cell, BUF.cell): 229,
     (BUF.cell, INV.cell): 32, (BUF.cell, BUF.cell): 144,
@@ -1123,7 +1128,7 @@ def simulate_path(plan, sta, folder, cache):
     deck, control, names = spice_deck(plan, netlists, window)
     includes = [kit.model_file(CORNER), kit.osdi_file()] + [path for path, _ in netlists.values()]
     point = spice.Point(plan.path.name, deck, {}, control, names, includes)
-    results, _ = spice.simulate([point], folder, spice.Cache(cache), f"path {plan.path.name}")
+    results, cost = spice.simulate([point], folder, spice.Cache(cache), f"path {plan.path.name}")
     result = results[0]
     vdd = plan.header.nom_voltage
     measured = {}
@@ -1150,7 +1155,8 @@ def simulate_path(plan, sta, folder, cache):
                           "far_slews": [picoseconds(f"f{j}{tag}") if plan.wire(j) else None
                                         for j in range(1, plan.count + 1)],
                           "messages": messages}
-    return measured
+    return measured, {"points": cost.points, "cached": cost.cached + cost.repeats,
+                      "core_seconds": cost.core_seconds}
 
 
 # GATE
@@ -1222,7 +1228,7 @@ def describe(path):
 
 def _record(path, edge, messages, **values):
     record = {"name": path.name, "edge": edge, "judged": True, "over_limit": path.over_limit,
-              "expect_over": path.expect_over,
+              "expect_over": path.expect_over, "cost": None,
               "description": describe(path),
               "output_edge": None, "sta_ps": None, "spice_ps": None, "error_pct": None, "passed": False,
               "spef": path.spef, "sdf_passed": False, "sdf_worst_ps": None, "stages": [], "nets": [],
@@ -1262,7 +1268,7 @@ def run_path(path, lib_dirs, workdir, cache=None, written=None):
     flags = net_flags(plan, run)
 
     try:
-        measured = simulate_path(plan, sta, folder / "spice", cache or Path(workdir) / "cache")
+        measured, cost = simulate_path(plan, sta, folder / "spice", cache or Path(workdir) / "cache")
     except (PathError, kit.KitError, spice.SpiceError, ValueError) as error:
         return [_record(path, edge, [f"ngspice: {error}"], sta_ps=sta[edge]["delay_ps"], sdf_passed=sdf["passed"],
                         sdf_worst_ps=sdf["worst_ps"]) for edge in EDGES]
@@ -1286,7 +1292,7 @@ def run_path(path, lib_dirs, workdir, cache=None, written=None):
         records.append(_record(path, edge, messages, output_edge=sta[edge]["output_edge"],
                                sta_ps=sta[edge]["delay_ps"], spice_ps=measured[edge]["delay_ps"], error_pct=error,
                                passed=passed, sdf_passed=sdf["passed"], sdf_worst_ps=sdf["worst_ps"], stages=stages,
-                               nets=nets, slew_ps=plan.slew))
+                               nets=nets, slew_ps=plan.slew, cost=cost))
     if path.over_limit and not any(net["over"] for record in records for net in record["nets"]):
         for record in records:
             record["passed"] = False
@@ -1429,6 +1435,11 @@ def run_set(set_name, lib_dirs=None, run=""):
               + "".join(f"; {message}" for message in record["messages"]))
     for problem in problems:
         print(f"FAIL gate: {problem}")
+    for label, chosen in (("bench", records), ("fan-out family", [r for r in records if r["expect_over"] is not None])):
+        costs = [record["cost"] for record in chosen if record["edge"] == EDGES[0] and record.get("cost")]
+        print(f"{label}: {len(costs)} paths simulated or cached, {sum(cost['points'] for cost in costs)} points "
+              f"run, {sum(cost['cached'] for cost in costs)} cached, "
+              f"{sum(cost['core_seconds'] for cost in costs):.1f} core-s")
     print(f"path report in {report}")
     return 0 if passed else 1
 

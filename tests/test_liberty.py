@@ -76,6 +76,16 @@ def test_write_refuses_missing_capacitance(inverter_lib, tmp_path):
         liberty.write(result, inverter_lib, tmp_path / "nocap.lib", "unit")
 
 
+def test_write_refuses_pin_whose_capacitance_misses(inverter_lib, tmp_path):
+    result = inverter_result()
+    result["capacitance"]["A"]["miss"] = "model miss: made up for the test"
+    with pytest.raises(liberty.LibertyError, match="A: model miss: made up for the test"):
+        liberty.write(result, inverter_lib, tmp_path / "miss.lib", "unit")
+    assert not (tmp_path / "miss.lib").exists()
+    result["capacitance"]["A"]["miss"] = ""
+    assert liberty.write(result, inverter_lib, tmp_path / "kept.lib", "unit").is_file()
+
+
 @pytest.mark.parametrize("change", ["misses", "failures", "nan"])
 def test_write_refuses_failed_table(inverter_lib, tmp_path, change):
     result = inverter_result()

@@ -105,17 +105,19 @@ def test_capacitance_of_plain_capacitor(inverter_lib, tmp_path):
     state = ch.arc_states(job)[0]
     measured = ch.capacitance(job, "A", state)
     assert measured["rise"] == pytest.approx(2.0, rel=0.02)
-    assert measured["fall"] == pytest.approx(2.0, rel=0.02)
+    assert measured["fall"] == pytest.approx(ch.FALL_SHARE * 2.0, rel=0.02)
     assert measured["rise_threshold"] == pytest.approx(measured["rise_swing"], rel=0.02)
+    assert "miss" not in measured
 
 
 def test_capacitance_of_a_miller_input(inverter_lib, tmp_path):
     # Hand sums: up to the 50 % crossing 1 + 1 fF rising and 1 + 3 x 1 fF falling, over the swing
-    # 1 + 2 x 1 fF, so 2.5 fF and 3.5 fF are written
+    # 1 + 2 x 1 fF, so 3 fF rising and 0.85 x 3 = 2.55 fF falling are written
     job = fake_job(inverter_lib, "UNIT_MILLER_CAP", CASES / "unit_miller_cap.sp", tmp_path)
     state = ch.arc_states(job)[0]
     measured = ch.capacitance(job, "A", state)
-    for edge, threshold, written in (("rise", 2.0, 2.5), ("fall", 4.0, 3.5)):
+    assert ch.FALL_SHARE == 0.85
+    for edge, threshold, written in (("rise", 2.0, 3.0), ("fall", 4.0, 2.55)):
         assert measured[f"{edge}_threshold"] == pytest.approx(threshold, rel=0.04)
         assert measured[f"{edge}_swing"] == pytest.approx(3.0, rel=0.04)
         assert measured[edge] == pytest.approx(written, rel=0.04)
@@ -136,4 +138,22 @@ def test_pin_capacitance_uses_the_share_of_each_edge():
     measured = ch.pin_capacitance(values, 0.7, {"rise": 0.4, "fall": 0.6}, 1e-15)
     assert measured["rise_threshold"] == pytest.approx(1.0)
     assert measured["fall_threshold"] == pytest.approx(1.0)
-    assert measured["rise"] == pytest.approx(1.0) and measured["fall"] == pytest.approx(1.0)
+    assert measured["rise"] == pytest.approx(1.0) and measured["fall"] == pytest.approx(0.85)
+
+
+def test_pin_capacitance_takes_the_swing_not_the_threshold():
+    # Unequal charges in both orders: the written values follow the whole swing only
+    for swing, to_half in ((7e-16, 3.5e-16), (3.5e-16, 7e-16)):
+        values = {"q_rise": swing, "q_fall": -swing, "q_half_rise": to_half / 2, "q_half_fall": -to_half / 2}
+        measured = ch.pin_capacitance(values, 1.0, {"rise": 0.5, "fall": 0.5}, 1e-15)
+        assert measured["rise"] == pytest.approx(swing * 1e15)
+        assert measured["fall"] == pytest.approx(0.85 * swing * 1e15)
+        assert measured["rise_threshold"] == pytest.approx(to_half * 1e15)
+
+
+def test_listed_pin_carries_its_miss(inverter_lib, tmp_path, monkeypatch):
+    monkeypatch.setitem(ch.CAPACITANCE_MISSES, ("UNIT_MILLER_CAP", "A"), "model miss: made up for the test")
+    job = fake_job(inverter_lib, "UNIT_MILLER_CAP", CASES / "unit_miller_cap.sp", tmp_path)
+    measured = ch.capacitance(job, "A", ch.arc_states(job)[0])
+    assert measured["miss"] == "model miss: made up for the test"
+    assert measured["rise"] == pytest.approx(3.0, rel=0.04)
