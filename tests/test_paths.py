@@ -562,19 +562,20 @@ def test_missing_library_list_fails(tmp_path):
 # SECOND SIMULATION
 
 def test_path_delay_matches_the_characterisation_deck(tmp_path):
-    # One INVx8_R stage at a grid point of its table, timed by the path deck and by the arc deck
-    slew, load = 20.0, 5.76
-    job = ch.make_job("INVx8", "R", "tt", tmp_path / "build", tmp_path / "cache")
+    # One BUFx4f_R stage at a grid point of its table where the edges differ by 8 %, timed by the path deck
+    # and by the arc deck
+    slew, load = 20.0, 46.08
+    job = ch.make_job("BUFx4f", "R", "tt", tmp_path / "build", tmp_path / "cache")
     state = ch.arc_states(job)[0]
     values, _ = ch.measure(job, [(state, slew, load)], "second simulation")[0]
 
-    path = paths.TimingPath("single", [paths.Stage(INV, "A", "Y")], slew, load)
-    sample = {INV: Path(__file__).parent.parent / "samples" / "INVx8_ASAP7_75t_R.tt.lib"}
+    path = paths.TimingPath("single", [paths.Stage(BUF, "A", "Y")], slew, load)
+    sample = {BUF: Path(__file__).parent.parent / "samples" / "BUFx4f_ASAP7_75t_R.tt.lib"}
     records = paths.run_paths(sample, [path], tmp_path / "paths", tmp_path / "cache")
     delays = {record["edge"]: record["spice_ps"] for record in records}
     assert abs(values["cell_fall"] - values["cell_rise"]) > 0.05 * values["cell_fall"]
-    assert delays["rise"] == pytest.approx(values["cell_fall"], rel=0.02)
-    assert delays["fall"] == pytest.approx(values["cell_rise"], rel=0.02)
+    assert delays["rise"] == pytest.approx(values["cell_rise"], rel=0.02)
+    assert delays["fall"] == pytest.approx(values["cell_fall"], rel=0.02)
     slews = {record["edge"]: record["stages"][0]["spice_slew_ps"] for record in records}
-    assert slews["rise"] == pytest.approx(values["fall_transition"], rel=0.02)
-    assert slews["fall"] == pytest.approx(values["rise_transition"], rel=0.02)
+    assert slews["rise"] == pytest.approx(values["rise_transition"], rel=0.02)
+    assert slews["fall"] == pytest.approx(values["fall_transition"], rel=0.02)
