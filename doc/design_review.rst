@@ -109,7 +109,7 @@ Receiver capacitance for timed paths (R19)
 
 OpenSTA with NLDM tables takes one capacitance per input pin and edge, and uses it both for the driver's delay and for the driver's slew and max_capacitance check. The whole-swing charge suits the slew and the limit, while the charge up to the input's 50 % crossing suits the delay, and a Miller-heavy input draws much of its charge after that point (INVx8_R A: 4.54 fF over the swing, 3.33 fF to 50 % at 40 ps). With whole-swing values the timed paths ran up to 14 % slow in OpenSTA.
 
-We write each input pin's ``rise_capacitance`` and ``fall_capacitance`` as the mean of the two charges, each taken per volt of the swing that it covers, at the middle slew of the pin's index and the first load, in the same ``capacitance.sp`` run. ``capacitance`` is the mean of the two edges. The trials below used the sample libraries of one build, with only the pin capacitances changed, against the same ngspice paths (``sta/paths.tcl`` and ``jamlimit/paths.py``, default delay calculator). The worst error is over the gated paths p1 to p6 and both input edges, and the last column says whether OpenSTA flags the over-limit net (AOI22xp5_L driving five INVx8_R at the largest index slew, 370 ps in ngspice against 320 ps).
+Until R27 below we wrote each input pin's ``rise_capacitance`` and ``fall_capacitance`` as the mean of the two charges, each taken per volt of the swing that it covers, at the middle slew of the pin's index and the first load, in the same ``capacitance.sp`` run. ``capacitance`` is the mean of the two edges. The trials below used the sample libraries of one build, with only the pin capacitances changed, against the same ngspice paths (``sta/paths.tcl`` and ``jamlimit/paths.py``, default delay calculator). The worst error is over the gated paths p1 to p6 and both input edges, and the last column says whether OpenSTA flags the over-limit net (AOI22xp5_L driving five INVx8_R at the largest index slew, 370 ps in ngspice against 320 ps).
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +169,152 @@ Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, 
      - covered by
    * - R14
      - Charge to 50 % depends on the slew at which it is taken, and a slow driver into fan-out runs fast with it.
-     - p3 and p3s (AOI22xp5_L into four INVx8_R at 40 ps and at the largest index slew) in the timed-path gate
+     - p3 and p3s (AOI22xp5_L into four INVx8_R at 40 ps and at the largest index slew) in the timed-path gate, not judged while INVx8_R is left out (R27); the fan-out family members into BUFx4f_R, all at the largest index slew
    * - R15
      - With charge to 50 % the fan-out net over its limit is not flagged.
-     - the over-limit case (five INVx8_R at the largest index slew), whose check is that OpenSTA flags the net; ``tests/test_paths.py`` (unflagged net over its limit fails, bounds just past 5 % and 2 ps)
+     - the over-limit case (five INVx8_R at the largest index slew), whose check is that OpenSTA flags the net, and the fan-out family of R27; with INVx8_R left out only the family members into BUFx4f_R are judged; ``tests/test_paths.py`` (unflagged net over its limit fails, bounds just past 5 % and 2 ps)
    * - R19
      - Whole-swing pin capacitance puts the timed paths up to 14 % slow in OpenSTA.
-     - the written capacitance above; ``tests/test_measure.py`` (a Miller input by hand: 2.5 fF rising and 3.5 fF falling); the timed-path gate in CI, ``jamlimit:paths`` verdicts
+     - the written capacitance of R27, which replaced the mean; the timed-path gate in CI, ``jamlimit:paths`` verdicts
+
+Fan-out nets and the written input capacitance (R27)
+----------------------------------------------------
+
+The review at commit 34fa060 found a net outside the path set on which the flag rule of R15 failed. BUFx4f_R drives 35 INVx8_R inputs at the largest index slew (320 ps), and ngspice gives 368.3 ps on the rising net against a max_transition of 320 ps. The capacitances written under R19 sum to 137.9 fF against a max_capacitance of 139.33 fF, OpenSTA computes 316 ps, and nothing is flagged.
+
+The path bench now holds a fan-out family. Each written cell of the sample drives INVx8_R A, the most Miller-heavy input of the sample, and BUFx4f_R A at the largest index slew, with 1 fF on every receiver output. The driver takes the state that limits its max_capacitance. For each pair we found by bisection the count at which ngspice first puts the driven net more than 5 % or 2 ps over its max_transition, and the family holds one receiver fewer, that count and one more, plus the review case of 35. Each member is judged by the delay bound and the flag rule of the gate. It also fails when ngspice no longer puts its net over the limit at the count or above, or puts it over below, so a change that moves the crossing is seen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - driver
+     - into INVx8_R A
+     - into BUFx4f_R A
+   * - INVx8_R A
+     - 52
+     - 229
+   * - BUFx4f_R A
+     - 32
+     - 144
+   * - XOR2xp5_SL A (B=1)
+     - 5
+     - 23
+   * - AOI22xp5_L B1 (A1=0, A2=1, B2=1)
+     - 5
+     - 19
+
+One ngspice run of BUFx4f_R into 35 separate INVx8_R took 99 s, and the family needs up to 230 receivers. Alike receivers therefore run as one instance of a copy of the netlist in which every device, resistor and capacitor carries ``m`` (ngspice's own ``m`` on a subcircuit call does not reach the OSDI devices), and the same run took 6 s. OpenSTA still sees every receiver. The current tolerance of such a deck is 10 pA times the largest count, because at 10 pA the operating point of 50 INVx8_R copies failed gmin and source stepping and the run took 248 s instead of about 7 s. Four INVx8_R receivers as separate instances and as one scaled instance agree within 0.1 % in delay and slew, and p3 and p6 kept every printed digit.
+
+We measured OpenSTA's reading of the ranges on INVx8_R A with ``rise_capacitance : 4.0`` and ``rise_capacitance_range (3.0, 5.0)``. ``report_net`` gives 3.0 to 5.0 fF, max analysis times the driver at 5.0 fF and min analysis at 3.0 fF, in either order of the two attributes, and the plain value is not used. In max analysis a range therefore acts as its upper value.
+
+The rules below were tried with trial libraries, which are the sample libraries of one build with only the input pins' ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` changed, from the charges in the job records. Each was timed on the whole bench (p1 to p10, the over-limit case and the family) with all four cells written, in max analysis as the gate reads it, and in min analysis beside it. Shares are of the whole-swing charge. The worst unflagged net is the one furthest over its limit in ngspice, out of the 18 nets that ngspice puts over.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 14 22 14
+
+   * - rule
+     - worst path error, max analysis
+     - p3 (rise / fall input)
+     - worst unflagged net
+     - worst path error, min analysis
+   * - mean of the charge to 50 % and the whole swing (R19)
+     - +8.4 % (p4)
+     - +2.7 % / −0.6 %
+     - BUFx4f_R into 35 INVx8_R, +15.1 % over; 14 nets
+     - −8.2 %
+   * - charge to the 50 % crossing
+     - −15.7 %
+     - −8.9 % / −12.6 %
+     - XOR2xp5_SL into 6 INVx8_R, +21.4 %; 17 nets
+     - −18.1 %
+   * - 0.90 of the whole swing
+     - +8.5 % (p4)
+     - +5.4 % / +2.3 %
+     - XOR2xp5_SL into 24 BUFx4f_R, +11.5 %; 13 nets
+     - −6.3 %
+   * - 0.95
+     - +9.7 % (p3)
+     - +9.7 % / +6.7 %
+     - XOR2xp5_SL into 23 BUFx4f_R, +8.0 %; 9 nets
+     - +9.5 %
+   * - 0.97
+     - +11.5 % (p3)
+     - +11.5 % / +8.5 %
+     - AOI22xp5_L into 19 BUFx4f_R, +6.2 %; 4 nets
+     - +11.2 %
+   * - 0.98
+     - +12.3 % (p3)
+     - +12.3 % / +9.3 %
+     - INVx8_R into 230 BUFx4f_R, +5.5 %; 2 nets
+     - +12.1 %
+   * - whole swing
+     - +14.1 % (p3), 12 edges over 10 %
+     - +14.1 % / +11.1 %
+     - none
+     - +13.9 %
+   * - whole swing, ranges (charge to 50 %, whole swing) as the kit writes them
+     - as the whole swing
+     - as the whole swing
+     - none
+     - −18.1 %, 41 edges over 10 %
+   * - whole swing, ranges (mean, whole swing)
+     - as the whole swing
+     - as the whole swing
+     - none
+     - −8.2 %
+   * - rising the mean, falling the whole swing
+     - +14.1 % (p3)
+     - +14.1 % / −0.6 %
+     - XOR2xp5_SL into 24 BUFx4f_R, +11.5 %; 4 nets
+     - +13.9 %
+   * - rising 0.975, falling the mean
+     - +9.9 % (p4)
+     - +2.7 % / +8.9 %
+     - BUFx4f_R into 144 BUFx4f_R, +5.6 %; 3 nets
+     - −8.2 %
+   * - rising the whole swing, falling the mean
+     - +11.1 % (p3), +10.3 % (p4)
+     - +2.7 % / +11.1 %
+     - none
+     - +8.6 %
+   * - rising the whole swing, falling the charge to 50 %
+     - −14.1 %, 11 edges over 10 %
+     - −8.9 % / +11.1 %
+     - none
+     - −18.1 %
+   * - rising the whole swing, falling 0.90
+     - +11.1 % (p3 only)
+     - +5.4 % / +11.1 %
+     - none
+     - +8.6 %
+   * - rising the whole swing, falling 0.85 (chosen)
+     - +11.1 % (p3 only)
+     - +1.0 % / +11.1 %
+     - none
+     - −9.1 %
+   * - rising the whole swing, falling 0.80
+     - +11.1 % (p3 only)
+     - −3.4 % / +11.1 %
+     - none
+     - −12.7 %
+
+No rule meets both. Every net that ngspice puts over its limit is over where its receiver inputs rise, which is the edge that sets every max_capacitance of the sample, and OpenSTA flags it through max_capacitance or max_slew on that edge. Only the whole-swing charge on the rising input flags all 18. Its least margin is 0.09 % (OpenSTA's 320.3 ps on INVx8_R driving 229 BUFx4f_R), and at 0.98 that net and the one of 230 are missed. The falling input serves the delay. With the whole swing rising the bench holds for falling shares from 0.80 to 0.90, p4 misses above (+10.0 % at 0.925, +10.3 % at the mean), and XOR2xp5_SL into five and six INVx8_R misses below (−10.3 % and −10.7 % at 0.78).
+
+We also moved one pin at a time, with every other pin at the whole swing rising and the mean falling. INVx8_R A flags every net into INVx8_R from 0.97 of its whole swing (at 0.96 INVx8_R driving 52 INVx8_R, 338.9 ps, is missed), and p3 holds only up to 0.985 (+9.8 % there, +10.2 % at 0.99, +11.1 % at the whole swing). BUFx4f_R A flags every net only from 0.997 (at 0.995 INVx8_R driving 229 BUFx4f_R is missed), while p4 holds it only up to 0.975 (+10.0 % at 0.98). With one rule for every pin the two windows do not meet.
+
+We write ``rise_capacitance`` as the whole-swing charge and ``fall_capacitance`` as 0.85 of it, the middle of the falling window, and ``capacitance`` as their mean. This flags every over net and holds every path but p3 with its falling input, +11.1 % in OpenSTA, which is INVx8_R A's rising value. A value of INVx8_R A between 0.97 and 0.985 of its whole swing would pass this bench, but it would be one pin's value chosen on the bench with under 1.5 % of its capacitance to spare on either side, so we did not take it. INVx8_R A is a model miss, and INVx8_R is left out of the written library with its measured errors (``characterise.CAPACITANCE_MISSES`` and the pending rows). Only INVx8_R was timed on the bench. INVx8 L and SL are written under the same rule without a check of this kind.
+
+With INVx8_R left out, every path through it is not judged. Paths p8, p9 and p10 are p1, p4 and p5 with BUFx4f_R in place of INVx8_R, so that XOR2xp5_SL and AOI22xp5_L still receive on judged paths and a wired path is still judged. In ``jamlimit paths --set sample`` at commit c5790b2 the gate judged 13 paths in both edges and passed. The worst error is +9.1 % (p6, falling input), 0.9 % inside the bound, and the least flag margin is 2.45 % (BUFx4f_R driving 144 BUFx4f_R). The trials were made by a script outside the repository on the bench of commit c7376fd, which these figures share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - covered by
+   * - R27
+     - A fan-out net into Miller-heavy inputs at the largest index slew is 5 % to 15 % over max_transition in ngspice, and OpenSTA flags nothing.
+     - the fan-out family in the timed-path gate in CI (``jamlimit:paths`` verdicts); the written capacitance above; ``tests/test_paths.py`` (family counts and the bracket in both directions, parallel receivers against separate ones within 0.1 %, netlists that cannot be scaled refused); ``tests/test_measure.py`` (a Miller input by hand: 3.0 fF rising and 2.55 fF falling, unequal charges in both orders, a listed pin carries its miss); ``tests/test_liberty.py`` (a pin with a capacitance miss refuses its cell); INVx8_R left out under its pending rows

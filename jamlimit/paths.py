@@ -1317,9 +1317,10 @@ def bracket(path, records):
     if over == path.expect_over:
         return None
     worst = max(first, key=lambda net: net["spice_ps"] / net["limit_ps"])
+    found, expected = ("over" if state else "not over" for state in (over, path.expect_over))
     return (f"the fan-out count no longer brackets ngspice's crossing: the driven net reaches "
-            f"{worst['spice_ps']:.1f} ps against {worst['limit_ps']:g} ps, "
-            f"{'over' if over else 'not over'} the limit where the count expects {'over' if path.expect_over else 'not over'}")
+            f"{worst['spice_ps']:.1f} ps against {worst['limit_ps']:g} ps, {found} the limit where the count "
+            f"expects {expected}")
 
 
 def coverage(records, written):
@@ -1435,7 +1436,8 @@ def run_set(set_name, lib_dirs=None, run=""):
               + "".join(f"; {message}" for message in record["messages"]))
     for problem in problems:
         print(f"FAIL gate: {problem}")
-    for label, chosen in (("bench", records), ("fan-out family", [r for r in records if r["expect_over"] is not None])):
+    family = [record for record in records if record["expect_over"] is not None]
+    for label, chosen in (("bench", records), ("fan-out family", family)):
         costs = [record["cost"] for record in chosen if record["edge"] == EDGES[0] and record.get("cost")]
         print(f"{label}: {len(costs)} paths simulated or cached, {sum(cost['points'] for cost in costs)} points "
               f"run, {sum(cost['cached'] for cost in costs)} cached, "

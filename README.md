@@ -43,7 +43,7 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 
 ## Flow
 
-`jamlimit run --set sample` runs one job per cell, flavour and corner in a process pool, and each job runs one ngspice session at a time in its own folder under `build/<set>/run/`. A job characterises the shipped index grid, fits the model, solves and checks the limits, and then extends each load axis from the least shipped input pin capacitance of the cell's flavour up to the pin's max_capacitance and refines it, so that OpenSTA never extrapolates over a legal load. A multi-output cell is also run with its other outputs unloaded and at their own max_capacitance, and it is left out of the library when its tables or limits miss there. An input pin's written capacitance is the mean of the charge it draws up to its 50 % crossing and the charge over the whole swing, per edge, because OpenSTA uses the one value both for a driver's delay and for its slew and max_capacitance checks (R19 in `doc/design_review.rst`).
+`jamlimit run --set sample` runs one job per cell, flavour and corner in a process pool, and each job runs one ngspice session at a time in its own folder under `build/<set>/run/`. A job characterises the shipped index grid, fits the model, solves and checks the limits, and then extends each load axis from the least shipped input pin capacitance of the cell's flavour up to the pin's max_capacitance and refines it, so that OpenSTA never extrapolates over a legal load. A multi-output cell is also run with its other outputs unloaded and at their own max_capacitance, and it is left out of the library when its tables or limits miss there. An input pin's written `rise_capacitance` is the charge it draws over the whole swing and its `fall_capacitance` 0.85 of that charge, because OpenSTA uses the one value both for a driver's delay and for its slew and max_capacitance checks, and the rising input is where the limits are reached (R27 in `doc/design_review.rst`). An input pin that cannot meet both the timed-path bound and the flag rule under that rule is a model miss, and its cell is left out of the library. INVx8_R is left out for this reason.
 
 | stage | module | result |
 |---|---|---|
@@ -57,7 +57,7 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 | liberty | `jamlimit/liberty.py` | `build/<set>/lib/<corner>/<cell>.lib` |
 | mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, with an equivalence proof |
 | series resistance | `jamlimit/resistance.py` | `build/<set>/reports/resistance.md`: predicted and measured delay shifts with a resistor in the source of each output-stage transistor, and what a source resistance can say about each finding |
-| timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
+| timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path and each member of the fan-out family in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | wire study | `jamlimit/wire.py`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
@@ -79,7 +79,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
 | mapping | no generic cell left, equivalent to the design |
 | series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
-| timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
+| timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire, and a fan-out family of each written cell into INVx8_R A and BUFx4f_R A at the largest index slew, one receiver under, at and over the count where ngspice crosses 5 % over max_transition | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's; each family member over or under its limit in ngspice as its count expects |
 | longest wire per cell, output pin and layer M2 to M7 (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
 
 The specification bounds the worst error on points that a model never saw at 5 % or 2 ps. We meet it where a model is used, with the refinement midpoints of every written table against bilinear interpolation and with the direct run at each limit (the first three rows). No written table value comes from the drive model, which is coarse over the whole grid. Its two medians are the claim's own figure against the kit and our own gate on the midpoints, and neither is the bound on unseen points. `summary.md` gives each arc state's worst error against the kit beside its median, because that is where the small model stops holding.

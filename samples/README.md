@@ -1,6 +1,6 @@
 # Samples
 
-`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. `library/` holds the findings table and the histograms of `jamlimit report --set library`, made from the library build at commit 2a0485e with the report of that time. They predate the log-axis histograms and the findings section on outputs loaded apart described below.
+`BUFx4f_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` at commit c7376fd writes for BUFx4f, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. It took the place of the INVx8_R sample when INVx8_R was left out of the library (see Timed paths below). `library/` holds the findings table and the histograms of `jamlimit report --set library`, made from the library build at commit 2a0485e with the report of that time. They predate the log-axis histograms and the findings section on outputs loaded apart described below.
 
 ## Reading the reports
 
@@ -29,7 +29,7 @@ The direct run is the limiting state and edge at the derived load and the larges
 
 Every output takes its file's `default_max_transition`, since none has its own.
 
-FAx1_R is left out of the written library. Its SN output is gated directly by the CON net, so SN's delay depends on the load on CON. With CON at its own max_capacitance (229 fF), SN's cell_fall at 40 ps and 0.72 fF is 1972 ps against 46.2 ps in a table simulated with equal loads (+4166 %), and with CON unloaded it is 22 % short. In the library build FAx1_L misses by +4944 % with CON at 275 fF and FAx1_SL by +5725 % at 314 fF. An NLDM table of SN is indexed by SN's own load, so it cannot hold this. NLDM can carry the dependence only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port), so FAx1 stays out. It stands on `signoff/pending` as a model miss with these errors. The rows are not `tool:` rows, because signoff itself is not at fault.
+INVx8_R and FAx1_R are left out of the written library. INVx8_R's input capacitance is a model miss, described under Timed paths below, and its limit above still comes from its own job. FAx1_R's SN output is gated directly by the CON net, so SN's delay depends on the load on CON. With CON at its own max_capacitance (229 fF), SN's cell_fall at 40 ps and 0.72 fF is 1972 ps against 46.2 ps in a table simulated with equal loads (+4166 %), and with CON unloaded it is 22 % short. In the library build FAx1_L misses by +4944 % with CON at 275 fF and FAx1_SL by +5725 % at 314 fF. An NLDM table of SN is indexed by SN's own load, so it cannot hold this. NLDM can carry the dependence only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port), so FAx1 stays out. It stands on `signoff/pending` as a model miss with these errors. The rows are not `tool:` rows, because signoff itself is not at fault.
 
 ## Drive model against the kit
 
@@ -65,20 +65,63 @@ The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 
 
 ## Timed paths
 
-`jamlimit paths --set sample` at commit b41dfce timed the fixed paths of the sample in OpenSTA 3.1.0 (default delay calculator, case analysis on the side inputs, max analysis) and in ngspice on the kit netlists, with the library's driver waveform at the path input. `build/sample/reports/paths.md` lists every stage. Each input pin carries the mean of its charge to the 50 % crossing and its whole-swing charge (R19 in `doc/design_review.rst`).
+`jamlimit paths --set sample` at commit c5790b2 timed the paths of the sample in OpenSTA 3.1.0 (default delay calculator, case analysis on the side inputs, max analysis) and in ngspice on the kit netlists, with the library's driver waveform at the path input. `build/sample/reports/paths.md` lists every stage and net. INVx8_R and FAx1_R are left out of the library, so every path through them is not judged, and 13 paths were judged in both edges. The gate passed.
 
 | path | cells | ngspice, rise / fall input (ps) | OpenSTA error |
 |---|---|---|---|
-| p1 | INVx8_R, XOR2xp5_SL A (B=0), AOI22xp5_L A1 (A2=1, B1=B2=0), BUFx4f_R; 5.76 fF, 20 ps | 53.23 / 57.51 | +6.9 % / +3.8 % |
-| p2 | INVx8_R, BUFx4f_R, INVx8_R; 5.76 fF, 20 ps | 33.90 / 33.50 | +5.0 % / +4.6 % |
-| p3 | AOI22xp5_L A1 (A2=1, B1=1, B2=0) into four INVx8_R, each with 5.76 fF; 40 ps | 114.21 / 144.06 | +2.7 % / −0.6 % |
-| p3s | p3 at the largest index slew (320 ps) | 160.56 / 202.54 | +1.6 % / −1.1 % |
-| p4 | p1 with 50 µm of M2 (2.31 kΩ, 9.23 fF, 20 sections, also as SPEF) after the INVx8 | 70.33 / 76.72 | +8.4 % / +5.0 % |
-| p5 | BUFx4f_R, AOI22xp5_L B2, XOR2xp5_SL B (A=1), INVx8_R; 5.76 fF, 80 ps | 83.62 / 81.85 | +3.8 % / +7.2 % |
-| p6 | XOR2xp5_SL A (B=1) into BUFx4f_R and two more BUFx4f_R, each with 5.76 fF; 40 ps | 49.36 / 55.98 | +4.0 % / +3.2 % |
-| over | AOI22xp5_L A1 into five INVx8_R at 320 ps | 185.54 / 233.94 | +1.1 % / −1.6 % (not gated) |
+| p6 | XOR2xp5_SL A (B=1) into BUFx4f_R and two more BUFx4f_R, each with 5.76 fF; 40 ps | 49.36 / 55.98 | +3.4 % / +9.1 % |
+| p8 | BUFx4f_R, XOR2xp5_SL A (B=0), AOI22xp5_L A1 (A2=1, B1=B2=0), BUFx4f_R; 5.76 fF, 20 ps | 70.57 / 68.36 | +2.9 % / +6.5 % |
+| p9 | p8 with 50 µm of M2 (2.31 kΩ, 9.23 fF, 20 sections, also as SPEF) after the first BUFx4f_R | 93.71 / 88.78 | +3.6 % / +7.5 % |
+| p10 | BUFx4f_R, AOI22xp5_L B2, XOR2xp5_SL B (A=1), BUFx4f_R; 5.76 fF, 80 ps | 77.47 / 79.74 | +4.0 % / +4.9 % |
+| fan-out family, 9 members into BUFx4f_R | see below | | worst +7.7 % |
 
-The path through FAx1_R (p7) is not judged, because FAx1 is left out of the library. In the over-limit case the AOI22's rising output reaches 370 ps in ngspice against its 320 ps max_transition, and OpenSTA flags the net (19.7 fF of pin capacitance against 18.36 fF). The worst path is p4, whose XOR2 stage output slew is 17.8 ps in OpenSTA against 8.1 ps in ngspice. That is OpenSTA's slew merging over disabled `when` groups, described in the findings report.
+Paths p1 to p5, p3s, p7 and the over-limit case (AOI22xp5_L into five INVx8_R) stay in the bench and are not judged. The worst judged path is p6 with its falling input, 0.9 % inside the 10 % bound, because its XOR2 drives three rising BUFx4f_R inputs at their whole-swing capacitance.
+
+### Fan-out family
+
+Each written cell drives INVx8_R A and BUFx4f_R A at the largest index slew (320 ps), with 1 fF on every receiver output. The count is the least at which ngspice puts the driven net more than 5 % or 2 ps over its max_transition, found by bisection, and the family holds one fewer, that count and one more. The review case, BUFx4f_R into 35 INVx8_R, is a member too. The transitions are the driven net's in ngspice on its rising edge, the slower one. The members into INVx8_R are not judged in CI, and their figures come from the trial with INVx8_R written under the chosen rule.
+
+| driver | receiver | counts | ngspice (ps) | OpenSTA flags | worst path error |
+|---|---|---|---|---|---|
+| INVx8_R A | INVx8_R A | 51 / 52 / 53 | 334.0 / 338.8 / 343.6 | yes, yes, yes | −3.3 % (not judged) |
+| INVx8_R A | BUFx4f_R A | 228 / 229 / 230 | 335.4 / 336.5 / 337.5 | no, yes, yes | +6.3 % (not judged) |
+| BUFx4f_R A | INVx8_R A | 31 / 32 / 33 / 35 | 327.0 / 337.4 / 347.6 / 368.3 | yes, yes, yes, yes | −4.2 % (not judged) |
+| BUFx4f_R A | BUFx4f_R A | 143 / 144 / 145 | 335.6 / 337.9 / 340.2 | yes, yes, yes | +6.8 % |
+| XOR2xp5_SL A (B=1) | INVx8_R A | 4 / 5 / 6 | 286.3 / 337.1 / 388.5 | no, yes, yes | −4.8 % (not judged) |
+| XOR2xp5_SL A (B=1) | BUFx4f_R A | 22 / 23 / 24 | 334.5 / 345.7 / 356.9 | yes, yes, yes | +7.7 % |
+| AOI22xp5_L B1 (A1=0, A2=1, B2=1) | INVx8_R A | 4 / 5 / 6 | 324.4 / 383.4 / 442.9 | no, yes, yes | +5.3 % (not judged) |
+| AOI22xp5_L B1 (A1=0, A2=1, B2=1) | BUFx4f_R A | 18 / 19 / 20 | 326.8 / 339.8 / 352.7 | no, yes, yes | +7.2 % |
+
+A net under its limit may be flagged, since OpenSTA's flag only has to cover the nets over it. Alike receivers run in ngspice as one instance of a netlist copy with `m` on every element, so a member costs about one ngspice run of three cells. From an empty cache the judged bench took 13 runs and 58 core-s (64 s on one worker), of which the 9 judged family members took 38 core-s. With INVx8_R written the family is 25 runs and 99 core-s.
+
+### Written input capacitance
+
+An input pin's `rise_capacitance` is its whole-swing charge, `fall_capacitance` is 0.85 of that charge, and `capacitance` is their mean. The rising input is where every limit of the sample is reached and where every over net of the bench is over, and only the whole swing there made OpenSTA flag all of them. The falling value holds the delays. R27 in `doc/design_review.rst` gives the reasoning and the pin sweeps.
+
+The table below comes from a script outside the repository. It wrote trial libraries, which are the sample libraries of `jamlimit run --set sample` at commit 34fa060 with only the input pins' `capacitance`, `rise_capacitance` and `fall_capacitance` changed, from the charges in the job records, and timed the bench of commit c7376fd on them through `jamlimit.paths` with all four cells written. Max analysis is the gate's. Min analysis used a copy of `sta/paths.tcl` that asks for min paths and min slews. Shares are of the whole-swing charge, and 18 nets of the bench are over their limit in ngspice.
+
+| rule | worst path error, max analysis | worst unflagged net | worst path error, min analysis |
+|---|---|---|---|
+| mean of the charge to 50 % and the whole swing (R19) | +8.4 % (p4) | BUFx4f_R into 35 INVx8_R, +15.1 % over; 14 nets | −8.2 % |
+| charge to the 50 % crossing | −15.7 % | XOR2xp5_SL into 6 INVx8_R, +21.4 %; 17 nets | −18.1 % |
+| 0.90 | +8.5 % (p4) | XOR2xp5_SL into 24 BUFx4f_R, +11.5 %; 13 nets | −6.3 % |
+| 0.95 | +9.7 % (p3) | XOR2xp5_SL into 23 BUFx4f_R, +8.0 %; 9 nets | +9.5 % |
+| 0.97 | +11.5 % (p3) | AOI22xp5_L into 19 BUFx4f_R, +6.2 %; 4 nets | +11.2 % |
+| 0.98 | +12.3 % (p3) | INVx8_R into 230 BUFx4f_R, +5.5 %; 2 nets | +12.1 % |
+| whole swing | +14.1 % (p3) | none | +13.9 % |
+| whole swing, ranges (charge to 50 %, whole swing) as the kit writes them | +14.1 % (p3) | none | −18.1 % |
+| whole swing, ranges (mean, whole swing) | +14.1 % (p3) | none | −8.2 % |
+| rising the mean, falling the whole swing | +14.1 % (p3) | XOR2xp5_SL into 24 BUFx4f_R, +11.5 %; 4 nets | +13.9 % |
+| rising 0.975, falling the mean | +9.9 % (p4) | BUFx4f_R into 144 BUFx4f_R, +5.6 %; 3 nets | −8.2 % |
+| rising the whole swing, falling the mean | +11.1 % (p3), +10.3 % (p4) | none | +8.6 % |
+| rising the whole swing, falling the charge to 50 % | −14.1 % | none | −18.1 % |
+| rising the whole swing, falling 0.90 | +11.1 % (p3 only) | none | +8.6 % |
+| rising the whole swing, falling 0.85 (chosen) | +11.1 % (p3 only) | none | −9.1 % |
+| rising the whole swing, falling 0.80 | +11.1 % (p3 only) | none | −12.7 % |
+
+OpenSTA reads a `rise_capacitance_range` as the pin capacitance of min analysis (lower value) and max analysis (upper value) and ignores `rise_capacitance` beside it, which we measured on one INVx8_R pin. So a range changes only min analysis, and the min-analysis column differs from max analysis even without ranges, because OpenSTA's min slews differ at cells with `when` groups.
+
+No rule meets both the delay bound and the flag rule. Under the chosen rule the one miss is p3 with its falling input (+11.1 %), the rising capacitance of INVx8_R A. INVx8_R A passes the bench only between 0.97 and 0.985 of its whole swing, a value we would have to fit to the bench for that one pin, so INVx8_R is left out with its measured errors and stands on `signoff/pending`. In the library set INVx8_R is left out too, and INVx8 L and SL are written under the rule without having been timed on the bench.
 
 ## Series source resistance
 
