@@ -1060,6 +1060,10 @@ def spice_deck(plan, netlists, window):
     rise = [f"{spice.number(t0 + a * slew)} {spice.number(vdd * v)}" for a, v in zip(shape, levels)]
     fall = [f"{spice.number(t1 + a * slew)} {spice.number(vdd * (1 - v))}" for a, v in zip(shape, levels)]
 
+    missing = [parallel_name(*key) for key in plan.parallel() if key not in netlists]
+    if missing:
+        raise PathError(f"no netlist of the parallel copies {', '.join(missing)}")
+
     # CELLS
     spares = {(name, pin): port for port, name, pin, _ in plan.spice_spares()}
     cells = []

@@ -442,6 +442,10 @@ def test_alike_receivers_run_as_one_instance(tmp_path):
     assert f'.include "{tmp_path / "netlist" / f"{INV}_x3.sp"}"' in deck
     assert ".options klu abstol=3e-11" in deck
 
+    del netlists[(INV, 3)]
+    with pytest.raises(paths.PathError, match=f"{INV}_x3"):
+        paths.spice_deck(plan, netlists, (1e-12, 2e-10, 4e-10, 4e-13))
+
     # OpenSTA still sees every receiver
     paths.write_verilog(plan, tmp_path / "alike.v")
     verilog = (tmp_path / "alike.v").read_text()
