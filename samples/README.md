@@ -119,7 +119,7 @@ The table below comes from a script outside the repository. It wrote trial libra
 | rising the whole swing, falling 0.85 (chosen) | +11.1 % (p3 only) | none | −9.1 % |
 | rising the whole swing, falling 0.80 | +11.1 % (p3 only) | none | −12.7 % |
 
-OpenSTA reads a `rise_capacitance_range` as the pin capacitance of min analysis (lower value) and max analysis (upper value) and ignores `rise_capacitance` beside it, which we measured on one INVx8_R pin. So a range changes only min analysis, and the min-analysis column differs from max analysis even without ranges, because OpenSTA's min slews differ at cells with `when` groups.
+OpenSTA reads a `rise_capacitance_range` as the pin capacitance of min analysis (lower value) and max analysis (upper value) and ignores `rise_capacitance` beside it, which we measured on one INVx8_R pin. So a range changes only min analysis. The min-analysis column differs from max analysis even without ranges. We did not trace why, and the largest differences lie on paths through XOR2xp5_SL, whose `when` groups OpenSTA merges for its slews (see the findings report).
 
 No rule meets both the delay bound and the flag rule. Under the chosen rule the one miss is p3 with its falling input (+11.1 %), the rising capacitance of INVx8_R A. INVx8_R A passes the bench only between 0.97 and 0.985 of its whole swing, a value we would have to fit to the bench for that one pin, so INVx8_R is left out with its measured errors and stands on `signoff/pending`. In the library set INVx8_R is left out too, and INVx8 L and SL are written under the rule without having been timed on the bench.
 
