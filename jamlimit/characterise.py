@@ -80,8 +80,17 @@ class ArcState:
     def label(self):
         return self.state.label
 
+    def point(self, job, slew, load, expected=None, other_load=None, tight=False):
+        return arc_point(job, self, slew, load, expected, other_load, tight)
+
+    def values(self, job, result):
+        return tables_from(job, self, result)
+
 
 def arc_states(job):
+    if sets.split_name(job.name)[0] in sets.REGISTERS:
+        from . import sequential   # it builds on this module
+        return sequential.clock_arcs(job)
     inputs = [pin.name for pin in job.lib.inputs()]
     states = []
     for pin in job.lib.outputs():
@@ -299,14 +308,14 @@ class StateTables:
 
 def measure(job, requests, title, other_load=None, expected=None, tight=False):
     """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request."""
-    points = [arc_point(job, arc_state, slew, load, None if expected is None else expected(arc_state, slew, load),
-                        other_load, tight) for arc_state, slew, load in requests]
+    points = [arc_state.point(job, slew, load, None if expected is None else expected(arc_state, slew, load),
+                              other_load, tight) for arc_state, slew, load in requests]
     if not points:
         return []
     results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}",
                                    job.corner)
     job.cost.add(cost)
-    return [tables_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
+    return [arc_state.values(job, result) for (arc_state, _, _), result in zip(requests, results)]
 
 
 def fill(job, grids, title):
@@ -514,6 +523,8 @@ def pin_capacitance(values, vdd, half, cap_scale):
 
 def isat(job, arc_state, edge):
     """DC current of the output stage with the output held at the rail it is leaving."""
+    if not isinstance(arc_state, ArcState):
+        return arc_state.isat(job, edge)
     state = arc_state.state
     first, second = _edges(state)
     related_level = 1 if edge == first else 0

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit, limits, model, sets, shipped, spice
+from . import kit, limits, model, sequential, sets, shipped, spice
 from .files import plain, write_file
 
 EDGES = ("rise", "fall")
@@ -18,6 +18,7 @@ def _grid_record(grid):
     record = {"state": grid.arc_state.label, "output": grid.arc_state.state.output,
               "related": grid.arc_state.state.related, "sides": grid.arc_state.state.sides,
               "sense": grid.arc_state.state.sense, "when": grid.arc_state.state.when,
+              "timing_type": getattr(grid.arc_state.state, "timing_type", "combinational"),
               "slews": grid.slews, "loads": grid.loads, "rounds": grid.rounds,
               "failures": {_key(point): reason for point, reason in grid.failures.items()},
               "misses": [{"error_pct": 100 * error, "cell": [i, j], "table": name} for error, i, j, name in grid.misses]}
@@ -229,6 +230,9 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
     states = ch.arc_states(job)
     result = {"cell": job.name, "base": cell, "flavour": flavour, "corner": corner, "shipped": str(job.lib.path),
               "netlist": str(job.netlist_path), "errors": []}
+    registered = cell in sets.REGISTERS
+    if registered:
+        result["register"] = sequential.record(states)
 
     # BASE GRID
     grids = ch.base_grids(job, states)
@@ -297,13 +301,16 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
 
     # INPUT CAPACITANCE
     result["capacitance"] = {}
+    measure_capacitance = sequential.capacitance if registered else ch.capacitance
     for pin in job.lib.inputs():
-        owner = next((grid.arc_state for grid in grids if grid.arc_state.state.related == pin.name), None)
+        # A flip-flop's data pin has no arc of its own, so its bench is the clock arc's
+        owner = next((grid.arc_state for grid in grids if registered or grid.arc_state.state.related == pin.name),
+                     None)
         if owner is None:
             result["errors"].append(f"capacitance {pin.name}: no arc from this pin")
             continue
         try:
-            result["capacitance"][pin.name] = ch.capacitance(job, pin.name, owner)
+            result["capacitance"][pin.name] = measure_capacitance(job, pin.name, owner)
         except (ch.CharacteriseError, spice.SpiceError) as error:
             result["errors"].append(f"capacitance {pin.name}: {error}")
 

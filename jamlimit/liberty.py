@@ -5,6 +5,7 @@ import numpy as np
 from . import __version__
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 
 class LibertyError(Exception):
@@ -64,17 +65,19 @@ def merge_slowest(tables):
     return np.maximum.reduce([np.asarray(values, dtype=float) for values in tables])
 
 
-def _timing(group, max_capacitance, templates, when=None, sides=None):
+def _timing(group, max_capacitance, templates, when=None, sides=None, variables=VARIABLES):
     loads = group["loads"]
     if loads[-1] < max_capacitance * (1 - 1e-9):
         raise LibertyError(f"{group['output']} related to {group['related']}: the last load {loads[-1]:g} is below "
                            f"max_capacitance {max_capacitance:g}")
     shape = (len(group["slews"]), len(loads))
-    template = templates.setdefault(shape, f"delay_template_{shape[0]}x{shape[1]}")
+    key = (shape, tuple(variables))
+    template = templates.setdefault(key, f"delay_template_{shape[0]}x{shape[1]}"
+                                    + ("" if tuple(variables) == VARIABLES else f"_{len(templates)}"))
     lines = ["      timing () {",
              f'        related_pin : "{group["related"]}";',
              f"        timing_sense : {group['sense']};",
-             "        timing_type : combinational;"]
+             f"        timing_type : {group.get('timing_type', 'combinational')};"]
     if sides:
         lines.append(f'        when : "{when or _when(sides)}";')
         lines.append(f'        sdf_cond : "{_sdf_cond(sides)}";')
@@ -111,10 +114,10 @@ def header_text(lib, name, templates, command):
               f"    voltage : {header.nom_voltage:g};",
               "  }",
               f"  default_operating_conditions : {header.operating_conditions};"]
-    for (rows, columns), template in sorted(templates.items()):
+    for ((rows, columns), variables), template in sorted(templates.items()):
         lines += [f"  lu_table_template ({template}) {{",
-                  "    variable_1 : input_net_transition;",
-                  "    variable_2 : total_output_net_capacitance;",
+                  f"    variable_1 : {variables[0]};",
+                  f"    variable_2 : {variables[1]};",
                   f'    index_1 ("{_numbers(range(1, rows + 1))}");',
                   f'    index_2 ("{_numbers(range(1, columns + 1))}");',
                   "  }"]
@@ -150,13 +153,18 @@ def write(result, lib, path, command):
                        "    }"]
     power = next((n for n, t in lib.pg_pins.items() if t == "primary_power"), "VDD")
     ground = next((n for n, t in lib.pg_pins.items() if t == "primary_ground"), "VSS")
+    register = result.get("register")
+    clocks = register["clock_pins"] if register else []
+    variables = tuple(register["table_variables"]) if register else VARIABLES
 
     for pin in lib.inputs():
         measured = result["capacitance"].get(pin.name)
         if measured is None:
             raise LibertyError(f"{result['cell']}/{pin.name}: no measured capacitance")
-        cell_lines += [f"    pin ({pin.name}) {{", "      direction : input;",
-                       f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
+        cell_lines += [f"    pin ({pin.name}) {{", "      direction : input;"]
+        if pin.name in clocks:
+            cell_lines.append("      clock : true;")
+        cell_lines += [f"      related_power_pin : {power};", f"      related_ground_pin : {ground};",
                        f"      capacitance : {(measured['rise'] + measured['fall']) / 2:.6g};",
                        f"      rise_capacitance : {measured['rise']:.6g};",
                        f"      fall_capacitance : {measured['fall']:.6g};"]
@@ -181,7 +189,7 @@ def write(result, lib, path, command):
                 if "tables" not in member or member["failures"] or member["misses"]:
                     raise LibertyError(f"{result['cell']} {member['state']}: its table failed or misses")
             if len(members) == 1:
-                cell_lines.append(_timing(members[0], max_capacitance, templates).rstrip("\n"))
+                cell_lines.append(_timing(members[0], max_capacitance, templates, variables=variables).rstrip("\n"))
                 continue
             for member in members:
                 cell_lines.append(_timing(member, max_capacitance, templates, member["when"],
@@ -192,6 +200,11 @@ def write(result, lib, path, command):
                           sense=senses.pop() if len(senses) == 1 else "non_unate")
             cell_lines.append(_timing(merged, max_capacitance, templates).rstrip("\n"))
         cell_lines.append("    }")
+    if register:
+        cell_lines += [f"    ff ({', '.join(register['variables'])}) {{",
+                       f'      clocked_on : "{register["clocked_on"]}";',
+                       f'      next_state : "{register["next_state"]}";',
+                       "    }"]
     cell_lines.append("  }")
     text = header_text(lib, f"jamlimit_{result['cell']}_{result['corner']}", templates, command)
     text += "\n".join(cell_lines) + "\n}\n"

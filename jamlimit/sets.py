@@ -1,4 +1,6 @@
-CELLS = ["INVx8", "BUFx4f", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1"]
+# Jobs start in the reverse of this order, so the flip-flops, whose sessions are the longest, go first
+CELLS = ["INVx8", "BUFx4f", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1", "DFFLQNx1", "DFFHQNx1"]
+REGISTERS = {"DFFHQNx1", "DFFLQNx1"}
 FLAVOURS = ["R", "L", "SL"]
 CORNERS = ["tt", "ff", "ss"]
 BUILT_CORNERS = ["tt"]
@@ -10,6 +12,8 @@ FAMILY = {  # shipped Liberty file of each cell
     "XOR2xp5": "SIMPLE",
     "MAJIxp5": "SIMPLE",
     "FAx1": "SIMPLE",
+    "DFFHQNx1": "SEQ",
+    "DFFLQNx1": "SEQ",
 }
 
 VT = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
@@ -17,7 +21,8 @@ DEVICE_SUFFIX = {"R": "rvt", "L": "lvt", "SL": "slvt"}
 MODEL_FILE = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
 
 SETS = {
-    "sample": [("INVx8", "R"), ("BUFx4f", "R"), ("XOR2xp5", "SL"), ("AOI22xp5", "L"), ("FAx1", "R")],
+    "sample": [("INVx8", "R"), ("BUFx4f", "R"), ("XOR2xp5", "SL"), ("AOI22xp5", "L"), ("FAx1", "R"),
+               ("DFFHQNx1", "R")],
     "library": [(cell, flavour) for flavour in FLAVOURS for cell in CELLS],
 }
 

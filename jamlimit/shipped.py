@@ -129,7 +129,7 @@ def shipped_path(lib_dir, cell, flavour, corner):
 # A lone quote or comment opener is unterminated. The patterns are unrolled
 # because the plain forms take over a second on the AO files.
 _COMMENT = r'/\*[^*]*\*+(?:[^/*][^*]*\*+)*/'
-_STRING = r'"[^"\\]*(?:\\.[^"\\]*)*"'
+_STRING = r'"[^"\\]*(?:\\[\s\S][^"\\]*)*"'
 _COARSE = re.compile(rf'(?=[{{}}"/])(?:{_COMMENT}|{_STRING}|[{{}}]|/\*|")')
 _COMMENT_OR_STRING = re.compile(rf'{_COMMENT}|{_STRING}')
 _HEAD = re.compile(r'([A-Za-z_]\w*)\s*\(([^()]*)\)\s*$')
