@@ -5,14 +5,17 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from jamlimit.sets import CELLS, full_name, split_name
+from jamlimit.sets import CELLS, REGISTERS, full_name, split_name
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 DESIGN_SOURCE = SYNTH / "mapping_design.v"
 TIMEOUT = 120  # seconds for one Yosys run
 
 # design parts and the cells each one needs
+# Register parts come first, so that their proofs over clock cycles run before the others stop the script
 PARTS = {
+    "part_dff_rise": {"DFFHQNx1", "INVx8"},
+    "part_dff_fall": {"DFFLQNx1", "INVx8"},
     "part_inv": {"INVx8"},
     "part_buf": {"BUFx4f"},
     "part_invbuf": {"INVx8", "BUFx4f"},
@@ -21,10 +24,12 @@ PARTS = {
     "part_maji": {"MAJIxp5"},
     "part_fa": {"FAx1"},
 }
+REGISTER_PARTS = {"part_dff_rise", "part_dff_fall"}
 
 CELL_PATTERN = re.compile(r'\bcell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)')
 COMMENT_PATTERN = re.compile(r"/\*.*?\*/", re.S)
 PROOF_PASSED = "SAT proof finished - no model found: SUCCESS!"
+INDUCTION_PASSED = "Induction step proven: SUCCESS!"
 
 
 def library_cells(path):
@@ -61,12 +66,15 @@ def build_script(bases, flavour, libs, design, parts, mapped_verilog, mapped_jso
         ("AOI22xp5", "extract", "matched on its pattern",                  ["extract -map {pattern}", "chtype -map AOI22xp5 {cell}"]),
         ("MAJIxp5",  "extract", "matched on its pattern",                  ["extract -map {pattern}", "chtype -map MAJIxp5 {cell}"]),
         (None,       "techmap", "the rest lowered to generic gates",       ["techmap", "opt"]),
+        ("DFF",      "dfflibmap", "registers onto the flip-flops",         ["dfflibmap {registers}", "opt"]),
         ("XOR2xp5",  "chtype",  "$_XOR_ retyped, its pins match the cell", ["chtype -map $_XOR_ {cell}"]),
         ("INVx8",    "chtype",  "$_NOT_ retyped, its pins match the cell", ["chtype -map $_NOT_ {cell}"]),
         ("BUFx4f",   "insbuf",  "placed on every port-to-port connection", ["insbuf -buf {cell} A Y"]),
     ]
 
     lib_list = " ".join(quote(lib) for lib in libs)
+    registers = [lib for lib in libs if any(split_name(name)[0] in REGISTERS for name in library_cells(lib))]
+    present = bases | ({"DFF"} if registers else set())
     lines = [
         "# MAP",
         f"read_liberty -lib {lib_list}",
@@ -77,13 +85,14 @@ def build_script(bases, flavour, libs, design, parts, mapped_verilog, mapped_jso
     ]
     methods = []
     for base, method, reason, commands in steps:
-        if base is not None and base not in bases:
+        if base is not None and base not in present:
             continue
         lines += ["", f"# {base or 'generic'} by {method}, {reason}"]
         for command in commands:
             lines.append(command.format(
                 pattern=quote(SYNTH / f"pattern_{base}.v"),
                 cell=full_name(base, flavour) if base else "",
+                registers=" ".join(f"-liberty {quote(lib)}" for lib in registers),
             ))
         if base:
             methods.append(f"{base}: {method}")
@@ -105,10 +114,14 @@ def build_script(bases, flavour, libs, design, parts, mapped_verilog, mapped_jso
     lines += [f"rename {part} mapped_{part}" for part in parts]
     lines += [f"read_verilog {quote(design)}", "proc"]
     for part in parts:
+        # A register part is proved by induction over clock cycles from any state, after one cycle that loads
+        # both registers from the same input
+        sat = ("sat -verify -prove-asserts -tempinduct -seq 1 -set-init-undef -set-def-inputs -show-ports"
+               if part in REGISTER_PARTS else "sat -verify -prove-asserts -show-ports")
         lines += [
             f"miter -equiv -flatten -make_assert {part} mapped_{part} miter_{part}",
             f"select -assert-none miter_{part}/t:*_ASAP7_75t_*",
-            f"sat -verify -prove-asserts -show-ports miter_{part}",
+            f"{sat} miter_{part}",
         ]
     return "\n".join(lines) + "\n", "; ".join(methods)
 
@@ -225,7 +238,7 @@ def check_mapping(lib_paths, workdir, yosys="yosys", timeout=TIMEOUT):
     unused = sorted(library_names - set(types))
 
     # EQUIVALENCE
-    proofs = log_text.count(PROOF_PASSED)
+    proofs = log_text.count(PROOF_PASSED) + log_text.count(INDUCTION_PASSED)
     result["equivalent"] = run.returncode == 0 and proofs == len(parts)
 
     problems = []

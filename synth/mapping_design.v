@@ -34,3 +34,12 @@ module part_fa (input a, b, ci, output con, sn);
   assign con = ~(a & b | a & ci | b & ci);
   assign sn = ~(a ^ b ^ ci);
 endmodule
+
+// Registers, mapped by dfflibmap, which puts an inverter after QN
+module part_dff_rise (input clk, d, output reg q);
+  always @(posedge clk) q <= d;
+endmodule
+
+module part_dff_fall (input clk, d, output reg q);
+  always @(negedge clk) q <= d;
+endmodule
