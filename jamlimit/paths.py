@@ -14,6 +14,7 @@ from .files import write_file
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
+REGISTER_SCRIPT = ROOT / "sta" / "register.tcl"
 CORNER = "tt"
 LIMIT_PCT = 10.0       # OpenSTA against ngspice, per path and input edge
 FLAG_PCT = 5.0         # a net this far over max_transition in ngspice must be flagged
@@ -571,7 +572,7 @@ def run_sta(plan, folder, spef=None, sdf=None, command="sta"):
     return run
 
 
-def _read_sta_output(run, text, returncode):
+def _read_sta_output(run, text, returncode, tags=("calculated", "annotated")):
     counts = {}
     finished = False
     checks = None        # None outside the check report, else the open section or ""
@@ -617,7 +618,7 @@ def _read_sta_output(run, text, returncode):
         run.messages.append(f"OpenSTA stopped before the end of its script; log {run.log}")
     elif not checked:
         run.messages.append(f"OpenSTA printed no limit check report; log {run.log}")
-    for tag in ("calculated", "annotated"):
+    for tag in tags:
         for edge in EDGES:
             if finished and counts.get((tag, edge)) != 1:
                 run.messages.append(f"OpenSTA found {counts.get((tag, edge), 0)} {tag} paths for the {edge} "
@@ -1205,6 +1206,8 @@ def write_report(records, problems, path, run=""):
              "|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         sdf = "pass" if record["sdf_passed"] else ("fail" if record["sta_ps"] is not None else "")
+        if record["sdf_passed"] is None:
+            sdf = "not checked"
         error = "" if record["error_pct"] is None else f"{record['error_pct']:+.1f}"
         lines.append(f"| {record['name']} | {record['edge']} | {_cell(record.get('slew_ps'), 0)} | "
                      f"{'yes' if record['spef'] else 'no'} | {_cell(record['sta_ps'], 2)} | "
@@ -1234,6 +1237,335 @@ def write_report(records, problems, path, run=""):
     return write_file(path, "\n".join(line for line in lines if line is not None) + "\n")
 
 
+# REGISTER PATHS
+
+@dataclass
+class RegisterPath:
+    """CLK to QN of one flip-flop, through logic, into D of another on the same clock."""
+    name: str
+    launch: str                 # flip-flop cell
+    logic: list                 # Stages between QN and the capturing D, without side inputs
+    capture: str                # flip-flop cell
+    slew: float                 # ps at the clock port
+    load: float                 # fF on the capturing register's QN
+    over_limit: bool = False
+    spef: bool = False
+
+    @property
+    def cells(self):
+        return list(dict.fromkeys([self.launch] + [stage.cell for stage in self.logic] + [self.capture]))
+
+    def instances(self):
+        """(instance, cell, input pin, output pin) along the path, the capturing register last."""
+        items = [("u1", self.launch, CLOCK_PIN, REGISTER_OUTPUT)]
+        items += [(f"u{k + 2}", stage.cell, stage.input, stage.output) for k, stage in enumerate(self.logic)]
+        return items + [(f"u{len(self.logic) + 2}", self.capture, DATA_PIN, REGISTER_OUTPUT)]
+
+
+CLOCK_PIN, DATA_PIN, REGISTER_OUTPUT = "CLK", "D", "QN"
+REGISTER_PERIOD = 10000.0   # ps, long enough that no check of the capturing register concerns the gate
+
+
+def register_paths():
+    return [RegisterPath("r1", "DFFHQNx1_ASAP7_75t_R", [Stage(INV.cell, "A", "Y")], "DFFHQNx1_ASAP7_75t_R",
+                         slew=40, load=INV_LOAD)]
+
+
+def _register_record(path, edge, messages, **values):
+    stages = "; ".join(f"{cell} {pin} to {output}" for _, cell, pin, output in path.instances()[:-1])
+    record = {"name": path.name, "edge": edge, "judged": True, "over_limit": False,
+              "description": (f"{stages}; into {path.capture} D on the same clock; {path.load:g} fF on its QN, "
+                              f"{path.slew:g} ps at the clock; the edge is the launching QN's, the delay the data "
+                              "arrival at D from the clock's 50 % crossing"),
+              "output_edge": None, "sta_ps": None, "spice_ps": None, "error_pct": None, "passed": False,
+              "spef": False, "sdf_passed": None, "sdf_worst_ps": None, "stages": [], "nets": [],
+              "cells": path.cells, "drivers": [cell for _, cell, _, _ in path.instances()[:-1]],
+              "receivers": [cell for _, cell, _, _ in path.instances()[1:]], "messages": list(messages)}
+    record.update(values)
+    return record
+
+
+def _register_plan(path, lib_dirs):
+    found, missing = find_libraries(lib_dirs, path.cells)
+    if missing:
+        raise PathError("; ".join(missing.values()))
+    cells = {}
+    for cell, file in found.items():
+        try:
+            cells[cell] = shipped.read_cell(file, cell)
+        except shipped.ShippedError as error:
+            raise PathError(f"cannot read {file}: {error}") from None
+    _check_headers(cells)
+    for cell in (path.launch, path.capture):
+        pins = cells[cell].pins
+        if not (pins.get(CLOCK_PIN) and pins.get(DATA_PIN) and pins.get(REGISTER_OUTPUT)):
+            raise PathError(f"{cell} has no {CLOCK_PIN}, {DATA_PIN} and {REGISTER_OUTPUT} pins")
+    senses = [_sense(f"u{k + 2}", stage.cell, stage.input, stage.output, stage.sides, cells[stage.cell])
+              for k, stage in enumerate(path.logic)]
+    if any(stage.sides or stage.fanout for stage in path.logic):
+        raise PathError(f"{path.name}: the register bench ties no side input and takes no fan-out")
+    return found, cells, senses
+
+
+def _register_edges(senses, edge):
+    """Edge of each net after the launching QN's edge: QN, then each logic stage's output."""
+    edges = [edge]
+    for sense in senses:
+        edges.append(FLIP[edges[-1]] if sense == "negative_unate" else edges[-1])
+    return edges
+
+
+def _register_verilog(path, file):
+    count = len(path.logic)
+    nets = [f"n{j + 1}" for j in range(count + 1)]
+    lines = [f"module {path.name} (in, d, out);", "  input in, d;", "  output out;", f"  wire {', '.join(nets)};",
+             f"  {path.launch} u1 (.{CLOCK_PIN}(in), .{DATA_PIN}(d), .{REGISTER_OUTPUT}(n1));"]
+    for k, stage in enumerate(path.logic):
+        lines.append(f"  {stage.cell} u{k + 2} (.{stage.input}({nets[k]}), .{stage.output}({nets[k + 1]}));")
+    lines += [f"  {path.capture} u{count + 2} (.{CLOCK_PIN}(in), .{DATA_PIN}({nets[-1]}), .{REGISTER_OUTPUT}(out));",
+              "endmodule"]
+    Path(file).write_text("\n".join(lines) + "\n")
+
+
+def run_register_sta(path, libraries, cells, folder, command="sta"):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog, log = folder / f"{path.name}.v", folder / "sta.log"
+    log.unlink(missing_ok=True)
+    _register_verilog(path, verilog)
+    run = StaRun([], {}, log, folder / f"{path.name}.sdf")
+    if shutil.which(command) is None:
+        run.messages.append(f"{command} (OpenSTA) is not on PATH")
+        return run
+    header = cells[path.launch].header
+    time_scale, cap_scale = header.units["time"][0], header.units["capacitance"][0]
+    capture = f"u{len(path.logic) + 2}"
+    values = {"jl_liberty": _tcl_list([libraries[cell] for cell in path.cells]), "jl_verilog": _tcl(verilog),
+              "jl_top": path.name, "jl_clock": "in", "jl_data": "d", "jl_output": "out",
+              "jl_period": spice.number(REGISTER_PERIOD * 1e-12 / time_scale),
+              "jl_slew": spice.number(path.slew * 1e-12 / time_scale),
+              "jl_load": spice.number(path.load * 1e-15 / cap_scale),
+              "jl_launch": f"u1/{REGISTER_OUTPUT}", "jl_capture": f"{capture}/{DATA_PIN}"}
+    script = folder / "run.tcl"
+    script.write_text("".join(f"set {key} {value}\n" for key, value in values.items())
+                      + f"source {_tcl(REGISTER_SCRIPT)}\n")
+    try:
+        done = subprocess.run([command, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                              capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        run.messages.append(f"OpenSTA timed out after {STA_TIMEOUT} s")
+        return run
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    _read_sta_output(run, text, done.returncode, tags=("calculated",))
+    return run
+
+
+def register_sta_delays(path, run, senses, time_scale):
+    """Data arrival at the capturing D per launching QN edge, and the delay and slew of each stage."""
+    results, messages = {}, []
+    expected = [f"u1/{REGISTER_OUTPUT}"]
+    for name, _, pin, output in path.instances()[1:-1]:
+        expected += [f"{name}/{pin}", f"{name}/{output}"]
+    expected.append(f"u{len(path.logic) + 2}/{DATA_PIN}")
+    for edge in EDGES:
+        points = run.points.get(("calculated", edge), [])
+        pins = [point[0] for point in points]
+        if pins != expected:
+            messages.append(f"OpenSTA's path for the {edge} QN edge runs through {pins}, not {expected}")
+            continue
+        edges = [edge] + [item for net_edge in _register_edges(senses, edge)[1:] for item in (net_edge, net_edge)]
+        edges.insert(1, edge)
+        for (pin, mark, _, _), want in zip(points, edges):
+            if mark != want:
+                messages.append(f"OpenSTA has a {mark} at {pin} for the {edge} QN edge, not a {want}")
+        # Arrivals count from the clock's edge at the port, so the first stage is the arrival at QN
+        arrivals = [0.0] + [points[2 * k][2] for k in range(len(path.logic) + 1)]
+        stages = [arrivals[k + 1] - arrivals[k] for k in range(len(path.logic) + 1)]
+        slews = [points[2 * k][3] * time_scale * 1e12 for k in range(len(path.logic) + 1)]
+        results[edge] = {"edge": edge, "output_edge": points[-1][1], "delay_ps": points[-1][2], "stages": stages,
+                         "slews": slews}
+    return results, messages
+
+
+def register_deck(path, cells, netlists, senses, sta):
+    """The path in ngspice: QN of the launching register set low by .ic, its D at the level that raises QN at
+    the first clock edge and lowers it at the second."""
+    from . import sequential   # it builds on characterise, which this module also imports
+
+    header = cells[path.launch].header
+    vdd = header.nom_voltage
+    shape, levels = characterise.waveform_shape(header)
+    slew = path.slew * 1e-12
+    ramp = shape[-1] * slew
+    delay = max(result["delay_ps"] for result in sta.values()) * 1e-12
+    transition = max(max(result["slews"]) for result in sta.values()) * 1e-12
+    half = _series(WINDOW_MARGIN * (ramp + delay + 2 * transition))
+    t0 = 0.05 * half
+    ta = t0 + half
+    tb = ta + ramp
+    t1 = tb + ramp + half / 2
+    stop = t1 + half
+    step = stop / STEPS
+
+    def ramp_points(start, low):
+        return [f"{spice.number(start + a * slew)} {spice.number(vdd * (low + (1 - 2 * low) * v))}"
+                for a, v in zip(shape, levels)]
+
+    clock = ["0 0"] + ramp_points(t0, 0) + ramp_points(tb, 1) + ramp_points(t1, 0)
+    # QN rises where the captured D gives 1, so D starts at the level that does
+    launch_netlist = netlists[path.launch][1]
+    nodes, inverting = sequential.output_gate(launch_netlist, REGISTER_OUTPUT)
+    gate = (1 if inverting else 0) * vdd
+    data_rise = 0 if "!" in _next_state(cells[path.launch]) else 1
+    data = ["0", spice.number(data_rise * vdd)] + [
+        item for point in ramp_points(ta, data_rise) for item in point.split()]
+
+    count = len(path.logic)
+    nets = [f"n{j + 1}" for j in range(count + 1)]
+    instances = [(name, cell, pin, output) for name, cell, pin, output in path.instances()]
+    lines = []
+    for k, (name, cell, pin, output) in enumerate(instances):
+        connections = {pin: "in" if k == 0 else nets[k - 1], output: nets[k] if k < count + 1 else "out"}
+        if cell in (path.launch, path.capture):
+            connections = {CLOCK_PIN: "in", DATA_PIN: "d" if k == 0 else nets[-1],
+                           REGISTER_OUTPUT: nets[0] if k == 0 else "out"}
+        lines.append(_instance_line(name, cell, connections, {}, netlists[cell][1]))
+    lines.append(f"Vd d 0 PWL({' '.join(data)})")
+    lines.append(".ic " + " ".join(f"v(xu1.{node})={spice.number(gate)}" for node in nodes))
+
+    control = [f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}"]
+    names = []
+    for tag, qn_edge, after in (("r", "rise", t0), ("f", "fall", t1)):
+        edges = _register_edges(senses, qn_edge)
+        control.append(_delay_measure(f"d{tag}", "in", "rise", nets[-1], edges[-1], header, vdd, after))
+        control.append(_delay_measure(f"s1{tag}", "in", "rise", nets[0], edges[0], header, vdd, after))
+        names += [f"d{tag}", f"s1{tag}"]
+        for j in range(1, count + 1):
+            control.append(_delay_measure(f"s{j + 1}{tag}", nets[j - 1], edges[j - 1], nets[j], edges[j], header,
+                                          vdd, after))
+            names.append(f"s{j + 1}{tag}")
+        for j in range(count + 1):
+            control.append(_slew_measure(f"t{j + 1}{tag}", nets[j], edges[j], header, vdd, after))
+            names.append(f"t{j + 1}{tag}")
+        control.append(f"meas tran q{tag} find v({nets[0]}) at={spice.number(after)}")
+        names.append(f"q{tag}")
+    control.append(f"let ended = time[length(time)-1]/{spice.number(stop)}")
+    names.append("ended")
+    control += [f'echo "JLM {name} $&{name}"' for name in names]
+    deck = spice.render(
+        "path.sp", job=path.name, models=kit.model_file(CORNER),
+        netlists="\n".join(f'.include "{netlists[cell][0]}"' for cell in path.cells),
+        temp=spice.number(header.nom_temperature), vdd=spice.number(vdd), source=" ".join(clock),
+        cells="\n".join(lines), wires="", loads=f"Cout out 0 {spice.number(path.load * 1e-15)}",
+        saves=" ".join(f"v({node})" for node in ["in"] + nets), control="\n".join(control + ['echo "JLEND"', "quit"]))
+    return deck, control, names
+
+
+def _next_state(cell):
+    """next_state of a written register, read from its file, since the Liberty reader keeps no ff group."""
+    match = re.search(r'next_state\s*:\s*"([^"]*)"', Path(cell.path).read_text())
+    if not match:
+        raise PathError(f"{cell.path}: no next_state for {cell.cell}")
+    return match.group(1)
+
+
+def simulate_register_path(path, cells, senses, sta, folder, cache):
+    from . import sequential
+
+    folder = Path(folder).resolve()
+    netlists = {}
+    for cell in path.cells:
+        base, flavour = sets.split_name(cell)
+        netlists[cell] = kit.prepare(base, flavour, folder.parent / "netlist")
+    deck, control, names = register_deck(path, cells, netlists, senses, sta)
+    includes = [kit.model_file(CORNER), kit.osdi_file()] + [netlists[cell][0] for cell in path.cells]
+    point = spice.Point(path.name, deck, {}, control, names, includes)
+    results, _ = spice.simulate([point], folder, spice.Cache(cache), f"path {path.name}")
+    result = results[0]
+    reason = sequential.aborted(result)
+    vdd = cells[path.launch].header.nom_voltage
+    measured = {}
+    for edge in EDGES:
+        tag = edge[0]
+        messages = [f"ngspice: {reason}; log under {folder}"] if reason else []
+        missing = [name for name in result.failed if name.endswith(tag) and name != "ended"]
+        if missing:
+            messages.append(f"ngspice measure failed: {', '.join(missing)}; log under {folder}")
+        before = result.values.get(f"q{tag}")
+        start = 0.0 if edge == "rise" else vdd
+        if before is not None and abs(before - start) > SETTLE * vdd:
+            messages.append(f"the launching QN is {before:.4g} V before its {edge}, not {start:g} V")
+
+        def picoseconds(name):
+            return None if name not in result.values else result.values[name] * 1e12
+
+        count = len(path.logic)
+        measured[edge] = {"edge": edge, "output_edge": _register_edges(senses, edge)[-1],
+                          "delay_ps": None if reason else picoseconds(f"d{tag}"),
+                          "stages": [picoseconds(f"s{k + 1}{tag}") for k in range(count + 1)],
+                          "slews": [picoseconds(f"t{j + 1}{tag}") for j in range(count + 1)], "messages": messages}
+    return measured
+
+
+def run_register_path(path, lib_dirs, workdir, cache=None, written=None):
+    """Two records, one per edge of the launching QN; the delay is the data arrival at the capturing D."""
+    folder = Path(workdir).resolve() / path.name
+    absent = [cell for cell in path.cells if written is not None and cell not in written]
+    if absent:
+        return [_register_record(path, edge, [f"not judged: {', '.join(absent)} not in the written library"],
+                                 judged=False) for edge in EDGES]
+    try:
+        libraries, cells, senses = _register_plan(path, lib_dirs)
+        run = run_register_sta(path, libraries, cells, folder / "sta")
+    except (PathError, logic.LogicError, OSError) as error:
+        return [_register_record(path, edge, [str(error)]) for edge in EDGES]
+    if run.messages:
+        return [_register_record(path, edge, run.messages) for edge in EDGES]
+    header = cells[path.launch].header
+    sta, messages = register_sta_delays(path, run, senses, header.units["time"][0])
+    if messages:
+        return [_register_record(path, edge, messages) for edge in EDGES]
+    try:
+        measured = simulate_register_path(path, cells, senses, sta, folder / "spice", cache or Path(workdir) / "cache")
+    except (PathError, kit.KitError, spice.SpiceError, ValueError) as error:
+        return [_register_record(path, edge, [f"ngspice: {error}"], sta_ps=sta[edge]["delay_ps"]) for edge in EDGES]
+
+    records = []
+    instances = path.instances()
+    for edge in EDGES:
+        error, within, messages = compare(sta[edge], measured[edge])
+        nets, net_messages = [], []
+        edges = _register_edges(senses, edge)
+        for j, (name, cell, _, output) in enumerate(instances[:-1]):
+            receiver_cell, receiver_pin = instances[j + 1][1], instances[j + 1][2]
+            limits = [pin.max_transition for pin in (cells[cell].pins[output], cells[receiver_cell].pins[receiver_pin])
+                      if pin.max_transition is not None]
+            transition = measured[edge]["slews"][j]
+            if not limits or transition is None:
+                net_messages.append(f"net n{j + 1} has no limit or no ngspice transition")
+                continue
+            limit = min(limits) * header.units["time"][0] * 1e12
+            flags = sorted({check for pin in (f"{name}/{output}", f"{instances[j + 1][0]}/{receiver_pin}")
+                            for check in run.flags.get(pin, [])})
+            over = over_limit(transition, limit)
+            nets.append({"net": f"n{j + 1}", "edge": edges[j], "spice_ps": transition, "limit_ps": limit,
+                         "over": over, "flags": flags})
+            if over and not flags:
+                net_messages.append(f"net n{j + 1} reaches {transition:.1f} ps in ngspice against a max_transition "
+                                    f"of {limit:g} ps, and OpenSTA does not flag it")
+        stages = [{"instance": name, "cell": cell, "sta_ps": sta[edge]["stages"][k],
+                   "spice_ps": measured[edge]["stages"][k], "sta_slew_ps": sta[edge]["slews"][k],
+                   "spice_slew_ps": measured[edge]["slews"][k]} for k, (name, cell, _, _) in enumerate(instances[:-1])]
+        messages = measured[edge]["messages"] + messages + net_messages
+        passed = within and not measured[edge]["messages"] and not net_messages
+        records.append(_register_record(path, edge, messages, output_edge=sta[edge]["output_edge"],
+                                        sta_ps=sta[edge]["delay_ps"], spice_ps=measured[edge]["delay_ps"],
+                                        error_pct=error, passed=passed, stages=stages, nets=nets,
+                                        slew_ps=float(path.slew)))
+    return records
+
+
 # COMMAND
 
 def written_cells(build):
@@ -1259,6 +1591,8 @@ def run_set(set_name, lib_dirs=None, run=""):
     if header is None:
         raise PathError(f"no written library in {', '.join(str(folder) for folder in lib_dirs)}")
     records = run_paths(lib_dirs, sample_paths(header), build / "paths", ROOT / "build" / "cache", written)
+    for path in register_paths():
+        records += run_register_path(path, lib_dirs, build / "paths", ROOT / "build" / "cache", written)
     problems = coverage(records, written)
     passed = not problems and all(record["passed"] for record in records if record["judged"])
     write_file(build / "paths.json", json.dumps({"records": records, "problems": problems, "passed": passed},
