@@ -17,7 +17,7 @@ UNSEEN_MEDIAN_PCT = 25.0
 NOT_BUILT = {
     "corner:ff": "the FF corner is for the next release",
     "corner:ss": "the SS corner is for the next release",
-    "cells:seq": "the SEQ flip-flops are for the next release",
+    "seq:constraints": "setup, hold and pulse width of the flip-flops are not written yet",
     "study:current": "the output-current study is not built yet",
     "current:rule_file": "no current-density rule file has been supplied",
     "peer:charlib": "the CharLib comparison is not built yet",
@@ -228,7 +228,7 @@ def wire_items(study, set_name):
             record = records.get(name)
             if record is None or "error" in record or not record.get("pins"):
                 items.append(Item(key, False, "no wire record" if record is None else
-                                  record.get("error", "no output pin studied")))
+                                  record.get("error", record.get("not_studied", "no output pin studied"))))
                 continue
             for pin, entry in sorted(record["pins"].items()):
                 if "error" in entry:

@@ -703,8 +703,14 @@ def spef_check(job, case, layer, length, folder, written_lib):
 
 # SET
 
+NOT_STUDIED = "its cell bench drives a combinational input, and a flip-flop's clock bench is not in the study yet"
+
+
 def study_cell(result, build, cache, written_lib=None, setrc=None):
     record = {"cell": result["cell"], "corner": result["corner"], "job_run": result.get("run"), "pins": {}}
+    if sets.split_name(result["cell"])[0] in sets.REGISTERS:
+        record["not_studied"] = NOT_STUDIED
+        return record
     try:
         job = make_job(result, build, cache)
     except (kit.KitError, shipped.ShippedError, ValueError, OSError) as error:
@@ -917,12 +923,14 @@ def write_report(record, path):
              f"The study ran {cost['points']} ngspice points in {cost['core_seconds']:.0f} core-seconds, and "
              f"{cost['cached']} more came from the cache.", ""]
     if record["set"] == "sample":
-        lines += ["CI runs the whole study on the sample set, which is its cut of five cell-flavours. The library "
-                  "set runs by the same command, `jamlimit wire --set library`, outside CI.", ""]
+        lines += ["CI runs the whole study on the sample set, which is its cut of the combinational cell-flavours. "
+                  "The library set runs by the same command, `jamlimit wire --set library`, outside CI.", ""]
     lines += formula_markdown(record["formula"]) + [""]
     lines += prediction_markdown(record) + [""]
     lines += longest_markdown(record) + [""]
     notes = [f"- {cell['cell']}: {cell['error']}" for cell in record["cells"] if "error" in cell]
+    notes += [f"- {cell['cell']}: not studied, because {cell['not_studied']}" for cell in record["cells"]
+              if "not_studied" in cell]
     notes += [f"- {cell['cell']}/{pin}: {entry['error']}" for cell, pin, entry in _pins(record) if "error" in entry]
     for cell, pin, entry in _pins(record):
         notes += [f"- {cell['cell']}/{pin} {row['layer']} {row['length']:g} um {row['edge']}: {row['failed']}"
@@ -966,7 +974,7 @@ def unfinished(record):
 
 
 def summary_lines(record):
-    lines = []
+    lines = [f"not studied {cell['cell']}: {cell['not_studied']}" for cell in record["cells"] if "not_studied" in cell]
     summary = record["formula"].get("summary")
     if summary:
         lines.append(f"formula against the {SEGMENTS}-segment ladder: worst {summary['worst_pct']:+.2f} %, median "
