@@ -302,9 +302,23 @@ def clock_point(job, arc_state, slew, load, expected=None, other_load=None, tigh
     t0, ta, tb, t1, stop, step = window(job, arc_state, slew, load, expected, tight)
     params = {"sl": spice.number(slew * job.time_scale), "cl": spice.number(load * job.cap_scale),
               "t0": spice.number(t0), "ta": spice.number(ta), "tb": spice.number(tb), "t1": spice.number(t1)}
-    clock, out = state.related, state.output
-    vdd = job.vdd
-    active = state.active
+    control = clock_control(job, state, t0, ta, t1, stop, step)
+    deck = _render(job, arc_state, f"{state.label} slew {slew:g} load {load:g}", params,
+                   _sources(job, state, ["t0", "tb", "t1"], ["ta"], state.levels["rise"]),
+                   ch._loads(job, state, other_load), _state_lines(arc_state, 0, job.vdd), saves(job), control)
+    name = (f"{state.label} {slew:g} {load:g}" + ("" if other_load is None else f" others {other_load:g}")
+            + (" tight" if tight else ""))
+    return spice.Point(name, deck, params, control, list(MEASURES), job.includes)
+
+
+def saves(job):
+    return " ".join(f"v({pin.name})" for pin in list(job.lib.inputs()) + list(job.lib.outputs()))
+
+
+def clock_control(job, state, t0, ta, t1, stop, step):
+    """Measures of QN's rise after the active edge at t0 and its fall after the one at t1, with QN's level
+    before each edge and after it has settled."""
+    clock, out, active = state.related, state.output, state.active
     control = [f"tran {spice.number(step)} {spice.number(stop)} 0 {spice.number(step)}"]
     for tag, out_edge, after, settled in (("1", "rise", t0, ta), ("2", "fall", t1, stop - 2 * step)):
         delay_at = f" td={spice.number(after)}"
@@ -320,15 +334,7 @@ def clock_point(job, arc_state, slew, load, expected=None, other_load=None, tigh
             f"targ v({out}) val={end}{delay_at} {out_edge}=1",
             f"meas tran e{tag} find v({out}) at={spice.number(settled)}"]
     control += _ended(stop)
-    control += [f'echo "JLM {name} $&{name}"' for name in MEASURES]
-    deck = _render(job, arc_state, f"{state.label} slew {slew:g} load {load:g}", params,
-                   _sources(job, state, ["t0", "tb", "t1"], ["ta"], state.levels["rise"]),
-                   ch._loads(job, state, other_load), _state_lines(arc_state, 0, vdd),
-                   " ".join(f"v({pin.name})" for pin in list(job.lib.inputs()) + list(job.lib.outputs())),
-                   control)
-    name = (f"{state.label} {slew:g} {load:g}" + ("" if other_load is None else f" others {other_load:g}")
-            + (" tight" if tight else ""))
-    return spice.Point(name, deck, params, control, list(MEASURES), job.includes)
+    return control + [f'echo "JLM {name} $&{name}"' for name in MEASURES]
 
 
 def _ended(stop):
@@ -347,17 +353,18 @@ def aborted(result):
 
 def clock_values(job, arc_state, result):
     """The four table values of one point, or None and the reason: a run that ended early, a state that was
-    not set before an edge, or an output that did not settle."""
+    not set before an edge, an output that did not settle, or a failed measure."""
     reason = aborted(result)
     if reason:
         return None, reason
-    if result.failed:
-        return None, f"measure failed: {', '.join(result.failed)}"
     vdd = job.vdd
+    # A state that was not set is named before the measures that it made fail
     for tag, level, what in (("q1", 0.0, "before the first active edge"), ("e1", vdd, "after the first edge"),
                              ("q2", vdd, "before the second active edge"), ("e2", 0.0, "after the second edge")):
-        if abs(result.values[tag] - level) > ch.SETTLE * vdd:
+        if tag in result.values and abs(result.values[tag] - level) > ch.SETTLE * vdd:
             return None, f"QN is {result.values[tag]:.4g} V {what}, not {level:g} V"
+    if result.failed:
+        return None, f"measure failed: {', '.join(result.failed)}"
     scale = job.time_scale
     return {"cell_rise": result.values["d1"] / scale, "rise_transition": result.values["s1"] / scale,
             "cell_fall": result.values["d2"] / scale, "fall_transition": result.values["s2"] / scale}, None
