@@ -1,10 +1,13 @@
 import copy
+from pathlib import Path
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from jamlimit import liberty, shipped
+
+CASES = Path(__file__).parent / "cases"
 
 INVERTER = "INVx8_ASAP7_75t_R"
 SLEWS = [5.0, 40.0, 320.0]
@@ -172,3 +175,49 @@ def test_cell_missing_with_outputs_loaded_apart_is_refused(inverter_lib, tmp_pat
         with pytest.raises(liberty.LibertyError, match="other outputs"):
             liberty.write(result, inverter_lib, target, "unit")
         assert not target.exists()
+
+
+# FLIP-FLOPS
+
+def register_result():
+    result = inverter_result()
+    state = result["states"][0]
+    state.update(state="QN.CLK", output="QN", related="CLK", sense="non_unate", timing_type="rising_edge")
+    result.update(cell="CASEDFF_ASAP7_75t_R", capacitance={"CLK": {"rise": 0.4, "fall": 0.41},
+                                                           "D": {"rise": 0.5, "fall": 0.49}},
+                  limits={"QN": {"pin": "QN", "max_capacitance": 400.0, "verification": {"passed": True}}},
+                  register={"variables": ["IQN", "IQNN"], "clocked_on": "CLK", "next_state": "!D",
+                            "clock_pins": ["CLK"],
+                            "table_variables": ["input_net_transition", "total_output_net_capacitance"]})
+    return result
+
+
+def test_register_written_with_its_ff_group_and_clock(tmp_path):
+    lib = shipped.read_cell(CASES / "sequential_dff.lib", "CASEDFF_ASAP7_75t_R")
+    path = liberty.write(register_result(), lib, tmp_path / "dff.lib", "unit")
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    [ff] = cell.get_groups("ff")
+    assert ff.args == ["IQN", "IQNN"]
+    assert str(ff["clocked_on"]).strip('"') == "CLK" and str(ff["next_state"]).strip('"') == "!D"
+    pins = {group.args[0]: group for group in cell.get_groups("pin")}
+    assert str(pins["CLK"]["clock"]) == "true" and "clock" not in pins["D"]
+    [timing] = pins["QN"].get_groups("timing")
+    assert str(timing["timing_type"]) == "rising_edge" and str(timing["timing_sense"]) == "non_unate"
+    assert str(pins["QN"]["function"]).strip('"') == "IQN"
+
+
+def test_register_template_takes_the_shipped_variables(tmp_path):
+    lib = shipped.read_cell(CASES / "sequential_dff.lib", "CASEDFF_ASAP7_75t_R")
+    result = register_result()
+    result["register"]["table_variables"] = ["input_net_transition", "total_output_net_capacitance"]
+    text = liberty.write(result, lib, tmp_path / "same.lib", "unit").read_text()
+    assert "lu_table_template (delay_template_3x3) {" in text
+    result["register"]["table_variables"] = ["total_output_net_capacitance", "input_net_transition"]
+    text = liberty.write(result, lib, tmp_path / "swapped.lib", "unit").read_text()
+    assert "variable_1 : total_output_net_capacitance;" in text
+    assert "delay_template_3x3 " not in text and "(delay_template_3x3)" not in text
+
+
+def test_combinational_cell_has_no_ff_group_or_clock(inverter_lib, tmp_path):
+    text = liberty.write(inverter_result(), inverter_lib, tmp_path / "inv.lib", "unit").read_text()
+    assert "ff (" not in text and "clock :" not in text and "timing_type : combinational;" in text

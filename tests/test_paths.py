@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import kit, paths, shipped, table
+from jamlimit import kit, paths, sets, shipped, table
 
 CASES = Path(__file__).parent / "cases"
 INV, BUF, XOR, ADDER = "INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"
@@ -441,3 +441,81 @@ def test_path_delay_matches_the_characterisation_deck(tmp_path):
     slews = {record["edge"]: record["stages"][0]["spice_slew_ps"] for record in records}
     assert slews["rise"] == pytest.approx(values["fall_transition"], rel=0.02)
     assert slews["fall"] == pytest.approx(values["rise_transition"], rel=0.02)
+
+
+# REGISTER PATHS
+
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+# Both written by jamlimit run --set sample, so that ngspice can be held to them
+REGISTER_LIBS = {FLOP: CASES / f"paths_{FLOP}.lib",
+                 INV: Path(__file__).parent.parent / "samples" / "INVx8_ASAP7_75t_R.tt.lib"}
+
+
+def register_path(slew=40):
+    return paths.RegisterPath("launch", FLOP, [paths.Stage(INV, "A", "Y")], FLOP, slew=slew, load=5.76)
+
+
+def test_register_arrival_is_the_sum_of_its_arcs(tmp_path):
+    path = register_path()
+    libraries, cells, senses = paths._register_plan(path, REGISTER_LIBS)
+    run = paths.run_register_sta(path, libraries, cells, tmp_path / "sta")
+    assert run.messages == []
+    sta, messages = paths.register_sta_delays(path, run, senses, 1e-12)
+    assert messages == []
+    flop, inverter = cells[FLOP], cells[INV]
+    clock_arc = flop.pins["QN"].arcs[0].tables
+    inverter_arc = inverter.pins["Y"].arcs[0].tables
+
+    # OpenSTA loads a net with the receiver's capacitance for the edge that it sees
+    def capacitance(cell, pin, edge):
+        text = Path(REGISTER_LIBS[cell]).read_text().split(f"pin ({pin})")[1]
+        return float(re.search(rf"{edge}_capacitance : ([0-9.]+);", text).group(1))
+
+    for edge in paths.EDGES:
+        after = paths.FLIP[edge]
+        delay, transition = clock_arc[f"cell_{edge}"], clock_arc[f"{edge}_transition"]
+        load = capacitance(INV, "A", edge)
+        first = table.bilinear(delay.index_1, delay.index_2, delay.values, 40.0, load)
+        slew = table.bilinear(transition.index_1, transition.index_2, transition.values, 40.0, load)
+        delay = inverter_arc[f"cell_{after}"]
+        second = table.bilinear(delay.index_1, delay.index_2, delay.values, slew, capacitance(FLOP, "D", after))
+        assert sta[edge]["stages"] == pytest.approx([first, second], abs=1e-3)
+        assert sta[edge]["delay_ps"] == pytest.approx(first + second, abs=1e-3)
+        assert sta[edge]["output_edge"] == after
+
+
+def test_register_path_against_ngspice(tmp_path):
+    records = paths.run_register_path(register_path(), REGISTER_LIBS, tmp_path, tmp_path / "cache")
+    assert [record["edge"] for record in records] == ["rise", "fall"]
+    for record in records:
+        assert record["passed"], record["messages"]
+        assert abs(record["error_pct"]) <= paths.LIMIT_PCT
+        assert record["drivers"] == [FLOP, INV] and record["receivers"] == [INV, FLOP]
+        assert [net["net"] for net in record["nets"]] == ["n1", "n2"]
+    # QN rises at the first edge, so the capturing D falls
+    assert [record["output_edge"] for record in records] == ["fall", "rise"]
+    assert paths.coverage(records, {FLOP, INV}) == []
+
+
+def test_register_path_through_an_unwritten_cell_is_not_judged(tmp_path):
+    records = paths.run_register_path(register_path(), REGISTER_LIBS, tmp_path, tmp_path / "cache", written={INV})
+    assert all(not record["judged"] for record in records)
+    assert FLOP in records[0]["messages"][0]
+
+
+def test_register_path_without_its_library_fails(tmp_path):
+    records = paths.run_register_path(register_path(), {INV: REGISTER_LIBS[INV]}, tmp_path, tmp_path / "cache")
+    assert all(record["judged"] and not record["passed"] for record in records)
+    assert f"no library for {FLOP}" in records[0]["messages"][0]
+
+
+def test_register_deck_sets_the_launching_state(tmp_path):
+    path = register_path()
+    libraries, cells, senses = paths._register_plan(path, REGISTER_LIBS)
+    netlists = {cell: kit.prepare(*sets.split_name(cell), tmp_path / "netlist") for cell in path.cells}
+    sta = {edge: {"delay_ps": 90.0, "slews": [50.0, 12.0]} for edge in paths.EDGES}
+    deck, _, names = paths.register_deck(path, cells, netlists, senses, sta)
+    assert re.search(r"^\.ic v\(xu1\.N_M11_g\)=0\.7 v\(xu1\.N_M23_g\)=0\.7$", deck, re.M)
+    # D of the launching register starts low, so that QN rises at the first edge
+    assert re.search(r"^Vd d 0 PWL\(0 0 ", deck, re.M)
+    assert {"qr", "qf", "ended"} <= set(names)

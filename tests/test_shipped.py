@@ -157,3 +157,12 @@ def test_kit_lookup(tmp_path, monkeypatch):
 def test_no_matching_file(tmp_path):
     with pytest.raises(ShippedError, match=r"no file matches asap7sc7p5t_INVBUF_RVT_TT_nldm_\*\.lib"):
         shipped_path(tmp_path, "INVx8", "R", "tt")
+
+
+def test_backslash_line_break_inside_a_string():
+    # The SEQ files' ICG cells break statetable strings with a backslash, which once read as an open string
+    path = CASES / "sequential_dff.lib"
+    assert '\\\n' in path.read_text()
+    cell = read_cell(path, "CASEDFF_ASAP7_75t_R")
+    assert cell.pins["QN"].arcs[0].timing_type == "rising_edge"
+    assert cell.pins["CLK"].direction == "input"
