@@ -176,3 +176,43 @@ Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, 
    * - R19
      - Whole-swing pin capacitance puts the timed paths up to 14 % slow in OpenSTA.
      - the written capacitance above; ``tests/test_measure.py`` (a Miller input by hand: 2.5 fF rising and 3.5 fF falling); the timed-path gate in CI, ``jamlimit:paths`` verdicts
+
+Flip-flops (R22 to R26)
+-----------------------
+
+The fourth review worked the flip-flop section of the plan with its own ngspice runs before any of it was built. This issue builds the clock-to-QN arcs, the pin capacitances and QN's limit. Setup, hold and pulse width follow in the next issue, and the findings about them wait for it under ``jamlimit:seq:constraints``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R22
+     - One flip-flop at one corner has 224 bisected points, more than 6,000 transients with refinement, up to 2.4 hours in one session.
+     - high
+     - The state is set by ``.ic`` on the gate net of QN's output stage, which took 40 % fewer time points than a set-up clock cycle on the two corner points tried, and the step follows the output transition with a cap from the latch's own speed. DFFHQNx1_R joins the sample and its job starts first. The constraint searches, with their secant steps and no refinement by default, are not built yet.
+     - ``tests/test_sequential.py`` (``test_state_by_ic_takes_fewer_time_points_than_a_set_up_cycle``); points and core-seconds of each flip-flop job in ``doc/performance.md``
+   * - R23
+     - Signoff's "disturbed 30 % short" gives more margin for a negative constraint.
+     - medium
+     - Waits for the constraints. Signoff notes that the written flip-flop leaves out setup and hold of D.
+     - ``jamlimit:seq:constraints``
+   * - R24
+     - Near zero the 30 % band is smaller than the criterion's spread.
+     - medium
+     - Waits for the constraints.
+     - ``jamlimit:seq:constraints``
+   * - R25
+     - At FF the SIMPLE RVT lookup finds two names for one file.
+     - medium
+     - Part of the corners' issue, not of this one.
+     - the corners' issue
+   * - R26
+     - The operating point puts QN at VDD whatever D is, so a bench without a set-up step reads every D-low point as captured.
+     - low
+     - Every run sets QN low by ``.ic`` and checks QN before each edge, and a point whose QN is not at the set level fails with that reason. A run that ngspice aborts keeps its data up to the abort, so each point echoes the share of its window that it reached, and one short of its stop fails as aborted. The pulse-width bench of the next issue takes the same bench.
+     - ``tests/test_sequential.py``: ``test_state_is_set_before_the_edge_with_d_low`` (DFFLQNx1_R with D low: QN is low before the edge with ``.ic`` and at VDD without it, and that point fails), ``test_aborted_run_fails_its_point`` (a loop with no stable state stops ngspice part way; the first edge's measures are found and the point still fails), ``test_clock_to_qn_against_a_hand_written_cycle`` (one clock cycle, then the edges, within 1 %)

@@ -88,7 +88,7 @@ class ArcState:
 
 
 def arc_states(job):
-    if sets.split_name(job.name)[0] in sets.REGISTERS:
+    if job.name.rpartition("_ASAP7_75t_")[0] in sets.REGISTERS:
         from . import sequential   # it builds on this module
         return sequential.clock_arcs(job)
     inputs = [pin.name for pin in job.lib.inputs()]

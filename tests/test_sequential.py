@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
@@ -295,7 +296,8 @@ def rows(log):
 
 
 def test_state_by_ic_takes_fewer_time_points_than_a_set_up_cycle(jobs, tmp_path):
-    job = jobs["DFFHQNx1"]
+    # A cache of its own, so that every point is simulated here
+    job = dataclasses.replace(jobs["DFFHQNx1"], cache=spice.Cache(tmp_path / "cache"))
     [arc] = ch.arc_states(job)
     corners = [(5.0, 0.72), (320.0, 46.08)]
     by_ic = [arc.point(job, slew, load) for slew, load in corners]

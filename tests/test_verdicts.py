@@ -1,6 +1,6 @@
 import pytest
 
-from jamlimit import verdicts
+from jamlimit import verdicts, wire
 from jamlimit.verdicts import Item
 
 
@@ -170,6 +170,7 @@ def test_unseen_item_is_named_an_own_gate():
 
 SAMPLE = ["INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_L",
           "FAx1_ASAP7_75t_R"]
+FLOP = "jamlimit:wire:DFFHQNx1_ASAP7_75t_R/tt"
 LAYERS = ["M2", "M3"]
 
 
@@ -186,7 +187,8 @@ def study(**changes):
     record = {"set": "sample", "layers": LAYERS, "lengths": [25.0],
               "formula": {"complete": True, "failures": [],
                           "summary": {"worst_pct": -3.85, "median_pct": -2.28, "count": 81}},
-              "cells": [{"cell": name, "corner": "tt", "pins": {"Y": pin}} for name in SAMPLE]}
+              "cells": [{"cell": name, "corner": "tt", "pins": {"Y": pin}} for name in SAMPLE]
+              + [{"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "pins": {}, "not_studied": wire.NOT_STUDIED}]}
     record.update(changes)
     return record
 
@@ -203,7 +205,10 @@ def test_wire_study_that_did_not_run_fails():
 
 def test_complete_wire_study_passes():
     items = verdicts.wire_items(study(), "sample")
-    assert wire_failures(study()) == []
+    # The flip-flop is not in the study, and says so
+    assert wire_failures(study()) == [FLOP]
+    [flop] = [item for item in items if item.key == FLOP]
+    assert flop.detail == wire.NOT_STUDIED
     keys = [item.key for item in items]
     assert "jamlimit:wire:formula" in keys
     assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3" in keys
@@ -215,10 +220,10 @@ def test_wire_miss_missing_layer_and_missing_cell_fail():
     record = study()
     record["cells"][0] = {"cell": SAMPLE[0], "corner": "tt", "pins": {"Y": dict(
         record["cells"][0]["pins"]["Y"], longest={"M2": longest(passed=False, error=6.25)})}}
-    del record["cells"][-1]
+    del record["cells"][SAMPLE.index("FAx1_ASAP7_75t_R")]
     assert wire_failures(record) == ["jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2",
                                      "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3",
-                                     "jamlimit:wire:FAx1_ASAP7_75t_R/tt"]
+                                     "jamlimit:wire:FAx1_ASAP7_75t_R/tt", FLOP]
 
 
 def test_wire_run_that_failed_fails():
@@ -230,7 +235,7 @@ def test_wire_run_that_failed_fails():
     record["cells"][3] = {"cell": SAMPLE[3], "corner": "tt", "pins": {"Y": {"pin": "Y", "error": "no limit"}}}
     assert wire_failures(record) == ["jamlimit:wire:formula", "jamlimit:wire:BUFx4f_ASAP7_75t_R/tt",
                                      "jamlimit:wire:XOR2xp5_ASAP7_75t_SL/tt/Y/compare",
-                                     "jamlimit:wire:AOI22xp5_ASAP7_75t_L/tt/Y"]
+                                     "jamlimit:wire:AOI22xp5_ASAP7_75t_L/tt/Y", FLOP]
 
 
 def test_zero_length_wire_passes_and_unjudged_spef_gives_no_item():
@@ -250,5 +255,6 @@ def test_wire_miss_stands_under_its_row():
     record["cells"][0]["pins"]["Y"] = dict(record["cells"][0]["pins"]["Y"],
                                            longest={"M2": longest(passed=False, error=6.25), "M3": longest()})
     items = verdicts.wire_items(record, "sample")
-    assert verdicts.judge(items, rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2"), "sample") == []
+    assert verdicts.judge(items, rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2", "jamlimit:wire:DFF*_ASAP7_75t_*/tt"),
+                          "sample") == []
     assert verdicts.judge(items, rows(), "sample")[0].startswith("failure without a pending row: jamlimit:wire:")

@@ -506,7 +506,15 @@ def test_spef_without_opensta_fails(tmp_path, setrc, monkeypatch):
 
 def test_missing_job_record_is_kept_as_an_error(tmp_path):
     records = wire.job_records(tmp_path, "sample")
-    assert len(records) == 5 and all("cannot read the job record" in record["error"] for record in records)
+    assert len(records) == 6 and all("cannot read the job record" in record["error"] for record in records)
+
+
+def test_flip_flop_is_recorded_as_not_studied(tmp_path):
+    record = wire.study_cell({"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "run": "unit"}, tmp_path,
+                             tmp_path / "cache")
+    assert record["pins"] == {} and record["not_studied"] == wire.NOT_STUDIED and "error" not in record
+    summary = {"set": "sample", "formula": {"complete": True, "failures": []}, "cells": [record]}
+    assert wire.unfinished(summary) == []
 
 
 def test_pin_without_a_limit_fails():

@@ -49,21 +49,39 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 |---|---|---|
 | kit | `jamlimit/kit.py` | the cell and its `PM_` subcircuits cut from the kit's `.sp`, devices renamed for OSDI, flavour checked, output stage by connectivity |
 | shipped | `jamlimit/shipped.py` | header facts, pins, arcs and index grids of the shipped Liberty |
-| decks | `decks/arc.sp`, `capacitance.sp`, `isat.sp` | one rendered deck per point |
+| decks | `decks/arc.sp`, `capacitance.sp`, `isat.sp`, `dff.sp` | one rendered deck per point |
 | session | `jamlimit/spice.py` | one ngspice process per cell, flavour and corner over the points not cached |
 | characterise | `jamlimit/characterise.py` | base grid, refinement, input capacitance, I_sat |
+| flip-flops | `jamlimit/sequential.py` | the clock-to-output bench, I_sat and pin capacitance of a flip-flop, its `ff` group |
 | model | `jamlimit/model.py` | t_0, k_s, V_d and u_0, u_s, V_t per arc state and edge |
 | limits | `jamlimit/limits.py` | max_capacitance per output pin and its direct runs |
 | liberty | `jamlimit/liberty.py` | `build/<set>/lib/<corner>/<cell>.lib` |
-| mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, with an equivalence proof |
+| mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, registers by `dfflibmap`, with an equivalence proof |
 | series resistance | `jamlimit/resistance.py` | `build/<set>/reports/resistance.md`: predicted and measured delay shifts with a resistor in the source of each output-stage transistor, and what a source resistance can say about each finding |
 | timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
 | wire study | `jamlimit/wire.py`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L, FAx1_R and DFFHQNx1_R, and `jamlimit run --set library` builds all 24 cell-flavours, the flip-flops DFFHQNx1 and DFFLQNx1 included, judged by `signoff run signoff/library.toml`. Jobs start in the reverse order of `sets.CELLS`, so the flip-flop sessions start first. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 `jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder, and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache.
+
+## Flip-flops
+
+DFFHQNx1 (rising edge) and DFFLQNx1 (falling edge) of the SEQ library are characterised on their clock-to-QN arc by the same flow as a combinational arc: the shipped CLK slew and QN load index, the drive model with QN's I_sat, QN's max_capacitance with its direct runs, the load axis extended and refined. Setup, hold and pulse width are not written yet, and `jamlimit:seq:constraints` stands on the pending list until they are.
+
+The bench is `decks/dff.sp`, driven by `jamlimit/sequential.py`. The operating point of both cells puts QN at VDD whatever D is (R26 in `doc/design_review.rst`), so the bench sets the state before the first edge. An `.ic` on the gate net of QN's output stage, found by connectivity as for `isat.sp`, puts QN low. D then sits at the level that QN's rise needs, the active edge at t0 gives QN's rise, D moves to its other level while the master latch is closed, the clock returns to idle, and the active edge at t1 gives QN's fall. QN is measured at each edge before it, and a point whose QN is not at the set level fails with that reason. We chose `.ic` over a set-up clock cycle by its cost: on DFFHQNx1_R at 5 ps and 0.72 fF and at 320 ps and 46.08 fF the `.ic` bench took 615 and 1,442 time points (0.44 and 1.19 core-s) against 1,027 and 2,397 (0.70 and 2.01 core-s) with a set-up cycle, and both gave the same delays within 0.1 % (`tests/test_sequential.py`, `test_state_by_ic_takes_fewer_time_points_than_a_set_up_cycle`).
+
+| bench | clock | D | state | measured |
+|---|---|---|---|---|
+| clock to QN | active edges at t0 and t1, idle edge at tb | rise level, then fall level at ta, one ramp before tb | QN low by `.ic` | delay and transition of QN's rise and fall, QN before each edge and after it settles |
+| I_sat | idle | the level of the edge | `.ic` on the stage's gate, read after 20 ps | current into QN held at the rail it leaves, and the gate level |
+| capacitance of CLK | active then idle edge | held at the level that QN already holds | QN low by `.ic`, its peak checked | charge to the 50 % crossing and over the swing, per edge (R19) |
+| capacitance of D | idle, master open | rises then falls | QN low by `.ic`, its peak checked | as for CLK |
+
+A run that ngspice aborts ("timestep too small") keeps its data up to the abort, and measures on that data still succeed. Each point therefore also echoes the share of its window that the run reached, and a point short of its stop fails as aborted, never as a capture or a miss. The maximum step is the output's, as for a combinational arc, capped at a quarter of the fastest output transition of the shipped table, because with the output's step alone a quarter of the heavy-load points aborted at a clock edge (`doc/performance.md`).
+
+The written Liberty has `clock : true` on CLK, QN's `function`, the `ff (IQN, IQNN)` group with the shipped `clocked_on` and `next_state`, and one timing group with the shipped `timing_type` (`rising_edge` or `falling_edge`) and `timing_sense`, whose template takes the index variables of the shipped template. Yosys maps a register of each edge with `dfflibmap`, which puts an inverter after QN, and the mapped netlist is proved equal to the design by induction over clock cycles after one cycle that loads both registers. The path bench times one register path, r1: CLK to QN of DFFHQNx1_R, through INVx8_R, into D of a second DFFHQNx1_R on the same clock, for both edges of the launching QN. Its delay is the data arrival at the capturing D from the clock's 50 % crossing, which OpenSTA reports as an unconstrained path until the constraints are written. The series-resistance study runs on the flip-flops as on every cell. The wire study drives a combinational input and does not cover them yet (`jamlimit:wire:DFF*` on the pending list).
 
 ## Checks
 
@@ -77,9 +95,10 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | drive model against the kit's tables at every grid point, per flavour and corner (the claim's figure) | median at most 25 %, worst per arc state and edge reported |
 | drive model on the refinement midpoints inside the base grid, per arc state, kind and edge | median at most 25 % (own gate) |
 | multi-output cells: each state with the other outputs unloaded and at their own max_capacitance | tables within 5 % or 2 ps, transition at the limit at most 5 % or 2 ps over max_transition |
-| mapping | no generic cell left, equivalent to the design |
+| mapping | no generic cell left, equivalent to the design; register parts by induction over clock cycles |
 | series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's |
+| register path (`jamlimit paths`, `sta/register.tcl`): data arrival at the capturing D in OpenSTA against ngspice, both edges of the launching QN | within 10 %; every net over its max_transition flagged as above; no SDF check |
 | longest wire per cell, output pin and layer M2 to M7 (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
 
 The specification bounds the worst error on points that a model never saw at 5 % or 2 ps. We meet it where a model is used, with the refinement midpoints of every written table against bilinear interpolation and with the direct run at each limit (the first three rows). No written table value comes from the drive model, which is coarse over the whole grid. Its two medians are the claim's own figure against the kit and our own gate on the midpoints, and neither is the bound on unseen points. `summary.md` gives each arc state's worst error against the kit beside its median, because that is where the small model stops holding.
