@@ -1403,7 +1403,7 @@ def register_deck(path, cells, netlists, senses, sta):
     half = _series(WINDOW_MARGIN * (ramp + delay + 2 * transition))
     t0 = 0.05 * half
     ta = t0 + half
-    tb = ta + ramp
+    tb = ta + (1 + sequential.BREAKPOINT_GAP) * ramp
     t1 = tb + ramp + half / 2
     stop = t1 + half
     step = stop / STEPS

@@ -12,6 +12,7 @@ MEASURES = ("q1", "d1", "s1", "e1", "q2", "d2", "s2", "e2", "ended")
 CAPACITANCE_MEASURES = ("q_rise", "q_fall", "q_half_rise", "q_half_fall", "held", "ended")
 DATA_LEAD = 0.5     # share of a half window, besides the clock ramp, between the idle edge and the next active one
 INTERNAL_DIVISOR = 4
+BREAKPOINT_GAP = 0.5    # share of a ramp between the end of D's ramp and the start of the clock's
 ISAT_HOLD = 20e-12   # s of transient after the .ic operating point, before the current is read
 STATE_SETTING = ".ic on the gate net of the output stage (the slave latch node), found by connectivity"
 
@@ -232,9 +233,9 @@ def window(job, arc_state, slew, load, expected=None, tight=False):
     half = ch.WINDOW_MARGIN * (shape[-1] * slew + delay + 2 * transition) * job.time_scale
     t0 = 0.05 * half + 1e-12
     ta = t0 + half
-    # D settles while the master is closed, and the clock leaves only after its ramp, because at the heavy
-    # loads trapezoidal steps aborted on the clock's inverter when both edges overlapped
-    tb = ta + ramp
+    # D settles while the master is closed, and the clock leaves half a ramp after D's ramp has ended. Where
+    # a breakpoint of D and one of the clock fell a rounding apart, ngspice aborted there ("timestep too small")
+    tb = ta + (1 + BREAKPOINT_GAP) * ramp
     t1 = tb + ramp + DATA_LEAD * half
     stop = t1 + half
     # A tight run takes the fine step only: at reltol 1e-5 the operating point under .ic did not converge

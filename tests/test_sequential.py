@@ -87,7 +87,7 @@ def test_window_order_and_steps(jobs):
     shape, _ = ch.waveform_shape(job.header)
     t0, ta, tb, t1, stop, step = sequential.window(job, arc, SLEW, LOAD)
     assert 0 < t0 < ta < tb < t1 < stop
-    assert tb - ta == pytest.approx(shape[-1] * SLEW * 1e-12)
+    assert tb - ta == pytest.approx((1 + sequential.BREAKPOINT_GAP) * shape[-1] * SLEW * 1e-12)
     fastest = min(float(arc.reference.tables[name].values.min()) for name in ("rise_transition", "fall_transition"))
     assert sequential.internal_step(job, arc) == pytest.approx(fastest * 1e-12 / 4)
     assert step <= sequential.internal_step(job, arc)
@@ -278,8 +278,9 @@ def cycle_point(job, arc, slew, load):
     """The bench with the state set by one clock cycle with D high instead of .ic: the set-up edge and the
     clock's return come first, and every time after them moves by one half window."""
     t0, ta, tb, t1, stop, step = sequential.window(job, arc, slew, load)
-    half, ramp = ta - t0, tb - ta
-    times = {"ts": t0, "tv": t0 + half, "tu": t0 + half + ramp, "t0": t0 + half + 2 * ramp + half / 2}
+    half = ta - t0
+    ramp = (tb - ta) / (1 + sequential.BREAKPOINT_GAP)
+    times = {"ts": t0, "tv": t0 + half, "tu": t0 + half + (tb - ta), "t0": t0 + half + (tb - ta) + ramp + half / 2}
     shift = times["t0"] - t0
     times.update(ta=ta + shift, tb=tb + shift, t1=t1 + shift)
     params = {"sl": spice.number(slew * job.time_scale), "cl": spice.number(load * job.cap_scale)}
