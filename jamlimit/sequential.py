@@ -11,7 +11,7 @@ EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
 MEASURES = ("q1", "d1", "s1", "e1", "q2", "d2", "s2", "e2", "ended")
 CAPACITANCE_MEASURES = ("q_rise", "q_fall", "q_half_rise", "q_half_fall", "held", "ended")
 DATA_LEAD = 0.5     # share of a half window, besides the clock ramp, between the idle edge and the next active one
-INTERNAL_DIVISOR = 4
+INTERNAL_DIVISOR = 4    # fastest shipped output transition over this caps the step
 BREAKPOINT_GAP = 0.5    # share of a ramp between the end of D's ramp and the start of the clock's
 ISAT_HOLD = 20e-12   # s of transient after the .ic operating point, before the current is read
 STATE_SETTING = ".ic on the gate net of the output stage (the slave latch node), found by connectivity"
@@ -247,14 +247,14 @@ def window(job, arc_state, slew, load, expected=None, tight=False):
 
 def internal_step(job, arc_state):
     """Largest step that the latch's own nodes allow: a quarter of the fastest output transition in the shipped
-    table. With the output's step alone, 16 of 63 points up to 184 fF on DFFHQNx1_R aborted at clock edges
-    ("timestep too small" on the clock inverter's gate), and at 5 ps none did."""
+    table. With the output's step alone, about a quarter of the points at heavy loads aborted ("timestep too
+    small" at the gate of the clock's input inverter)."""
     tables = arc_state.reference.tables
     fastest = min(float(tables[name].values.min()) for name in ("rise_transition", "fall_transition"))
     return fastest * job.time_scale / INTERNAL_DIVISOR
 
 
-def _ramp(name, start, low, high, shape, levels):
+def _ramp(start, low, high, shape, levels):
     """PWL points of one edge from low to high (levels as shares of the supply) starting at a parameter."""
     return [f"{{{start}+{a:.6g}*sl}} {{vdd*({low:g}+{high - low:g}*{v:.6g})}}" for a, v in zip(shape, levels)]
 
@@ -272,7 +272,7 @@ def _sources(job, state, clock_edges, data_edges, data_start):
     for pin, edges, start in ((state.related, clock_edges, _idle(state)), (state.data, data_edges, data_start)):
         points, level = [f"0 {{vdd*{start:g}}}"], start
         for name in edges:
-            points += _ramp(pin, name, level, 1 - level, shape, levels)
+            points += _ramp(name, level, 1 - level, shape, levels)
             level = 1 - level
         lines.append(f"V{pin} {pin} 0 PWL(" + " ".join(points) + ")")
     return "\n".join(lines)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import kit, sequential, shipped, spice
+from jamlimit import kit, sequential, spice
 
 CASES = Path(__file__).parent / "cases"
 SLEW, LOAD = 40.0, 23.04      # ps, fF; QN's rise and fall delays differ by about 6 % here

@@ -70,16 +70,16 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 
 DFFHQNx1 (rising edge) and DFFLQNx1 (falling edge) of the SEQ library are characterised on their clock-to-QN arc by the same flow as a combinational arc: the shipped CLK slew and QN load index, the drive model with QN's I_sat, QN's max_capacitance with its direct runs, the load axis extended and refined. Setup, hold and pulse width are not written yet, and `jamlimit:seq:constraints` stands on the pending list until they are.
 
-The bench is `decks/dff.sp`, driven by `jamlimit/sequential.py`. The operating point of both cells puts QN at VDD whatever D is (R26 in `doc/design_review.rst`), so the bench sets the state before the first edge. An `.ic` on the gate net of QN's output stage, found by connectivity as for `isat.sp`, puts QN low. D then sits at the level that QN's rise needs, the active edge at t0 gives QN's rise, D moves to its other level while the master latch is closed, the clock returns to idle, and the active edge at t1 gives QN's fall. QN is measured at each edge before it, and a point whose QN is not at the set level fails with that reason. We chose `.ic` over a set-up clock cycle by its cost: on DFFHQNx1_R at 5 ps and 0.72 fF and at 320 ps and 46.08 fF the `.ic` bench took 615 and 1,442 time points (0.44 and 1.19 core-s) against 1,027 and 2,397 (0.70 and 2.01 core-s) with a set-up cycle, and both gave the same delays within 0.1 % (`tests/test_sequential.py`, `test_state_by_ic_takes_fewer_time_points_than_a_set_up_cycle`).
+The bench is `decks/dff.sp`, driven by `jamlimit/sequential.py`. The operating point of both cells puts QN at VDD whatever D is (R26 in `doc/design_review.rst`), so the bench sets the state before the first edge. An `.ic` on the gate net of QN's output stage, found by connectivity as for `isat.sp`, puts QN low. D then sits at the level that QN's rise needs, the active edge at t0 gives QN's rise, D moves to its other level while the master latch is closed, the clock returns to idle, and the active edge at t1 gives QN's fall. QN is measured at each edge before it, and a point whose QN is not at the set level fails with that reason. We chose `.ic` over a set-up clock cycle by its cost. At commit c112e0f, on DFFHQNx1_R at 5 ps and 0.72 fF and at 320 ps and 46.08 fF, the `.ic` bench took 610 and 1,493 time points against 1,015 and 2,499 with a set-up cycle, 40 % fewer, and both gave the same delays and transitions within 0.1 % (the points of `test_state_by_ic_takes_fewer_time_points_than_a_set_up_cycle` in `tests/test_sequential.py`).
 
 | bench | clock | D | state | measured |
 |---|---|---|---|---|
-| clock to QN | active edges at t0 and t1, idle edge at tb | rise level, then fall level at ta, one ramp before tb | QN low by `.ic` | delay and transition of QN's rise and fall, QN before each edge and after it settles |
+| clock to QN | active edges at t0 and t1, idle edge at tb | rise level, then fall level at ta, its ramp over half a ramp before tb | QN low by `.ic` | delay and transition of QN's rise and fall, QN before each edge and after it settles |
 | I_sat | idle | the level of the edge | `.ic` on the stage's gate, read after 20 ps | current into QN held at the rail it leaves, and the gate level |
 | capacitance of CLK | active then idle edge | held at the level that QN already holds | QN low by `.ic`, its peak checked | charge to the 50 % crossing and over the swing, per edge (R19) |
 | capacitance of D | idle, master open | rises then falls | QN low by `.ic`, its peak checked | as for CLK |
 
-A run that ngspice aborts ("timestep too small") keeps its data up to the abort, and measures on that data still succeed. Each point therefore also echoes the share of its window that the run reached, and a point short of its stop fails as aborted, never as a capture or a miss. The maximum step is the output's, as for a combinational arc, capped at a quarter of the fastest output transition of the shipped table, because with the output's step alone a quarter of the heavy-load points aborted at a clock edge (`doc/performance.md`).
+A run that ngspice aborts ("timestep too small") keeps its data up to the abort, and measures on that data still succeed. Each point therefore also echoes the share of its window that the run reached, and a point short of its stop fails as aborted, never as a capture or a miss. Two rules keep ngspice from aborting on this bench (`doc/performance.md`). The maximum step is the output's, as for a combinational arc, capped at a quarter of the fastest output transition of the shipped table, and half a ramp separates the end of D's ramp from the start of the clock's, so that no two breakpoints fall a rounding apart.
 
 The written Liberty has `clock : true` on CLK, QN's `function`, the `ff (IQN, IQNN)` group with the shipped `clocked_on` and `next_state`, and one timing group with the shipped `timing_type` (`rising_edge` or `falling_edge`) and `timing_sense`, whose template takes the index variables of the shipped template. Yosys maps a register of each edge with `dfflibmap`, which puts an inverter after QN, and the mapped netlist is proved equal to the design by induction over clock cycles after one cycle that loads both registers. The path bench times one register path, r1: CLK to QN of DFFHQNx1_R, through INVx8_R, into D of a second DFFHQNx1_R on the same clock, for both edges of the launching QN. Its delay is the data arrival at the capturing D from the clock's 50 % crossing, which OpenSTA reports as an unconstrained path until the constraints are written. The series-resistance study runs on the flip-flops as on every cell. The wire study drives a combinational input and does not cover them yet (`jamlimit:wire:DFF*` on the pending list).
 
