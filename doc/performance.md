@@ -47,3 +47,23 @@ The sample's cost fell by 58 % in this pair. The CI run of commit 03c2e37 on a c
 | FAx1 | 1245 | 639.5 | 1245 | 679.4 | 1245 | 673.5 |
 
 The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone is 56 % of it, because its direct runs with the other output loaded apart and its long windows cost about twice a point of any other cell.
+
+## Flip-flops
+
+A flip-flop point is one transient of `decks/dff.sp` with two active clock edges, one for each QN edge, and the state set by `.ic` (the README's section on flip-flops). Its cost is set by two rules that the combinational arcs do not need.
+
+- The maximum step is the output's, as in `decks/arc.sp`, capped at a quarter of the fastest output transition of the shipped table (about 4.5 ps at TT). The cap was chosen with a script outside the project that rendered the bench's points and ran each deck alone, on the 7 shipped CLK slews and 9 loads up to 184.32 fF. With the output's step alone, 17, 16, 11 and 17 of the 63 points of DFFHQNx1_R, DFFLQNx1_R, DFFHQNx1_SL and DFFLQNx1_SL aborted ("timestep too small" at the gate of the clock's input inverter, mostly during QN's slow edge), and a half step still lost 11 on DFFHQNx1_R. With the cap none of the 63 points of any of the six cell-flavours aborted. The cap about doubles the cost of a heavy-load point.
+- D's ramp ends half a ramp before the clock's idle edge starts. With the two ramps joined end to start, DFFLQNx1_SL at 5 ps and 0.72 fF aborted exactly at the clock's first breakpoint in the first library build of this issue, because D's last breakpoint lay a rounding from it, and three changes of step and six of ngspice's tolerances did not cure it.
+
+Setting the state by `.ic` instead of a set-up clock cycle saves 40 % of the time points (README, section Flip-flops). `test_clock_to_qn_against_a_hand_written_cycle` holds the bench to a deck with a fixed 0.5 ps step and a set-up cycle within 1 %, and in a check during the work the bench's delays at five points moved by at most 0.08 % with a ten times finer step and by at most 0.08 % with four times the lead of D before the second edge.
+
+`jamlimit run --set sample --only DFFHQNx1_ASAP7_75t_R --jobs 2 --build /tmp/i22/cold` at commit 0d42d48, from an empty cache on this machine beside other work, simulated 109 points in 99.7 core-s and took 1 min 51 s. The 109 points are the 49 of the base grid, 2 I_sat runs, 6 bracketing runs and 1 direct run at the limit, 7 at the load below the grid, 42 refinement midpoints and 2 capacitance runs. The final midpoint check asked for the same 42 midpoints again, which the run counted as repeats, because no interval was split.
+
+`jamlimit run --set library --jobs 2` with the same bench (code of commit 0d42d48) simulated the six flip-flop jobs afresh and took the other cells from the cache, in 6 min 11 s of wall time. The I_sat and capacitance points of each job (4) came from an earlier build, because their decks did not change.
+
+| cell | R points | R core-s | L points | L core-s | SL points | SL core-s |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 105 | 84.4 | 105 | 89.7 | 118 | 104.9 |
+| DFFLQNx1 | 105 | 92.6 | 105 | 100.8 | 118 | 116.9 |
+
+The SL jobs have 13 more points, because their limit lies past the shipped 46.08 fF and the load axis gains a column. A flip-flop point costs about 0.85 core-s, three times a combinational point, and one flip-flop job about 100 core-s, a fifth of FAx1_R's. In the sample the flip-flop's job starts first beside FAx1_R's, so on two workers it should add well under its own 100 core-s to CI's wall time. `make test` itself was not run here.

@@ -26,8 +26,9 @@ The direct run is the limiting state and edge at the derived load and the larges
 | AOI22xp5_ASAP7_75t_L | Y | 320 | 18.36 | Y.B1.A10A21B21 rise | -0.09 % | +0.53 % |
 | FAx1_ASAP7_75t_R | CON | 4000 | 229.2 | CON.A.B1CI0 rise | +0.00 % | +0.52 % |
 | FAx1_ASAP7_75t_R | SN | 4000 | 157.0 | SN.CI.A0B0 rise | +0.00 % | +0.04 % |
+| DFFHQNx1_ASAP7_75t_R | QN | 320 | 35.50 | QN.CLK rise | -0.05 % | -0.09 % |
 
-Every output takes its file's `default_max_transition`, since none has its own.
+Every output takes its file's `default_max_transition`, since none has its own. The flip-flop's row comes from the build described in the section on flip-flops below.
 
 FAx1_R is left out of the written library. Its SN output is gated directly by the CON net, so SN's delay depends on the load on CON. With CON at its own max_capacitance (229 fF), SN's cell_fall at 40 ps and 0.72 fF is 1972 ps against 46.2 ps in a table simulated with equal loads (+4166 %), and with CON unloaded it is 22 % short. In the library build FAx1_L misses by +4944 % with CON at 275 fF and FAx1_SL by +5725 % at 314 fF. An NLDM table of SN is indexed by SN's own load, so it cannot hold this. NLDM can carry the dependence only through timing groups related to the CON output, and OpenSTA reads such a group with a warning (Warning 1212, timing group from output port), so FAx1 stays out. It stands on `signoff/pending` as a model miss with these errors. The rows are not `tool:` rows, because signoff itself is not at fault.
 
@@ -59,9 +60,30 @@ A finding is a pin whose derived and shipped max_capacitance differ by more than
 
 The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 ps default allows ten times the shipped load range. A designer who keeps every input under its own 320 ps must use the receiver-limited loads instead, which lie below the shipped 23.04 fF and 46.08 fF.
 
+## Flip-flops
+
+The figures of this section come from `jamlimit run --set library --jobs 2` and `jamlimit run --set sample --jobs 2` with the bench of commit c112e0f (the code of commit 0d42d48), with `signoff run signoff/library.toml` and `signoff run signoff/sample.toml` on their output. Every flip-flop job simulated its points afresh, and the other cells came from the point cache.
+
+| cell | flavour | max_capacitance (fF) | shipped (fF) | difference | direct run error | first estimate error | QN rise at 320 ps and 46.08 fF (kit) | CLK / D capacitance (fF) |
+|---|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | R | 35.50 | 46.08 | -23.0 % | -0.05 % | -0.09 % | 413.0 ps (404.3 ps) | 0.405 / 0.498 |
+| DFFLQNx1 | R | 35.49 | 46.08 | -23.0 % | -0.06 % | -0.16 % | 413.0 ps (404.3 ps) | 0.406 / 0.494 |
+| DFFHQNx1 | L | 42.11 | 46.08 | -8.6 % | -0.04 % | +0.14 % | 349.5 ps (344.2 ps) | 0.423 / 0.542 |
+| DFFLQNx1 | L | 42.09 | 46.08 | -8.7 % | -0.04 % | +0.07 % | 349.6 ps (344.1 ps) | 0.424 / 0.538 |
+| DFFHQNx1 | SL | 47.42 | 46.08 | +2.9 % | -0.03 % | +0.31 % | 311.0 ps (307.7 ps) | 0.444 / 0.581 |
+| DFFLQNx1 | SL | 47.40 | 46.08 | +2.9 % | -0.04 % | +0.21 % | 311.1 ps (307.8 ps) | 0.445 / 0.578 |
+
+QN's limit is set by its rise edge in every flavour. The kit's QN rise transition at its own 46.08 fF is 404 ps at TT against the 320 ps `default_max_transition`, and our runs give 413 ps there, so the RVT limit falls to 35.5 fF. That is 23.0 % under the shipped value, inside the 25 % band, so QN is not a named finding. The LVT limit lies 8.6 % under and the SLVT one 2.9 % over. The receiver-limited load equals max_capacitance, because the least input max_transition is also 320 ps. No refinement round split an interval, and the SL tables run to 57.6 fF to cover their limit.
+
+The drive model on the clock-to-QN arc has a median error against the kit of 3.36 % (R), 2.60 % (L) and 2.49 % (SL) on DFFHQNx1 and 3.34 %, 2.63 % and 2.35 % on DFFLQNx1, and the largest median of one kind and edge is 6.9 %, DFFHQNx1_R's falling delay. Signoff's `reference` rows of the six flip-flops, our written tables against the kit, have a median of 3.34 % over 1,176 points (2.14 % to 4.32 % per cell), and its figure for the whole library is 2.75 %. In `signoff run signoff/library.toml` the flip-flops pass 18 `liberty` items, 6 `logic` items and 60 `arcs` items (10 each: CLK and D capacitance, and CLK to QN delay and slew of both edges on and between grid points). `liberty` notes for each of the six that the library leaves out setup and hold of D, which `jamlimit:seq:constraints` covers until the next issue writes them.
+
+In the sample the register path r1 (DFFHQNx1_R CLK to QN, INVx8_R, D of a second DFFHQNx1_R, 40 ps clock, 5.76 fF on the second QN) has its data arrival at 86.68 ps in OpenSTA against 86.06 ps in ngspice for QN's rise (+0.7 %) and 87.68 ps against 86.38 ps for QN's fall (+1.5 %). The mapping check maps the sample's register onto DFFHQNx1_R and an INVx8_R, and in `jamlimit map --set library` each flavour's rising and falling registers onto DFFHQNx1 and DFFLQNx1, each part proved by induction.
+
+The series-resistance study on DFFHQNx1_R in `jamlimit explain --set sample` holds 8 of 12 cases. At QN's max_capacitance the extrinsic term over-predicts the shift by +9.7 % and +10.1 % on the rise and +8.4 % and +8.7 % on the fall at drops 0.10 and 0.22, as it does on INVx8 and BUFx4f, and it stands under its pending row.
+
 ## Library signoff
 
-`signoff run signoff/library.toml` ends SIGNOFF OPEN. The only failed items are `liberty` FAx1_ASAP7_75t_R, _L and _SL `/tt/present`, the three left-out FAx1 cells, each under its pending row. The other 15 cell-flavours pass `liberty`, `logic`, all 825 `arcs` items and `reference`, and the three planted faults are caught.
+`signoff run signoff/library.toml` ends SIGNOFF OPEN. The only failed items are `liberty` FAx1_ASAP7_75t_R, _L and _SL `/tt/present`, the three left-out FAx1 cells, each under its pending row. With the flip-flops built at the commit of the section above, the other 21 cell-flavours pass `liberty`, `logic` (21 items), all 885 `arcs` items and `reference`, and the four planted faults are caught.
 
 ## Timed paths
 
@@ -77,6 +99,7 @@ The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 
 | p5 | BUFx4f_R, AOI22xp5_L B2, XOR2xp5_SL B (A=1), INVx8_R; 5.76 fF, 80 ps | 83.62 / 81.85 | +3.8 % / +7.2 % |
 | p6 | XOR2xp5_SL A (B=1) into BUFx4f_R and two more BUFx4f_R, each with 5.76 fF; 40 ps | 49.36 / 55.98 | +4.0 % / +3.2 % |
 | over | AOI22xp5_L A1 into five INVx8_R at 320 ps | 185.54 / 233.94 | +1.1 % / −1.6 % (not gated) |
+| r1 | DFFHQNx1_R CLK to QN, INVx8_R, into D of DFFHQNx1_R; 40 ps clock, launching QN rise / fall (later build, section on flip-flops) | 86.06 / 86.38 | +0.7 % / +1.5 % |
 
 The path through FAx1_R (p7) is not judged, because FAx1 is left out of the library. In the over-limit case the AOI22's rising output reaches 370 ps in ngspice against its 320 ps max_transition, and OpenSTA flags the net (19.7 fF of pin capacitance against 18.36 fF). The worst path is p4, whose XOR2 stage output slew is 17.8 ps in OpenSTA against 8.1 ps in ngspice. That is OpenSTA's slew merging over disabled `when` groups, described in the findings report.
 
