@@ -1,4 +1,4 @@
-# Jobs start in the reverse of this order, so the flip-flops, whose sessions are the longest, go first
+# Jobs start in the reverse of this order: the flip-flops first, whose sessions R22 asked to time first, then FAx1
 CELLS = ["INVx8", "BUFx4f", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1", "DFFLQNx1", "DFFHQNx1"]
 REGISTERS = {"DFFHQNx1", "DFFLQNx1"}
 FLAVOURS = ["R", "L", "SL"]

@@ -66,4 +66,17 @@ Setting the state by `.ic` instead of a set-up clock cycle saves 40 % of the tim
 | DFFHQNx1 | 105 | 84.4 | 105 | 89.7 | 118 | 104.9 |
 | DFFLQNx1 | 105 | 92.6 | 105 | 100.8 | 118 | 116.9 |
 
-The SL jobs have 13 more points, because their limit lies past the shipped 46.08 fF and the load axis gains a column. A flip-flop point costs about 0.85 core-s, three times a combinational point, and one flip-flop job about 100 core-s, a fifth of FAx1_R's. In the sample the flip-flop's job starts first beside FAx1_R's, so on two workers it should add well under its own 100 core-s to CI's wall time. `make test` itself was not run here.
+The SL jobs have 13 more points, because their limit lies past the shipped 46.08 fF and the load axis gains a column. A flip-flop point costs about 0.85 core-s, three times a combinational point, and one flip-flop job about 100 core-s.
+
+`jamlimit run --set sample --jobs 2 --build /tmp/i22/coldsample` at commit 50cb143, from an empty cache beside other work on this machine, took 7 min 19 s of wall time and 772 core-s. The flip-flop's job started first beside FAx1_R's, and the second worker then ran the other four cells.
+
+| cell | points | core-s |
+|---|---|---|
+| DFFHQNx1_R | 109 | 89.7 |
+| XOR2xp5_SL | 610 | 100.3 |
+| AOI22xp5_L | 1303 | 107.0 |
+| BUFx4f_R | 134 | 22.8 |
+| INVx8_R | 247 | 36.8 |
+| FAx1_R | 1245 | 415.6 |
+
+The second worker's jobs add up to 357 core-s against FAx1_R's 416, so on two workers FAx1_R still sets the wall time of the characterisation and the flip-flop adds none to it. `make test` and `.ci/run` were not run here, so the CI time of the whole sequence with the flip-flop is not measured.
