@@ -214,5 +214,5 @@ The fourth review worked the flip-flop section of the plan with its own ngspice 
    * - R26
      - The operating point puts QN at VDD whatever D is, so a bench without a set-up step reads every D-low point as captured.
      - low
-     - Every run sets QN low by ``.ic`` and checks QN before each edge, and a point whose QN is not at the set level fails with that reason. A run that ngspice aborts keeps its data up to the abort, so each point echoes the share of its window that it reached, and one short of its stop fails as aborted. The pulse-width bench of the next issue takes the same bench.
+     - Every run sets QN low by ``.ic`` and checks QN before each edge, and a point whose QN is not at the set level fails with that reason. A run that ngspice aborts keeps its data up to the abort, so each point echoes the share of its window that it reached, and one short of its stop fails as aborted. The setup, hold and pulse-width benches of the next issue are to set their state the same way.
      - ``tests/test_sequential.py``: ``test_state_is_set_before_the_edge_with_d_low`` (DFFLQNx1_R with D low: QN is low before the edge with ``.ic`` and at VDD without it, and that point fails), ``test_aborted_run_fails_its_point`` (a loop with no stable state stops ngspice part way; the first edge's measures are found and the point still fails), ``test_clock_to_qn_against_a_hand_written_cycle`` (one clock cycle, then the edges, within 1 %)
