@@ -355,3 +355,43 @@ R18 took r_t/ln 2 as the cell's linear driver in Sakurai's formula, because a pl
    * - R21
      - r_t/ln 2 predicts the cells' far-end 90 % crossing late by a median of 26.5 % (−4.9 % to +55.0 %) over the library's 756 wire runs, against 5.7 % (−0.9 % to +19.1 %) for r_90. In ``jamlimit wire --set library`` at commit 5315046 the slope ratio 2.21·r_90/r_t is 2.03 to 2.54 over the 42 output edges, median 2.27 (INVx8_R 2.25 rising and 2.11 falling, with r_t from the whole-grid fit).
      - ``tests/test_wire.py``: ``test_slope_ratio_of_a_resistor_and_of_a_transistor`` (a resistor gives 3.188, a slope ratio of 2.37 is read back), ``test_report_holds_every_section_and_names_its_runs`` and ``test_summary_gives_both_predictions_r90_first`` (r_90 ahead of r_t/ln 2 in the report and the printed summary); ``test_plain_resistor_driver_is_recovered`` still holds the conversion on a resistor
+
+Flip-flops (R22 to R26)
+-----------------------
+
+The fourth review worked the flip-flop section of the plan with its own ngspice runs before any of it was built. This issue builds the clock-to-QN arcs, the pin capacitances and QN's limit. Setup, hold and pulse width follow in the next issue, and the findings about them wait for it under ``jamlimit:seq:constraints``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R22
+     - One flip-flop at one corner has 224 bisected points, more than 6,000 transients with refinement, up to 2.4 hours in one session.
+     - high
+     - The state is set by ``.ic`` on the gate net of QN's output stage, which took 40 % fewer time points than a set-up clock cycle on the two corner points tried, and the step follows the output transition with a cap from the latch's own speed. DFFHQNx1_R joins the sample and its job starts first. The constraint searches, with their secant steps and no refinement by default, are not built yet.
+     - ``tests/test_sequential.py`` (``test_state_by_ic_takes_fewer_time_points_than_a_set_up_cycle``); points and core-seconds of each flip-flop job in ``doc/performance.md``
+   * - R23
+     - Signoff's "disturbed 30 % short" gives more margin for a negative constraint.
+     - medium
+     - Waits for the constraints. Signoff notes that the written flip-flop leaves out setup and hold of D.
+     - ``jamlimit:seq:constraints``
+   * - R24
+     - Near zero the 30 % band is smaller than the criterion's spread.
+     - medium
+     - Waits for the constraints.
+     - ``jamlimit:seq:constraints``
+   * - R25
+     - At FF the SIMPLE RVT lookup finds two names for one file.
+     - medium
+     - Part of the corners' issue, not of this one.
+     - the corners' issue
+   * - R26
+     - The operating point puts QN at VDD whatever D is, so a bench without a set-up step reads every D-low point as captured.
+     - low
+     - Every run sets QN low by ``.ic`` and checks QN before each edge, and a point whose QN is not at the set level fails with that reason. A run that ngspice aborts keeps its data up to the abort, so each point echoes the share of its window that it reached, and one short of its stop fails as aborted. The setup, hold and pulse-width benches of the next issue are to set their state the same way.
+     - ``tests/test_sequential.py``: ``test_state_is_set_before_the_edge_with_d_low`` (DFFLQNx1_R with D low: QN is low before the edge with ``.ic`` and at VDD without it, and that point fails), ``test_aborted_run_fails_its_point`` (a loop with no stable state stops ngspice part way; the first edge's measures are found and the point still fails), ``test_clock_to_qn_against_a_hand_written_cycle`` (one clock cycle, then the edges, within 1 %)

@@ -83,8 +83,23 @@ class ArcState:
     def label(self):
         return self.state.label
 
+    def point(self, job, slew, load, expected=None, other_load=None, tight=False, timing=None):
+        return arc_point(job, self, slew, load, expected, other_load, tight, timing)
+
+    def values(self, job, result):
+        return tables_from(job, self, result)
+
+    def currents(self, job, result):
+        return currents_from(job, self, result)
+
+    def window(self, job, slew, load, expected=None):
+        return window(job, self, slew, load, expected)
+
 
 def arc_states(job):
+    if job.name.rpartition("_ASAP7_75t_")[0] in sets.REGISTERS:
+        from . import sequential   # it builds on this module
+        return sequential.clock_arcs(job)
     inputs = [pin.name for pin in job.lib.inputs()]
     states = []
     for pin in job.lib.outputs():
@@ -266,12 +281,13 @@ def input_crossing(job, slew, edge):
     return float(np.interp(level, levels, shape)) * slew * job.time_scale
 
 
-def _current_control(job, state, slew, t0, t1, stop, step):
+def _current_control(job, state, slew, t0, t1, stop, step, in_edges=("rise", "fall")):
     """Each output edge's current from the input's delay threshold to the end of its half window: integral,
-    integral of the square, greatest and least value, and the value where the settling check reads the output."""
+    integral of the square, greatest and least value, and the value where the settling check reads the output.
+    in_edges are the input edges that start the two half windows (a flip-flop's clock has the same twice)."""
     sense = f"i({sense_source(state.output)})"
     lines = [f"let isquare = {sense}*{sense}"]
-    for tag, in_edge, start, end in (("1", "rise", t0, t1), ("2", "fall", t1, stop)):
+    for tag, in_edge, start, end in (("1", in_edges[0], t0, t1), ("2", in_edges[1], t1, stop)):
         span = f"from={spice.number(start + input_crossing(job, slew, in_edge))} to={spice.number(end)}"
         lines += [f"meas tran q{tag} integ {sense} {span}",
                   f"meas tran w{tag} integ isquare {span}",
@@ -321,15 +337,15 @@ def tables_from(job, arc_state, result):
     return values, None
 
 
-def currents_from(job, arc_state, result):
+def currents_from(job, arc_state, result, edges=None):
     """Per output edge the signed peak current in A, the charge in C and the integral of the square in A^2 s;
     None where a measure failed, the current had not settled by the end of the half window, or the charge runs
-    against the edge."""
+    against the edge. edges names the output edge of each half window where the arc's own sense does not."""
     failed = [name for name in CURRENT_MEASURES if name in result.failed or name not in result.values]
     if failed:
         return None, f"current measure failed: {', '.join(failed)}"
     found = {}
-    for tag, edge in zip("12", _edges(arc_state.state)):
+    for tag, edge in zip("12", edges or _edges(arc_state.state)):
         high, low = result.values[f"h{tag}"], result.values[f"l{tag}"]
         peak = high if abs(high) >= abs(low) else low
         charge, square, tail = (result.values[f"{name}{tag}"] for name in "qwj")
@@ -370,22 +386,22 @@ class StateTables:
 
 def measure(job, requests, title, other_load=None, expected=None, tight=False, timings=None, currents=None):
     """Simulate (arc_state, slew, load) requests in one session; returns values or failure per request.
-    Timings, where given, set each request's window and step (t0, t1, stop, step) in place of its own. A list
-    given as currents gets the output current record or its failure per request."""
+    Timings, where given, set each request's window and step in place of its own. A list given as currents gets
+    the output current record or its failure per request."""
     if timings is None:
         timings = [None] * len(requests)
     if len(timings) != len(requests):
         raise CharacteriseError(f"{len(timings)} timings for {len(requests)} requests")
-    points = [arc_point(job, arc_state, slew, load, None if expected is None else expected(arc_state, slew, load),
-                        other_load, tight, timing) for (arc_state, slew, load), timing in zip(requests, timings)]
+    points = [arc_state.point(job, slew, load, None if expected is None else expected(arc_state, slew, load),
+                              other_load, tight, timing) for (arc_state, slew, load), timing in zip(requests, timings)]
     if not points:
         return []
     results, cost = spice.simulate(points, job.folder / "session", job.cache, f"{job.name} {title}",
                                    job.corner)
     job.cost.add(cost)
     if currents is not None:
-        currents += [currents_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
-    return [tables_from(job, arc_state, result) for (arc_state, _, _), result in zip(requests, results)]
+        currents += [arc_state.currents(job, result) for (arc_state, _, _), result in zip(requests, results)]
+    return [arc_state.values(job, result) for (arc_state, _, _), result in zip(requests, results)]
 
 
 def fill(job, grids, title):
@@ -617,6 +633,8 @@ def pin_capacitance(values, vdd, half, cap_scale):
 
 def isat(job, arc_state, edge):
     """DC current of the output stage with the output held at the rail it is leaving."""
+    if not isinstance(arc_state, ArcState):
+        return arc_state.isat(job, edge)
     state = arc_state.state
     first, second = _edges(state)
     related_level = 1 if edge == first else 0

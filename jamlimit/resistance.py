@@ -276,6 +276,10 @@ def shared_timing(job, arc_state, slew, load, scale):
     """Window and step of every run at one judged load and around it: the window of the upper load of the
     local slope at the scale, and the step of the lower one, which is the finest of the three."""
     lower, upper = neighbour_loads(load)
+    if not isinstance(arc_state, ch.ArcState):
+        # A bench of its own (the flip-flop's) sizes its window and step by its own rule
+        timing = arc_state.window(job, slew, upper, scaled(job, scale)(arc_state, slew, upper))
+        return (*timing[:-1], min(timing[-1], arc_state.window(job, slew, lower)[-1]))
     t0, t1, stop, _ = ch.window(job, arc_state, slew, upper, scaled(job, scale)(arc_state, slew, upper))
     step = ch.fastest_transition(job, arc_state, slew, lower) * job.time_scale / ch.STEP_DIVISOR
     return t0, t1, stop, max(step, stop / ch.WINDOW_STEPS)

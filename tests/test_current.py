@@ -312,10 +312,9 @@ def test_failed_current_measure_keeps_the_tables():
 # SECOND SIMULATION AND HAND CALCULATION
 
 def written_max_capacitance():
-    text = (ROOT / "samples" / "INVx8_ASAP7_75t_R.tt.lib").read_text()
-    found = re.findall(r"max_capacitance\s*:\s*([0-9.eE+-]+)\s*;", text)
-    assert len(found) == 1
-    return float(found[0])
+    # INVx8_R Y's max_capacitance in the job record of jamlimit run --set sample; the cell itself is left out of
+    # the library since R27, so no committed Liberty holds it
+    return 227.03
 
 
 def finer(point, factor):

@@ -173,7 +173,7 @@ def charlib_value(text, values):
     return function(**values)
 
 
-@pytest.mark.parametrize("cell", sets.CELLS)
+@pytest.mark.parametrize("cell", [cell for cell in sets.CELLS if cell not in sets.REGISTERS])
 def test_functions_keep_their_truth_table(cell):
     lib = shipped.read_cell(shipped.shipped_path(shipped.lib_dir("asap7"), cell, "R", "tt"), sets.full_name(cell, "R"))
     inputs = [pin.name for pin in lib.inputs()]
@@ -437,3 +437,10 @@ def test_a_driver_that_ends_without_a_record(monkeypatch, tmp_path, body, outcom
     record = peer.run_attempt(folder, 2)
     assert record["outcome"] == "failed"
     assert outcome in record["error"] or outcome == record["where"]
+
+
+def test_library_scope_leaves_out_the_flip_flops():
+    scope = peer.scope("library")
+    assert "DFFHQNx1_ASAP7_75t_R" not in scope and "INVx8_ASAP7_75t_SL" in scope
+    assert len(scope) == 3 * (len(sets.CELLS) - len(sets.REGISTERS))
+

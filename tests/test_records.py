@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from jamlimit import records, resistance
+from jamlimit import records, resistance, sets
 
 INVERTER = "INVx8_ASAP7_75t_R"
 
@@ -115,8 +115,7 @@ def test_record_of_another_job_fails(tmp_path, make_job_record, key, value):
 
 
 def test_record_set_stops_at_the_first_bad_record(tmp_path, make_job_record):
-    names = ["INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_L",
-             "FAx1_ASAP7_75t_R"]
+    names = [sets.full_name(cell, flavour) for cell, flavour in sets.SETS["sample"]]
     for name in names:
         write(tmp_path, make_job_record(name), name)
     assert [record["cell"] for record in records.read_jobs(tmp_path, "sample")] == names
@@ -138,8 +137,7 @@ def test_digest_leaves_out_cost_and_run(make_job_record):
 # TIES
 
 def set_folder(tmp_path, make_job_record):
-    names = ["INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_SL", "AOI22xp5_ASAP7_75t_L",
-             "FAx1_ASAP7_75t_R"]
+    names = [sets.full_name(cell, flavour) for cell, flavour in sets.SETS["sample"]]
     libraries = []
     for name in names:
         write(tmp_path, make_job_record(name), name)

@@ -44,7 +44,9 @@ class PeerError(Exception):
 
 
 def scope(set_name):
-    return SCOPE.get(set_name) or [sets.full_name(cell, flavour) for cell, flavour in sets.SETS[set_name]]
+    """Cells of a set that CharLib runs on; its combinational harness takes no flip-flop."""
+    return SCOPE.get(set_name) or [sets.full_name(cell, flavour) for cell, flavour in sets.SETS[set_name]
+                                   if cell not in sets.REGISTERS]
 
 
 def digest(result):

@@ -64,3 +64,36 @@ Since commit c2eedda every output reaches its load through a 0 V source, and eve
 | ours, `decks/arc.sp` | 98 (49 points) | 7.5 | 7.3 | 0.076 | 0.074 |
 
 CharLib took 1.98 times our wall time and 2.02 times our core-seconds per simulated edge. CharLib starts one simulation per edge, without KLU, and its stop time is 10,000 times the slew, cut short by ngspice's `autostop` once both measures are done. Our session runs both edges of a point in one transient with KLU and a window sized from the shipped tables. Our core-seconds are ngspice's alone, while CharLib's are those of its whole process, in which libngspice runs beside PySpice's deck writing and vector reading. CharLib failed after its runs, so these figures time its simulations and not a finished library. The same command at commit a36e765, at a load average of 19 beside this branch's own library build, gave 1.88 times our core-seconds per edge but 0.61 times our wall time, because our session got about a quarter of a core (34.3 s of wall time for 8.5 core-s). Under load only the core-seconds compare.
+
+## Flip-flops
+
+A flip-flop point is one transient of `decks/dff.sp` with two active clock edges, one for each QN edge, and the state set by `.ic` (the README's section on flip-flops). Its cost is set by two rules that the combinational arcs do not need.
+
+- The maximum step is the output's, as in `decks/arc.sp`, capped at a quarter of the fastest output transition of the shipped table (about 4.5 ps at TT). The cap was chosen with a script outside the project that rendered the bench's points and ran each deck alone, on the 7 shipped CLK slews and 9 loads up to 184.32 fF. With the output's step alone, 17, 16, 11 and 17 of the 63 points of DFFHQNx1_R, DFFLQNx1_R, DFFHQNx1_SL and DFFLQNx1_SL aborted ("timestep too small" at the gate of the clock's input inverter, mostly during QN's slow edge), and a half step still lost 11 on DFFHQNx1_R. With the cap none of the 63 points of any of the six cell-flavours aborted. The cap about doubles the cost of a heavy-load point.
+- D's ramp ends half a ramp before the clock's idle edge starts. With the two ramps joined end to start, DFFLQNx1_SL at 5 ps and 0.72 fF aborted exactly at the clock's first breakpoint in the first library build of this issue, because D's last breakpoint lay a rounding from it, and three changes of step and six of ngspice's tolerances did not cure it.
+
+Setting the state by `.ic` instead of a set-up clock cycle saves 40 % of the time points (README, section Flip-flops). `test_clock_to_qn_against_a_hand_written_cycle` holds the bench to a deck with a fixed 0.5 ps step and a set-up cycle within 1 %, and in a check during the work the bench's delays at five points moved by at most 0.08 % with a ten times finer step and by at most 0.08 % with four times the lead of D before the second edge.
+
+`jamlimit run --set sample --only DFFHQNx1_ASAP7_75t_R --jobs 2 --build /tmp/i22/cold` at commit 0d42d48, from an empty cache on this machine beside other work, simulated 109 points in 99.7 core-s and took 1 min 51 s. The 109 points are the 49 of the base grid, 2 I_sat runs, 6 bracketing runs and 1 direct run at the limit, 7 at the load below the grid, 42 refinement midpoints and 2 capacitance runs. The final midpoint check asked for the same 42 midpoints again, which the run counted as repeats, because no interval was split.
+
+`jamlimit run --set library --jobs 2` with the same bench (code of commit 0d42d48) simulated the six flip-flop jobs afresh and took the other cells from the cache, in 6 min 11 s of wall time. The I_sat and capacitance points of each job (4) came from an earlier build, because their decks did not change.
+
+| cell | R points | R core-s | L points | L core-s | SL points | SL core-s |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 105 | 84.4 | 105 | 89.7 | 118 | 104.9 |
+| DFFLQNx1 | 105 | 92.6 | 105 | 100.8 | 118 | 116.9 |
+
+The SL jobs have 13 more points, because their limit lies past the shipped 46.08 fF and the load axis gains a column. A flip-flop point costs about 0.85 core-s, three times a combinational point, and one flip-flop job about 100 core-s.
+
+`jamlimit run --set sample --jobs 2 --build /tmp/i22/coldsample` at commit 50cb143, from an empty cache beside other work on this machine, took 7 min 19 s of wall time and 772 core-s. The flip-flop's job started first beside FAx1_R's, and the second worker then ran the other four cells.
+
+| cell | points | core-s |
+|---|---|---|
+| DFFHQNx1_R | 109 | 89.7 |
+| XOR2xp5_SL | 610 | 100.3 |
+| AOI22xp5_L | 1303 | 107.0 |
+| BUFx4f_R | 134 | 22.8 |
+| INVx8_R | 247 | 36.8 |
+| FAx1_R | 1245 | 415.6 |
+
+The second worker's jobs add up to 357 core-s against FAx1_R's 416, so on two workers FAx1_R still sets the wall time of the characterisation and the flip-flop adds none to it. `make test` and `.ci/run` were not run here, so the CI time of the whole sequence with the flip-flop is not measured.
