@@ -35,6 +35,9 @@ class Job:
     cache: spice.Cache
     cost: spice.SessionCost = field(default_factory=spice.SessionCost)
 
+    def __post_init__(self):
+        kit.check_corner(self.models, self.corner)
+
     @property
     def header(self):
         return self.lib.header

@@ -101,8 +101,9 @@ def executor(workers, client=None):
 
 
 def characterise(set_name, build, cache, workers, only=None, run="", client=None):
+    corners = sets.SET_CORNERS[set_name]
     jobs = [(cell, flavour, corner, str(build), str(cache))
-            for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
+            for cell, flavour in _cells(set_name, only) for corner in corners]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
     handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
@@ -121,15 +122,16 @@ def characterise(set_name, build, cache, workers, only=None, run="", client=None
             for number, handler in handlers.items():
                 signal.signal(number, handler)
     order = [sets.full_name(cell, flavour) for cell, flavour, *_ in jobs]
-    return sorted(results, key=lambda result: order.index(result["cell"]))
+    return sorted(results, key=lambda result: (order.index(result["cell"]), corners.index(result["corner"])))
 
 
 def write_libraries(results, build, command):
     written, left_out, failed = [], {}, {}
     for result in results:
         name = result["cell"]
+        job = f"{name}/{result['corner']}"
         if result.get("crashed"):
-            failed[name] = result["crashed"]
+            failed[job] = result["crashed"]
             continue
         lib = shipped.read_cell(result["shipped"], name)
         target = build / "lib" / result["corner"] / f"{name}.lib"
@@ -142,7 +144,7 @@ def write_libraries(results, build, command):
                 liberty.write(result, lib, temporary, command)
             written.append(str(target))
         except (liberty.LibertyError, report.ReportError) as error:
-            left_out[name] = str(error)
+            left_out[job] = str(error)
             target.unlink(missing_ok=True)
     return written, left_out, failed
 
@@ -175,7 +177,7 @@ def cmd_run(args):
     cells = _cells(args.set, args.only)
     with _lock(build):
         try:
-            flow.check_inputs(cells, sets.BUILT_CORNERS)
+            flow.check_inputs(cells, sets.SET_CORNERS[args.set])
         except flow.InputError as error:
             raise SystemExit(f"jamlimit: {error}; no job started") from None
         client = connect(args.scheduler) if args.scheduler else None
@@ -220,7 +222,7 @@ def _check_built(build, set_name):
     problems = []
     for cell, flavour in sets.SETS[set_name]:
         name = sets.full_name(cell, flavour)
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.SET_CORNERS[set_name]:
             record = build / "jobs" / f"{name}.{corner}.json"
             failed = build / "jobs" / f"{name}.{corner}.failed.json"
             library = build / "lib" / corner / f"{name}.lib"
@@ -237,7 +239,7 @@ def _check_built(build, set_name):
 def _results(build, set_name):
     results = []
     for cell, flavour in sets.SETS[set_name]:
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.SET_CORNERS[set_name]:
             path = build / "jobs" / f"{sets.full_name(cell, flavour)}.{corner}.json"
             if path.exists():
                 results.append(_read_json(path, "job result"))
@@ -273,7 +275,7 @@ def cmd_map(args):
     build = ROOT / "build" / args.set
     _check_built(build, args.set)
     records = []
-    for corner in sets.BUILT_CORNERS:
+    for corner in sets.SET_CORNERS[args.set]:
         for flavour in sorted({flavour for _, flavour in sets.SETS[args.set]}):
             libs = sorted((build / "lib" / corner).glob(f"*_ASAP7_75t_{flavour}.lib"))
             result = mapping.check_mapping([str(path) for path in libs], build / "mapping" / f"{flavour}.{corner}")
@@ -296,7 +298,8 @@ def cmd_paths(args):
 def cmd_explain(args):
     build = ROOT / "build" / args.set
     _check_built(build, args.set)
-    results = [result for result in _results(build, args.set) if "limits" in result]
+    results = [result for result in _results(build, args.set)
+               if "limits" in result and result["corner"] in sets.STUDY_CORNERS]
     longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
     jobs = [(result, str(build), str(ROOT / "build" / "cache")) for result in longest_first]
     handlers = {number: signal.getsignal(number) for number in (signal.SIGTERM, signal.SIGINT)}
@@ -344,7 +347,12 @@ def cmd_verdicts(args):
         except resistance.ResistanceError as error:
             raise SystemExit(f"jamlimit: {error}")
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
-    items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
+    if set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[args.set]):
+        items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
+    else:
+        print(f"jamlimit: the resistance, path and wire studies run at {', '.join(sets.STUDY_CORNERS)}, which the "
+              f"{args.set} set does not build, so they give no verdict here")
+        items = verdicts.collect(results, written, mapped, studies=False)
     path = verdicts.write(items, build / "verdicts.json")
     rows = verdicts.read_pending(ROOT / "signoff" / "pending")
     problems = verdicts.judge(items, rows, args.set, written["left_out"])

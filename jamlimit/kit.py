@@ -79,7 +79,32 @@ def model_file(corner, kit="asap7"):
     path = kit_dir(kit) / "models" / "ngspice" / sets.MODEL_FILE[corner]
     if not path.is_file():
         raise KitError(f"model card missing: {path}")
+    check_corner(path, corner)
     return path
+
+
+# The three cards hold the same model names and differ only in parameter values, so the title
+# comment ("** ASAP TT models v1.0") is the one place where a card states its corner.
+_CARD_TITLE = re.compile(r"^\*\*\s*ASAP\s+(\w+)\s+models\b", re.M)
+
+
+def card_corner(path):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"corner guard: cannot read model card {path} ({error})") from None
+    titles = _CARD_TITLE.findall(text)
+    if len(titles) != 1:
+        raise KitError(f"corner guard: {path} has {len(titles)} '** ASAP <corner> models' title lines, "
+                       "so its corner is unknown")
+    return titles[0].lower()
+
+
+def check_corner(path, corner):
+    found = card_corner(path)
+    if found != corner:
+        raise KitError(f"corner guard: the {corner} job would load {Path(path).name}, "
+                       f"whose title names corner {found}")
 
 
 def osdi_file(kit="asap7"):

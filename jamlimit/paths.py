@@ -1236,14 +1236,14 @@ def write_report(records, problems, path, run=""):
 
 # COMMAND
 
-def written_cells(build):
-    """Cells of the last run's library list; a missing list is an error, never an empty set."""
+def written_cells(build, corner=CORNER):
+    """Cells of the last run's library list at one corner; a missing list is an error, never an empty set."""
     file = Path(build) / "written.json"
     try:
         written = json.loads(file.read_text())["written"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise PathError(f"cannot read the library list {file}: {error}") from None
-    return {Path(path).stem for path in written}
+    return {Path(path).stem for path in written if Path(path).parent.name == corner}
 
 
 def run_set(set_name, lib_dirs=None, run=""):

@@ -32,6 +32,7 @@ def findings(results):
             derived, shipped = record["max_capacitance"], record["shipped_max_capacitance"]
             state, _, edge = record["limiting"].rpartition(":")
             rows.append({"cell": result["cell"], "flavour": result["flavour"], "corner": result["corner"],
+                         "shipped_file": Path(result.get("shipped", "")).name,
                          "pin": pin, "derived": derived, "shipped": shipped,
                          "difference_pct": 100.0 * (derived - shipped) / shipped,
                          "finding": differs(derived, shipped), "state": state, "edge": edge,
@@ -179,13 +180,51 @@ def findings_markdown(rows, run):
         lines.append(f"| {row['cell']} | {row['flavour']} | {row['corner']} | {row['pin']} | {_number(row['derived'])} |"
                      f" {_number(row['shipped'])} | {row['difference_pct']:+.1f} % | {row['state']} | {row['edge']} |"
                      f" {row['max_transition']:g} | {row['source']} | {'yes' if row['finding'] else 'no'} |")
+    lines += default_limit_markdown(rows)
     lines += ["", "## Receiver-limited loads", "",
               "The load at which the output transition reaches the least input max_transition of the shipped file.",
-              "", "| cell | pin | receiver max_transition (ps) | from input | load (fF) |", "|---|---|---|---|---|"]
+              "", "| cell | corner | pin | receiver max_transition (ps) | from input | load (fF) |",
+              "|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['cell']} | {row['pin']} | {_number(row['receiver_max_transition'])} |"
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['pin']} | {_number(row['receiver_max_transition'])} |"
                      f" {row['receiver_pin']} | {_number(row['receiver_load'])} |")
     return "\n".join(lines) + "\n"
+
+
+def default_limit_markdown(rows):
+    """The shipped files whose default_max_transition sets an output limit, naming any file that departs from
+    the other files of its family."""
+    files = {}
+    for row in rows:
+        if row["source"] == "default_max_transition":
+            entry = files.setdefault(row["shipped_file"], {"value": row["max_transition"], "pins": [],
+                                                          "family": sets.FAMILY[sets.split_name(row["cell"])[0]]})
+            entry["pins"].append(f"{row['cell']}/{row['pin']} ({row['corner']})")
+    if not files:
+        return []
+    lines = ["", "## Limits from default_max_transition", "",
+             "These output pins have no max_transition of their own, so their limit follows the"
+             " default_max_transition of their shipped file.", "",
+             "| shipped file | default_max_transition (ps) | output pins |", "|---|---|---|"]
+    for name, entry in sorted(files.items()):
+        lines.append(f"| {name} | {entry['value']:g} | {', '.join(entry['pins'])} |")
+    for family in sorted({entry["family"] for entry in files.values()}):
+        members = {name: entry for name, entry in files.items() if entry["family"] == family}
+        values = sorted({entry["value"] for entry in members.values()})
+        if len(values) < 2:
+            continue
+        counts = {value: sum(entry["value"] == value for entry in members.values()) for value in values}
+        usual = [value for value in values if counts[value] == max(counts.values())]
+        if len(usual) > 1:
+            lines += ["", f"The {family} files differ: " + ", ".join(
+                f"{', '.join(sorted(n for n, e in members.items() if e['value'] == value))} give {value:g} ps"
+                for value in values) + "."]
+            continue
+        for name, entry in sorted(members.items()):
+            if entry["value"] != usual[0]:
+                lines += ["", f"{name} gives {entry['value']:g} ps where the other {family} files give"
+                          f" {usual[0]:g} ps, so the limits of {', '.join(entry['pins'])} follow {entry['value']:g} ps."]
+    return lines
 
 
 def other_load_rows(results):
@@ -349,21 +388,23 @@ def verdict_markdown(own):
     return lines
 
 
-def summary_markdown(results, run, signoff_median, corner_medians, written, own):
+def summary_markdown(results, run, signoff_medians, corner_medians, written, own):
     lines = ["# Limits and drive model", "", f"Made by `{run}`."]
     lines += library_markdown(written) + verdict_markdown(own)
     lines += ["", "## Limits", "",
-              "| cell | pin | max_capacitance (fF) | limiting | direct run error | first estimate error |"
+              "| cell | corner | pin | max_capacitance (fF) | limiting | direct run error | first estimate error |"
               " points | core-s | peak session MB |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         cost = result.get("cost", {})
         for pin, record in sorted(result.get("limits", {}).items()):
             if "max_capacitance" not in record:
-                lines.append(f"| {result['cell']} | {pin} | failed: {_cell(record.get('error'))} | | | | | | |")
+                lines.append(f"| {result['cell']} | {result['corner']} | {pin} | failed: {_cell(record.get('error'))} |"
+                             " | | | | | |")
                 continue
             verification = record["verification"]
-            lines.append(f"| {result['cell']} | {pin} | {record['max_capacitance']:.4g} | {record['limiting']} |"
+            lines.append(f"| {result['cell']} | {result['corner']} | {pin} | {record['max_capacitance']:.4g} |"
+                         f" {record['limiting']} |"
                          f" {verification['error_pct']:+.2f} % | {record['first_error_pct']:+.2f} % |"
                          f" {cost.get('points', 0)} + {cost.get('cached', 0)} cached |"
                          f" {cost.get('core_seconds', 0):.0f} | {cost.get('peak_session_kb', 0) / 1024:.0f} |")
@@ -374,8 +415,10 @@ def summary_markdown(results, run, signoff_median, corner_medians, written, own)
     for (flavour, corner), kinds in sorted(corner_medians.items()):
         for kind, errors in sorted(kinds.items()):
             lines.append(f"| {flavour} | {corner} | {kind} | {len(errors)} | {_median_worst(errors)} |")
+    medians = [f"{corner} {'not given' if median is None else f'{median:.2f} %'}"
+               for corner, median in (signoff_medians or {}).items()]
     lines += ["", "Signoff's `reference` figure (written tables against the kit, median): "
-              + ("signoff has not run" if signoff_median is None else f"{signoff_median:.2f} %") + ".", "",
+              + (", ".join(medians) or "signoff has not run") + ".", "",
               "## Fits", "",
               "Kit median and kit max are the drive model against every grid point of the kit's table, per arc"
               " state, kind and edge, and the max shows where the small model stops holding. Midpoints are the"
@@ -413,17 +456,18 @@ def write_reports(results, folder, run, signoff_folder, written, own, timed=None
         for kind, errors in sorted(kinds.items()):
             pictures.append((errors, f"fitted {kind} model against the kit, {flavour} {corner}",
                              f"model_kit_{kind}_{flavour}_{corner}.png"))
-    signoff_median = None
-    for corner in sorted({result["corner"] for result in results}):
+    signoff_medians = {}
+    for corner in sorted({result["corner"] for result in results}, key=sets.CORNERS.index):
         median, reference_rows = signoff_reference(signoff_folder, corner)
-        signoff_median = median if signoff_median is None else signoff_median
+        if (Path(signoff_folder) / "report.json").exists():
+            signoff_medians[corner] = median
         flavours = {}
         for row in reference_rows:
             flavours.setdefault(row["cell"].rpartition("_")[2], []).append(row["error_pct"])
         for flavour, errors in sorted(flavours.items()):
             pictures.append((errors, f"written tables against the kit (signoff), {flavour} {corner}",
                              f"reference_{flavour}_{corner}.png"))
-    summary_text = summary_markdown(results, run, signoff_median, pooled, written, own)
+    summary_text = summary_markdown(results, run, signoff_medians, pooled, written, own)
     for errors, title, _ in pictures:
         try:
             _histogram_errors(errors)

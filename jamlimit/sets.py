@@ -1,7 +1,7 @@
 CELLS = ["INVx8", "BUFx4f", "AOI22xp5", "XOR2xp5", "MAJIxp5", "FAx1"]
 FLAVOURS = ["R", "L", "SL"]
 CORNERS = ["tt", "ff", "ss"]
-BUILT_CORNERS = ["tt"]
+STUDY_CORNERS = ["tt"]   # of the series-resistance, wire and path studies
 
 FAMILY = {  # shipped Liberty file of each cell
     "INVx8": "INVBUF",
@@ -19,7 +19,9 @@ MODEL_FILE = {"tt": "7nm_TT.pm", "ff": "7nm_FF.pm", "ss": "7nm_SS.pm"}
 SETS = {
     "sample": [("INVx8", "R"), ("BUFx4f", "R"), ("XOR2xp5", "SL"), ("AOI22xp5", "L"), ("FAx1", "R")],
     "library": [(cell, flavour) for flavour in FLAVOURS for cell in CELLS],
+    "corners": [("INVx8", "R"), ("XOR2xp5", "SL")],
 }
+SET_CORNERS = {"sample": ["tt"], "library": CORNERS, "corners": ["ff", "ss"]}
 
 
 def full_name(cell, flavour):

@@ -112,12 +112,17 @@ def shipped_path(lib_dir, cell, flavour, corner):
 
     pattern = f"asap7sc7p5t_{FAMILY[cell]}_{VT[flavour]}_{corner.upper()}_nldm_*.lib"
     matches = sorted(folder.glob(pattern)) + sorted(folder.glob(pattern + ".gz"))
-    if len(matches) == 1:
-        return matches[0]
 
-    if matches:
-        names = [m.name for m in matches]
-        raise ShippedError(f"{folder}: {len(matches)} files match {pattern}[.gz]: {', '.join(names)}")
+    # A dated name may be a link to a later release, so names are compared by the file they reach
+    files = {}
+    for match in matches:
+        files.setdefault(match.resolve(), []).append(match.name)
+    if len(files) == 1:
+        return next(iter(files))
+
+    if files:
+        names = ["=".join(names) for names in files.values()]
+        raise ShippedError(f"{folder}: {len(files)} files match {pattern}[.gz]: {', '.join(names)}")
     family = sorted(p.name for p in folder.glob(f"asap7sc7p5t_{FAMILY[cell]}_*"))
     raise ShippedError(f"{folder}: no file matches {pattern}[.gz]; "
                        f"files of the family: {', '.join(family) or 'none'}")

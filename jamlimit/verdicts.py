@@ -223,7 +223,7 @@ def wire_items(study, set_name):
     records = {record["cell"]: record for record in study["cells"]}
     for cell, flavour in sets.SETS[set_name]:
         name = sets.full_name(cell, flavour)
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.STUDY_CORNERS:
             key = f"{OWN}:wire:{name}/{corner}"
             record = records.get(name)
             if record is None or "error" in record or not record.get("pins"):
@@ -255,13 +255,14 @@ def wire_items(study, set_name):
     return items
 
 
-def collect(results, written, mapping, timed=None, study=None):
-    items = path_items(timed) + resistance_items(results, study)
+def collect(results, written, mapping, timed=None, study=None, studies=True):
+    typical = [result for result in results if result["corner"] in sets.STUDY_CORNERS]
+    items = path_items(timed) + resistance_items(typical, study) if studies else []
     for result in results:
         items += job_items(result)
     items += kit_median_items(results)
-    for name, reason in written["left_out"].items():
-        items.append(Item(f"{OWN}:library:{name}", False, f"left out of the library: {reason}"))
+    for job, reason in written["left_out"].items():
+        items.append(Item(f"{OWN}:library:{job}", False, f"left out of the library: {reason}"))
     for record in mapping:
         items.append(Item(f"{OWN}:mapping:{record['flavour']}/{record['corner']}", record["passed"],
                           record["message"]))
@@ -316,12 +317,14 @@ def judge(items, rows, set_name, left_out=()):
     for key, _, number in own_rows:
         if not any(not item.passed and fnmatch.fnmatchcase(item.key, key) for item in items):
             problems.append(f"pending row {number} ({key}) covers nothing")
-    for name in left_out:
-        base, flavour = sets.split_name(name)
-        wanted = [f"{set_name}:liberty:{name}/{corner}/present" for corner in sets.BUILT_CORNERS]
-        for key in wanted:
-            if not any(fnmatch.fnmatchcase(key, row) for row, _, _ in rows):
-                problems.append(f"{name} is left out of the library but {key} is not pending")
+    for job in left_out:
+        name, _, corner = job.partition("/")
+        if corner not in sets.SET_CORNERS[set_name]:
+            problems.append(f"left-out entry {job} names no corner of the {set_name} set")
+            continue
+        key = f"{set_name}:liberty:{name}/{corner}/present"
+        if not any(fnmatch.fnmatchcase(key, row) for row, _, _ in rows):
+            problems.append(f"{name} is left out of the {corner} library but {key} is not pending")
     return problems
 
 

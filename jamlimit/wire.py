@@ -742,7 +742,7 @@ def job_records(build, set_name):
     """The job record of every cell of the set; one that is missing or unreadable is kept as an error."""
     records = []
     for cell, flavour in sets.SETS[set_name]:
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.STUDY_CORNERS:
             name = sets.full_name(cell, flavour)
             path = Path(build) / "jobs" / f"{name}.{corner}.json"
             try:

@@ -65,7 +65,7 @@ def test_set_and_jobs_show_their_defaults(capsys):
         cli.main(["run", "--help"])
     assert stop.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
-    assert "--set {library,sample} cell set (default: sample)" in text
+    assert "--set {corners,library,sample} cell set (default: sample)" in text
     assert f"(default: {os.cpu_count()}, the cores of this machine)" in text
 
 
@@ -352,7 +352,7 @@ def test_failed_job_is_named_and_its_library_kept(built, fake_run):
     assert library.read_text() == files[library][0]
     written = json.loads((root / "sample" / "written.json").read_text())
     assert written["written"] == [str(root / "sample" / "lib" / "tt" / f"{buffer}.lib")]
-    assert list(written["failed"]) == [INVERTER] and list(written["left_out"]) == [xor]
+    assert list(written["failed"]) == [f"{INVERTER}/tt"] and list(written["left_out"]) == [f"{xor}/tt"]
 
 
 def test_failed_job_of_a_partial_run_fails_the_run(built, fake_run):

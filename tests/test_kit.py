@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from jamlimit import kit
+from jamlimit import characterise as ch
+from jamlimit import kit, sets
 
 INVERTER = "INVx8_ASAP7_75t_R"
 BUFFER = "BUFx4f_ASAP7_75t_R"
@@ -31,6 +32,56 @@ def test_asap7_kit_found():
 def test_cell_missing_from_kit_file_names_the_file():
     with pytest.raises(kit.KitError, match=r"INVx99_ASAP7_75t_R is not in .*asap7sc7p5t_28_R\.sp"):
         kit.cut_cell("INVx99_ASAP7_75t_R", "R")
+
+
+# MODEL CARDS
+
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
+def test_each_corner_job_loads_its_own_card(corner):
+    path = kit.model_file(corner)
+    assert path.name == sets.MODEL_FILE[corner]
+    assert kit.card_corner(path) == corner
+
+
+@pytest.mark.parametrize("card, corner", [("tt", "ss"), ("ss", "tt"), ("tt", "ff"), ("ff", "tt"), ("ff", "ss"),
+                                          ("ss", "ff")])
+def test_corner_guard_refuses_a_card_of_another_corner(card, corner):
+    path = kit.kit_dir() / "models" / "ngspice" / sets.MODEL_FILE[card]
+    with pytest.raises(kit.KitError, match=f"corner guard: the {corner} job would load {path.name}, "
+                                           f"whose title names corner {card}"):
+        kit.check_corner(path, corner)
+
+
+def test_job_refuses_a_card_of_another_corner(tmp_path):
+    with pytest.raises(kit.KitError, match="corner guard: the ss job would load 7nm_TT.pm"):
+        ch.Job("INVx8", "R", "ss", INVERTER, None, None, None, kit.model_file("tt"), tmp_path, None)
+
+
+@pytest.mark.parametrize("title, count", [("", 0), ("** ASAP SS models v1.0\n** ASAP TT models v1.0\n", 2)])
+def test_corner_guard_refuses_a_card_without_one_title(tmp_path, title, count):
+    card = tmp_path / "7nm_SS.pm"
+    card.write_text("* model card\n" + title + ".model nmos_rvt bsimcmg_va type = 1\n")
+    with pytest.raises(kit.KitError, match=f"corner guard: .*7nm_SS.pm has {count} "):
+        kit.check_corner(card, "ss")
+
+
+def test_corner_guard_refuses_a_missing_card(tmp_path):
+    with pytest.raises(kit.KitError, match="corner guard: cannot read model card .*7nm_FF.pm"):
+        kit.check_corner(tmp_path / "7nm_FF.pm", "ff")
+
+
+def test_made_up_corner_and_kit_fail_with_their_names(tmp_path, monkeypatch):
+    with pytest.raises(kit.KitError, match="unknown corner 'fs'"):
+        kit.model_file("fs")
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        kit.model_file("ff", "nokit")
+    cards = tmp_path / "asap7" / "models" / "ngspice"
+    cards.mkdir(parents=True)
+    (cards / "7nm_TT.pm").write_text(kit.model_file("tt").read_text())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit.model_file("tt") == cards / "7nm_TT.pm"
+    with pytest.raises(kit.KitError, match=r"model card missing: .*7nm_FF\.pm"):
+        kit.model_file("ff")
 
 
 # PREPARED NETLIST

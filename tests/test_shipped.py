@@ -63,9 +63,62 @@ def test_xor_from_simple(kit):
     assert output.arcs and all(arc.when for arc in output.arcs)
 
 
-def test_two_simple_rvt_ff_files(kit):
-    with pytest.raises(ShippedError, match=r"SIMPLE_RVT_FF_nldm_\*.*211120.*250407"):
-        shipped_path(kit, "XOR2xp5", "R", "ff")
+def test_linked_simple_rvt_ff_name_is_one_file(kit):
+    path = shipped_path(kit, "XOR2xp5", "R", "ff")
+    assert path.name == "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"
+    assert (kit / "asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz").resolve() == path
+
+
+# CORNERS
+
+@pytest.mark.parametrize("cell, flavour, limits", [
+    ("XOR2xp5", "R", {"tt": 4000, "ff": 320, "ss": 4000}),
+    ("XOR2xp5", "L", {"tt": 4000, "ff": 4000, "ss": 4000}),
+    ("INVx8", "R", {"tt": 320, "ff": 320, "ss": 320}),
+])
+def test_header_facts_per_corner(kit, cell, flavour, limits):
+    name = f"{cell}_ASAP7_75t_{flavour}"
+    headers = {corner: read_cell(shipped_path(kit, cell, flavour, corner), name).header for corner in limits}
+    assert {corner: header.nom_voltage for corner, header in headers.items()} == {"tt": 0.7, "ff": 0.77, "ss": 0.63}
+    assert {corner: header.nom_temperature for corner, header in headers.items()} == {"tt": 25, "ff": 0, "ss": 100}
+    assert {corner: header.default_max_transition for corner, header in headers.items()} == limits
+    for corner, header in headers.items():
+        assert header.operating_point["voltage"] == header.nom_voltage
+        assert header.operating_point["temperature"] == header.nom_temperature
+
+
+def test_simple_rvt_ff_output_limit_follows_its_default(kit):
+    cell = read_cell(shipped_path(kit, "XOR2xp5", "R", "ff"), "XOR2xp5_ASAP7_75t_R")
+    assert (cell.pins["Y"].max_transition, cell.pins["Y"].max_transition_source) == (320, "default_max_transition")
+    assert "delay_template_7x7" in cell.header.text and "delay_template_7x7_x1" not in cell.header.text
+    arc = cell.pins["Y"].arcs[0]
+    assert arc.tables["cell_rise"].index_2 == [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
+
+
+def test_linked_pair_of_files_is_one_file(tmp_path):
+    later = tmp_path / "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib"
+    later.write_text(SHAPE.read_text())
+    (tmp_path / "asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib").symlink_to(later.name)
+    assert shipped_path(tmp_path, "XOR2xp5", "R", "ff") == later.resolve()
+
+
+def test_two_real_files_of_one_corner_fail_with_both_names(tmp_path):
+    for date in ("211120", "250407"):
+        (tmp_path / f"asap7sc7p5t_SIMPLE_RVT_FF_nldm_{date}.lib").write_text(SHAPE.read_text())
+    with pytest.raises(ShippedError, match=r"2 files match .*_211120\.lib, .*_250407\.lib"):
+        shipped_path(tmp_path, "XOR2xp5", "R", "ff")
+
+
+def test_made_up_corner_fails_with_its_name(kit):
+    with pytest.raises(ShippedError, match="corner 'fs' is not one of"):
+        shipped_path(kit, "XOR2xp5", "R", "fs")
+
+
+def test_corner_file_missing_fails_with_its_name(tmp_path):
+    (tmp_path / "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib").write_text(SHAPE.read_text())
+    with pytest.raises(ShippedError, match=r"no file matches asap7sc7p5t_SIMPLE_RVT_SS_nldm_\*\.lib.*"
+                                           r"asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120\.lib"):
+        shipped_path(tmp_path, "XOR2xp5", "R", "ss")
 
 
 # HAND-WRITTEN CASE

@@ -41,11 +41,25 @@ def test_accuracy_gate_can_not_be_pending(check):
 
 
 def test_left_out_cell_needs_signoff_row():
-    problems = verdicts.judge([], rows(), "sample", left_out=["INVx8_ASAP7_75t_R"])
-    assert problems == ["INVx8_ASAP7_75t_R is left out of the library but "
+    problems = verdicts.judge([], rows(), "sample", left_out=["INVx8_ASAP7_75t_R/tt"])
+    assert problems == ["INVx8_ASAP7_75t_R is left out of the tt library but "
                         "sample:liberty:INVx8_ASAP7_75t_R/tt/present is not pending"]
     assert verdicts.judge([], rows("sample:liberty:INVx8_ASAP7_75t_R/tt/present"), "sample",
-                          left_out=["INVx8_ASAP7_75t_R"]) == []
+                          left_out=["INVx8_ASAP7_75t_R/tt"]) == []
+
+
+def test_left_out_cell_needs_the_row_of_its_own_corner():
+    left_out = ["XOR2xp5_ASAP7_75t_R/ss"]
+    problems = verdicts.judge([], rows("library:liberty:XOR2xp5_ASAP7_75t_R/ff/present"), "library", left_out)
+    assert problems == ["XOR2xp5_ASAP7_75t_R is left out of the ss library but "
+                        "library:liberty:XOR2xp5_ASAP7_75t_R/ss/present is not pending"]
+    assert verdicts.judge([], rows("library:liberty:XOR2xp5_ASAP7_75t_R/ss/present"), "library", left_out) == []
+
+
+@pytest.mark.parametrize("entry", ["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_R/ff", "INVx8_ASAP7_75t_R/nokit"])
+def test_left_out_entry_without_a_corner_of_the_set_fails(entry):
+    problems = verdicts.judge([], rows("sample:liberty:*"), "sample", left_out=[entry])
+    assert problems == [f"left-out entry {entry} names no corner of the sample set"]
 
 
 def test_garbled_pending_row_fails(tmp_path):
