@@ -35,6 +35,11 @@ test: venv
 	echo "== signoff/pending"; cat signoff/pending; \
 	VENV=$(abspath $(VENV)) signoff run signoff/sample.toml || failed="$$failed signoff"; \
 	$(JAMLIMIT) report --set sample >/dev/null || failed="$$failed report"; \
+	$(JAMLIMIT) run --set corners || failed="$$failed corners-run"; \
+	$(JAMLIMIT) map --set corners || failed="$$failed corners-map"; \
+	$(JAMLIMIT) verdicts --set corners || failed="$$failed corners-verdicts"; \
+	VENV=$(abspath $(VENV)) signoff run signoff/corners.toml || failed="$$failed corners-signoff"; \
+	$(JAMLIMIT) report --set corners >/dev/null || failed="$$failed corners-report"; \
 	if [ -n "$$failed" ]; then echo "make test: failed steps:$$failed"; exit 1; fi
 
 # Signoff runs fault commands in a copy of the project. make test hands it this clone's venv

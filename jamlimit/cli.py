@@ -287,7 +287,15 @@ def cmd_map(args):
     return 0 if all(record["passed"] for record in records) else 1
 
 
+def _typical(set_name, study):
+    """The studies run at the typical corner only; a set built without it has nothing for them."""
+    if not set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[set_name]):
+        raise SystemExit(f"jamlimit: the {study} runs at {', '.join(sets.STUDY_CORNERS)}, which the {set_name} set "
+                         "does not build")
+
+
 def cmd_paths(args):
+    _typical(args.set, "path study")
     _check_built(ROOT / "build" / args.set, args.set)
     try:
         return paths.run_set(args.set, run=run_label(f"jamlimit paths --set {args.set}"))
@@ -297,6 +305,7 @@ def cmd_paths(args):
 
 def cmd_explain(args):
     build = ROOT / "build" / args.set
+    _typical(args.set, "series-resistance study")
     _check_built(build, args.set)
     results = [result for result in _results(build, args.set)
                if "limits" in result and result["corner"] in sets.STUDY_CORNERS]
@@ -371,6 +380,7 @@ def cmd_verdicts(args):
 
 def cmd_wire(args):
     build = ROOT / "build" / args.set
+    _typical(args.set, "wire study")
     _check_built(build, args.set)
     try:
         record = wire.run_set(args.set, build, ROOT / "build" / "cache", args.jobs,

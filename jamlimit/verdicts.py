@@ -314,8 +314,10 @@ def judge(items, rows, set_name, left_out=()):
             problems.append(f"accuracy gate missed: {item.key}: {item.detail}")
         elif not covered:
             problems.append(f"failure without a pending row: {item.key}: {item.detail}")
+    # A row that matches no item of this set is about another set, which the pending list shares
     for key, _, number in own_rows:
-        if not any(not item.passed and fnmatch.fnmatchcase(item.key, key) for item in items):
+        matched = [item for item in items if fnmatch.fnmatchcase(item.key, key)]
+        if matched and all(item.passed for item in matched):
             problems.append(f"pending row {number} ({key}) covers nothing")
     for job in left_out:
         name, _, corner = job.partition("/")

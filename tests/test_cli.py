@@ -382,6 +382,22 @@ def test_crashed_job_is_printed_and_written_apart(tmp_path, monkeypatch, capsys)
     assert [path.name for path in (tmp_path / "sample" / "jobs").iterdir()] == [f"{INVERTER}.tt.failed.json"]
 
 
+def test_corner_set_runs_each_cell_at_each_of_its_corners(tmp_path, monkeypatch):
+    def crash(cell, flavour, corner, *args):
+        raise spice.SpiceError(f"stopped {cell} {corner}")
+    monkeypatch.setattr(flow, "run_job", crash)
+    results = cli.characterise("corners", tmp_path / "corners", tmp_path / "cache", 2)
+    assert [(result["cell"], result["corner"]) for result in results] == [
+        (INVERTER, "ff"), (INVERTER, "ss"), ("XOR2xp5_ASAP7_75t_SL", "ff"), ("XOR2xp5_ASAP7_75t_SL", "ss")]
+    assert all(result["crashed"] == f"SpiceError: stopped {result['base']} {result['corner']}" for result in results)
+
+
+@pytest.mark.parametrize("command", ["paths", "explain", "wire"])
+def test_studies_refuse_a_set_without_the_typical_corner(command):
+    with pytest.raises(SystemExit, match=f"runs at tt, which the corners set does not build"):
+        cli.main([command, "--set", "corners"])
+
+
 # REFUSED LIBRARIES
 
 @pytest.fixture

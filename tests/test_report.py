@@ -38,6 +38,46 @@ def test_findings_rows_name_state_edge_and_source():
     assert row["difference_pct"] == pytest.approx(100 * (230.0 - 23.04) / 23.04)
 
 
+def corner_result(cell, corner, file, limit):
+    record = dict(limit_record(230.0, 23.04), max_transition=limit)
+    return {"cell": cell, "flavour": cell.rpartition("_")[2], "corner": corner, "shipped": f"/lib/{file}",
+            "limits": {"Y": record}}
+
+
+SIMPLE_FILES = {"ff": "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz", "ss": "asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz",
+                "tt": "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz"}
+
+
+@pytest.mark.parametrize("order", [["ff", "ss", "tt"], ["tt", "ss", "ff"]])
+def test_findings_name_the_file_whose_default_limit_departs_from_its_family(order):
+    limits = {"tt": 4000.0, "ff": 320.0, "ss": 4000.0}
+    results = [corner_result("XOR2xp5_ASAP7_75t_R", corner, SIMPLE_FILES[corner], limits[corner]) for corner in order]
+    results.append(corner_result("INVx8_ASAP7_75t_R", "ff", "asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib.gz", 320.0))
+    text = report.findings_markdown(report.findings(results), "test")
+    assert ("asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz gives 320 ps where the other SIMPLE files give 4000 ps,"
+            " so the limits of XOR2xp5_ASAP7_75t_R/Y (ff) follow 320 ps.") in text
+    assert text.count("where the other") == 1
+    assert "| asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz | 4000 | XOR2xp5_ASAP7_75t_R/Y (ss) |" in text
+    assert "| XOR2xp5_ASAP7_75t_R | ff | Y | 320 | A | 20 |" in text
+
+
+@pytest.mark.parametrize("order", [["ff", "tt"], ["tt", "ff"]])
+def test_findings_name_both_files_of_a_family_split_evenly(order):
+    limits = {"tt": 4000.0, "ff": 320.0}
+    results = [corner_result("XOR2xp5_ASAP7_75t_R", corner, SIMPLE_FILES[corner], limits[corner]) for corner in order]
+    text = report.findings_markdown(report.findings(results), "test")
+    assert ("The SIMPLE files differ: asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz give 320 ps,"
+            " asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz give 4000 ps.") in text
+    assert "where the other" not in text
+
+
+def test_findings_of_one_default_per_family_name_no_file():
+    results = [corner_result("XOR2xp5_ASAP7_75t_R", corner, SIMPLE_FILES[corner], 4000.0) for corner in ("tt", "ss")]
+    text = report.findings_markdown(report.findings(results), "test")
+    assert "## Limits from default_max_transition" in text
+    assert "files differ" not in text and "where the other" not in text
+
+
 def kit_result(errors):
     return {"cell": "INVx8_ASAP7_75t_R", "states": [
         {"state": "Y.A", "output": "Y", "against_kit": {"delay_rise": errors}}]}

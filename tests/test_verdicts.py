@@ -25,6 +25,14 @@ def test_row_covering_nothing_fails():
     assert len(problems) == 1 and "covers nothing" in problems[0]
 
 
+def test_row_of_another_set_is_no_problem_here():
+    items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/ff/Y", True, "within bound"),
+             Item("jamlimit:other_load:FAx1_ASAP7_75t_R/ff", False, "SN misses")]
+    pending = rows("jamlimit:other_load:FAx1_ASAP7_75t_*/ff", "jamlimit:resistance:INVx8_ASAP7_75t_R/tt")
+    assert verdicts.judge(items, pending, "corners") == []
+    assert verdicts.judge(items[:1], pending[:1], "corners") == []
+
+
 def test_wildcard_row_covers_its_items_only():
     items = [Item("jamlimit:study:wire", False, "not built"), Item("jamlimit:study:current", False, "not built")]
     problems = verdicts.judge(items, rows("jamlimit:study:w*"), "sample")
