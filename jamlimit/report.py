@@ -428,16 +428,16 @@ def summary_markdown(results, run, signoff_medians, corner_medians, written, own
               " so these figures are not the bound on points that a model never saw. That bound is held where a"
               " model is used, by the refinement midpoints of every written table against bilinear interpolation"
               " and by the direct run at each limit.", "",
-              "| cell | state | fit | t_0 or u_0 (ps) | k_s or u_s | V (V) | I_sat (mA) | r_t (kohm) | rms (ps) |"
+              "| cell | corner | state | fit | t_0 or u_0 (ps) | k_s or u_s | V (V) | I_sat (mA) | r_t (kohm) | rms (ps) |"
               " kit median | kit max | midpoints median | midpoints max | beyond base median |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for state in result.get("states", []):
             for name, fit in sorted(state.get("fits", {}).items()):
                 kit = state.get("against_kit", {}).get(name)
                 unseen = state.get("unseen", {}).get(name)
                 beyond = state.get("unseen_beyond_base", {}).get(name)
-                lines.append(f"| {result['cell']} | {state['state']} | {name} | {fit['intercept']:.3g} |"
+                lines.append(f"| {result['cell']} | {result['corner']} | {state['state']} | {name} | {fit['intercept']:.3g} |"
                              f" {fit['slope']:.3g} | {fit['voltage']:.3g} | {fit['isat'] * 1e3:.3g} |"
                              f" {fit['r_t'] / 1e3:.3g} | {fit['residual_rms']:.3g} |"
                              f" {_median_worst(kit)} | {_median_worst(unseen)} |"

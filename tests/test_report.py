@@ -270,14 +270,14 @@ def test_summary_names_left_out_cells_and_counts_own_verdicts():
 def test_summary_gives_the_kit_worst_beside_the_median_per_arc():
     state = {"state": "Y.A", "fits": {"delay_rise": fit_record()}, "against_kit": {"delay_rise": [1.0, 2.0, 90.0]},
              "unseen": {"delay_rise": [3.0, 4.0, 30.0]}}
-    result = {"cell": "INVx8_ASAP7_75t_R", "states": [state], "limits": {}}
+    result = {"cell": "INVx8_ASAP7_75t_R", "corner": "tt", "states": [state], "limits": {}}
     text = report.summary_markdown([result], "test", {}, {}, {"written": [], "left_out": {}}, own_tally())
     assert "| 2.0 % | 90 % | 4.0 % | 30 % | none |" in text
 
 
 def test_summary_marks_missing_kit_errors():
     state = {"state": "Y.A", "fits": {"delay_rise": fit_record()}}
-    result = {"cell": "INVx8_ASAP7_75t_R", "states": [state], "limits": {}}
+    result = {"cell": "INVx8_ASAP7_75t_R", "corner": "tt", "states": [state], "limits": {}}
     text = report.summary_markdown([result], "test", {}, {}, {"written": [], "left_out": {}}, own_tally())
     assert "| missing | missing | missing | missing | none |" in text
 

@@ -89,6 +89,25 @@ def test_kit_median_bound(median, passed):
     assert [(item.passed, item.figure) for item in items] == [(passed, median)]
 
 
+@pytest.mark.parametrize("order", [["ff", "ss"], ["ss", "ff"]])
+def test_kit_median_is_gated_per_corner(order):
+    medians = {"ff": 24.99, "ss": 25.01}
+    results = [dict(result_with_medians([1.0, medians[corner], 90.0]), corner=corner) for corner in order]
+    items = {item.key: (item.passed, item.figure) for item in verdicts.kit_median_items(results)}
+    assert items == {"jamlimit:model_kit:R/ff": (True, 24.99), "jamlimit:model_kit:R/ss": (False, 25.01)}
+
+
+def test_corner_set_collects_no_study_verdicts():
+    results = [dict(result_with_medians([1.0, 2.0, 3.0]), corner=corner) for corner in ("ff", "ss")]
+    written = {"written": [], "left_out": {"INVx8_ASAP7_75t_R/ss": "misses"}}
+    keys = [item.key for item in verdicts.collect(results, written, [], studies=False)]
+    assert not [key for key in keys if key.split(":")[1] in ("paths", "resistance_run", "resistance", "wire")]
+    assert "jamlimit:library:INVx8_ASAP7_75t_R/ss" in keys
+    typical = [item.key for item in verdicts.collect(results + [result_with_medians([1.0])], written, [])]
+    assert "jamlimit:paths:run" in typical
+    assert [key for key in typical if ":resistance_run:" in key] == ["jamlimit:resistance_run:INVx8_ASAP7_75t_R/tt"]
+
+
 @pytest.mark.parametrize("median, passed", [(25.01, False), (24.99, True)])
 def test_unseen_median_bound(median, passed):
     items = [item for item in verdicts.job_items(result_with_medians([median, 0.5, 80.0]))
