@@ -176,3 +176,17 @@ Also tried and not taken, from the probes that opened this work (OpenSTA 3.1.0, 
    * - R19
      - Whole-swing pin capacitance puts the timed paths up to 14 % slow in OpenSTA.
      - the written capacitance above; ``tests/test_measure.py`` (a Miller input by hand: 2.5 fF rising and 3.5 fF falling); the timed-path gate in CI, ``jamlimit:paths`` verdicts
+
+Corners (R25)
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - covered by
+   * - R25
+     - At FF the lookup of the SIMPLE RVT file finds two names (``_211120`` is a symbolic link to ``_250407``, a later release with other template names), so XOR2xp5_R, MAJIxp5_R and FAx1_R cannot start.
+     - Built. Files are matched by the file that their name reaches, the job record's ``shipped`` is that resolved path, and every template is read from the file's own header. ``tests/test_shipped.py``: a linked pair in a folder of its own gives one file, two real files of one corner fail with both names, the kit's lookup of XOR2xp5_R at FF gives the ``_250407`` file with ``delay_template_7x7``, and the three corners of R and L give the supplies, temperatures and ``default_max_transition`` of their headers (320 ps for SIMPLE RVT at FF, 4000 ps for the other SIMPLE files). The library build reads the three FF jobs of SIMPLE RVT from that file.

@@ -1,6 +1,6 @@
 # jamlimit
 
-jamlimit tests one claim on the ASAP7 kit: that a standard cell's output limits follow from a small drive model, in which a delay is an intrinsic transit term plus C_L·V/I_sat (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, Lehigh University, 1991). We characterise each cell with our own ngspice runs on the kit's `.sp` netlists (bsimcmg.osdi, the 7nm_TT card), fit the model per arc state and output edge with I_sat measured by a DC run, derive each output pin's max_capacitance, check it with a direct run, and write one small Liberty file per cell, flavour and corner.
+jamlimit tests one claim on the ASAP7 kit: that a standard cell's output limits follow from a small drive model, in which a delay is an intrinsic transit term plus C_L·V/I_sat (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, Lehigh University, 1991). We characterise each cell with our own ngspice runs on the kit's `.sp` netlists (bsimcmg.osdi, with the kit's model card of each corner), fit the model per arc state and output edge with I_sat measured by a DC run, derive each output pin's max_capacitance, check it with a direct run, and write one small Liberty file per cell, flavour and corner.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ Two commands, each of which creates `.venv` in the clone and installs the packag
 
 ```
 make run     # the main job on the sample set
-make test    # every check: unit tests, the sample build, mapping, own verdicts, signoff
+make test    # every check: unit tests, the sample build, mapping, own verdicts, signoff, the corner sample
 ```
 
 The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and OSDI, yosys, and `signoff`, the sign-off command of this machine. Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list, `signoff/pending`, which `make test` prints.
@@ -18,7 +18,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `PDK_ROOT` | none, must be set | folder that holds the kit as `asap7/`, with its netlists and model cards |
 | `FLOW_HOME` | none, must be set | flow folder whose `platforms/asap7/` holds the shipped NLDM Liberty and `setRC.tcl` |
 | `SET=` | `sample` | set that `make run` builds, for example `make run SET=library` |
-| `--set` | `sample` | set of a `jamlimit` command (`sample` or `library`) |
+| `--set` | `sample` | set of a `jamlimit` command (`sample`, `corners` or `library`) |
 | `--jobs` | number of CPUs | worker processes of `jamlimit run`, each running one job at a time |
 | `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; no library list is written |
 | `--build` | `build/<set>` | folder of one `jamlimit run`; the other commands read `build/<set>` |
@@ -30,7 +30,7 @@ A build of a set goes to `build/<set>/`. The cache of measured points, `build/ca
 |---|---|---|
 | `jobs/<cell>.<corner>.json` | `jamlimit run` | one job's results: grids, fits, limits, model errors, cost |
 | `lib/<corner>/<cell>.lib` | `jamlimit run` | the written libraries |
-| `written.json` | `jamlimit run` | the libraries written and the cells left out, with the reason |
+| `written.json` | `jamlimit run` | the libraries written and the cells left out, by cell and corner (`<cell>/<corner>`), with the reason |
 | `mapping.json`, `paths.json` | `jamlimit map`, `jamlimit paths` | mapping and timed-path results |
 | `resistance.json` | `jamlimit explain` | the series-resistance study per cell: resistances, currents, shifts, findings, cost |
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
@@ -61,9 +61,35 @@ With `--scheduler` every job still runs one ngspice session in its own run folde
 | wire study | `jamlimit/wire.py`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
 | verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
 
-`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sets and their corners are given under Corners below. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 `jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder, and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache.
+
+## Corners
+
+| corner | model card | supply | temperature |
+|---|---|---|---|
+| tt | `7nm_TT.pm` | 0.7 V | 25 C |
+| ff | `7nm_FF.pm` | 0.77 V | 0 C |
+| ss | `7nm_SS.pm` | 0.63 V | 100 C |
+
+A job is one cell, flavour and corner. The corner selects the model card and the shipped Liberty file, and the supply, temperature, thresholds, driver waveform, index grids and every limit are read from that file's header. They are not uniform. The SIMPLE RVT file at FF gives a `default_max_transition` of 320 ps where the other SIMPLE files give 4000 ps, so the outputs of XOR2xp5_R, MAJIxp5_R and FAx1_R are limited at 320 ps at FF. The findings report lists every limit that follows a `default_max_transition`, per shipped file, and names a file whose value departs from the other files of its family. The input capacitance, the time step rule and the refinement are the same at every corner.
+
+A shipped file is matched by the file that its name reaches. At FF the SIMPLE RVT file has two names, and `_nldm_211120` is a symbolic link to `_nldm_250407`, a later release with other template names (`delay_template_7x7` where the others have `delay_template_7x7_x1`) and other operating conditions (`FF_0.77_0`). The job reads it once, through its resolved path, records that path as `shipped` in its job record, and takes every template from the file's own header (R25 in `doc/design_review.rst`). Two distinct files for one family, flavour and corner stop the run with both names.
+
+The three model cards hold the same model names and differ only in their parameters, so the flavour guard cannot tell them apart. The corner guard reads the card's title line (`** ASAP TT models v1.0`) and refuses a card whose corner is not the job's, and a card with no such line or with more than one. It runs when a card is looked up and again when a job is made. The planted fault `tt_card_at_ss` gives the SS job the TT card, and `make check-kit` must then fail with the guard's message.
+
+| set | cells | corners | jobs | signoff configuration |
+|---|---|---|---|---|
+| `sample` | INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L, FAx1_R | tt | 5 | `signoff/sample.toml` |
+| `corners` | INVx8_R, XOR2xp5_SL | ff, ss | 4 | `signoff/corners.toml` |
+| `library` | the six cells in R, L and SL | tt, ff, ss | 54 | `signoff/library.toml` |
+
+Signoff judges every cell of a configuration at every corner of that configuration. The corners are therefore given in each configuration beside the libraries built there, and not in the shared `signoff/jamlimit.limits.toml`, and the corner sample has a configuration of its own.
+
+The corner sample is what CI builds at FF and SS. INVx8_R is the cheapest cell, with one arc and the 320 ps limit of the INVBUF files, and XOR2xp5_SL adds a SIMPLE file with `when` groups and the 4000 ps default. Both pass at both corners, so the sample holds the written path of each corner, signoff's `arcs` and `reference` checks at FF and SS, and the mapping per flavour and corner. From a cold cache it simulates 1,805 points in 258 core-seconds. In `make test` it adds `jamlimit run`, `map`, `verdicts` and `report --set corners` and `signoff run signoff/corners.toml`. The signoff run took 132 s, 121 s of which went to the five planted faults, which run again because the configuration includes the same limits file. The figures are in `doc/performance.md`.
+
+The series-resistance, wire and path studies stay at the typical corner. `jamlimit explain`, `jamlimit paths` and `jamlimit wire` take only the tt jobs of a set, and refuse a set that builds none, such as `corners`. For such a set `jamlimit verdicts` gives no study verdicts and prints that it gives none.
 
 ## Checks
 
