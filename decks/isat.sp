@@ -3,7 +3,10 @@
 .include "$netlist"
 * At 25 C the KLU operating point of BUFx4f stalls at the default abstol of 1 pA,
 * so the current tolerance is 10 pA, far below any cell current measured here.
-.options klu abstol=1e-11
+* At FF and 0 C, FAx1_R with SN held high against its pull-down needs more than the
+* default 100 Newton iterations, and under KLU the gmin and source stepping that follow
+* fail, so the limit is 500. The sparse solver gives the same current.
+.options klu abstol=1e-11 itl1=500
 .temp $temp
 .param vdd=$vdd
 VDD VDD 0 {vdd}

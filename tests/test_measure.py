@@ -137,3 +137,10 @@ def test_pin_capacitance_uses_the_share_of_each_edge():
     assert measured["rise_threshold"] == pytest.approx(1.0)
     assert measured["fall_threshold"] == pytest.approx(1.0)
     assert measured["rise"] == pytest.approx(1.0) and measured["fall"] == pytest.approx(1.0)
+
+
+def test_isat_of_fax1_r_at_ff_converges(tmp_path):
+    # The same deck with the sparse solver in place of KLU gives 67.0614 uA
+    job = ch.make_job("FAx1", "R", "ff", tmp_path / "build", tmp_path / "cache")
+    [state] = [state for state in ch.arc_states(job) if state.label == "SN.A.B1CI1"]
+    assert ch.isat(job, state, "fall") == pytest.approx(67.0614e-6, rel=1e-5)
