@@ -47,3 +47,19 @@ The sample's cost fell by 58 % in this pair. The CI run of commit 03c2e37 on a c
 | FAx1 | 1245 | 639.5 | 1245 | 679.4 | 1245 | 673.5 |
 
 The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone is 56 % of it, because its direct runs with the other output loaded apart and its long windows cost about twice a point of any other cell.
+
+## Corners
+
+The FF and SS jobs use the same time step rule, window and refinement as TT, and no corner needed a change. In the runs below every point gave a measure and every table met the refinement bound within its two rounds.
+
+`jamlimit run --set corners --jobs 2` at commit d2b98db, from a cache that held no FF or SS point, ran beside the library build of the same commit on a loaded machine and took 157 s of wall time.
+
+| job | points | core-s | core-s a point |
+|---|---|---|---|
+| INVx8_R ff | 247 | 46.7 | 0.19 |
+| INVx8_R ss | 278 | 46.4 | 0.17 |
+| XOR2xp5_SL ff | 666 | 87.0 | 0.13 |
+| XOR2xp5_SL ss | 614 | 78.1 | 0.13 |
+| corner sample | 1,805 | 258.2 | 0.14 |
+
+The point counts lie within 12 % of the same cells at TT in the sample table above (247 and 610), and the cost a point is no higher. `signoff run signoff/corners.toml` took 132 s beside the same build, 121 s of it in the five planted faults.
