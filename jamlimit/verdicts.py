@@ -15,8 +15,6 @@ UNSEEN_MEDIAN_PCT = 25.0
 # Parts of the specification that this release does not build yet. Each yields a failing
 # item, so that its pending row covers something and is dropped once the part lands.
 NOT_BUILT = {
-    "corner:ff": "the FF corner is for the next release",
-    "corner:ss": "the SS corner is for the next release",
     "cells:seq": "the SEQ flip-flops are for the next release",
     "study:current": "the output-current study is not built yet",
     "current:rule_file": "no current-density rule file has been supplied",
