@@ -50,9 +50,9 @@ The library is 14,097 points and 3,581 core-s, 0.25 core-s a point. FAx1 alone i
 
 ## Corners
 
-The FF and SS jobs use the same time step rule, window and refinement as TT, and no corner needed a change. In the runs below every point gave a measure and every table met the refinement bound within its two rounds.
+The FF and SS jobs use the same time step rule, window and refinement as TT, and no corner needed a change. In the library build below every point gave a measure, and every table met the refinement bound within its two rounds. One DC operating point needed a deck change: the I_sat point of FAx1_R at FF (0 C) with SN held high against its pull-down did not converge under KLU within the default 100 Newton iterations, and the gmin and source stepping that follow failed too, so that job crashed. `decks/isat.sp` now allows 500 iterations. A limit of 150 was already enough for this point, which then gives 67.0614 µA, the same current as the sparse solver with the default limit (`tests/test_measure.py` holds it).
 
-`jamlimit run --set corners --jobs 2` at commit d2b98db, from a cache that held no FF or SS point, ran beside the library build of the same commit on a loaded machine and took 157 s of wall time.
+`jamlimit run --set corners --jobs 2` at commit d2b98db, from a cache that held no FF or SS point, ran beside the library build of the same commit on a loaded machine and took 157 s of wall time. The later isat change adds no point to it.
 
 | job | points | core-s | core-s a point |
 |---|---|---|---|
@@ -63,3 +63,12 @@ The FF and SS jobs use the same time step rule, window and refinement as TT, and
 | corner sample | 1,805 | 258.2 | 0.14 |
 
 The point counts lie within 12 % of the same cells at TT in the sample table above (247 and 610), and the cost a point is no higher. `signoff run signoff/corners.toml` took 132 s beside the same build, 121 s of it in the five planted faults.
+
+`jamlimit run --set library --jobs 3` at commit d2b98db took 52 minutes of wall time on a machine shared with other work (load average 7 to 19 on eight cores). Its cache held the sample's TT points, part of the library's TT points and the corner sample, and FAx1_R at FF crashed at the I_sat point above after its 882 base-grid points (361 core-s). A second run at commit cbd699c, with the isat change, simulated the remaining 237 points of FAx1_R at FF in 107.5 core-s and the changed I_sat points of the other jobs, in 3 minutes. The cost of each corner from a cold cache is the sum of these runs and the corner sample.
+
+| corner | jobs | points | core-s | FAx1 share of core-s |
+|---|---|---|---|---|
+| ff | 18 | 14,113 | 2,649 | 52 % |
+| ss | 18 | 13,457 | 2,456 | 54 % |
+
+Both corners cost less than the 3,581 core-s of the TT library at commit d8f6245, with point counts of the same order (14,097 at TT). FAx1_R at FF has fewer points than at the other corners (1,119 against 1,245), because its 320 ps limit makes the extended load axis short.

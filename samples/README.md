@@ -1,18 +1,18 @@
 # Samples
 
-`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. `library/` holds the findings table and the histograms of `jamlimit report --set library`, made from the library build at commit 2a0485e with the report of that time. They predate the log-axis histograms and the findings section on outputs loaded apart described below.
+`INVx8_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` writes for INVx8, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. `library/` holds the findings table and the histograms of `jamlimit report --set library` at commit ad8c9b9, made from the library build of `jamlimit run --set library` at commit cbd699c at all three corners.
 
 ## Reading the reports
 
 `jamlimit report` writes three kinds of file into `build/<set>/reports/`.
 
-- `findings.md` lists each output pin's derived and shipped max_capacitance, marks a finding where they differ by more than 25 %, and gives the receiver-limited load. A section on outputs loaded apart follows for multi-output cells, with the runs that miss and the worst table error taken from the job results, and the reason FAx1 stays out. The OpenSTA section lists the stages of the timed paths where OpenSTA's slew departs from ngspice's.
+- `findings.md` lists each output pin's derived and shipped max_capacitance per corner, marks a finding where they differ by more than 25 %, and gives the receiver-limited load. The limits that follow a file's `default_max_transition` are listed per shipped file, and a file whose value departs from the other files of its family is named. A section on outputs loaded apart follows for multi-output cells, with the runs that miss and the worst table error taken from the job results, and the reason FAx1 stays out. The OpenSTA section lists the stages of the timed paths where OpenSTA's slew departs from ngspice's.
 - `summary.md` starts with the cells left out of the library and the reason for each, read from `written.json`, and the counts of own verdicts from `verdicts.json` judged against `signoff/pending` (pass, fail under a pending row, problems). It then gives each pin's limit with its direct-run error and cost, the drive model against the kit per flavour, and the fits. The fits table gives per arc state, kind and edge the median and worst error against the kit, and the median and worst on the refinement midpoints.
 - The histograms `model_kit_<kind>_<flavour>_<corner>.png` show the drive model's error against the kit, and `reference_<flavour>_<corner>.png` show our written tables against the kit as signoff's `reference` check reads them. The bins are of equal width on a logarithmic error axis, five to a decade, and each bar counts the points in its bin. The dashed line is the median and the dotted line the 25 % bar.
 
 `jamlimit report` fails, and writes nothing, when `written.json`, `verdicts.json` or `signoff/pending` is missing or cannot be read.
 
-The figures below come from `jamlimit run --set sample` and `jamlimit run --set library` at commit 2a0485e, with `signoff run signoff/sample.toml` and `signoff run signoff/library.toml` on their output. Both builds reused the point cache of earlier runs, so their own cost figures are not costs. A fresh sample build in CI at commit 10d97fc, whose tables differ from these only below each pin's first shipped load, took 1,227 points and 1,019 core-seconds for the FAx1_R session, the longest of the sample.
+The figures below, up to the section on corners, are those of the typical corner. They come from `jamlimit run --set sample` and `jamlimit run --set library` at commit 2a0485e, with `signoff run signoff/sample.toml` and `signoff run signoff/library.toml` on their output. Both builds reused the point cache of earlier runs, so their own cost figures are not costs. A fresh sample build in CI at commit 10d97fc, whose tables differ from these only below each pin's first shipped load, took 1,227 points and 1,019 core-seconds for the FAx1_R session, the longest of the sample.
 
 ## Limits of the sample
 
@@ -61,7 +61,59 @@ The findings are INVx8 R and L, AOI22xp5 R, and every SIMPLE output, whose 4000 
 
 ## Library signoff
 
-`signoff run signoff/library.toml` ends SIGNOFF OPEN. The only failed items are `liberty` FAx1_ASAP7_75t_R, _L and _SL `/tt/present`, the three left-out FAx1 cells, each under its pending row. The other 15 cell-flavours pass `liberty`, `logic`, all 825 `arcs` items and `reference`, and the three planted faults are caught.
+`jamlimit run --set library --jobs 3` at commit cbd699c built the 54 cell-flavour-corners, and `signoff run signoff/library.toml` at commit ad8c9b9 judged them. It ends SIGNOFF OPEN. The only failed items are the nine `liberty` items `FAx1_ASAP7_75t_<flavour>/<corner>/present`, one for each FAx1 left out, each under its pending row. The other 15 cell-flavours pass `liberty`, `logic`, `arcs` and `reference` at every corner, and the five planted faults are caught.
+
+| corner | `liberty` items passed | `logic` items passed | `arcs` items passed | `reference` median (plain, bar 25 %) | cell furthest from the kit |
+|---|---|---|---|---|---|
+| tt | 49 of 52 | 15 of 15 | 825 of 825 | 2.71 % over 22,292 entries | BUFx4f_R, 3.88 % |
+| ff | 49 of 52 | 15 of 15 | 825 of 825 | 1.90 % over 21,932 entries | XOR2xp5_R, 2.38 % |
+| ss | 49 of 52 | 15 of 15 | 825 of 825 | 3.84 % over 21,472 entries | BUFx4f_R, 6.22 % |
+
+## Corners
+
+These figures come from the library build of `jamlimit run --set library` at commit cbd699c. The job records of that build hold every figure, and `jamlimit report --set library` prints them per corner.
+
+FAx1 is left out of the library at every corner, for the reason given under the limits of the sample. No other cell-flavour-corner is left out. The error is SN's worst table error in the direct runs with CON at its own max_capacitance and with CON unloaded.
+
+| left out | CON at its max_capacitance | CON unloaded |
+|---|---|---|
+| FAx1_R tt | +4164 % at 229.1 fF | -22 % |
+| FAx1_L tt | +4942 % at 275.0 fF | -22 % |
+| FAx1_SL tt | +5723 % at 313.7 fF | -21 % |
+| FAx1_R ff | +386 % at 22.08 fF | -21 % |
+| FAx1_L ff | +6404 % at 390.3 fF | -21 % |
+| FAx1_SL ff | +7738 % at 429.3 fF | -21 % |
+| FAx1_R ss | +2989 % at 138.2 fF | -25 % |
+| FAx1_L ss | +3628 % at 173.3 fF | -24 % |
+| FAx1_SL ss | +4211 % at 204.8 fF | -23 % |
+
+The drive model's median against the kit's tables, per flavour and corner, over every cell of the flavour (the gate is 25 %):
+
+| flavour | corner | all points | delay | transition |
+|---|---|---|---|---|
+| R | tt | 4.54 % | 5.5 % | 4.0 % |
+| R | ff | 3.91 % | 6.3 % | 2.8 % |
+| R | ss | 6.01 % | 6.1 % | 6.0 % |
+| L | tt | 3.94 % | 5.4 % | 3.1 % |
+| L | ff | 3.63 % | 6.1 % | 2.5 % |
+| L | ss | 4.89 % | 5.3 % | 4.6 % |
+| SL | tt | 3.99 % | 5.0 % | 3.2 % |
+| SL | ff | 3.96 % | 5.7 % | 3.0 % |
+| SL | ss | 4.58 % | 4.8 % | 4.2 % |
+
+The derived max_capacitance at FF and SS is given below (fF, R / L / SL). The shipped value is the same at every corner. Every direct run at the limit lies within 0.33 % of max_transition.
+
+| cell and pin | shipped | ff | ff difference | ss | ss difference |
+|---|---|---|---|---|---|
+| INVx8 Y | 368.6 | 325.3 / 357.9 / 378.1 | -12 % / -3 % / +3 % | 138.9 / 166.7 / 189.0 | -62 % / -55 % / -49 % |
+| BUFx4f Y | 184.3 | 205.0 / 229.1 / 246.5 | +11 % / +24 % / +34 % | 84.87 / 104.6 / 120.9 | -54 % / -43 % / -34 % |
+| AOI22xp5 Y | 23.04 | 23.23 / 26.51 / 28.58 | +1 % / +15 % / +24 % | 8.892 / 11.12 / 12.88 | -61 % / -52 % / -44 % |
+| XOR2xp5 Y | 23.04 | 24.64 / 402.8 / 444.3 | +7 % / +1648 % / +1828 % | 140.1 / 176.2 / 208.3 | +508 % / +665 % / +804 % |
+| MAJIxp5 Y | 23.04 | 22.78 / 394.7 / 434.9 | -1 % / +1613 % / +1788 % | 139.1 / 174.7 / 206.5 | +504 % / +658 % / +796 % |
+| FAx1 CON | 46.08 | 22.08 / 390.3 / 429.3 | -52 % / +747 % / +832 % | 138.2 / 173.3 / 204.8 | +200 % / +276 % / +344 % |
+| FAx1 SN | 46.08 | 15.48 / 273.0 / 302.5 | -66 % / +492 % / +556 % | 93.73 / 118.4 / 140.5 | +103 % / +157 % / +205 % |
+
+The R column of XOR2xp5, MAJIxp5 and FAx1 at FF is the SIMPLE RVT FF limit, which follows the 320 ps `default_max_transition` of `asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407` where every other SIMPLE file gives 4000 ps. At 320 ps XOR2xp5_R and MAJIxp5_R land within 7 % of the shipped 23.04 fF, while XOR2xp5 and MAJIxp5 in L and SL follow 4000 ps and derive 17 to 19 times that load. At SS every INVBUF and AO output derives 34 % to 62 % less than the shipped value, and at FF only BUFx4f_SL (+34 %) is a finding among them. The receiver-limited loads of the SIMPLE outputs, where the output reaches 320 ps, lie between 17.86 fF (FAx1_L SN) and 30.08 fF (XOR2xp5_SL) for L and SL at FF, and between 5.74 fF (FAx1_R SN) and 13.42 fF (XOR2xp5_SL) at SS. Elsewhere they equal max_capacitance.
 
 ## Timed paths
 
