@@ -374,7 +374,7 @@ def library_markdown(written):
     count = f"{len(left_out)} cell is" if len(left_out) == 1 else f"{len(left_out)} cells are"
     lines = ["", "## Library", "", f"{len(written['written'])} libraries are written and {count} left out."]
     if left_out:
-        lines += ["", "| cell left out | reason |", "|---|---|"]
+        lines += ["", "| cell and corner left out | reason |", "|---|---|"]
         lines += [f"| {name} | {_cell(reason)} |" for name, reason in sorted(left_out.items())]
     return lines
 
