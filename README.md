@@ -87,7 +87,7 @@ The three model cards hold the same model names and differ only in their paramet
 
 Signoff judges every cell of a configuration at every corner of that configuration. The corners are therefore given in each configuration beside the libraries built there, and not in the shared `signoff/jamlimit.limits.toml`, and the corner sample has a configuration of its own.
 
-The corner sample is what CI builds at FF and SS. INVx8_R is the cheapest cell, with one arc and the 320 ps limit of the INVBUF files, and XOR2xp5_SL adds a SIMPLE file with `when` groups and the 4000 ps default. Both are written at both corners, so CI writes a library at FF and at SS and judges it with signoff's `liberty`, `logic`, `arcs` and `reference` checks and with the mapping per flavour and corner. The sample does not read the SIMPLE RVT FF file, whose link and 320 ps limit only the library build reaches. From a cold cache it simulates 1,805 points in 258 core-seconds, and `jamlimit run --set corners --jobs 2` at commit d2b98db took 157 s of wall time on a loaded machine. In `make test` it adds `jamlimit run`, `map`, `verdicts` and `report --set corners` and `signoff run signoff/corners.toml`. Its checks took 132 s at commit d2b98db and 207 s at commit d3d754f on a busier machine, and the five planted faults took 121 s and 199 s of that. They run again because the configuration includes the same limits file. The figures are in `doc/performance.md`.
+The corner sample is what CI builds at FF and SS. INVx8_R is the cheapest cell, with one arc and the 320 ps limit of the INVBUF files, and XOR2xp5_SL adds a SIMPLE file with `when` groups and the 4000 ps default. Both are written at both corners, so CI writes a library at FF and at SS and judges it with signoff's `liberty`, `logic`, `arcs` and `reference` checks and with the mapping per flavour and corner. The sample does not read the SIMPLE RVT FF file, whose link and 320 ps limit only the library build reaches. From a cold cache it simulates 1,805 points in 258 core-seconds, and `jamlimit run --set corners --jobs 2` at commit d2b98db took 157 s of wall time on a loaded machine. In `make test` it adds `jamlimit run`, `map`, `verdicts` and `report --set corners` and `signoff run signoff/corners.toml`. The signoff run took 132 s at commit d2b98db, 121 s of it in the five planted faults, and at commit d3d754f on a busier machine the faults alone took 199 s. They run again because the configuration includes the same limits file. The figures are in `doc/performance.md`.
 
 The series-resistance, wire and path studies stay at the typical corner. `jamlimit explain`, `jamlimit paths` and `jamlimit wire` take only the tt jobs of a set, and refuse a set that builds none, such as `corners`. For such a set `jamlimit verdicts` gives no study verdicts and prints that it gives none.
 

@@ -62,7 +62,7 @@ The FF and SS jobs use the same time step rule, window and refinement as TT, and
 | XOR2xp5_SL ss | 614 | 78.1 | 0.13 |
 | corner sample | 1,805 | 258.2 | 0.14 |
 
-The point counts lie within 12 % of the same cells at TT in the sample table above (247 and 610), and the cost a point is no higher. `signoff run signoff/corners.toml` took 132 s beside the same build, 121 s of it in the five planted faults. At commit d3d754f, on a busier machine, its checks took 207 s, 199 s of it in the faults.
+The point counts lie within 12 % of the same cells at TT in the sample table above (247 and 610), and the cost a point is no higher. `signoff run signoff/corners.toml` took 132 s beside the same build, 121 s of it in the five planted faults. At commit d3d754f, on a busier machine, the faults alone took 199 s.
 
 `jamlimit run --set library --jobs 3` at commit d2b98db took 52 minutes of wall time on a machine shared with other work (load average 7 to 19 on eight cores). Its cache held the sample's TT points, part of the library's TT points and the corner sample, and FAx1_R at FF crashed at the I_sat point above after its 882 base-grid points (361 core-s). A second run at commit cbd699c, with the isat change, simulated the remaining 237 points of FAx1_R at FF in 107.5 core-s and the changed I_sat points of the other jobs, in 3 minutes. The cost of each corner from a cold cache is the sum of these runs and the corner sample.
 
