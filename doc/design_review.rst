@@ -395,3 +395,18 @@ The fourth review worked the flip-flop section of the plan with its own ngspice 
      - low
      - Every run sets QN low by ``.ic`` and checks QN before each edge, and a point whose QN is not at the set level fails with that reason. A run that ngspice aborts keeps its data up to the abort, so each point echoes the share of its window that it reached, and one short of its stop fails as aborted. The setup, hold and pulse-width benches of the next issue are to set their state the same way.
      - ``tests/test_sequential.py``: ``test_state_is_set_before_the_edge_with_d_low`` (DFFLQNx1_R with D low: QN is low before the edge with ``.ic`` and at VDD without it, and that point fails), ``test_aborted_run_fails_its_point`` (a loop with no stable state stops ngspice part way; the first edge's measures are found and the point still fails), ``test_clock_to_qn_against_a_hand_written_cycle`` (one clock cycle, then the edges, within 1 %)
+
+
+Corners (R25)
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - id
+     - failing case
+     - covered by
+   * - R25
+     - At FF the lookup of the SIMPLE RVT file finds two names (``_211120`` is a symbolic link to ``_250407``, a later release with other template names), so XOR2xp5_R, MAJIxp5_R and FAx1_R cannot start.
+     - Built. Files are matched by the file that their name reaches, the job record's ``shipped`` is that resolved path, and every template is read from the file's own header. ``tests/test_shipped.py``: a linked pair in a folder of its own gives one file, two real files of one corner fail with both names, the kit's lookup of XOR2xp5_R at FF gives the ``_250407`` file with ``delay_template_7x7``, and the three corners of R and L give the supplies, temperatures and ``default_max_transition`` of their headers (320 ps for SIMPLE RVT at FF, 4000 ps for the other SIMPLE files). The library build reads the three FF jobs of SIMPLE RVT from that file.

@@ -38,6 +38,9 @@ class Job:
     cache: spice.Cache
     cost: spice.SessionCost = field(default_factory=spice.SessionCost)
 
+    def __post_init__(self):
+        kit.check_corner(self.models, self.corner)
+
     @property
     def header(self):
         return self.lib.header
@@ -570,8 +573,9 @@ FALL_SHARE = 0.85
 
 # Input pins whose written capacitance cannot meet both the timed-path bound and the flag rule; their cells
 # are left out of the library with this reason
+# By cell, corner and pin. The path bench, which measures these misses, runs at the typical corner only.
 CAPACITANCE_MISSES = {
-    ("INVx8_ASAP7_75t_R", "A"): (
+    ("INVx8_ASAP7_75t_R", "tt", "A"): (
         "model miss: no written capacitance of INVx8_R A serves both the timed-path bound and the flag rule; "
         "at its whole-swing charge (4.54 fF rising) p3 (AOI22xp5_L into four INVx8_R, 40 ps) is +11.1 % slow "
         "in OpenSTA against the 10 % bound, p3 holds only up to 0.985 of the whole swing, and below 0.97 of it "
@@ -608,8 +612,8 @@ def capacitance(job, pin, arc_state):
     if result.failed:
         raise CharacteriseError(f"{job.name}/{pin} capacitance: measure failed {result.failed}")
     measured = pin_capacitance(result.values, job.vdd, half, job.cap_scale)
-    if (job.name, pin) in CAPACITANCE_MISSES:
-        measured["miss"] = CAPACITANCE_MISSES[(job.name, pin)]
+    if (job.name, job.corner, pin) in CAPACITANCE_MISSES:
+        measured["miss"] = CAPACITANCE_MISSES[(job.name, job.corner, pin)]
     return measured
 
 

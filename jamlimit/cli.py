@@ -152,8 +152,9 @@ def executor(workers, client=None):
 
 
 def characterise(set_name, build, cache, workers, only=None, run="", client=None):
+    corners = sets.SET_CORNERS[set_name]
     jobs = [(cell, flavour, corner, str(build), str(cache))
-            for cell, flavour in _cells(set_name, only) for corner in sets.BUILT_CORNERS]
+            for cell, flavour in _cells(set_name, only) for corner in corners]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
     with _stopping(), executor(workers, client) as pool:
@@ -165,15 +166,16 @@ def characterise(set_name, build, cache, workers, only=None, run="", client=None
             print(job_line(result, path), flush=True)
             results.append(result)
     order = [sets.full_name(cell, flavour) for cell, flavour, *_ in jobs]
-    return sorted(results, key=lambda result: order.index(result["cell"]))
+    return sorted(results, key=lambda result: (order.index(result["cell"]), corners.index(result["corner"])))
 
 
 def write_libraries(results, build, command):
     written, left_out, failed = [], {}, {}
     for result in results:
         name = result["cell"]
+        job = f"{name}/{result['corner']}"
         if result.get("crashed"):
-            failed[name] = result["crashed"]
+            failed[job] = result["crashed"]
             continue
         lib = shipped.read_cell(result["shipped"], name)
         target = build / "lib" / result["corner"] / f"{name}.lib"
@@ -186,7 +188,7 @@ def write_libraries(results, build, command):
                 liberty.write(result, lib, temporary, command)
             written.append(str(target))
         except (liberty.LibertyError, report.ReportError) as error:
-            left_out[name] = str(error)
+            left_out[job] = str(error)
             target.unlink(missing_ok=True)
     return written, left_out, failed
 
@@ -251,12 +253,12 @@ def _lock(build):
 
 def cmd_run(args):
     cells = _cells(args.set, args.only)
-    found = _build(args, ("jobs", "run", *(f"lib/{corner}" for corner in sets.BUILT_CORNERS)), cache=True)
+    found = _build(args, ("jobs", "run", *(f"lib/{corner}" for corner in sets.SET_CORNERS[args.set])), cache=True)
     build, cache = found.folder, found.cache
     command = f"jamlimit run --set {args.set}"
     with _lock(build):
         try:
-            flow.check_inputs(cells, sets.BUILT_CORNERS)
+            flow.check_inputs(cells, sets.SET_CORNERS[args.set])
         except flow.InputError as error:
             raise SystemExit(f"jamlimit: {error}; no job started") from None
         client = connect(args.scheduler) if args.scheduler else None
@@ -327,7 +329,7 @@ def _check_built(found):
     problems = []
     for cell, flavour in sets.SETS[set_name]:
         name = sets.full_name(cell, flavour)
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.SET_CORNERS[set_name]:
             record = build / "jobs" / f"{name}.{corner}.json"
             failed = build / "jobs" / f"{name}.{corner}.failed.json"
             library = build / "lib" / corner / f"{name}.lib"
@@ -387,7 +389,7 @@ def cmd_map(args):
     _check_built(found)
     read = records.inputs(build, args.set, "mapping.json")
     mapped = []
-    for corner in sets.BUILT_CORNERS:
+    for corner in sets.SET_CORNERS[args.set]:
         for flavour in sorted({flavour for _, flavour in sets.SETS[args.set]}):
             libs = records.flavour_libraries(build, corner, flavour)
             result = mapping.check_mapping([str(path) for path in libs], build / "mapping" / f"{flavour}.{corner}")
@@ -405,7 +407,15 @@ def cmd_map(args):
     return 0 if all(record["passed"] for record in mapped) else 1
 
 
+def _typical(set_name, study):
+    """The studies run at the typical corner only; a set built without it has nothing for them."""
+    if not set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[set_name]):
+        raise SystemExit(f"jamlimit: the {study} runs at {', '.join(sets.STUDY_CORNERS)}, which the {set_name} set "
+                         "does not build")
+
+
 def cmd_paths(args):
+    _typical(args.set, "path study")
     _tools("sta", "ngspice")
     found = _build(args, ("paths", "reports"), cache=True)
     _check_built(found)
@@ -420,10 +430,12 @@ def cmd_paths(args):
 
 
 def cmd_explain(args):
+    _typical(args.set, "series-resistance study")
     _tools("ngspice")
     found = _build(args, ("run", "reports"), cache=True)
     build = found.folder
-    results = _check_built(found)
+    results = [result for result in _check_built(found)
+               if "limits" in result and result["corner"] in sets.STUDY_CORNERS]
     read = records.inputs(build, args.set, "resistance.json")
     longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
     jobs = [(result, str(build), str(found.cache)) for result in longest_first]
@@ -472,17 +484,22 @@ def cmd_verdicts(args):
         except resistance.ResistanceError as error:
             raise SystemExit(f"jamlimit: {error}")
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
-    items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
-    try:
-        output_current = current.load(build / "current.json") if (build / "current.json").exists() else None
-    except current.CurrentError as error:
-        raise SystemExit(f"jamlimit: {error}")
-    items += verdicts.current_items(results, output_current, args.set)
-    try:
-        compared = peer.load(build / "peer.json")
-    except peer.PeerError as error:
-        raise SystemExit(f"jamlimit: {error}")
-    items += verdicts.peer_items(compared, results, args.set)
+    if set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[args.set]):
+        items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
+        try:
+            output_current = current.load(build / "current.json") if (build / "current.json").exists() else None
+        except current.CurrentError as error:
+            raise SystemExit(f"jamlimit: {error}")
+        items += verdicts.current_items(results, output_current, args.set)
+        try:
+            compared = peer.load(build / "peer.json")
+        except peer.PeerError as error:
+            raise SystemExit(f"jamlimit: {error}")
+        items += verdicts.peer_items(compared, results, args.set)
+    else:
+        print(f"jamlimit: the resistance, path, wire, current and CharLib studies run on sets built at "
+              f"{', '.join(sets.STUDY_CORNERS)}, which the {args.set} set is not, so they give no verdict here")
+        items = verdicts.collect(results, written, mapped, studies=False)
     path = verdicts.write(items, build / "verdicts.json")
     records.tie(build, "verdicts.json", read)
     problems = verdicts.judge(items, rows, args.set, written["left_out"])
@@ -500,6 +517,7 @@ def cmd_verdicts(args):
 
 
 def cmd_wire(args):
+    _typical(args.set, "wire study")
     _tools("ngspice", "sta")
     found = _build(args, ("wire", "reports"), cache=True)
     build = found.folder

@@ -147,7 +147,7 @@ def read_job(path, cell=None, corner=None):
 def read_jobs(folder, set_name):
     """Every job record of a set, in set order, each checked against the schema."""
     return [read_job(job_path(folder, sets.full_name(cell, flavour), corner), sets.full_name(cell, flavour), corner)
-            for cell, flavour in sets.SETS[set_name] for corner in sets.BUILT_CORNERS]
+            for cell, flavour in sets.SETS[set_name] for corner in sets.SET_CORNERS[set_name]]
 
 
 # DIGESTS
@@ -199,7 +199,7 @@ def _relative(folder, path):
 def _jobs(folder, set_name):
     found = {}
     for cell, flavour in sets.SETS[set_name]:
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.SET_CORNERS[set_name]:
             path = job_path(folder, sets.full_name(cell, flavour), corner)
             found[_relative(folder, path)] = job_digest(read_job(path)) if path.exists() else None
     return found
@@ -220,7 +220,7 @@ def _written(folder, set_name):
 
 
 def _libraries(folder, set_name):
-    return {_relative(folder, path): file_digest(path) for corner in sets.BUILT_CORNERS
+    return {_relative(folder, path): file_digest(path) for corner in sets.SET_CORNERS[set_name]
             for flavour in sorted({flavour for _, flavour in sets.SETS[set_name]})
             for path in flavour_libraries(folder, corner, flavour)}
 

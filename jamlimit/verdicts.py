@@ -17,8 +17,6 @@ UNSEEN_MEDIAN_PCT = 25.0
 # Parts of the specification that this release does not build yet. Each yields a failing
 # item, so that its pending row covers something and is dropped once the part lands.
 NOT_BUILT = {
-    "corner:ff": "the FF corner is for the next release",
-    "corner:ss": "the SS corner is for the next release",
     "seq:constraints": "setup, hold and pulse width of the flip-flops are not written yet",
 }
 
@@ -223,7 +221,7 @@ def wire_items(study, set_name):
     records = {record["cell"]: record for record in study["cells"]}
     for cell, flavour in sets.SETS[set_name]:
         name = sets.full_name(cell, flavour)
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.STUDY_CORNERS:
             key = f"{OWN}:wire:{name}/{corner}"
             record = records.get(name)
             if record is None or "error" in record or not record.get("pins"):
@@ -336,13 +334,14 @@ def peer_items(study, results, set_name):
     return items
 
 
-def collect(results, written, mapping, timed=None, study=None):
-    items = path_items(timed) + resistance_items(results, study)
+def collect(results, written, mapping, timed=None, study=None, studies=True):
+    typical = [result for result in results if result["corner"] in sets.STUDY_CORNERS]
+    items = path_items(timed) + resistance_items(typical, study) if studies else []
     for result in results:
         items += job_items(result)
     items += kit_median_items(results)
-    for name, reason in written["left_out"].items():
-        items.append(Item(f"{OWN}:library:{name}", False, f"left out of the library: {reason}"))
+    for job, reason in written["left_out"].items():
+        items.append(Item(f"{OWN}:library:{job}", False, f"left out of the library: {reason}"))
     for record in mapping:
         items.append(Item(f"{OWN}:mapping:{record['flavour']}/{record['corner']}", record["passed"],
                           record["message"]))
@@ -386,11 +385,30 @@ def row_cells(key):
             if fnmatch.fnmatchcase(name, first)]
 
 
+STUDY_CHECKS = ("paths", "resistance", "resistance_run", "resistance_finding", "wire", "current", "current_run",
+                "peer", "peer_run")
+
+
+def row_corner(key):
+    """Corner that an own row's subject names after its cell, or None."""
+    subject = key.split(":", 2)[2] if key.count(":") >= 2 else ""
+    parts = subject.split("/")
+    return parts[1] if len(parts) > 1 and parts[1] in sets.CORNERS else None
+
+
 def in_set(key, set_name):
     """Whether an own row is judged on a set. A row that names cells is judged only where the set holds one of
-    them, so that a row of a library-only cell neither covers nor misses anything on the sample."""
+    them, at the corner that the row names, so that a row of a library-only cell or corner neither covers nor
+    misses anything on the sample; a row of a study is judged only on sets that the studies run on."""
     if set_name not in sets.SETS:
         raise VerdictError(f"no set {set_name!r}")
+    built = sets.SET_CORNERS[set_name]
+    check = key.split(":")[1] if ":" in key else ""
+    if check in STUDY_CHECKS and not set(sets.STUDY_CORNERS) & set(built):
+        return False
+    corner = row_corner(key)
+    if corner is not None and corner not in built:
+        return False
     named = row_cells(key)
     members = {sets.full_name(cell, flavour) for cell, flavour in sets.SETS[set_name]}
     return not named or any(name in members for name in named)
@@ -417,12 +435,14 @@ def judge(items, rows, set_name, left_out=()):
     for key, _, number in own_rows:
         if not any(not item.passed and fnmatch.fnmatchcase(item.key, key) for item in items):
             problems.append(f"pending row {number} ({key}) covers nothing")
-    for name in left_out:
-        base, flavour = sets.split_name(name)
-        wanted = [f"{set_name}:liberty:{name}/{corner}/present" for corner in sets.BUILT_CORNERS]
-        for key in wanted:
-            if not any(fnmatch.fnmatchcase(key, row) for row, _, _ in rows):
-                problems.append(f"{name} is left out of the library but {key} is not pending")
+    for job in left_out:
+        name, _, corner = job.partition("/")
+        if corner not in sets.SET_CORNERS[set_name]:
+            problems.append(f"left-out entry {job} names no corner of the {set_name} set")
+            continue
+        key = f"{set_name}:liberty:{name}/{corner}/present"
+        if not any(fnmatch.fnmatchcase(key, row) for row, _, _ in rows):
+            problems.append(f"{name} is left out of the {corner} library but {key} is not pending")
     return problems
 
 

@@ -65,7 +65,7 @@ def test_set_and_jobs_show_their_defaults(capsys):
         cli.main(["run", "--help"])
     assert stop.value.code == 0
     text = " ".join(capsys.readouterr().out.split())
-    assert "--set {library,sample} cell set (default: sample)" in text
+    assert "--set {corners,library,sample} cell set (default: sample)" in text
     assert f"(default: {len(os.sched_getaffinity(0))}, the cores that this process may use)" in text
 
 
@@ -352,7 +352,7 @@ def test_failed_job_is_named_and_its_library_kept(built, fake_run):
     assert library.read_text() == files[library][0]
     written = json.loads((root / "sample" / "written.json").read_text())
     assert written["written"] == [str(root / "sample" / "lib" / "tt" / f"{buffer}.lib")]
-    assert list(written["failed"]) == [INVERTER] and list(written["left_out"]) == [xor]
+    assert list(written["failed"]) == [f"{INVERTER}/tt"] and list(written["left_out"]) == [f"{xor}/tt"]
 
 
 def test_failed_job_of_a_partial_run_fails_the_run(built, fake_run):
@@ -380,6 +380,22 @@ def test_crashed_job_is_printed_and_written_apart(tmp_path, monkeypatch, capsys)
     assert results[0]["crashed"] == "SpiceError: ngspice is not on PATH"
     assert f"{INVERTER} tt: FAILED" in capsys.readouterr().out
     assert [path.name for path in (tmp_path / "sample" / "jobs").iterdir()] == [f"{INVERTER}.tt.failed.json"]
+
+
+def test_corner_set_runs_each_cell_at_each_of_its_corners(tmp_path, monkeypatch):
+    def crash(cell, flavour, corner, *args):
+        raise spice.SpiceError(f"stopped {cell} {corner}")
+    monkeypatch.setattr(flow, "run_job", crash)
+    results = cli.characterise("corners", tmp_path / "corners", tmp_path / "cache", 2)
+    assert [(result["cell"], result["corner"]) for result in results] == [
+        (INVERTER, "ff"), (INVERTER, "ss"), ("XOR2xp5_ASAP7_75t_SL", "ff"), ("XOR2xp5_ASAP7_75t_SL", "ss")]
+    assert all(result["crashed"] == f"SpiceError: stopped {result['base']} {result['corner']}" for result in results)
+
+
+@pytest.mark.parametrize("command", ["paths", "explain", "wire"])
+def test_studies_refuse_a_set_without_the_typical_corner(command):
+    with pytest.raises(SystemExit, match=f"runs at tt, which the corners set does not build"):
+        cli.main([command, "--set", "corners"])
 
 
 # REFUSED LIBRARIES

@@ -152,8 +152,23 @@ def test_pin_capacitance_takes_the_swing_not_the_threshold():
 
 
 def test_listed_pin_carries_its_miss(inverter_lib, tmp_path, monkeypatch):
-    monkeypatch.setitem(ch.CAPACITANCE_MISSES, ("UNIT_MILLER_CAP", "A"), "model miss: made up for the test")
+    monkeypatch.setitem(ch.CAPACITANCE_MISSES, ("UNIT_MILLER_CAP", "tt", "A"), "model miss: made up for the test")
     job = fake_job(inverter_lib, "UNIT_MILLER_CAP", CASES / "unit_miller_cap.sp", tmp_path)
     measured = ch.capacitance(job, "A", ch.arc_states(job)[0])
     assert measured["miss"] == "model miss: made up for the test"
     assert measured["rise"] == pytest.approx(3.0, rel=0.04)
+
+
+def test_isat_of_fax1_r_at_ff_converges(tmp_path):
+    # The same deck with the sparse solver in place of KLU gives 67.0614 uA
+    job = ch.make_job("FAx1", "R", "ff", tmp_path / "build", tmp_path / "cache")
+    [state] = [state for state in ch.arc_states(job) if state.label == "SN.A.B1CI1"]
+    assert ch.isat(job, state, "fall") == pytest.approx(67.0614e-6, rel=1e-5)
+
+
+def test_listed_miss_holds_at_its_own_corner_only(inverter_lib, tmp_path, monkeypatch):
+    # The path bench that measures a miss runs at the typical corner, so a miss listed at another corner does not
+    # reach a typical job
+    monkeypatch.setitem(ch.CAPACITANCE_MISSES, ("UNIT_MILLER_CAP", "ff", "A"), "model miss: made up for the test")
+    job = fake_job(inverter_lib, "UNIT_MILLER_CAP", CASES / "unit_miller_cap.sp", tmp_path)
+    assert "miss" not in ch.capacitance(job, "A", ch.arc_states(job)[0])

@@ -25,6 +25,22 @@ def test_row_covering_nothing_fails():
     assert len(problems) == 1 and "covers nothing" in problems[0]
 
 
+def test_row_of_another_set_is_no_problem_here():
+    # The corners set builds neither FAx1 nor the typical corner, where the studies run
+    items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/ff/Y", True, "within bound")]
+    pending = rows("jamlimit:other_load:FAx1_ASAP7_75t_*/ff", "jamlimit:resistance:INVx8_ASAP7_75t_R/tt")
+    assert verdicts.judge(items, pending, "corners") == []
+
+    # The library builds both, so there each row must cover its own miss
+    missed = items + [Item("jamlimit:other_load:FAx1_ASAP7_75t_R/ff", False, "SN misses")]
+    assert verdicts.judge(missed, pending[:1], "library") == []
+    assert verdicts.judge(items, pending[:1], "library") == [f"pending row 1 ({pending[0][0]}) covers nothing"]
+
+    # A row of the corners set's own cell and corner is judged there
+    key = "jamlimit:limits:INVx8_ASAP7_75t_R/ff/Y"
+    assert verdicts.judge(items, rows(key), "corners") == [f"pending row 1 ({key}) covers nothing"]
+
+
 def test_wildcard_row_covers_its_items_only():
     items = [Item("jamlimit:study:wire", False, "not built"), Item("jamlimit:study:current", False, "not built")]
     problems = verdicts.judge(items, rows("jamlimit:study:w*"), "sample")
@@ -41,11 +57,25 @@ def test_accuracy_gate_can_not_be_pending(check):
 
 
 def test_left_out_cell_needs_signoff_row():
-    problems = verdicts.judge([], rows(), "sample", left_out=["INVx8_ASAP7_75t_R"])
-    assert problems == ["INVx8_ASAP7_75t_R is left out of the library but "
+    problems = verdicts.judge([], rows(), "sample", left_out=["INVx8_ASAP7_75t_R/tt"])
+    assert problems == ["INVx8_ASAP7_75t_R is left out of the tt library but "
                         "sample:liberty:INVx8_ASAP7_75t_R/tt/present is not pending"]
     assert verdicts.judge([], rows("sample:liberty:INVx8_ASAP7_75t_R/tt/present"), "sample",
-                          left_out=["INVx8_ASAP7_75t_R"]) == []
+                          left_out=["INVx8_ASAP7_75t_R/tt"]) == []
+
+
+def test_left_out_cell_needs_the_row_of_its_own_corner():
+    left_out = ["XOR2xp5_ASAP7_75t_R/ss"]
+    problems = verdicts.judge([], rows("library:liberty:XOR2xp5_ASAP7_75t_R/ff/present"), "library", left_out)
+    assert problems == ["XOR2xp5_ASAP7_75t_R is left out of the ss library but "
+                        "library:liberty:XOR2xp5_ASAP7_75t_R/ss/present is not pending"]
+    assert verdicts.judge([], rows("library:liberty:XOR2xp5_ASAP7_75t_R/ss/present"), "library", left_out) == []
+
+
+@pytest.mark.parametrize("entry", ["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_R/ff", "INVx8_ASAP7_75t_R/nokit"])
+def test_left_out_entry_without_a_corner_of_the_set_fails(entry):
+    problems = verdicts.judge([], rows("sample:liberty:*"), "sample", left_out=[entry])
+    assert problems == [f"left-out entry {entry} names no corner of the sample set"]
 
 
 def test_garbled_pending_row_fails(tmp_path):
@@ -65,6 +95,25 @@ def result_with_medians(errors):
 def test_kit_median_bound(median, passed):
     items = verdicts.kit_median_items([result_with_medians([1.0, median, 90.0])])
     assert [(item.passed, item.figure) for item in items] == [(passed, median)]
+
+
+@pytest.mark.parametrize("order", [["ff", "ss"], ["ss", "ff"]])
+def test_kit_median_is_gated_per_corner(order):
+    medians = {"ff": 24.99, "ss": 25.01}
+    results = [dict(result_with_medians([1.0, medians[corner], 90.0]), corner=corner) for corner in order]
+    items = {item.key: (item.passed, item.figure) for item in verdicts.kit_median_items(results)}
+    assert items == {"jamlimit:model_kit:R/ff": (True, 24.99), "jamlimit:model_kit:R/ss": (False, 25.01)}
+
+
+def test_corner_set_collects_no_study_verdicts():
+    results = [dict(result_with_medians([1.0, 2.0, 3.0]), corner=corner) for corner in ("ff", "ss")]
+    written = {"written": [], "left_out": {"INVx8_ASAP7_75t_R/ss": "misses"}}
+    keys = [item.key for item in verdicts.collect(results, written, [], studies=False)]
+    assert not [key for key in keys if key.split(":")[1] in ("paths", "resistance_run", "resistance", "wire")]
+    assert "jamlimit:library:INVx8_ASAP7_75t_R/ss" in keys
+    typical = [item.key for item in verdicts.collect(results + [result_with_medians([1.0])], written, [])]
+    assert "jamlimit:paths:run" in typical
+    assert [key for key in typical if ":resistance_run:" in key] == ["jamlimit:resistance_run:INVx8_ASAP7_75t_R/tt"]
 
 
 @pytest.mark.parametrize("median, passed", [(25.01, False), (24.99, True)])

@@ -444,7 +444,7 @@ def run_set(set_name, build, rules_path=None, run="", folder=None):
     types = layer_types(tech_lef(folder))
     cells = []
     for cell, flavour in sets.SETS[set_name]:
-        for corner in sets.BUILT_CORNERS:
+        for corner in sets.SET_CORNERS[set_name]:
             name = sets.full_name(cell, flavour)
             path = build / "jobs" / f"{name}.{corner}.json"
             try:

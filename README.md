@@ -1,6 +1,6 @@
 # jamlimit
 
-jamlimit tests one claim on the ASAP7 kit: that a standard cell's output limits follow from a small drive model, in which a delay is an intrinsic transit term plus C_L·V/I_sat (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, Lehigh University, 1991). We characterise each cell with our own ngspice runs on the kit's `.sp` netlists (bsimcmg.osdi, the 7nm_TT card), fit the model per arc state and output edge with I_sat measured by a DC run, derive each output pin's max_capacitance, check it with a direct run, and write one small Liberty file per cell, flavour and corner.
+jamlimit tests one claim on the ASAP7 kit: that a standard cell's output limits follow from a small drive model, in which a delay is an intrinsic transit term plus C_L·V/I_sat (An analysis of propagation delay performance versus second-order parasitic effects for a 1.25 micron CMOS line driver, Lehigh University, 1991). We characterise each cell with our own ngspice runs on the kit's `.sp` netlists (bsimcmg.osdi, with the kit's model card of each corner), fit the model per arc state and output edge with I_sat measured by a DC run, derive each output pin's max_capacitance, check it with a direct run, and write one small Liberty file per cell, flavour and corner.
 
 ## Set-up
 
@@ -8,7 +8,7 @@ Two commands, each of which creates `.venv` in the clone and installs the packag
 
 ```
 make run     # the main job on the sample set
-make test    # every check: unit tests, the sample build, mapping, own verdicts, signoff
+make test    # every check: unit tests, the sample build, mapping, own verdicts, signoff, the corner sample
 ```
 
 The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and OSDI, yosys, and `signoff`, the sign-off command of this machine. Only a signoff run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands on the pending list, `signoff/pending`, which `make test` prints.
@@ -19,7 +19,7 @@ The project needs these tools on PATH: python3 (3.11), ngspice 45 with KLU and O
 | `FLOW_HOME` | none, must be set | flow folder whose `platforms/asap7/` holds the shipped NLDM Liberty and `setRC.tcl` |
 | `SET=` | `sample` | set that `make run` builds, for example `make run SET=library` |
 | `JOBS=` | unset | worker count that `make run` and `make test` pass as `--jobs` to `run`, `explain` and `wire` |
-| `--set` | `sample` | set of a `jamlimit` command (`sample` or `library`) |
+| `--set` | `sample` | set of a `jamlimit` command (`sample`, `corners` or `library`) |
 | `--jobs` | cores that the process may use (`os.sched_getaffinity`) | worker processes of `jamlimit run`, `explain` and `wire`, each running one job at a time |
 | `--only` | whole set | comma-separated full cell names for `jamlimit run` while working; their libraries are written and `written.json` is left as it was |
 | `--build` | `build/` of the checkout that the command runs in | folder of the set folders and the cache, for every command |
@@ -35,7 +35,7 @@ Beside each result of `explain`, `map`, `paths`, `wire` and `verdicts`, `<result
 |---|---|---|
 | `jobs/<cell>.<corner>.json` | `jamlimit run` | one job's results: grids, fits, limits, model errors, cost |
 | `lib/<corner>/<cell>.lib` | `jamlimit run` | the written libraries |
-| `written.json` | `jamlimit run` | the libraries written and the cells left out, with the reason |
+| `written.json` | `jamlimit run` | the libraries written and the cells left out, by cell and corner (`<cell>/<corner>`), with the reason |
 | `mapping.json`, `paths.json` | `jamlimit map`, `jamlimit paths` | mapping and timed-path results |
 | `resistance.json` | `jamlimit explain` | the series-resistance study per cell: resistances, currents, shifts, findings, cost |
 | `verdicts.json` | `jamlimit verdicts` | own verdicts |
@@ -105,6 +105,32 @@ The bench is `decks/dff.sp`, driven by `jamlimit/sequential.py`. The operating p
 A run that ngspice aborts ("timestep too small") keeps its data up to the abort, and measures on that data still succeed. Each point therefore also echoes the share of its window that the run reached, and a point short of its stop fails as aborted, never as a capture or a miss. Two rules keep ngspice from aborting on this bench (`doc/performance.md`). The maximum step is the output's, as for a combinational arc, capped at a quarter of the fastest output transition of the shipped table, and half a ramp separates the end of D's ramp from the start of the clock's, so that no two breakpoints fall a rounding apart.
 
 The written Liberty has `clock : true` on CLK, QN's `function`, the `ff (IQN, IQNN)` group with the shipped `clocked_on` and `next_state`, and one timing group with the shipped `timing_type` (`rising_edge` or `falling_edge`) and `timing_sense`, whose template takes the index variables of the shipped template. Yosys maps a register of each edge with `dfflibmap`, which puts an inverter after QN, and the mapped netlist is proved equal to the design by induction over clock cycles after one cycle that loads both registers. The path bench times one register path, r1: CLK to QN of DFFHQNx1_R, through INVx8_R, into D of a second DFFHQNx1_R on the same clock, for both edges of the launching QN. Its delay is the data arrival at the capturing D from the clock's 50 % crossing, which OpenSTA reports as an unconstrained path until the constraints are written. The series-resistance study runs on the flip-flops as on every cell. The wire study drives a combinational input and does not cover them yet (`jamlimit:wire:DFF*` on the pending list).
+
+## Corners
+
+| corner | model card | supply | temperature |
+|---|---|---|---|
+| tt | `7nm_TT.pm` | 0.7 V | 25 C |
+| ff | `7nm_FF.pm` | 0.77 V | 0 C |
+| ss | `7nm_SS.pm` | 0.63 V | 100 C |
+
+A job is one cell, flavour and corner. The corner selects the model card and the shipped Liberty file, and the supply, temperature, thresholds, driver waveform, index grids and every limit are read from that file's header. They are not uniform. The SIMPLE RVT file at FF gives a `default_max_transition` of 320 ps where the other SIMPLE files give 4000 ps, so the outputs of XOR2xp5_R, MAJIxp5_R and FAx1_R are limited at 320 ps at FF. The findings report lists every limit that follows a `default_max_transition`, per shipped file, and names a file whose value departs from the other files of its family. The input capacitance, the time step rule and the refinement are the same at every corner.
+
+A shipped file is matched by the file that its name reaches. At FF the SIMPLE RVT file has two names, and `_nldm_211120` is a symbolic link to `_nldm_250407`, a later release with other template names (`delay_template_7x7` where the others have `delay_template_7x7_x1`) and other operating conditions (`FF_0.77_0`). The job reads it once, through its resolved path, records that path as `shipped` in its job record, and takes every template from the file's own header (R25 in `doc/design_review.rst`). Two distinct files for one family, flavour and corner stop the run with both names.
+
+The three model cards hold the same model names and differ only in their parameters, so the flavour guard cannot tell them apart. The corner guard reads the card's title line (`** ASAP TT models v1.0`) and refuses a card whose corner is not the job's, and a card with no such line or with more than one. It runs when a card is looked up and again when a job is made. The planted fault `tt_card_at_ss` gives the SS job the TT card, and `make check-kit` must then fail with the guard's message.
+
+| set | cells | corners | jobs | signoff configuration |
+|---|---|---|---|---|
+| `sample` | INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L, FAx1_R | tt | 5 | `signoff/sample.toml` |
+| `corners` | INVx8_R, XOR2xp5_SL | ff, ss | 4 | `signoff/corners.toml` |
+| `library` | the six cells in R, L and SL | tt, ff, ss | 54 | `signoff/library.toml` |
+
+Signoff judges every cell of a configuration at every corner of that configuration. The corners are therefore given in each configuration beside the libraries built there, and not in the shared `signoff/jamlimit.limits.toml`, and the corner sample has a configuration of its own.
+
+The corner sample is what CI builds at FF and SS. INVx8_R is the cheapest cell, with one arc and the 320 ps limit of the INVBUF files, and XOR2xp5_SL adds a SIMPLE file with `when` groups and the 4000 ps default. Both are written at both corners, so CI writes a library at FF and at SS and judges it with signoff's `liberty`, `logic`, `arcs` and `reference` checks and with the mapping per flavour and corner. The sample does not read the SIMPLE RVT FF file, whose link and 320 ps limit only the library build reaches. From a cold cache it simulates 1,805 points in 258 core-seconds, and `jamlimit run --set corners --jobs 2` at commit d2b98db took 157 s of wall time on a loaded machine. In `make test` it adds `jamlimit run`, `map`, `verdicts` and `report --set corners` and `signoff run signoff/corners.toml`. The signoff run took 132 s at commit d2b98db, 121 s of it in the five planted faults, and at commit d3d754f on a busier machine the faults alone took 199 s. They run again because the configuration includes the same limits file. The figures are in `doc/performance.md`.
+
+The series-resistance, wire and path studies stay at the typical corner. `jamlimit explain`, `jamlimit paths` and `jamlimit wire` take only the tt jobs of a set, and refuse a set that builds none, such as `corners`. For such a set `jamlimit verdicts` gives no study verdicts and prints that it gives none.
 
 ## Checks
 
