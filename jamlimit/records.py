@@ -62,9 +62,12 @@ OTHER_LOADS = {"checks": [{"state": str, "other_load": float, "slew": float, "lo
                            "passed": bool, "failed?": str}],
                "problems": [str], "passed": bool}
 
+CAPACITANCE = {"rise": float, "fall": float, "rise_swing": float, "rise_threshold": float, "fall_swing": float,
+               "fall_threshold": float, "miss?": str, "clock?": bool, "held?": str, "slew?": float, "load?": float}
+
 JOB = {"cell": str, "base": str, "flavour": str, "corner": str, "shipped": str, "netlist": str, "errors": [str],
        "isat": Each(Each(float)), "limits": Each(LIMIT), "other_loads?": OTHER_LOADS,
-       "least_input_capacitance?": float, "final_pass": str, "states": [STATE], "capacitance": Each(Each(float)),
+       "least_input_capacitance?": float, "final_pass": str, "states": [STATE], "capacitance": Each(CAPACITANCE),
        "cost": Each(float), "run?": str}
 
 KINDS = {str: "a text", int: "a whole number", float: "a number", bool: "true or false", dict: "an object",

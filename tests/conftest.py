@@ -54,7 +54,8 @@ def job_record(name="INVx8_ASAP7_75t_R", corner="tt"):
             "other_loads": {"checks": [check, dict(check, limit=None, failed="measure failed", passed=False)],
                             "problems": [], "passed": False},
             "least_input_capacitance": 0.5, "final_pass": "done", "states": states,
-            "capacitance": {"A": {"rise": 1.0, "fall": 1.1}},
+            "capacitance": {"A": {"rise": 1.0, "fall": 1.1, "rise_swing": 1.0, "rise_threshold": 0.8,
+                                  "fall_swing": 1.3, "fall_threshold": 0.9}},
             "cost": {"points": 40, "repeats": 0, "cached": 2, "core_seconds": 12.5, "peak_session_kb": 2048,
                      "wall_seconds": 13.0},
             "run": "jamlimit run --set sample at commit 0000000"}

@@ -259,3 +259,15 @@ def test_failed_attempt_is_stale_until_a_good_one(tmp_path, make_job_record):
         f"the last attempt to write {tmp_path / 'mapping.json'} failed ({failure})")
     made(tmp_path, "mapping.json")
     assert not failure.exists() and records.stale(tmp_path, "sample", "mapping.json") is None
+
+
+def test_capacitance_keeps_its_miss_and_clock_notes(tmp_path, make_job_record):
+    record = make_job_record()
+    record["capacitance"]["A"].update(miss="model miss: made up for the test", clock=False, held="QN held", slew=40.0,
+                                      load=0.72)
+    write(tmp_path, record, "INVx8_ASAP7_75t_R")
+    assert records.read_job(records.job_path(tmp_path, "INVx8_ASAP7_75t_R", "tt"))["capacitance"]["A"]["miss"]
+    record["capacitance"]["A"]["miss"] = 3.0
+    bad = write(tmp_path, record, "INVx8_ASAP7_75t_R")
+    with pytest.raises(records.RecordError, match="capacitance.A.miss is a number, not a text"):
+        records.read_job(bad)
