@@ -1469,7 +1469,7 @@ def register_paths():
 
 def _register_record(path, edge, messages, **values):
     stages = "; ".join(f"{cell} {pin} to {output}" for _, cell, pin, output in path.instances()[:-1])
-    record = {"name": path.name, "edge": edge, "judged": True, "over_limit": False,
+    record = {"name": path.name, "edge": edge, "judged": True, "over_limit": False, "expect_over": None, "cost": None,
               "description": (f"{stages}; into {path.capture} D on the same clock; {path.load:g} fF on its QN, "
                               f"{path.slew:g} ps at the clock; the edge is the launching QN's, the delay the data "
                               "arrival at D from the clock's 50 % crossing"),

@@ -717,3 +717,10 @@ def test_register_deck_sets_the_launching_state(tmp_path):
     # D of the launching register starts low, so that QN rises at the first edge
     assert re.search(r"^Vd d 0 PWL\(0 0 ", deck, re.M)
     assert {"qr", "qf", "ended"} <= set(names)
+
+
+def test_register_record_has_every_field_of_a_path_record():
+    # The set's judge and report read both kinds of record alike
+    plain = paths._record(chain("p"), "rise", [])
+    launched = paths._register_record(register_path(), "rise", [])
+    assert set(plain) <= set(launched)
