@@ -13,9 +13,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import (files, flow, liberty, mapping, paths, project, records, report, resistance, sets, shipped, spice,
-               stepcheck, verdicts, wire)
-from .studies import current, peer
+from . import files, flow, liberty, paths, project, records, sets, shipped, spice, stepcheck, wire
+from .checks import mapping, report, verdicts
+from .studies import current, peer, resistance
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from conftest import job_record
-from jamlimit import cli, flow, liberty, mapping, paths, report, resistance, sets, shipped, spice, wire
+from jamlimit import cli, flow, liberty, paths, sets, shipped, spice, wire
+from jamlimit.checks import mapping, report
+from jamlimit.studies import resistance
 
 INVERTER = "INVx8_ASAP7_75t_R"
 SAMPLE = [sets.full_name(cell, flavour) for cell, flavour in sets.SETS["sample"]]

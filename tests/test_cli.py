@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from jamlimit import cli, flow, liberty, mapping, paths, records, report, sets, shipped, spice, verdicts, wire
+from jamlimit import cli, flow, liberty, paths, records, sets, shipped, spice, wire
+from jamlimit.checks import mapping, report, verdicts
 
 INVERTER = "INVx8_ASAP7_75t_R"
 ONE_CELL = ["--only", INVERTER, "--jobs", "1"]

@@ -8,7 +8,8 @@ from types import SimpleNamespace
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import cli, logic, sets, shipped, spice, verdicts
+from jamlimit import cli, logic, sets, shipped, spice
+from jamlimit.checks import verdicts
 from jamlimit.studies import current
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from jamlimit.mapping import check_mapping
+from jamlimit.checks.mapping import check_mapping
 from jamlimit.sets import CELLS, full_name
 
 CASES = Path(__file__).parent / "cases"

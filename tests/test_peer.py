@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import kit, logic, sets, shipped, verdicts
+from jamlimit import kit, logic, sets, shipped
+from jamlimit.checks import verdicts
 from jamlimit.studies import peer
 
 CASES = Path(__file__).parent / "cases"

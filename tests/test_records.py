@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from jamlimit import records, resistance, sets
+from jamlimit import records, sets
+from jamlimit.studies import resistance
 
 INVERTER = "INVx8_ASAP7_75t_R"
 

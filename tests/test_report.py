@@ -6,7 +6,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from jamlimit import cli, flow, model, report, sets, verdicts
+from jamlimit import cli, flow, model, sets
+from jamlimit.checks import report, verdicts
 
 
 @pytest.mark.parametrize("derived, shipped, expected", [

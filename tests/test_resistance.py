@@ -4,7 +4,9 @@ import subprocess
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import kit, resistance, verdicts
+from jamlimit import kit
+from jamlimit.checks import verdicts
+from jamlimit.studies import resistance
 
 INVERTER = "INVx8_ASAP7_75t_R"
 PS = 1e-12

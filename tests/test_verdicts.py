@@ -1,7 +1,8 @@
 import pytest
 
-from jamlimit import verdicts, wire
-from jamlimit.verdicts import Item
+from jamlimit import wire
+from jamlimit.checks import verdicts
+from jamlimit.checks.verdicts import Item
 
 
 def rows(*keys):

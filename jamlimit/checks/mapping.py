@@ -7,7 +7,7 @@ from pathlib import Path
 
 from jamlimit.sets import CELLS, REGISTERS, full_name, split_name
 
-SYNTH = Path(__file__).resolve().parent.parent / "synth"
+SYNTH = Path(__file__).resolve().parents[2] / "synth"
 DESIGN_SOURCE = SYNTH / "mapping_design.v"
 TIMEOUT = 120  # seconds for one Yosys run, a hang guard only
 

@@ -5,10 +5,10 @@ import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import limits, report, resistance, sets
-from .studies import peer
-from .files import write_file
-from .studies import current
+from .. import limits, sets
+from ..files import write_file
+from ..studies import current, peer, resistance
+from . import report
 
 OWN = "jamlimit"
 KIT_MEDIAN_PCT = 25.0

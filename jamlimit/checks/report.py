@@ -4,8 +4,8 @@ import json
 import statistics
 from pathlib import Path
 
-from . import limits, sets
-from .files import replacing, write_file
+from .. import limits, sets
+from ..files import replacing, write_file
 
 FINDING_PCT = 25.0
 PIN_MEDIAN_PCT = 25.0

@@ -4,9 +4,10 @@ import math
 import time
 from pathlib import Path
 
-from . import characterise as ch
-from . import flow, kit, limits, records, report, spice
-from .files import plain, write_file
+from .. import characterise as ch
+from .. import flow, kit, limits, records, spice
+from ..checks import report
+from ..files import plain, write_file
 
 FRACTIONS = (0.02, 0.10, 0.22)     # source drop at the unperturbed I_sat, as a share of V_DD
 BOUND_PCT = 5.0
