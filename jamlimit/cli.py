@@ -13,8 +13,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import files, flow, liberty, paths, project, records, sets, shipped, spice, stepcheck, wire
+from . import files, flow, liberty, project, records, sets, shipped, spice, stepcheck, wire
 from .checks import mapping, report, verdicts
+from .checks.paths import definitions, judge
 from .studies import current, peer, resistance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -421,8 +422,8 @@ def cmd_paths(args):
     _check_built(found)
     read = records.inputs(found.folder, args.set, "paths.json")
     try:
-        passed = paths.run_set(found.folder, found.cache, run=run_label(found.command("paths")))
-    except paths.PathError as error:
+        passed = judge.run_set(found.folder, found.cache, run=run_label(found.command("paths")))
+    except definitions.PathError as error:
         records.fail(found.folder, "paths.json", found.command("paths"), error)
         raise SystemExit(f"jamlimit: {error}")
     records.tie(found.folder, "paths.json", read)
@@ -527,7 +528,7 @@ def cmd_wire(args):
         with _stopping():
             record = wire.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")),
                                   executor=executor)
-    except (wire.WireError, paths.PathError) as error:
+    except (wire.WireError, definitions.PathError) as error:
         records.fail(build, "wire.json", found.command("wire"), error)
         raise SystemExit(f"jamlimit: {error}")
     records.tie(build, "wire.json", read)

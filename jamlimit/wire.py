@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise as ch
-from . import kit, limits, logic, paths, sets, shipped, spice
+from . import kit, limits, logic, sets, shipped, spice
+from .checks.paths import definitions, judge, netlist, opensta
 from .files import plain, write_file
 from .records import RecordError, job_path, read_job
 
@@ -108,8 +109,8 @@ def read_layer(name, header, setrc=None):
     if name not in LAYERS:
         raise WireError(f"unknown layer {name}; the study uses {', '.join(LAYERS)}")
     try:
-        resistance, capacitance = paths.layer_rc(name, header, setrc)
-    except paths.PathError as error:
+        resistance, capacitance = definitions.layer_rc(name, header, setrc)
+    except definitions.PathError as error:
         raise WireError(str(error)) from None
     if not (resistance > 0 and capacitance > 0):
         raise WireError(f"layer {name} has {resistance:g} ohm and {capacitance:g} fF per um")
@@ -682,10 +683,10 @@ def wire_path(job, case, layer, length):
         raise WireError(f"{job.name}/{case.receiver} reaches no output")
     resistance, capacitance = layer.wire(length)
     state = case.arc_state.state
-    stages = [paths.Stage(job.name, state.related, case.pin, dict(state.sides)),
-              paths.Stage(job.name, case.receiver, receiving.output, dict(receiving.sides))]
-    return paths.TimingPath(f"wire_{case.pin}_{layer.name}", stages, case.middle_slew * job.time_scale / 1e-12,
-                            case.load * job.cap_scale / 1e-15, [paths.Wire(resistance, capacitance * 1e15)])
+    stages = [definitions.Stage(job.name, state.related, case.pin, dict(state.sides)),
+              definitions.Stage(job.name, case.receiver, receiving.output, dict(receiving.sides))]
+    return definitions.TimingPath(f"wire_{case.pin}_{layer.name}", stages, case.middle_slew * job.time_scale / 1e-12,
+                            case.load * job.cap_scale / 1e-15, [definitions.Wire(resistance, capacitance * 1e15)])
 
 
 def spef_check(job, case, layer, length, folder, written_lib):
@@ -696,12 +697,12 @@ def spef_check(job, case, layer, length, folder, written_lib):
     folder = Path(folder)
     try:
         path = wire_path(job, case, layer, length)
-        plan = paths.plan_path(path, {job.name: written_lib})
+        plan = netlist.plan_path(path, {job.name: written_lib})
         folder.mkdir(parents=True, exist_ok=True)
         spef = folder / f"{path.name}.spef"
-        paths.write_spef(plan, spef)
-        run = paths.run_sta(plan, folder / "sta", spef)
-    except (WireError, paths.PathError, logic.LogicError, OSError) as error:
+        netlist.write_spef(plan, spef)
+        run = opensta.run_sta(plan, folder / "sta", spef)
+    except (WireError, definitions.PathError, logic.LogicError, OSError) as error:
         return {"judged": True, "passed": False, "detail": f"SPEF: {error}"}
     return {"judged": True, "passed": not run.messages, "file": str(spef),
             "detail": "; ".join(run.messages) or "OpenSTA reads it with no warning"}
@@ -767,7 +768,7 @@ def run_set(set_name, build, cache, jobs, run="", setrc=None, executor=None):
     """The whole study of one set, written to build/<set>/wire.json and reports/wire.md. executor(jobs) gives
     the pool; the command passes its own, whose workers end with the run."""
     build, cache = Path(build).resolve(), Path(cache).resolve()
-    written = paths.written_cells(build)
+    written = judge.written_cells(build)
     results = job_records(build, set_name)
     tasks = []
     # Longest first, as in the characterisation, so that the largest cell starts at once

@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 from conftest import job_record
-from jamlimit import cli, flow, liberty, paths, sets, shipped, spice, wire
+from jamlimit import cli, flow, liberty, sets, shipped, spice, wire
 from jamlimit.checks import mapping, report
+from jamlimit.checks.paths import definitions, judge
 from jamlimit.studies import resistance
 
 INVERTER = "INVx8_ASAP7_75t_R"
@@ -116,7 +117,7 @@ def studies(monkeypatch):
     monkeypatch.setattr(resistance, "study_job", study)
     monkeypatch.setattr(mapping, "check_mapping", lambda libs, folder: {"passed": True, "ran": True, "method": "",
                                                                         "message": f"{len(libs)} libraries"})
-    monkeypatch.setattr(paths, "run_set", timed)
+    monkeypatch.setattr(judge, "run_set", timed)
     monkeypatch.setattr(wire, "run_set", wired)
     monkeypatch.setattr(wire, "summary_lines", lambda record: [])
     monkeypatch.setattr(wire, "unfinished", lambda record: [])
@@ -189,7 +190,7 @@ def test_yosys_that_cannot_run_leaves_its_failure_beside_the_last_mapping(projec
     assert message.endswith("run jamlimit map --set sample")
 
 
-@pytest.mark.parametrize("command, module, error", [("paths", paths, paths.PathError),
+@pytest.mark.parametrize("command, module, error", [("paths", judge, definitions.PathError),
                                                      ("wire", wire, wire.WireError)])
 def test_failed_study_leaves_its_failure_beside_the_last_result(project, studies, monkeypatch, command, module,
                                                                  error):

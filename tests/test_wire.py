@@ -7,7 +7,8 @@ from types import SimpleNamespace
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import kit, model, paths, shipped, spice, wire
+from jamlimit import kit, model, shipped, spice, wire
+from jamlimit.checks.paths import definitions, netlist, opensta
 
 CASES = Path(__file__).parent / "cases"
 SHAPE_CELL = "CASEXOR2_ASAP7_75t_R"
@@ -468,19 +469,19 @@ def test_wire_as_spef_read_by_opensta(tmp_path, setrc):
     case = SimpleNamespace(pin="Y", arc_state=state, receiver="A", middle_slew=40.0, load=4.5)
     layer = wire.read_layer("M2", lib.header, setrc)
     path = wire.wire_path(job, case, layer, 100.0)
-    plan = paths.plan_path(path, {INV: CASES / f"paths_{INV}.lib"})
+    plan = netlist.plan_path(path, {INV: CASES / f"paths_{INV}.lib"})
     spef = tmp_path / "wire.spef"
-    paths.write_spef(plan, spef)
+    netlist.write_spef(plan, spef)
 
     # The net carries the hand sum of 100 um of M2, 18.45 fF and 4.62 kohm over 20 sections
     text = spef.read_text()
     assert "*C_UNIT 1 FF" in text and "*R_UNIT 1 KOHM" in text
     assert re.search(r"^\*D_NET n1 18\.4542$", text, re.MULTILINE)
     resistors = re.findall(r"^\d+ \S+ \S+ ([0-9.e+-]+)$", text.split("*RES")[1], re.MULTILINE)
-    assert len(resistors) == paths.SEGMENTS
+    assert len(resistors) == definitions.SEGMENTS
     assert sum(float(value) for value in resistors) == pytest.approx(4.62311, rel=1e-5)
 
-    run = paths.run_sta(plan, tmp_path / "sta", spef)
+    run = opensta.run_sta(plan, tmp_path / "sta", spef)
     assert run.messages == []
 
 
@@ -496,7 +497,7 @@ def test_spef_without_opensta_fails(tmp_path, setrc, monkeypatch):
     state = SimpleNamespace(state=SimpleNamespace(related="A", sides={}))
     case = SimpleNamespace(pin="Y", arc_state=state, receiver="A", middle_slew=40.0, load=4.5)
     layer = wire.read_layer("M2", lib.header, setrc)
-    monkeypatch.setattr(paths.shutil, "which", lambda name: None)
+    monkeypatch.setattr(opensta.shutil, "which", lambda name: None)
     record = wire.spef_check(job, case, layer, 100.0, tmp_path, CASES / f"paths_{INV}.lib")
     assert record["judged"] and record["passed"] is False and "not on PATH" in record["detail"]
 
