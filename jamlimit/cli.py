@@ -13,10 +13,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import files, flow, liberty, project, records, sets, shipped, spice, stepcheck, wire
-from .checks import mapping, report, verdicts
-from .checks.paths import definitions, judge
-from .studies import current, peer, resistance
+from . import files, flow, liberty, project, records, sets, shipped, spice, stepcheck
+from .checks import mapping, paths, report, verdicts
+from .studies import current, peer, resistance, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
@@ -422,8 +421,8 @@ def cmd_paths(args):
     _check_built(found)
     read = records.inputs(found.folder, args.set, "paths.json")
     try:
-        passed = judge.run_set(found.folder, found.cache, run=run_label(found.command("paths")))
-    except definitions.PathError as error:
+        passed = paths.judge.run_set(found.folder, found.cache, run=run_label(found.command("paths")))
+    except paths.definitions.PathError as error:
         records.fail(found.folder, "paths.json", found.command("paths"), error)
         raise SystemExit(f"jamlimit: {error}")
     records.tie(found.folder, "paths.json", read)
@@ -526,16 +525,16 @@ def cmd_wire(args):
     read = records.inputs(build, args.set, "wire.json")
     try:
         with _stopping():
-            record = wire.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")),
+            record = wire.study.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")),
                                   executor=executor)
-    except (wire.WireError, definitions.PathError) as error:
+    except (wire.formula.WireError, paths.definitions.PathError) as error:
         records.fail(build, "wire.json", found.command("wire"), error)
         raise SystemExit(f"jamlimit: {error}")
     records.tie(build, "wire.json", read)
-    for line in wire.summary_lines(record):
+    for line in wire.report.summary_lines(record):
         print(line)
     print(f"wire report in {build / 'reports' / 'wire.md'}")
-    unfinished = wire.unfinished(record)
+    unfinished = wire.report.unfinished(record)
     for text in unfinished:
         print(f"jamlimit: wire study incomplete: {text}")
     return 1 if unfinished else 0

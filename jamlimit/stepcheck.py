@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit, limits, project, shipped, spice, wire
+from . import kit, limits, project, shipped, spice
+from .studies.wire import formula, prediction
 
 BOUND_PCT = 0.5
 ARCS = (("INVx8", "R", None), ("FAx1", "R", ("SN.A.B1CI0", "CON.A.B1CI0")))
@@ -57,7 +58,7 @@ def wire_points(job, case, layer, longest):
     for slew, length in [(case.middle_slew, length) for length in WIRE_LENGTHS] + [(case.search_slew, longest)]:
         rc = layer.wire(length)
         expected = case.expected(job, rc, slew)
-        found.append((slew, length, [wire.cell_point(job, case.arc_state, slew, rc, case.load, case.load, expected,
+        found.append((slew, length, [prediction.cell_point(job, case.arc_state, slew, rc, case.load, case.load, expected,
                                                      f"{case.pin} M2 {length:g} um at {slew:g}", tight=tight)
                                      for tight in (False, True)]))
     return found
@@ -67,16 +68,16 @@ def compare_wires(job, case, layer, longest, title):
     """Change of every far-end figure of the wire study's step against the tight reference, in per cent."""
     requests = wire_points(job, case, layer, longest)
     points = [point for _, _, pair in requests for point in pair]
-    results, cost = wire.simulate(points, job.folder / "step", job.cache, f"{job.name} {title}")
+    results, cost = formula.simulate(points, job.folder / "step", job.cache, f"{job.name} {title}")
     job.cost.add(cost)
     rows = []
     for number, (slew, length, _) in enumerate(requests):
         where = f"{job.name} {case.arc_state.label} M2 {length:g} um at {slew:g} ps"
-        usual, problem = wire.far_end(job, case.arc_state, results[2 * number])
-        reference, reference_problem = wire.far_end(job, case.arc_state, results[2 * number + 1])
+        usual, problem = prediction.far_end(job, case.arc_state, results[2 * number])
+        reference, reference_problem = prediction.far_end(job, case.arc_state, results[2 * number + 1])
         if usual is None or reference is None:
             raise StepError(f"{where}: no value ({problem or reference_problem})")
-        for edge in wire.EDGES:
+        for edge in formula.EDGES:
             for name, kind in (("far_90", "far-end 90 % time"), ("transition", "far-end transition")):
                 if not reference[edge][name] > 0:
                     raise StepError(f"{where}: reference {edge} {name} is {reference[edge][name]}")
@@ -97,10 +98,10 @@ def wire_rows(build, cache, records, wires=WIRES):
         except (OSError, ValueError) as error:
             raise StepError(f"cannot read the job record {path} ({error}); run jamlimit run --set sample first")
         try:
-            job = wire.make_job(result, build, cache)
-            case = wire.pin_case(job, result, pin)
-            layer = wire.read_layer("M2", job.header)
-        except (wire.WireError, limits.LimitError, KeyError) as error:
+            job = prediction.make_job(result, build, cache)
+            case = prediction.pin_case(job, result, pin)
+            layer = formula.read_layer("M2", job.header)
+        except (formula.WireError, limits.LimitError, KeyError) as error:
             raise StepError(f"{name}/{pin}: {error}") from None
         rows += compare_wires(job, case, layer, longest, "wire step check")
         cost.add(job.cost)
@@ -148,7 +149,7 @@ def main(argv=None):
         cost.add(wire_cost)
         found = worst(rows)
     except (StepError, ch.CharacteriseError, kit.KitError, shipped.ShippedError, spice.SpiceError,
-            wire.WireError) as error:
+            formula.WireError) as error:
         print(f"check-step: {error}")
         return 1
     passed = all(abs(row["change_pct"]) <= BOUND_PCT for row in found.values())

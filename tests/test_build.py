@@ -7,10 +7,10 @@ from pathlib import Path
 import pytest
 
 from conftest import job_record
-from jamlimit import cli, flow, liberty, sets, shipped, spice, wire
+from jamlimit import cli, flow, liberty, sets, shipped, spice
 from jamlimit.checks import mapping, report
 from jamlimit.checks.paths import definitions, judge
-from jamlimit.studies import resistance
+from jamlimit.studies import resistance, wire
 
 INVERTER = "INVx8_ASAP7_75t_R"
 SAMPLE = [sets.full_name(cell, flavour) for cell, flavour in sets.SETS["sample"]]
@@ -118,9 +118,9 @@ def studies(monkeypatch):
     monkeypatch.setattr(mapping, "check_mapping", lambda libs, folder: {"passed": True, "ran": True, "method": "",
                                                                         "message": f"{len(libs)} libraries"})
     monkeypatch.setattr(judge, "run_set", timed)
-    monkeypatch.setattr(wire, "run_set", wired)
-    monkeypatch.setattr(wire, "summary_lines", lambda record: [])
-    monkeypatch.setattr(wire, "unfinished", lambda record: [])
+    monkeypatch.setattr(wire.study, "run_set", wired)
+    monkeypatch.setattr(wire.report, "summary_lines", lambda record: [])
+    monkeypatch.setattr(wire.report, "unfinished", lambda record: [])
     monkeypatch.setattr(report, "write_reports", lambda *args, **kwargs: ([], []))
 
 
@@ -191,7 +191,7 @@ def test_yosys_that_cannot_run_leaves_its_failure_beside_the_last_mapping(projec
 
 
 @pytest.mark.parametrize("command, module, error", [("paths", judge, definitions.PathError),
-                                                     ("wire", wire, wire.WireError)])
+                                                     ("wire", wire.study, wire.formula.WireError)])
 def test_failed_study_leaves_its_failure_beside_the_last_result(project, studies, monkeypatch, command, module,
                                                                  error):
     folder = build_set(project)

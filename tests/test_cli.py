@@ -10,9 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from jamlimit import cli, flow, liberty, records, sets, shipped, spice, wire
+from jamlimit import cli, flow, liberty, records, sets, shipped, spice
 from jamlimit.checks import mapping, report, verdicts
 from jamlimit.checks.paths import judge
+from jamlimit.studies import wire
 
 INVERTER = "INVx8_ASAP7_75t_R"
 ONE_CELL = ["--only", INVERTER, "--jobs", "1"]
@@ -437,7 +438,7 @@ def sample_build(tmp_path, monkeypatch, make_job_record):
     def ran(*args, **kwargs):
         raise AssertionError("the command ran")
     for module, name in ((mapping, "check_mapping"), (verdicts, "collect"), (report, "write_reports"),
-                         (judge, "run_set"), (wire, "run_set")):
+                         (judge, "run_set"), (wire.study, "run_set")):
         monkeypatch.setattr(module, name, ran)
     return build
 

@@ -1,7 +1,7 @@
 import pytest
 
-from jamlimit import wire
 from jamlimit.checks import verdicts
+from jamlimit.studies import wire
 from jamlimit.checks.verdicts import Item
 
 
@@ -308,7 +308,7 @@ def study(**changes):
               "formula": {"complete": True, "failures": [],
                           "summary": {"worst_pct": -3.85, "median_pct": -2.28, "count": 81}},
               "cells": [{"cell": name, "corner": "tt", "pins": {"Y": pin}} for name in SAMPLE]
-              + [{"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "pins": {}, "not_studied": wire.NOT_STUDIED}]}
+              + [{"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "pins": {}, "not_studied": wire.study.NOT_STUDIED}]}
     record.update(changes)
     return record
 
@@ -328,7 +328,7 @@ def test_complete_wire_study_passes():
     # The flip-flop is not in the study, and says so
     assert wire_failures(study()) == [FLOP]
     [flop] = [item for item in items if item.key == FLOP]
-    assert flop.detail == wire.NOT_STUDIED
+    assert flop.detail == wire.study.NOT_STUDIED
     keys = [item.key for item in items]
     assert "jamlimit:wire:formula" in keys
     assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M3" in keys

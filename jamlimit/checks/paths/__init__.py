@@ -1,0 +1,1 @@
+from . import definitions, judge, netlist, ngspice, opensta

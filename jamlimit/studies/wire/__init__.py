@@ -1,0 +1,1 @@
+from . import formula, longest, prediction, report, study
