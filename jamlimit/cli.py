@@ -1,26 +1,18 @@
 import argparse
-import fcntl
 import json
-import multiprocessing
-import os
 import shutil
-import signal
-import socket
 import subprocess
 import sys
-import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
-from contextlib import contextmanager
+from concurrent.futures import as_completed
 from pathlib import Path
 
-from . import files, flow, liberty, project, records, sets, shipped, spice, stepcheck
+from . import files, flow, liberty, project, records, sets, shipped, stepcheck
 from .checks import mapping, paths, report, verdicts
 from .studies import current, peer, resistance, wire
+from .workers import connect, default_jobs, executor, lock, stopping
+
 
 ROOT = Path(__file__).resolve().parent.parent
-STOP_POLLS = 50   # of 0.1 s, for stopped workers to end before their groups are killed
-HANDSHAKE_GUARD = 60   # seconds for a Dask scheduler to send its handshake, a hang guard only
-FORK = multiprocessing.get_context("fork")
 
 
 def _job(args):
@@ -40,56 +32,6 @@ def _cells(set_name, only=None):
     return cells
 
 
-# WORKERS
-
-def default_jobs():
-    return len(os.sched_getaffinity(0))
-
-
-def _worker_start(parent):
-    # Each worker leads its own process group, which its ngspice sessions join, so that one signal to the
-    # group stops both; the parent's handlers are not the worker's
-    signal.signal(signal.SIGTERM, signal.SIG_DFL)
-    signal.signal(signal.SIGINT, signal.SIG_DFL)
-    os.setpgid(0, 0)
-
-    # A parent that dies without stopping its workers (SIGKILL, a crash) takes them and their ngspice along
-    spice.end_with_parent(parent)
-
-
-def _stop(number, frame):
-    workers = multiprocessing.active_children()
-    for worker in workers:
-        try:
-            os.killpg(worker.pid, signal.SIGTERM)
-        except ProcessLookupError:
-            worker.terminate()   # forked but not yet leading its group
-    for _ in range(STOP_POLLS):
-        if not any(worker.is_alive() for worker in workers):
-            break
-        time.sleep(0.1)
-    for worker in workers:
-        try:
-            os.killpg(worker.pid, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-    print(f"jamlimit: stopped by {signal.Signals(number).name}; {len(workers)} workers and their ngspice ended",
-          file=sys.stderr, flush=True)
-    os._exit(128 + number)
-
-
-@contextmanager
-def _stopping():
-    """SIGTERM and SIGINT end the workers and their ngspice before the run, from before the first worker starts
-    until the last has ended."""
-    handlers = {number: signal.signal(number, _stop) for number in (signal.SIGTERM, signal.SIGINT)}
-    try:
-        yield
-    finally:
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
-
-
 def job_line(result, path):
     if result.get("crashed"):
         return f"{result['cell']} {result['corner']}: FAILED, {result['crashed']} ({path})"
@@ -100,64 +42,13 @@ def job_line(result, path):
             + (f", {len(result['errors'])} errors" if result["errors"] else "") + f" ({path})")
 
 
-def connect(scheduler):
-    """A Dask client on a running scheduler; one that cannot be reached stops the run before any job."""
-    try:
-        from distributed import Client
-        from distributed.comm.addressing import parse_address, parse_host_port
-    except ImportError as error:
-        raise SystemExit(f"jamlimit: --scheduler needs the distributed package ({error})") from None
-    try:
-        scheme, location = parse_address(scheduler, strict=True)
-        host, port = parse_host_port(location)
-        if scheme != "tcp":
-            raise ValueError(f"{scheme}:// is not tcp://")
-        if not host:
-            raise ValueError("no host")
-    except (ValueError, TypeError) as error:
-        raise SystemExit(f"jamlimit: --scheduler {scheduler} is not a scheduler address of the form "
-                         f"tcp://host:port ({error}); no job started") from None
-
-    # The kernel bounds the connection by its count of SYN retries, and a closed port refuses at once. A
-    # scheduler sends its handshake as soon as it accepts, and Dask waits for it without a limit, so the probe
-    # waits for its first byte under a hang guard.
-    try:
-        with socket.create_connection((host, port)) as probe:
-            probe.settimeout(HANDSHAKE_GUARD)
-            if not probe.recv(1):
-                raise ConnectionError("the connection was closed without a handshake")
-    except TimeoutError:
-        raise SystemExit(f"jamlimit: the Dask scheduler at {scheduler} accepted the connection but sent no "
-                         f"handshake within {HANDSHAKE_GUARD} s; no job started") from None
-    except OSError as error:
-        raise SystemExit(f"jamlimit: cannot reach the Dask scheduler at {scheduler} ({error}); no job started") \
-            from None
-    try:
-        return Client(scheduler, set_as_default=False)
-    except OSError as error:
-        raise SystemExit(f"jamlimit: cannot reach the Dask scheduler at {scheduler} ({error}); no job started") \
-            from None
-
-
-@contextmanager
-def executor(workers, client=None):
-    """The local process pool, or the executor of a Dask client whose workers share the build folder."""
-    if client is None:
-        with ProcessPoolExecutor(max_workers=workers, mp_context=FORK, initializer=_worker_start,
-                                 initargs=(os.getpid(),)) as pool:
-            yield pool
-    else:
-        with client.get_executor() as pool:
-            yield pool
-
-
 def characterise(set_name, build, cache, workers, only=None, run="", client=None):
     corners = sets.SET_CORNERS[set_name]
     jobs = [(cell, flavour, corner, str(build), str(cache))
             for cell, flavour in _cells(set_name, only) for corner in corners]
     results = []
     longest_first = sorted(jobs, key=lambda job: sets.CELLS.index(job[0]), reverse=True)
-    with _stopping(), executor(workers, client) as pool:
+    with stopping(), executor(workers, client) as pool:
         futures = [pool.submit(_job, job) for job in longest_first]
         for future in as_completed(futures):
             result = future.result()
@@ -193,70 +84,12 @@ def write_libraries(results, build, command):
     return written, left_out, failed
 
 
-# RUN
-
-def _alive(pid):
-    try:
-        with open(f"/proc/{pid}/stat") as stat:
-            return stat.read().rpartition(")")[2].split()[0] != "Z"
-    except (OSError, IndexError):
-        return False
-
-
-def _holders(path):
-    """Processes of this user with a handle on path."""
-    found = []
-    for entry in Path("/proc").iterdir():
-        if not entry.name.isdigit() or int(entry.name) == os.getpid():
-            continue
-        try:
-            if any(os.readlink(handle) == str(path) for handle in (entry / "fd").iterdir()):
-                found.append(int(entry.name))
-        except OSError:
-            continue
-    return sorted(found)
-
-
-@contextmanager
-def _lock(build):
-    """Held while a run writes build/<set>, and by its workers, which inherit it, so a second run of the set
-    stops at once. The file names the run's process while it holds the lock, and a run that ends normally
-    empties it, so a name in a free lock is a run that was stopped or killed."""
-    build.mkdir(parents=True, exist_ok=True)
-    path = build / "run.lock"
-    with open(path, "a+") as handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            handle.seek(0)
-            holder = handle.read().strip() or "unknown"
-            if holder.isdigit() and not _alive(int(holder)):
-                others = ", ".join(map(str, _holders(path))) or "that this user cannot see"
-                raise SystemExit(f"jamlimit: process {holder}, which took {path}, is gone, but processes {others} "
-                                 "still hold the lock; stop them") from None
-            raise SystemExit(f"jamlimit: another jamlimit run of this set holds {path} (process {holder}); "
-                             "wait for it to end or stop it") from None
-
-        handle.seek(0)
-        earlier = handle.read().strip()
-        if earlier:
-            print(f"jamlimit: took over {path} from process {earlier}, which ended without releasing it",
-                  file=sys.stderr, flush=True)
-        handle.truncate(0)
-        handle.write(f"{os.getpid()}\n")
-        handle.flush()
-        try:
-            yield
-        finally:
-            handle.truncate(0)
-
-
 def cmd_run(args):
     cells = _cells(args.set, args.only)
     found = _build(args, ("jobs", "run", *(f"lib/{corner}" for corner in sets.SET_CORNERS[args.set])), cache=True)
     build, cache = found.folder, found.cache
     command = f"jamlimit run --set {args.set}"
-    with _lock(build):
+    with lock(build):
         try:
             flow.check_inputs(cells, sets.SET_CORNERS[args.set])
         except flow.InputError as error:
@@ -439,7 +272,7 @@ def cmd_explain(args):
     read = records.inputs(build, args.set, "resistance.json")
     longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
     jobs = [(result, str(build), str(found.cache)) for result in longest_first]
-    with _lock(build), _stopping(), executor(args.jobs) as pool:
+    with lock(build), stopping(), executor(args.jobs) as pool:
         studied = list(pool.map(resistance.study_job, jobs))
     order = [result["cell"] for result in results]
     studied.sort(key=lambda record: order.index(record["cell"]))
@@ -524,7 +357,7 @@ def cmd_wire(args):
     _check_built(found)
     read = records.inputs(build, args.set, "wire.json")
     try:
-        with _stopping():
+        with stopping():
             record = wire.study.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")),
                                   executor=executor)
     except (wire.formula.WireError, paths.definitions.PathError) as error:
@@ -570,7 +403,7 @@ def cmd_peer(args):
     except peer.PeerError as error:
         raise SystemExit(f"jamlimit: {error}")
     jobs = [(result, str(build), str(found.cache)) for result in chosen]
-    with _lock(build), _stopping(), executor(args.jobs) as pool:
+    with lock(build), stopping(), executor(args.jobs) as pool:
         studied = list(pool.map(peer.study_job, jobs))
     study = peer.write(studied, build, args.set, run_label(found.command("peer")))
     records.tie(build, "peer.json", read)
@@ -597,56 +430,58 @@ def _names(text):
     return set(names)
 
 
+def cmd_check_step(args):
+    return stepcheck.main([] if args.build is None else ["--build", str(args.build)])
+
+
+# COMMAND LINE
+
+# name, handler, help, and the options it takes; the text of --jobs says what one worker runs
+COMMANDS = (
+    ("run", cmd_run, "characterise, fit, limit and write a cell set",
+     {"--set": None, "--jobs": "worker processes, each running one ngspice at a time", "--only": None,
+      "--scheduler": None}),
+    ("map", cmd_map, "map a small design with the written libraries", {"--set": None}),
+    ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending", {"--set": None}),
+    ("report", cmd_report, "write findings, model summary and histograms", {"--set": None}),
+    ("paths", cmd_paths, "time the fixed paths in OpenSTA against ngspice", {"--set": None}),
+    ("explain", cmd_explain, "series source resistance study of a built set",
+     {"--set": None, "--jobs": "worker processes, one cell each"}),
+    ("wire", cmd_wire, "Sakurai's formula against a ladder, the cells' prediction and the longest wire under "
+     "max_transition", {"--set": None, "--jobs": "worker processes, each running one ngspice at a time"}),
+    ("current", cmd_current, "peak and RMS output current over the grid, judged against the group's "
+     "current-density rule file", {"--set": None, "--rules": None}),
+    ("peer", cmd_peer, "run CharLib on the set's cells and compare its tables with ours",
+     {"--set": None, "--jobs": "cells studied at once, each running one simulator"}),
+    ("check-step", cmd_check_step, "the deck's time step against a tight reference on a fixed set of arcs (about "
+     "20 core-minutes)", {}),
+)
+
+
+OPTIONS = {
+    "--set": {"default": "sample", "choices": sorted(sets.SETS), "help": "cell set (default: %(default)s)"},
+    "--only": {"type": _names, "help": "comma-separated full cell names of the set, while working"},
+    "--scheduler": {"help": "address of a Dask scheduler whose workers share the build folder (default: a local "
+                            "process pool)"},
+    "--rules": {"type": Path, "help": "the group's current-density rule file (TOML); without one the check is "
+                                      "recorded as not run"},
+    "--build": {"type": Path, "help": "folder of the set folders and the simulation cache (default: build/ of the "
+                                      "jamlimit checkout that the command runs in)"},
+}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jamlimit")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("run", help="characterise, fit, limit and write a cell set")
-    run.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    run.add_argument("--jobs", type=_workers, default=default_jobs(),
-                     help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
-                          "that this process may use)")
-    run.add_argument("--only", type=_names, help="comma-separated full cell names of the set, while working")
-    run.add_argument("--scheduler", help="address of a Dask scheduler whose workers share the build folder "
-                     "(default: a local process pool)")
-    run.set_defaults(handler=cmd_run)
-    for name, handler, text in (("map", cmd_map, "map a small design with the written libraries"),
-                                ("verdicts", cmd_verdicts, "collect own checks and judge them against signoff/pending"),
-                                ("report", cmd_report, "write findings, model summary and histograms"),
-                                ("paths", cmd_paths, "time the fixed paths in OpenSTA against ngspice")):
+    for name, handler, text, options in COMMANDS:
         sub = commands.add_parser(name, help=text)
-        sub.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
+        for option, jobs in {**options, "--build": None}.items():
+            if option == "--jobs":
+                sub.add_argument(option, type=_workers, default=default_jobs(),
+                                 help=f"{jobs} (default: %(default)s, the cores that this process may use)")
+            else:
+                sub.add_argument(option, **OPTIONS[option])
         sub.set_defaults(handler=handler)
-    explain = commands.add_parser("explain", help="series source resistance study of a built set")
-    explain.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    explain.add_argument("--jobs", type=_workers, default=default_jobs(),
-                         help="worker processes, one cell each (default: %(default)s, the cores that this process "
-                              "may use)")
-    explain.set_defaults(handler=cmd_explain)
-    study = commands.add_parser("wire", help="Sakurai's formula against a ladder, the cells' prediction and the "
-                                "longest wire under max_transition")
-    study.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    study.add_argument("--jobs", type=_workers, default=default_jobs(),
-                       help="worker processes, each running one ngspice at a time (default: %(default)s, the cores "
-                            "that this process may use)")
-    study.set_defaults(handler=cmd_wire)
-    output = commands.add_parser("current", help="peak and RMS output current over the grid, judged against the "
-                                 "group's current-density rule file")
-    output.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    output.add_argument("--rules", type=Path, help="the group's current-density rule file (TOML); without one the "
-                        "check is recorded as not run")
-    output.set_defaults(handler=cmd_current)
-    compare = commands.add_parser("peer", help="run CharLib on the set's cells and compare its tables with ours")
-    compare.add_argument("--set", default="sample", choices=sorted(sets.SETS), help="cell set (default: %(default)s)")
-    compare.add_argument("--jobs", type=_workers, default=default_jobs(),
-                         help="cells studied at once, each running one simulator (default: %(default)s, the cores "
-                              "that this process may use)")
-    compare.set_defaults(handler=cmd_peer)
-    step = commands.add_parser("check-step", help="the deck's time step against a tight reference on a fixed "
-                               "set of arcs (about 20 core-minutes)")
-    step.set_defaults(handler=lambda args: stepcheck.main([] if args.build is None else ["--build", str(args.build)]))
-    for sub in commands.choices.values():
-        sub.add_argument("--build", type=Path, help="folder of the set folders and the simulation cache (default: "
-                         "build/ of the jamlimit checkout that the command runs in)")
     args = parser.parse_args(argv)
     return args.handler(args)
 

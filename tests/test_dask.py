@@ -7,7 +7,7 @@ import threading
 
 import pytest
 
-from jamlimit import cli, sets
+from jamlimit import cli, sets, workers
 
 INVERTER = sets.full_name("INVx8", "R")
 
@@ -26,7 +26,7 @@ def test_dask_cluster_gives_the_local_result(tmp_path):
     local = cli.characterise("sample", build, tmp_path / "local_cache", 1, {INVERTER})
     with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None,
                                   scheduler_port=0) as cluster:
-        client = cli.connect(cluster.scheduler_address)
+        client = workers.connect(cluster.scheduler_address)
         try:
             remote = cli.characterise("sample", build, tmp_path / "dask_cache", 1, {INVERTER}, client=client)
         finally:
@@ -61,18 +61,18 @@ def test_address_that_is_no_address_gives_its_error_alone(tmp_path):
                                              ("tcp://:8786", "no host")])
 def test_address_that_is_no_address_stops_at_once(address, reason):
     with pytest.raises(SystemExit, match=rf"--scheduler {re.escape(address)} is not a scheduler address .*{reason}"):
-        cli.connect(address)
+        workers.connect(address)
 
 
 def test_scheduler_that_sends_no_handshake_fails_on_the_guard(monkeypatch):
-    monkeypatch.setattr(cli, "HANDSHAKE_GUARD", 1)
+    monkeypatch.setattr(workers, "HANDSHAKE_GUARD", 1)
     with socket.socket() as listener:
         listener.bind(("127.0.0.1", 0))
         listener.listen()
         address = f"tcp://127.0.0.1:{listener.getsockname()[1]}"
         with pytest.raises(SystemExit, match=rf"the Dask scheduler at {address} accepted the connection but sent "
                                              r"no handshake within 1 s"):
-            cli.connect(address)
+            workers.connect(address)
 
 
 def test_scheduler_that_closes_at_once_cannot_be_reached():
@@ -84,5 +84,5 @@ def test_scheduler_that_closes_at_once_cannot_be_reached():
         closer.start()
         with pytest.raises(SystemExit, match=rf"cannot reach the Dask scheduler at {address} \(the connection "
                                              r"was closed without a handshake\)"):
-            cli.connect(address)
+            workers.connect(address)
         closer.join()
