@@ -318,17 +318,16 @@ def cmd_verdicts(args):
             raise SystemExit(f"jamlimit: {error}")
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
     if set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[args.set]):
-        items = verdicts.collect(results, written, mapped, timed, study) + verdicts.wire_items(studied, args.set)
         try:
             output_current = current.load(build / "current.json") if (build / "current.json").exists() else None
         except current.CurrentError as error:
             raise SystemExit(f"jamlimit: {error}")
-        items += verdicts.current_items(results, output_current, args.set)
         try:
             compared = peer.load(build / "peer.json")
         except peer.PeerError as error:
             raise SystemExit(f"jamlimit: {error}")
-        items += verdicts.peer_items(compared, results, args.set)
+        items = verdicts.collect(results, written, mapped, timed, study, wire=studied, output_current=output_current,
+                                 compared=compared, set_name=args.set)
     else:
         print(f"jamlimit: the resistance, path, wire, current and CharLib studies run on sets built at "
               f"{', '.join(sets.STUDY_CORNERS)}, which the {args.set} set is not, so they give no verdict here")

@@ -336,6 +336,16 @@ def test_complete_wire_study_passes():
     assert "jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/compare" in keys
 
 
+def test_collect_takes_the_wire_study_beside_the_others():
+    results = [result_with_medians([1.0])]
+    written = {"written": [], "left_out": {}}
+    keys = [item.key for item in verdicts.collect(results, written, [], wire=study(), set_name="sample")]
+    assert "jamlimit:wire:formula" in keys and "jamlimit:wire:run" not in keys
+    assert "jamlimit:peer_run:charlib" in keys and "jamlimit:paths:run" in keys
+    keys = [item.key for item in verdicts.collect(results, written, [], set_name="sample")]
+    assert "jamlimit:wire:run" in keys
+
+
 def test_wire_miss_missing_layer_and_missing_cell_fail():
     record = study()
     record["cells"][0] = {"cell": SAMPLE[0], "corner": "tt", "pins": {"Y": dict(

@@ -334,7 +334,11 @@ def peer_items(study, results, set_name):
     return items
 
 
-def collect(results, written, mapping, timed=None, study=None, studies=True):
+def collect(results, written, mapping, timed=None, study=None, studies=True, wire=None, output_current=None,
+            compared=None, set_name=None):
+    """Every own verdict of a set; studies is false for a set built without the typical corner, where no study
+    runs. The study records are those of the path bench, the series resistance, the wire, the output current
+    and CharLib, each None where it has none."""
     typical = [result for result in results if result["corner"] in sets.STUDY_CORNERS]
     items = path_items(timed) + resistance_items(typical, study) if studies else []
     for result in results:
@@ -354,6 +358,9 @@ def collect(results, written, mapping, timed=None, study=None, studies=True):
                           row["difference_pct"], report.FINDING_PCT))
     for part, reason in NOT_BUILT.items():
         items.append(Item(f"{OWN}:{part}", False, f"not built: {reason}"))
+    if studies:
+        items += wire_items(wire, set_name) + current_items(results, output_current, set_name)
+        items += peer_items(compared, results, set_name)
     return items
 
 
