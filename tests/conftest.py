@@ -10,6 +10,21 @@ def inverter_lib():
     return shipped.read_cell(path, "INVx8_ASAP7_75t_R")
 
 
+# FILES AND ROWS
+
+def text_file(folder, name, content):
+    """A file of the folder holding content, or left missing where content is None."""
+    path = folder / name
+    if content is not None:
+        path.write_text(content)
+    return path
+
+
+def pending_rows(*keys):
+    """Rows of a pending list as read_pending gives them, numbered from 1."""
+    return [(key, "reason", number) for number, key in enumerate(keys, 1)]
+
+
 # JOB RECORDS
 
 def _fit(kind, edge):

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from conftest import pending_rows, text_file
 from jamlimit import cli, flow, model, sets
 from jamlimit.checks import report, verdicts
 
@@ -250,8 +251,7 @@ def own_tally():
     items = [verdicts.Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", True, "within bound"),
              verdicts.Item("jamlimit:study:wire", False, "not built"),
              verdicts.Item("jamlimit:study:current", False, "not built")]
-    rows = [("jamlimit:study:wire", "reason", 1)]
-    return verdicts.tally(items, rows, "sample")
+    return verdicts.tally(items, pending_rows("jamlimit:study:wire"), "sample")
 
 
 def fit_record():
@@ -285,11 +285,8 @@ def test_summary_marks_missing_kit_errors():
 
 @pytest.mark.parametrize("content", [None, "not json", json.dumps({"written": []}), json.dumps([1, 2])])
 def test_library_list_missing_or_garbled_names_the_file(content, tmp_path):
-    path = tmp_path / "written.json"
-    if content is not None:
-        path.write_text(content)
     with pytest.raises(report.ReportError, match="written.json"):
-        report.read_written(path)
+        report.read_written(text_file(tmp_path, "written.json", content))
 
 
 @pytest.fixture
@@ -315,8 +312,7 @@ def test_report_without_library_list_fails_and_writes_nothing(project):
 @pytest.mark.parametrize("content", [None, "[]"])
 def test_report_without_verdicts_fails_and_writes_nothing(project, content):
     (project / "written.json").write_text(json.dumps({"written": [], "left_out": {}}))
-    if content is not None:
-        (project / "verdicts.json").write_text(content)
+    text_file(project, "verdicts.json", content)
     with pytest.raises(SystemExit, match="verdicts.json"):
         cli.main(["report", "--set", "sample"])
     assert not (project / "reports").exists()

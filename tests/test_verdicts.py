@@ -1,35 +1,32 @@
 import pytest
 
+from conftest import pending_rows, text_file
 from jamlimit.checks import verdicts
-from jamlimit.studies import wire
 from jamlimit.checks.verdicts import Item
-
-
-def rows(*keys):
-    return [(key, "reason", number) for number, key in enumerate(keys, 1)]
+from jamlimit.studies import wire
 
 
 def test_covered_failure_passes():
     items = [Item("jamlimit:study:wire", False, "not built")]
-    assert verdicts.judge(items, rows("jamlimit:study:wire"), "sample") == []
+    assert verdicts.judge(items, pending_rows("jamlimit:study:wire"), "sample") == []
 
 
 def test_failure_without_row_fails():
     items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", False, "transition 340 against 320")]
-    problems = verdicts.judge(items, rows(), "sample")
+    problems = verdicts.judge(items, pending_rows(), "sample")
     assert len(problems) == 1 and "without a pending row" in problems[0]
 
 
 def test_row_covering_nothing_fails():
     items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y", True, "within bound")]
-    problems = verdicts.judge(items, rows("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y"), "sample")
+    problems = verdicts.judge(items, pending_rows("jamlimit:limits:INVx8_ASAP7_75t_R/tt/Y"), "sample")
     assert len(problems) == 1 and "covers nothing" in problems[0]
 
 
 def test_row_of_another_set_is_no_problem_here():
     # The corners set builds neither FAx1 nor the typical corner, where the studies run
     items = [Item("jamlimit:limits:INVx8_ASAP7_75t_R/ff/Y", True, "within bound")]
-    pending = rows("jamlimit:other_load:FAx1_ASAP7_75t_*/ff", "jamlimit:resistance:INVx8_ASAP7_75t_R/tt")
+    pending = pending_rows("jamlimit:other_load:FAx1_ASAP7_75t_*/ff", "jamlimit:resistance:INVx8_ASAP7_75t_R/tt")
     assert verdicts.judge(items, pending, "corners") == []
 
     # The library builds both, so there each row must cover its own miss
@@ -39,12 +36,12 @@ def test_row_of_another_set_is_no_problem_here():
 
     # A row of the corners set's own cell and corner is judged there
     key = "jamlimit:limits:INVx8_ASAP7_75t_R/ff/Y"
-    assert verdicts.judge(items, rows(key), "corners") == [f"pending row 1 ({key}) covers nothing"]
+    assert verdicts.judge(items, pending_rows(key), "corners") == [f"pending row 1 ({key}) covers nothing"]
 
 
 def test_wildcard_row_covers_its_items_only():
     items = [Item("jamlimit:study:wire", False, "not built"), Item("jamlimit:study:current", False, "not built")]
-    problems = verdicts.judge(items, rows("jamlimit:study:w*"), "sample")
+    problems = verdicts.judge(items, pending_rows("jamlimit:study:w*"), "sample")
     assert problems == ["failure without a pending row: jamlimit:study:current: not built"]
 
 
@@ -52,30 +49,30 @@ def test_wildcard_row_covers_its_items_only():
 def test_accuracy_gate_can_not_be_pending(check):
     key = f"jamlimit:{check}:R/tt"
     items = [Item(key, False, "median 30 %", 30.0, 25.0)]
-    problems = verdicts.judge(items, rows(key), "sample")
+    problems = verdicts.judge(items, pending_rows(key), "sample")
     assert any("accuracy gate missed" in problem for problem in problems)
     assert any("stands on an accuracy gate" in problem for problem in problems)
 
 
 def test_left_out_cell_needs_signoff_row():
-    problems = verdicts.judge([], rows(), "sample", left_out=["INVx8_ASAP7_75t_R/tt"])
+    problems = verdicts.judge([], pending_rows(), "sample", left_out=["INVx8_ASAP7_75t_R/tt"])
     assert problems == ["INVx8_ASAP7_75t_R is left out of the tt library but "
                         "sample:liberty:INVx8_ASAP7_75t_R/tt/present is not pending"]
-    assert verdicts.judge([], rows("sample:liberty:INVx8_ASAP7_75t_R/tt/present"), "sample",
+    assert verdicts.judge([], pending_rows("sample:liberty:INVx8_ASAP7_75t_R/tt/present"), "sample",
                           left_out=["INVx8_ASAP7_75t_R/tt"]) == []
 
 
 def test_left_out_cell_needs_the_row_of_its_own_corner():
     left_out = ["XOR2xp5_ASAP7_75t_R/ss"]
-    problems = verdicts.judge([], rows("library:liberty:XOR2xp5_ASAP7_75t_R/ff/present"), "library", left_out)
+    problems = verdicts.judge([], pending_rows("library:liberty:XOR2xp5_ASAP7_75t_R/ff/present"), "library", left_out)
     assert problems == ["XOR2xp5_ASAP7_75t_R is left out of the ss library but "
                         "library:liberty:XOR2xp5_ASAP7_75t_R/ss/present is not pending"]
-    assert verdicts.judge([], rows("library:liberty:XOR2xp5_ASAP7_75t_R/ss/present"), "library", left_out) == []
+    assert verdicts.judge([], pending_rows("library:liberty:XOR2xp5_ASAP7_75t_R/ss/present"), "library", left_out) == []
 
 
 @pytest.mark.parametrize("entry", ["INVx8_ASAP7_75t_R", "INVx8_ASAP7_75t_R/ff", "INVx8_ASAP7_75t_R/nokit"])
 def test_left_out_entry_without_a_corner_of_the_set_fails(entry):
-    problems = verdicts.judge([], rows("sample:liberty:*"), "sample", left_out=[entry])
+    problems = verdicts.judge([], pending_rows("sample:liberty:*"), "sample", left_out=[entry])
     assert problems == [f"left-out entry {entry} names no corner of the sample set"]
 
 
@@ -179,62 +176,62 @@ def miss(key):
 
 def test_library_only_row_is_not_judged_on_the_sample():
     items = [miss(INVERTER)]
-    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "sample") == []
+    assert verdicts.judge(items, pending_rows(INVERTER, MAJORITY), "sample") == []
 
 
 def test_library_only_row_covers_its_miss_on_the_library():
     items = [miss(INVERTER), miss(MAJORITY)]
-    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "library") == []
+    assert verdicts.judge(items, pending_rows(INVERTER, MAJORITY), "library") == []
 
 
 def test_library_miss_without_a_row_fails():
     items = [miss(INVERTER), miss(MAJORITY)]
-    problems = verdicts.judge(items, rows(INVERTER), "library")
+    problems = verdicts.judge(items, pending_rows(INVERTER), "library")
     assert problems == [f"failure without a pending row: {MAJORITY}: 2 miss"]
 
 
 @pytest.mark.parametrize("set_name", ["sample", "library"])
 def test_stale_row_of_a_cell_in_the_set_covers_nothing(set_name):
     items = [Item(INVERTER, True, "12 hold")] + ([miss(MAJORITY)] if set_name == "library" else [])
-    problems = verdicts.judge(items, rows(INVERTER, MAJORITY), set_name)
+    problems = verdicts.judge(items, pending_rows(INVERTER, MAJORITY), set_name)
     assert problems == [f"pending row 1 ({INVERTER}) covers nothing"]
 
 
 def test_stale_library_only_row_covers_nothing_on_the_library():
     items = [miss(INVERTER), Item(MAJORITY, True, "12 hold")]
-    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "sample") == []
-    assert verdicts.judge(items, rows(INVERTER, MAJORITY), "library") == [
+    assert verdicts.judge(items, pending_rows(INVERTER, MAJORITY), "sample") == []
+    assert verdicts.judge(items, pending_rows(INVERTER, MAJORITY), "library") == [
         f"pending row 2 ({MAJORITY}) covers nothing"]
 
 
 def test_row_naming_no_cell_of_the_kit_is_judged_on_every_set():
     key = "jamlimit:resistance:INVx9_ASAP7_75t_R/tt"
     for set_name in ("sample", "library"):
-        assert verdicts.judge([miss(INVERTER)], rows(INVERTER, key), set_name) == [
+        assert verdicts.judge([miss(INVERTER)], pending_rows(INVERTER, key), set_name) == [
             f"pending row 2 ({key}) covers nothing"]
 
 
 def test_wildcard_row_is_judged_where_the_set_holds_one_of_its_cells():
     key = "jamlimit:resistance:MAJIxp5_ASAP7_75t_*/tt"
     assert verdicts.row_cells(key) == [f"MAJIxp5_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")]
-    assert verdicts.judge([], rows(key), "sample") == []
-    assert verdicts.judge([], rows(key), "library") == [f"pending row 1 ({key}) covers nothing"]
+    assert verdicts.judge([], pending_rows(key), "sample") == []
+    assert verdicts.judge([], pending_rows(key), "library") == [f"pending row 1 ({key}) covers nothing"]
 
 
 def test_accuracy_row_of_a_library_only_cell_fails_on_the_sample():
     key = "jamlimit:unseen:MAJIxp5_ASAP7_75t_R/tt/Y.A.B1C0/delay_rise"
-    assert verdicts.judge([], rows(key), "sample") == [f"pending row 1 ({key}) stands on an accuracy gate"]
+    assert verdicts.judge([], pending_rows(key), "sample") == [f"pending row 1 ({key}) stands on an accuracy gate"]
 
 
 def test_tally_leaves_rows_of_other_sets_out():
     items = [miss(INVERTER)]
-    tally = verdicts.tally(items, rows(INVERTER, MAJORITY), "sample")
+    tally = verdicts.tally(items, pending_rows(INVERTER, MAJORITY), "sample")
     assert (tally.failed, tally.pending, tally.problems) == (1, 1, [])
 
 
 def test_unknown_set_fails():
     with pytest.raises(verdicts.VerdictError, match="nokit"):
-        verdicts.judge([miss(INVERTER)], rows(INVERTER), "nokit")
+        verdicts.judge([miss(INVERTER)], pending_rows(INVERTER), "nokit")
 
 
 # COUNTS FOR THE SUMMARY
@@ -244,31 +241,28 @@ def test_tally_counts_pass_pending_and_problems():
              Item("jamlimit:study:wire", False, "not built"),
              Item("jamlimit:study:current", False, "not built"),
              Item("jamlimit:model_kit:R/tt", False, "median 30 %", 30.0, 25.0)]
-    tally = verdicts.tally(items, rows("jamlimit:study:wire", "jamlimit:model_kit:R/tt"), "sample")
+    tally = verdicts.tally(items, pending_rows("jamlimit:study:wire", "jamlimit:model_kit:R/tt"), "sample")
     assert (tally.passed, tally.failed, tally.pending) == (1, 3, 1)
     assert len(tally.problems) == 3    # no row for current, accuracy gate missed, accuracy row
 
 
 def test_tally_counts_a_row_covering_nothing_as_a_problem():
     items = [Item("jamlimit:study:wire", True, "built")]
-    tally = verdicts.tally(items, rows("jamlimit:study:wire"), "sample")
+    tally = verdicts.tally(items, pending_rows("jamlimit:study:wire"), "sample")
     assert (tally.passed, tally.pending) == (1, 0) and "covers nothing" in tally.problems[0]
 
 
 def test_tally_of_no_verdicts_fails():
     with pytest.raises(verdicts.VerdictError):
-        verdicts.tally([], rows(), "sample")
+        verdicts.tally([], pending_rows(), "sample")
 
 
 @pytest.mark.parametrize("content", [None, "[]", "{", '[{"key": "jamlimit:study:wire"}]',
                                      '[{"key": "jamlimit:study:wire", "passed": "no", "detail": ""}]',
                                      '[{"key": "wire", "passed": false, "detail": ""}]'])
 def test_verdicts_missing_empty_or_garbled_name_the_file(content, tmp_path):
-    path = tmp_path / "verdicts.json"
-    if content is not None:
-        path.write_text(content)
     with pytest.raises(verdicts.VerdictError, match="verdicts.json"):
-        verdicts.load(path)
+        verdicts.load(text_file(tmp_path, "verdicts.json", content))
 
 
 def test_verdicts_written_are_read_back(tmp_path):
@@ -385,6 +379,6 @@ def test_wire_miss_stands_under_its_row():
     record["cells"][0]["pins"]["Y"] = dict(record["cells"][0]["pins"]["Y"],
                                            longest={"M2": longest(passed=False, error=6.25), "M3": longest()})
     items = verdicts.wire_items(record, "sample")
-    assert verdicts.judge(items, rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2", "jamlimit:wire:DFF*_ASAP7_75t_*/tt"),
+    assert verdicts.judge(items, pending_rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2", "jamlimit:wire:DFF*_ASAP7_75t_*/tt"),
                           "sample") == []
-    assert verdicts.judge(items, rows(), "sample")[0].startswith("failure without a pending row: jamlimit:wire:")
+    assert verdicts.judge(items, pending_rows(), "sample")[0].startswith("failure without a pending row: jamlimit:wire:")
