@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import characterise as ch
-from . import kit, limits, model, sequential, sets, shipped, spice
+from . import kit, limits, model, refine, sequential, sets, shipped, spice
 from .files import plain, write_file
 
 EDGES = ("rise", "fall")
@@ -294,15 +294,15 @@ def run_job(cell, flavour, corner, build, cache_folder, lib_dir=None):
     if result.get("other_loads", {}).get("passed", True):
         # Tables start at or below the smallest input pin of the cell family, because OpenSTA would
         # otherwise extrapolate from the first interval (INVx8 at 0.5 fF: 30 % slow).
-        least_pin = ch.least_input_capacitance(flavour, corner, lib_dir)
+        least_pin = refine.least_input_capacitance(flavour, corner, lib_dir)
         result["least_input_capacitance"] = least_pin
         for grid in grids:
-            ch.extend_loads_down(grid, least_pin)
+            refine.extend_loads_down(grid, least_pin)
             limit = result["limits"].get(grid.arc_state.state.output, {}).get("max_capacitance")
             if limit is not None:
-                ch.extend_loads(grid, limit)
+                refine.extend_loads(grid, limit)
         ch.fill(job, grids, "extended loads")
-        ch.refine(job, grids)
+        refine.refine(job, grids)
         result["final_pass"] = "done"
     else:
         result["final_pass"] = "skipped, because the outputs miss when loaded apart"
@@ -379,7 +379,7 @@ def check_inputs(cells, corners, lib_dir=None):
             for cell, flavour in cells:
                 shipped.read_cell(shipped.shipped_path(folder, cell, flavour, corner), sets.full_name(cell, flavour))
             for flavour in sorted({flavour for _, flavour in cells}):
-                ch.least_input_capacitance(flavour, corner, folder)
+                refine.least_input_capacitance(flavour, corner, folder)
     except (kit.KitError, shipped.ShippedError, spice.SpiceError, ch.CharacteriseError, OSError) as error:
         raise InputError(str(error)) from None
 

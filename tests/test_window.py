@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jamlimit import characterise as ch
-from jamlimit import logic, spice, table
+from jamlimit import logic, refine, spice, table
 
 JOB = SimpleNamespace(vdd=0.7, time_scale=1e-12)
 INVERTING = SimpleNamespace(state=logic.State("Y", "A", {}, "negative_unate", None))
@@ -48,12 +48,12 @@ def test_split_takes_the_bending_axis():
     slews, loads = [0.0, 10.0, 20.0, 30.0], [0.0, 10.0, 20.0]
     bent_in_slew = [[s * s + c for c in loads] for s in slews]
     grid = grid_with(bent_in_slew, slews, loads)
-    assert ch.split(grid, [(0.1, 1, 0, "cell_rise")])
+    assert refine.split(grid, [(0.1, 1, 0, "cell_rise")])
     assert grid.slews == [0.0, 10.0, 15.0, 20.0, 30.0] and grid.loads == loads
 
     bent_in_load = [[s + c * c for c in loads] for s in slews]
     grid = grid_with(bent_in_load, slews, loads)
-    assert ch.split(grid, [(0.1, 1, 0, "cell_rise")])
+    assert refine.split(grid, [(0.1, 1, 0, "cell_rise")])
     assert grid.slews == slews and grid.loads == [0.0, 5.0, 10.0, 20.0]
 
 
@@ -61,26 +61,26 @@ def test_split_stops_at_thirteen_points():
     slews = [float(k) for k in range(13)]
     loads = [0.0, 10.0, 20.0]
     grid = grid_with([[s * s + c for c in loads] for s in slews], slews, loads)
-    ch.split(grid, [(0.1, 5, 0, "cell_rise")])
+    refine.split(grid, [(0.1, 5, 0, "cell_rise")])
     assert len(grid.slews) == 13 and grid.loads == [0.0, 5.0, 10.0, 20.0]
 
 
 def test_extend_loads_reaches_limit():
     grid = ch.StateTables(None, [5.0, 10.0], [1.0, 23.04])
-    ch.extend_loads(grid, 200.0)
+    refine.extend_loads(grid, 200.0)
     assert grid.loads[-1] >= 200.0 and grid.loads[:2] == [1.0, 23.04]
     assert np.all(np.diff(grid.loads) > 0)
 
 
 def test_extend_loads_down_reaches_least_pin():
     grid = ch.StateTables(None, [5.0, 10.0], [5.76, 11.52])
-    ch.extend_loads_down(grid, 0.51)
+    refine.extend_loads_down(grid, 0.51)
     assert grid.loads == [0.36, 0.72, 1.44, 2.88, 5.76, 11.52]
     grid = ch.StateTables(None, [5.0, 10.0], [0.36, 0.72])
-    ch.extend_loads_down(grid, 0.51)
+    refine.extend_loads_down(grid, 0.51)
     assert grid.loads == [0.36, 0.72]
     with pytest.raises(ch.CharacteriseError):
-        ch.extend_loads_down(grid, 0.0)
+        refine.extend_loads_down(grid, 0.0)
 
 
 def test_states_of_one_pin_must_start_on_one_grid():
@@ -88,14 +88,14 @@ def test_states_of_one_pin_must_start_on_one_grid():
         state = logic.State("Y", related, {}, "negative_unate", None)
         return ch.StateTables(SimpleNamespace(state=state, label=f"Y.{related}"), [5.0, 10.0], loads)
     same = [grid("A", [1.0, 2.0]), grid("A", [1.0, 2.0]), grid("B", [1.0, 4.0])]
-    assert sorted(len(members) for members in ch.pin_groups(same)) == [1, 2]
+    assert sorted(len(members) for members in refine.pin_groups(same)) == [1, 2]
     with pytest.raises(ch.CharacteriseError, match="different grids"):
-        ch.pin_groups([grid("A", [1.0, 2.0]), grid("A", [1.0, 3.0])])
+        refine.pin_groups([grid("A", [1.0, 2.0]), grid("A", [1.0, 3.0])])
 
 
 def test_split_group_moves_every_state_of_a_pin():
     slews, loads = [0.0, 10.0, 20.0, 30.0], [0.0, 10.0, 20.0]
     bent = grid_with([[s * s + c for c in loads] for s in slews], slews, loads)
     flat = grid_with([[s + c for c in loads] for s in slews], slews, loads)
-    assert ch.split_group([bent, flat], {id(bent): [(0.1, 1, 0, "cell_rise")]})
+    assert refine.split_group([bent, flat], {id(bent): [(0.1, 1, 0, "cell_rise")]})
     assert bent.slews == flat.slews == [0.0, 10.0, 15.0, 20.0, 30.0]
