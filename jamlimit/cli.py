@@ -273,19 +273,19 @@ def cmd_explain(args):
     longest_first = sorted(results, key=lambda result: sets.CELLS.index(result["base"]), reverse=True)
     jobs = [(result, str(build), str(found.cache)) for result in longest_first]
     with lock(build), stopping(), executor(args.jobs) as pool:
-        studied = list(pool.map(resistance.study_job, jobs))
+        studied = list(pool.map(resistance.study.study_job, jobs))
     order = [result["cell"] for result in results]
     studied.sort(key=lambda record: order.index(record["cell"]))
-    path = resistance.write(studied, build, run_label(found.command("explain")))
+    path = resistance.report.write(studied, build, run_label(found.command("explain")))
     records.tie(build, "resistance.json", read)
     for record in studied:
-        counted = resistance.counts([record])
+        counted = resistance.prediction.counts([record])
         print(f"{record['cell']} {record['corner']}: {counted['hold']} hold, {counted['miss']} miss, "
-              f"{counted['unresolved']} unresolved, {counted['failed']} failed; {resistance.cost_line(record)}")
-        for problem in resistance.undecided(record):
+              f"{counted['unresolved']} unresolved, {counted['failed']} failed; {resistance.report.cost_line(record)}")
+        for problem in resistance.report.undecided(record):
             print(f"  FAIL {problem}")
     print(f"resistance records in {path}, report in {build / 'reports' / 'resistance.md'}")
-    return 1 if any(resistance.undecided(record) for record in studied) else 0
+    return 1 if any(resistance.report.undecided(record) for record in studied) else 0
 
 
 def _read_json(path, what):
@@ -313,8 +313,8 @@ def cmd_verdicts(args):
     study = None
     if (build / "resistance.json").exists():
         try:
-            study = resistance.load(build / "resistance.json")
-        except resistance.ResistanceError as error:
+            study = resistance.report.load(build / "resistance.json")
+        except resistance.prediction.ResistanceError as error:
             raise SystemExit(f"jamlimit: {error}")
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
     if set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[args.set]):

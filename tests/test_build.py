@@ -100,7 +100,7 @@ def studies(monkeypatch):
 
     def study(args):
         result = args[0]
-        return {"cell": result["cell"], "corner": result["corner"], "digest": resistance.digest(result),
+        return {"cell": result["cell"], "corner": result["corner"], "digest": resistance.prediction.digest(result),
                 "cases": [], "findings": [], "problems": [], "cost": {}}
 
     def timed(build, cache, lib_dirs=None, run=""):
@@ -114,7 +114,7 @@ def studies(monkeypatch):
         return record
 
     monkeypatch.setattr(cli, "executor", lambda *args, **kwargs: Pool())
-    monkeypatch.setattr(resistance, "study_job", study)
+    monkeypatch.setattr(resistance.study, "study_job", study)
     monkeypatch.setattr(mapping, "check_mapping", lambda libs, folder: {"passed": True, "ran": True, "method": "",
                                                                         "message": f"{len(libs)} libraries"})
     monkeypatch.setattr(judge, "run_set", timed)

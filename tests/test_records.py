@@ -130,7 +130,7 @@ def test_record_set_stops_at_the_first_bad_record(tmp_path, make_job_record):
 def test_digest_leaves_out_cost_and_run(make_job_record):
     record = make_job_record()
     rerun = dict(record, cost=dict(record["cost"], points=0, cached=42, wall_seconds=1.0), run="a later run")
-    assert records.job_digest(rerun) == records.job_digest(record) == resistance.digest(record)
+    assert records.job_digest(rerun) == records.job_digest(record) == resistance.prediction.digest(record)
     changed = dict(record, errors=["limit Y: no solved load"])
     assert records.job_digest(changed) != records.job_digest(record)
 

@@ -37,7 +37,7 @@ def test_copy_differs_only_by_resistors_and_their_nodes(request, tmp_path, which
     pins = [pin.name for pin in job.lib.outputs()]
     ohms = {(pin, polarity): 100.0 + 10 * index for index, (pin, polarity)
             in enumerate((pin, polarity) for pin in pins for polarity in "np")}
-    copy = resistance.copy_job(job, ohms, tmp_path / "copy")
+    copy = resistance.study.copy_job(job, ohms, tmp_path / "copy")
     assert job.netlist_path.read_bytes() == before
     assert copy.netlist_path != job.netlist_path
 
@@ -91,9 +91,9 @@ def test_source_resistor_lowers_isat(request, tmp_path, which, pins):
     for pin in pins:
         state = first_state(job, pin)
         zero = {edge: ch.isat(job, state, edge) for edge in ("rise", "fall")}
-        ohms = {(pin, resistance.EDGE_POLARITY[edge]): resistance.source_resistance(0.10, job.vdd, zero[edge])
+        ohms = {(pin, resistance.prediction.EDGE_POLARITY[edge]): resistance.prediction.source_resistance(0.10, job.vdd, zero[edge])
                 for edge in ("rise", "fall")}
-        copy = resistance.copy_job(job, ohms, tmp_path / pin)
+        copy = resistance.study.copy_job(job, ohms, tmp_path / pin)
         for edge in ("rise", "fall"):
             assert ch.isat(copy, state, edge) < 0.95 * zero[edge], (pin, edge)
 
@@ -123,7 +123,7 @@ def hand_isat(job, folder, edge, supply_ohms=0.0, drain_ohms=0.0):
 def test_placement_matches_resistor_in_the_rail_by_hand(inverter_job, tmp_path):
     # Unequal values, so that resistors swapped between the n and p sides show as well
     ohms = {"fall": 80.0, "rise": 120.0}
-    copy = resistance.copy_job(inverter_job, {("Y", "n"): ohms["fall"], ("Y", "p"): ohms["rise"]}, tmp_path / "copy")
+    copy = resistance.study.copy_job(inverter_job, {("Y", "n"): ohms["fall"], ("Y", "p"): ohms["rise"]}, tmp_path / "copy")
     state = first_state(inverter_job, "Y")
     for edge in ("rise", "fall"):
         zero = ch.isat(inverter_job, state, edge)
@@ -164,8 +164,8 @@ def hand_delays(job, folder, slew, load, n_ohms, p_ohms):
 def test_measured_shift_matches_resistors_in_the_rails_by_hand(inverter_job, tmp_path):
     slew, load, n_ohms, p_ohms = 40.0, 100.0, 80.0, 120.0
     state = first_state(inverter_job, "Y")
-    copy = resistance.copy_job(inverter_job, {("Y", "n"): n_ohms, ("Y", "p"): p_ohms}, tmp_path / "copy")
-    expected = resistance.scaled(inverter_job, 1.5)
+    copy = resistance.study.copy_job(inverter_job, {("Y", "n"): n_ohms, ("Y", "p"): p_ohms}, tmp_path / "copy")
+    expected = resistance.study.scaled(inverter_job, 1.5)
     [(without, _)] = ch.measure(inverter_job, [(state, slew, load)], "unit", expected=expected)
     [(placed, _)] = ch.measure(copy, [(state, slew, load)], "unit", expected=expected)
     plain = hand_delays(inverter_job, tmp_path / "plain", slew, load, 1e-6, 1e-6)
@@ -181,30 +181,30 @@ def test_measured_shift_matches_resistors_in_the_rails_by_hand(inverter_job, tmp
 
 def test_predicted_shift_by_hand():
     # 200 fF x 0.40 V x (1/0.64 mA - 1/0.80 mA) = 80e-15 C V x 312.5 /A = 25 ps
-    assert resistance.predicted_shift(200.0, 0.40, 0.80e-3, 0.64e-3, 1e-15, PS) == pytest.approx(25.0)
+    assert resistance.prediction.predicted_shift(200.0, 0.40, 0.80e-3, 0.64e-3, 1e-15, PS) == pytest.approx(25.0)
     # currents in the other order give the opposite sign
-    assert resistance.predicted_shift(200.0, 0.40, 0.64e-3, 0.80e-3, 1e-15, PS) == pytest.approx(-25.0)
+    assert resistance.prediction.predicted_shift(200.0, 0.40, 0.64e-3, 0.80e-3, 1e-15, PS) == pytest.approx(-25.0)
 
 
 def test_source_resistance_by_hand():
     # 0.10 x 0.7 V / 0.75 mA = 93.33 ohm
-    assert resistance.source_resistance(0.10, 0.7, 0.75e-3) == pytest.approx(93.333, rel=1e-4)
+    assert resistance.prediction.source_resistance(0.10, 0.7, 0.75e-3) == pytest.approx(93.333, rel=1e-4)
 
 
 @pytest.mark.parametrize("current", [None, math.nan])
 def test_prediction_refuses_a_missing_isat(current):
-    with pytest.raises(resistance.ResistanceError, match="missing"):
-        resistance.predicted_shift(200.0, 0.40, 0.80e-3, current, 1e-15, PS)
-    with pytest.raises(resistance.ResistanceError, match="missing"):
-        resistance.predicted_shift(200.0, 0.40, current, 0.64e-3, 1e-15, PS)
+    with pytest.raises(resistance.prediction.ResistanceError, match="missing"):
+        resistance.prediction.predicted_shift(200.0, 0.40, 0.80e-3, current, 1e-15, PS)
+    with pytest.raises(resistance.prediction.ResistanceError, match="missing"):
+        resistance.prediction.predicted_shift(200.0, 0.40, current, 0.64e-3, 1e-15, PS)
 
 
 @pytest.mark.parametrize("current", [0.0, -0.64e-3])
 def test_prediction_refuses_a_current_that_is_not_positive(current):
-    with pytest.raises(resistance.ResistanceError, match="not positive"):
-        resistance.predicted_shift(200.0, 0.40, 0.80e-3, current, 1e-15, PS)
-    with pytest.raises(resistance.ResistanceError, match="not positive"):
-        resistance.source_resistance(0.10, 0.7, current)
+    with pytest.raises(resistance.prediction.ResistanceError, match="not positive"):
+        resistance.prediction.predicted_shift(200.0, 0.40, 0.80e-3, current, 1e-15, PS)
+    with pytest.raises(resistance.prediction.ResistanceError, match="not positive"):
+        resistance.prediction.source_resistance(0.10, 0.7, current)
 
 
 def test_targets_take_the_delay_fit_and_currents_of_each_edge(inverter_job):
@@ -212,7 +212,7 @@ def test_targets_take_the_delay_fit_and_currents_of_each_edge(inverter_job):
             "transition_rise": {"voltage": 0.87}, "transition_fall": {"voltage": 0.78}}
     result = {"limits": {"Y": {"max_capacitance": 227.3, "limiting": "Y.A:rise"}},
               "isat": {"Y.A": {"rise": 0.75e-3, "fall": 0.85e-3}}, "states": [{"state": "Y.A", "fits": fits}]}
-    [target], problems = resistance.targets(inverter_job, result)
+    [target], problems = resistance.study.targets(inverter_job, result)
     assert problems == []
     assert target.v_d == {"rise": 0.43, "fall": 0.41}
     assert target.isat == {"rise": 0.75e-3, "fall": 0.85e-3}
@@ -224,7 +224,7 @@ def test_targets_name_a_pin_without_current(inverter_job):
     result = {"limits": {"Y": {"max_capacitance": 227.3, "limiting": "Y.A:rise"}},
               "isat": {"Y.A": {"rise": 0.75e-3}}, "states": [{"state": "Y.A", "fits": {
                   "delay_rise": {"voltage": 0.43}, "delay_fall": {"voltage": 0.41}}}]}
-    found, problems = resistance.targets(inverter_job, result)
+    found, problems = resistance.study.targets(inverter_job, result)
     assert found == [] and problems == ["Y: state Y.A has no I_sat fall"]
 
 
@@ -232,75 +232,75 @@ def test_targets_name_a_pin_without_current(inverter_job):
 
 def test_local_slope_and_shift_by_hand():
     # INVx8_R Y fall at 227.03 fF and 40 ps, the figures of the sample run
-    loads = resistance.neighbour_loads(227.03)
+    loads = resistance.prediction.neighbour_loads(227.03)
     assert loads == pytest.approx((113.515, 340.545))
-    slope = resistance.local_slope(loads, (66.7256, 165.406))
+    slope = resistance.prediction.local_slope(loads, (66.7256, 165.406))
     assert slope == pytest.approx(0.43466, rel=1e-4)                 # 98.6804 ps over 227.03 fF
 
     # 0.43466 ps/fF is 434.66 ohm, times I_sat(0) 0.851745 mA gives 0.37022 V
-    v_d = resistance.local_voltage(slope, 0.851745e-3, 1e-15, PS)
+    v_d = resistance.prediction.local_voltage(slope, 0.851745e-3, 1e-15, PS)
     assert v_d == pytest.approx(0.37022, rel=1e-4)
 
     # drop 0.22, I_sat 0.573786 mA: 227.03 fF x 0.37022 V x (1/0.573786 mA - 1/0.851745 mA)
     # = 98.6804 ps x (0.851745/0.573786 - 1) = 47.80 ps, against 53.72 ps with the whole-grid 0.41605 V
-    shift = resistance.predicted_shift(227.03, v_d, 0.851745e-3, 0.573786e-3, 1e-15, PS)
+    shift = resistance.prediction.predicted_shift(227.03, v_d, 0.851745e-3, 0.573786e-3, 1e-15, PS)
     assert shift == pytest.approx(47.804, rel=1e-4)
-    grid = resistance.predicted_shift(227.03, 0.41605, 0.851745e-3, 0.573786e-3, 1e-15, PS)
+    grid = resistance.prediction.predicted_shift(227.03, 0.41605, 0.851745e-3, 0.573786e-3, 1e-15, PS)
     assert grid == pytest.approx(53.722, rel=1e-4)
 
 
 def test_local_slope_refuses_swapped_or_equal_loads():
-    with pytest.raises(resistance.ResistanceError, match="not above"):
-        resistance.local_slope((340.95, 113.65), (91.0, 40.0))
-    with pytest.raises(resistance.ResistanceError, match="not above"):
-        resistance.local_slope((113.65, 113.65), (40.0, 40.0))
+    with pytest.raises(resistance.prediction.ResistanceError, match="not above"):
+        resistance.prediction.local_slope((340.95, 113.65), (91.0, 40.0))
+    with pytest.raises(resistance.prediction.ResistanceError, match="not above"):
+        resistance.prediction.local_slope((113.65, 113.65), (40.0, 40.0))
 
 
 @pytest.mark.parametrize("delays", [(None, 91.0), (40.0, math.nan), (40.0, None)])
 def test_local_slope_refuses_a_missing_delay(delays):
-    with pytest.raises(resistance.ResistanceError, match="missing"):
-        resistance.local_slope((113.65, 340.95), delays)
+    with pytest.raises(resistance.prediction.ResistanceError, match="missing"):
+        resistance.prediction.local_slope((113.65, 340.95), delays)
 
 
 def test_local_voltage_refuses_a_slope_that_is_not_positive():
-    with pytest.raises(resistance.ResistanceError, match="not positive"):
-        resistance.local_voltage(resistance.local_slope((113.65, 340.95), (91.0, 40.0)), 1.7e-3, 1e-15, PS)
+    with pytest.raises(resistance.prediction.ResistanceError, match="not positive"):
+        resistance.prediction.local_voltage(resistance.prediction.local_slope((113.65, 340.95), (91.0, 40.0)), 1.7e-3, 1e-15, PS)
 
 
 def test_swing_current_and_drop_ratio_by_hand():
     # 100 fF x 0.56 V (10 % to 90 % of 0.7 V) over 50 ps = 1.12 mA, and over 62.5 ps = 0.896 mA
-    zero = resistance.swing_current(100.0, 50.0, 0.56, 1e-15, PS)
-    placed = resistance.swing_current(100.0, 62.5, 0.56, 1e-15, PS)
+    zero = resistance.prediction.swing_current(100.0, 50.0, 0.56, 1e-15, PS)
+    placed = resistance.prediction.swing_current(100.0, 62.5, 0.56, 1e-15, PS)
     assert (zero, placed) == pytest.approx((1.12e-3, 0.896e-3))
 
     # DC I_sat 1.70 to 1.15 mA (32.35 %) against the swing's 20 %
-    ratio, dc, swing = resistance.drop_ratio(1.70e-3, 1.15e-3, zero, placed)
+    ratio, dc, swing = resistance.prediction.drop_ratio(1.70e-3, 1.15e-3, zero, placed)
     assert (dc, swing) == pytest.approx((0.32353, 0.20), rel=1e-4)
     assert ratio == pytest.approx(1.6176, rel=1e-4)
 
     # a swing current that did not fall gives no ratio
-    assert resistance.drop_ratio(1.70e-3, 1.15e-3, zero, zero)[0] is None
+    assert resistance.prediction.drop_ratio(1.70e-3, 1.15e-3, zero, zero)[0] is None
 
 
 def test_shared_timing_holds_every_load_of_a_case(inverter_job):
     state = first_state(inverter_job, "Y")
     load, scale = 46.08, 1.4
-    t0, t1, stop, step = resistance.shared_timing(inverter_job, state, 40.0, load, scale)
-    for near in (load, *resistance.neighbour_loads(load)):
-        own = ch.window(inverter_job, state, 40.0, near, resistance.scaled(inverter_job, scale)(state, 40.0, near))
+    t0, t1, stop, step = resistance.study.shared_timing(inverter_job, state, 40.0, load, scale)
+    for near in (load, *resistance.prediction.neighbour_loads(load)):
+        own = ch.window(inverter_job, state, 40.0, near, resistance.study.scaled(inverter_job, scale)(state, 40.0, near))
         assert stop >= own[2] and t1 - t0 >= own[1] - own[0]
         assert step <= own[3]
 
 
 def test_timings_not_one_per_request_fail(inverter_job):
     state = first_state(inverter_job, "Y")
-    timing = resistance.shared_timing(inverter_job, state, 40.0, 46.08, 1.4)
+    timing = resistance.study.shared_timing(inverter_job, state, 40.0, 46.08, 1.4)
     with pytest.raises(ch.CharacteriseError, match="1 timings for 2 requests"):
         ch.measure(inverter_job, [(state, 40.0, 23.04), (state, 40.0, 69.12)], "unit", timings=[timing])
 
 
 def slope_target(job):
-    return resistance.Target("Y", first_state(job, "Y"), "rise", 227.3, 40.0, 46.08,
+    return resistance.study.Target("Y", first_state(job, "Y"), "rise", 227.3, 40.0, 46.08,
                              {"rise": 1.50e-3, "fall": 1.70e-3}, {"rise": 0.46, "fall": 0.45})
 
 
@@ -310,7 +310,7 @@ def run(fall_delay, fall_transition):
 
 def case_currents(target):
     return {("Y", edge, fraction): (fraction * 1000, current, None) for edge in ("rise", "fall")
-            for fraction, current in zip(resistance.FRACTIONS, (1.66e-3, 1.50e-3, 1.15e-3))}
+            for fraction, current in zip(resistance.prediction.FRACTIONS, (1.66e-3, 1.50e-3, 1.15e-3))}
 
 
 def test_case_is_judged_on_the_local_slope(inverter_job):
@@ -319,7 +319,7 @@ def test_case_is_judged_on_the_local_slope(inverter_job):
     near = [(run(40.0, 60.0), None), (run(91.0, 140.0), None)]
     # measured shifts 1.25, 7.5 and 24.0 ps against the local prediction 51 ps x (1.70/I - 1)
     runs = [(run(61.25, 101.0), None), (run(67.5, 110.0), None), (run(84.0, 131.0), None)]
-    case = resistance.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, zero, near, runs,
+    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, zero, near, runs,
                                   case_currents(target))
     assert case["local"]["slope"] == pytest.approx(51.0 / 227.3)
     assert case["v_d"] == pytest.approx(0.38143, rel=1e-4) and case["v_d_grid"] == 0.45
@@ -341,7 +341,7 @@ def test_case_is_judged_on_the_local_slope(inverter_job):
 def test_case_without_a_local_slope_fails(inverter_job, near, reason):
     target = slope_target(inverter_job)
     runs = [(run(61.25, 101.0), None), (run(67.5, 110.0), None), (run(84.0, 131.0), None)]
-    case = resistance.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
+    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
                                   near, runs, case_currents(target))
     assert [value["result"] for value in case["values"]] == ["failed"] * 3
     assert all(reason in value["reason"] for value in case["values"]), case["values"][0]["reason"]
@@ -353,12 +353,12 @@ def test_case_without_a_run_with_resistor_keeps_no_ratio(inverter_job):
     target = slope_target(inverter_job)
     near = [(run(40.0, 60.0), None), (run(91.0, 140.0), None)]
     runs = [(run(61.25, 101.0), None), (None, "output did not settle"), (run(84.0, 131.0), None)]
-    case = resistance.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
+    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
                                   near, runs, case_currents(target))
     failed = case["values"][1]
     assert failed["result"] == "failed" and failed["drop_ratio"] is None
     assert "no swing current with R_s" in failed["swing_reason"]
-    text = resistance.markdown([{"cell": INVERTER, "corner": "tt", "cases": [case], "findings": [],
+    text = resistance.report.markdown([{"cell": INVERTER, "corner": "tt", "cases": [case], "findings": [],
                                  "problems": []}], "unit")
     assert "| Y | Y.A | fall | 227.3 | 113.7, 341 | 40.00, 91.00 | 0.2244 | 0.381 | 0.450 |" in text
     assert "| 28.78 | 23.7 % | 1.367 |" in text
@@ -368,13 +368,13 @@ def test_local_slope_matches_a_deck_written_by_hand(inverter_job, tmp_path):
     # The study's runs around the middle load at one shared window, against our own deck at each load
     state = first_state(inverter_job, "Y")
     slew, load = 40.0, 46.08
-    loads = resistance.neighbour_loads(load)
-    timing = resistance.shared_timing(inverter_job, state, slew, load, 1.4)
+    loads = resistance.prediction.neighbour_loads(load)
+    timing = resistance.study.shared_timing(inverter_job, state, slew, load, 1.4)
     runs = ch.measure(inverter_job, [(state, slew, near) for near in loads], "unit", timings=[timing, timing])
     by_hand = [hand_delays(inverter_job, tmp_path / f"hand_{index}", slew, near, 1e-6, 1e-6)
                for index, near in enumerate(loads)]
     for edge in ("rise", "fall"):
-        slope = resistance.local_slope(loads, [values[f"cell_{edge}"] for values, _ in runs])
+        slope = resistance.prediction.local_slope(loads, [values[f"cell_{edge}"] for values, _ in runs])
         hand_slope = (by_hand[1][edge] - by_hand[0][edge]) / (loads[1] - loads[0])
         assert slope == pytest.approx(hand_slope, rel=0.005), edge
 
@@ -387,7 +387,7 @@ def test_local_slope_matches_a_deck_written_by_hand(inverter_job, tmp_path):
 ])
 def test_judge_just_past_each_bound(predicted, holds):
     measured = 100.0 if predicted > 50 else 10.0
-    error, allowed, verdict = resistance.judge(predicted, measured, PS)
+    error, allowed, verdict = resistance.prediction.judge(predicted, measured, PS)
     assert verdict is holds
     assert error == pytest.approx(predicted - measured)
     assert allowed == pytest.approx(5.0 if measured == 100.0 else 2.0)
@@ -395,32 +395,32 @@ def test_judge_just_past_each_bound(predicted, holds):
 
 def values(predicted, measured):
     return [{"fraction": fraction, "predicted": p, "measured": m}
-            for fraction, p, m in zip(resistance.FRACTIONS, predicted, measured)]
+            for fraction, p, m in zip(resistance.prediction.FRACTIONS, predicted, measured)]
 
 
 def test_case_under_2ps_at_every_value_is_unresolved():
-    case = resistance.judge_case(values([0.5, 2.5, 6.0], [0.3, 1.5, 1.99]), PS)
+    case = resistance.prediction.judge_case(values([0.5, 2.5, 6.0], [0.3, 1.5, 1.99]), PS)
     assert [value["result"] for value in case] == ["unresolved"] * 3
 
 
 def test_case_reaching_2ps_once_is_judged():
-    case = resistance.judge_case(values([0.5, 2.5, 2.1], [0.3, 1.5, 2.0]), PS)
+    case = resistance.prediction.judge_case(values([0.5, 2.5, 2.1], [0.3, 1.5, 2.0]), PS)
     assert [value["result"] for value in case] == ["hold", "hold", "hold"]
-    case = resistance.judge_case(values([0.5, 2.5, 4.1], [0.3, 1.5, 2.0]), PS)
+    case = resistance.prediction.judge_case(values([0.5, 2.5, 4.1], [0.3, 1.5, 2.0]), PS)
     assert [value["result"] for value in case] == ["hold", "hold", "miss"]
 
 
 def test_case_value_without_a_measure_or_a_prediction_fails():
-    case = resistance.judge_case(values([1.0, None, 10.0], [None, 5.0, 10.0]), PS)
+    case = resistance.prediction.judge_case(values([1.0, None, 10.0], [None, 5.0, 10.0]), PS)
     assert [value["result"] for value in case] == ["failed", "failed", "hold"]
-    assert "failed" in resistance.counts([{"cases": [{"values": case}]}])
+    assert "failed" in resistance.prediction.counts([{"cases": [{"values": case}]}])
 
 
 def test_judge_refuses_a_missing_shift():
-    with pytest.raises(resistance.ResistanceError, match="missing"):
-        resistance.judge(None, 10.0, PS)
-    with pytest.raises(resistance.ResistanceError, match="missing"):
-        resistance.judge(10.0, math.nan, PS)
+    with pytest.raises(resistance.prediction.ResistanceError, match="missing"):
+        resistance.prediction.judge(None, 10.0, PS)
+    with pytest.raises(resistance.prediction.ResistanceError, match="missing"):
+        resistance.prediction.judge(10.0, math.nan, PS)
 
 
 # FINDINGS
@@ -432,20 +432,20 @@ def test_solve_resistance_meets_the_target():
     def current_at(ohms):
         calls.append(ohms)
         return 0.7 / (700.0 + ohms)
-    ohms, current, trials = resistance.solve_resistance(current_at, 1e-3, 0.2e-3, 300.0)
+    ohms, current, trials = resistance.prediction.solve_resistance(current_at, 1e-3, 0.2e-3, 300.0)
     assert ohms == pytest.approx(2800.0, rel=2e-3)
-    assert current == pytest.approx(0.2e-3, rel=resistance.SEARCH_TOLERANCE)
-    assert len(calls) == len(trials) <= resistance.SEARCH_RUNS
+    assert current == pytest.approx(0.2e-3, rel=resistance.prediction.SEARCH_TOLERANCE)
+    assert len(calls) == len(trials) <= resistance.prediction.SEARCH_RUNS
 
 
 def test_solve_resistance_stops_after_its_count():
-    with pytest.raises(resistance.ResistanceError, match="16 I_sat runs"):
-        resistance.solve_resistance(lambda ohms: 0.9e-3, 1e-3, 0.2e-3, 300.0)
+    with pytest.raises(resistance.prediction.ResistanceError, match="16 I_sat runs"):
+        resistance.prediction.solve_resistance(lambda ohms: 0.9e-3, 1e-3, 0.2e-3, 300.0)
 
 
 def test_solve_resistance_refuses_a_target_above_isat():
-    with pytest.raises(resistance.ResistanceError, match="not below"):
-        resistance.solve_resistance(lambda ohms: 0.9e-3, 1e-3, 1.2e-3, 300.0)
+    with pytest.raises(resistance.prediction.ResistanceError, match="not below"):
+        resistance.prediction.solve_resistance(lambda ohms: 0.9e-3, 1e-3, 1.2e-3, 300.0)
 
 
 def finding_row(max_transition, receiver):
@@ -454,10 +454,10 @@ def finding_row(max_transition, receiver):
 
 
 def test_other_cause_where_the_output_follows_a_higher_default():
-    assert resistance.other_cause(finding_row(4000.0, 320.0)) == (
+    assert resistance.prediction.other_cause(finding_row(4000.0, 320.0)) == (
         "the limit follows the 4000 ps default_max_transition; at the inputs' 320 ps the load is 21.69 fF "
         "(-6 % from the shipped)")
-    assert resistance.other_cause(finding_row(320.0, 320.0)) is None
+    assert resistance.prediction.other_cause(finding_row(320.0, 320.0)) is None
 
 
 # VERDICTS
@@ -466,7 +466,7 @@ def record(result, results, findings=()):
     cases = [{"pin": "Y", "edge": "rise", "load": 227.3, "load_kind": "max_capacitance", "values": [
         dict(value, ohms=20.0 * (index + 1)) for index, value in enumerate(results)]}]
     return {"cells": {f"{result['cell']}/tt": {"cell": result["cell"], "corner": "tt",
-                                                "digest": resistance.digest(result), "cases": cases,
+                                                "digest": resistance.prediction.digest(result), "cases": cases,
                                                 "findings": list(findings), "problems": []}}}
 
 
@@ -519,7 +519,7 @@ def test_worst_miss_is_the_figure_in_both_orders(order):
 
 def test_miss_on_a_zero_shift_is_listed():
     value = dict(MISS, measured=0.0, error=31.55)
-    assert resistance.error_share(value) == math.inf
+    assert resistance.prediction.error_share(value) == math.inf
     item = by_key(verdicts.resistance_items([RESULT], record(RESULT, [value])))[f"jamlimit:resistance:{INVERTER}/tt"]
     assert not item.passed and "(+inf %)" in item.detail
     assert item.figure is None

@@ -145,9 +145,9 @@ def _case_text(case, value):
     where = f"{case['pin']} {case['edge']} at {case['load']:.4g} fF, drop {value['fraction']:g} ({value['ohms']:.4g} ohm)"
     if value["result"] == "unresolved":
         return f"{where}: unresolved, measured {value['measured']:.2f} ps"
-    share = resistance.error_share(value)
+    share = resistance.prediction.error_share(value)
     return (f"{where}: predicted {value['predicted']:.2f} ps, measured {value['measured']:.2f} ps, error "
-            f"{value['error']:+.2f} ps ({share:+.1f} %); {resistance.beside(value)}")
+            f"{value['error']:+.2f} ps ({share:+.1f} %); {resistance.report.beside(value)}")
 
 
 def resistance_items(results, study):
@@ -162,22 +162,22 @@ def resistance_items(results, study):
         if record is None:
             items.append(Item(run_key, False, "no record of the series-resistance study (jamlimit explain)"))
             continue
-        if record.get("digest") != resistance.digest(result):
+        if record.get("digest") != resistance.prediction.digest(result):
             items.append(Item(run_key, False, "the series-resistance study ran on an older job record; run "
                               "jamlimit explain again"))
             continue
-        problems = resistance.undecided(record)
-        found = resistance.counts([record])
+        problems = resistance.report.undecided(record)
+        found = resistance.prediction.counts([record])
         items.append(Item(run_key, not problems, "; ".join(problems) or
                           f"{sum(found.values())} cases and {len(record['findings'])} findings decided"))
-        listed = resistance.misses(record)
-        shares = [abs(resistance.error_share(value)) for _, value in listed if value["result"] == "miss"]
+        listed = resistance.report.misses(record)
+        shares = [abs(resistance.prediction.error_share(value)) for _, value in listed if value["result"] == "miss"]
         shares = [share for share in shares if math.isfinite(share)]
         summary = (f"{found['hold']} hold, {found['miss']} miss, {found['unresolved']} unresolved, "
                    f"{found['failed']} failed")
         items.append(Item(f"{OWN}:resistance:{tail}", not listed and not problems,
                           "; ".join([summary] + [_case_text(case, value) for case, value in listed]),
-                          max(shares) if shares else None, resistance.BOUND_PCT))
+                          max(shares) if shares else None, resistance.prediction.BOUND_PCT))
         for finding in record["findings"]:
             items.append(Item(f"{OWN}:resistance_finding:{tail}/{finding['pin']}", finding["decided"],
                               finding["answer"]))
