@@ -323,8 +323,8 @@ def cmd_verdicts(args):
         except current.CurrentError as error:
             raise SystemExit(f"jamlimit: {error}")
         try:
-            compared = peer.load(build / "peer.json")
-        except peer.PeerError as error:
+            compared = peer.study.load(build / "peer.json")
+        except peer.charlib.PeerError as error:
             raise SystemExit(f"jamlimit: {error}")
         items = verdicts.collect(results, written, mapped, timed, study, wire=studied, output_current=output_current,
                                  compared=compared, set_name=args.set)
@@ -398,15 +398,15 @@ def cmd_peer(args):
     results = _check_built(found)
     read = records.inputs(build, args.set, "peer.json")
     try:
-        chosen = peer.chosen(args.set, results)
-    except peer.PeerError as error:
+        chosen = peer.study.chosen(args.set, results)
+    except peer.charlib.PeerError as error:
         raise SystemExit(f"jamlimit: {error}")
     jobs = [(result, str(build), str(found.cache)) for result in chosen]
     with lock(build), stopping(), executor(args.jobs) as pool:
-        studied = list(pool.map(peer.study_job, jobs))
-    study = peer.write(studied, build, args.set, run_label(found.command("peer")))
+        studied = list(pool.map(peer.study.study_job, jobs))
+    study = peer.study.write(studied, build, args.set, run_label(found.command("peer")))
     records.tie(build, "peer.json", read)
-    for line in peer.summary_lines(study):
+    for line in peer.report.summary_lines(study):
         print(line)
     print(f"CharLib record in {build / 'peer.json'}, report in {build / 'reports' / 'peer.md'}")
     return 0

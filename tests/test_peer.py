@@ -16,13 +16,13 @@ INVERTER = "INVx8_ASAP7_75t_R"
 
 @pytest.fixture(scope="module")
 def tables():
-    return peer.read_tables(CASES / "peer_ours.lib"), peer.read_tables(CASES / "peer_charlib.lib")
+    return peer.comparison.read_tables(CASES / "peer_ours.lib"), peer.comparison.read_tables(CASES / "peer_charlib.lib")
 
 
 @pytest.fixture(scope="module")
 def comparison(tables):
     ours, theirs = tables
-    return peer.compare(ours, theirs, 0.8)
+    return peer.comparison.compare(ours, theirs, 0.8)
 
 
 def row(comparison, related, table):
@@ -60,10 +60,10 @@ def test_worst_difference_in_both_orders(comparison, table, where):
 
 
 def test_a_bound_met_either_way_is_inside():
-    assert not peer.outside(1.9, 19.0)
-    assert not peer.outside(4.9, 4.9)
-    assert peer.outside(2.1, 5.1)
-    assert peer.outside(-2.1, -5.1)
+    assert not peer.comparison.outside(1.9, 19.0)
+    assert not peer.comparison.outside(4.9, 4.9)
+    assert peer.comparison.outside(2.1, 5.1)
+    assert peer.comparison.outside(-2.1, -5.1)
 
 
 def test_tables_held_by_one_side_are_listed(comparison):
@@ -81,18 +81,18 @@ def test_a_different_grid_is_named_and_only_like_points_compared(comparison):
 
 def test_without_the_slew_mapping_no_slew_matches(tables):
     ours, theirs = tables
-    assert peer.compared_points(peer.compare(ours, theirs, 1.0)) == 0
+    assert peer.comparison.compared_points(peer.comparison.compare(ours, theirs, 1.0)) == 0
 
 
 @pytest.mark.parametrize("name", ["peer_garbled.lib", "peer_no_time_unit.lib", "peer_short_row.lib"])
 def test_a_garbled_file_fails(name):
-    with pytest.raises(peer.PeerError):
-        peer.read_tables(CASES / name)
+    with pytest.raises(peer.charlib.PeerError):
+        peer.comparison.read_tables(CASES / name)
 
 
 def test_a_missing_file_fails(tmp_path):
-    with pytest.raises(peer.PeerError, match="cannot read"):
-        peer.read_tables(tmp_path / "none.lib")
+    with pytest.raises(peer.charlib.PeerError, match="cannot read"):
+        peer.comparison.read_tables(tmp_path / "none.lib")
 
 
 # CONFIGURATION
@@ -108,7 +108,7 @@ def inverter_record(tmp_path_factory):
 
 def read_back(path):
     """The configuration as CharLib reads it: PyYAML in CharLib's own environment."""
-    python = peer.charlib_python()
+    python = peer.charlib.charlib_python()
     text = subprocess.run([str(python), "-c", "import json, sys, yaml; "
                            "print(json.dumps(yaml.safe_load(open(sys.argv[1]))))", str(path)],
                           capture_output=True, text=True, check=True).stdout
@@ -118,8 +118,8 @@ def read_back(path):
 def test_configuration_reads_back_as_the_job_record(inverter_record, tmp_path):
     result, job = inverter_record
     header = job.lib.header
-    configured = peer.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
-                                    peer.ATTEMPTS[0])
+    configured = peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                                    peer.charlib.ATTEMPTS[0])
     config = read_back(tmp_path / "config.yml")
     settings, cell = config["settings"], config["cells"][INVERTER.upper()]
 
@@ -145,7 +145,7 @@ def test_configuration_reads_back_as_the_job_record(inverter_record, tmp_path):
 
 def test_control_attempt_loads_osdi_from_the_netlist(inverter_record, tmp_path):
     result, job = inverter_record
-    peer.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path, peer.ATTEMPTS[2])
+    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path, peer.charlib.ATTEMPTS[2])
     netlist = (tmp_path / f"{INVERTER}.sp").read_text()
     assert f"pre_osdi {kit.osdi_file()}\n" in netlist
     assert netlist.rstrip().endswith(".endc")
@@ -153,16 +153,16 @@ def test_control_attempt_loads_osdi_from_the_netlist(inverter_record, tmp_path):
 
 def test_cell_first_refuses_a_netlist_without_the_cell():
     text = ".subckt PM_X%A a b\nr1 a b 1\n.ends\n"
-    with pytest.raises(peer.PeerError, match="0 .subckt blocks"):
-        peer.cell_first(text, "INVx8_ASAP7_75t_R")
+    with pytest.raises(peer.charlib.PeerError, match="0 .subckt blocks"):
+        peer.charlib.cell_first(text, "INVx8_ASAP7_75t_R")
 
 
 def test_thresholds_charlib_cannot_take_are_refused(inverter_record):
     _, job = inverter_record
     header = shipped.Header(**{**job.lib.header.__dict__,
                                "thresholds": {**job.lib.header.thresholds, "output_threshold_pct_rise": 40.0}})
-    with pytest.raises(peer.PeerError, match="rising delay threshold"):
-        peer.thresholds(header)
+    with pytest.raises(peer.charlib.PeerError, match="rising delay threshold"):
+        peer.charlib.thresholds(header)
 
 
 # FUNCTIONS
@@ -179,7 +179,7 @@ def test_functions_keep_their_truth_table(cell):
     lib = shipped.read_cell(shipped.shipped_path(shipped.lib_dir("asap7"), cell, "R", "tt"), sets.full_name(cell, "R"))
     inputs = [pin.name for pin in lib.inputs()]
     for pin in lib.outputs():
-        text = peer.charlib_function(pin.function)
+        text = peer.charlib.charlib_function(pin.function)
         for levels in itertools.product((0, 1), repeat=len(inputs)):
             values = dict(zip(inputs, levels))
             assert charlib_value(text, values) == int(logic.evaluate(pin.function, values)), (pin.function, text)
@@ -187,25 +187,25 @@ def test_functions_keep_their_truth_table(cell):
 
 @pytest.mark.parametrize("function", ["A * (B", "A + 1", "A +"])
 def test_a_function_charlib_cannot_take_fails(function):
-    with pytest.raises((peer.PeerError, logic.LogicError)):
-        peer.charlib_function(function)
+    with pytest.raises((peer.charlib.PeerError, logic.LogicError)):
+        peer.charlib.charlib_function(function)
 
 
 # ONE POINT
 
 def test_one_point_holds_near_its_own_edge_and_away_from_the_other():
-    assert peer.one_point_verdict(40.0, 40.0, 60.0)[0]
-    assert peer.one_point_verdict(43.9, 40.0, 60.0)[0]
-    assert not peer.one_point_verdict(44.1, 40.0, 60.0)[0]
+    assert peer.comparison.one_point_verdict(40.0, 40.0, 60.0)[0]
+    assert peer.comparison.one_point_verdict(43.9, 40.0, 60.0)[0]
+    assert not peer.comparison.one_point_verdict(44.1, 40.0, 60.0)[0]
 
 
 def test_one_point_catches_a_factor_of_two_and_a_swapped_edge():
-    assert not peer.one_point_verdict(80.0, 40.0, 60.0)[0]
-    assert not peer.one_point_verdict(60.0, 40.0, 60.0)[0]
+    assert not peer.comparison.one_point_verdict(80.0, 40.0, 60.0)[0]
+    assert not peer.comparison.one_point_verdict(60.0, 40.0, 60.0)[0]
 
 
 def test_one_point_is_undecided_where_the_edges_are_too_close():
-    passed, _, _, detail = peer.one_point_verdict(40.0, 40.0, 42.0)
+    passed, _, _, detail = peer.comparison.one_point_verdict(40.0, 40.0, 42.0)
     assert not passed and detail.startswith("undecided")
 
 
@@ -226,18 +226,18 @@ def test_one_point_against_our_direct_run(inverter_record, tmp_path):
     (values, reason), = ch.measure(job, [(state, 20.0, 23.04)], "expected")
     assert reason is None
 
-    held = peer.one_point(result, fake_comparison(values, {"cell_rise": 1.02, "cell_fall": 1.02}),
+    held = peer.comparison.one_point(result, fake_comparison(values, {"cell_rise": 1.02, "cell_fall": 1.02}),
                           tmp_path / "build", tmp_path / "cache")
     assert held["passed"], held
     assert held["direct"] == pytest.approx(values[held["table"]], rel=1e-9)
 
-    doubled = peer.one_point(result, fake_comparison(values, {"cell_rise": 2.0, "cell_fall": 2.0}),
+    doubled = peer.comparison.one_point(result, fake_comparison(values, {"cell_rise": 2.0, "cell_fall": 2.0}),
                              tmp_path / "build", tmp_path / "cache")
     assert not doubled["passed"]
 
     swapped = {"cell_rise": values["cell_fall"] / values["cell_rise"],
                "cell_fall": values["cell_rise"] / values["cell_fall"]}
-    assert not peer.one_point(result, fake_comparison(values, swapped), tmp_path / "build",
+    assert not peer.comparison.one_point(result, fake_comparison(values, swapped), tmp_path / "build",
                               tmp_path / "cache")["passed"]
 
 
@@ -246,14 +246,14 @@ def test_one_point_against_our_direct_run(inverter_record, tmp_path):
 @pytest.mark.spice
 def test_attempt_records_charlib_error_and_count(inverter_record, tmp_path):
     result, job = inverter_record
-    configured = peer.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
-                                    peer.ATTEMPTS[0])
+    configured = peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                                    peer.charlib.ATTEMPTS[0])
     config = json.loads((tmp_path / "config.yml").read_text())
     cell = config["cells"][INVERTER.upper()]
     cell["slews"], cell["loads"] = cell["slews"][:1], cell["loads"][:1]
     (tmp_path / "config.yml").write_text(json.dumps(config))
 
-    record = peer.run_attempt(tmp_path, 3)
+    record = peer.charlib.run_attempt(tmp_path, 3)
     assert record["outcome"] in ("wrote", "failed")
     assert record["simulations"]["started"] == 3
     assert record["simulations"]["by_analysis"] == {"ac": 1, "transient": 2}
@@ -265,23 +265,23 @@ def test_attempt_records_charlib_error_and_count(inverter_record, tmp_path):
 @pytest.mark.spice
 def test_attempt_stops_at_its_count(inverter_record, tmp_path):
     result, job = inverter_record
-    peer.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path, peer.ATTEMPTS[0])
-    record = peer.run_attempt(tmp_path, 2)
+    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path, peer.charlib.ATTEMPTS[0])
+    record = peer.charlib.run_attempt(tmp_path, 2)
     assert record["outcome"] == "failed"
     assert record["error"].startswith("CountLimit: CharLib asked for simulation 3")
     assert record["simulations"]["started"] == 2
 
 
 def test_no_charlib_environment_stops_the_study(monkeypatch, tmp_path):
-    monkeypatch.setattr(peer, "CHARLIB_VENV", tmp_path / "none")
-    with pytest.raises(peer.PeerError, match="no CharLib environment"):
-        peer.chosen("sample", [])
+    monkeypatch.setattr(peer.charlib, "CHARLIB_VENV", tmp_path / "none")
+    with pytest.raises(peer.charlib.PeerError, match="no CharLib environment"):
+        peer.study.chosen("sample", [])
 
 
 # RECORD AND VERDICTS
 
 def failed_record(result):
-    return {"cell": result["cell"], "corner": result["corner"], "digest": peer.digest(result), "passed": False,
+    return {"cell": result["cell"], "corner": result["corner"], "digest": peer.study.digest(result), "passed": False,
             "attempts": [{"attempt": "shared", "simulator": "ngspice-shared", "osdi_through": "spiceinit",
                           "outcome": "failed", "error": "IndexError: prop_in_out",
                           "where": "charlib/characterizer/Harness.py:139 in average_propagation_delay",
@@ -334,13 +334,13 @@ def test_a_compared_record_passes_and_leaves_the_row_covering_nothing(comparison
 
 
 def test_load_refuses_a_garbled_record(tmp_path):
-    assert peer.load(tmp_path / "peer.json") is None
+    assert peer.study.load(tmp_path / "peer.json") is None
     (tmp_path / "peer.json").write_text("{")
-    with pytest.raises(peer.PeerError):
-        peer.load(tmp_path / "peer.json")
+    with pytest.raises(peer.charlib.PeerError):
+        peer.study.load(tmp_path / "peer.json")
     (tmp_path / "peer.json").write_text(json.dumps({"set": "sample", "cells": {"X/tt": {"passed": "no"}}}))
-    with pytest.raises(peer.PeerError, match="garbled"):
-        peer.load(tmp_path / "peer.json")
+    with pytest.raises(peer.charlib.PeerError, match="garbled"):
+        peer.study.load(tmp_path / "peer.json")
 
 
 def test_report_gives_charlib_error_and_the_differences(comparison):
@@ -349,12 +349,12 @@ def test_report_gives_charlib_error_and_the_differences(comparison):
         "temperature": 25.0, "slews": [5.0], "charlib_slews": [6.25], "loads": [1.0], "functions": ["Y=(~A)"],
         "grid_notes": [], "wall_seconds": 20.0, "versions": {"charlib": "1.0.0"}}
     failed = failed_record(RESULT) | {"attempts": [attempt], "load_average": [1.0], "load_average_after": [1.0]}
-    text = peer.markdown(study([failed]) | {"run": "test", "ci_cut": True})
+    text = peer.report.markdown(study([failed]) | {"run": "test", "ci_cut": True})
     assert "IndexError: prop_in_out" in text and "No table was compared" in text
 
     compared = failed | {"passed": True, "comparison": comparison,
                          "one_point": {"passed": True, "detail": "within"}}
-    text = peer.markdown(study([compared]) | {"run": "test", "ci_cut": True})
+    text = peer.report.markdown(study([compared]) | {"run": "test", "ci_cut": True})
     assert "| cell_fall | 9 | 0.00 | +21.00 | 0.00 | +5.10 | 2 |" in text
     assert "Only in ours: NAND2X1_TEST/Y/A/B/cell_rise" in text
 
@@ -372,7 +372,7 @@ def test_speed_comes_from_the_attempt_that_finished_most(order):
     attempts = [attempt("shared", 98, 99, 19.6, 18.0), attempt("subprocess", 1, 1, 2.0, 1.0)]
     if order:
         attempts.reverse()
-    speed = peer.charlib_speed(attempts)
+    speed = peer.comparison.charlib_speed(attempts)
     assert speed["attempt"] == "shared"
     assert speed["seconds_per_edge"] == pytest.approx(0.2)
     assert speed["core_seconds_per_edge"] == pytest.approx(18.0 / 98)
@@ -380,16 +380,16 @@ def test_speed_comes_from_the_attempt_that_finished_most(order):
 
 
 def test_a_run_that_stopped_part_way_gives_no_ratio():
-    speed = peer.charlib_speed([attempt("shared", 98, 98, 19.6, 18.0, started=99)])
+    speed = peer.comparison.charlib_speed([attempt("shared", 98, 98, 19.6, 18.0, started=99)])
     assert not speed["whole_grid"]
     ours = {"seconds_per_edge": 0.1, "core_seconds_per_edge": 0.1}
-    assert peer.speed_ratio({"speed": {"charlib": speed, "ours": ours}}) is None
-    whole = peer.charlib_speed([attempt("shared", 98, 99, 19.6, 18.0)])
-    assert peer.speed_ratio({"speed": {"charlib": whole, "ours": ours}}) == pytest.approx(2.0)
+    assert peer.report.speed_ratio({"speed": {"charlib": speed, "ours": ours}}) is None
+    whole = peer.comparison.charlib_speed([attempt("shared", 98, 99, 19.6, 18.0)])
+    assert peer.report.speed_ratio({"speed": {"charlib": whole, "ours": ours}}) == pytest.approx(2.0)
 
 
 def test_speed_without_a_transient_run_is_none():
-    assert peer.charlib_speed([attempt("subprocess", 0, 0, 2.0, 1.0) | {"simulations": {"started": 1}}]) is None
+    assert peer.comparison.charlib_speed([attempt("subprocess", 0, 0, 2.0, 1.0) | {"simulations": {"started": 1}}]) is None
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -401,19 +401,19 @@ def test_one_point_is_where_our_edges_differ_most(order):
         fall.reverse()
     rows = [{"pin": "Y", "related": "A", "when": "", "table": "cell_rise", "points": 2, "values": rise},
             {"pin": "Y", "related": "A", "when": "", "table": "cell_fall", "points": 2, "values": fall}]
-    spread, pin, related, table, chosen = peer.pick_point({"rows": rows})
+    spread, pin, related, table, chosen = peer.comparison.pick_point({"rows": rows})
     assert chosen["slew"] == 10.0 and spread == pytest.approx(1.0)
 
 
 def test_config_refuses_a_number_yaml_reads_as_text():
-    assert json.loads(peer.config_text({"loads": [0.72, 1.5e-3, 368.64], "name": "X1e5"}))["loads"][1] == 1.5e-3
-    with pytest.raises(peer.PeerError, match="1e-05"):
-        peer.config_text({"loads": [1e-05]})
+    assert json.loads(peer.charlib.config_text({"loads": [0.72, 1.5e-3, 368.64], "name": "X1e5"}))["loads"][1] == 1.5e-3
+    with pytest.raises(peer.charlib.PeerError, match="1e-05"):
+        peer.charlib.config_text({"loads": [1e-05]})
 
 
 def test_a_missing_job_record_stops_the_study():
-    with pytest.raises(peer.PeerError, match=INVERTER):
-        peer.chosen("sample", [{"cell": "BUFx4f_ASAP7_75t_R", "corner": "tt", "states": []}])
+    with pytest.raises(peer.charlib.PeerError, match=INVERTER):
+        peer.study.chosen("sample", [{"cell": "BUFx4f_ASAP7_75t_R", "corner": "tt", "states": []}])
 
 
 # THE DRIVER'S END
@@ -427,21 +427,21 @@ def test_a_missing_job_record_stops_the_study():
 def test_a_driver_that_ends_without_a_record(monkeypatch, tmp_path, body, outcome):
     driver = tmp_path / "driver.py"
     driver.write_text(body + "\n")
-    monkeypatch.setattr(peer, "DRIVER", driver)
-    monkeypatch.setattr(peer, "SECONDS_PER_SIMULATION", 0.5)
+    monkeypatch.setattr(peer.charlib, "DRIVER", driver)
+    monkeypatch.setattr(peer.charlib, "SECONDS_PER_SIMULATION", 0.5)
     folder = tmp_path / "run"
     folder.mkdir()
     if outcome == "raises":
-        with pytest.raises(peer.PeerError):
-            peer.run_attempt(folder, 2)
+        with pytest.raises(peer.charlib.PeerError):
+            peer.charlib.run_attempt(folder, 2)
         return
-    record = peer.run_attempt(folder, 2)
+    record = peer.charlib.run_attempt(folder, 2)
     assert record["outcome"] == "failed"
     assert outcome in record["error"] or outcome == record["where"]
 
 
 def test_library_scope_leaves_out_the_flip_flops():
-    scope = peer.scope("library")
+    scope = peer.study.scope("library")
     assert "DFFHQNx1_ASAP7_75t_R" not in scope and "INVx8_ASAP7_75t_SL" in scope
     assert len(scope) == 3 * (len(sets.CELLS) - len(sets.REGISTERS))
 

@@ -304,7 +304,7 @@ def peer_items(study, results, set_name):
         return [Item(run_key, False, "no record of the CharLib comparison (jamlimit peer)")]
     if study.get("set") != set_name:
         return [Item(run_key, False, f"the CharLib record is of the {study.get('set')} set")]
-    wanted = peer.scope(set_name)
+    wanted = peer.study.scope(set_name)
     problems, records = [], []
     for result in results:
         if result["cell"] not in wanted:
@@ -313,14 +313,14 @@ def peer_items(study, results, set_name):
         record = study["cells"].get(tail)
         if record is None:
             problems.append(f"no CharLib record of {tail}")
-        elif record.get("digest") != peer.digest(result):
+        elif record.get("digest") != peer.study.digest(result):
             problems.append(f"the CharLib record of {tail} is of an older job record")
         else:
             records.append((tail, record))
     if problems or not records:
         return [Item(run_key, False, "; ".join(problems) or "no cell of the scope has a job record")]
     items = [Item(run_key, True, f"{len(records)} cells studied on their current job records")]
-    failed = [f"{tail}: {peer.failure_text(record)}" for tail, record in records if not record["passed"]]
+    failed = [f"{tail}: {peer.report.failure_text(record)}" for tail, record in records if not record["passed"]]
     if failed:
         items.append(Item(f"{OWN}:peer:charlib", False, "; ".join(failed)))
         return items
@@ -328,9 +328,9 @@ def peer_items(study, results, set_name):
                 if row["points"])
     outside = sum(len(row["outside"]) for _, record in records for row in record["comparison"]["rows"]
                   if row["points"])
-    points = sum(peer.compared_points(record["comparison"]) for _, record in records)
+    points = sum(peer.comparison.compared_points(record["comparison"]) for _, record in records)
     items.append(Item(f"{OWN}:peer:charlib", True, f"{points} like points compared, {outside} outside "
-                      f"{peer.BOUND_PCT:g} % and {peer.BOUND_PS:g} ps; reported, not gated", worst))
+                      f"{peer.comparison.BOUND_PCT:g} % and {peer.comparison.BOUND_PS:g} ps; reported, not gated", worst))
     return items
 
 
