@@ -319,8 +319,8 @@ def cmd_verdicts(args):
     studied = _read_json(build / "wire.json", "wire study") if (build / "wire.json").exists() else None
     if set(sets.STUDY_CORNERS) & set(sets.SET_CORNERS[args.set]):
         try:
-            output_current = current.load(build / "current.json") if (build / "current.json").exists() else None
-        except current.CurrentError as error:
+            output_current = current.study.load(build / "current.json") if (build / "current.json").exists() else None
+        except current.rules.CurrentError as error:
             raise SystemExit(f"jamlimit: {error}")
         try:
             compared = peer.study.load(build / "peer.json")
@@ -379,14 +379,14 @@ def cmd_current(args):
     read = records.inputs(build, args.set, "current.json")
     command = found.command("current") + (f" --rules {args.rules}" if args.rules else "")
     try:
-        record = current.run_set(args.set, build, args.rules, run_label(command))
-    except current.CurrentError as error:
+        record = current.study.run_set(args.set, build, args.rules, run_label(command))
+    except current.rules.CurrentError as error:
         raise SystemExit(f"jamlimit: {error}")
     records.tie(build, "current.json", read)
-    for line in current.summary_lines(record):
+    for line in current.report.summary_lines(record):
         print(line)
     print(f"current records in {build / 'current.json'}, report in {build / 'reports' / 'current.md'}")
-    unfinished = current.unfinished(record)
+    unfinished = current.report.unfinished(record)
     for text in unfinished:
         print(f"jamlimit: current study incomplete: {text}")
     return 1 if unfinished else 0

@@ -23,7 +23,7 @@ VDD, CAP = 0.7, 1e-15
 # RULE FILE
 
 def test_rule_file_reads_limits_rate_and_source():
-    rules = current.read_rules(RULES)
+    rules = current.rules.read_rules(RULES)
     assert rules["toggle_rate_hz"] == pytest.approx(1e9)
     assert rules["source"] == {"title": "jamlimit test rules", "section": "1"}
     assert rules["layers"]["M1"]["peak"] == pytest.approx(2.0e-3)      # A per um
@@ -41,8 +41,8 @@ def test_rule_file_reads_limits_rate_and_source():
     ("current_rules_no_source.toml", 4, "source.section must name the group's document"),
 ])
 def test_faulty_rule_file_names_its_line(name, line, words):
-    with pytest.raises(current.CurrentError) as error:
-        current.read_rules(CASES / name)
+    with pytest.raises(current.rules.CurrentError) as error:
+        current.rules.read_rules(CASES / name)
     assert f"{CASES / name}:{line}: " in str(error.value)
     assert words in str(error.value)
 
@@ -50,37 +50,37 @@ def test_faulty_rule_file_names_its_line(name, line, words):
 def test_unknown_unit_and_missing_file_fail(tmp_path):
     path = tmp_path / "rules.toml"
     path.write_text(RULES.read_text().replace('rms = "1.0 mA/um"', 'rms = "1.0 A/cm"'))
-    with pytest.raises(current.CurrentError, match=r"rules.toml:10: layers.M1.rms: unit 'A/cm'"):
-        current.read_rules(path)
-    with pytest.raises(current.CurrentError, match="cannot read the rule file"):
-        current.read_rules(tmp_path / "none.toml")
+    with pytest.raises(current.rules.CurrentError, match=r"rules.toml:10: layers.M1.rms: unit 'A/cm'"):
+        current.rules.read_rules(path)
+    with pytest.raises(current.rules.CurrentError, match="cannot read the rule file"):
+        current.rules.read_rules(tmp_path / "none.toml")
 
 
 def test_missing_layer_names_the_pin_that_uses_it():
     cells = [{"cell": "FAx1_ASAP7_75t_R", "widths": {"CON": {"M1": {"type": "ROUTING"}, "M2": {"type": "ROUTING"},
                                                             "V1": {"type": "CUT"}}}}]
-    current.check_layers(cells, current.read_rules(RULES))
-    with pytest.raises(current.CurrentError, match=r"no limits for layer M2, which FAx1_ASAP7_75t_R/CON use; "
+    current.rules.check_layers(cells, current.rules.read_rules(RULES))
+    with pytest.raises(current.rules.CurrentError, match=r"no limits for layer M2, which FAx1_ASAP7_75t_R/CON use; "
                                                    r"the file gives M1 \(line 8\)"):
-        current.check_layers(cells, current.read_rules(CASES / "current_rules_no_m2.toml"))
+        current.rules.check_layers(cells, current.rules.read_rules(CASES / "current_rules_no_m2.toml"))
 
 
 # PIN WIDTHS
 
 def test_inverter_output_width_by_hand():
     # INVx8_ASAP7_75t_R Y in the R LEF: three M1 rectangles, 0.428 by 0.018, 0.018 by 0.216 and 0.428 by 0.018
-    folder = current.lef_folder()
-    types = current.layer_types(current.tech_lef(folder))
-    widths = current.output_widths(current.cell_lef(folder, "R"), "INVx8_ASAP7_75t_R", ["Y"], types)
+    folder = current.lef.lef_folder()
+    types = current.lef.layer_types(current.lef.tech_lef(folder))
+    widths = current.lef.output_widths(current.lef.cell_lef(folder, "R"), "INVx8_ASAP7_75t_R", ["Y"], types)
     assert widths["Y"].keys() == {"M1"}
     assert widths["Y"]["M1"]["width_um"] == 0.018
     assert (widths["Y"]["M1"]["shapes"], widths["Y"]["M1"]["type"]) == (3, "ROUTING")
 
 
 def test_full_adder_carry_has_two_metals_and_a_cut():
-    folder = current.lef_folder()
-    types = current.layer_types(current.tech_lef(folder))
-    widths = current.output_widths(current.cell_lef(folder, "SL"), "FAx1_ASAP7_75t_SL", ["CON", "SN"], types)
+    folder = current.lef.lef_folder()
+    types = current.lef.layer_types(current.lef.tech_lef(folder))
+    widths = current.lef.output_widths(current.lef.cell_lef(folder, "SL"), "FAx1_ASAP7_75t_SL", ["CON", "SN"], types)
     assert {layer: entry["type"] for layer, entry in widths["CON"].items()} == {"M1": "ROUTING", "M2": "ROUTING",
                                                                                "V1": "CUT"}
     assert widths["SN"].keys() == {"M1"}
@@ -88,13 +88,13 @@ def test_full_adder_carry_has_two_metals_and_a_cut():
 
 @pytest.mark.parametrize("macro", ["NARROW_FIRST", "NARROW_LAST"])
 def test_width_is_the_narrowest_shape_in_either_order(macro):
-    widths = current.output_widths(PINS, macro, ["Y"], TYPES)
+    widths = current.lef.output_widths(PINS, macro, ["Y"], TYPES)
     assert widths["Y"]["M1"]["width_um"] == 0.018
     assert widths["Y"]["M1"]["shapes"] == 2
 
 
 def test_width_is_per_layer():
-    widths = current.output_widths(PINS, "NARROW_FIRST", ["Y"], TYPES)
+    widths = current.lef.output_widths(PINS, "NARROW_FIRST", ["Y"], TYPES)
     assert widths["Y"]["M2"]["width_um"] == 0.054
 
 
@@ -106,21 +106,21 @@ def test_width_is_per_layer():
     ("NARROW_FIRST", ["A"], "pin A of NARROW_FIRST is INPUT, not OUTPUT"),
 ])
 def test_unreadable_pin_fails(macro, pins, words):
-    with pytest.raises(current.CurrentError, match=re.escape(words)):
-        current.output_widths(PINS, macro, pins, TYPES)
+    with pytest.raises(current.rules.CurrentError, match=re.escape(words)):
+        current.lef.output_widths(PINS, macro, pins, TYPES)
 
 
 def test_layer_outside_the_technology_fails():
-    with pytest.raises(current.CurrentError, match="layer M2 of pin Y is not in the technology LEF"):
-        current.output_widths(PINS, "NARROW_FIRST", ["Y"], {"M1": "ROUTING"})
+    with pytest.raises(current.rules.CurrentError, match="layer M2 of pin Y is not in the technology LEF"):
+        current.lef.output_widths(PINS, "NARROW_FIRST", ["Y"], {"M1": "ROUTING"})
 
 
 def test_lef_folder_needs_the_kit_and_flow_home(monkeypatch):
-    with pytest.raises(current.CurrentError, match="nokit"):
-        current.lef_folder("nokit")
+    with pytest.raises(current.rules.CurrentError, match="nokit"):
+        current.lef.lef_folder("nokit")
     monkeypatch.delenv("FLOW_HOME")
-    with pytest.raises(current.CurrentError, match="FLOW_HOME is not set"):
-        current.lef_folder()
+    with pytest.raises(current.rules.CurrentError, match="FLOW_HOME is not set"):
+        current.lef.lef_folder()
 
 
 # JUDGE
@@ -133,35 +133,35 @@ SQUARE_AT_LIMIT = (1.0e-3 * WIDTH) ** 2 / 1e9     # A^2 s whose RMS at 1 GHz is 
 
 @pytest.mark.parametrize("share, passed", [(1 + 1e-6, False), (1 - 1e-6, True)])
 def test_peak_just_past_and_just_inside(share, passed):
-    found = current.judge(PEAK_LIMIT * share, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 1e9)
+    found = current.study.judge(PEAK_LIMIT * share, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 1e9)
     assert found["passed"] is passed
     assert found["peak_limit"] == pytest.approx(PEAK_LIMIT)
 
 
 @pytest.mark.parametrize("share, passed", [(1 + 1e-5, False), (1 - 1e-5, True)])
 def test_rms_just_past_and_just_inside(share, passed):
-    found = current.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT * share, WIDTH, LIMITS, 1e9)
+    found = current.study.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT * share, WIDTH, LIMITS, 1e9)
     assert found["passed"] is passed
     assert found["rms"] == pytest.approx(1.0e-3 * WIDTH * math.sqrt(share))
 
 
 def test_highest_rate_holds_the_rms_limit():
-    found = current.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 1e9)
+    found = current.study.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 1e9)
     assert found["highest_rate_hz"] == pytest.approx(4e9)
-    assert current.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 4e9 * (1 - 1e-6))["passed"]
-    assert not current.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 4e9 * (1 + 1e-6))["passed"]
+    assert current.study.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 4e9 * (1 - 1e-6))["passed"]
+    assert not current.study.judge(PEAK_LIMIT / 2, SQUARE_AT_LIMIT / 4, WIDTH, LIMITS, 4e9 * (1 + 1e-6))["passed"]
 
 
 def test_fitting_rate_of_two_square_pulses():
     # 0.5 mA for 200 ps and 0.3 mA for 300 ps fill a period of 500 ps
     edges = {"rise": {"charge": 0.5e-3 * 200e-12, "square": 0.5e-3 ** 2 * 200e-12},
              "fall": {"charge": -0.3e-3 * 300e-12, "square": 0.3e-3 ** 2 * 300e-12}}
-    assert current.fitting_rate(edges) == pytest.approx(2e9)
+    assert current.study.fitting_rate(edges) == pytest.approx(2e9)
 
 
 def test_rms_takes_both_edges_of_one_period():
-    assert current.rms(3e-19 + 1e-19, 1e9) == pytest.approx(math.sqrt(4e-10))
-    assert current.rms(4e-19, 4e9) == pytest.approx(2 * current.rms(4e-19, 1e9))
+    assert current.rules.rms(3e-19 + 1e-19, 1e9) == pytest.approx(math.sqrt(4e-10))
+    assert current.rules.rms(4e-19, 4e9) == pytest.approx(2 * current.rules.rms(4e-19, 1e9))
 
 
 # GREATEST OVER THE GRID
@@ -203,7 +203,7 @@ def test_greatest_peak_and_rms_in_both_orders():
     heavy = [[1e-20, 6e-19], [1e-20, 1e-20]]
     for order in ((state("Y.A", fall_peak=high), state("Y.B", rise_square=heavy)),
                   (state("Y.B", rise_square=heavy), state("Y.A", fall_peak=high))):
-        entry = current.pin_currents(job(list(order)), "Y", VDD, CAP)
+        entry = current.study.pin_currents(job(list(order)), "Y", VDD, CAP)
         assert not entry["problems"]
         assert entry["points"] == 8
         assert (entry["peak"]["value"], entry["peak"]["signed"]) == (9e-4, -9e-4)
@@ -217,7 +217,7 @@ def test_greatest_peak_and_rms_in_both_orders():
 def test_greatest_at_max_capacitance_in_both_orders():
     for first, second, winner in (((3e-4, 1e-20), (2e-4, 5e-20), ("Y.A", "Y.B")),
                                   ((2e-4, 5e-20), (3e-4, 1e-20), ("Y.B", "Y.A"))):
-        entry = current.pin_currents(job([state("Y.A"), state("Y.B")], at_limit(first, second)), "Y", VDD, CAP)
+        entry = current.study.pin_currents(job([state("Y.A"), state("Y.B")], at_limit(first, second)), "Y", VDD, CAP)
         assert not entry["problems"]
         assert (entry["at_limit"]["peak"]["value"], entry["at_limit"]["peak"]["state"]) == (3e-4, winner[0])
         assert entry["at_limit"]["peak"]["edge"] == "rise"
@@ -227,24 +227,24 @@ def test_greatest_at_max_capacitance_in_both_orders():
 
 def test_judged_figure_is_the_greater_of_grid_and_limit_runs():
     for grid_peak, limit_peak in ((5e-4, 3e-4), (3e-4, 5e-4)):
-        entry = current.pin_currents(job([state("Y.A", rise_peak=[[1e-4, 1e-4], [1e-4, grid_peak]])],
+        entry = current.study.pin_currents(job([state("Y.A", rise_peak=[[1e-4, 1e-4], [1e-4, grid_peak]])],
                                          at_limit((limit_peak, 1e-20), (limit_peak, 1e-20))), "Y", VDD, CAP)
-        peak, _ = current.judged_figures(entry)
+        peak, _ = current.study.judged_figures(entry)
         assert peak["value"] == 5e-4
         assert peak["load"] == (100.0 if grid_peak > limit_peak else 200.0)
 
 
 def test_least_charge_share():
-    entry = current.pin_currents(job([state("Y.A")]), "Y", VDD, CAP)
+    entry = current.study.pin_currents(job([state("Y.A")]), "Y", VDD, CAP)
     assert entry["least_charge_share"]["value"] == pytest.approx(1.0)
 
 
 def test_failed_points_are_problems_not_zeros():
     failed = state("Y.A", failures={"5/1": "rise current did not settle in its window"})
     for edge in ("rise", "fall"):
-        for name in current.NAMES:
+        for name in current.study.NAMES:
             failed["currents"][edge][name][0][0] = None
-    entry = current.pin_currents(job([failed, state("Y.B")]), "Y", VDD, CAP)
+    entry = current.study.pin_currents(job([failed, state("Y.B")]), "Y", VDD, CAP)
     assert entry["points"] == 7
     assert entry["problems"] == ["Y Y.A at 5/1: rise current did not settle in its window"]
 
@@ -263,7 +263,7 @@ def test_failed_points_are_problems_not_zeros():
 def test_missing_or_garbled_record_fails(damage, words):
     record = job([state("Y.A"), state("Y.B")])
     damage(record)
-    entry = current.pin_currents(record, "Y", VDD, CAP)
+    entry = current.study.pin_currents(record, "Y", VDD, CAP)
     assert any(words in problem for problem in entry["problems"]), entry["problems"]
 
 
@@ -409,7 +409,7 @@ def records(build):
 def test_study_without_rules_exits_zero_and_fails_the_rule_item(built, capsys):
     assert cli.main(["current", "--set", "sample", "--build", str(built.parent)]) == 0
     assert "no current-density rule file was supplied" in capsys.readouterr().out
-    study = current.load(built / "current.json")
+    study = current.study.load(built / "current.json")
     assert study["rules"] is None and study["toggle_rate_hz"] == 1e9
     assert "scales with the square root of f" in (built / "reports" / "current.md").read_text()
     items = verdicts.current_items(records(built), study, "sample")
@@ -424,7 +424,7 @@ def test_study_without_rules_exits_zero_and_fails_the_rule_item(built, capsys):
 
 def test_study_with_rules_judges_every_pin_and_layer(built):
     assert cli.main(["current", "--set", "sample", "--build", str(built.parent), "--rules", str(RULES)]) == 0
-    study = current.load(built / "current.json")
+    study = current.study.load(built / "current.json")
     items = {item.key: item for item in verdicts.current_items(records(built), study, "sample")}
     assert items["jamlimit:current:rule_file"].passed
     carry = items["jamlimit:current:FAx1_ASAP7_75t_R/tt/CON/M2"]
@@ -450,7 +450,7 @@ def test_incomplete_study_exits_non_zero(built):
         record["states"][0]["currents"][edge]["peak"][0][0] = None
     path.write_text(json.dumps(record))
     assert cli.main(["current", "--set", "sample", "--build", str(built.parent)]) == 1
-    items = verdicts.current_items(records(built), current.load(built / "current.json"), "sample")
+    items = verdicts.current_items(records(built), current.study.load(built / "current.json"), "sample")
     run = next(item for item in items if item.key == "jamlimit:current_run:INVx8_ASAP7_75t_R/tt")
     assert not run.passed and "did not settle" in run.detail
 
@@ -465,7 +465,7 @@ def test_missing_or_stale_study_fails_the_verdicts(built):
     record = json.loads(path.read_text())
     record["run"] = "a later run"
     path.write_text(json.dumps(record))
-    items = verdicts.current_items(records(built), current.load(built / "current.json"), "sample")
+    items = verdicts.current_items(records(built), current.study.load(built / "current.json"), "sample")
     stale = next(item for item in items if item.key == "jamlimit:current_run:BUFx4f_ASAP7_75t_R/tt")
     assert not stale.passed and "older job record" in stale.detail
 
@@ -473,8 +473,8 @@ def test_missing_or_stale_study_fails_the_verdicts(built):
 def test_garbled_study_record_fails(tmp_path):
     path = tmp_path / "current.json"
     path.write_text("{")
-    with pytest.raises(current.CurrentError, match="cannot read the current study"):
-        current.load(path)
+    with pytest.raises(current.rules.CurrentError, match="cannot read the current study"):
+        current.study.load(path)
     path.write_text("[]")
-    with pytest.raises(current.CurrentError, match="not a study record"):
-        current.load(path)
+    with pytest.raises(current.rules.CurrentError, match="not a study record"):
+        current.study.load(path)

@@ -268,7 +268,7 @@ def current_items(results, study, set_name):
         if record is None:
             items.append(Item(key, False, "no record of the output-current study"))
             continue
-        if record.get("digest") != current.digest(result):
+        if record.get("digest") != current.study.digest(result):
             items.append(Item(key, False, "the output-current study ran on an older job record"))
             continue
         points = sum(entry["points"] for entry in record["pins"].values())
