@@ -5,7 +5,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import characterise as ch
-from . import kit, logic, shipped, spice
+from . import kit, logic, shipped, shipped_text, spice
 
 EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
 MEASURES = ("b1", "d1", "s1", "e1", "b2", "d2", "s2", "e2", "ended")   # b: QN before the edge
@@ -50,8 +50,8 @@ def _pin_expression(text):
 def read_register(path, cell):
     """The ff group, clock pins and edge-arc template of one flip-flop in a shipped file."""
     path = Path(path)
-    text = shipped._read_text(path)
-    library_start, header_end, (start, end) = shipped._slice(text, path, cell)
+    text = shipped_text.read_text(path)
+    library_start, header_end, (start, end) = shipped_text.slice_cell(text, path, cell)
     head = text[library_start:header_end]
     piece = (head if head.endswith("\n") else head + "\n") + text[start:end] + "\n}\n"
     try:
