@@ -236,6 +236,16 @@ def test_gate_fails_on_a_made_up_library(tmp_path):
     assert len(rows) == 2 and all(row.endswith("| FAIL |") for row in rows)
 
 
+def test_report_gives_the_reason_of_a_path_not_judged_in_place_of_figures(tmp_path):
+    path = definitions.TimingPath("absent", [definitions.Stage(BUF, "A", "Y"), definitions.Stage(INV, "A", "Y")], 20, 8)
+    records = judge.run_path(path, LIBS, tmp_path, written={BUF})
+    assert [record["judged"] for record in records] == [False, False]
+    text = judge.write_report(records, [], tmp_path / "paths.md").read_text()
+    assert not re.search(r"^\| absent \| (rise|fall) \|", text, re.M)
+    assert text.count(f"| absent | {INV} not in the written library |") == 1
+    assert "## Messages" not in text
+
+
 # WIRE UNITS
 
 SETRC = "set_layer_rc -layer M2 -resistance 4.62311E-02 -capacitance 1.84542E-01\n"

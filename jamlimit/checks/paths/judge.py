@@ -212,6 +212,11 @@ def _result(record):
     return "pass" if record["passed"] else "FAIL"
 
 
+def _reason(record):
+    """Why a path is not judged, from its messages."""
+    return "; ".join(message.removeprefix("not judged: ") for message in record["messages"]) or "no reason recorded"
+
+
 def write_report(records, problems, path, run=""):
     lines = ["# Paths in OpenSTA against ngspice", "",
              f"Made by `{run}`." if run else "", "",
@@ -223,7 +228,7 @@ def write_report(records, problems, path, run=""):
              f"its driven net over the limit at the count where the family expects it, or does so below.", "",
              "| path | input edge | slew (ps) | SPEF | OpenSTA (ps) | ngspice (ps) | error (%) | SDF | result |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for record in records:
+    for record in (record for record in records if record["judged"]):
         sdf = "pass" if record["sdf_passed"] else ("fail" if record["sta_ps"] is not None else "")
         if record["sdf_passed"] is None:
             sdf = "not checked"
@@ -231,6 +236,10 @@ def write_report(records, problems, path, run=""):
         lines.append(f"| {record['name']} | {record['edge']} | {_cell(record.get('slew_ps'), 0)} | "
                      f"{'yes' if record['spef'] else 'no'} | {_cell(record['sta_ps'], 2)} | "
                      f"{_cell(record['spice_ps'], 2)} | {error} | {sdf} | {_result(record)} |")
+    unjudged = dict.fromkeys((record["name"], _reason(record)) for record in records if not record["judged"])
+    if unjudged:
+        lines += ["", "## Paths not judged", "", "| path | reason |", "|---|---|"]
+        lines += [f"| {name} | {reason} |" for name, reason in unjudged]
     lines += ["", "## Paths", "", "| path | stages |", "|---|---|"]
     lines += [f"| {record['name']} | {record['description']} |" for record in records if record["edge"] == "rise"]
     lines += ["", "## Stages", "",
@@ -249,7 +258,8 @@ def write_report(records, problems, path, run=""):
             lines.append(f"| {record['name']} | {record['edge']} | {net['net']} | {net['edge']} | "
                          f"{net['spice_ps']:.1f} | {net['limit_ps']:g} | {'yes' if net['over'] else 'no'} | "
                          f"{', '.join(net['flags']) or 'none'} |")
-    notes = [f"- {record['name']} {record['edge']}: {message}" for record in records for message in record["messages"]]
+    notes = [f"- {record['name']} {record['edge']}: {message}" for record in records if record["judged"]
+             for message in record["messages"]]
     notes += [f"- gate: {problem}" for problem in problems]
     if notes:
         lines += ["", "## Messages", ""] + notes
@@ -364,13 +374,17 @@ def run_set(build, cache, lib_dirs=None, run=""):
                                                  indent=1))
     report = write_report(records, problems, build / "reports" / "paths.md", run)
     for record in records:
+        if not record["judged"]:
+            print(f"{_result(record):10} {record['name']} {record['edge']}: {_reason(record)}")
+            continue
         figures = (f"OpenSTA {_cell(record['sta_ps'], 2)} ps, ngspice {_cell(record['spice_ps'], 2)} ps"
                    + ("" if record["error_pct"] is None else f" ({record['error_pct']:+.1f} %)"))
         print(f"{_result(record):10} {record['name']} {record['edge']}: {figures}"
               + "".join(f"; {message}" for message in record["messages"]))
     for problem in problems:
         print(f"FAIL gate: {problem}")
-    family = [record for record in records if record["expect_over"] is not None]
+    # The register path's records hold no fan-out count
+    family = [record for record in records if record.get("expect_over") is not None]
     for label, chosen in (("bench", records), ("fan-out family", family)):
         costs = [record["cost"] for record in chosen if record["edge"] == EDGES[0] and record.get("cost")]
         print(f"{label}: {len(costs)} paths simulated or cached, {sum(cost['points'] for cost in costs)} points "
