@@ -60,7 +60,7 @@ Limits on a run are counts. ngspice bounds every Newton solve by its iteration l
 | Yosys, one flavour's mapping and proof | 120 s | 0.20 s in 6 runs |
 | a Dask scheduler's first handshake byte | 60 s | 0.001 s in 50 probes of a local one-worker cluster |
 
-The OpenSTA and Yosys runs are those of `jamlimit map`, `jamlimit paths` and `jamlimit wire --jobs 2` on the sample set and of `tests/test_mapping.py` and `tests/test_paths.py`, at commit 25973fe, timed by a wrapper around each tool. The Dask probes came from a script outside the project with the same socket calls as `cli.connect`.
+The OpenSTA and Yosys runs are those of `jamlimit map`, `jamlimit paths` and `jamlimit wire --jobs 2` on the sample set and of `tests/test_mapping.py` and `tests/test_paths.py`, at commit 25973fe, timed by a wrapper around each tool. The Dask probes came from a script outside the project with the same socket calls as `workers.connect`.
 
 ## Flow
 
@@ -69,21 +69,32 @@ The OpenSTA and Yosys runs are those of `jamlimit map`, `jamlimit paths` and `ja
 | stage | module | result |
 |---|---|---|
 | kit | `jamlimit/kit.py` | the cell and its `PM_` subcircuits cut from the kit's `.sp`, devices renamed for OSDI, flavour checked, output stage by connectivity |
-| shipped | `jamlimit/shipped.py` | header facts, pins, arcs and index grids of the shipped Liberty |
+| shipped | `jamlimit/shipped.py`, `shipped_text.py` | header facts, pins, arcs and index grids of the shipped Liberty, parsed from the one cell's slice of the file |
 | decks | `decks/arc.sp`, `capacitance.sp`, `isat.sp`, `dff.sp` | one rendered deck per point; `arc.sp` and `dff.sp` also sense each output's current through a 0 V source |
 | session | `jamlimit/spice.py` | one ngspice process per cell, flavour and corner over the points not cached |
-| characterise | `jamlimit/characterise.py` | base grid, refinement, input capacitance, I_sat |
+| characterise | `jamlimit/characterise.py`, `refine.py` | base grid, input capacitance, I_sat; the refinement and the load axis extended to max_capacitance |
 | flip-flops | `jamlimit/sequential.py` | the clock-to-output bench, I_sat and pin capacitance of a flip-flop, its `ff` group |
 | model | `jamlimit/model.py` | t_0, k_s, V_d and u_0, u_s, V_t per arc state and edge |
 | limits | `jamlimit/limits.py` | max_capacitance per output pin and its direct runs |
 | liberty | `jamlimit/liberty.py` | `build/<set>/lib/<corner>/<cell>.lib` |
-| mapping | `jamlimit/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, registers by `dfflibmap`, with an equivalence proof |
-| series resistance | `jamlimit/resistance.py` | `build/<set>/reports/resistance.md`: predicted and measured delay shifts with a resistor in the source of each output-stage transistor, and what a source resistance can say about each finding |
-| timed paths | `jamlimit/paths.py`, `sta/paths.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path and each member of the fan-out family in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
-| wire study | `jamlimit/wire.py`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
-| output current | `jamlimit/studies/current.py` | `build/<set>/reports/current.md`: greatest peak and RMS output current per pin over the grid and at max_capacitance, judged against the group's current-density rule file |
-| CharLib as a peer | `jamlimit/studies/peer.py`, `jamlimit/studies/charlib_driver.py` | `build/<set>/reports/peer.md`: CharLib's tables against ours on the same cells, thresholds and grid, or CharLib's error |
-| verdicts | `jamlimit/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
+| mapping | `jamlimit/checks/mapping.py`, `synth/` | Yosys maps a small design with a flavour's libraries, registers by `dfflibmap`, with an equivalence proof |
+| series resistance | `jamlimit/studies/resistance/` | `build/<set>/reports/resistance.md`: predicted and measured delay shifts with a resistor in the source of each output-stage transistor, and what a source resistance can say about each finding |
+| timed paths | `jamlimit/checks/paths/`, `sta/paths.tcl`, `sta/register.tcl`, `decks/path.sp` | `build/<set>/reports/paths.md`: each fixed path and each member of the fan-out family in OpenSTA and in ngspice, stage by stage, with SPEF and SDF |
+| wire study | `jamlimit/studies/wire/`, `decks/ladder.sp` | `build/<set>/reports/wire.md`: Sakurai's formula against a 20-segment ladder, the cells' prediction through a wire, and the longest wire under max_transition per output pin and layer |
+| output current | `jamlimit/studies/current/` | `build/<set>/reports/current.md`: greatest peak and RMS output current per pin over the grid and at max_capacitance, judged against the group's current-density rule file |
+| CharLib as a peer | `jamlimit/studies/peer/` | `build/<set>/reports/peer.md`: CharLib's tables against ours on the same cells, thresholds and grid, or CharLib's error |
+| verdicts | `jamlimit/checks/verdicts.py` | `build/<set>/verdicts.json`, judged against `signoff/pending` |
+
+The package is laid out as the flow runs. The characterisation stages sit at the top of `jamlimit/`, beside the command line (`cli.py`, with its worker pool, signals and run lock in `workers.py`) and the build folder's records (`project.py`, `records.py`, `files.py`, `sets.py`). The written model is `liberty.py`. Our own checks are in `jamlimit/checks/` and the studies in `jamlimit/studies/`, one package each where a stage has parts of its own.
+
+| package | modules, in the order the stage runs |
+|---|---|
+| `jamlimit/checks/` | `mapping.py`, `paths/`, `verdicts.py`, and `report.py` for the findings, summary and histograms |
+| `jamlimit/checks/paths/` | `definitions.py` (fixed paths, fan-out family, chains, register path), `netlist.py` (libraries, plan, Verilog, SPEF), `opensta.py` (OpenSTA run, its parser, SDF), `ngspice.py` (path deck and run), `judge.py` (gate, report, command) |
+| `jamlimit/studies/resistance/` | `prediction.py` (predicted shift, judge, resistance search), `study.py` (one cell's runs), `report.py` |
+| `jamlimit/studies/wire/` | `formula.py` (Sakurai's formula against the ladder, layers), `prediction.py` (the cell's prediction through a wire), `longest.py` (longest-wire search and its SPEF), `study.py` (a pin, a cell, the set), `report.py` |
+| `jamlimit/studies/current/` | `rules.py` (rule file, RMS), `lef.py` (pin widths), `study.py`, `report.py` |
+| `jamlimit/studies/peer/` | `charlib.py` (CharLib's configuration and runs), `comparison.py` (tables, one point, speed), `study.py`, `report.py`, and `charlib_driver.py`, which runs under `.venv-charlib` |
 
 `jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit peer`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
@@ -215,7 +226,7 @@ CharLib's configuration is written from each job record. It gets the prepared ne
 - CharLib takes no side states. It runs every sensitising vector in both directions and writes, for each arc and edge, the vector with the greatest mean delay without `when`. We compare it with our timing group without `when`.
 - CharLib leaves the outputs it does not measure unloaded, and its decks take its own time step and no KLU.
 
-Each attempt runs in its own folder under `build/<set>/peer/<cell>.<corner>/`, through `jamlimit/studies/charlib_driver.py` in `.venv-charlib`. The driver leaves CharLib as published. It counts the analyses that PySpice starts, stops CharLib past the number its grid needs, and keeps ngspice's lines and CharLib's exception with the frame where it stopped. The back ends are tried in this order until one writes a Liberty file:
+Each attempt runs in its own folder under `build/<set>/peer/<cell>.<corner>/`, through `jamlimit/studies/peer/charlib_driver.py` in `.venv-charlib`. The driver leaves CharLib as published. It counts the analyses that PySpice starts, stops CharLib past the number its grid needs, and keeps ngspice's lines and CharLib's exception with the frame where it stopped. The back ends are tried in this order until one writes a Liberty file:
 
 | attempt | PySpice simulator | bsimcmg.osdi loaded by |
 |---|---|---|
