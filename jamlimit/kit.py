@@ -121,7 +121,7 @@ def expected_models(flavour):
 
 # CUTTING
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -173,7 +173,7 @@ def cut_cell(cell_name, flavour, kit="asap7"):
     if not _ended(top):
         raise KitError(f"{netlist_file(flavour, kit)}: subckt {cell_name} has no .ends; is the file cut short?")
     called = []
-    for line in _logical_lines(top):
+    for line in logical_lines(top):
         words = _strip_comment(line).split()
         if words and words[0].lower().startswith("x"):
             called.append(words[-1])
@@ -215,7 +215,7 @@ def parse(text, cell_name, flavour):
         raise KitError(f"{cell_name} missing from prepared netlist")
     netlist = Netlist(cell=cell_name, flavour=flavour, ports=[], text=text)
     for name, block in blocks.items():
-        lines = [_strip_comment(line) for line in _logical_lines(block)]
+        lines = [_strip_comment(line) for line in logical_lines(block)]
         header = lines[0].split()
         if name == cell_name:
             netlist.ports = header[2:]
@@ -417,7 +417,7 @@ def with_source_resistors(netlist, resistors):
 
 def _node_names(text):
     names = set()
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = _strip_comment(line).split()
         if words and not words[0].startswith(("*", ".", "+")):
             names.update(words[1:])

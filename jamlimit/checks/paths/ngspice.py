@@ -98,12 +98,7 @@ def parallel_netlist(text, count):
     their currents exactly and costs ngspice one cell instead of count."""
     if not isinstance(count, int) or count < 2:
         raise PathError(f"a parallel copy needs a whole count of at least 2, not {count}")
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = kit.logical_lines(text)
     names = {line.split()[1] for line in lines if line.split() and line.split()[0].lower() == ".subckt"}
     suffix = f"_x{count}"
     out = []
