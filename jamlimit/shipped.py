@@ -437,8 +437,8 @@ def read_cell(path, cell):
         detail = getattr(error, "e", error)
         raise ShippedError(f"{path} line {line}: cannot parse Liberty near '{source}' ({detail!r})") from None
 
-    root = shipped_text.outline(header_text, library_start,
-                                shipped_text.Lines(header_text, library_start, library_line), shipped_text.Node("", [], 0))
+    lines = shipped_text.Lines(header_text, library_start, library_line)
+    root = shipped_text.outline(header_text, library_start, lines, shipped_text.Node("", [], 0))
     if not root.children or root.children[0].name != "library":
         raise ShippedError(f"{path}: library group not found in the header slice")
     outline = root.children[0]

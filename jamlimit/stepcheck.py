@@ -58,8 +58,9 @@ def wire_points(job, case, layer, longest):
     for slew, length in [(case.middle_slew, length) for length in WIRE_LENGTHS] + [(case.search_slew, longest)]:
         rc = layer.wire(length)
         expected = case.expected(job, rc, slew)
-        found.append((slew, length, [prediction.cell_point(job, case.arc_state, slew, rc, case.load, case.load, expected,
-                                                     f"{case.pin} M2 {length:g} um at {slew:g}", tight=tight)
+        found.append((slew, length, [prediction.cell_point(job, case.arc_state, slew, rc, case.load, case.load,
+                                                           expected, f"{case.pin} M2 {length:g} um at {slew:g}",
+                                                           tight=tight)
                                      for tight in (False, True)]))
     return found
 

@@ -6,6 +6,7 @@ import pytest
 from jamlimit import characterise as ch
 from jamlimit import kit, sets, shipped, table
 from jamlimit.checks.paths import definitions, judge, netlist, ngspice, opensta
+from jamlimit.checks.paths.definitions import Receiver, Stage, TimingPath, Wire
 
 CASES = Path(__file__).parent / "cases"
 INV, BUF, XOR, ADDER = "INVx8_ASAP7_75t_R", "BUFx4f_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "FAx1_ASAP7_75t_R"
@@ -13,8 +14,8 @@ LIBS = {cell: CASES / f"paths_{cell}.lib" for cell in (INV, BUF, XOR, ADDER)}
 
 
 def chain(name, tie=0, slew=30, load=6, wires=None):
-    stages = [definitions.Stage(INV, "A", "Y"), definitions.Stage(BUF, "A", "Y"), definitions.Stage(XOR, "A", "Y", {"B": tie})]
-    return definitions.TimingPath(name, stages, slew, load, wires)
+    stages = [Stage(INV, "A", "Y"), Stage(BUF, "A", "Y"), Stage(XOR, "A", "Y", {"B": tie})]
+    return TimingPath(name, stages, slew, load, wires)
 
 
 def timed(tmp_path, path, **options):
@@ -100,8 +101,8 @@ def test_stage_senses_must_match_opensta(tmp_path):
 # MULTI-OUTPUT CELLS
 
 def test_spare_output_carries_the_stated_load(tmp_path):
-    stages = [definitions.Stage(INV, "A", "Y"), definitions.Stage(ADDER, "A", "SN", {"B": 0, "CI": 0}), definitions.Stage(BUF, "A", "Y")]
-    plan, run = timed(tmp_path, definitions.TimingPath("adder", stages, 30, 3))
+    stages = [Stage(INV, "A", "Y"), Stage(ADDER, "A", "SN", {"B": 0, "CI": 0}), Stage(BUF, "A", "Y")]
+    plan, run = timed(tmp_path, TimingPath("adder", stages, 30, 3))
     assert run.messages == []
     assert ".CON(spare_u2_CON)" in (tmp_path / "sta" / "adder.v").read_text()
     sta, messages = opensta.sta_delays(plan, run)
@@ -128,7 +129,7 @@ def test_spare_output_carries_the_stated_load(tmp_path):
 # SPEF
 
 def test_wired_path_is_annotated(tmp_path):
-    plan, run = timed(tmp_path, chain("wired", wires=[definitions.Wire(80, 1.2), definitions.Wire(200, 0.6)]))
+    plan, run = timed(tmp_path, chain("wired", wires=[Wire(80, 1.2), Wire(200, 0.6)]))
     assert run.messages == []
     arrivals = {pin: arrival for pin, _, arrival, _ in run.points[("calculated", "rise")]}
     assert arrivals["u2/A"] > arrivals["u1/Y"]
@@ -139,13 +140,13 @@ def test_wired_path_is_annotated(tmp_path):
 
 
 def test_missing_spef_net_fails(tmp_path):
-    _, run = timed(tmp_path, chain("dropped", wires=[definitions.Wire(80, 1.2), definitions.Wire(200, 0.6)]), drop=("n2",))
+    _, run = timed(tmp_path, chain("dropped", wires=[Wire(80, 1.2), Wire(200, 0.6)]), drop=("n2",))
     assert any("net n2 has no parasitics" in message for message in run.messages)
 
 
 def test_garbled_spef_fails_with_the_opensta_message(tmp_path):
     garble = lambda text: text.replace("*RES\n1 u1:Y", "*RES\nu1:Y", 1)
-    _, run = timed(tmp_path, chain("garbled", wires=[definitions.Wire(80, 1.2), definitions.Wire(200, 0.6)]), garble=garble)
+    _, run = timed(tmp_path, chain("garbled", wires=[Wire(80, 1.2), Wire(200, 0.6)]), garble=garble)
     assert any(message.startswith("OpenSTA: Error") and "garbled.spef" in message for message in run.messages)
     assert run.points == {}
 
@@ -153,7 +154,7 @@ def test_garbled_spef_fails_with_the_opensta_message(tmp_path):
 # SDF
 
 def test_sdf_equals_the_arc_delays(tmp_path):
-    plan, run = timed(tmp_path, chain("sdf", wires=[definitions.Wire(80, 1.2), definitions.Wire(200, 0.6)]))
+    plan, run = timed(tmp_path, chain("sdf", wires=[Wire(80, 1.2), Wire(200, 0.6)]))
     result = opensta.check_sdf(plan, run)
     assert result["passed"], result["messages"]
     assert result["worst_ps"] <= opensta.SDF_ROUNDING
@@ -184,8 +185,8 @@ def test_garbled_sdf_fails_with_the_opensta_message(tmp_path):
 # FAILURES BEFORE ANY RUN
 
 def test_missing_library_fails_with_its_reason(tmp_path):
-    majority = definitions.Stage("MAJIxp5_ASAP7_75t_R", "A", "Y", {"B": 1, "C": 0})
-    records = judge.run_paths(LIBS, [definitions.TimingPath("majority", [definitions.Stage(INV, "A", "Y"), majority], 30, 4)],
+    majority = Stage("MAJIxp5_ASAP7_75t_R", "A", "Y", {"B": 1, "C": 0})
+    records = judge.run_paths(LIBS, [TimingPath("majority", [Stage(INV, "A", "Y"), majority], 30, 4)],
                               tmp_path)
     assert [record["edge"] for record in records] == ["rise", "fall"]
     for record in records:
@@ -197,8 +198,7 @@ def test_missing_library_fails_with_its_reason(tmp_path):
 
 
 def test_path_through_an_unwritten_cell_is_not_judged(tmp_path):
-    path = definitions.TimingPath("adder", [definitions.Stage(INV, "A", "Y"), definitions.Stage(ADDER, "A", "CON", {"B": 1, "CI": 0})],
-                            30, 3)
+    path = TimingPath("adder", [Stage(INV, "A", "Y"), Stage(ADDER, "A", "CON", {"B": 1, "CI": 0})], 30, 3)
     records = judge.run_paths(LIBS, [path], tmp_path, written={INV, BUF, XOR})
     assert [record["judged"] for record in records] == [False, False]
     assert all("FAx1_ASAP7_75t_R not in the written library" in record["messages"][0] for record in records)
@@ -206,7 +206,7 @@ def test_path_through_an_unwritten_cell_is_not_judged(tmp_path):
 
 def test_side_levels_must_sensitise(tmp_path):
     path = chain("loose")
-    path.stages[2] = definitions.Stage(XOR, "A", "Y")
+    path.stages[2] = Stage(XOR, "A", "Y")
     with pytest.raises(definitions.PathError, match="side levels must cover exactly"):
         netlist.plan_path(path, LIBS)
 
@@ -224,7 +224,7 @@ def test_opensta_warning_fails(tmp_path):
 
 def test_gate_fails_on_a_made_up_library(tmp_path):
     # The hand-written INVx8 tables are several times slower than the cell, so ngspice must disagree
-    path = definitions.TimingPath("slow", [definitions.Stage(INV, "A", "Y"), definitions.Stage(INV, "A", "Y")], 20, 8)
+    path = TimingPath("slow", [Stage(INV, "A", "Y"), Stage(INV, "A", "Y")], 20, 8)
     records = judge.run_paths(LIBS, [path], tmp_path)
     for record in records:
         assert record["spice_ps"] > 0 and record["sta_ps"] > 2 * record["spice_ps"]
@@ -237,7 +237,7 @@ def test_gate_fails_on_a_made_up_library(tmp_path):
 
 
 def test_report_gives_the_reason_of_a_path_not_judged_in_place_of_figures(tmp_path):
-    path = definitions.TimingPath("absent", [definitions.Stage(BUF, "A", "Y"), definitions.Stage(INV, "A", "Y")], 20, 8)
+    path = TimingPath("absent", [Stage(BUF, "A", "Y"), Stage(INV, "A", "Y")], 20, 8)
     records = judge.run_path(path, LIBS, tmp_path, written={BUF})
     assert [record["judged"] for record in records] == [False, False]
     text = judge.write_report(records, [], tmp_path / "paths.md").read_text()
@@ -367,7 +367,7 @@ def test_unflagged_net_over_its_limit_fails(tmp_path):
 
 @pytest.mark.parametrize("driver_end, far_end", [(400.0, 30.0), (30.0, 400.0)])
 def test_net_transition_is_the_greater_end(tmp_path, driver_end, far_end):
-    path = chain("ends", wires=[definitions.Wire(80, 1.2), None])
+    path = chain("ends", wires=[Wire(80, 1.2), None])
     plan = netlist.plan_path(path, LIBS)
     nets, _ = judge.judge_nets(plan, _measured(plan, [driver_end, 30.0, 20.0], [far_end, None, None]),
                                {1: ["max slew"], 2: [], 3: []})
@@ -428,9 +428,9 @@ def test_garbled_check_report_fails():
 # FAN-OUT
 
 def test_fanout_receivers_load_the_net(tmp_path):
-    receivers = [definitions.Receiver(XOR, "A", {"B": 1}, 2.0), definitions.Receiver(INV, "A", {}, 3.0)]
-    stages = [definitions.Stage(INV, "A", "Y", {}, receivers), definitions.Stage(BUF, "A", "Y")]
-    plan, run = timed(tmp_path, definitions.TimingPath("fan", stages, 30, 6))
+    receivers = [Receiver(XOR, "A", {"B": 1}, 2.0), Receiver(INV, "A", {}, 3.0)]
+    stages = [Stage(INV, "A", "Y", {}, receivers), Stage(BUF, "A", "Y")]
+    plan, run = timed(tmp_path, TimingPath("fan", stages, 30, 6))
     assert run.messages == []
     verilog = (tmp_path / "sta" / "fan.v").read_text()
     assert "XOR2xp5_ASAP7_75t_R r1_1 (.A(n1), .B(tie_r1_1_B), .Y(spare_r1_1_Y));" in verilog
@@ -487,12 +487,12 @@ def test_parallel_netlist_refuses_what_it_cannot_scale(tmp_path, change, count, 
 
 
 def _fan(name, loads, extra=()):
-    receivers = [definitions.Receiver(INV, "A", {}, load) for load in loads] + list(extra)
-    return definitions.TimingPath(name, [definitions.Stage(BUF, "A", "Y", {}, receivers), definitions.Stage(INV, "A", "Y")], 40, 1.0)
+    receivers = [Receiver(INV, "A", {}, load) for load in loads] + list(extra)
+    return TimingPath(name, [Stage(BUF, "A", "Y", {}, receivers), Stage(INV, "A", "Y")], 40, 1.0)
 
 
 def test_alike_receivers_run_as_one_instance(tmp_path):
-    path = _fan("alike", [1.0, 1.0, 2.0, 1.0], [definitions.Receiver(XOR, "A", {"B": 1}, 1.0)])
+    path = _fan("alike", [1.0, 1.0, 2.0, 1.0], [Receiver(XOR, "A", {"B": 1}, 1.0)])
     plan = netlist.plan_path(path, LIBS)
     assert [(members, receiver.cell, receiver.load) for members, receiver in plan.groups(1)] == [
         (["r1_1", "r1_2", "r1_4"], INV, 1.0), (["r1_3"], INV, 2.0), (["r1_5"], XOR, 1.0)]
@@ -576,7 +576,8 @@ def _bracketed(rise, fall, limit=320.0):
 def test_family_member_over_where_expected_passes(rise, fall):
     path = definitions.fanout_path(definitions.BUF, INV, 32, True)
     assert judge.bracket(path, _bracketed(rise, fall)) is None
-    assert "no longer brackets" in judge.bracket(definitions.fanout_path(definitions.BUF, INV, 31, False), _bracketed(rise, fall))
+    member = definitions.fanout_path(definitions.BUF, INV, 31, False)
+    assert "no longer brackets" in judge.bracket(member, _bracketed(rise, fall))
 
 
 def test_family_member_under_where_over_expected_fails():
@@ -591,7 +592,7 @@ def test_family_member_without_its_net_fails():
     records = _bracketed(337.0, 300.0)
     records[1]["nets"] = []
     assert "no ngspice transition" in judge.bracket(path, records)
-    assert judge.bracket(definitions.TimingPath("plain", path.stages, 40, 1.0), records) is None
+    assert judge.bracket(TimingPath("plain", path.stages, 40, 1.0), records) is None
 
 
 def test_window_keeps_its_size_under_a_small_change():
@@ -640,7 +641,7 @@ def test_path_delay_matches_the_characterisation_deck(tmp_path):
     state = ch.arc_states(job)[0]
     values, _ = ch.measure(job, [(state, slew, load)], "second simulation")[0]
 
-    path = definitions.TimingPath("single", [definitions.Stage(BUF, "A", "Y")], slew, load)
+    path = TimingPath("single", [Stage(BUF, "A", "Y")], slew, load)
     sample = {BUF: Path(__file__).parent.parent / "samples" / "BUFx4f_ASAP7_75t_R.tt.lib"}
     records = judge.run_paths(sample, [path], tmp_path / "paths", tmp_path / "cache")
     delays = {record["edge"]: record["spice_ps"] for record in records}
@@ -661,7 +662,7 @@ REGISTER_LIBS = {FLOP: CASES / f"paths_{FLOP}.lib",
 
 
 def register_path(slew=40):
-    return definitions.RegisterPath("launch", FLOP, [definitions.Stage(BUF, "A", "Y")], FLOP, slew=slew, load=5.76)
+    return definitions.RegisterPath("launch", FLOP, [Stage(BUF, "A", "Y")], FLOP, slew=slew, load=5.76)
 
 
 def test_register_arrival_is_the_sum_of_its_arcs(tmp_path):

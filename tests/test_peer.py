@@ -145,7 +145,8 @@ def test_configuration_reads_back_as_the_job_record(inverter_record, tmp_path):
 
 def test_control_attempt_loads_osdi_from_the_netlist(inverter_record, tmp_path):
     result, job = inverter_record
-    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path, peer.charlib.ATTEMPTS[2])
+    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                               peer.charlib.ATTEMPTS[2])
     netlist = (tmp_path / f"{INVERTER}.sp").read_text()
     assert f"pre_osdi {kit.osdi_file()}\n" in netlist
     assert netlist.rstrip().endswith(".endc")
@@ -265,7 +266,8 @@ def test_attempt_records_charlib_error_and_count(inverter_record, tmp_path):
 @pytest.mark.spice
 def test_attempt_stops_at_its_count(inverter_record, tmp_path):
     result, job = inverter_record
-    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path, peer.charlib.ATTEMPTS[0])
+    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                               peer.charlib.ATTEMPTS[0])
     record = peer.charlib.run_attempt(tmp_path, 2)
     assert record["outcome"] == "failed"
     assert record["error"].startswith("CountLimit: CharLib asked for simulation 3")
@@ -389,7 +391,8 @@ def test_a_run_that_stopped_part_way_gives_no_ratio():
 
 
 def test_speed_without_a_transient_run_is_none():
-    assert peer.comparison.charlib_speed([attempt("subprocess", 0, 0, 2.0, 1.0) | {"simulations": {"started": 1}}]) is None
+    started = attempt("subprocess", 0, 0, 2.0, 1.0) | {"simulations": {"started": 1}}
+    assert peer.comparison.charlib_speed([started]) is None
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -91,8 +91,8 @@ def test_source_resistor_lowers_isat(request, tmp_path, which, pins):
     for pin in pins:
         state = first_state(job, pin)
         zero = {edge: ch.isat(job, state, edge) for edge in ("rise", "fall")}
-        ohms = {(pin, resistance.prediction.EDGE_POLARITY[edge]): resistance.prediction.source_resistance(0.10, job.vdd, zero[edge])
-                for edge in ("rise", "fall")}
+        ohms = {(pin, resistance.prediction.EDGE_POLARITY[edge]):
+                resistance.prediction.source_resistance(0.10, job.vdd, zero[edge]) for edge in ("rise", "fall")}
         copy = resistance.study.copy_job(job, ohms, tmp_path / pin)
         for edge in ("rise", "fall"):
             assert ch.isat(copy, state, edge) < 0.95 * zero[edge], (pin, edge)
@@ -123,7 +123,8 @@ def hand_isat(job, folder, edge, supply_ohms=0.0, drain_ohms=0.0):
 def test_placement_matches_resistor_in_the_rail_by_hand(inverter_job, tmp_path):
     # Unequal values, so that resistors swapped between the n and p sides show as well
     ohms = {"fall": 80.0, "rise": 120.0}
-    copy = resistance.study.copy_job(inverter_job, {("Y", "n"): ohms["fall"], ("Y", "p"): ohms["rise"]}, tmp_path / "copy")
+    copy = resistance.study.copy_job(inverter_job, {("Y", "n"): ohms["fall"], ("Y", "p"): ohms["rise"]},
+                                     tmp_path / "copy")
     state = first_state(inverter_job, "Y")
     for edge in ("rise", "fall"):
         zero = ch.isat(inverter_job, state, edge)
@@ -264,7 +265,8 @@ def test_local_slope_refuses_a_missing_delay(delays):
 
 def test_local_voltage_refuses_a_slope_that_is_not_positive():
     with pytest.raises(resistance.prediction.ResistanceError, match="not positive"):
-        resistance.prediction.local_voltage(resistance.prediction.local_slope((113.65, 340.95), (91.0, 40.0)), 1.7e-3, 1e-15, PS)
+        resistance.prediction.local_voltage(resistance.prediction.local_slope((113.65, 340.95), (91.0, 40.0)), 1.7e-3,
+                                            1e-15, PS)
 
 
 def test_swing_current_and_drop_ratio_by_hand():
@@ -287,7 +289,8 @@ def test_shared_timing_holds_every_load_of_a_case(inverter_job):
     load, scale = 46.08, 1.4
     t0, t1, stop, step = resistance.study.shared_timing(inverter_job, state, 40.0, load, scale)
     for near in (load, *resistance.prediction.neighbour_loads(load)):
-        own = ch.window(inverter_job, state, 40.0, near, resistance.study.scaled(inverter_job, scale)(state, 40.0, near))
+        scaled = resistance.study.scaled(inverter_job, scale)
+        own = ch.window(inverter_job, state, 40.0, near, scaled(state, 40.0, near))
         assert stop >= own[2] and t1 - t0 >= own[1] - own[0]
         assert step <= own[3]
 
@@ -341,8 +344,8 @@ def test_case_is_judged_on_the_local_slope(inverter_job):
 def test_case_without_a_local_slope_fails(inverter_job, near, reason):
     target = slope_target(inverter_job)
     runs = [(run(61.25, 101.0), None), (run(67.5, 110.0), None), (run(84.0, 131.0), None)]
-    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
-                                  near, runs, case_currents(target))
+    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3,
+                                        (run(60.0, 100.0), None), near, runs, case_currents(target))
     assert [value["result"] for value in case["values"]] == ["failed"] * 3
     assert all(reason in value["reason"] for value in case["values"]), case["values"][0]["reason"]
     # the whole-grid figure is still reported, and never judged
@@ -353,8 +356,8 @@ def test_case_without_a_run_with_resistor_keeps_no_ratio(inverter_job):
     target = slope_target(inverter_job)
     near = [(run(40.0, 60.0), None), (run(91.0, 140.0), None)]
     runs = [(run(61.25, 101.0), None), (None, "output did not settle"), (run(84.0, 131.0), None)]
-    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, (run(60.0, 100.0), None),
-                                  near, runs, case_currents(target))
+    case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3,
+                                        (run(60.0, 100.0), None), near, runs, case_currents(target))
     failed = case["values"][1]
     assert failed["result"] == "failed" and failed["drop_ratio"] is None
     assert "no swing current with R_s" in failed["swing_reason"]

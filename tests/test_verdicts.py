@@ -379,6 +379,7 @@ def test_wire_miss_stands_under_its_row():
     record["cells"][0]["pins"]["Y"] = dict(record["cells"][0]["pins"]["Y"],
                                            longest={"M2": longest(passed=False, error=6.25), "M3": longest()})
     items = verdicts.wire_items(record, "sample")
-    assert verdicts.judge(items, pending_rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2", "jamlimit:wire:DFF*_ASAP7_75t_*/tt"),
-                          "sample") == []
-    assert verdicts.judge(items, pending_rows(), "sample")[0].startswith("failure without a pending row: jamlimit:wire:")
+    rows = pending_rows("jamlimit:wire:INVx8_ASAP7_75t_R/tt/Y/M2", "jamlimit:wire:DFF*_ASAP7_75t_*/tt")
+    assert verdicts.judge(items, rows, "sample") == []
+    problem = verdicts.judge(items, pending_rows(), "sample")[0]
+    assert problem.startswith("failure without a pending row: jamlimit:wire:")

@@ -330,7 +330,8 @@ def peer_items(study, results, set_name):
                   if row["points"])
     points = sum(peer.comparison.compared_points(record["comparison"]) for _, record in records)
     items.append(Item(f"{OWN}:peer:charlib", True, f"{points} like points compared, {outside} outside "
-                      f"{peer.comparison.BOUND_PCT:g} % and {peer.comparison.BOUND_PS:g} ps; reported, not gated", worst))
+                      f"{peer.comparison.BOUND_PCT:g} % and {peer.comparison.BOUND_PS:g} ps; reported, not gated",
+                      worst))
     return items
 
 
