@@ -456,14 +456,14 @@ def test_fanout_receivers_load_the_net(tmp_path):
 # PARALLEL RECEIVERS
 
 def test_parallel_netlist_scales_every_element(tmp_path):
-    _, netlist = kit.prepare("INVx8", "R", tmp_path)
-    text = ngspice.parallel_netlist(netlist.text, 3)
+    _, prepared = kit.prepare("INVx8", "R", tmp_path)
+    text = ngspice.parallel_netlist(prepared.text, 3)
     lines = text.splitlines()
     subckts = [line.split()[1] for line in lines if line.startswith(".subckt")]
     assert subckts and all(name.endswith("_x3") for name in subckts)
     assert f"{INV}_x3" in subckts
     elements = [line for line in lines if line[0] in "NnRrCc"]
-    original = [line for line in netlist.text.splitlines() if line and line[0] in "NnRrCc"]
+    original = [line for line in prepared.text.splitlines() if line and line[0] in "NnRrCc"]
     assert len(elements) == len(original) > 100
     assert all(line.endswith(" m=3") for line in elements)
     calls = [line.split()[-1] for line in lines if line[0] in "Xx"]
@@ -479,9 +479,9 @@ def test_parallel_netlist_scales_every_element(tmp_path):
     (lambda text: text.replace(".ends", "L1 a b 1n\n.ends", 1), 3, "cannot run in parallel"),
 ])
 def test_parallel_netlist_refuses_what_it_cannot_scale(tmp_path, change, count, reason):
-    _, netlist = kit.prepare("INVx8", "R", tmp_path)
-    changed = change(netlist.text)
-    assert count in (1, 2.5) or changed != netlist.text
+    _, prepared = kit.prepare("INVx8", "R", tmp_path)
+    changed = change(prepared.text)
+    assert count in (1, 2.5) or changed != prepared.text
     with pytest.raises(definitions.PathError, match=reason):
         ngspice.parallel_netlist(changed, count)
 
