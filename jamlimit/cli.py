@@ -324,7 +324,7 @@ def cmd_verdicts(args):
             raise SystemExit(f"jamlimit: {error}")
         try:
             compared = peer.study.load(build / "peer.json")
-        except peer.charlib.PeerError as error:
+        except peer.attempts.PeerError as error:
             raise SystemExit(f"jamlimit: {error}")
         items = verdicts.collect(results, written, mapped, timed, study, wire=studied, output_current=output_current,
                                  compared=compared, set_name=args.set)
@@ -358,7 +358,7 @@ def cmd_wire(args):
     try:
         with stopping():
             record = wire.study.run_set(args.set, build, found.cache, args.jobs, run_label(found.command("wire")),
-                                  executor=executor)
+                                        executor=executor)
     except (wire.formula.WireError, paths.definitions.PathError) as error:
         records.fail(build, "wire.json", found.command("wire"), error)
         raise SystemExit(f"jamlimit: {error}")
@@ -399,7 +399,7 @@ def cmd_peer(args):
     read = records.inputs(build, args.set, "peer.json")
     try:
         chosen = peer.study.chosen(args.set, results)
-    except peer.charlib.PeerError as error:
+    except peer.attempts.PeerError as error:
         raise SystemExit(f"jamlimit: {error}")
     jobs = [(result, str(build), str(found.cache)) for result in chosen]
     with lock(build), stopping(), executor(args.jobs) as pool:

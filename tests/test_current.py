@@ -228,7 +228,7 @@ def test_greatest_at_max_capacitance_in_both_orders():
 def test_judged_figure_is_the_greater_of_grid_and_limit_runs():
     for grid_peak, limit_peak in ((5e-4, 3e-4), (3e-4, 5e-4)):
         entry = current.study.pin_currents(job([state("Y.A", rise_peak=[[1e-4, 1e-4], [1e-4, grid_peak]])],
-                                         at_limit((limit_peak, 1e-20), (limit_peak, 1e-20))), "Y", VDD, CAP)
+                                               at_limit((limit_peak, 1e-20), (limit_peak, 1e-20))), "Y", VDD, CAP)
         peak, _ = current.study.judged_figures(entry)
         assert peak["value"] == 5e-4
         assert peak["load"] == (100.0 if grid_peak > limit_peak else 200.0)

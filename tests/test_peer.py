@@ -86,12 +86,12 @@ def test_without_the_slew_mapping_no_slew_matches(tables):
 
 @pytest.mark.parametrize("name", ["peer_garbled.lib", "peer_no_time_unit.lib", "peer_short_row.lib"])
 def test_a_garbled_file_fails(name):
-    with pytest.raises(peer.charlib.PeerError):
+    with pytest.raises(peer.attempts.PeerError):
         peer.comparison.read_tables(CASES / name)
 
 
 def test_a_missing_file_fails(tmp_path):
-    with pytest.raises(peer.charlib.PeerError, match="cannot read"):
+    with pytest.raises(peer.attempts.PeerError, match="cannot read"):
         peer.comparison.read_tables(tmp_path / "none.lib")
 
 
@@ -108,7 +108,7 @@ def inverter_record(tmp_path_factory):
 
 def read_back(path):
     """The configuration as CharLib reads it: PyYAML in CharLib's own environment."""
-    python = peer.charlib.charlib_python()
+    python = peer.attempts.charlib_python()
     text = subprocess.run([str(python), "-c", "import json, sys, yaml; "
                            "print(json.dumps(yaml.safe_load(open(sys.argv[1]))))", str(path)],
                           capture_output=True, text=True, check=True).stdout
@@ -118,8 +118,8 @@ def read_back(path):
 def test_configuration_reads_back_as_the_job_record(inverter_record, tmp_path):
     result, job = inverter_record
     header = job.lib.header
-    configured = peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
-                                    peer.charlib.ATTEMPTS[0])
+    configured = peer.attempts.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                                             peer.attempts.ATTEMPTS[0])
     config = read_back(tmp_path / "config.yml")
     settings, cell = config["settings"], config["cells"][INVERTER.upper()]
 
@@ -145,8 +145,8 @@ def test_configuration_reads_back_as_the_job_record(inverter_record, tmp_path):
 
 def test_control_attempt_loads_osdi_from_the_netlist(inverter_record, tmp_path):
     result, job = inverter_record
-    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
-                               peer.charlib.ATTEMPTS[2])
+    peer.attempts.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                                peer.attempts.ATTEMPTS[2])
     netlist = (tmp_path / f"{INVERTER}.sp").read_text()
     assert f"pre_osdi {kit.osdi_file()}\n" in netlist
     assert netlist.rstrip().endswith(".endc")
@@ -154,16 +154,16 @@ def test_control_attempt_loads_osdi_from_the_netlist(inverter_record, tmp_path):
 
 def test_cell_first_refuses_a_netlist_without_the_cell():
     text = ".subckt PM_X%A a b\nr1 a b 1\n.ends\n"
-    with pytest.raises(peer.charlib.PeerError, match="0 .subckt blocks"):
-        peer.charlib.cell_first(text, "INVx8_ASAP7_75t_R")
+    with pytest.raises(peer.attempts.PeerError, match="0 .subckt blocks"):
+        peer.attempts.cell_first(text, "INVx8_ASAP7_75t_R")
 
 
 def test_thresholds_charlib_cannot_take_are_refused(inverter_record):
     _, job = inverter_record
     header = shipped.Header(**{**job.lib.header.__dict__,
                                "thresholds": {**job.lib.header.thresholds, "output_threshold_pct_rise": 40.0}})
-    with pytest.raises(peer.charlib.PeerError, match="rising delay threshold"):
-        peer.charlib.thresholds(header)
+    with pytest.raises(peer.attempts.PeerError, match="rising delay threshold"):
+        peer.attempts.thresholds(header)
 
 
 # FUNCTIONS
@@ -180,7 +180,7 @@ def test_functions_keep_their_truth_table(cell):
     lib = shipped.read_cell(shipped.shipped_path(shipped.lib_dir("asap7"), cell, "R", "tt"), sets.full_name(cell, "R"))
     inputs = [pin.name for pin in lib.inputs()]
     for pin in lib.outputs():
-        text = peer.charlib.charlib_function(pin.function)
+        text = peer.attempts.charlib_function(pin.function)
         for levels in itertools.product((0, 1), repeat=len(inputs)):
             values = dict(zip(inputs, levels))
             assert charlib_value(text, values) == int(logic.evaluate(pin.function, values)), (pin.function, text)
@@ -188,8 +188,8 @@ def test_functions_keep_their_truth_table(cell):
 
 @pytest.mark.parametrize("function", ["A * (B", "A + 1", "A +"])
 def test_a_function_charlib_cannot_take_fails(function):
-    with pytest.raises((peer.charlib.PeerError, logic.LogicError)):
-        peer.charlib.charlib_function(function)
+    with pytest.raises((peer.attempts.PeerError, logic.LogicError)):
+        peer.attempts.charlib_function(function)
 
 
 # ONE POINT
@@ -228,18 +228,18 @@ def test_one_point_against_our_direct_run(inverter_record, tmp_path):
     assert reason is None
 
     held = peer.comparison.one_point(result, fake_comparison(values, {"cell_rise": 1.02, "cell_fall": 1.02}),
-                          tmp_path / "build", tmp_path / "cache")
+                                     tmp_path / "build", tmp_path / "cache")
     assert held["passed"], held
     assert held["direct"] == pytest.approx(values[held["table"]], rel=1e-9)
 
     doubled = peer.comparison.one_point(result, fake_comparison(values, {"cell_rise": 2.0, "cell_fall": 2.0}),
-                             tmp_path / "build", tmp_path / "cache")
+                                        tmp_path / "build", tmp_path / "cache")
     assert not doubled["passed"]
 
     swapped = {"cell_rise": values["cell_fall"] / values["cell_rise"],
                "cell_fall": values["cell_rise"] / values["cell_fall"]}
     assert not peer.comparison.one_point(result, fake_comparison(values, swapped), tmp_path / "build",
-                              tmp_path / "cache")["passed"]
+                                         tmp_path / "cache")["passed"]
 
 
 # CHARLIB ITSELF
@@ -247,14 +247,14 @@ def test_one_point_against_our_direct_run(inverter_record, tmp_path):
 @pytest.mark.spice
 def test_attempt_records_charlib_error_and_count(inverter_record, tmp_path):
     result, job = inverter_record
-    configured = peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
-                                    peer.charlib.ATTEMPTS[0])
+    configured = peer.attempts.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                                             peer.attempts.ATTEMPTS[0])
     config = json.loads((tmp_path / "config.yml").read_text())
     cell = config["cells"][INVERTER.upper()]
     cell["slews"], cell["loads"] = cell["slews"][:1], cell["loads"][:1]
     (tmp_path / "config.yml").write_text(json.dumps(config))
 
-    record = peer.charlib.run_attempt(tmp_path, 3)
+    record = peer.attempts.run_attempt(tmp_path, 3)
     assert record["outcome"] in ("wrote", "failed")
     assert record["simulations"]["started"] == 3
     assert record["simulations"]["by_analysis"] == {"ac": 1, "transient": 2}
@@ -266,17 +266,17 @@ def test_attempt_records_charlib_error_and_count(inverter_record, tmp_path):
 @pytest.mark.spice
 def test_attempt_stops_at_its_count(inverter_record, tmp_path):
     result, job = inverter_record
-    peer.charlib.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
-                               peer.charlib.ATTEMPTS[0])
-    record = peer.charlib.run_attempt(tmp_path, 2)
+    peer.attempts.configuration(result, job.lib, kit.model_file("tt"), kit.spiceinit_text(), tmp_path,
+                                peer.attempts.ATTEMPTS[0])
+    record = peer.attempts.run_attempt(tmp_path, 2)
     assert record["outcome"] == "failed"
     assert record["error"].startswith("CountLimit: CharLib asked for simulation 3")
     assert record["simulations"]["started"] == 2
 
 
 def test_no_charlib_environment_stops_the_study(monkeypatch, tmp_path):
-    monkeypatch.setattr(peer.charlib, "CHARLIB_VENV", tmp_path / "none")
-    with pytest.raises(peer.charlib.PeerError, match="no CharLib environment"):
+    monkeypatch.setattr(peer.attempts, "CHARLIB_VENV", tmp_path / "none")
+    with pytest.raises(peer.attempts.PeerError, match="no CharLib environment"):
         peer.study.chosen("sample", [])
 
 
@@ -338,10 +338,10 @@ def test_a_compared_record_passes_and_leaves_the_row_covering_nothing(comparison
 def test_load_refuses_a_garbled_record(tmp_path):
     assert peer.study.load(tmp_path / "peer.json") is None
     (tmp_path / "peer.json").write_text("{")
-    with pytest.raises(peer.charlib.PeerError):
+    with pytest.raises(peer.attempts.PeerError):
         peer.study.load(tmp_path / "peer.json")
     (tmp_path / "peer.json").write_text(json.dumps({"set": "sample", "cells": {"X/tt": {"passed": "no"}}}))
-    with pytest.raises(peer.charlib.PeerError, match="garbled"):
+    with pytest.raises(peer.attempts.PeerError, match="garbled"):
         peer.study.load(tmp_path / "peer.json")
 
 
@@ -409,13 +409,14 @@ def test_one_point_is_where_our_edges_differ_most(order):
 
 
 def test_config_refuses_a_number_yaml_reads_as_text():
-    assert json.loads(peer.charlib.config_text({"loads": [0.72, 1.5e-3, 368.64], "name": "X1e5"}))["loads"][1] == 1.5e-3
-    with pytest.raises(peer.charlib.PeerError, match="1e-05"):
-        peer.charlib.config_text({"loads": [1e-05]})
+    text = peer.attempts.config_text({"loads": [0.72, 1.5e-3, 368.64], "name": "X1e5"})
+    assert json.loads(text)["loads"][1] == 1.5e-3
+    with pytest.raises(peer.attempts.PeerError, match="1e-05"):
+        peer.attempts.config_text({"loads": [1e-05]})
 
 
 def test_a_missing_job_record_stops_the_study():
-    with pytest.raises(peer.charlib.PeerError, match=INVERTER):
+    with pytest.raises(peer.attempts.PeerError, match=INVERTER):
         peer.study.chosen("sample", [{"cell": "BUFx4f_ASAP7_75t_R", "corner": "tt", "states": []}])
 
 
@@ -430,15 +431,15 @@ def test_a_missing_job_record_stops_the_study():
 def test_a_driver_that_ends_without_a_record(monkeypatch, tmp_path, body, outcome):
     driver = tmp_path / "driver.py"
     driver.write_text(body + "\n")
-    monkeypatch.setattr(peer.charlib, "DRIVER", driver)
-    monkeypatch.setattr(peer.charlib, "SECONDS_PER_SIMULATION", 0.5)
+    monkeypatch.setattr(peer.attempts, "DRIVER", driver)
+    monkeypatch.setattr(peer.attempts, "SECONDS_PER_SIMULATION", 0.5)
     folder = tmp_path / "run"
     folder.mkdir()
     if outcome == "raises":
-        with pytest.raises(peer.charlib.PeerError):
-            peer.charlib.run_attempt(folder, 2)
+        with pytest.raises(peer.attempts.PeerError):
+            peer.attempts.run_attempt(folder, 2)
         return
-    record = peer.charlib.run_attempt(folder, 2)
+    record = peer.attempts.run_attempt(folder, 2)
     assert record["outcome"] == "failed"
     assert outcome in record["error"] or outcome == record["where"]
 
@@ -448,3 +449,8 @@ def test_library_scope_leaves_out_the_flip_flops():
     assert "DFFHQNx1_ASAP7_75t_R" not in scope and "INVx8_ASAP7_75t_SL" in scope
     assert len(scope) == 3 * (len(sets.CELLS) - len(sets.REGISTERS))
 
+
+def test_no_module_beside_the_driver_takes_the_name_of_a_package_it_imports():
+    folder = peer.attempts.DRIVER.parent
+    names = {path.stem for path in folder.glob("*.py")} | {path.name for path in folder.iterdir() if path.is_dir()}
+    assert not names & {"charlib", "PySpice", "numpy", "liberty", "matplotlib", "scipy", "yaml", "tasks"}

@@ -323,7 +323,7 @@ def test_case_is_judged_on_the_local_slope(inverter_job):
     # measured shifts 1.25, 7.5 and 24.0 ps against the local prediction 51 ps x (1.70/I - 1)
     runs = [(run(61.25, 101.0), None), (run(67.5, 110.0), None), (run(84.0, 131.0), None)]
     case = resistance.study.judged_case(inverter_job, target, "fall", "max_capacitance", 227.3, zero, near, runs,
-                                  case_currents(target))
+                                        case_currents(target))
     assert case["local"]["slope"] == pytest.approx(51.0 / 227.3)
     assert case["v_d"] == pytest.approx(0.38143, rel=1e-4) and case["v_d_grid"] == 0.45
     predicted = [value["predicted"] for value in case["values"]]
@@ -362,7 +362,7 @@ def test_case_without_a_run_with_resistor_keeps_no_ratio(inverter_job):
     assert failed["result"] == "failed" and failed["drop_ratio"] is None
     assert "no swing current with R_s" in failed["swing_reason"]
     text = resistance.report.markdown([{"cell": INVERTER, "corner": "tt", "cases": [case], "findings": [],
-                                 "problems": []}], "unit")
+                                        "problems": []}], "unit")
     assert "| Y | Y.A | fall | 227.3 | 113.7, 341 | 40.00, 91.00 | 0.2244 | 0.381 | 0.450 |" in text
     assert "| 28.78 | 23.7 % | 1.367 |" in text
 
@@ -469,8 +469,8 @@ def record(result, results, findings=()):
     cases = [{"pin": "Y", "edge": "rise", "load": 227.3, "load_kind": "max_capacitance", "values": [
         dict(value, ohms=20.0 * (index + 1)) for index, value in enumerate(results)]}]
     return {"cells": {f"{result['cell']}/tt": {"cell": result["cell"], "corner": "tt",
-                                                "digest": resistance.prediction.digest(result), "cases": cases,
-                                                "findings": list(findings), "problems": []}}}
+                                               "digest": resistance.prediction.digest(result), "cases": cases,
+                                               "findings": list(findings), "problems": []}}}
 
 
 RESULT = {"cell": INVERTER, "corner": "tt", "limits": {}}

@@ -64,7 +64,7 @@ def test_prediction_by_hand():
 def test_error_sign_and_spread():
     assert formula.error_pct(90.0, 100.0) == pytest.approx(-10.0)
     assert formula.spread([-3.0, 1.0, 2.0]) == {"worst_pct": -3.0, "median_pct": 1.0, "least_pct": -3.0,
-                                             "greatest_pct": 2.0, "count": 3}
+                                                "greatest_pct": 2.0, "count": 3}
     assert formula.spread([3.0, -1.0, -2.0])["worst_pct"] == 3.0
     with pytest.raises(formula.WireError):
         formula.spread([])
@@ -519,7 +519,7 @@ def test_missing_job_record_is_kept_as_an_error(tmp_path):
 
 def test_flip_flop_is_recorded_as_not_studied(tmp_path):
     record = study.study_cell({"cell": "DFFHQNx1_ASAP7_75t_R", "corner": "tt", "run": "unit"}, tmp_path,
-                             tmp_path / "cache")
+                              tmp_path / "cache")
     assert record["pins"] == {} and record["not_studied"] == study.NOT_STUDIED and "error" not in record
     summary = {"set": "sample", "formula": {"complete": True, "failures": []}, "cells": [record]}
     assert report.unfinished(summary) == []

@@ -1,1 +1,1 @@
-from . import charlib, comparison, report, study
+from . import attempts, comparison, report, study

@@ -8,7 +8,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from ... import characterise, shipped
-from .charlib import PeerError
+from .attempts import PeerError
 
 
 BOUND_PCT = 5.0

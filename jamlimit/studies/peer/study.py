@@ -5,7 +5,7 @@ from pathlib import Path
 
 from ... import kit, sets, shipped
 from ...files import plain, write_file
-from .charlib import ATTEMPTS, PeerError, charlib_python, configuration, run_attempt
+from .attempts import ATTEMPTS, PeerError, charlib_python, configuration, run_attempt
 from .comparison import charlib_speed, compare, compared_points, one_point, own_speed, read_tables
 from .report import markdown
 

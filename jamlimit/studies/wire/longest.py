@@ -213,7 +213,7 @@ def wire_path(job, case, layer, length):
     stages = [definitions.Stage(job.name, state.related, case.pin, dict(state.sides)),
               definitions.Stage(job.name, case.receiver, receiving.output, dict(receiving.sides))]
     return definitions.TimingPath(f"wire_{case.pin}_{layer.name}", stages, case.middle_slew * job.time_scale / 1e-12,
-                            case.load * job.cap_scale / 1e-15, [definitions.Wire(resistance, capacitance * 1e15)])
+                                  case.load * job.cap_scale / 1e-15, [definitions.Wire(resistance, capacitance * 1e15)])
 
 
 def spef_check(job, case, layer, length, folder, written_lib):

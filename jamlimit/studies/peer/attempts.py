@@ -12,6 +12,8 @@ from ...files import write_file
 
 ROOT = Path(__file__).resolve().parents[3]
 CHARLIB_VENV = ROOT / ".venv-charlib"
+# Python puts the driver's folder first on its path, so no module beside it may take the name of a package
+# that CharLib imports (this one is not named charlib for that reason)
 DRIVER = Path(__file__).with_name("charlib_driver.py")
 ATTEMPTS = (                               # name, PySpice simulator, where bsimcmg.osdi is loaded
     ("shared", "ngspice-shared", "spiceinit"),

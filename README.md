@@ -94,7 +94,7 @@ The package is laid out as the flow runs. The characterisation stages sit at the
 | `jamlimit/studies/resistance/` | `prediction.py` (predicted shift, judge, resistance search), `study.py` (one cell's runs), `report.py` |
 | `jamlimit/studies/wire/` | `formula.py` (Sakurai's formula against the ladder, layers), `prediction.py` (the cell's prediction through a wire), `longest.py` (longest-wire search and its SPEF), `study.py` (a pin, a cell, the set), `report.py` |
 | `jamlimit/studies/current/` | `rules.py` (rule file, RMS), `lef.py` (pin widths), `study.py`, `report.py` |
-| `jamlimit/studies/peer/` | `charlib.py` (CharLib's configuration and runs), `comparison.py` (tables, one point, speed), `study.py`, `report.py`, and `charlib_driver.py`, which runs under `.venv-charlib` |
+| `jamlimit/studies/peer/` | `attempts.py` (CharLib's configuration and runs), `comparison.py` (tables, one point, speed), `study.py`, `report.py`, and `charlib_driver.py`, which runs under `.venv-charlib` |
 
 `jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit peer`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
