@@ -139,7 +139,7 @@ The R column of XOR2xp5, MAJIxp5 and FAx1 at FF is the SIMPLE RVT FF limit, whic
 
 ## Timed paths
 
-`jamlimit paths --set sample` at commit c5790b2 timed the paths of the sample in OpenSTA 3.1.0 (default delay calculator, case analysis on the side inputs, max analysis) and in ngspice on the kit netlists, with the library's driver waveform at the path input. `build/sample/reports/paths.md` lists every stage and net. INVx8_R and FAx1_R are left out of the library, so every path through them is not judged, and 13 paths were judged in both edges. The gate passed.
+`jamlimit paths --set sample` at commit c5790b2 timed the paths of the sample in OpenSTA 3.1.0 (default delay calculator, case analysis on the side inputs, max analysis) and in ngspice on the kit netlists, with the library's driver waveform at the path input. `build/sample/reports/paths.md` lists every stage and net of the judged paths, and names each path that is not judged once, with its reason, in place of figures. INVx8_R and FAx1_R are left out of the library, so every path through them is not judged, and 13 paths were judged in both edges. The gate passed.
 
 | path | cells | ngspice, rise / fall input (ps) | OpenSTA error |
 |---|---|---|---|
