@@ -5,10 +5,10 @@ import statistics
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import limits, report, resistance, sets
-from .studies import peer
-from .files import write_file
-from .studies import current
+from .. import limits, sets
+from ..files import write_file
+from ..studies import current, peer, resistance
+from . import report
 
 OWN = "jamlimit"
 KIT_MEDIAN_PCT = 25.0
@@ -145,9 +145,9 @@ def _case_text(case, value):
     where = f"{case['pin']} {case['edge']} at {case['load']:.4g} fF, drop {value['fraction']:g} ({value['ohms']:.4g} ohm)"
     if value["result"] == "unresolved":
         return f"{where}: unresolved, measured {value['measured']:.2f} ps"
-    share = resistance.error_share(value)
+    share = resistance.prediction.error_share(value)
     return (f"{where}: predicted {value['predicted']:.2f} ps, measured {value['measured']:.2f} ps, error "
-            f"{value['error']:+.2f} ps ({share:+.1f} %); {resistance.beside(value)}")
+            f"{value['error']:+.2f} ps ({share:+.1f} %); {resistance.report.beside(value)}")
 
 
 def resistance_items(results, study):
@@ -162,22 +162,22 @@ def resistance_items(results, study):
         if record is None:
             items.append(Item(run_key, False, "no record of the series-resistance study (jamlimit explain)"))
             continue
-        if record.get("digest") != resistance.digest(result):
+        if record.get("digest") != resistance.prediction.digest(result):
             items.append(Item(run_key, False, "the series-resistance study ran on an older job record; run "
                               "jamlimit explain again"))
             continue
-        problems = resistance.undecided(record)
-        found = resistance.counts([record])
+        problems = resistance.report.undecided(record)
+        found = resistance.prediction.counts([record])
         items.append(Item(run_key, not problems, "; ".join(problems) or
                           f"{sum(found.values())} cases and {len(record['findings'])} findings decided"))
-        listed = resistance.misses(record)
-        shares = [abs(resistance.error_share(value)) for _, value in listed if value["result"] == "miss"]
+        listed = resistance.report.misses(record)
+        shares = [abs(resistance.prediction.error_share(value)) for _, value in listed if value["result"] == "miss"]
         shares = [share for share in shares if math.isfinite(share)]
         summary = (f"{found['hold']} hold, {found['miss']} miss, {found['unresolved']} unresolved, "
                    f"{found['failed']} failed")
         items.append(Item(f"{OWN}:resistance:{tail}", not listed and not problems,
                           "; ".join([summary] + [_case_text(case, value) for case, value in listed]),
-                          max(shares) if shares else None, resistance.BOUND_PCT))
+                          max(shares) if shares else None, resistance.prediction.BOUND_PCT))
         for finding in record["findings"]:
             items.append(Item(f"{OWN}:resistance_finding:{tail}/{finding['pin']}", finding["decided"],
                               finding["answer"]))
@@ -268,7 +268,7 @@ def current_items(results, study, set_name):
         if record is None:
             items.append(Item(key, False, "no record of the output-current study"))
             continue
-        if record.get("digest") != current.digest(result):
+        if record.get("digest") != current.study.digest(result):
             items.append(Item(key, False, "the output-current study ran on an older job record"))
             continue
         points = sum(entry["points"] for entry in record["pins"].values())
@@ -304,7 +304,7 @@ def peer_items(study, results, set_name):
         return [Item(run_key, False, "no record of the CharLib comparison (jamlimit peer)")]
     if study.get("set") != set_name:
         return [Item(run_key, False, f"the CharLib record is of the {study.get('set')} set")]
-    wanted = peer.scope(set_name)
+    wanted = peer.study.scope(set_name)
     problems, records = [], []
     for result in results:
         if result["cell"] not in wanted:
@@ -313,14 +313,14 @@ def peer_items(study, results, set_name):
         record = study["cells"].get(tail)
         if record is None:
             problems.append(f"no CharLib record of {tail}")
-        elif record.get("digest") != peer.digest(result):
+        elif record.get("digest") != peer.study.digest(result):
             problems.append(f"the CharLib record of {tail} is of an older job record")
         else:
             records.append((tail, record))
     if problems or not records:
         return [Item(run_key, False, "; ".join(problems) or "no cell of the scope has a job record")]
     items = [Item(run_key, True, f"{len(records)} cells studied on their current job records")]
-    failed = [f"{tail}: {peer.failure_text(record)}" for tail, record in records if not record["passed"]]
+    failed = [f"{tail}: {peer.report.failure_text(record)}" for tail, record in records if not record["passed"]]
     if failed:
         items.append(Item(f"{OWN}:peer:charlib", False, "; ".join(failed)))
         return items
@@ -328,13 +328,18 @@ def peer_items(study, results, set_name):
                 if row["points"])
     outside = sum(len(row["outside"]) for _, record in records for row in record["comparison"]["rows"]
                   if row["points"])
-    points = sum(peer.compared_points(record["comparison"]) for _, record in records)
+    points = sum(peer.comparison.compared_points(record["comparison"]) for _, record in records)
     items.append(Item(f"{OWN}:peer:charlib", True, f"{points} like points compared, {outside} outside "
-                      f"{peer.BOUND_PCT:g} % and {peer.BOUND_PS:g} ps; reported, not gated", worst))
+                      f"{peer.comparison.BOUND_PCT:g} % and {peer.comparison.BOUND_PS:g} ps; reported, not gated",
+                      worst))
     return items
 
 
-def collect(results, written, mapping, timed=None, study=None, studies=True):
+def collect(results, written, mapping, timed=None, study=None, studies=True, wire=None, output_current=None,
+            compared=None, set_name=None):
+    """Every own verdict of a set; studies is false for a set built without the typical corner, where no study
+    runs. The study records are those of the path bench, the series resistance, the wire, the output current
+    and CharLib, each None where it has none."""
     typical = [result for result in results if result["corner"] in sets.STUDY_CORNERS]
     items = path_items(timed) + resistance_items(typical, study) if studies else []
     for result in results:
@@ -354,6 +359,9 @@ def collect(results, written, mapping, timed=None, study=None, studies=True):
                           row["difference_pct"], report.FINDING_PCT))
     for part, reason in NOT_BUILT.items():
         items.append(Item(f"{OWN}:{part}", False, f"not built: {reason}"))
+    if studies:
+        items += wire_items(wire, set_name) + current_items(results, output_current, set_name)
+        items += peer_items(compared, results, set_name)
     return items
 
 
