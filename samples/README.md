@@ -77,7 +77,9 @@ QN's limit is set by its rise edge in every flavour. The kit's QN rise transitio
 
 The drive model on the clock-to-QN arc has a median error against the kit of 3.36 % (R), 2.60 % (L) and 2.49 % (SL) on DFFHQNx1 and 3.34 %, 2.63 % and 2.35 % on DFFLQNx1, and the largest median of one kind and edge is 6.9 %, DFFHQNx1_R's falling delay. Signoff's `reference` rows of the six flip-flops, our written tables against the kit, have a median of 3.34 % over 1,176 points (2.14 % to 4.32 % per cell), and its figure for the whole library is 2.75 %. In `signoff run signoff/library.toml` the flip-flops pass 18 `liberty` items, 6 `logic` items and 60 `arcs` items (10 each: CLK and D capacitance, and CLK to QN delay and slew of both edges on and between grid points). `liberty` notes for each of the six that the library leaves out setup and hold of D, which `jamlimit:seq:constraints` covers until the next issue writes them.
 
-In the sample the register path r1 (DFFHQNx1_R CLK to QN, INVx8_R, D of a second DFFHQNx1_R, 40 ps clock, 5.76 fF on the second QN) has its data arrival at 86.68 ps in OpenSTA against 86.06 ps in ngspice for QN's rise (+0.7 %) and 87.68 ps against 86.38 ps for QN's fall (+1.5 %). The mapping check maps the sample's register onto DFFHQNx1_R and an INVx8_R, and in `jamlimit map --set library` each flavour's rising and falling registers onto DFFHQNx1 and DFFLQNx1, each part proved by induction.
+In the sample the register path r1 runs from DFFHQNx1_R's CLK to QN through BUFx4f_R into D of a second DFFHQNx1_R (40 ps clock, 5.76 fF on the second QN). It ran through INVx8_R until INVx8_R was left out of the typical library (R27). In `jamlimit paths --set sample` with the code of commit a0c5868, its data arrival is 81.99 ps in OpenSTA against 78.70 ps in ngspice for QN's rise (+4.2 %) and 81.82 ps against 79.70 ps for QN's fall (+2.7 %). The library set adds one such path for every other written register, each through its flavour's BUFx4f into the same cell's D. The falling-edge registers are clocked from a clock that idles high, and OpenSTA's arrival is counted from the clock's falling edge. In `jamlimit paths --set library` with the same code the six register paths lie within +2.1 % to +4.2 %.
+
+The mapping check maps each flavour's rising and falling registers onto DFFHQNx1 and DFFLQNx1 with `dfflibmap`, each part proved by induction over clock cycles. `dfflibmap` puts an inverter after QN, so the R flavour maps no register at the typical corner, where INVx8_R is left out. That item stands under `jamlimit:mapping:R/tt`. The R mapping passes at FF and SS, and L and SL pass at every corner.
 
 The series-resistance study on DFFHQNx1_R in `jamlimit explain --set sample` holds 8 of 12 cases. At QN's max_capacitance the extrinsic term over-predicts the shift by +9.7 % and +10.1 % on the rise and +8.4 % and +8.7 % on the fall at drops 0.10 and 0.22, as it does on INVx8 and BUFx4f, and it stands under its pending row.
 
@@ -148,9 +150,11 @@ The R column of XOR2xp5, MAJIxp5 and FAx1 at FF is the SIMPLE RVT FF limit, whic
 | p9 | p8 with 50 µm of M2 (2.31 kΩ, 9.23 fF, 20 sections, also as SPEF) after the first BUFx4f_R | 93.71 / 88.78 | +3.6 % / +7.5 % |
 | p10 | BUFx4f_R, AOI22xp5_L B2, XOR2xp5_SL B (A=1), BUFx4f_R; 5.76 fF, 80 ps | 77.47 / 79.74 | +4.0 % / +4.9 % |
 | fan-out family, 9 members into BUFx4f_R | see below | | worst +7.7 % |
-| r1 | DFFHQNx1_R CLK to QN, INVx8_R (BUFx4f_R since R27), into D of DFFHQNx1_R; 40 ps clock, launching QN rise / fall (later build, section on flip-flops) | 86.06 / 86.38 | +0.7 % / +1.5 % |
+| r1 | DFFHQNx1_R CLK to QN, BUFx4f_R, into D of DFFHQNx1_R; 40 ps clock, launching QN rise / fall (code of commit a0c5868) | 78.70 / 79.70 | +4.2 % / +2.7 % |
 
 Paths p1 to p5, p3s, p7 and the over-limit case (AOI22xp5_L into five INVx8_R) stay in the bench and are not judged. The worst judged path is p6 with its falling input, 0.9 % inside the 10 % bound, because its XOR2 drives three rising BUFx4f_R inputs at their whole-swing capacitance.
+
+The fixed paths time the sample's cells only, so on the library set the bench adds one chain for each flavour with a written cell that no fixed path drives or receives: INVx8, BUFx4f, AOI22xp5 A1, XOR2xp5 A and MAJIxp5 A in a row into the flavour's INVx8, each cell that is written (chain_R has no INVx8_R). In `jamlimit paths --set library` with the code of commit a0c5868 they lie at +3.0 % / +6.0 % (R), +6.8 % / +9.4 % (L) and +6.0 % / +8.0 % (SL), rise and fall input, and every written cell of the library drives and receives on a judged path.
 
 ### Fan-out family
 
