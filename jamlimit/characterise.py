@@ -440,9 +440,9 @@ def base_grids(job, states):
 # doc/design_review.rst).
 FALL_SHARE = 0.85
 
-# Input pins whose written capacitance cannot meet both the timed-path bound and the flag rule; their cells
-# are left out of the library with this reason
-# By cell, corner and pin. The path bench, which measures these misses, runs at the typical corner only.
+# Input pins whose written capacitance cannot meet both the timed-path bound and the flag rule, by cell, corner
+# and pin; their cells are left out of that corner's library with this reason. The path bench that measures
+# these misses runs at the typical corner only.
 CAPACITANCE_MISSES = {
     ("INVx8_ASAP7_75t_R", "tt", "A"): (
         "model miss: no written capacitance of INVx8_R A serves both the timed-path bound and the flag rule; "
