@@ -237,7 +237,11 @@ def cmd_map(args):
         return 1
     files.write_file(build / "mapping.json", json.dumps(mapped, indent=1, default=str))
     records.tie(build, "mapping.json", read)
-    return 0 if all(record["passed"] for record in mapped) else 1
+    # A mapping that ran and failed is an own verdict, which jamlimit verdicts judges against signoff/pending
+    failed = [f"{record['flavour']} {record['corner']}" for record in mapped if not record["passed"]]
+    if failed:
+        print(f"jamlimit: mapping fails for {', '.join(failed)}; jamlimit verdicts judges it against signoff/pending")
+    return 0
 
 
 def _typical(set_name, study):

@@ -495,3 +495,13 @@ def test_partial_run_that_writes_a_left_out_cell_is_refused_later(project, fake_
     cli.main(["run", "--jobs", "1", "--only", INVERTER])
     library = folder / "lib" / "tt" / f"{INVERTER}.lib"
     assert f"library {library} is not in the library list {folder / 'written.json'}" in stopped("verdicts")
+
+
+def test_mapping_that_ran_and_failed_is_recorded_for_the_verdicts(project, studies, monkeypatch, capsys):
+    folder = build_set(project)
+    monkeypatch.setattr(mapping, "check_mapping", lambda libs, folder: {
+        "passed": False, "ran": True, "method": "", "message": "cells not used: DFFHQNx1_ASAP7_75t_R"})
+    assert cli.main(["map"]) == 0
+    assert "jamlimit verdicts judges it against signoff/pending" in capsys.readouterr().out
+    records = json.loads((folder / "mapping.json").read_text())
+    assert records and not any(record["passed"] for record in records)

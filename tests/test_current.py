@@ -418,8 +418,10 @@ def test_study_without_rules_exits_zero_and_fails_the_rule_item(built, capsys):
     assert "not run" in items[-1].detail
     rows = [row for row in verdicts.read_pending(ROOT / "signoff" / "pending") if row[0].startswith("jamlimit:current")]
     assert rows and verdicts.judge(items, rows, "sample") == []
-    assert [row[0] for row in rows] == ["jamlimit:current:rule_file"]
-    assert "not run" in rows[0][1] and "no current-density rule file" in rows[0][1]
+    # The sample's own row is the rule file's; the library's one point that did not settle stands apart
+    [rule] = [row for row in rows if row[0] == "jamlimit:current:rule_file"]
+    assert "not run" in rule[1] and "no current-density rule file" in rule[1]
+    assert all(row[0].startswith("jamlimit:current_run:FAx1_ASAP7_75t_") for row in rows if row is not rule)
 
 
 def test_study_with_rules_judges_every_pin_and_layer(built):
