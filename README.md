@@ -96,7 +96,7 @@ The package is laid out as the flow runs. The characterisation stages sit at the
 | `jamlimit/studies/current/` | `rules.py` (rule file, RMS), `lef.py` (pin widths), `study.py`, `report.py` |
 | `jamlimit/studies/peer/` | `attempts.py` (CharLib's configuration and runs), `comparison.py` (tables, one point, speed), `study.py`, `report.py`, and `charlib_driver.py`, which runs under `.venv-charlib` |
 
-`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit peer`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L and FAx1_R, and `jamlimit run --set library` builds all 18 cell-flavours, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
+`jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit peer`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L, FAx1_R and DFFHQNx1_R at the typical corner, the corners set is INVx8_R and XOR2xp5_SL at FF and SS, and `jamlimit run --set library` builds all 24 cell-flavours (the six combinational cells and the two flip-flops in three flavours) at the three corners, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
 `jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder (r_90 with its own intercept, and r_t/ln 2 beside it as the thesis's direct reading; R21 in `doc/design_review.rst`), and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache. The wire study's cell runs take a step of their own (the smaller of a hundredth of the half window and the expected far-end 90 % time over 40). `make check-step` holds it to a reference with a tenth of that step and `reltol=1e-5` on six fixed points: INVx8_R Y and XOR2xp5_SL Y with no wire and with 100 µm of M2 at the middle index slew, and on their longest M2 wires (166 µm and 93 µm) at the largest, within 0.5 %.
 
