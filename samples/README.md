@@ -85,19 +85,21 @@ The series-resistance study on DFFHQNx1_R in `jamlimit explain --set sample` hol
 
 ## Library signoff
 
-`jamlimit run --set library --jobs 3` at commit cbd699c built the 54 cell-flavour-corners, and `signoff run signoff/library.toml` at commit ad8c9b9 judged them. It ends SIGNOFF OPEN. The only failed items are the nine `liberty` items `FAx1_ASAP7_75t_<flavour>/<corner>/present`, one for each FAx1 left out, each under its pending row. The other 15 cell-flavours pass `liberty`, `logic`, `arcs` and `reference` at every corner, and the five planted faults are caught.
+`jamlimit run --set library --jobs 4` at commit 25355b6 built the 72 cell-flavour-corners (24 cell-flavours at TT, FF and SS), and `signoff run signoff/library.toml` at commit f8897ba judged them. It ends SIGNOFF OPEN. The only failed items are the ten `liberty` items `<cell>/<corner>/present` of the cells left out, each under its pending row: FAx1 in every flavour at every corner, and INVx8_R at TT (R27). Every other cell-flavour-corner passes `liberty`, `logic`, `arcs` and `reference`, and the five planted faults are caught. The flip-flops pass 18 `liberty`, 6 `logic` and 60 `arcs` items at each corner, and `liberty` notes at every corner that they leave out setup and hold of D, which `jamlimit:seq:constraints` covers.
 
-| corner | `liberty` items passed | `logic` items passed | `arcs` items passed | `reference` median (plain, bar 25 %) | cell furthest from the kit |
-|---|---|---|---|---|---|
-| tt | 49 of 52 | 15 of 15 | 825 of 825 | 2.71 % over 22,292 entries | BUFx4f_R, 3.88 % |
-| ff | 49 of 52 | 15 of 15 | 825 of 825 | 1.90 % over 21,932 entries | XOR2xp5_R, 2.38 % |
-| ss | 49 of 52 | 15 of 15 | 825 of 825 | 3.84 % over 21,472 entries | BUFx4f_R, 6.22 % |
+| corner | `liberty` items passed | `logic` items passed | `arcs` items passed | `reference` median (plain, bar 25 %) |
+|---|---|---|---|---|
+| tt | 60 of 64 | 20 of 20 | 876 of 876 | 2.74 % |
+| ff | 63 of 66 | 21 of 21 | 885 of 885 | 1.92 % |
+| ss | 63 of 66 | 21 of 21 | 885 of 885 | 3.90 % |
+
+The four library-wide `liberty` items (OpenSTA, Yosys, conditions and the cell list) pass as well. The figures of the section on corners below come from the earlier library build at commit cbd699c, before the output-current sense and the flip-flops, and were judged then by `signoff run signoff/library.toml` at commit ad8c9b9 with the same outcome at every corner.
 
 ## Corners
 
 These figures come from the library build of `jamlimit run --set library` at commit cbd699c. The job records of that build hold every figure, and `jamlimit report --set library` prints them per corner.
 
-FAx1 is left out of the library at every corner, for the reason given under the limits of the sample. No other cell-flavour-corner is left out. The error is SN's worst table error in the direct runs with CON at its own max_capacitance and with CON unloaded.
+FAx1 is left out of the library at every corner, for the reason given under the limits of the sample. In the build of that section no other cell-flavour-corner was left out; since R27 INVx8_R is left out at TT as well. The error is SN's worst table error in the direct runs with CON at its own max_capacitance and with CON unloaded.
 
 | left out | CON at its max_capacitance | CON unloaded |
 |---|---|---|
