@@ -99,7 +99,7 @@ The four library-wide `liberty` items (OpenSTA, Yosys, conditions and the cell l
 
 These figures come from the library build of `jamlimit run --set library` at commit cbd699c. The job records of that build hold every figure, and `jamlimit report --set library` prints them per corner.
 
-FAx1 is left out of the library at every corner, for the reason given under the limits of the sample. In the build of that section no other cell-flavour-corner was left out; since R27 INVx8_R is left out at TT as well. The error is SN's worst table error in the direct runs with CON at its own max_capacitance and with CON unloaded.
+FAx1 is left out of the library at every corner, for the reason given under the limits of the sample. In the build of that section no other cell-flavour-corner was left out. Since R27, INVx8_R is left out at TT as well. The error is SN's worst table error in the direct runs with CON at its own max_capacitance and with CON unloaded.
 
 | left out | CON at its max_capacitance | CON unloaded |
 |---|---|---|
