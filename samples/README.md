@@ -1,6 +1,6 @@
 # Samples
 
-`BUFx4f_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` at commit c7376fd writes for BUFx4f, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. It took the place of the INVx8_R sample when INVx8_R was left out of the library (see Timed paths below). `library/` holds the findings table and the histograms of `jamlimit report --set library`, made from the library build at commit 2a0485e with the report of that time. They predate the log-axis histograms and the findings section on outputs loaded apart described below.
+`BUFx4f_ASAP7_75t_R.tt.lib` is the library that `jamlimit run --set sample` at commit c7376fd writes for BUFx4f, flavour R, at the typical corner (7nm_TT, 0.7 V, 25 C), copied here unchanged. Signoff's `rebuilt` check holds it to every fresh build of the sample within 1 % or 0.5 ps. It took the place of the INVx8_R sample when INVx8_R was left out of the library (see Timed paths below). `library/` holds the findings table and the histograms that `jamlimit report --set library` at commit 6be84c2 wrote from the library build of `jamlimit run --set library` at commit 25355b6 (every cell-flavour at TT, FF and SS, the flip-flops without their constraints), copied unchanged.
 
 ## Reading the reports
 

@@ -1,6 +1,6 @@
 # Findings
 
-Made by `jamlimit run --set library at commit cbd699c`.
+Made by `jamlimit run --set library at commit 25355b6`.
 
 A pin is a finding where its derived and shipped max_capacitance differ by more than 25 %. Findings are reported, not failed.
 
@@ -27,6 +27,12 @@ A pin is a finding where its derived and shipped max_capacitance differ by more 
 | FAx1_ASAP7_75t_R | R | ff | SN | 15.48 | 46.08 | -66.4 % | SN.CI.A0B0 | rise | 320 | default_max_transition | yes |
 | FAx1_ASAP7_75t_R | R | ss | CON | 138.2 | 46.08 | +199.8 % | CON.A.B1CI0 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_R | R | ss | SN | 93.73 | 46.08 | +103.4 % | SN.CI.A0B0 | rise | 4000 | default_max_transition | yes |
+| DFFLQNx1_ASAP7_75t_R | R | tt | QN | 35.49 | 46.08 | -23.0 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFLQNx1_ASAP7_75t_R | R | ff | QN | 53.18 | 46.08 | +15.4 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFLQNx1_ASAP7_75t_R | R | ss | QN | 21.19 | 46.08 | -54.0 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFHQNx1_ASAP7_75t_R | R | tt | QN | 35.5 | 46.08 | -23.0 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFHQNx1_ASAP7_75t_R | R | ff | QN | 53.19 | 46.08 | +15.4 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFHQNx1_ASAP7_75t_R | R | ss | QN | 21.2 | 46.08 | -54.0 % | QN.CLK | rise | 320 | default_max_transition | yes |
 | INVx8_ASAP7_75t_L | L | tt | Y | 260.2 | 368.6 | -29.4 % | Y.A | rise | 320 | default_max_transition | yes |
 | INVx8_ASAP7_75t_L | L | ff | Y | 357.9 | 368.6 | -2.9 % | Y.A | rise | 320 | default_max_transition | no |
 | INVx8_ASAP7_75t_L | L | ss | Y | 166.7 | 368.6 | -54.8 % | Y.A | rise | 320 | default_max_transition | yes |
@@ -48,6 +54,12 @@ A pin is a finding where its derived and shipped max_capacitance differ by more 
 | FAx1_ASAP7_75t_L | L | ff | SN | 273 | 46.08 | +492.4 % | SN.CI.A0B0 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_L | L | ss | CON | 173.3 | 46.08 | +276.2 % | CON.A.B1CI0 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_L | L | ss | SN | 118.4 | 46.08 | +156.9 % | SN.A.B0CI0 | rise | 4000 | default_max_transition | yes |
+| DFFLQNx1_ASAP7_75t_L | L | tt | QN | 42.09 | 46.08 | -8.7 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFLQNx1_ASAP7_75t_L | L | ff | QN | 60.03 | 46.08 | +30.3 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFLQNx1_ASAP7_75t_L | L | ss | QN | 26.47 | 46.08 | -42.6 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFHQNx1_ASAP7_75t_L | L | tt | QN | 42.11 | 46.08 | -8.6 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFHQNx1_ASAP7_75t_L | L | ff | QN | 60.04 | 46.08 | +30.3 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFHQNx1_ASAP7_75t_L | L | ss | QN | 26.49 | 46.08 | -42.5 % | QN.CLK | rise | 320 | default_max_transition | yes |
 | INVx8_ASAP7_75t_SL | SL | tt | Y | 285.3 | 368.6 | -22.6 % | Y.A | rise | 320 | default_max_transition | no |
 | INVx8_ASAP7_75t_SL | SL | ff | Y | 378.1 | 368.6 | +2.6 % | Y.A | rise | 320 | default_max_transition | no |
 | INVx8_ASAP7_75t_SL | SL | ss | Y | 189 | 368.6 | -48.7 % | Y.A | rise | 320 | default_max_transition | yes |
@@ -66,9 +78,15 @@ A pin is a finding where its derived and shipped max_capacitance differ by more 
 | FAx1_ASAP7_75t_SL | SL | tt | CON | 313.7 | 46.08 | +580.7 % | CON.CI.A0B1 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_SL | SL | tt | SN | 218.6 | 46.08 | +374.3 % | SN.A.B0CI0 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_SL | SL | ff | CON | 429.3 | 46.08 | +831.6 % | CON.A.B1CI0 | rise | 4000 | default_max_transition | yes |
-| FAx1_ASAP7_75t_SL | SL | ff | SN | 302.5 | 46.08 | +556.5 % | SN.CI.A0B0 | rise | 4000 | default_max_transition | yes |
+| FAx1_ASAP7_75t_SL | SL | ff | SN | 302.5 | 46.08 | +556.5 % | SN.B.A0CI0 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_SL | SL | ss | CON | 204.8 | 46.08 | +344.5 % | CON.A.B1CI0 | rise | 4000 | default_max_transition | yes |
 | FAx1_ASAP7_75t_SL | SL | ss | SN | 140.5 | 46.08 | +204.9 % | SN.A.B0CI0 | rise | 4000 | default_max_transition | yes |
+| DFFLQNx1_ASAP7_75t_SL | SL | tt | QN | 47.4 | 46.08 | +2.9 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFLQNx1_ASAP7_75t_SL | SL | ff | QN | 65.26 | 46.08 | +41.6 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFLQNx1_ASAP7_75t_SL | SL | ss | QN | 30.99 | 46.08 | -32.8 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFHQNx1_ASAP7_75t_SL | SL | tt | QN | 47.42 | 46.08 | +2.9 % | QN.CLK | rise | 320 | default_max_transition | no |
+| DFFHQNx1_ASAP7_75t_SL | SL | ff | QN | 65.29 | 46.08 | +41.7 % | QN.CLK | rise | 320 | default_max_transition | yes |
+| DFFHQNx1_ASAP7_75t_SL | SL | ss | QN | 31.02 | 46.08 | -32.7 % | QN.CLK | rise | 320 | default_max_transition | yes |
 
 ## Limits from default_max_transition
 
@@ -94,6 +112,15 @@ These output pins have no max_transition of their own, so their limit follows th
 | asap7sc7p5t_INVBUF_SLVT_FF_nldm_220122.lib.gz | 320 | INVx8_ASAP7_75t_SL/Y (ff), BUFx4f_ASAP7_75t_SL/Y (ff) |
 | asap7sc7p5t_INVBUF_SLVT_SS_nldm_220122.lib.gz | 320 | INVx8_ASAP7_75t_SL/Y (ss), BUFx4f_ASAP7_75t_SL/Y (ss) |
 | asap7sc7p5t_INVBUF_SLVT_TT_nldm_220122.lib.gz | 320 | INVx8_ASAP7_75t_SL/Y (tt), BUFx4f_ASAP7_75t_SL/Y (tt) |
+| asap7sc7p5t_SEQ_LVT_FF_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_L/QN (ff), DFFHQNx1_ASAP7_75t_L/QN (ff) |
+| asap7sc7p5t_SEQ_LVT_SS_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_L/QN (ss), DFFHQNx1_ASAP7_75t_L/QN (ss) |
+| asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_L/QN (tt), DFFHQNx1_ASAP7_75t_L/QN (tt) |
+| asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_R/QN (ff), DFFHQNx1_ASAP7_75t_R/QN (ff) |
+| asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_R/QN (ss), DFFHQNx1_ASAP7_75t_R/QN (ss) |
+| asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_R/QN (tt), DFFHQNx1_ASAP7_75t_R/QN (tt) |
+| asap7sc7p5t_SEQ_SLVT_FF_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_SL/QN (ff), DFFHQNx1_ASAP7_75t_SL/QN (ff) |
+| asap7sc7p5t_SEQ_SLVT_SS_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_SL/QN (ss), DFFHQNx1_ASAP7_75t_SL/QN (ss) |
+| asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib | 320 | DFFLQNx1_ASAP7_75t_SL/QN (tt), DFFHQNx1_ASAP7_75t_SL/QN (tt) |
 | asap7sc7p5t_SIMPLE_LVT_FF_nldm_211120.lib.gz | 4000 | XOR2xp5_ASAP7_75t_L/Y (ff), MAJIxp5_ASAP7_75t_L/Y (ff), FAx1_ASAP7_75t_L/CON (ff), FAx1_ASAP7_75t_L/SN (ff) |
 | asap7sc7p5t_SIMPLE_LVT_SS_nldm_211120.lib.gz | 4000 | XOR2xp5_ASAP7_75t_L/Y (ss), MAJIxp5_ASAP7_75t_L/Y (ss), FAx1_ASAP7_75t_L/CON (ss), FAx1_ASAP7_75t_L/SN (ss) |
 | asap7sc7p5t_SIMPLE_LVT_TT_nldm_211120.lib.gz | 4000 | XOR2xp5_ASAP7_75t_L/Y (tt), MAJIxp5_ASAP7_75t_L/Y (tt), FAx1_ASAP7_75t_L/CON (tt), FAx1_ASAP7_75t_L/SN (tt) |
@@ -133,6 +160,12 @@ The load at which the output transition reaches the least input max_transition o
 | FAx1_ASAP7_75t_R | ff | SN | 320 | A | 15.48 |
 | FAx1_ASAP7_75t_R | ss | CON | 320 | A | 8.287 |
 | FAx1_ASAP7_75t_R | ss | SN | 320 | A | 5.744 |
+| DFFLQNx1_ASAP7_75t_R | tt | QN | 320 | CLK | 35.49 |
+| DFFLQNx1_ASAP7_75t_R | ff | QN | 320 | CLK | 53.18 |
+| DFFLQNx1_ASAP7_75t_R | ss | QN | 320 | CLK | 21.19 |
+| DFFHQNx1_ASAP7_75t_R | tt | QN | 320 | CLK | 35.5 |
+| DFFHQNx1_ASAP7_75t_R | ff | QN | 320 | CLK | 53.19 |
+| DFFHQNx1_ASAP7_75t_R | ss | QN | 320 | CLK | 21.2 |
 | INVx8_ASAP7_75t_L | tt | Y | 320 | A | 260.2 |
 | INVx8_ASAP7_75t_L | ff | Y | 320 | A | 357.9 |
 | INVx8_ASAP7_75t_L | ss | Y | 320 | A | 166.7 |
@@ -154,6 +187,12 @@ The load at which the output transition reaches the least input max_transition o
 | FAx1_ASAP7_75t_L | ff | SN | 320 | A | 17.86 |
 | FAx1_ASAP7_75t_L | ss | CON | 320 | A | 10.42 |
 | FAx1_ASAP7_75t_L | ss | SN | 320 | A | 7.29 |
+| DFFLQNx1_ASAP7_75t_L | tt | QN | 320 | CLK | 42.09 |
+| DFFLQNx1_ASAP7_75t_L | ff | QN | 320 | CLK | 60.03 |
+| DFFLQNx1_ASAP7_75t_L | ss | QN | 320 | CLK | 26.47 |
+| DFFHQNx1_ASAP7_75t_L | tt | QN | 320 | CLK | 42.11 |
+| DFFHQNx1_ASAP7_75t_L | ff | QN | 320 | CLK | 60.04 |
+| DFFHQNx1_ASAP7_75t_L | ss | QN | 320 | CLK | 26.49 |
 | INVx8_ASAP7_75t_SL | tt | Y | 320 | A | 285.3 |
 | INVx8_ASAP7_75t_SL | ff | Y | 320 | A | 378.1 |
 | INVx8_ASAP7_75t_SL | ss | Y | 320 | A | 189 |
@@ -175,6 +214,12 @@ The load at which the output transition reaches the least input max_transition o
 | FAx1_ASAP7_75t_SL | ff | SN | 320 | A | 19.36 |
 | FAx1_ASAP7_75t_SL | ss | CON | 320 | A | 12.1 |
 | FAx1_ASAP7_75t_SL | ss | SN | 320 | A | 8.489 |
+| DFFLQNx1_ASAP7_75t_SL | tt | QN | 320 | CLK | 47.4 |
+| DFFLQNx1_ASAP7_75t_SL | ff | QN | 320 | CLK | 65.26 |
+| DFFLQNx1_ASAP7_75t_SL | ss | QN | 320 | CLK | 30.99 |
+| DFFHQNx1_ASAP7_75t_SL | tt | QN | 320 | CLK | 47.42 |
+| DFFHQNx1_ASAP7_75t_SL | ff | QN | 320 | CLK | 65.29 |
+| DFFHQNx1_ASAP7_75t_SL | ss | QN | 320 | CLK | 31.02 |
 
 ## Outputs loaded apart
 
@@ -233,6 +278,25 @@ OpenSTA 3.1.0 takes the slew at a cell output as the largest over every timing a
 
 The stages of the timed paths below are those whose OpenSTA output slew differs from ngspice's by more than 25 %. Where OpenSTA is higher, the cell has other `when` groups from the same pin and the merging above is the likely cause. Where it is lower, the stage is driven by a slow real edge whose shape differs from the driver waveform at the same 10 % to 90 % slew. The path delays are judged in `paths.md`.
 
-The timed paths have not run, so no stage is listed.
+| path | input edge | instance | cell | slew OpenSTA (ps) | slew ngspice (ps) | difference |
+|---|---|---|---|---|---|---|
+| p8 | fall | u2 | XOR2xp5_ASAP7_75t_SL | 10.84 | 7.31 | +48 % |
+| p9 | rise | u2 | XOR2xp5_ASAP7_75t_SL | 23.12 | 14.34 | +61 % |
+| p9 | fall | u2 | XOR2xp5_ASAP7_75t_SL | 18.85 | 8.25 | +129 % |
+| p9 | fall | u3 | AOI22xp5_ASAP7_75t_L | 24.41 | 19.30 | +26 % |
+| p10 | fall | u2 | AOI22xp5_ASAP7_75t_L | 20.81 | 14.55 | +43 % |
+| fan_BUFx4f_R_BUFx4f_R_143 | rise | u2 | BUFx4f_ASAP7_75t_R | 16.49 | 22.79 | -28 % |
+| fan_BUFx4f_R_BUFx4f_R_143 | fall | u2 | BUFx4f_ASAP7_75t_R | 14.29 | 19.43 | -26 % |
+| fan_BUFx4f_R_BUFx4f_R_144 | rise | u2 | BUFx4f_ASAP7_75t_R | 16.55 | 22.94 | -28 % |
+| fan_BUFx4f_R_BUFx4f_R_144 | fall | u2 | BUFx4f_ASAP7_75t_R | 14.33 | 19.50 | -26 % |
+| fan_BUFx4f_R_BUFx4f_R_145 | rise | u2 | BUFx4f_ASAP7_75t_R | 16.60 | 22.93 | -28 % |
+| fan_BUFx4f_R_BUFx4f_R_145 | fall | u2 | BUFx4f_ASAP7_75t_R | 14.37 | 19.66 | -27 % |
+| chain_R | rise | u3 | XOR2xp5_ASAP7_75t_R | 16.18 | 8.76 | +85 % |
+| chain_R | fall | u2 | AOI22xp5_ASAP7_75t_R | 26.40 | 20.73 | +27 % |
+| chain_R | fall | u3 | XOR2xp5_ASAP7_75t_R | 22.57 | 16.00 | +41 % |
+| chain_L | rise | u4 | XOR2xp5_ASAP7_75t_L | 19.87 | 14.24 | +40 % |
+| chain_L | fall | u4 | XOR2xp5_ASAP7_75t_L | 14.71 | 7.71 | +91 % |
+| chain_SL | rise | u4 | XOR2xp5_ASAP7_75t_SL | 18.66 | 13.18 | +42 % |
+| chain_SL | fall | u4 | XOR2xp5_ASAP7_75t_SL | 14.44 | 7.29 | +98 % |
 
 `report_check_types -violators` leaves out a max_capacitance violation whose slack is under one unit of capacitance, which the full report marks VIOLATED. On the over-limit net of the timed paths (AOI22xp5_L driving five INVx8_R) a trial with smaller pin capacitances gave 19.29 fF against 18.36 fF, VIOLATED in the full report and absent from the `-violators` form, so `sta/paths.tcl` reads the full report. `sta/violators.tcl` shows it (`tests/test_sta_violators.py`).
