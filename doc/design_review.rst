@@ -49,7 +49,7 @@ Findings R1 to R13
      - The wire study judged the far end against the driver's 4000 ps instead of the receiver's 320 ps.
      - medium
      - The far-end limit is the least of the driver's and receiver's max_transition, read per file.
-     - ``tests/test_wire.py`` (``test_far_end_limit_takes_the_receiver_under_a_default_driver`` on a SIMPLE cell at TT, and ``test_far_end_limit_takes_the_least_in_both_orders``, where each file carries a smaller decoy on the pin that must not be read); ``jamlimit:wire`` verdicts per cell, output pin and layer, whose records name the limit, the pin and file it came from and which side set it. In ``jamlimit wire --set sample`` at commit 671cabb, XOR2xp5_SL and FAx1_R are limited by their receivers' 320 ps against their outputs' 4000 ps default, and XOR2xp5_SL's longest M2 wire is 93 µm.
+     - ``tests/test_wire.py`` (``test_far_end_limit_takes_the_receiver_under_a_default_driver`` on a SIMPLE cell at TT, and ``test_far_end_limit_takes_the_least_in_both_orders``, where each file carries a smaller decoy on the pin that must not be read); ``jamlimit:wire`` verdicts per cell, output pin and layer, whose records name the limit, the pin and file it came from and which side set it. In ``jamlimit wire --set sample`` at commit 671cabb, XOR2xp5_SL and FAx1_R are limited by their receivers' 320 ps against their outputs' 4000 ps default, and XOR2xp5_SL's longest M2 wire is 93 µm with one XOR2xp5_SL input, and nothing else, at its far end.
    * - R8
      - ``setRC.tcl`` states no unit, and a wrong reading scales every wire.
      - medium

@@ -98,7 +98,7 @@ The package is laid out as the flow runs. The characterisation stages sit at the
 
 `jamlimit explain`, `jamlimit map`, `jamlimit paths`, `jamlimit wire`, `jamlimit current`, `jamlimit peer`, `jamlimit verdicts` and `jamlimit report` run the last stages on their own. `jamlimit report` reads the job results, `written.json` and `verdicts.json`, and fails when one is missing. It writes the findings, a summary of the library, the own verdicts, the limits and the fits, and histograms of the model's error against the kit into `build/<set>/reports/`. The sample set is INVx8_R, BUFx4f_R, XOR2xp5_SL, AOI22xp5_L, FAx1_R and DFFHQNx1_R at the typical corner, the corners set is INVx8_R and XOR2xp5_SL at FF and SS, and `jamlimit run --set library` builds all 24 cell-flavours (the six combinational cells and the two flip-flops in three flavours) at the three corners, judged by `signoff run signoff/library.toml`. The cache is keyed by the rendered deck, the hashes of every included file and the ngspice version.
 
-`jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder (r_90 with its own intercept, and r_t/ln 2 beside it as the thesis's direct reading; R21 in `doc/design_review.rst`), and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache. The wire study's cell runs take a step of their own (the smaller of a hundredth of the half window and the expected far-end 90 % time over 40). `make check-step` holds it to a reference with a tenth of that step and `reltol=1e-5` on six fixed points: INVx8_R Y and XOR2xp5_SL Y with no wire and with 100 µm of M2 at the middle index slew, and on their longest M2 wires (166 µm and 93 µm) at the largest, within 0.5 %.
+`jamlimit wire` compares Sakurai's formula with a 20-segment RC ladder driven through a linear resistor, compares the cells' prediction through a wire with the transistor-level cell driving the same ladder (r_90 with its own intercept, and r_t/ln 2 beside it as the thesis's direct reading; R21 in `doc/design_review.rst`), and finds for each output pin and each layer from M2 to M7 the longest wire whose far-end transition stays under the least of the driver's and the receiver's max_transition, the receiver being one input of the same cell (its pin with the largest whole-swing charge) and the only load at the far end. It takes its inputs from the set's job records, and `jamlimit verdicts` fails when its record is missing. CI runs the whole study on the sample set, which is its cut of the library. On a clean clone at commit 671cabb, with the steps of `make test` run by hand on two workers of a shared machine, the wire step simulated 619 points in 191 core-seconds and took 121 s of the 26 minutes of the whole sequence. `jamlimit wire --set library` runs the same study on all 18 cell-flavours outside CI, about 2,040 points and 670 core-seconds from a cold cache. The wire study's cell runs take a step of their own (the smaller of a hundredth of the half window and the expected far-end 90 % time over 40). `make check-step` holds it to a reference with a tenth of that step and `reltol=1e-5` on six fixed points: INVx8_R Y and XOR2xp5_SL Y with no wire and with 100 µm of M2 at the middle index slew, and on their longest M2 wires (166 µm and 93 µm) at the largest, within 0.5 %.
 
 ## Flip-flops
 
@@ -159,7 +159,7 @@ Signoff judges the written libraries (`signoff run signoff/sample.toml`). Our ow
 | series resistance (`jamlimit explain`): the delay shift predicted through the extrinsic term at the local load slope against direct runs, for the limiting state of each output pin, both edges, at max_capacitance and at the middle index load, three resistances | within 5 % of the measured shift or 2 ps; a case under 2 ps at every resistance is unresolved and fails |
 | timed paths (`jamlimit paths`, `sta/paths.tcl`): OpenSTA against the same path in ngspice, both input edges, with and without a SPEF wire, and a fan-out family of each written cell into INVx8_R A and BUFx4f_R A at the largest index slew, one receiver under, at and over the count where ngspice crosses 5 % over max_transition | within 10 % on every path whose cells are all written; every net over its max_transition by more than 5 % or 2 ps in ngspice flagged by OpenSTA; SDF delays equal to OpenSTA's; each family member over or under its limit in ngspice as its count expects |
 | register path (`jamlimit paths`, `sta/register.tcl`): data arrival at the capturing D in OpenSTA against ngspice, both edges of the launching QN | within 10 %; every net over its max_transition flagged as above; no SDF check |
-| longest wire per cell, output pin and layer M2 to M7 (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
+| longest wire per cell, output pin and layer M2 to M7, with one input of the same cell as the only far-end load (`jamlimit wire`) | one direct run of every state at the reported length: the searched state within 5 % or 2 ps of the least of the driver's and the receiver's max_transition, no other state over it by more; its SPEF read by OpenSTA with no warning where the cell is written |
 | output current per output pin and metal layer (`jamlimit current --rules FILE`) | greatest peak and RMS at the file's toggle rate within the density limit times the pin's narrowest width; no rule file fails as not run |
 | CharLib on the same cells, thresholds and grid (`jamlimit peer`) | CharLib writes a Liberty file on one of its back ends, one of its values lies within 10 % of our direct run of the same edge and outside 10 % of the other edge; its table differences are reported, not gated |
 
