@@ -243,7 +243,7 @@ The cells' prediction of the far end's 90 % crossing was compared with the trans
 | r_90 with its own intercept (the cell's prediction) | +5.7 % | −0.9 % to +19.1 % |
 | r_t/ln 2 with the drive model's intrinsic term (the thesis's reading) | +26.5 % | −4.9 % to +55.0 % |
 
-The longest wire (µm) whose far end stays under 320 ps at the largest index slew is given below. The far end carries one input of the same cell, the pin with the largest whole-swing charge, and nothing else, so a heavier far-end load shortens every length. It is set by the driver, the receiver or both, and every length was checked by a direct run of every state at that length, the worst within 0.33 % of the limit. M1 is left out because its capacitance in `setRC.tcl` is a placeholder.
+The longest wire (µm) whose far end stays under 320 ps at the largest index slew is given below. The far end carries one input of the same cell, the pin with the largest whole-swing charge, and nothing else, so a heavier far-end load shortens every length. Each length is set by the driver, the receiver or both, and every length was checked by a direct run of every state at that length, the worst within 0.33 % of the limit. M1 is left out because its capacitance in `setRC.tcl` is a placeholder.
 
 | cell | pin | set by | M2 | M3 | M4 | M5 | M6 | M7 |
 |---|---|---|---|---|---|---|---|---|
